@@ -1,0 +1,1462 @@
+//! One-line Boolean expression front end (Microwind "Basic Gates" chapter,
+//! section "Complex Gates"): `OUT=EXPR;`, for example `Y=~(A&B&C&D);`,
+//! `Andor=A&(B|C);`, `Y=~((A&B)|C);`.
+//!
+//! * [`parse`] turns the line into an [`Expression`] (output name, inversion,
+//!   AND/OR tree over inputs).
+//! * [`networks`] builds the static CMOS transistor networks: for `F=~(T)` a
+//!   single inverting stage (NMOS pull-down `&` = series, `|` = parallel; PMOS
+//!   pull-up the dual), for a non-inverted `F=T` an inverting stage onto the
+//!   internal net `F_n` followed by an output inverter `F_n -> F`.
+//! * [`order`] chooses the gate (poly column) order by a common Euler trail of
+//!   the NMOS and PMOS diffusion graphs ("Euler path" section), cutting it into
+//!   the fewest runs (diffusion breaks) when no single common trail exists.
+//! * [`contacted`] tells which diffusion columns of a run need a contact.
+//! * [`validate_layout`] checks a [`Layout`] against a [`Network`].
+//!
+//! Net naming: supplies are `VDD` and `VSS`. Internal diffusion nodes of the
+//! series chains are `n1, n2, ...` (NMOS) and `p1, p2, ...` (PMOS) when exactly
+//! two transistors meet there (a plain series node), and `nj1, ...` / `pj1, ...`
+//! when more than two meet (a series node next to a parallel group). Because
+//! the name tells whether a node is a plain two-device series node,
+//! [`contacted`] can decide from a [`Run`] alone. To keep these names free,
+//! `VDD`, `VSS` and names of the form `n<k>`, `p<k>`, `nj<k>`, `pj<k>` are
+//! rejected as user names, as is `OUT_n` for a non-inverted expression. Names
+//! are compared case-insensitively (netlists are), so `a` and `A` in one
+//! expression count as the same input.
+
+use serde::{Deserialize, Serialize};
+use std::collections::HashMap;
+use std::fmt;
+
+/// Positive supply net name.
+pub const VDD: &str = "VDD";
+/// Ground net name.
+pub const VSS: &str = "VSS";
+/// Default bound on the number of search states [`order`] may evaluate.
+pub const DEFAULT_SEARCH_LIMIT: usize = 1_000_000;
+
+// ---------------------------------------------------------------------------
+// Data types
+// ---------------------------------------------------------------------------
+
+/// AND/OR tree over inputs. Nested same-operator children are flattened by
+/// [`parse`] (`A&(B&C)` is `And[A,B,C]`), and one-child groups are removed.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Node {
+    Input(String),
+    And(Vec<Node>),
+    Or(Vec<Node>),
+}
+
+/// A parsed `OUT=EXPR;` line. `inverted` is true for `OUT=~(...)`.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Expression {
+    pub output: String,
+    pub inverted: bool,
+    pub tree: Node,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum Kind {
+    N,
+    P,
+}
+
+/// One MOSFET. NMOS: drain towards the output, source towards VSS.
+/// PMOS: source towards VDD, drain towards the output.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub gate: String,
+    pub source: String,
+    pub drain: String,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Network {
+    /// All NMOS devices (MN0, MN1, ...) then all PMOS devices (MP0, ...).
+    pub devices: Vec<Device>,
+    /// External inputs in order of first appearance in the expression.
+    pub inputs: Vec<String>,
+    pub output: String,
+    /// Internal nets: `OUT_n` first (non-inverted expressions only), then the
+    /// NMOS series nodes, then the PMOS series nodes, in creation order.
+    pub internal: Vec<String>,
+}
+
+/// One diffusion run: gate columns left to right, and the diffusion nets left
+/// of the first gate, between gates and right of the last gate
+/// (`gates.len() + 1` entries per side).
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Run {
+    pub gates: Vec<String>,
+    pub n_nodes: Vec<String>,
+    pub p_nodes: Vec<String>,
+}
+
+/// Runs left to right; between two runs there is a diffusion break.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Layout {
+    pub runs: Vec<Run>,
+}
+
+impl Layout {
+    /// All gate signals, left to right over all runs.
+    pub fn gate_sequence(&self) -> Vec<String> {
+        self.runs.iter().flat_map(|r| r.gates.iter().cloned()).collect()
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Errors
+// ---------------------------------------------------------------------------
+
+/// Errors of [`parse`], [`order`] and [`validate_layout`]. Columns are 1-based
+/// character columns of the input line (0 = not known, not printed).
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum ExprError {
+    /// The line has no `=`.
+    NoEquals,
+    /// Nothing before `=`.
+    MissingOutput { col: usize },
+    /// The line does not end with `;` (`col` is just after the last character).
+    NoSemicolon { col: usize },
+    /// Something other than whitespace follows the `;`.
+    TextAfterSemicolon { col: usize },
+    /// A character that is neither part of a name nor an operator.
+    UnknownChar { col: usize, ch: char },
+    /// A name that starts with a digit.
+    BadName { col: usize, text: String },
+    /// A `)` with no `(` before it.
+    UnmatchedClose { col: usize },
+    /// A `(` that is never closed.
+    UnclosedOpen { col: usize },
+    /// Nothing between `=` (or `=~`) and `;`.
+    EmptyRight { col: usize },
+    /// `~` somewhere other than right after `=`.
+    MisplacedNot { col: usize },
+    /// `~` right after `=` but not followed by one name or one parenthesized
+    /// group covering the whole right side (e.g. `Y=~A&B;`).
+    NotScope { col: usize },
+    /// Syntax error: a token that cannot appear here.
+    Unexpected { col: usize, found: String, expected: &'static str },
+    /// An input named like the output.
+    InputIsOutput { name: String, col: usize },
+    /// An input that appears twice.
+    DuplicateInput { name: String, first_col: usize, col: usize },
+    /// A name reserved for supplies or internal nets.
+    ReservedName { name: String, col: usize, why: &'static str },
+    /// The network does not have the shape [`order`] needs.
+    BadNetwork(String),
+    /// The exhaustive gate-order search hit its bound; no answer is given.
+    SearchLimit { limit: usize },
+    /// [`validate_layout`] found a mismatch.
+    BadLayout(String),
+}
+
+struct At(usize);
+impl fmt::Display for At {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        if self.0 > 0 {
+            write!(f, "column {}: ", self.0)
+        } else {
+            Ok(())
+        }
+    }
+}
+
+fn char_hint(ch: char) -> &'static str {
+    match ch {
+        '!' => " (NOT is written `~` and is allowed only right after `=`)",
+        '+' => " (OR is written `|`)",
+        '*' | '.' => " (AND is written `&`)",
+        '^' => " (XOR is not supported)",
+        _ => "",
+    }
+}
+
+impl fmt::Display for ExprError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        use ExprError::*;
+        match self {
+            NoEquals => write!(f, "no `=`: expected `OUT=EXPR;`, e.g. `Y=~(A&B);`"),
+            MissingOutput { col } => write!(f, "{}no output name before `=`", At(*col)),
+            NoSemicolon { col } => write!(f, "{}missing `;` at the end of the expression", At(*col)),
+            TextAfterSemicolon { col } => {
+                write!(f, "{}text after `;` (the expression ends at the first `;`)", At(*col))
+            }
+            UnknownChar { col, ch } => write!(
+                f,
+                "{}unknown character or operator `{}`{}; allowed are names, `&`, `|`, `(`, `)` and `~` right after `=`",
+                At(*col),
+                ch,
+                char_hint(*ch)
+            ),
+            BadName { col, text } => write!(
+                f,
+                "{}`{}` is not a valid name (names match [A-Za-z_][A-Za-z0-9_]*)",
+                At(*col),
+                text
+            ),
+            UnmatchedClose { col } => {
+                write!(f, "{}unbalanced parentheses: `)` without a matching `(`", At(*col))
+            }
+            UnclosedOpen { col } => write!(f, "{}unbalanced parentheses: `(` is never closed", At(*col)),
+            EmptyRight { col } => write!(f, "{}empty right side: no expression before `;`", At(*col)),
+            MisplacedNot { col } => write!(
+                f,
+                "{}`~` is only allowed right after `=`, where it negates the whole right side",
+                At(*col)
+            ),
+            NotScope { col } => write!(
+                f,
+                "{}`~` negates the whole right side, so it must be followed by one name or one parenthesized group, e.g. `Y=~(A&B);`",
+                At(*col)
+            ),
+            Unexpected { col, found, expected } => {
+                write!(f, "{}expected {}, found {}", At(*col), expected, found)
+            }
+            InputIsOutput { name, col } => {
+                write!(f, "{}input `{}` has the same name as the output", At(*col), name)
+            }
+            DuplicateInput { name, first_col, col } => write!(
+                f,
+                "{}input `{}` appears twice (first at column {}; names compare case-insensitively): \
+                 each input drives exactly one NMOS and one PMOS in the series-parallel network \
+                 this syntax builds, so repeated inputs are not supported",
+                At(*col),
+                name,
+                first_col
+            ),
+            ReservedName { name, col, why } => {
+                write!(f, "{}name `{}` is reserved ({})", At(*col), name, why)
+            }
+            BadNetwork(msg) => write!(f, "network cannot be ordered: {}", msg),
+            SearchLimit { limit } => write!(
+                f,
+                "gate-order search exceeded its bound of {} states; no ordering returned",
+                limit
+            ),
+            BadLayout(msg) => write!(f, "invalid layout: {}", msg),
+        }
+    }
+}
+
+impl std::error::Error for ExprError {}
+
+// ---------------------------------------------------------------------------
+// Display (prints back the one-line syntax)
+// ---------------------------------------------------------------------------
+
+impl fmt::Display for Node {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        let (items, op) = match self {
+            Node::Input(n) => return f.write_str(n),
+            Node::And(v) => (v, "&"),
+            Node::Or(v) => (v, "|"),
+        };
+        for (i, c) in items.iter().enumerate() {
+            if i > 0 {
+                f.write_str(op)?;
+            }
+            match c {
+                Node::Input(_) => write!(f, "{}", c)?,
+                _ => write!(f, "({})", c)?,
+            }
+        }
+        Ok(())
+    }
+}
+
+impl fmt::Display for Expression {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match (&self.tree, self.inverted) {
+            (Node::Input(_), true) => write!(f, "{}=~{};", self.output, self.tree),
+            (_, true) => write!(f, "{}=~({});", self.output, self.tree),
+            (_, false) => write!(f, "{}={};", self.output, self.tree),
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Parser
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+enum Tok {
+    Name(String),
+    And,
+    Or,
+    LParen,
+    RParen,
+    Eq,
+    Not,
+}
+
+#[derive(Debug, Clone)]
+struct Token {
+    tok: Tok,
+    col: usize,
+}
+
+fn describe(t: Option<&Token>) -> String {
+    match t.map(|t| &t.tok) {
+        None => "`;`".to_string(),
+        Some(Tok::Name(n)) => format!("name `{}`", n),
+        Some(Tok::And) => "`&`".to_string(),
+        Some(Tok::Or) => "`|`".to_string(),
+        Some(Tok::LParen) => "`(`".to_string(),
+        Some(Tok::RParen) => "`)`".to_string(),
+        Some(Tok::Eq) => "`=`".to_string(),
+        Some(Tok::Not) => "`~`".to_string(),
+    }
+}
+
+/// Tokens before the first `;`, and the column of that `;` (None if absent).
+fn tokenize(line: &str) -> Result<(Vec<Token>, Option<usize>), ExprError> {
+    let chars: Vec<char> = line.chars().collect();
+    let mut toks = Vec::new();
+    let mut i = 0;
+    let is_word = |c: char| c.is_ascii_alphanumeric() || c == '_';
+    while i < chars.len() {
+        let c = chars[i];
+        let col = i + 1;
+        let simple = match c {
+            '&' => Some(Tok::And),
+            '|' => Some(Tok::Or),
+            '(' => Some(Tok::LParen),
+            ')' => Some(Tok::RParen),
+            '=' => Some(Tok::Eq),
+            '~' => Some(Tok::Not),
+            _ => None,
+        };
+        if let Some(tok) = simple {
+            toks.push(Token { tok, col });
+            i += 1;
+        } else if c.is_whitespace() {
+            i += 1;
+        } else if c == ';' {
+            if let Some(j) = (i + 1..chars.len()).find(|&j| !chars[j].is_whitespace()) {
+                return Err(ExprError::TextAfterSemicolon { col: j + 1 });
+            }
+            return Ok((toks, Some(col)));
+        } else if is_word(c) {
+            let start = i;
+            while i < chars.len() && is_word(chars[i]) {
+                i += 1;
+            }
+            let text: String = chars[start..i].iter().collect();
+            if c.is_ascii_digit() {
+                return Err(ExprError::BadName { col, text });
+            }
+            toks.push(Token { tok: Tok::Name(text), col });
+        } else {
+            return Err(ExprError::UnknownChar { col, ch: c });
+        }
+    }
+    Ok((toks, None))
+}
+
+/// Recursive descent over the right side (without `~` and `;`).
+/// Precedence: `&` binds tighter than `|`, so `A&B|C` is `(A&B)|C`.
+struct Parser<'a> {
+    toks: &'a [Token],
+    pos: usize,
+    end_col: usize,
+    names: Vec<(String, usize)>,
+}
+
+impl<'a> Parser<'a> {
+    fn peek(&self) -> Option<&'a Token> {
+        self.toks.get(self.pos)
+    }
+
+    fn unexpected(&self, expected: &'static str) -> ExprError {
+        let t = self.peek();
+        ExprError::Unexpected {
+            col: t.map(|t| t.col).unwrap_or(self.end_col),
+            found: describe(t),
+            expected,
+        }
+    }
+
+    fn or_expr(&mut self) -> Result<Node, ExprError> {
+        let mut items = vec![self.and_expr()?];
+        while matches!(self.peek().map(|t| &t.tok), Some(Tok::Or)) {
+            self.pos += 1;
+            items.push(self.and_expr()?);
+        }
+        Ok(combine(items, false))
+    }
+
+    fn and_expr(&mut self) -> Result<Node, ExprError> {
+        let mut items = vec![self.primary()?];
+        while matches!(self.peek().map(|t| &t.tok), Some(Tok::And)) {
+            self.pos += 1;
+            items.push(self.primary()?);
+        }
+        Ok(combine(items, true))
+    }
+
+    fn primary(&mut self) -> Result<Node, ExprError> {
+        match self.peek() {
+            Some(Token { tok: Tok::Name(n), col }) => {
+                self.names.push((n.clone(), *col));
+                self.pos += 1;
+                Ok(Node::Input(n.clone()))
+            }
+            Some(Token { tok: Tok::LParen, .. }) => {
+                self.pos += 1;
+                let inner = self.or_expr()?;
+                match self.peek() {
+                    Some(Token { tok: Tok::RParen, .. }) => {
+                        self.pos += 1;
+                        Ok(inner)
+                    }
+                    _ => Err(self.unexpected("`&`, `|` or `)`")),
+                }
+            }
+            _ => Err(self.unexpected("an input name or `(`")),
+        }
+    }
+}
+
+/// Build an AND (`and`) or OR node, flattening same-operator children.
+fn combine(items: Vec<Node>, and: bool) -> Node {
+    if items.len() == 1 {
+        return items.into_iter().next().unwrap();
+    }
+    let mut flat = Vec::new();
+    for it in items {
+        match (it, and) {
+            (Node::And(v), true) | (Node::Or(v), false) => flat.extend(v),
+            (other, _) => flat.push(other),
+        }
+    }
+    if and {
+        Node::And(flat)
+    } else {
+        Node::Or(flat)
+    }
+}
+
+/// Parse one `OUT=EXPR;` line.
+pub fn parse(line: &str) -> Result<Expression, ExprError> {
+    let (toks, semi) = tokenize(line)?;
+    let eq = toks.iter().position(|t| t.tok == Tok::Eq).ok_or(ExprError::NoEquals)?;
+    let semi_col = match semi {
+        Some(c) => c,
+        None => {
+            let last = line.chars().collect::<Vec<_>>().iter().rposition(|c| !c.is_whitespace());
+            return Err(ExprError::NoSemicolon { col: last.map(|i| i + 2).unwrap_or(1) });
+        }
+    };
+    // `~` is allowed only as the first token after `=`.
+    if let Some(t) = toks.iter().enumerate().find(|(i, t)| t.tok == Tok::Not && *i != eq + 1) {
+        return Err(ExprError::MisplacedNot { col: t.1.col });
+    }
+    // Left side: exactly one name.
+    let left = &toks[..eq];
+    let output = match left.first() {
+        None => return Err(ExprError::MissingOutput { col: toks[eq].col }),
+        Some(Token { tok: Tok::Name(n), col }) => (n.clone(), *col),
+        Some(t) => {
+            return Err(ExprError::Unexpected {
+                col: t.col,
+                found: describe(Some(t)),
+                expected: "the output name",
+            })
+        }
+    };
+    if left.len() > 1 {
+        return Err(ExprError::Unexpected {
+            col: left[1].col,
+            found: describe(Some(&left[1])),
+            expected: "`=` after the output name",
+        });
+    }
+    // Right side.
+    let mut right = &toks[eq + 1..];
+    let not_col = match right.first() {
+        Some(Token { tok: Tok::Not, col }) => Some(*col),
+        _ => None,
+    };
+    if not_col.is_some() {
+        right = &right[1..];
+    }
+    if right.is_empty() {
+        return Err(ExprError::EmptyRight { col: semi_col });
+    }
+    // Parenthesis balance.
+    let mut stack = Vec::new();
+    for t in right {
+        match t.tok {
+            Tok::LParen => stack.push(t.col),
+            Tok::RParen if stack.pop().is_none() => {
+                return Err(ExprError::UnmatchedClose { col: t.col });
+            }
+            _ => {}
+        }
+    }
+    if let Some(&col) = stack.last() {
+        return Err(ExprError::UnclosedOpen { col });
+    }
+    let mut p = Parser { toks: right, pos: 0, end_col: semi_col, names: Vec::new() };
+    let tree = p.or_expr()?;
+    if p.pos < right.len() {
+        return Err(p.unexpected("`&`, `|` or `;`"));
+    }
+    // `~` must cover the whole right side: one name, or `(` ... `)` where the
+    // first `(` closes at the last token.
+    if let Some(col) = not_col {
+        let whole = match right[0].tok {
+            Tok::Name(_) => right.len() == 1,
+            Tok::LParen => matching_close(right) == Some(right.len() - 1),
+            _ => false,
+        };
+        if !whole {
+            return Err(ExprError::NotScope { col });
+        }
+    }
+    let inverted = not_col.is_some();
+    check_names(&output, inverted, &p.names)?;
+    Ok(Expression { output: output.0, inverted, tree })
+}
+
+/// Index of the `)` matching `toks[0] == (`.
+fn matching_close(toks: &[Token]) -> Option<usize> {
+    let mut depth = 0usize;
+    for (i, t) in toks.iter().enumerate() {
+        match t.tok {
+            Tok::LParen => depth += 1,
+            Tok::RParen => {
+                depth -= 1;
+                if depth == 0 {
+                    return Some(i);
+                }
+            }
+            _ => {}
+        }
+    }
+    None
+}
+
+fn reserved_reason(name: &str) -> Option<&'static str> {
+    let lower = name.to_ascii_lowercase();
+    if lower == "vdd" || lower == "vss" {
+        return Some("supply net");
+    }
+    for prefix in ["nj", "pj", "n", "p"] {
+        if let Some(rest) = lower.strip_prefix(prefix) {
+            if !rest.is_empty() && rest.bytes().all(|b| b.is_ascii_digit()) {
+                return Some("internal diffusion node names n<k>, p<k>, nj<k>, pj<k> are generated");
+            }
+        }
+    }
+    None
+}
+
+/// Name rules shared by [`parse`] (with columns) and [`networks`] (columns 0).
+fn check_names(output: &(String, usize), inverted: bool, inputs: &[(String, usize)]) -> Result<(), ExprError> {
+    if let Some(why) = reserved_reason(&output.0) {
+        return Err(ExprError::ReservedName { name: output.0.clone(), col: output.1, why });
+    }
+    let stage = format!("{}_n", output.0);
+    let mut seen: HashMap<String, usize> = HashMap::new();
+    for (name, col) in inputs {
+        if let Some(why) = reserved_reason(name) {
+            return Err(ExprError::ReservedName { name: name.clone(), col: *col, why });
+        }
+        if name.eq_ignore_ascii_case(&output.0) {
+            return Err(ExprError::InputIsOutput { name: name.clone(), col: *col });
+        }
+        if !inverted && name.eq_ignore_ascii_case(&stage) {
+            return Err(ExprError::ReservedName {
+                name: name.clone(),
+                col: *col,
+                why: "internal net between the inverting stage and the output inverter of a non-inverted expression",
+            });
+        }
+        if let Some(&first_col) = seen.get(&name.to_ascii_lowercase()) {
+            return Err(ExprError::DuplicateInput { name: name.clone(), first_col, col: *col });
+        }
+        seen.insert(name.to_ascii_lowercase(), *col);
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Networks
+// ---------------------------------------------------------------------------
+
+fn collect_inputs(node: &Node, out: &mut Vec<String>) {
+    match node {
+        Node::Input(n) => out.push(n.clone()),
+        Node::And(v) | Node::Or(v) => v.iter().for_each(|c| collect_inputs(c, out)),
+    }
+}
+
+/// Is `node` a series connection on side `kind`? (NMOS: AND; PMOS: OR.)
+fn is_series(node: &Node, kind: Kind) -> bool {
+    matches!((node, kind), (Node::And(_), Kind::N) | (Node::Or(_), Kind::P))
+}
+
+/// Number of devices touching the upper / lower terminal of the sub-network.
+fn term_count(node: &Node, kind: Kind) -> (usize, usize) {
+    match node {
+        Node::Input(_) => (1, 1),
+        Node::And(v) | Node::Or(v) => {
+            if is_series(node, kind) {
+                (term_count(&v[0], kind).0, term_count(&v[v.len() - 1], kind).1)
+            } else {
+                v.iter().map(|c| term_count(c, kind)).fold((0, 0), |a, b| (a.0 + b.0, a.1 + b.1))
+            }
+        }
+    }
+}
+
+#[derive(Default)]
+struct Builder {
+    devices: Vec<Device>,
+    count_n: usize,
+    count_p: usize,
+    series_n: usize,
+    series_p: usize,
+    junction_n: usize,
+    junction_p: usize,
+    internal: Vec<String>,
+}
+
+impl Builder {
+    /// `upper`: output side (NMOS) / VDD side (PMOS); `lower`: VSS side
+    /// (NMOS) / output side (PMOS).
+    fn device(&mut self, kind: Kind, gate: &str, upper: &str, lower: &str) {
+        let (name, source, drain) = match kind {
+            Kind::N => {
+                self.count_n += 1;
+                (format!("MN{}", self.count_n - 1), lower, upper)
+            }
+            Kind::P => {
+                self.count_p += 1;
+                (format!("MP{}", self.count_p - 1), upper, lower)
+            }
+        };
+        self.devices.push(Device {
+            name,
+            kind,
+            gate: gate.to_string(),
+            source: source.to_string(),
+            drain: drain.to_string(),
+        });
+    }
+
+    fn new_node(&mut self, kind: Kind, degree: usize) -> String {
+        let name = match (kind, degree == 2) {
+            (Kind::N, true) => {
+                self.series_n += 1;
+                format!("n{}", self.series_n)
+            }
+            (Kind::N, false) => {
+                self.junction_n += 1;
+                format!("nj{}", self.junction_n)
+            }
+            (Kind::P, true) => {
+                self.series_p += 1;
+                format!("p{}", self.series_p)
+            }
+            (Kind::P, false) => {
+                self.junction_p += 1;
+                format!("pj{}", self.junction_p)
+            }
+        };
+        self.internal.push(name.clone());
+        name
+    }
+
+    fn build(&mut self, node: &Node, kind: Kind, upper: &str, lower: &str) {
+        match node {
+            Node::Input(g) => self.device(kind, g, upper, lower),
+            Node::And(v) | Node::Or(v) => {
+                assert!(!v.is_empty(), "networks(): empty AND/OR group");
+                if is_series(node, kind) {
+                    let mut up = upper.to_string();
+                    for (i, c) in v.iter().enumerate() {
+                        let low = if i + 1 == v.len() {
+                            lower.to_string()
+                        } else {
+                            let degree = term_count(c, kind).1 + term_count(&v[i + 1], kind).0;
+                            self.new_node(kind, degree)
+                        };
+                        self.build(c, kind, &up, &low);
+                        up = low;
+                    }
+                } else {
+                    for c in v {
+                        self.build(c, kind, upper, lower);
+                    }
+                }
+            }
+        }
+    }
+}
+
+/// Build the transistor networks of an expression.
+///
+/// Panics if the expression breaks the name rules [`parse`] enforces
+/// (repeated input, input named like the output, reserved names), since the
+/// resulting netlist would silently short nets.
+pub fn networks(expr: &Expression) -> Network {
+    let mut inputs = Vec::new();
+    collect_inputs(&expr.tree, &mut inputs);
+    let named: Vec<(String, usize)> = inputs.iter().map(|n| (n.clone(), 0)).collect();
+    if let Err(e) = check_names(&(expr.output.clone(), 0), expr.inverted, &named) {
+        panic!("networks(): invalid expression `{}`: {}", expr, e);
+    }
+    let mut b = Builder::default();
+    let stage_out = if expr.inverted { expr.output.clone() } else { format!("{}_n", expr.output) };
+    if !expr.inverted {
+        b.internal.push(stage_out.clone());
+    }
+    b.build(&expr.tree, Kind::N, &stage_out, VSS);
+    b.build(&expr.tree, Kind::P, VDD, &stage_out);
+    if !expr.inverted {
+        b.device(Kind::N, &stage_out, &expr.output, VSS);
+        b.device(Kind::P, &stage_out, VDD, &expr.output);
+    }
+    let mut devices = b.devices;
+    devices.sort_by_key(|d| d.kind); // stable: NMOS first, creation order kept
+    Network { devices, inputs, output: expr.output.clone(), internal: b.internal }
+}
+
+// ---------------------------------------------------------------------------
+// Gate order (Euler trails)
+// ---------------------------------------------------------------------------
+
+type Ends = (u16, u16);
+
+#[derive(Clone, Copy, Debug)]
+struct Move {
+    brk: bool,
+    start: Ends,
+    end: Ends,
+}
+
+struct Problem {
+    gates: Vec<String>,
+    n_term: Vec<Ends>,
+    p_term: Vec<Ends>,
+    n_names: Vec<String>,
+    p_names: Vec<String>,
+    n_rank: Vec<usize>,
+    p_rank: Vec<usize>,
+}
+
+fn other(term: Ends, x: u16) -> Option<u16> {
+    if term.0 == x {
+        Some(term.1)
+    } else if term.1 == x {
+        Some(term.0)
+    } else {
+        None
+    }
+}
+
+impl Problem {
+    fn new(net: &Network) -> Result<Problem, ExprError> {
+        let mut gates: Vec<String> = Vec::new();
+        for i in &net.inputs {
+            if !net.devices.iter().any(|d| &d.gate == i) {
+                return Err(ExprError::BadNetwork(format!("input `{}` drives no device", i)));
+            }
+            if !gates.contains(i) {
+                gates.push(i.clone());
+            }
+        }
+        for d in &net.devices {
+            if !gates.contains(&d.gate) {
+                gates.push(d.gate.clone());
+            }
+        }
+        if gates.len() > 63 {
+            return Err(ExprError::BadNetwork(format!("{} gate signals, at most 63 supported", gates.len())));
+        }
+        // Rank for deterministic tie-breaks: supplies, output, internal nets, rest.
+        let mut rank_of: HashMap<&str, usize> = HashMap::new();
+        for n in [VSS, VDD, net.output.as_str()].into_iter().chain(net.internal.iter().map(|s| s.as_str())) {
+            let r = rank_of.len();
+            rank_of.entry(n).or_insert(r);
+        }
+        for d in &net.devices {
+            for n in [d.source.as_str(), d.drain.as_str()] {
+                let r = rank_of.len();
+                rank_of.entry(n).or_insert(r);
+            }
+        }
+        let mut pb = Problem {
+            gates: Vec::new(),
+            n_term: Vec::new(),
+            p_term: Vec::new(),
+            n_names: Vec::new(),
+            p_names: Vec::new(),
+            n_rank: Vec::new(),
+            p_rank: Vec::new(),
+        };
+        for g in &gates {
+            let mut term = [None, None];
+            for (slot, kind) in [(0, Kind::N), (1, Kind::P)] {
+                let devs: Vec<&Device> = net.devices.iter().filter(|d| &d.gate == g && d.kind == kind).collect();
+                if devs.len() != 1 {
+                    return Err(ExprError::BadNetwork(format!(
+                        "gate `{}` drives {} {:?}MOS devices; exactly one NMOS and one PMOS per gate signal are required",
+                        g,
+                        devs.len(),
+                        kind
+                    )));
+                }
+                let (names, ranks) = match kind {
+                    Kind::N => (&mut pb.n_names, &mut pb.n_rank),
+                    Kind::P => (&mut pb.p_names, &mut pb.p_rank),
+                };
+                let mut idx = |n: &String| -> u16 {
+                    match names.iter().position(|x| x == n) {
+                        Some(i) => i as u16,
+                        None => {
+                            names.push(n.clone());
+                            ranks.push(rank_of[n.as_str()]);
+                            (names.len() - 1) as u16
+                        }
+                    }
+                };
+                term[slot] = Some((idx(&devs[0].source), idx(&devs[0].drain)));
+            }
+            pb.n_term.push(term[0].unwrap());
+            pb.p_term.push(term[1].unwrap());
+        }
+        pb.gates = gates;
+        Ok(pb)
+    }
+
+    /// Ways to place gate `g` after run ends `ends` (None: nothing placed
+    /// yet), in preference order: continue the run, then start a new run
+    /// (diffusion break) with the lowest-ranked left columns first.
+    fn moves(&self, g: usize, ends: Option<Ends>) -> Vec<Move> {
+        let (nt, pt) = (self.n_term[g], self.p_term[g]);
+        let mut out = Vec::new();
+        if let Some((ne, pe)) = ends {
+            if let (Some(n2), Some(p2)) = (other(nt, ne), other(pt, pe)) {
+                out.push(Move { brk: false, start: (ne, pe), end: (n2, p2) });
+            }
+        }
+        let mut breaks = Vec::new();
+        for x in [nt.0, nt.1] {
+            for y in [pt.0, pt.1] {
+                let m = Move { brk: true, start: (x, y), end: (other(nt, x).unwrap(), other(pt, y).unwrap()) };
+                if !breaks.iter().any(|b: &Move| b.start == m.start) {
+                    breaks.push(m);
+                }
+            }
+        }
+        breaks.sort_by_key(|m| (self.n_rank[m.start.0 as usize], self.p_rank[m.start.1 as usize]));
+        out.extend(breaks);
+        out
+    }
+
+    fn code(&self, ends: Option<Ends>) -> u32 {
+        match ends {
+            None => 0,
+            Some((n, p)) => 1 + n as u32 * self.p_names.len() as u32 + p as u32,
+        }
+    }
+}
+
+struct Search<'a> {
+    pb: &'a Problem,
+    full: u64,
+    memo: HashMap<(u64, u32), u8>,
+    seq_memo: HashMap<(usize, u32), u8>,
+    evaluated: usize,
+    limit: usize,
+}
+
+impl<'a> Search<'a> {
+    fn tick(&mut self) -> Result<(), ExprError> {
+        self.evaluated += 1;
+        if self.evaluated > self.limit {
+            Err(ExprError::SearchLimit { limit: self.limit })
+        } else {
+            Ok(())
+        }
+    }
+
+    /// Fewest additional runs needed to place every gate not in `mask`, in any
+    /// order, given the current run ends.
+    fn best(&mut self, mask: u64, ends: Option<Ends>) -> Result<u8, ExprError> {
+        if mask == self.full {
+            return Ok(0);
+        }
+        let pb = self.pb;
+        let key = (mask, pb.code(ends));
+        if let Some(&v) = self.memo.get(&key) {
+            return Ok(v);
+        }
+        self.tick()?;
+        let floor = if ends.is_none() { 1 } else { 0 };
+        let mut best = u8::MAX;
+        'outer: for g in 0..pb.gates.len() {
+            if mask & (1 << g) != 0 {
+                continue;
+            }
+            for m in pb.moves(g, ends) {
+                let c = m.brk as u8 + self.best(mask | (1 << g), Some(m.end))?;
+                best = best.min(c);
+                if best == floor {
+                    break 'outer;
+                }
+            }
+        }
+        self.memo.insert(key, best);
+        Ok(best)
+    }
+
+    /// Fewest additional runs to place `seq[pos..]` in that order.
+    fn best_seq(&mut self, seq: &[usize], pos: usize, ends: Option<Ends>) -> Result<u8, ExprError> {
+        if pos == seq.len() {
+            return Ok(0);
+        }
+        let pb = self.pb;
+        let key = (pos, pb.code(ends));
+        if let Some(&v) = self.seq_memo.get(&key) {
+            return Ok(v);
+        }
+        self.tick()?;
+        let mut best = u8::MAX;
+        for m in pb.moves(seq[pos], ends) {
+            best = best.min(m.brk as u8 + self.best_seq(seq, pos + 1, Some(m.end))?);
+        }
+        self.seq_memo.insert(key, best);
+        Ok(best)
+    }
+}
+
+/// Gate order by common Euler trails, with the default search bound.
+///
+/// Result: the fewest runs (diffusion breaks + 1); among those the
+/// lexicographically smallest gate sequence (gates ranked by input order,
+/// internal gate nets such as `OUT_n` last); for that sequence, runs as long as
+/// possible from the left, and at each run start the left diffusion columns
+/// with the lowest-ranked nets (VSS/VDD, then the output, then internal nets).
+/// The search is exhaustive (dynamic programming over placed-gate subsets and
+/// run ends); if it needs more than the bound of states it returns
+/// [`ExprError::SearchLimit`] instead of a guess.
+pub fn order(net: &Network) -> Result<Layout, ExprError> {
+    order_with_limit(net, DEFAULT_SEARCH_LIMIT)
+}
+
+/// [`order`] with an explicit bound on the number of search states.
+pub fn order_with_limit(net: &Network, limit: usize) -> Result<Layout, ExprError> {
+    let pb = Problem::new(net)?;
+    let k = pb.gates.len();
+    if k == 0 {
+        return Ok(Layout { runs: Vec::new() });
+    }
+    let mut s = Search {
+        pb: &pb,
+        full: (1u64 << k) - 1,
+        memo: HashMap::new(),
+        seq_memo: HashMap::new(),
+        evaluated: 0,
+        limit,
+    };
+    let rmin = s.best(0, None)?;
+
+    // Lexicographically smallest gate sequence achieving `rmin` runs: extend
+    // greedily, keeping the set of reachable (runs used, ends) states.
+    let mut states: Vec<(u8, Option<Ends>)> = vec![(0, None)];
+    let mut mask = 0u64;
+    let mut seq = Vec::with_capacity(k);
+    for _ in 0..k {
+        let mut chosen = None;
+        for g in 0..k {
+            if mask & (1 << g) != 0 {
+                continue;
+            }
+            let mut next: Vec<(u8, Option<Ends>)> = Vec::new();
+            for &(r, e) in &states {
+                for m in pb.moves(g, e) {
+                    let r2 = r + m.brk as u8;
+                    if r2 + s.best(mask | (1 << g), Some(m.end))? <= rmin {
+                        next.push((r2, Some(m.end)));
+                    }
+                }
+            }
+            if !next.is_empty() {
+                next.sort();
+                next.dedup_by(|a, b| a.1 == b.1); // keep fewest runs per ends
+                chosen = Some((g, next));
+                break;
+            }
+        }
+        let (g, next) = chosen.ok_or_else(|| ExprError::BadNetwork("internal error: search lost its path".into()))?;
+        seq.push(g);
+        mask |= 1 << g;
+        states = next;
+    }
+
+    // Realize the sequence: prefer continuing, then lowest-ranked run starts.
+    let mut runs: Vec<Run> = Vec::new();
+    let mut ends = None;
+    let mut used = 0u8;
+    for pos in 0..k {
+        let g = seq[pos];
+        let mut pick = None;
+        for m in pb.moves(g, ends) {
+            if used + m.brk as u8 + s.best_seq(&seq, pos + 1, Some(m.end))? <= rmin {
+                pick = Some(m);
+                break;
+            }
+        }
+        let m = pick.ok_or_else(|| ExprError::BadNetwork("internal error: sequence not realizable".into()))?;
+        if m.brk {
+            used += 1;
+            runs.push(Run {
+                gates: Vec::new(),
+                n_nodes: vec![pb.n_names[m.start.0 as usize].clone()],
+                p_nodes: vec![pb.p_names[m.start.1 as usize].clone()],
+            });
+        }
+        let run = runs.last_mut().unwrap();
+        run.gates.push(pb.gates[g].clone());
+        run.n_nodes.push(pb.n_names[m.end.0 as usize].clone());
+        run.p_nodes.push(pb.p_names[m.end.1 as usize].clone());
+        ends = Some(m.end);
+    }
+    let layout = Layout { runs };
+    validate_layout(net, &layout)?;
+    Ok(layout)
+}
+
+fn is_plain_series_node(net: &str, side: Kind) -> bool {
+    let prefix = match side {
+        Kind::N => 'n',
+        Kind::P => 'p',
+    };
+    match net.strip_prefix(prefix) {
+        Some(rest) => !rest.is_empty() && rest.bytes().all(|b| b.is_ascii_digit()),
+        None => false,
+    }
+}
+
+/// Does diffusion column `index` (0..=gates.len()) of `run` on `side` need a
+/// contact? Not needed only for a plain internal series node (named `n<k>` /
+/// `p<k>` by [`networks`], which touches exactly two devices of that side)
+/// that sits between two gates of this run and appears in no other column of
+/// the run, i.e. both of its devices are adjacent to this column and share
+/// the diffusion. Run ends, supplies, the output, `OUT_n` and junction nodes
+/// (`nj<k>`, `pj<k>`, more than two devices) are always contacted.
+///
+/// Panics if `index > run.gates.len()`.
+pub fn contacted(run: &Run, side: Kind, index: usize) -> bool {
+    let nodes = match side {
+        Kind::N => &run.n_nodes,
+        Kind::P => &run.p_nodes,
+    };
+    assert!(index < nodes.len(), "contacted(): column {} out of range 0..{}", index, nodes.len());
+    if index == 0 || index + 1 == nodes.len() {
+        return true;
+    }
+    let net = &nodes[index];
+    if !is_plain_series_node(net, side) {
+        return true;
+    }
+    nodes.iter().filter(|x| *x == net).count() != 1
+}
+
+/// Check that `layout` places every device of `net` exactly once: in each run,
+/// `(n_nodes[i], gates[i], n_nodes[i+1])` must be an NMOS device (either
+/// orientation) not used elsewhere, likewise for PMOS, and no device may be
+/// left over.
+pub fn validate_layout(net: &Network, layout: &Layout) -> Result<(), ExprError> {
+    let bad = |m: String| Err(ExprError::BadLayout(m));
+    let mut used = vec![false; net.devices.len()];
+    for (r, run) in layout.runs.iter().enumerate() {
+        if run.gates.is_empty() {
+            return bad(format!("run {} has no gates", r));
+        }
+        for (side, nodes) in [(Kind::N, &run.n_nodes), (Kind::P, &run.p_nodes)] {
+            if nodes.len() != run.gates.len() + 1 {
+                return bad(format!(
+                    "run {}: {} {:?} diffusion nets for {} gates (need {})",
+                    r,
+                    nodes.len(),
+                    side,
+                    run.gates.len(),
+                    run.gates.len() + 1
+                ));
+            }
+            for (i, g) in run.gates.iter().enumerate() {
+                let (a, b) = (&nodes[i], &nodes[i + 1]);
+                let hit = net.devices.iter().enumerate().position(|(j, d)| {
+                    !used[j]
+                        && d.kind == side
+                        && &d.gate == g
+                        && ((&d.source == a && &d.drain == b) || (&d.source == b && &d.drain == a))
+                });
+                match hit {
+                    Some(j) => used[j] = true,
+                    None => {
+                        return bad(format!(
+                            "run {} gate {} `{}`: no unused {:?}MOS device between `{}` and `{}`",
+                            r, i, g, side, a, b
+                        ))
+                    }
+                }
+            }
+        }
+    }
+    if let Some(j) = used.iter().position(|u| !u) {
+        let d = &net.devices[j];
+        return bad(format!("device {} (gate `{}`) is not placed", d.name, d.gate));
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inp(n: &str) -> Node {
+        Node::Input(n.to_string())
+    }
+
+    fn layout_of(line: &str) -> (Network, Layout) {
+        let net = networks(&parse(line).unwrap());
+        let lay = order(&net).unwrap();
+        validate_layout(&net, &lay).unwrap();
+        check_contacts(&net, &lay);
+        (net, lay)
+    }
+
+    /// Every column `contacted` leaves uncontacted must be a net touched by
+    /// exactly two devices of that side, the two gates next to the column.
+    fn check_contacts(net: &Network, lay: &Layout) {
+        for run in &lay.runs {
+            for (side, nodes) in [(Kind::N, &run.n_nodes), (Kind::P, &run.p_nodes)] {
+                for (i, net_name) in nodes.iter().enumerate() {
+                    if contacted(run, side, i) {
+                        continue;
+                    }
+                    let touching: Vec<&Device> = net
+                        .devices
+                        .iter()
+                        .filter(|d| d.kind == side && (&d.source == net_name || &d.drain == net_name))
+                        .collect();
+                    assert_eq!(touching.len(), 2, "{} touches {:?}", net_name, touching);
+                    let mut gates: Vec<&String> = touching.iter().map(|d| &d.gate).collect();
+                    let mut adjacent = vec![&run.gates[i - 1], &run.gates[i]];
+                    gates.sort();
+                    adjacent.sort();
+                    assert_eq!(gates, adjacent);
+                }
+            }
+        }
+    }
+
+    /// Independent brute force: for every permutation of the gates (in rank
+    /// order) compute the fewest runs with a state-set walk over net names.
+    /// Returns (fewest runs, first permutation achieving it).
+    fn brute_force(net: &Network) -> (usize, Vec<String>) {
+        let mut gates: Vec<String> = net.inputs.clone();
+        for d in &net.devices {
+            if !gates.contains(&d.gate) {
+                gates.push(d.gate.clone());
+            }
+        }
+        let dev = |g: &str, k: Kind| {
+            let d = net.devices.iter().find(|d| d.gate == g && d.kind == k).unwrap();
+            (d.source.clone(), d.drain.clone())
+        };
+        let oth = |t: &(String, String), x: &str| {
+            if t.0 == x {
+                Some(t.1.clone())
+            } else if t.1 == x {
+                Some(t.0.clone())
+            } else {
+                None
+            }
+        };
+        fn perms(items: &[usize], out: &mut Vec<Vec<usize>>, cur: &mut Vec<usize>) {
+            if cur.len() == items.len() {
+                out.push(cur.clone());
+                return;
+            }
+            for &i in items {
+                if !cur.contains(&i) {
+                    cur.push(i);
+                    perms(items, out, cur);
+                    cur.pop();
+                }
+            }
+        }
+        let mut all = Vec::new();
+        perms(&(0..gates.len()).collect::<Vec<_>>(), &mut all, &mut Vec::new());
+        let mut best: Option<(usize, Vec<String>)> = None;
+        for p in all {
+            let mut states: Vec<(usize, Option<(String, String)>)> = vec![(0, None)];
+            for &g in &p {
+                let (nt, pt) = (dev(&gates[g], Kind::N), dev(&gates[g], Kind::P));
+                let mut next = Vec::new();
+                for (r, e) in &states {
+                    if let Some((ne, pe)) = e {
+                        if let (Some(a), Some(b)) = (oth(&nt, ne), oth(&pt, pe)) {
+                            next.push((*r, Some((a, b))));
+                        }
+                    }
+                    for x in [&nt.0, &nt.1] {
+                        for y in [&pt.0, &pt.1] {
+                            next.push((r + 1, Some((oth(&nt, x).unwrap(), oth(&pt, y).unwrap()))));
+                        }
+                    }
+                }
+                next.sort();
+                next.dedup_by(|a, b| a.1 == b.1);
+                states = next;
+            }
+            let r = states.iter().map(|s| s.0).min().unwrap();
+            if best.as_ref().is_none_or(|b| r < b.0) {
+                best = Some((r, p.iter().map(|&g| gates[g].clone()).collect()));
+            }
+        }
+        best.unwrap()
+    }
+
+    fn check_optimal(line: &str) -> Layout {
+        let (net, lay) = layout_of(line);
+        let (r, seq) = brute_force(&net);
+        assert_eq!(lay.runs.len(), r, "{}: run count", line);
+        assert_eq!(lay.gate_sequence(), seq, "{}: lexicographic choice", line);
+        lay
+    }
+
+    #[test]
+    fn parse_good() {
+        let e = parse("Y=~(A&B&C&D);").unwrap();
+        assert_eq!(
+            e,
+            Expression {
+                output: "Y".into(),
+                inverted: true,
+                tree: Node::And(vec![inp("A"), inp("B"), inp("C"), inp("D")])
+            }
+        );
+        let e = parse("Andor=A&(B|C);").unwrap();
+        assert!(!e.inverted);
+        assert_eq!(e.tree, Node::And(vec![inp("A"), Node::Or(vec![inp("B"), inp("C")])]));
+        let e = parse("  Y = ~ ( ( A & B ) | C ) ;  ").unwrap();
+        assert_eq!(e.tree, Node::Or(vec![Node::And(vec![inp("A"), inp("B")]), inp("C")]));
+        // & binds tighter than |.
+        assert_eq!(parse("Y=~(A&B|C);").unwrap(), parse("Y=~((A&B)|C);").unwrap());
+        // Flattening and redundant parentheses.
+        assert_eq!(parse("Y=~(((A&B))&(C&D));").unwrap(), parse("Y=~(A&B&C&D);").unwrap());
+        assert_eq!(parse("Y=~A;").unwrap().tree, inp("A"));
+        assert_eq!(parse("out_1=~(in_a|B2);").unwrap().output, "out_1");
+        // Display round trip.
+        for s in ["Y=~(A&B&C&D);", "Andor=A&(B|C);", "Y=~((A&B)|C);", "Y=~((A|B)&(C|D));", "Y=~A;", "Z=A;"] {
+            assert_eq!(parse(s).unwrap().to_string(), s);
+        }
+    }
+
+    #[test]
+    fn parse_errors() {
+        use ExprError::*;
+        let e = |s: &str| parse(s).unwrap_err();
+        assert_eq!(e("Y~(A&B);"), NoEquals);
+        assert_eq!(e("Y=~(A&B)"), NoSemicolon { col: 9 });
+        assert_eq!(e("Y=~(A&B;"), UnclosedOpen { col: 4 });
+        assert_eq!(e("Y=~((A&B);"), UnclosedOpen { col: 4 });
+        assert_eq!(e("Y=~(A&B));"), UnmatchedClose { col: 9 });
+        assert_eq!(e("Y=A)&(B;"), UnmatchedClose { col: 4 });
+        assert_eq!(e("Y=~(A^B);"), UnknownChar { col: 6, ch: '^' });
+        assert_eq!(e("Y=!(A&B);"), UnknownChar { col: 3, ch: '!' });
+        assert_eq!(e("Y=;"), EmptyRight { col: 3 });
+        assert_eq!(e("Y= ~ ;"), EmptyRight { col: 6 });
+        assert_eq!(e("Y=~(A&Y);"), InputIsOutput { name: "Y".into(), col: 7 });
+        assert_eq!(e("Y=~(A&~B);"), MisplacedNot { col: 7 });
+        assert_eq!(e("Y=(~A);"), MisplacedNot { col: 4 });
+        assert_eq!(e("~Y=A;"), MisplacedNot { col: 1 });
+        assert_eq!(e("Y=~~A;"), MisplacedNot { col: 4 });
+        assert_eq!(e("Y=~A&B;"), NotScope { col: 3 });
+        assert_eq!(e("Y=~(A)&(B);"), NotScope { col: 3 });
+        assert_eq!(e("Y=~(A&B&A);"), DuplicateInput { name: "A".into(), first_col: 5, col: 9 });
+        assert_eq!(e("Y=~(a&A);"), DuplicateInput { name: "A".into(), first_col: 5, col: 7 });
+        assert_eq!(e("Y=~(A&B); C"), TextAfterSemicolon { col: 11 });
+        assert_eq!(e("=A;"), MissingOutput { col: 1 });
+        assert!(matches!(e("Y=A&&B;"), Unexpected { col: 5, .. }));
+        assert!(matches!(e("Y=~();"), Unexpected { col: 5, .. }));
+        assert!(matches!(e("Y=~(A B);"), Unexpected { col: 7, .. }));
+        assert!(matches!(e("Y=A&;"), Unexpected { col: 5, .. }));
+        assert!(matches!(e("Y Z=A;"), Unexpected { col: 3, .. }));
+        assert!(matches!(e("Y=A=B;"), Unexpected { col: 4, .. }));
+        assert!(matches!(e("Y=~(1A&B);"), BadName { col: 5, .. }));
+        assert!(matches!(e("Y=~(VDD&B);"), ReservedName { col: 5, .. }));
+        assert!(matches!(e("Y=~(n1&B);"), ReservedName { col: 5, .. }));
+        assert!(matches!(e("Y=A&Y_n;"), ReservedName { col: 5, .. }));
+        assert!(parse("Y=~(A&Y_n);").is_ok()); // no internal net when inverted
+        // Messages name the column and the reason.
+        assert!(e("Y=~(A^B);").to_string().contains("column 6"));
+        assert!(e("Y=~(A&B&A);").to_string().contains("appears twice"));
+        assert!(e("Y=~(A&~B);").to_string().contains("only allowed right after `=`"));
+    }
+
+    #[test]
+    fn nand4_networks() {
+        let net = networks(&parse("Y=~(A&B&C&D);").unwrap());
+        assert_eq!(net.inputs, ["A", "B", "C", "D"]);
+        assert_eq!(net.internal, ["n1", "n2", "n3"]);
+        let nmos: Vec<&Device> = net.devices.iter().filter(|d| d.kind == Kind::N).collect();
+        let pmos: Vec<&Device> = net.devices.iter().filter(|d| d.kind == Kind::P).collect();
+        assert_eq!(nmos.len(), 4);
+        assert_eq!(pmos.len(), 4);
+        // Series chain Y -A- n1 -B- n2 -C- n3 -D- VSS (drain up, source down).
+        let chain = ["Y", "n1", "n2", "n3", "VSS"];
+        for (i, d) in nmos.iter().enumerate() {
+            assert_eq!(d.name, format!("MN{}", i));
+            assert_eq!((d.drain.as_str(), d.source.as_str()), (chain[i], chain[i + 1]));
+        }
+        for (i, d) in pmos.iter().enumerate() {
+            assert_eq!(d.name, format!("MP{}", i));
+            assert_eq!((d.source.as_str(), d.drain.as_str()), ("VDD", "Y"));
+        }
+    }
+
+    #[test]
+    fn nand4_order() {
+        let lay = check_optimal("Y=~(A&B&C&D);");
+        assert_eq!(lay.runs.len(), 1);
+        let run = &lay.runs[0];
+        assert_eq!(run.gates, ["A", "B", "C", "D"]);
+        assert_eq!(run.n_nodes, ["Y", "n1", "n2", "n3", "VSS"]);
+        assert_eq!(run.p_nodes, ["VDD", "Y", "VDD", "Y", "VDD"]);
+        let n: Vec<bool> = (0..5).map(|i| contacted(run, Kind::N, i)).collect();
+        let p: Vec<bool> = (0..5).map(|i| contacted(run, Kind::P, i)).collect();
+        assert_eq!(n, [true, false, false, false, true]);
+        assert_eq!(p, [true; 5]);
+    }
+
+    #[test]
+    fn small_gates_one_run() {
+        for line in [
+            "Y=~(A|B);",
+            "Y=~((A&B)|C);",
+            "Y=~((A|B)&(C|D));",
+            "Y=~((A&B)|(C&D));",
+            "Y=~(A&(B|C));",
+            "Y=~((A|B)&C);",
+            "Y=~((A&B)|C|D);",
+            "Y=~A;",
+        ] {
+            let lay = check_optimal(line);
+            assert_eq!(lay.runs.len(), 1, "{}", line);
+        }
+        let lay = check_optimal("Y=~(A|B);");
+        let run = &lay.runs[0];
+        assert_eq!(run.n_nodes, ["VSS", "Y", "VSS"]);
+        assert_eq!(run.p_nodes, ["VDD", "p1", "Y"]);
+        assert!(!contacted(run, Kind::P, 1));
+    }
+
+    #[test]
+    fn junction_nodes_stay_contacted() {
+        // NMOS: Y -(A||B)- nj1 -C- VSS; nj1 meets three devices.
+        let net = networks(&parse("Y=~((A|B)&C);").unwrap());
+        assert_eq!(net.internal, ["nj1", "p1"]);
+        let lay = check_optimal("Y=~((A|B)&C);");
+        for run in &lay.runs {
+            for i in 0..run.n_nodes.len() {
+                if run.n_nodes[i] == "nj1" {
+                    assert!(contacted(run, Kind::N, i));
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn andor_two_stage() {
+        let net = networks(&parse("Andor=A&(B|C);").unwrap());
+        assert_eq!(net.inputs, ["A", "B", "C"]);
+        assert_eq!(net.internal[0], "Andor_n");
+        let inv_n = net.devices.iter().find(|d| d.kind == Kind::N && d.gate == "Andor_n").unwrap();
+        assert_eq!((inv_n.drain.as_str(), inv_n.source.as_str()), ("Andor", "VSS"));
+        let inv_p = net.devices.iter().find(|d| d.kind == Kind::P && d.gate == "Andor_n").unwrap();
+        assert_eq!((inv_p.source.as_str(), inv_p.drain.as_str()), ("VDD", "Andor"));
+        assert_eq!(net.devices.len(), 8);
+        // The NMOS graph has four odd-degree nets (Andor, VSS, nj1, Andor_n),
+        // so no single Euler trail exists: two runs are needed.
+        let lay = check_optimal("Andor=A&(B|C);");
+        assert_eq!(lay.runs.len(), 2);
+        assert_eq!(lay.gate_sequence().len(), 4);
+        // A single inverting stage that needs a diffusion break: both graphs
+        // have an Euler trail, but no trail order is common to both.
+        let lay = check_optimal("Y=~(A&(B|C)&(D|E));");
+        assert_eq!(lay.runs.len(), 2);
+        check_optimal("Y=~(A|(B&C)|(D&E));");
+        // Non-inverted buffer: two inverters.
+        let lay = check_optimal("Z=A;");
+        assert_eq!(lay.gate_sequence(), ["A", "Z_n"]);
+    }
+
+    #[test]
+    fn larger_gates_are_optimal() {
+        for line in [
+            "Y=~((A&B)|(C&D)|(E&F));",
+            "Y=~((A|B)&(C|D)&(E|F));",
+            "Y=~((A&B&C)|(D&E));",
+            "Y=~(((A|B)&C)|D);",
+            "Y=~((A|(B&C))&(D|E));",
+            "Y=~((A&B)|(C&D)|E|F);",
+            "Y=A|B;",
+            "Y=(A&B)|(C&D);",
+        ] {
+            check_optimal(line);
+        }
+    }
+
+    #[test]
+    fn validate_rejects_corruption() {
+        let (net, lay) = layout_of("Y=~((A&B)|C);");
+        let mut bad = lay.clone();
+        bad.runs[0].n_nodes.swap(0, 1);
+        assert!(validate_layout(&net, &bad).is_err());
+        let mut bad = lay.clone();
+        bad.runs[0].gates.swap(0, 1);
+        assert!(validate_layout(&net, &bad).is_err());
+        let mut bad = lay.clone();
+        bad.runs[0].gates.pop();
+        bad.runs[0].n_nodes.pop();
+        bad.runs[0].p_nodes.pop();
+        assert!(matches!(validate_layout(&net, &bad), Err(ExprError::BadLayout(m)) if m.contains("not placed")));
+        let mut bad = lay.clone();
+        bad.runs.push(lay.runs[0].clone()); // every device twice
+        assert!(validate_layout(&net, &bad).is_err());
+        let mut bad = lay.clone();
+        bad.runs[0].p_nodes.push("VDD".into());
+        assert!(validate_layout(&net, &bad).is_err());
+    }
+
+    #[test]
+    fn search_bound_is_an_error() {
+        let net = networks(&parse("Y=~((A&B)|(C&D)|(E&F));").unwrap());
+        assert_eq!(order_with_limit(&net, 3), Err(ExprError::SearchLimit { limit: 3 }));
+        // Two devices on one gate is not an orderable network.
+        let mut bad = net.clone();
+        let mut extra = bad.devices[0].clone();
+        extra.name = "MNX".into();
+        bad.devices.push(extra);
+        assert!(matches!(order(&bad), Err(ExprError::BadNetwork(_))));
+    }
+}

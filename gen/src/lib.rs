@@ -1,2 +1,9 @@
-pub mod expr;
+pub mod cell;
 pub mod check;
+pub mod draw;
+pub mod expr;
+pub mod front;
+pub mod geom;
+pub mod model;
+pub mod rules;
+pub mod template;

@@ -1,0 +1,225 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
+    LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+};
+
+use crate::model::{Model, Role, VDD, VSS};
+use crate::template::{grid, Template};
+
+/// A finished rectangle in nm.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Drawn {
+    pub layer: &'static str,
+    pub net: Option<String>,
+    pub rect: [i64; 4],
+    pub role: Role,
+}
+
+pub struct Layout {
+    pub name: String,
+    pub width_nm: i64,
+    pub height_nm: i64,
+    pub shapes: Vec<Drawn>,
+    pub labels: Vec<(String, i64, i64)>,
+}
+
+/// Turns a checked assignment into rectangles, adding the fixed parts of the template.
+pub fn realise(model: &Model, values: &BTreeMap<String, i64>, template: &Template) -> Result<Layout, String> {
+    let nm = (model.grid_um * 1000.0).round() as i64;
+    let scale = |r: [i64; 4]| [r[0] * nm, r[1] * nm, r[2] * nm, r[3] * nm];
+    let mut shapes = Vec::new();
+    for shape in &model.shapes {
+        let rect = shape.rect.eval(values)?;
+        if rect[0] >= rect[2] || rect[1] >= rect[3] {
+            return Err(format!("{}: empty {} shape {:?}", model.name, shape.layer, rect));
+        }
+        match &shape.role {
+            Role::ContactStack { count, pitch } => {
+                let count = *values.get(count).ok_or_else(|| format!("no value for {count}"))?;
+                let size = rect[2] - rect[0];
+                for i in 0..count {
+                    let y = rect[1] + i * pitch;
+                    shapes.push(Drawn {
+                        layer: "Cont",
+                        net: shape.net.clone(),
+                        rect: scale([rect[0], y, rect[2], y + size]),
+                        role: Role::Plain,
+                    });
+                }
+            }
+            role => shapes.push(Drawn { layer: shape.layer, net: shape.net.clone(), rect: scale(rect), role: role.clone() }),
+        }
+    }
+    let width = model.width.eval(values)? * nm;
+    let height = model.height * nm;
+    let um = |value: f64, what: &str| grid(value, 0.001, what);
+
+    // Ties under the rails, implants and wells, as on the kit's rows
+    let tie = um(template.ties.activ_half, "ties.activ_half")?;
+    let cont = um(template.ties.contact_offset, "ties.contact_offset")?;
+    let site = um(template.site.width, "site.width")?;
+    let cont_half = shapes.iter().find(|s| s.layer == "Cont").map(|s| (s.rect[2] - s.rect[0]) / 2).unwrap_or(80);
+    for (net, y) in [(VSS, 0), (VDD, height)] {
+        shapes.push(Drawn { layer: "Activ", net: Some(net.into()), rect: [0, y - tie, width, y + tie], role: Role::Plain });
+        let mut x = cont;
+        while x + cont_half <= width {
+            shapes.push(Drawn {
+                layer: "Cont",
+                net: Some(net.into()),
+                rect: [x - cont_half, y - cont_half, x + cont_half, y + cont_half],
+                role: Role::Plain,
+            });
+            x += site;
+        }
+    }
+    let wells = &template.wells;
+    let past = um(wells.psd_past_side, "wells.psd_past_side")?;
+    let tie_psd = um(wells.psd_tie_half, "wells.psd_tie_half")?;
+    shapes.push(Drawn { layer: "pSD", net: None, rect: [-past, -tie_psd, width + past, tie_psd], role: Role::Plain });
+    shapes.push(Drawn {
+        layer: "pSD",
+        net: None,
+        rect: [-past, um(wells.psd_pmos_bottom, "wells.psd_pmos_bottom")?, width + past, um(wells.psd_pmos_top, "wells.psd_pmos_top")?],
+        role: Role::Plain,
+    });
+    let nwell_past = um(wells.nwell_past_side, "wells.nwell_past_side")?;
+    shapes.push(Drawn {
+        layer: "NWell",
+        net: Some(VDD.into()),
+        rect: [
+            -nwell_past,
+            um(wells.nwell_bottom, "wells.nwell_bottom")?,
+            width + nwell_past,
+            height + um(wells.nwell_over_top, "wells.nwell_over_top")?,
+        ],
+        role: Role::Plain,
+    });
+    shapes.push(Drawn { layer: "prBoundary", net: None, rect: [0, 0, width, height], role: Role::Plain });
+
+    // Pin shapes on every Metal1 piece of a signal net, and the rails of the supplies
+    let pin_nets: Vec<&str> = model.pins.iter().map(|p| p.name.as_str()).collect();
+    let mut pin_shapes = Vec::new();
+    for shape in &shapes {
+        if shape.layer != "Metal1" {
+            continue;
+        }
+        if let Some(net) = &shape.net {
+            let supply = net == VDD || net == VSS;
+            if pin_nets.contains(&net.as_str()) && (!supply || shape.role == Role::Rail) {
+                pin_shapes.push(Drawn { layer: "Metal1_pin", net: Some(net.clone()), rect: shape.rect, role: Role::Plain });
+            }
+        }
+    }
+    shapes.extend(pin_shapes);
+
+    let mut labels = Vec::new();
+    for label in &model.labels {
+        labels.push((label.net.clone(), label.x.eval(values)? * nm, label.y.eval(values)? * nm));
+    }
+    Ok(Layout { name: model.name.clone(), width_nm: width, height_nm: height, shapes, labels })
+}
+
+pub fn write_gds(layout: &Layout, template: &Template, path: &Path) -> Result<(), String> {
+    let mut library = GdsLibrary::new(&layout.name);
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    let mut cell = GdsStruct::new(&layout.name);
+    for shape in &layout.shapes {
+        let (layer, datatype) = template.layer(shape.layer);
+        let [x0, y0, x1, y1] = shape.rect.map(|v| v as i32);
+        cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype,
+            xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+            ..Default::default()
+        }));
+    }
+    let (layer, texttype) = template.layer("Metal1_text");
+    for (net, x, y) in &layout.labels {
+        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: net.clone(),
+            layer,
+            texttype,
+            xy: GdsPoint::new(*x as i32, *y as i32),
+            ..Default::default()
+        }));
+    }
+    library.structs.push(cell);
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    library.save(path).map_err(|e| format!("writing {}: {e:?}", path.display()))
+}
+
+fn decimal(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn rect(r: [i64; 4]) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r[0]), decimal(r[1])), LefPoint::new(decimal(r[2]), decimal(r[3]))))
+}
+
+pub fn write_lef(layout: &Layout, model: &Model, template: &Template, path: &Path) -> Result<(), String> {
+    let mut cell = LefMacro::new(&layout.name);
+    cell.class = Some(LefMacroClass::Core { tp: None });
+    cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
+    cell.size = Some((decimal(layout.width_nm), decimal(layout.height_nm)));
+    cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    cell.site = Some(template.site.name.clone());
+    let metal = |net: &str, rail_only: Option<bool>| -> Vec<LefGeometry> {
+        layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
+            .filter(|s| rail_only.map_or(true, |want| (s.role == Role::Rail) == want))
+            .map(|s| rect(s.rect))
+            .collect()
+    };
+    for pin in &model.pins {
+        let supply = pin.name == VDD || pin.name == VSS;
+        let geometries = metal(&pin.name, if supply { Some(true) } else { None });
+        if geometries.is_empty() {
+            return Err(format!("{}: pin {} has no Metal1", layout.name, pin.name));
+        }
+        let mut lef_pin = LefPin { name: pin.name.clone(), ..Default::default() };
+        lef_pin.direction = Some(match pin.direction {
+            "INPUT" => LefPinDirection::Input,
+            "OUTPUT" => LefPinDirection::Output { tristate: false },
+            _ => LefPinDirection::Inout,
+        });
+        lef_pin.use_ = Some(match pin.usage {
+            "POWER" => LefPinUse::Power,
+            "GROUND" => LefPinUse::Ground,
+            _ => LefPinUse::Signal,
+        });
+        lef_pin.ports = vec![LefPort {
+            class: None,
+            layers: vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries, ..Default::default() }],
+        }];
+        cell.pins.push(lef_pin);
+    }
+    let mut blocked = metal(VDD, Some(false));
+    blocked.extend(metal(VSS, Some(false)));
+    for shape in &layout.shapes {
+        if shape.layer == "Metal1" {
+            if let Some(net) = &shape.net {
+                if !model.pins.iter().any(|p| &p.name == net) {
+                    blocked.push(rect(shape.rect));
+                }
+            }
+        }
+    }
+    if !blocked.is_empty() {
+        cell.obs = vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries: blocked, ..Default::default() }];
+    }
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.macros.push(cell);
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    library.save(path).map_err(|e| format!("writing {}: {e:?}", path.display()))
+}

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Solve one placement model with z3 and write the answer file that the checker reads."""
+
+import argparse
+import os
+import re
+import sys
+import time
+
+import z3
+
+RLIMIT_REASONS = ("resource limit", "max. resource", "canceled")
+
+DECLARATION = re.compile(
+    r"\(\s*declare-(?:const\s+([^\s()|;]+)|fun\s+([^\s()|;]+)\s+\(\s*\))\s+([^\s()|;]+)\s*\)"
+)
+
+
+def declarations(text):
+    """Declared constants as (name, sort), in file order."""
+    text = re.sub(r";[^\n]*", "", text)
+    return [(const or fun, sort) for const, fun, sort in DECLARATION.findall(text)]
+
+
+def constant(name, sort):
+    if sort == "Int":
+        return z3.Int(name)
+    if sort == "Bool":
+        return z3.Bool(name)
+    raise ValueError(f"constant {name} has sort {sort}, only Int and Bool are supported")
+
+
+def value_text(value):
+    if z3.is_true(value):
+        return "true"
+    if z3.is_false(value):
+        return "false"
+    if z3.is_int_value(value):
+        return str(value.as_long())
+    raise ValueError(f"z3 gave no literal value: {value}")
+
+
+def z3_message(error):
+    text = error.value.decode() if isinstance(error.value, bytes) else str(error.value)
+    return " ".join(text.split())
+
+
+def used_count(solver):
+    statistics = solver.statistics()
+    return statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
+
+
+def solve(model_path, rlimit, seed):
+    """Run z3 on one model. Returns the answer lines and the summary fields.
+
+    Objectives are minimized one after another in file order, each by asking a
+    plain solver for a smaller value until it answers unsat, then fixing it.
+    On these placement models that is much faster than z3's Optimize. The
+    resource limit covers the whole run: each check gets what is left of it.
+    """
+    z3.set_param("smt.random_seed", seed)
+    z3.set_param("sat.random_seed", seed)
+    reader = z3.Optimize()
+    reader.from_file(model_path)
+    objectives = list(reader.objectives())
+    solver = z3.Solver()
+    solver.add(reader.assertions())
+
+    start = time.monotonic()
+    status, reason, best = None, None, None
+    for objective in objectives or [None]:
+        value = None
+        solver.push()
+        while True:
+            left = rlimit - used_count(solver)
+            if left <= 0:
+                status, reason = "rlimit", "max. resource limit exceeded"
+                break
+            solver.set("rlimit", left)
+            result = solver.check()
+            if result == z3.sat:
+                best = solver.model()
+                if objective is None:
+                    break
+                value = best.eval(objective, model_completion=True)
+                solver.add(objective < value)
+            elif result == z3.unsat:
+                if best is None:
+                    status = "unsat"
+                break
+            else:
+                reason = " ".join(solver.reason_unknown().split())
+                status = "rlimit" if any(word in reason for word in RLIMIT_REASONS) else "unknown"
+                break
+        solver.pop()
+        if status is not None:
+            break
+        if objective is not None:
+            solver.add(objective == value)
+    seconds = time.monotonic() - start
+    if status is None:
+        status = "sat"
+    used = used_count(solver)
+
+    lines = [f"status {status}"]
+    if reason:
+        lines.append(f"reason {reason}")
+    lines.append(f"rlimit_used {used}")
+    if status == "sat":
+        for index, objective in enumerate(objectives):
+            lines.append(f"objective {index} {value_text(best.eval(objective, model_completion=True))}")
+        with open(model_path, encoding="utf-8") as handle:
+            declared = declarations(handle.read())
+        for name, sort in declared:
+            value = best.eval(constant(name, sort), model_completion=True)
+            lines.append(f"value {name} {value_text(value)}")
+    return lines, status, used, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("model", help="SMT-LIB2 placement model")
+    parser.add_argument("answer", help="answer file to write")
+    parser.add_argument("--rlimit", type=int, default=500000000, help="z3 resource limit (count, not time)")
+    parser.add_argument("--seed", type=int, default=1, help="random seed for z3")
+    args = parser.parse_args(argv)
+
+    # z3 takes an rlimit of 0 as no limit at all, so we refuse it.
+    if args.rlimit <= 0:
+        print(f"solve: --rlimit must be positive, got {args.rlimit}", file=sys.stderr)
+        return 2
+
+    # A stale answer must never be read as the result of this run.
+    if os.path.exists(args.answer):
+        os.remove(args.answer)
+
+    if not os.path.isfile(args.model):
+        print(f"solve: model file {args.model} not found", file=sys.stderr)
+        return 1
+
+    try:
+        lines, status, used, seconds = solve(args.model, args.rlimit, args.seed)
+    except z3.Z3Exception as error:
+        print(f"solve: z3 cannot read {args.model}: {z3_message(error)}", file=sys.stderr)
+        return 1
+    except (OSError, ValueError) as error:
+        print(f"solve: {args.model}: {error}", file=sys.stderr)
+        return 1
+
+    partial = args.answer + ".partial"
+    with open(partial, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+    os.replace(partial, args.answer)
+
+    used_text = "n/a" if used is None else str(used)
+    print(f"solve {args.model}: {status}, rlimit used {used_text}, {seconds:.2f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

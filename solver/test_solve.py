@@ -1,0 +1,117 @@
+import os
+import subprocess
+import sys
+
+SOLVE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "solve.py")
+
+# x is minimized first, which forces y to 10. The other order would give x = 10, y = 0.
+LEX_MODEL = """\
+; two objectives in a fixed order
+(set-logic QF_LIA)
+(set-option :produce-models true)
+(declare-const x Int)
+(declare-fun y () Int)
+(declare-const spare Int)
+(declare-const brk Bool)
+(assert (! (and (<= 0 x) (<= x 10)) :named range_x))
+(assert (! (and (<= 0 y) (<= y 10)) :named range_y))
+(assert (! (>= (+ x y) 10) :named sum))
+(assert (! (=> brk (>= x 5)) :named brk_x))
+(assert (not brk))
+(minimize x)
+(minimize y)
+(check-sat)
+(get-model)
+(get-objectives)
+(exit)
+"""
+
+UNSAT_MODEL = """\
+(set-logic QF_LIA)
+(declare-const x Int)
+(assert (! (<= 5 x) :named low))
+(assert (! (<= x 3) :named high))
+(check-sat)
+"""
+
+
+def run(tmp_path, text, *extra):
+    model = tmp_path / "model.smt2"
+    answer = tmp_path / "answer.txt"
+    if text is not None:
+        model.write_text(text)
+    result = subprocess.run(
+        [sys.executable, SOLVE, str(model), str(answer), *extra],
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    return result, answer
+
+
+def read_answer(path):
+    fields = {"value": {}, "objective": {}}
+    for line in path.read_text().splitlines():
+        keyword, _, rest = line.partition(" ")
+        if keyword in ("value", "objective"):
+            key, value = rest.split()
+            fields[keyword][key] = value
+        else:
+            fields[keyword] = rest
+    return fields
+
+
+def test_sat_with_known_optimum(tmp_path):
+    result, answer = run(tmp_path, LEX_MODEL)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith(f"solve {tmp_path / 'model.smt2'}: sat, rlimit used ")
+    fields = read_answer(answer)
+    assert fields["status"] == "sat"
+    assert int(fields["rlimit_used"]) > 0
+    assert fields["objective"] == {"0": "0", "1": "10"}
+    assert fields["value"]["x"] == "0"
+    assert fields["value"]["y"] == "10"
+    assert fields["value"]["brk"] == "false"
+    # declared but unused, still reported; labels are not constants
+    assert set(fields["value"]) == {"x", "y", "spare", "brk"}
+    int(fields["value"]["spare"])
+
+
+def test_unsat(tmp_path):
+    result, answer = run(tmp_path, UNSAT_MODEL)
+    assert result.returncode == 0, result.stderr
+    fields = read_answer(answer)
+    assert fields["status"] == "unsat"
+    assert fields["value"] == {}
+    assert "unsat" in result.stdout
+
+
+def test_tiny_rlimit_is_never_sat(tmp_path):
+    result, answer = run(tmp_path, LEX_MODEL, "--rlimit", "1")
+    assert result.returncode == 0, result.stderr
+    fields = read_answer(answer)
+    assert fields["status"] in ("rlimit", "unknown")
+    assert fields["value"] == {}
+    assert fields["objective"] == {}
+
+
+def test_missing_model_fails(tmp_path):
+    stale = tmp_path / "answer.txt"
+    stale.write_text("status sat\n")
+    result, answer = run(tmp_path, None)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert not answer.exists()
+
+
+def test_unreadable_model_fails(tmp_path):
+    result, answer = run(tmp_path, "(declare-const x Int)\n(assert (<= x 3)\n")
+    assert result.returncode != 0
+    assert "line" in result.stderr
+    assert not answer.exists()
+
+
+def test_zero_rlimit_refused(tmp_path):
+    result, answer = run(tmp_path, LEX_MODEL, "--rlimit", "0")
+    assert result.returncode != 0
+    assert not answer.exists()
