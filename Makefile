@@ -1,6 +1,10 @@
 # usable-regfile: slices for IHP SG13G2
+SHELL      := bash
 CELLS      := urf_nand4_1
+AREA_ROWS  := urf_nand4_1:nand4_area
 TEMPLATE   := tech/slice_template.toml
+LIMITS     := signoff/urf_cells.limits.toml
+CONFIG     := signoff/urf_cells.toml
 PYTHON     ?= .venv/bin/python
 URFGEN     := target/release/urfgen
 RLIMIT     ?= 500000000
@@ -9,7 +13,7 @@ SEED       ?= 1
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views copy unit test signoff clean
+.PHONY: all views copy unit footprint signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -37,12 +41,26 @@ copy: $(LEF)
 
 unit:
 	cargo test --release --locked
-	$(PYTHON) -m pytest -q solver
+	cd solver && ../$(PYTHON) -m pytest -q
+	cd checks && ../$(PYTHON) -m pytest -q
 
+# Stands in for signoff's area rows, which measure the bounding box of every layer (see signoff/pending)
+footprint: views
+	@for pair in $(AREA_ROWS); do \
+	  cell=$${pair%%:*}; row=$${pair#*:}; \
+	  $(PYTHON) checks/footprint.py $(LIMITS) $$row --lef build/lef/$$cell.lef --gds build/gds/$$cell.gds || exit 1; \
+	done
+
+# The whole sign-off; only SIGNOFF PASS signs off, and SIGNOFF OPEN means every failure is pending
 signoff: views
-	signoff run signoff/urf_cells.toml
+	@mkdir -p build
+	@signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \
+	last=$$(tail -n 1 build/signoff.txt); \
+	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
+	  *) echo "make: sign-off ended with: $$last"; exit 1;; esac; \
+	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
 
-test: unit signoff
+test: unit footprint signoff
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ MACRO urf_nand4_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.775 1.555 0.935 1.815 ; 
+                RECT 0.775 1.525 0.935 1.785 ; 
                 RECT 0.710 1.575 1.105 1.785 ; 
         END 
     END A 
@@ -19,8 +19,8 @@ MACRO urf_nand4_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.285 1.435 1.445 1.815 ; 
-                RECT 1.285 1.575 1.585 1.785 ; 
+                RECT 1.285 1.415 1.445 1.785 ; 
+                RECT 1.285 1.575 1.595 1.785 ; 
         END 
     END B 
     PIN C 
@@ -28,8 +28,8 @@ MACRO urf_nand4_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.765 1.440 1.925 1.810 ; 
-                RECT 1.765 1.575 2.075 1.785 ; 
+                RECT 1.795 1.435 1.955 1.815 ; 
+                RECT 1.775 1.575 2.075 1.785 ; 
         END 
     END C 
     PIN D 
@@ -37,7 +37,7 @@ MACRO urf_nand4_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.490 1.525 2.650 1.785 ; 
+                RECT 2.275 1.525 2.435 1.785 ; 
                 RECT 2.255 1.575 2.650 1.785 ; 
         END 
     END D 
@@ -46,9 +46,9 @@ MACRO urf_nand4_1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.370 1.070 0.530 2.205 ; 
-                RECT 0.915 1.995 1.075 2.410 ; 
-                RECT 1.935 1.995 2.095 2.410 ; 
+                RECT 0.335 0.730 0.495 2.205 ; 
+                RECT 0.915 1.995 1.075 3.090 ; 
+                RECT 1.935 1.995 2.095 3.090 ; 
                 RECT 0.335 1.995 2.095 2.205 ; 
         END 
     END Y 
@@ -70,10 +70,10 @@ MACRO urf_nand4_1 ;
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.370 2.385 0.530 3.780 ; 
-            RECT 1.425 2.630 1.585 3.780 ; 
-            RECT 2.540 2.290 2.700 3.780 ; 
-            RECT 2.540 0.000 2.700 1.230 ; 
+            RECT 0.335 2.630 0.495 3.780 ; 
+            RECT 1.425 2.385 1.585 3.780 ; 
+            RECT 2.540 2.150 2.700 3.780 ; 
+            RECT 2.540 0.000 2.700 1.330 ; 
     END 
 END urf_nand4_1 
 END LIBRARY 

@@ -235,6 +235,8 @@ fn numbers(template: &Template, rules: &Rules) -> Result<Numbers, String> {
 
 struct Attachment {
     rect: Rect,
+    /// The part that covers its own contacts, which is no wiring
+    span: Lin,
 }
 
 /// Metal1 of one signal net: a strap on a Metal1 track and the vertical pieces that reach it.
@@ -476,7 +478,8 @@ pub fn build(
         m.le(&format!("piece_strap_high_{piece}"), &wires.strap.y1, &y1);
         m.le(&format!("strap_covers_{piece}_left"), &wires.strap.x0, &x.plus(-half_cont));
         m.le(&format!("strap_covers_{piece}_right"), &x.plus(half_cont), &wires.strap.x1);
-        wires.attachments.push(Attachment { rect: Rect::new(x.plus(-half_cont), y0, x.plus(half_cont), y1) });
+        let span = &high - &low;
+        wires.attachments.push(Attachment { rect: Rect::new(x.plus(-half_cont), y0, x.plus(half_cont), y1), span });
     };
     for (_, net, x, rect, _) in &stacks {
         attach(&mut m, net, x, rect.y0.plus(-k.m1_c1), rect.y1.plus(k.m1_c1), &mut wiring);
@@ -540,7 +543,7 @@ pub fn build(
             let length = &piece.rect.y1 - &piece.rect.y0;
             area = &area + &length.scaled(k.cont);
             area = area.plus(-k.cont * k.landing_along);
-            wire_length = &wire_length + &length;
+            wire_length = &wire_length + &(&length - &piece.span);
             metal.push((net.clone(), piece.rect.clone()));
             m.shape("Metal1", Some(net), piece.rect.clone(), Role::Plain);
         }

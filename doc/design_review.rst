@@ -1,0 +1,89 @@
+Design review
+=============
+
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Written data came back inverted (0x5A read as 0xA5) through the WD latch, the inverting write driver and the word latch, and a cycle with WE low still wrote.
+     - high
+     - WD passes a two-latch register, so the word latch's QN gives d; EN = NOR(CLKB, WEN).
+     - signoff logic on urf_rf8x8 and a unit test of the macro netlist's inversion count; not yet run
+   * - 2
+     - Back-to-back writes put the next cycle's data into the word just written, because the WD latch opened before the word line closed.
+     - high
+     - WD goes through an edge-triggered register; the race of the new address against EN is a bench row.
+     - word bench hold_ps and the macro race bench at three corners; not yet run
+   * - 3
+     - The planted macro pin off its track could never fail, because it ran on the slice block and OpenROAD finds access points on an off-track pin.
+     - high
+     - The pin-access check also tests that every macro pin's centre line is on a block Metal2 track, on the macro block.
+     - the [[fault]] for the moved pin and a unit test with a pin 5 nm off its track; not yet run
+   * - 4
+     - Setup and hold of WA, WE and WD were never simulated, since signoff skips constraints of a cell with vectors.
+     - high
+     - Our own bench re-simulates them on the extracted macro at every corner.
+     - the macro timing bench and its tests; not yet run
+   * - 5
+     - CI time: full tables on the extracted macro came to about 58,000 long runs, and every fault rebuilt the library.
+     - high
+     - 3 x 3 macro tables, one transient for all bits, scalar constraints, faults that rebuild only what they touch.
+     - doc/budget.md from a clean-clone CI run; not yet run
+   * - 6
+     - NWell strips two rows high had no tie with tap slices in rows 3 and 7 only.
+     - medium
+     - Every slice ties NWell and substrate under its rails.
+     - signoff drc and lvs on urf_rf8x8 and the slice block; not yet run. urf_nand4_1 carries both ties, and signoff drc, lvs and abutment pass on it in .ci/run.
+   * - 7
+     - One driver size for every complementary line left RA[0] (about 200 fF) with 630 ps edges.
+     - medium
+     - Each driver instance is sized for its own load.
+     - the macro read bench; not yet run
+   * - 8
+     - The leaf's Liberty from a ramp is about 25% optimistic behind a minimum inverter.
+     - medium
+     - The datasheet states the driver dependence and a max_capacitance; paths are timed on the whole netlist.
+     - the tgpath bench; not yet run
+   * - 9
+     - A 30 fF tree node at the opposite level flips a latch with a narrow forward inverter.
+     - medium
+     - The forward inverter holds against twice the largest tree node, measured by the disturb bench.
+     - spec row latch_disturb; not yet run
+   * - 10
+     - Active-low predecoded lines at 16 words would write seven wrong words.
+     - low
+     - Predecoded lines are made active high before the NAND4.
+     - release 0.3 logic vectors; not yet run
+   * - 11
+     - The rule file spells rules M1_b and Mn_b, so a lookup of M1.b failed.
+     - low
+     - The rule reader uses the file's keys, and a missing key stops the build with its name.
+     - unit test rules::tests::missing_key_is_named, run by make test in .ci/run
+   * - 12
+     - The macro's Liberty has no CLK pulse width, so a 500 ps high phase passes static timing while the word line closes before the latches settle, and a short low phase lets EN open the previous word.
+     - high
+     - Measure the shortest CLK high and low phases on the extracted macro at every corner, checking all eight words, and give them as min_pulse_width and $width.
+     - pending row plan:case:clk_pulse_width; not yet run
+   * - 13
+     - The setup and hold bench judges only the addressed word, so a late address that briefly opens another word passes and the Liberty setup comes out too small.
+     - high
+     - A pass needs the addressed word to hold the new data and every other word its opposite preloaded data; a late WE fall must keep the old data.
+     - pending row plan:case:other_words; not yet run
+   * - 14
+     - Logic vectors that write one pattern to every word miss a decoder that ignores an address bit, swapped data bits and an EN that ignores WE.
+     - high
+     - Write 1<<i to word i, read all words, repeat with complements, then clock every address with WE low and read all again.
+     - pending row plan:case:logic_vectors; not yet run
+   * - 15
+     - Two unbuffered leaf levels can put two 18 fF nodes on a latch at once, beyond its disturb limit, with every per-net check clean.
+     - medium
+     - The leaf's max_capacitance is the disturb limit over the two leaf levels allowed, stated in the latch and leaf datasheets.
+     - pending row plan:case:leaf_max_capacitance; not yet run

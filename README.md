@@ -1,0 +1,44 @@
+# usable-regfile
+
+usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The first slice, the word decoder urf_nand4_1, is drawn and signed off; the other slices, the Liberty views and the macro are listed in signoff/pending until they are built.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
+| `make test` | runs the unit tests, the footprint check and the whole sign-off |
+| `make copy` | copies the built LEF into lef/, which is committed |
+
+`make test` fails unless `signoff run signoff/urf_cells.toml` exits 0 and ends in SIGNOFF PASS or SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that still fails is listed with its reason in signoff/pending, which CI prints.
+
+## What the project needs
+
+- `signoff`, the sign-off command on this machine's PATH. It runs the kit's DRC and LVS, extraction, the LEF, abutment and originality checks, logic and Liberty checks, and the specification rows. We never edit or wrap it.
+- The IHP SG13G2 PDK under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which signoff calls.
+- Rust (cargo) for the generator, and Python 3 with a venv. .ci/run makes the venv .venv from requirements.txt (z3-solver, klayout and pytest, pinned), fetches the crates in Cargo.lock (gds21, lef21, serde, toml), and installs make and git from Debian where they are missing. It sets `RUSTUP_HOME=/root/.rustup`, so it also runs with an empty HOME.
+
+## How a slice is made
+
+A static slice is given as a one-line expression in cells/NAME.toml, for example `Y=~(A&B&C&D);`, with its device widths. `urfgen model` builds the NMOS and PMOS networks, orders the gates along a common Euler path, and writes a placement model in SMT-LIB2 to build/model/NAME.smt2. The model's variables are the gate and contact columns, the poly contacts, the Metal1 track of every net and the Metal2 track of every pin. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
+
+solver/solve.py solves the model with z3 under a fixed seed and a resource limit by count. `urfgen draw` then checks the answer against every constraint of the model as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+
+## Slices
+
+| Slice | Function | Size | Nearest kit cell |
+|---|---|---|---|
+| urf_nand4_1 | word decoder, `Y=~(A&B&C&D);`, A next to the output | 6 sites, 2.88 x 3.78 um | sg13g2_nand4_1 (6 sites) |
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| gen/ | the generator `urfgen` (Rust) with its unit tests |
+| solver/ | the z3 runner and its tests |
+| tech/ | the slice template |
+| cells/ | slice sources |
+| cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |
+| checks/ | our own checks where signoff can't serve, with their tests |
+| signoff/ | the cells configuration, the locked limits copy and the pending list |
+| doc/ | the design review table |
