@@ -1,9 +1,4 @@
-//! Independent check of a solver answer against the placement model.
-//!
-//! We read the SMT-LIB2 model back from its text, read the answer file that
-//! the solver runner wrote, and evaluate every assertion and objective with
-//! the solver's values. Nothing here trusts the solver. A layout is drawn
-//! only after every constraint of its model holds under those values.
+//! Check of a solver answer against the placement model as written, apart from the solver.
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;

@@ -1,29 +1,8 @@
-//! One-line Boolean expression front end (Microwind "Basic Gates" chapter,
-//! section "Complex Gates"): `OUT=EXPR;`, for example `Y=~(A&B&C&D);`,
-//! `Andor=A&(B|C);`, `Y=~((A&B)|C);`.
+//! One-line expressions (Basic Gates, section Complex Gates in Microwind), their CMOS networks and gate order.
 //!
-//! * [`parse`] turns the line into an [`Expression`] (output name, inversion,
-//!   AND/OR tree over inputs).
-//! * [`networks`] builds the static CMOS transistor networks: for `F=~(T)` a
-//!   single inverting stage (NMOS pull-down `&` = series, `|` = parallel; PMOS
-//!   pull-up the dual), for a non-inverted `F=T` an inverting stage onto the
-//!   internal net `F_n` followed by an output inverter `F_n -> F`.
-//! * [`order`] chooses the gate (poly column) order by a common Euler trail of
-//!   the NMOS and PMOS diffusion graphs ("Euler path" section), cutting it into
-//!   the fewest runs (diffusion breaks) when no single common trail exists.
-//! * [`contacted`] tells which diffusion columns of a run need a contact.
-//! * [`validate_layout`] checks a [`Layout`] against a [`Network`].
-//!
-//! Net naming: supplies are `VDD` and `VSS`. Internal diffusion nodes of the
-//! series chains are `n1, n2, ...` (NMOS) and `p1, p2, ...` (PMOS) when exactly
-//! two transistors meet there (a plain series node), and `nj1, ...` / `pj1, ...`
-//! when more than two meet (a series node next to a parallel group). Because
-//! the name tells whether a node is a plain two-device series node,
-//! [`contacted`] can decide from a [`Run`] alone. To keep these names free,
-//! `VDD`, `VSS` and names of the form `n<k>`, `p<k>`, `nj<k>`, `pj<k>` are
-//! rejected as user names, as is `OUT_n` for a non-inverted expression. Names
-//! are compared case-insensitively (netlists are), so `a` and `A` in one
-//! expression count as the same input.
+//! Series nodes where exactly two devices meet are named n1, n2 (NMOS) and p1, p2 (PMOS), and nodes next to a
+//! parallel group nj1, pj1. `contacted` relies on these names to leave plain series nodes bare, so the parser
+//! refuses them as user names, with VDD, VSS and OUT_n. Names compare without case, as netlists do.
 
 use serde::{Deserialize, Serialize};
 use std::collections::HashMap;
@@ -36,9 +15,7 @@ pub const VSS: &str = "VSS";
 /// Default bound on the number of search states [`order`] may evaluate.
 pub const DEFAULT_SEARCH_LIMIT: usize = 1_000_000;
 
-// ---------------------------------------------------------------------------
 // Data types
-// ---------------------------------------------------------------------------
 
 /// AND/OR tree over inputs. Nested same-operator children are flattened by
 /// [`parse`] (`A&(B&C)` is `And[A,B,C]`), and one-child groups are removed.
@@ -109,9 +86,7 @@ impl Layout {
     }
 }
 
-// ---------------------------------------------------------------------------
 // Errors
-// ---------------------------------------------------------------------------
 
 /// Errors of [`parse`], [`order`] and [`validate_layout`]. Columns are 1-based
 /// character columns of the input line (0 = not known, not printed).
@@ -246,9 +221,7 @@ impl fmt::Display for ExprError {
 
 impl std::error::Error for ExprError {}
 
-// ---------------------------------------------------------------------------
 // Display (prints back the one-line syntax)
-// ---------------------------------------------------------------------------
 
 impl fmt::Display for Node {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
@@ -280,9 +253,7 @@ impl fmt::Display for Expression {
     }
 }
 
-// ---------------------------------------------------------------------------
 // Parser
-// ---------------------------------------------------------------------------
 
 #[derive(Debug, Clone, PartialEq)]
 enum Tok {
@@ -587,9 +558,7 @@ fn check_names(output: &(String, usize), inverted: bool, inputs: &[(String, usiz
     Ok(())
 }
 
-// ---------------------------------------------------------------------------
 // Networks
-// ---------------------------------------------------------------------------
 
 fn collect_inputs(node: &Node, out: &mut Vec<String>) {
     match node {
@@ -730,9 +699,7 @@ pub fn networks(expr: &Expression) -> Network {
     Network { devices, inputs, output: expr.output.clone(), internal: b.internal }
 }
 
-// ---------------------------------------------------------------------------
 // Gate order (Euler trails)
-// ---------------------------------------------------------------------------
 
 type Ends = (u16, u16);
 
@@ -1122,9 +1089,7 @@ pub fn validate_layout(net: &Network, layout: &Layout) -> Result<(), ExprError> 
     Ok(())
 }
 
-// ---------------------------------------------------------------------------
 // Tests
-// ---------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {
