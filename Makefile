@@ -48,7 +48,8 @@ unit:
 footprint: views
 	@for pair in $(AREA_ROWS); do \
 	  cell=$${pair%%:*}; row=$${pair#*:}; \
-	  $(PYTHON) checks/footprint.py $(LIMITS) $$row --lef build/lef/$$cell.lef --gds build/gds/$$cell.gds || exit 1; \
+	  $(PYTHON) checks/footprint.py $(LIMITS) $$row --lef build/lef/$$cell.lef --gds build/gds/$$cell.gds \
+	    --template $(TEMPLATE) || exit 1; \
 	done
 
 # The whole sign-off; only SIGNOFF PASS signs off, and SIGNOFF OPEN means every failure is pending

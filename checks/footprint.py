@@ -8,11 +8,18 @@ import tomllib
 
 import klayout.db as db
 
-BOUNDARY = (189, 4)
-
-
 class FootprintError(Exception):
     pass
+
+
+def boundary_layer(template_path):
+    try:
+        with open(template_path, "rb") as handle:
+            template = tomllib.load(handle)
+        layer, datatype = template["layers"]["prBoundary"]
+        return int(layer), int(datatype)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise FootprintError(f"{template_path}: no prBoundary layer ({error})") from error
 
 
 def spec_row(limits_path, row_name):
@@ -46,7 +53,7 @@ def lef_size(lef_path, cell):
     return float(size.group(1)), float(size.group(2))
 
 
-def gds_boundary(gds_path, cell):
+def gds_boundary(gds_path, cell, boundary):
     layout = db.Layout()
     try:
         layout.read(gds_path)
@@ -54,9 +61,9 @@ def gds_boundary(gds_path, cell):
         raise FootprintError(f"{gds_path}: {error}") from error
     if not layout.has_cell(cell):
         raise FootprintError(f"{gds_path}: no cell {cell}")
-    index = layout.find_layer(*BOUNDARY)
+    index = layout.find_layer(*boundary)
     if index is None:
-        raise FootprintError(f"{gds_path}: no prBoundary {BOUNDARY[0]}/{BOUNDARY[1]}")
+        raise FootprintError(f"{gds_path}: no prBoundary {boundary[0]}/{boundary[1]}")
     region = db.Region(layout.cell(cell).begin_shapes_rec(index)).merged()
     if region.count() != 1 or not region[0].is_box():
         raise FootprintError(f"{gds_path}: prBoundary of {cell} is not one rectangle")
@@ -66,10 +73,10 @@ def gds_boundary(gds_path, cell):
     return box.width() * layout.dbu, box.height() * layout.dbu
 
 
-def judge(limits_path, row_name, lef_path, gds_path):
+def judge(limits_path, row_name, lef_path, gds_path, template_path):
     cell, limit = spec_row(limits_path, row_name)
     width, height = lef_size(lef_path, cell)
-    drawn_width, drawn_height = gds_boundary(gds_path, cell)
+    drawn_width, drawn_height = gds_boundary(gds_path, cell, boundary_layer(template_path))
     if abs(width - drawn_width) > 0.0005 or abs(height - drawn_height) > 0.0005:
         raise FootprintError(
             f"{cell}: LEF SIZE {width:g} x {height:g} um differs from prBoundary {drawn_width:g} x {drawn_height:g} um"
@@ -85,9 +92,10 @@ def main(argv=None):
     parser.add_argument("row")
     parser.add_argument("--lef", required=True)
     parser.add_argument("--gds", required=True)
+    parser.add_argument("--template", required=True)
     args = parser.parse_args(argv)
     try:
-        verdict, line = judge(args.limits, args.row, args.lef, args.gds)
+        verdict, line = judge(args.limits, args.row, args.lef, args.gds, args.template)
     except FootprintError as error:
         print(f"footprint: {error}", file=sys.stderr)
         return 2

@@ -31,18 +31,26 @@ def gds(path, width_nm, height_nm=3780, name="demo_cell", boundary=(189, 4)):
     layout.write(str(path))
 
 
+TEMPLATE = "[layers]\nprBoundary = [189, 4]\n"
+
+
 @pytest.fixture
 def files(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
+    (tmp_path / "template.toml").write_text(TEMPLATE)
     return tmp_path, str(limits)
+
+
+def template(tmp_path):
+    return str(tmp_path / "template.toml")
 
 
 def run(tmp_path, limits, width_nm, lef_width=None, **gds_options):
     lef_path, gds_path = tmp_path / "demo.lef", tmp_path / "demo.gds"
     lef_path.write_text(lef((lef_width if lef_width is not None else width_nm) / 1000))
     gds(gds_path, width_nm, **gds_options)
-    return judge(limits, "demo_area", str(lef_path), str(gds_path))
+    return judge(limits, "demo_area", str(lef_path), str(gds_path), template(tmp_path))
 
 
 def test_six_sites_pass(files):
@@ -75,20 +83,27 @@ def test_garbled_lef_fails(files):
     (tmp_path / "demo.lef").write_text("MACRO demo_cell ;\n  SIZE two BY 3.78 ;\nEND demo_cell\n")
     gds(tmp_path / "demo.gds", 2880)
     with pytest.raises(FootprintError, match="no SIZE"):
-        judge(limits, "demo_area", str(tmp_path / "demo.lef"), str(tmp_path / "demo.gds"))
+        judge(limits, "demo_area", str(tmp_path / "demo.lef"), str(tmp_path / "demo.gds"), template(tmp_path))
 
 
 def test_missing_files_fail(files):
     tmp_path, limits = files
     with pytest.raises(FootprintError):
-        judge(limits, "demo_area", str(tmp_path / "none.lef"), str(tmp_path / "none.gds"))
+        judge(limits, "demo_area", str(tmp_path / "none.lef"), str(tmp_path / "none.gds"), template(tmp_path))
     with pytest.raises(FootprintError):
-        judge(str(tmp_path / "none.toml"), "demo_area", "x.lef", "x.gds")
+        judge(str(tmp_path / "none.toml"), "demo_area", "x.lef", "x.gds", template(tmp_path))
+
+
+def test_template_without_boundary_fails(files):
+    tmp_path, limits = files
+    (tmp_path / "template.toml").write_text("[layers]\nNWell = [31, 0]\n")
+    with pytest.raises(FootprintError, match="no prBoundary layer"):
+        run(tmp_path, limits, 2880)
 
 
 def test_rows_that_are_no_area_fail(files):
     tmp_path, limits = files
     with pytest.raises(FootprintError, match="not a maximum"):
-        judge(limits, "demo_delay", "x.lef", "x.gds")
+        judge(limits, "demo_delay", "x.lef", "x.gds", template(tmp_path))
     with pytest.raises(FootprintError, match="no single spec row"):
-        judge(limits, "nokit_area", "x.lef", "x.gds")
+        judge(limits, "nokit_area", "x.lef", "x.gds", template(tmp_path))

@@ -353,8 +353,10 @@ pub fn build(
         m.le(&format!("act_edge_{r}_left"), &Lin::constant(k.act_margin), &x0);
         m.le(&format!("act_edge_{r}_right"), &x1, &width.plus(-k.act_margin));
         if let Some((previous, _)) = activ.last() {
+            // Diffusion break before this run, as wide as the solver makes it
             let previous_x1 = previous.x1.clone();
-            m.le(&format!("act_space_{r}"), &previous_x1.plus(k.act_b), &x0);
+            let gap = m.var(&format!("break_{r}"), k.act_b, x_max);
+            m.assert(&format!("break_{r}_width"), format!("(= {} {})", (&x0 - &previous_x1).smt(), gap.smt()));
         }
         let n_rect = Rect::new(x0.clone(), Lin::constant(n_y0), x1.clone(), Lin::constant(n_y1));
         let p_rect = Rect::new(x0, Lin::constant(p_y0), x1, Lin::constant(p_y1));
@@ -620,8 +622,42 @@ pub mod tests {
         assert!(text.contains("(declare-const sites Int)"));
         assert!(text.contains(":named tracks_distinct"));
         assert_eq!(model.objectives[0].0, "width in sites");
-        if let Ok(out) = std::env::var("URFGEN_DUMP_MODEL") {
-            std::fs::write(out, text).unwrap();
-        }
+        let parsed = crate::check::parse_model(&text).unwrap();
+        assert_eq!(parsed.decls.len(), model.decls.len());
+        assert_eq!(parsed.asserts.len(), model.asserts.len());
+        assert_eq!(parsed.objectives.len(), 3);
+    }
+
+    #[test]
+    fn two_runs_get_a_break_variable() {
+        let (template, rules) = kit();
+        let topology = crate::front::topology("Andor=A&(B|C);").unwrap();
+        assert_eq!(topology.runs.len(), 2);
+        let model = build("urf_andor_1", &topology, 0.74, 1.12, 12, &template, &rules).unwrap();
+        assert!(model.decls.iter().any(|(name, lo, _)| name == "break_1" && *lo == rules.grid_units("Act_b").unwrap()));
+    }
+
+    #[test]
+    fn apart_drops_settled_sides_and_reports_impossible_pairs() {
+        let mut model = Model::default();
+        let low = Rect::fixed(0, 0, 10, 10);
+        let high = Rect::fixed(0, 100, 10, 110);
+        model.apart("settled", &low, &high, 36);
+        assert!(model.asserts.is_empty());
+        let moving = Rect::new(Lin::var("x"), Lin::constant(0), Lin::var("x").plus(10), Lin::constant(10));
+        model.apart("moving", &low, &moving, 36);
+        assert_eq!(model.asserts.len(), 1);
+        assert_eq!(model.asserts[0].1, "(or (<= 46 x) (<= (+ x 46) 0))", "only the x sides are open");
+        model.apart("overlap", &low, &Rect::fixed(5, 5, 20, 20), 36);
+        assert_eq!(model.conflicts, ["overlap"]);
+    }
+
+    #[test]
+    fn narrow_device_and_overlapping_rows_stop_the_build() {
+        let (template, rules) = kit();
+        let error = build("urf_nand4_1", &nand4(), 0.74, 3.0, 6, &template, &rules).unwrap_err();
+        assert!(error.contains("overlap"), "{error}");
+        let error = build("urf_nand4_1", &nand4(), 0.15, 1.12, 6, &template, &rules).unwrap_err();
+        assert!(error.contains("too narrow"), "{error}");
     }
 }
