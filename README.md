@@ -30,6 +30,8 @@ solver/solve.py solves the model with z3 under a fixed seed and a resource limit
 |---|---|---|---|
 | urf_nand4_1 | word decoder, `Y=~(A&B&C&D);`, A next to the output | 6 sites, 2.88 x 3.78 um | sg13g2_nand4_1 (6 sites) |
 
+The size is the one that `make` gives (solve.py with seed 1). A word's write enable should drive A, the input next to the output.
+
 ## Repository
 
 | Folder | Holds |
