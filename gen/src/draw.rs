@@ -62,7 +62,7 @@ pub fn realise(model: &Model, values: &BTreeMap<String, i64>, template: &Templat
     let tie = um(template.ties.activ_half, "ties.activ_half")?;
     let cont = um(template.ties.contact_offset, "ties.contact_offset")?;
     let site = um(template.site.width, "site.width")?;
-    let cont_half = shapes.iter().find(|s| s.layer == "Cont").map(|s| (s.rect[2] - s.rect[0]) / 2).unwrap_or(80);
+    let cont_half = model.contact * nm / 2;
     for (net, y) in [(VSS, 0), (VDD, height)] {
         shapes.push(Drawn { layer: "Activ", net: Some(net.into()), rect: [0, y - tie, width, y + tie], role: Role::Plain });
         let mut x = cont;

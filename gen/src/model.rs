@@ -82,6 +82,8 @@ pub struct Model {
     pub width: Lin,
     pub height: i64,
     pub grid_um: f64,
+    /// Contact edge in grid units, for the tie contacts under the rails
+    pub contact: i64,
     names: BTreeSet<String>,
     conflicts: Vec<String>,
 }
@@ -258,7 +260,8 @@ pub fn build(
     let k = numbers(template, rules)?;
     let wn = grid(nmos_width_um, rules.grid, "nmos_width")?;
     let wp = grid(pmos_width_um, rules.grid, "pmos_width")?;
-    let mut m = Model { name: name.to_string(), height: k.height, grid_um: rules.grid, ..Default::default() };
+    let mut m =
+        Model { name: name.to_string(), height: k.height, grid_um: rules.grid, contact: k.cont, ..Default::default() };
 
     // Device rows
     let n_y0 = k.nmos_bottom;
