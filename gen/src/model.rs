@@ -378,7 +378,8 @@ pub fn build(
     let gate_y0 = n_y0 - k.gat_c;
     let gate_y1 = p_y1 + k.gat_c;
     let pad_half = half_cont + k.cnt_d;
-    let mut poly: Vec<(Rect, usize)> = Vec::new();
+    // Each poly shape with the gate that owns it, and whether it is a contact pad
+    let mut poly: Vec<(Rect, usize, bool)> = Vec::new();
     let mut pads: Vec<(String, Lin, Lin)> = Vec::new();
     for (g, (net, x)) in gates.iter().enumerate() {
         let gate = Rect::new(x.plus(-half_gate), Lin::constant(gate_y0), x.plus(half_gate), Lin::constant(gate_y1));
@@ -395,15 +396,15 @@ pub fn build(
         m.shape("GatPoly", Some(net), pad.clone(), Role::Plain);
         let cont = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
         m.shape("Cont", Some(net), cont, Role::Plain);
-        poly.push((gate, g));
-        poly.push((pad, g));
+        poly.push((gate, g, false));
+        poly.push((pad, g, true));
         pads.push((net.clone(), px, py));
     }
 
     // Poly spacing, edges and the other runs' Activ
     let poly_margin = (k.gat_b + 1) / 2;
     for a in 0..poly.len() {
-        let (rect, owner) = poly[a].clone();
+        let (rect, owner, is_pad) = poly[a].clone();
         m.le(&format!("poly_edge_{a}_left"), &Lin::constant(poly_margin), &rect.x0);
         m.le(&format!("poly_edge_{a}_right"), &rect.x1, &width.plus(-poly_margin));
         for b in a + 1..poly.len() {
@@ -412,7 +413,7 @@ pub fn build(
             }
         }
         for (r, (n_rect, p_rect)) in activ.iter().enumerate() {
-            if gate_run[owner] != r || a % 2 == 1 {
+            if gate_run[owner] != r || is_pad {
                 m.apart(&format!("poly_activ_{a}_{r}_n"), &rect, n_rect, k.gat_d);
                 m.apart(&format!("poly_activ_{a}_{r}_p"), &rect, p_rect, k.gat_d);
             }
@@ -425,8 +426,8 @@ pub fn build(
         contacts.push(Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont)));
     }
     for (s, stack) in stacks.iter().enumerate() {
-        for (a, (rect, _)) in poly.iter().enumerate() {
-            if a % 2 == 1 {
+        for (a, (rect, _, is_pad)) in poly.iter().enumerate() {
+            if *is_pad {
                 m.apart(&format!("cont_poly_{s}_{a}"), &stack.3, rect, k.cnt_f);
             }
         }
@@ -436,9 +437,8 @@ pub fn build(
             m.apart(&format!("cont_space_{a}_{b}"), &contacts[a], &contacts[b], k.cnt_b);
         }
     }
-    for (side, net, _, rect, count) in &stacks {
+    for (_, net, _, rect, count) in &stacks {
         m.shape("Cont", Some(net), rect.clone(), Role::ContactStack { count: count.clone(), pitch: contact_pitch });
-        let _ = side;
     }
 
     // Signal nets: a strap on a Metal1 track and the pieces that reach it
