@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO urf_nand4_1 ; 
+MACRO urf_nand4_1
     CLASS CORE  ;
     ORIGIN 0.000 0.000 ;
     SIZE 2.880 BY 3.780 ;

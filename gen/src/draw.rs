@@ -218,8 +218,61 @@ pub fn write_lef(layout: &Layout, model: &Model, template: &Template, path: &Pat
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(cell);
+    let text = library.to_string().map_err(|e| format!("writing {}: {e:?}", path.display()))?;
+    let text = mend_macro_line(&text, &layout.name)?;
     if let Some(folder) = path.parent() {
         std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     }
-    library.save(path).map_err(|e| format!("writing {}: {e:?}", path.display()))
+    std::fs::write(path, text).map_err(|e| format!("writing {}: {e}", path.display()))
+}
+
+/// lef21 0.2.0 writes `MACRO NAME ;`, which the LEF reference does not allow and OpenROAD's
+/// reader rejects, discarding the whole file. We drop the semicolon after lef21 has written.
+pub fn mend_macro_line(text: &str, name: &str) -> Result<String, String> {
+    let wanted = format!("MACRO {name}");
+    let mut found = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first() == Some(&"MACRO") {
+                found += 1;
+                if words == ["MACRO", name, ";"] || words == ["MACRO", name] {
+                    return wanted.clone();
+                }
+            }
+            line.to_string()
+        })
+        .collect();
+    if found != 1 || !lines.contains(&wanted) {
+        return Err(format!("{name}: the LEF writer gave {found} MACRO lines, expected exactly one for {name}"));
+    }
+    Ok(lines.join("\n") + "\n")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::mend_macro_line;
+
+    #[test]
+    fn semicolon_after_macro_name_is_dropped() {
+        let text = "VERSION 5.8 ; \nMACRO urf_nand4_1 ; \n    CLASS CORE  ;\nEND urf_nand4_1 \nEND LIBRARY \n";
+        let mended = mend_macro_line(text, "urf_nand4_1").unwrap();
+        assert_eq!(mended.lines().nth(1), Some("MACRO urf_nand4_1"));
+        assert_eq!(mended.lines().count(), 5);
+        assert!(mended.contains("    CLASS CORE  ;"));
+    }
+
+    #[test]
+    fn line_without_semicolon_is_kept() {
+        let text = "VERSION 5.8 ;\nMACRO urf_nand4_1\nEND urf_nand4_1\n";
+        assert_eq!(mend_macro_line(text, "urf_nand4_1").unwrap(), text);
+    }
+
+    #[test]
+    fn missing_or_other_macro_fails() {
+        assert!(mend_macro_line("VERSION 5.8 ;\nEND LIBRARY\n", "urf_nand4_1").is_err());
+        assert!(mend_macro_line("MACRO urf_nand3_1 ;\n", "urf_nand4_1").is_err());
+        assert!(mend_macro_line("MACRO urf_nand4_1 ;\nMACRO urf_nand4_1 ;\n", "urf_nand4_1").is_err());
+    }
 }
