@@ -7,7 +7,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 | Command | What it does |
 |---|---|
 | `make` | builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
-| `make test` | runs the unit tests, the footprint check and the whole sign-off |
+| `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD and the whole sign-off |
 | `make copy` | copies the built LEF into lef/, which is committed |
 
 `make test` fails unless `signoff run signoff/urf_cells.toml` exits 0 and ends in SIGNOFF PASS or SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that still fails is listed with its reason in signoff/pending, which CI prints.
@@ -16,13 +16,16 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 
 - `signoff`, the sign-off command on this machine's PATH. It runs the kit's DRC and LVS, extraction, the LEF, abutment and originality checks, logic and Liberty checks, and the specification rows. We never edit or wrap it.
 - The IHP SG13G2 PDK under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which signoff calls.
-- Rust (cargo) for the generator, and Python 3 with a venv. .ci/run makes the venv .venv from requirements.txt (z3-solver, klayout and pytest, pinned), fetches the crates in Cargo.lock (gds21, lef21, serde, toml), and installs make and git from Debian where they are missing. It sets `RUSTUP_HOME=/root/.rustup`, so it also runs with an empty HOME.
+- OpenROAD on PATH, which reads every slice LEF in `make test` (checks/lef_read.py).
+- Rust (cargo) for the generator, and Python 3 with venv. `make` and `make test` make the venv .venv from requirements.txt (z3-solver, klayout and pytest, pinned) when it is missing or older than requirements.txt, and cargo fetches the crates in Cargo.lock (gds21, lef21, serde, toml). With an empty HOME, the Makefile takes RUSTUP_HOME from beside the cargo home that holds the cargo proxy, where rustup installs it. .ci/run also installs make, git and Python's venv from Debian where they are missing, and sets `RUSTUP_HOME=/root/.rustup`.
 
 ## How a slice is made
 
 A static slice is given as a one-line expression in cells/NAME.toml, for example `Y=~(A&B&C&D);`, with its device widths. `urfgen model` builds the NMOS and PMOS networks, orders the gates along a common Euler path, and writes a placement model in SMT-LIB2 to build/model/NAME.smt2. The model's variables are the gate and contact columns, the poly contacts, the Metal1 track of every net and the Metal2 track of every pin. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
 
 solver/solve.py solves the model with z3 under a fixed seed and a resource limit by count. `urfgen draw` then checks the answer against every constraint of the model as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+
+The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference has no semicolon after the macro name, and OpenROAD's reader stops there and discards the file, so `urfgen draw` drops that semicolon after lef21 has written the text. checks/lef_read.py then has OpenROAD read every built and committed slice LEF after the kit's sg13g2_tech.lef and sg13g2_stdcell.lef, and fails on any error line, on a line that it does not expect, or when OpenROAD does not run.
 
 ## Slices
 
@@ -41,6 +44,6 @@ The size is the one that `make` gives (solve.py with seed 1). A word's write ena
 | tech/ | the slice template |
 | cells/ | slice sources |
 | cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |
-| checks/ | our own checks where signoff can't serve, with their tests |
+| checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD), with their tests |
 | signoff/ | the cells configuration, the locked limits copy and the pending list |
 | doc/ | the design review table |
