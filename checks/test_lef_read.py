@@ -91,40 +91,24 @@ def test_clean_output_passes():
     assert judge(LEF, TECH, STDCELL, output("urf-macro urf_nand4_1 2880 3780 1"), 0) == []
 
 
-def test_macro_without_pins_fails():
-    assert judge(LEF, TECH, STDCELL, output("urf-macro urf_nand4_1 2880 3780 0"), 0)
+GOOD = "urf-macro urf_nand4_1 2880 3780 7"
 
 
-def test_macro_without_width_fails():
-    assert judge(LEF, TECH, STDCELL, output("urf-macro urf_nand4_1 0 3780 7"), 0)
-
-
-def test_error_warning_fails():
-    text = output("[WARNING ODB-0229] Error: library (urf_nand4_1) already exists", "urf-macro urf_nand4_1 2880 3780 7")
-    assert judge(LEF, TECH, STDCELL, text, 0)
-
-
-def test_unexpected_line_fails():
-    assert judge(LEF, TECH, STDCELL, output("urf-macro urf_nand4_1 2880 3780 7", "something else"), 0)
-
-
-def test_garbled_macro_line_fails():
-    assert judge(LEF, TECH, STDCELL, output("urf-macro urf_nand4_1 wide 3780 7"), 0)
-
-
-def test_nonzero_exit_fails():
-    assert judge(LEF, TECH, STDCELL, output("urf-macro urf_nand4_1 2880 3780 7"), 1)
-
-
-def test_two_macros_fail():
-    text = output("urf-macro urf_nand4_1 2880 3780 7", "urf-macro urf_nand3_1 2400 3780 6")
-    assert judge(LEF, TECH, STDCELL, text, 0)
-
-
-def test_empty_kit_cell_library_fails():
-    text = output("urf-macro urf_nand4_1 2880 3780 7").replace("84 library cells", "0 library cells")
-    assert judge(LEF, TECH, STDCELL, text, 0)
-
-
-def test_empty_output_fails():
-    assert judge(LEF, TECH, STDCELL, "", 0)
+@pytest.mark.parametrize(
+    "text, status",
+    [
+        (output("urf-macro urf_nand4_1 2880 3780 0"), 0),
+        (output("urf-macro urf_nand4_1 0 3780 7"), 0),
+        (output("urf-macro urf_nand4_1 wide 3780 7"), 0),
+        (output("[WARNING ODB-0229] Error: library (urf_nand4_1) already exists", GOOD), 0),
+        (output(GOOD, "something else"), 0),
+        (output(GOOD, "urf-macro urf_nand3_1 2400 3780 6"), 0),
+        (output(GOOD).replace("84 library cells", "0 library cells"), 0),
+        (output(GOOD), 1),
+        ("", 0),
+    ],
+    ids=["no pins", "no width", "garbled macro line", "error warning", "unexpected line", "two macros",
+         "empty kit library", "nonzero exit", "empty output"],
+)
+def test_bad_output_fails(text, status):
+    assert judge(LEF, TECH, STDCELL, text, status)

@@ -6,7 +6,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
+| `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
 | `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD and the whole sign-off |
 | `make copy` | copies the built LEF into lef/, which is committed |
 
