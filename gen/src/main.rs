@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use urfgen::cell::CellSource;
+use urfgen::cell::{self, CellSource};
 use urfgen::check::{self, Value};
 use urfgen::model::{self, Model};
 use urfgen::rules::Rules;
@@ -10,6 +10,7 @@ use urfgen::template::Template;
 use urfgen::{draw, front};
 
 const USAGE: &str = "usage:
+  urfgen sources CASES.txt --out FOLDER
   urfgen model CELL.toml --template T.toml --out MODEL.smt2
   urfgen draw CELL.toml --template T.toml --model MODEL.smt2 --answer ANSWER --gds OUT.gds --lef OUT.lef";
 
@@ -60,6 +61,15 @@ fn read(path: &Path) -> Result<String, String> {
 fn run() -> Result<(), String> {
     let options = options()?;
     match options.command.as_str() {
+        "sources" => {
+            let list = &options.cell;
+            let cells = cell::read_cases(&read(list)?).map_err(|e| format!("{}: {e}", list.display()))?;
+            let folder = flag(&options, "out")?;
+            for source in &cells {
+                write(&folder.join(format!("{}.toml", source.name)), &source.to_toml(&list.display().to_string()))?;
+            }
+            println!("{}: {} slice sources written to {}", list.display(), cells.len(), folder.display());
+        }
         "model" => {
             let (cell, _, model) = build_model(&options)?;
             let out = flag(&options, "out")?;

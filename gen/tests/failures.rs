@@ -1,0 +1,293 @@
+// urfgen end to end on bad inputs: each stops with a non-zero exit and a message, the good input passes.
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use std::sync::OnceLock;
+
+const ROOT: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+const GOOD: &str = "Y=~(A|B);";
+
+fn root() -> PathBuf {
+    PathBuf::from(ROOT)
+}
+
+fn template() -> PathBuf {
+    root().join("tech/slice_template.toml")
+}
+
+/// An empty folder of this test's own
+fn folder(name: &str) -> PathBuf {
+    let path = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("failures").join(name);
+    let _ = std::fs::remove_dir_all(&path);
+    std::fs::create_dir_all(&path).unwrap();
+    path
+}
+
+fn urfgen(args: &[&Path]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_urfgen")).args(args).output().expect("urfgen runs")
+}
+
+fn python() -> PathBuf {
+    let path = root().join(".venv/bin/python");
+    assert!(path.exists(), "{} is missing; make venv makes it", path.display());
+    path
+}
+
+fn solve(model: &Path, answer: &Path, rlimit: &str) -> Output {
+    Command::new(python())
+        .arg(root().join("solver/solve.py"))
+        .args([model, answer])
+        .args(["--rlimit", rlimit, "--seed", "1"])
+        .output()
+        .expect("solve.py runs")
+}
+
+fn write_cell(dir: &Path, expression: &str, max_sites: i64) -> PathBuf {
+    let path = dir.join("case.toml");
+    let text = format!(
+        "name = \"case_gate\"\nexpression = \"{expression}\"\nnmos_width = 0.74\npmos_width = 1.12\nmax_sites = {max_sites}\n"
+    );
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+fn model(dir: &Path, cell: &Path, template: &Path) -> Output {
+    urfgen(&[Path::new("model"), cell, Path::new("--template"), template, Path::new("--out"), &dir.join("case.smt2")])
+}
+
+fn draw(dir: &Path, cell: &Path, answer: &Path) -> Output {
+    urfgen(&[
+        Path::new("draw"),
+        cell,
+        Path::new("--template"),
+        &template(),
+        Path::new("--model"),
+        &dir.join("case.smt2"),
+        Path::new("--answer"),
+        answer,
+        Path::new("--gds"),
+        &dir.join("case.gds"),
+        Path::new("--lef"),
+        &dir.join("case.lef"),
+    ])
+}
+
+fn passes(output: &Output) {
+    assert!(output.status.success(), "expected a pass, got {}", String::from_utf8_lossy(&output.stderr));
+}
+
+fn fails(output: &Output, needles: &[&str]) {
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "expected a failure naming {needles:?}, got exit 0");
+    assert_eq!(output.status.code(), Some(1), "{message}");
+    for needle in needles {
+        assert!(message.contains(needle), "message {message:?} does not name {needle:?}");
+    }
+}
+
+/// The good gate's model and solved answer, made once for every test
+fn solved() -> &'static (PathBuf, String) {
+    static SOLVED: OnceLock<(PathBuf, String)> = OnceLock::new();
+    SOLVED.get_or_init(|| {
+        let dir = folder("solved");
+        let cell = write_cell(&dir, GOOD, 6);
+        passes(&model(&dir, &cell, &template()));
+        let answer = dir.join("case.answer");
+        passes(&solve(&dir.join("case.smt2"), &answer, "500000000"));
+        (dir.clone(), std::fs::read_to_string(answer).unwrap())
+    })
+}
+
+/// A folder holding the good cell and its model, with the answer text given
+fn with_answer(name: &str, text: &str) -> (PathBuf, PathBuf, PathBuf) {
+    let (solved_dir, _) = solved();
+    let dir = folder(name);
+    let cell = dir.join("case.toml");
+    std::fs::copy(solved_dir.join("case.toml"), &cell).unwrap();
+    std::fs::copy(solved_dir.join("case.smt2"), dir.join("case.smt2")).unwrap();
+    let answer = dir.join("case.answer");
+    std::fs::write(&answer, text).unwrap();
+    (dir, cell, answer)
+}
+
+fn value_of(answer: &str, name: &str) -> i64 {
+    let prefix = format!("value {name} ");
+    let line = answer.lines().find(|line| line.starts_with(&prefix)).unwrap();
+    line[prefix.len()..].parse().unwrap()
+}
+
+#[test]
+fn good_answer_is_drawn() {
+    let (_, text) = solved();
+    let (dir, cell, answer) = with_answer("good", text);
+    passes(&draw(&dir, &cell, &answer));
+    assert!(dir.join("case.gds").exists());
+    assert!(std::fs::read_to_string(dir.join("case.lef")).unwrap().contains("MACRO case_gate\n"));
+}
+
+#[test]
+fn bad_expressions_name_the_fault() {
+    let cases: &[(&str, &[&str])] = &[
+        ("Y~(A|B);", &["no `=`"]),
+        ("Y=~(A|B)", &["column 9", "missing `;`"]),
+        ("Y=~(A|B;", &["column 4", "unbalanced parentheses"]),
+        ("Y=~(A|B));", &["column 9", "unbalanced parentheses"]),
+        ("Y=~(A^B);", &["column 6", "unknown character or operator `^`"]),
+        ("Y=~(A+B);", &["column 6", "OR is written `|`"]),
+        ("Y=;", &["column 3", "empty right side"]),
+        ("Y=~(A|Y);", &["column 7", "same name as the output"]),
+        ("Y=~(A|~B);", &["column 7", "`~` is only allowed right after `=`"]),
+        ("Y=~A|B;", &["column 3", "`~` negates the whole right side"]),
+    ];
+    for (index, (expression, needles)) in cases.iter().enumerate() {
+        let dir = folder(&format!("expression_{index}"));
+        let cell = write_cell(&dir, expression, 6);
+        let output = model(&dir, &cell, &template());
+        fails(&output, needles);
+        assert!(String::from_utf8_lossy(&output.stderr).contains("case_gate"), "{expression}: no cell name");
+    }
+    let dir = folder("expression_good");
+    passes(&model(&dir, &write_cell(&dir, GOOD, 6), &template()));
+}
+
+#[test]
+fn bad_slice_sources_fail() {
+    let dir = folder("source");
+    fails(&model(&dir, &dir.join("absent.toml"), &template()), &["absent.toml"]);
+    let cell = dir.join("case.toml");
+    std::fs::write(&cell, "name = \"case_gate\"\nexpression = \"Y=~(A|B);\"\n").unwrap();
+    fails(&model(&dir, &cell, &template()), &["missing field"]);
+    fails(&model(&dir, &write_cell(&dir, GOOD, 0), &template()), &["max_sites must be at least 1"]);
+}
+
+/// A copy of the project's template whose rule file is the one given
+fn template_with_rules(dir: &Path, rules: &Path) -> PathBuf {
+    let text = std::fs::read_to_string(template()).unwrap();
+    let line = text.lines().find(|line| line.starts_with("rules = ")).unwrap();
+    let path = dir.join("template.toml");
+    std::fs::write(&path, text.replace(line, &format!("rules = \"{}\"", rules.display()))).unwrap();
+    path
+}
+
+#[test]
+fn missing_or_garbled_rule_file_stops() {
+    let dir = folder("rules");
+    let cell = write_cell(&dir, GOOD, 6);
+    let absent = dir.join("nokit_rules.json");
+    fails(&model(&dir, &cell, &template_with_rules(&dir, &absent)), &["nokit_rules.json"]);
+
+    let garbled = dir.join("garbled.json");
+    std::fs::write(&garbled, "{ \"drc_rules\": { \"grid\": 0.005, ").unwrap();
+    fails(&model(&dir, &cell, &template_with_rules(&dir, &garbled)), &["garbled.json"]);
+
+    let short = dir.join("short.json");
+    std::fs::write(&short, "{ \"drc_rules\": { \"grid\": 0.005, \"Cnt_a\": 0.16 } }").unwrap();
+    fails(&model(&dir, &cell, &template_with_rules(&dir, &short)), &["pSD_c"]);
+
+    let rules = urfgen::template::Template::load(&template()).unwrap().rules_path().unwrap();
+    passes(&model(&dir, &cell, &template_with_rules(&dir, &rules)));
+}
+
+#[test]
+fn missing_or_garbled_template_stops() {
+    let dir = folder("template");
+    let cell = write_cell(&dir, GOOD, 6);
+    fails(&model(&dir, &cell, &dir.join("absent.toml")), &["template", "absent.toml"]);
+    let garbled = dir.join("garbled.toml");
+    std::fs::write(&garbled, "[site\nname = ").unwrap();
+    fails(&model(&dir, &cell, &garbled), &["template", "garbled.toml"]);
+    let text = std::fs::read_to_string(template()).unwrap();
+    let no_layer = dir.join("no_layer.toml");
+    std::fs::write(&no_layer, text.replace("Metal1_pin = [8, 2]", "")).unwrap();
+    fails(&model(&dir, &cell, &no_layer), &["Metal1_pin"]);
+}
+
+#[test]
+fn answer_status_other_than_sat_stops() {
+    let (_, text) = solved();
+    for (status, needle) in [("unsat", "unsat"), ("unknown", "unknown"), ("rlimit", "resource limit")] {
+        let changed = text.replacen("status sat", &format!("status {status}"), 1);
+        let (dir, cell, answer) = with_answer(&format!("status_{status}"), &changed);
+        fails(&draw(&dir, &cell, &answer), &["case_gate", needle]);
+        assert!(!dir.join("case.gds").exists(), "a {status} answer was drawn");
+    }
+}
+
+#[test]
+fn missing_or_out_of_range_value_stops() {
+    let (_, text) = solved();
+    let missing: String = text.lines().filter(|line| !line.starts_with("value sites ")).map(|line| format!("{line}\n")).collect();
+    let (dir, cell, answer) = with_answer("missing_value", &missing);
+    fails(&draw(&dir, &cell, &answer), &["case_gate", "sites"]);
+
+    // sites is declared from 1 to max_sites = 6
+    let sites = value_of(text, "sites");
+    let over = text.replace(&format!("value sites {sites}\n"), "value sites 7\n");
+    let (dir, cell, answer) = with_answer("over_range", &over);
+    fails(&draw(&dir, &cell, &answer), &["case_gate", "range_sites"]);
+    let under = text.replace(&format!("value sites {sites}\n"), "value sites 0\n");
+    let (dir, cell, answer) = with_answer("under_range", &under);
+    fails(&draw(&dir, &cell, &answer), &["case_gate", "range_sites"]);
+}
+
+#[test]
+fn garbled_or_missing_answer_stops() {
+    let (_, text) = solved();
+    let cut = &text[..text.len() / 2];
+    let cut = &cut[..cut.rfind(' ').unwrap()];
+    for (name, changed) in [
+        ("cut", cut.to_string()),
+        ("word", text.replacen("value ", "valeu ", 1)),
+        ("empty", String::new()),
+        ("binary", "\u{0}\u{1}status".to_string()),
+    ] {
+        let (dir, cell, answer) = with_answer(&format!("garbled_{name}"), &changed);
+        fails(&draw(&dir, &cell, &answer), &["case_gate"]);
+    }
+    let (dir, cell, _) = with_answer("absent_answer", text);
+    fails(&draw(&dir, &cell, &dir.join("absent.answer")), &["absent.answer"]);
+}
+
+#[test]
+fn solver_unsat_and_resource_limit_stop_the_draw() {
+    // One site holds no two-input gate
+    let dir = folder("unsat");
+    let cell = write_cell(&dir, GOOD, 1);
+    passes(&model(&dir, &cell, &template()));
+    let answer = dir.join("case.answer");
+    passes(&solve(&dir.join("case.smt2"), &answer, "500000000"));
+    assert!(std::fs::read_to_string(&answer).unwrap().starts_with("status unsat\n"));
+    fails(&draw(&dir, &cell, &answer), &["case_gate", "unsat"]);
+
+    let dir = folder("rlimit");
+    let cell = write_cell(&dir, GOOD, 6);
+    passes(&model(&dir, &cell, &template()));
+    let answer = dir.join("case.answer");
+    passes(&solve(&dir.join("case.smt2"), &answer, "1000"));
+    assert!(std::fs::read_to_string(&answer).unwrap().starts_with("status rlimit\n"));
+    fails(&draw(&dir, &cell, &answer), &["case_gate", "resource limit"]);
+}
+
+#[test]
+fn stale_model_stops() {
+    let (_, text) = solved();
+    let (dir, cell, answer) = with_answer("stale", text);
+    let model_path = dir.join("case.smt2");
+    let changed = std::fs::read_to_string(&model_path).unwrap().replacen("(check-sat)", "(assert true)\n(check-sat)", 1);
+    std::fs::write(&model_path, changed).unwrap();
+    fails(&draw(&dir, &cell, &answer), &["case_gate", "stale"]);
+}
+
+#[test]
+fn case_list_writes_sources_or_names_the_bad_line() {
+    let dir = folder("sources");
+    let list = dir.join("cases.txt");
+    std::fs::write(&list, "# gates\ncase_nor2 Y=~(A|B); 0.74 1.12 6\ncase_nand2 Y=~(A&B); 0.74 1.12\n").unwrap();
+    let out = dir.join("cells");
+    fails(&urfgen(&[Path::new("sources"), &list, Path::new("--out"), &out]), &["cases.txt", "line 3"]);
+    assert!(!out.join("case_nor2.toml").exists(), "a list with a bad line wrote sources");
+
+    std::fs::write(&list, "case_nor2 Y=~(A|B); 0.74 1.12 6\n").unwrap();
+    passes(&urfgen(&[Path::new("sources"), &list, Path::new("--out"), &out]));
+    passes(&model(&dir, &out.join("case_nor2.toml"), &template()));
+}
