@@ -1,10 +1,15 @@
 # usable-regfile: slices for IHP SG13G2
 SHELL      := bash
+.SHELLFLAGS := -o pipefail -c
 CELLS      := urf_nand4_1
 AREA_ROWS  := urf_nand4_1:nand4_area
 TEMPLATE   := tech/slice_template.toml
 LIMITS     := signoff/urf_cells.limits.toml
 CONFIG     := signoff/urf_cells.toml
+CASES      := tests/cases/expressions.txt
+GATES      := $(shell awk '!/^ *\#/ && NF {print $$1}' $(CASES))
+GATES_CONFIG := signoff/urf_gates.toml
+GATE_CHECKS  := drc,lvs,lef,original,abutment
 PYTHON     ?= .venv/bin/python
 VENV       := .venv/installed
 KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
@@ -14,6 +19,8 @@ SEED       ?= 1
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)
+GATE_SOURCES := $(GATES:%=build/gates/cells/%.toml)
+GATE_VIEWS   := $(GATES:%=build/gates/gds/%.gds) $(GATES:%=build/gates/lef/%.lef)
 
 # rustup finds its toolchains through RUSTUP_HOME or HOME. With an empty HOME we take the
 # rustup home that sits beside the cargo home holding the cargo proxy, as rustup installs them.
@@ -24,7 +31,7 @@ ifeq ($(origin RUSTUP_HOME)$(wildcard $(HOME)/.rustup),undefined)
   endif
 endif
 
-.PHONY: all views venv copy unit footprint lef-read signoff test clean
+.PHONY: all views gate-views gates venv copy unit footprint lef-read signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -40,19 +47,46 @@ $(VENV): requirements.txt
 	touch $@
 
 views: $(GDS) $(LEF)
+	@cat $(CELLS:%=build/model/%.solve)
+
+# Model, answer and drawing of one slice: $(1) holds the sources, $(2) is the build folder
+define SLICE_RULES
+$(2)/model/%.smt2: $(1)/%.toml $(TEMPLATE) $(URFGEN)
+	$(URFGEN) model $$< --template $(TEMPLATE) --out $$@
+
+$(2)/model/%.answer $(2)/model/%.solve &: $(2)/model/%.smt2 solver/solve.py | $(VENV)
+	$(PYTHON) solver/solve.py $$< $(2)/model/$$*.answer --rlimit $(RLIMIT) --seed $(SEED) | tee $(2)/model/$$*.solve
+
+$(2)/gds/%.gds $(2)/lef/%.lef &: $(1)/%.toml $(2)/model/%.smt2 $(2)/model/%.answer
+	$(URFGEN) draw $$< --template $(TEMPLATE) --model $(2)/model/$$*.smt2 \
+	  --answer $(2)/model/$$*.answer --gds $(2)/gds/$$*.gds --lef $(2)/lef/$$*.lef
+endef
 
 $(URFGEN): $(wildcard gen/src/*.rs) gen/Cargo.toml Cargo.toml Cargo.lock
 	cargo build --release --locked --bin urfgen
 
-build/model/%.smt2: cells/%.toml $(TEMPLATE) $(URFGEN)
-	$(URFGEN) model $< --template $(TEMPLATE) --out $@
+$(eval $(call SLICE_RULES,cells,build))
+$(eval $(call SLICE_RULES,build/gates/cells,build/gates))
 
-build/model/%.answer: build/model/%.smt2 solver/solve.py | $(VENV)
-	$(PYTHON) solver/solve.py $< $@ --rlimit $(RLIMIT) --seed $(SEED)
+# Gate sources from the case list
+$(GATE_SOURCES) &: $(CASES) $(URFGEN)
+	$(URFGEN) sources $(CASES) --out build/gates/cells
 
-build/gds/%.gds build/lef/%.lef &: cells/%.toml build/model/%.smt2 build/model/%.answer
-	$(URFGEN) draw $< --template $(TEMPLATE) --model build/model/$*.smt2 \
-	  --answer build/model/$*.answer --gds build/gds/$*.gds --lef build/lef/$*.lef
+gate-views: $(GATE_VIEWS)
+
+# The case list's gates, signed off in part. A gate that can't be drawn is left missing, so that
+# signoff fails its items and signoff/pending must name it.
+gates: $(VENV)
+	@$(PYTHON) -c 'import sys, tomllib; listed = tomllib.load(open("$(GATES_CONFIG)", "rb"))["library"]["cells"]; \
+	  sys.exit(0 if listed == sys.argv[1:] else "make: $(GATES_CONFIG) lists " + " ".join(listed) + ", $(CASES) has " + " ".join(sys.argv[1:]))' $(GATES)
+	-$(MAKE) -k gate-views
+	@for gate in $(GATES); do cat build/gates/model/$$gate.solve 2>/dev/null || echo "make: $$gate has no answer"; done
+	$(PYTHON) checks/lef_read.py --tech $(KIT_LEF)/sg13g2_tech.lef --stdcell $(KIT_LEF)/sg13g2_stdcell.lef \
+	  $$(ls build/gates/lef/*.lef)
+	@signoff run $(GATES_CONFIG) --only $(GATE_CHECKS) > build/gates/signoff.txt 2>&1; status=$$?; \
+	cat build/gates/signoff.txt; last=$$(tail -n 1 build/gates/signoff.txt); \
+	case "$$last" in "SIGNOFF PARTIAL"*) ;; *) echo "make: gate sign-off ended with: $$last"; exit 1;; esac; \
+	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
 
 # Committed copies of the small views
 copy: $(LEF)
@@ -86,7 +120,7 @@ signoff: views
 	  *) echo "make: sign-off ended with: $$last"; exit 1;; esac; \
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
 
-test: unit footprint lef-read signoff
+test: unit footprint lef-read gates signoff
 
 clean:
 	rm -rf build
