@@ -77,6 +77,7 @@ gate-views: $(GATE_VIEWS)
 # The case list's gates, signed off in part. A gate that can't be drawn is left missing, so that
 # signoff fails its items and signoff/pending must name it.
 gates: $(VENV)
+	@mkdir -p build/gates && date +%s > build/gates/start
 	@$(PYTHON) -c 'import sys, tomllib; listed = tomllib.load(open("$(GATES_CONFIG)", "rb"))["library"]["cells"]; \
 	  sys.exit(0 if listed == sys.argv[1:] else "make: $(GATES_CONFIG) lists " + " ".join(listed) + ", $(CASES) has " + " ".join(sys.argv[1:]))' $(GATES)
 	-$(MAKE) -k gate-views
@@ -86,39 +87,42 @@ gates: $(VENV)
 	@signoff run $(GATES_CONFIG) --only $(GATE_CHECKS) > build/gates/signoff.txt 2>&1; status=$$?; \
 	cat build/gates/signoff.txt; last=$$(tail -n 1 build/gates/signoff.txt); \
 	case "$$last" in "SIGNOFF PARTIAL"*) ;; *) echo "make: gate sign-off ended with: $$last"; exit 1;; esac; \
-	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
+	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi; \
+	echo "make: gates took $$(( $$(date +%s) - $$(cat build/gates/start) )) s"
 
 # Committed copies of the small views
 copy: $(LEF)
 	mkdir -p lef
 	cp $(LEF) lef/
 
+# Each test target prints the seconds it took, for doc/budget.md
 unit: $(VENV)
-	cargo test --release --locked
-	cd solver && ../$(PYTHON) -m pytest -q
-	cd checks && ../$(PYTHON) -m pytest -q
+	@SECONDS=0; set -x; cargo test --release --locked && (cd solver && ../$(PYTHON) -m pytest -q) \
+	  && (cd checks && ../$(PYTHON) -m pytest -q); status=$$?; { set +x; } 2>/dev/null; \
+	echo "make: unit took $$SECONDS s"; exit $$status
 
 # Stands in for signoff's area rows, which measure the bounding box of every layer (see signoff/pending)
 footprint: views $(VENV)
-	@for pair in $(AREA_ROWS); do \
+	@SECONDS=0; for pair in $(AREA_ROWS); do \
 	  cell=$${pair%%:*}; row=$${pair#*:}; \
 	  $(PYTHON) checks/footprint.py $(LIMITS) $$row --lef build/lef/$$cell.lef --gds build/gds/$$cell.gds \
 	    --template $(TEMPLATE) || exit 1; \
-	done
+	done; echo "make: footprint took $$SECONDS s"
 
 # OpenROAD reads every built and committed slice LEF after the kit's LEF
 lef-read: views $(VENV)
-	$(PYTHON) checks/lef_read.py --tech $(KIT_LEF)/sg13g2_tech.lef --stdcell $(KIT_LEF)/sg13g2_stdcell.lef \
-	  $(LEF) $(wildcard lef/*.lef)
+	@SECONDS=0; $(PYTHON) checks/lef_read.py --tech $(KIT_LEF)/sg13g2_tech.lef --stdcell $(KIT_LEF)/sg13g2_stdcell.lef \
+	  $(LEF) $(wildcard lef/*.lef) && echo "make: lef-read took $$SECONDS s"
 
 # The whole sign-off; only SIGNOFF PASS signs off, and SIGNOFF OPEN means every failure is pending
 signoff: views
 	@mkdir -p build
-	@signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \
+	@SECONDS=0; signoff run $(CONFIG) > build/signoff.txt 2>&1; status=$$?; cat build/signoff.txt; \
 	last=$$(tail -n 1 build/signoff.txt); \
 	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
 	  *) echo "make: sign-off ended with: $$last"; exit 1;; esac; \
-	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
+	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi; \
+	echo "make: signoff took $$SECONDS s"
 
 test: unit footprint lef-read gates signoff
 
