@@ -36,7 +36,7 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - CI time: full tables on the extracted macro came to about 58,000 long runs, and every fault rebuilt the library.
      - high
      - 3 x 3 macro tables, one transient for all bits, scalar constraints, faults that rebuild only what they touch.
-     - doc/budget.md from a clean-clone CI run; not yet run
+     - doc/budget.md, from clean-clone CI runs on 8 and on 2 cores. The fault replay of dropped_spacing remakes urf_nand4_1 alone. The macro's tables and its characterisation time are not built yet, so that part is not yet run.
    * - 6
      - NWell strips two rows high had no tie with tap slices in rows 3 and 7 only.
      - medium

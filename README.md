@@ -7,10 +7,11 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 | Command | What it does |
 |---|---|
 | `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
-| `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD and the whole sign-off |
+| `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD, the gates of the case list (`make gates`) and the whole sign-off |
+| `make gates` | builds every gate of tests/cases/expressions.txt and signs them off for drc, lvs, lef, original and abutment (signoff/urf_gates.toml) |
 | `make copy` | copies the built LEF into lef/, which is committed |
 
-`make test` fails unless `signoff run signoff/urf_cells.toml` exits 0 and ends in SIGNOFF PASS or SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that still fails is listed with its reason in signoff/pending, which CI prints.
+`make test` fails unless `signoff run signoff/urf_cells.toml` exits 0 and ends in SIGNOFF PASS or SIGNOFF OPEN, and the gates' partial run ends in SIGNOFF PARTIAL, which it prints only when every failing item is pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that still fails is listed with its reason in signoff/pending, which CI prints.
 
 ## What the project needs
 
@@ -25,6 +26,8 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 solver/solve.py solves the model with z3 under a fixed seed and a resource limit by count. `urfgen draw` then checks the answer against every constraint of the model as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
 
+Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale model, and an answer that is unsat, unknown, over the resource limit, missing a value, out of a variable's range or unreadable. gen/tests/failures.rs runs the binary on each of these and on a good gate.
+
 The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference has no semicolon after the macro name, and OpenROAD's reader stops there and discards the file, so `urfgen draw` drops that semicolon after lef21 has written the text. checks/lef_read.py then has OpenROAD read every built and committed slice LEF after the kit's sg13g2_tech.lef and sg13g2_stdcell.lef, and fails on any error line, on a line that it does not expect, or when OpenROAD does not run.
 
 ## Slices
@@ -34,6 +37,27 @@ The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference h
 | urf_nand4_1 | word decoder, `Y=~(A&B&C&D);`, A next to the output | 6 sites, 2.88 x 3.78 um | sg13g2_nand4_1 (6 sites) |
 
 The size is the one that `make` gives (solve.py with seed 1). A word's write enable should drive A, the input next to the output.
+
+## Gates of the case list
+
+The generator is also tried on the gates of tests/cases/expressions.txt, which are not slices of the library. `urfgen sources` turns each line into a slice source under build/gates/cells, and each gate has a hand-written schematic and Verilog model in tests/cases/gates. All gates use 0.74 um NMOS and 1.12 um PMOS.
+
+| Gate | Expression | Size | Result |
+|---|---|---|---|
+| gate_nand2 | `Y=~(A&B);` | 4 sites | passes drc, lvs, lef, original, abutment |
+| gate_nand3 | `Y=~(A&B&C);` | 5 sites | passes |
+| gate_nor2 | `Y=~(A\|B);` | 4 sites | passes |
+| gate_nor3 | `Y=~(A\|B\|C);` | 5 sites | passes |
+| gate_andor | `Andor=A&(B\|C);` (two runs, output inverter) | 7 sites | passes |
+| gate_oai21 | `Y=~(A&(B\|C));` | 5 sites | passes |
+| gate_aoi21 | `Y=~((A&B)\|C);` | 5 sites | passes |
+| gate_oai22 | `Y=~((A\|B)&(C\|D));` | none | unsat, listed in signoff/pending |
+
+The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. gate_oai22 has no layout because the model routes each net on one Metal1 strap: in the only one-run order, the output's NMOS contact sits between two contacts of the NMOS junction net, whose strap must span both.
+
+## Planted fault
+
+signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of the project, remakes urf_nand4_1 alone and runs the sign-off there. The patch leaves out of the model the GatPoly space from each poly contact pad to the next gate. The checker still accepts the answer, because it evaluates the model as written, and the solver shortens the wire length from 915 to 901 grid units by moving pads closer to their neighbours. The kit's DRC must then report Gat.b, which it does at three places.
 
 ## Repository
 
@@ -45,5 +69,7 @@ The size is the one that `make` gives (solve.py with seed 1). A word's write ena
 | cells/ | slice sources |
 | cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |
 | checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD), with their tests |
-| signoff/ | the cells configuration, the locked limits copy and the pending list |
-| doc/ | the design review table |
+| tests/cases | the gate case list, its schematics and Verilog models |
+| tests/faults | planted-fault patches for signoff's faults check |
+| signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
+| doc/ | the design review table and the time budget |
