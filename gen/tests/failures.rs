@@ -85,16 +85,22 @@ fn fails(output: &Output, needles: &[&str]) {
     }
 }
 
+/// The good gate at this width, modelled and solved in a folder of its own
+fn model_and_solve(name: &str, max_sites: i64, rlimit: &str) -> (PathBuf, PathBuf, PathBuf) {
+    let dir = folder(name);
+    let cell = write_cell(&dir, GOOD, max_sites);
+    passes(&model(&dir, &cell, &template()));
+    let answer = dir.join("case.answer");
+    passes(&solve(&dir.join("case.smt2"), &answer, rlimit));
+    (dir, cell, answer)
+}
+
 /// The good gate's model and solved answer, made once for every test
 fn solved() -> &'static (PathBuf, String) {
     static SOLVED: OnceLock<(PathBuf, String)> = OnceLock::new();
     SOLVED.get_or_init(|| {
-        let dir = folder("solved");
-        let cell = write_cell(&dir, GOOD, 6);
-        passes(&model(&dir, &cell, &template()));
-        let answer = dir.join("case.answer");
-        passes(&solve(&dir.join("case.smt2"), &answer, "500000000"));
-        (dir.clone(), std::fs::read_to_string(answer).unwrap())
+        let (dir, _, answer) = model_and_solve("solved", 6, "500000000");
+        (dir, std::fs::read_to_string(answer).unwrap())
     })
 }
 
@@ -250,22 +256,14 @@ fn garbled_or_missing_answer_stops() {
 
 #[test]
 fn solver_unsat_and_resource_limit_stop_the_draw() {
-    // One site holds no two-input gate
-    let dir = folder("unsat");
-    let cell = write_cell(&dir, GOOD, 1);
-    passes(&model(&dir, &cell, &template()));
-    let answer = dir.join("case.answer");
-    passes(&solve(&dir.join("case.smt2"), &answer, "500000000"));
-    assert!(std::fs::read_to_string(&answer).unwrap().starts_with("status unsat\n"));
-    fails(&draw(&dir, &cell, &answer), &["case_gate", "unsat"]);
-
-    let dir = folder("rlimit");
-    let cell = write_cell(&dir, GOOD, 6);
-    passes(&model(&dir, &cell, &template()));
-    let answer = dir.join("case.answer");
-    passes(&solve(&dir.join("case.smt2"), &answer, "1000"));
-    assert!(std::fs::read_to_string(&answer).unwrap().starts_with("status rlimit\n"));
-    fails(&draw(&dir, &cell, &answer), &["case_gate", "resource limit"]);
+    // One site holds no two-input gate, and 1000 units solve nothing
+    for (name, max_sites, rlimit, status, needle) in
+        [("unsat", 1, "500000000", "unsat", "unsat"), ("rlimit", 6, "1000", "rlimit", "resource limit")]
+    {
+        let (dir, cell, answer) = model_and_solve(name, max_sites, rlimit);
+        assert!(std::fs::read_to_string(&answer).unwrap().starts_with(&format!("status {status}\n")));
+        fails(&draw(&dir, &cell, &answer), &["case_gate", needle]);
+    }
 }
 
 #[test]
