@@ -49,16 +49,19 @@ $(VENV): requirements.txt
 views: $(GDS) $(LEF)
 	@cat $(CELLS:%=build/model/%.solve)
 
-# Model, answer and drawing of one slice: $(1) holds the sources, $(2) is the build folder
+# Model, answer and drawing of one slice: $(1) holds the sources, $(2) is the build folder.
+# The model folder holds one model for each gate order with the fewest runs, listed in orders.txt;
+# solve.py takes the first that is sat, and the answer names it.
 define SLICE_RULES
-$(2)/model/%.smt2: $(1)/%.toml $(TEMPLATE) $(URFGEN)
-	$(URFGEN) model $$< --template $(TEMPLATE) --out $$@
+$(2)/model/%/orders.txt: $(1)/%.toml $(TEMPLATE) $(URFGEN)
+	$(URFGEN) model $$< --template $(TEMPLATE) --out $(2)/model/$$*
 
-$(2)/model/%.answer $(2)/model/%.solve &: $(2)/model/%.smt2 solver/solve.py | $(VENV)
-	$(PYTHON) solver/solve.py $$< $(2)/model/$$*.answer --rlimit $(RLIMIT) --seed $(SEED) | tee $(2)/model/$$*.solve
+$(2)/model/%.answer $(2)/model/%.solve &: $(2)/model/%/orders.txt solver/solve.py | $(VENV)
+	$(PYTHON) solver/solve.py $(2)/model/$$* $(2)/model/$$*.answer --rlimit $(RLIMIT) --seed $(SEED) \
+	  | tee $(2)/model/$$*.solve
 
-$(2)/gds/%.gds $(2)/lef/%.lef &: $(1)/%.toml $(2)/model/%.smt2 $(2)/model/%.answer
-	$(URFGEN) draw $$< --template $(TEMPLATE) --model $(2)/model/$$*.smt2 \
+$(2)/gds/%.gds $(2)/lef/%.lef &: $(1)/%.toml $(2)/model/%/orders.txt $(2)/model/%.answer
+	$(URFGEN) draw $$< --template $(TEMPLATE) --model $(2)/model/$$* \
 	  --answer $(2)/model/$$*.answer --gds $(2)/gds/$$*.gds --lef $(2)/lef/$$*.lef
 endef
 

@@ -65,6 +65,8 @@ def solve(model_path, rlimit, seed):
     objectives = list(reader.objectives())
     solver = z3.Solver()
     solver.add(reader.assertions())
+    # z3 counts resources for the whole process, so a second model starts above zero.
+    baseline = used_count(solver)
 
     start = time.monotonic()
     status, reason, best = None, None, None
@@ -72,7 +74,7 @@ def solve(model_path, rlimit, seed):
         value = None
         solver.push()
         while True:
-            left = rlimit - used_count(solver)
+            left = rlimit - (used_count(solver) - baseline)
             if left <= 0:
                 status, reason = "rlimit", "max. resource limit exceeded"
                 break
@@ -100,7 +102,7 @@ def solve(model_path, rlimit, seed):
     seconds = time.monotonic() - start
     if status is None:
         status = "sat"
-    used = used_count(solver)
+    used = used_count(solver) - baseline
 
     lines = [f"status {status}"]
     if reason:
@@ -117,9 +119,59 @@ def solve(model_path, rlimit, seed):
     return lines, status, used, seconds
 
 
+def candidates(folder):
+    """Model files that orders.txt lists in a model folder, in its order."""
+    listing = os.path.join(folder, "orders.txt")
+    if not os.path.isfile(listing):
+        raise ValueError(f"{listing} not found")
+    files = []
+    with open(listing, encoding="utf-8") as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split("#", 1)[0].split()
+            if not fields:
+                continue
+            name = fields[0]
+            if os.path.basename(name) != name or not name.endswith(".smt2"):
+                raise ValueError(f"{listing} line {number}: {name} is not a model file of this folder")
+            if not os.path.isfile(os.path.join(folder, name)):
+                raise ValueError(f"{listing} line {number}: {name} not found")
+            files.append(name)
+    if not files:
+        raise ValueError(f"{listing} lists no model")
+    return files
+
+
+def solve_first(folder, rlimit, seed):
+    """Solve the listed models of a folder in turn and keep the first that is sat.
+
+    An unsat model passes to the next; an rlimit or unknown answer stops the run with that status,
+    since the model it left undecided might have been the one to take. The resource limit covers
+    all the models together. The answer names the model that it solves.
+    """
+    files = candidates(folder)
+    total, seconds, tried = 0, 0.0, 0
+    lines, status = [], "unsat"
+    for name in files:
+        try:
+            lines, status, used, spent = solve(os.path.join(folder, name), rlimit - total, seed)
+        except z3.Z3Exception as error:
+            raise ValueError(f"z3 cannot read {name}: {z3_message(error)}") from error
+        total += used
+        seconds += spent
+        tried += 1
+        if status != "unsat":
+            break
+    lines = [line for line in lines if not line.startswith("rlimit_used ")]
+    lines.insert(1, f"rlimit_used {total}")
+    if status == "sat":
+        lines.insert(1, f"model {name}")
+    summary = f"{status} with {name}" if status != "unsat" else "unsat"
+    return lines, f"{summary} after {tried} of {len(files)} models", total, seconds
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("model", help="SMT-LIB2 placement model")
+    parser.add_argument("model", help="SMT-LIB2 placement model, or a folder whose orders.txt lists models")
     parser.add_argument("answer", help="answer file to write")
     parser.add_argument("--rlimit", type=int, default=500000000, help="z3 resource limit (count, not time)")
     parser.add_argument("--seed", type=int, default=1, help="random seed for z3")
@@ -134,12 +186,15 @@ def main(argv=None):
     if os.path.exists(args.answer):
         os.remove(args.answer)
 
-    if not os.path.isfile(args.model):
+    if not os.path.exists(args.model):
         print(f"solve: model file {args.model} not found", file=sys.stderr)
         return 1
 
     try:
-        lines, status, used, seconds = solve(args.model, args.rlimit, args.seed)
+        if os.path.isdir(args.model):
+            lines, summary, used, seconds = solve_first(args.model, args.rlimit, args.seed)
+        else:
+            lines, summary, used, seconds = solve(args.model, args.rlimit, args.seed)
     except z3.Z3Exception as error:
         print(f"solve: z3 cannot read {args.model}: {z3_message(error)}", file=sys.stderr)
         return 1
@@ -153,7 +208,7 @@ def main(argv=None):
     os.replace(partial, args.answer)
 
     used_text = "n/a" if used is None else str(used)
-    print(f"solve {args.model}: {status}, rlimit used {used_text}, {seconds:.2f} s")
+    print(f"solve {args.model}: {summary}, rlimit used {used_text}, {seconds:.2f} s")
     return 0
 
 

@@ -115,3 +115,103 @@ def test_zero_rlimit_refused(tmp_path):
     result, answer = run(tmp_path, LEX_MODEL, "--rlimit", "0")
     assert result.returncode != 0
     assert not answer.exists()
+
+
+# The same bounds as LEX_MODEL with the other objective first: x = 10, y = 0
+OTHER_MODEL = LEX_MODEL.replace("(minimize x)\n(minimize y)", "(minimize y)\n(minimize x)")
+
+
+def folder(tmp_path, models, listing=None):
+    """A model folder with the given files and an orders.txt listing them in this order."""
+    path = tmp_path / "models"
+    path.mkdir()
+    for name, text in models.items():
+        (path / name).write_text(text)
+    if listing is None:
+        listing = "# candidates\n" + "".join(f"{name}  gates\n" for name in models)
+    (path / "orders.txt").write_text(listing)
+    return path
+
+
+def run_folder(tmp_path, path, *extra):
+    answer = tmp_path / "answer.txt"
+    result = subprocess.run(
+        [sys.executable, SOLVE, str(path), str(answer), *extra], capture_output=True, text=True, timeout=120
+    )
+    return result, answer
+
+
+def test_folder_takes_the_first_sat_model(tmp_path):
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": LEX_MODEL, "order_2.smt2": OTHER_MODEL})
+    result, answer = run_folder(tmp_path, path)
+    assert result.returncode == 0, result.stderr
+    assert "sat with order_1.smt2 after 2 of 3 models" in result.stdout
+    fields = read_answer(answer)
+    assert fields["status"] == "sat"
+    assert fields["model"] == "order_1.smt2"
+    assert (fields["value"]["x"], fields["value"]["y"]) == ("0", "10")
+    assert int(fields["rlimit_used"]) > 0
+
+
+def test_folder_keeps_the_listed_order_both_ways(tmp_path):
+    for first, second, x in (("a.smt2", "b.smt2", "0"), ("b.smt2", "a.smt2", "10")):
+        base = tmp_path / first
+        base.mkdir()
+        listing = f"{first}\n{second}\n"
+        path = folder(base, {"a.smt2": LEX_MODEL, "b.smt2": OTHER_MODEL}, listing)
+        result, answer = run_folder(base, path)
+        assert result.returncode == 0, result.stderr
+        fields = read_answer(answer)
+        assert fields["model"] == first
+        assert fields["value"]["x"] == x
+
+
+def test_folder_all_unsat(tmp_path):
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": UNSAT_MODEL})
+    result, answer = run_folder(tmp_path, path)
+    assert result.returncode == 0, result.stderr
+    assert "unsat after 2 of 2 models" in result.stdout
+    fields = read_answer(answer)
+    assert fields["status"] == "unsat"
+    assert "model" not in fields
+    assert fields["value"] == {}
+
+
+def test_folder_stops_at_an_undecided_model(tmp_path):
+    path = folder(tmp_path, {"order_0.smt2": LEX_MODEL, "order_1.smt2": UNSAT_MODEL})
+    result, answer = run_folder(tmp_path, path, "--rlimit", "1")
+    assert result.returncode == 0, result.stderr
+    assert "after 1 of 2 models" in result.stdout
+    fields = read_answer(answer)
+    assert fields["status"] in ("rlimit", "unknown")
+    assert "model" not in fields
+
+
+def test_folder_listing_faults_fail(tmp_path):
+    cases = {
+        "no_listing": None,
+        "empty": "# nothing\n",
+        "absent_file": "order_0.smt2\norder_9.smt2\n",
+        "outside": "../order_0.smt2\n",
+        "not_a_model": "orders.txt\n",
+    }
+    for name, listing in cases.items():
+        base = tmp_path / name
+        base.mkdir()
+        stale = base / "answer.txt"
+        stale.write_text("status sat\n")
+        path = folder(base, {"order_0.smt2": LEX_MODEL}, listing or "")
+        if listing is None:
+            (path / "orders.txt").unlink()
+        result, answer = run_folder(base, path)
+        assert result.returncode == 1, (name, result.stderr)
+        assert "orders.txt" in result.stderr, (name, result.stderr)
+        assert not answer.exists(), name
+
+
+def test_folder_with_a_garbled_model_fails(tmp_path):
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": "(declare-const x Int)\n(assert (<= x 3)\n"})
+    result, answer = run_folder(tmp_path, path)
+    assert result.returncode == 1
+    assert "order_1.smt2" in result.stderr
+    assert not answer.exists()

@@ -201,6 +201,8 @@ pub struct Answer {
     pub rlimit: Option<u64>,
     pub reason: Option<String>,
     pub objectives: BTreeMap<usize, i64>,
+    /// The model file, of several candidates, that the answer belongs to
+    pub model: Option<String>,
 }
 
 /// Value of every declared constant, by name.
@@ -712,6 +714,7 @@ pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
     let mut rlimit = None;
     let mut reason = None;
     let mut objectives = BTreeMap::new();
+    let mut model = None;
 
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
@@ -741,6 +744,11 @@ pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
                 let text = raw.trim().strip_prefix("reason").unwrap_or("").trim();
                 if reason.replace(text.to_string()).is_some() {
                     return Err(garbled("second reason line".into()));
+                }
+            }
+            ("model", [file]) => {
+                if model.replace(file.to_string()).is_some() {
+                    return Err(garbled("second model line".into()));
                 }
             }
             ("rlimit_used", [count]) => {
@@ -788,6 +796,7 @@ pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
         rlimit,
         reason,
         objectives,
+        model,
     })
 }
 
@@ -999,7 +1008,8 @@ pub fn objective_values(model: &Model, assignment: &Assignment) -> Vec<i64> {
     }
 }
 
-pub fn check(model: &Model, answer: &Answer) -> Result<Assignment, CheckError> {
+/// An answer other than sat, as the error that names its status, reason and resource count.
+pub fn require_sat(answer: &Answer) -> Result<(), CheckError> {
     if answer.status != Status::Sat {
         return Err(CheckError::Status {
             status: answer.status,
@@ -1007,6 +1017,11 @@ pub fn check(model: &Model, answer: &Answer) -> Result<Assignment, CheckError> {
             rlimit: answer.rlimit,
         });
     }
+    Ok(())
+}
+
+pub fn check(model: &Model, answer: &Answer) -> Result<Assignment, CheckError> {
+    require_sat(answer)?;
 
     // values against declarations
     let declared: BTreeMap<&str, Sort> = model

@@ -119,8 +119,9 @@ pub enum ExprError {
     Unexpected { col: usize, found: String, expected: &'static str },
     /// An input named like the output.
     InputIsOutput { name: String, col: usize },
-    /// An input that appears twice.
-    DuplicateInput { name: String, first_col: usize, col: usize },
+    /// An input written twice with different case (`a` and `A`): netlists compare names without case,
+    /// so the two would be one net under two spellings.
+    InputSpelling { name: String, first: String, first_col: usize, col: usize },
     /// A name reserved for supplies or internal nets.
     ReservedName { name: String, col: usize, why: &'static str },
     /// The network does not have the shape [`order`] needs.
@@ -196,13 +197,12 @@ impl fmt::Display for ExprError {
             InputIsOutput { name, col } => {
                 write!(f, "{}input `{}` has the same name as the output", At(*col), name)
             }
-            DuplicateInput { name, first_col, col } => write!(
+            InputSpelling { name, first, first_col, col } => write!(
                 f,
-                "{}input `{}` appears twice (first at column {}; names compare case-insensitively): \
-                 each input drives exactly one NMOS and one PMOS in the series-parallel network \
-                 this syntax builds, so repeated inputs are not supported",
+                "{}input `{}` is spelt `{}` at column {}; names compare without case, so write each input one way",
                 At(*col),
                 name,
+                first,
                 first_col
             ),
             ReservedName { name, col, why } => {
@@ -535,7 +535,7 @@ fn check_names(output: &(String, usize), inverted: bool, inputs: &[(String, usiz
         return Err(ExprError::ReservedName { name: output.0.clone(), col: output.1, why });
     }
     let stage = format!("{}_n", output.0);
-    let mut seen: HashMap<String, usize> = HashMap::new();
+    let mut seen: HashMap<String, (String, usize)> = HashMap::new();
     for (name, col) in inputs {
         if let Some(why) = reserved_reason(name) {
             return Err(ExprError::ReservedName { name: name.clone(), col: *col, why });
@@ -550,10 +550,21 @@ fn check_names(output: &(String, usize), inverted: bool, inputs: &[(String, usiz
                 why: "internal net between the inverting stage and the output inverter of a non-inverted expression",
             });
         }
-        if let Some(&first_col) = seen.get(&name.to_ascii_lowercase()) {
-            return Err(ExprError::DuplicateInput { name: name.clone(), first_col, col: *col });
+        // An input may be used more than once, each use its own device pair, but always spelt alike.
+        match seen.get(&name.to_ascii_lowercase()) {
+            Some((first, first_col)) if first != name => {
+                return Err(ExprError::InputSpelling {
+                    name: name.clone(),
+                    first: first.clone(),
+                    first_col: *first_col,
+                    col: *col,
+                });
+            }
+            Some(_) => {}
+            None => {
+                seen.insert(name.to_ascii_lowercase(), (name.clone(), *col));
+            }
         }
-        seen.insert(name.to_ascii_lowercase(), *col);
     }
     Ok(())
 }
@@ -673,15 +684,23 @@ impl Builder {
 
 /// Build the transistor networks of an expression.
 ///
-/// Panics if the expression breaks the name rules [`parse`] enforces
-/// (repeated input, input named like the output, reserved names), since the
+/// Each use of an input is its own NMOS and its own PMOS; all uses share the input's net.
+///
+/// Panics if the expression breaks the name rules [`parse`] enforces (an input
+/// spelt two ways, input named like the output, reserved names), since the
 /// resulting netlist would silently short nets.
 pub fn networks(expr: &Expression) -> Network {
-    let mut inputs = Vec::new();
-    collect_inputs(&expr.tree, &mut inputs);
-    let named: Vec<(String, usize)> = inputs.iter().map(|n| (n.clone(), 0)).collect();
+    let mut uses = Vec::new();
+    collect_inputs(&expr.tree, &mut uses);
+    let named: Vec<(String, usize)> = uses.iter().map(|n| (n.clone(), 0)).collect();
     if let Err(e) = check_names(&(expr.output.clone(), 0), expr.inverted, &named) {
         panic!("networks(): invalid expression `{}`: {}", expr, e);
+    }
+    let mut inputs: Vec<String> = Vec::new();
+    for name in uses {
+        if !inputs.contains(&name) {
+            inputs.push(name);
+        }
     }
     let mut b = Builder::default();
     let stage_out = if expr.inverted { expr.output.clone() } else { format!("{}_n", expr.output) };
@@ -700,6 +719,10 @@ pub fn networks(expr: &Expression) -> Network {
 }
 
 // Gate order (Euler trails)
+//
+// A gate column pairs one NMOS and one PMOS of the same gate signal. A signal used k times in the
+// expression has k devices on each side, and the search may pair any of its NMOS with any of its
+// PMOS: all of them sit on the signal's one net, so every pairing is the same circuit.
 
 type Ends = (u16, u16);
 
@@ -708,12 +731,28 @@ struct Move {
     brk: bool,
     start: Ends,
     end: Ends,
+    /// Bits of the NMOS and the PMOS device that this column places
+    n_bit: u8,
+    p_bit: u8,
+}
+
+/// Devices placed so far, one bit per device of each side, and the ends of the open run.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+struct State {
+    n_used: u64,
+    p_used: u64,
+    ends: Option<Ends>,
 }
 
 struct Problem {
+    /// Distinct gate signals, in rank order (inputs first, internal gate nets last)
     gates: Vec<String>,
-    n_term: Vec<Ends>,
-    p_term: Vec<Ends>,
+    /// Per gate signal: (bit, terminals) of each of its NMOS and PMOS devices
+    n_devs: Vec<Vec<(u8, Ends)>>,
+    p_devs: Vec<Vec<(u8, Ends)>>,
+    n_full: u64,
+    p_full: u64,
+    columns: usize,
     n_names: Vec<String>,
     p_names: Vec<String>,
     n_rank: Vec<usize>,
@@ -728,6 +767,18 @@ fn other(term: Ends, x: u16) -> Option<u16> {
     } else {
         None
     }
+}
+
+/// Unused devices of one signal, leaving out any whose terminals equal an earlier unused one's
+/// (such devices are interchangeable, and trying both only repeats the search).
+fn unused(devs: &[(u8, Ends)], used: u64) -> Vec<(u8, Ends)> {
+    let mut out: Vec<(u8, Ends)> = Vec::new();
+    for &(bit, term) in devs {
+        if used & (1u64 << bit) == 0 && !out.iter().any(|&(_, t)| t == term) {
+            out.push((bit, term));
+        }
+    }
+    out
 }
 
 impl Problem {
@@ -746,8 +797,11 @@ impl Problem {
                 gates.push(d.gate.clone());
             }
         }
-        if gates.len() > 63 {
-            return Err(ExprError::BadNetwork(format!("{} gate signals, at most 63 supported", gates.len())));
+        for kind in [Kind::N, Kind::P] {
+            let count = net.devices.iter().filter(|d| d.kind == kind).count();
+            if count > 63 {
+                return Err(ExprError::BadNetwork(format!("{} {:?}MOS devices, at most 63 supported", count, kind)));
+            }
         }
         // Rank for deterministic tie-breaks: supplies, output, internal nets, rest.
         let mut rank_of: HashMap<&str, usize> = HashMap::new();
@@ -763,28 +817,23 @@ impl Problem {
         }
         let mut pb = Problem {
             gates: Vec::new(),
-            n_term: Vec::new(),
-            p_term: Vec::new(),
+            n_devs: Vec::new(),
+            p_devs: Vec::new(),
+            n_full: 0,
+            p_full: 0,
+            columns: 0,
             n_names: Vec::new(),
             p_names: Vec::new(),
             n_rank: Vec::new(),
             p_rank: Vec::new(),
         };
+        let (mut n_bits, mut p_bits) = (0u8, 0u8);
         for g in &gates {
-            let mut term = [None, None];
+            let mut counts = [0usize; 2];
             for (slot, kind) in [(0, Kind::N), (1, Kind::P)] {
-                let devs: Vec<&Device> = net.devices.iter().filter(|d| &d.gate == g && d.kind == kind).collect();
-                if devs.len() != 1 {
-                    return Err(ExprError::BadNetwork(format!(
-                        "gate `{}` drives {} {:?}MOS devices; exactly one NMOS and one PMOS per gate signal are required",
-                        g,
-                        devs.len(),
-                        kind
-                    )));
-                }
-                let (names, ranks) = match kind {
-                    Kind::N => (&mut pb.n_names, &mut pb.n_rank),
-                    Kind::P => (&mut pb.p_names, &mut pb.p_rank),
+                let (names, ranks, bits, list) = match kind {
+                    Kind::N => (&mut pb.n_names, &mut pb.n_rank, &mut n_bits, &mut pb.n_devs),
+                    Kind::P => (&mut pb.p_names, &mut pb.p_rank, &mut p_bits, &mut pb.p_devs),
                 };
                 let mut idx = |n: &String| -> u16 {
                     match names.iter().position(|x| x == n) {
@@ -796,38 +845,73 @@ impl Problem {
                         }
                     }
                 };
-                term[slot] = Some((idx(&devs[0].source), idx(&devs[0].drain)));
+                let mut devs = Vec::new();
+                for d in net.devices.iter().filter(|d| &d.gate == g && d.kind == kind) {
+                    devs.push((*bits, (idx(&d.source), idx(&d.drain))));
+                    *bits += 1;
+                }
+                counts[slot] = devs.len();
+                list.push(devs);
             }
-            pb.n_term.push(term[0].unwrap());
-            pb.p_term.push(term[1].unwrap());
+            if counts[0] != counts[1] || counts[0] == 0 {
+                return Err(ExprError::BadNetwork(format!(
+                    "gate `{}` drives {} NMOS and {} PMOS devices; each gate column needs one of each",
+                    g, counts[0], counts[1]
+                )));
+            }
+            pb.columns += counts[0];
         }
+        pb.n_full = (1u64 << n_bits) - 1;
+        pb.p_full = (1u64 << p_bits) - 1;
         pb.gates = gates;
         Ok(pb)
     }
 
-    /// Ways to place gate `g` after run ends `ends` (None: nothing placed
-    /// yet), in preference order: continue the run, then start a new run
-    /// (diffusion break) with the lowest-ranked left columns first.
-    fn moves(&self, g: usize, ends: Option<Ends>) -> Vec<Move> {
-        let (nt, pt) = (self.n_term[g], self.p_term[g]);
+    /// Ways to place one column of gate signal `g` after `state`, in preference order: continue
+    /// the run, then start a new run (diffusion break) with the lowest-ranked left columns first;
+    /// among equals, the lower device bits first.
+    fn moves(&self, g: usize, state: &State) -> Vec<Move> {
         let mut out = Vec::new();
-        if let Some((ne, pe)) = ends {
-            if let (Some(n2), Some(p2)) = (other(nt, ne), other(pt, pe)) {
-                out.push(Move { brk: false, start: (ne, pe), end: (n2, p2) });
-            }
-        }
         let mut breaks = Vec::new();
-        for x in [nt.0, nt.1] {
-            for y in [pt.0, pt.1] {
-                let m = Move { brk: true, start: (x, y), end: (other(nt, x).unwrap(), other(pt, y).unwrap()) };
-                if !breaks.iter().any(|b: &Move| b.start == m.start) {
-                    breaks.push(m);
+        let n_free = unused(&self.n_devs[g], state.n_used);
+        let p_free = unused(&self.p_devs[g], state.p_used);
+        for &(n_bit, nt) in &n_free {
+            for &(p_bit, pt) in &p_free {
+                if let Some((ne, pe)) = state.ends {
+                    if let (Some(n2), Some(p2)) = (other(nt, ne), other(pt, pe)) {
+                        out.push(Move { brk: false, start: (ne, pe), end: (n2, p2), n_bit, p_bit });
+                    }
                 }
+                let mut own: Vec<Move> = Vec::new();
+                for x in [nt.0, nt.1] {
+                    for y in [pt.0, pt.1] {
+                        let m = Move {
+                            brk: true,
+                            start: (x, y),
+                            end: (other(nt, x).unwrap(), other(pt, y).unwrap()),
+                            n_bit,
+                            p_bit,
+                        };
+                        if !own.iter().any(|b| b.start == m.start) {
+                            own.push(m);
+                        }
+                    }
+                }
+                breaks.extend(own);
             }
         }
-        breaks.sort_by_key(|m| (self.n_rank[m.start.0 as usize], self.p_rank[m.start.1 as usize]));
+        breaks.sort_by_key(|m| (self.n_rank[m.start.0 as usize], self.p_rank[m.start.1 as usize], m.n_bit, m.p_bit));
         out.extend(breaks);
         out
+    }
+
+    fn after(&self, state: &State, m: &Move) -> State {
+        State { n_used: state.n_used | (1u64 << m.n_bit), p_used: state.p_used | (1u64 << m.p_bit), ends: Some(m.end) }
+    }
+
+    /// Columns of gate signal `g` not yet placed in `state`.
+    fn left(&self, g: usize, state: &State) -> usize {
+        self.n_devs[g].iter().filter(|(bit, _)| state.n_used & (1u64 << bit) == 0).count()
     }
 
     fn code(&self, ends: Option<Ends>) -> u32 {
@@ -840,9 +924,8 @@ impl Problem {
 
 struct Search<'a> {
     pb: &'a Problem,
-    full: u64,
-    memo: HashMap<(u64, u32), u8>,
-    seq_memo: HashMap<(usize, u32), u8>,
+    memo: HashMap<(u64, u64, u32), u8>,
+    seq_memo: HashMap<(usize, u64, u64, u32), u8>,
     evaluated: usize,
     limit: usize,
 }
@@ -857,26 +940,22 @@ impl<'a> Search<'a> {
         }
     }
 
-    /// Fewest additional runs needed to place every gate not in `mask`, in any
-    /// order, given the current run ends.
-    fn best(&mut self, mask: u64, ends: Option<Ends>) -> Result<u8, ExprError> {
-        if mask == self.full {
+    /// Fewest additional runs needed to place every device not yet used, in any order.
+    fn best(&mut self, state: &State) -> Result<u8, ExprError> {
+        let pb = self.pb;
+        if state.n_used == pb.n_full && state.p_used == pb.p_full {
             return Ok(0);
         }
-        let pb = self.pb;
-        let key = (mask, pb.code(ends));
+        let key = (state.n_used, state.p_used, pb.code(state.ends));
         if let Some(&v) = self.memo.get(&key) {
             return Ok(v);
         }
         self.tick()?;
-        let floor = if ends.is_none() { 1 } else { 0 };
+        let floor = if state.ends.is_none() { 1 } else { 0 };
         let mut best = u8::MAX;
         'outer: for g in 0..pb.gates.len() {
-            if mask & (1 << g) != 0 {
-                continue;
-            }
-            for m in pb.moves(g, ends) {
-                let c = m.brk as u8 + self.best(mask | (1 << g), Some(m.end))?;
+            for m in pb.moves(g, state) {
+                let c = m.brk as u8 + self.best(&pb.after(state, &m))?;
                 best = best.min(c);
                 if best == floor {
                     break 'outer;
@@ -887,20 +966,20 @@ impl<'a> Search<'a> {
         Ok(best)
     }
 
-    /// Fewest additional runs to place `seq[pos..]` in that order.
-    fn best_seq(&mut self, seq: &[usize], pos: usize, ends: Option<Ends>) -> Result<u8, ExprError> {
+    /// Fewest additional runs to place the gate signals `seq[pos..]` in that order.
+    fn best_seq(&mut self, seq: &[usize], pos: usize, state: &State) -> Result<u8, ExprError> {
         if pos == seq.len() {
             return Ok(0);
         }
         let pb = self.pb;
-        let key = (pos, pb.code(ends));
+        let key = (pos, state.n_used, state.p_used, pb.code(state.ends));
         if let Some(&v) = self.seq_memo.get(&key) {
             return Ok(v);
         }
         self.tick()?;
         let mut best = u8::MAX;
-        for m in pb.moves(seq[pos], ends) {
-            best = best.min(m.brk as u8 + self.best_seq(seq, pos + 1, Some(m.end))?);
+        for m in pb.moves(seq[pos], state) {
+            best = best.min(m.brk as u8 + self.best_seq(seq, pos + 1, &pb.after(state, &m))?);
         }
         self.seq_memo.insert(key, best);
         Ok(best)
@@ -910,12 +989,13 @@ impl<'a> Search<'a> {
 /// Gate order by common Euler trails, with the default search bound.
 ///
 /// Result: the fewest runs (diffusion breaks + 1); among those the
-/// lexicographically smallest gate sequence (gates ranked by input order,
-/// internal gate nets such as `OUT_n` last); for that sequence, runs as long as
-/// possible from the left, and at each run start the left diffusion columns
-/// with the lowest-ranked nets (VSS/VDD, then the output, then internal nets).
-/// The search is exhaustive (dynamic programming over placed-gate subsets and
-/// run ends); if it needs more than the bound of states it returns
+/// lexicographically smallest sequence of gate signals (ranked by input order,
+/// internal gate nets such as `OUT_n` last; a signal used k times appears k
+/// times); for that sequence, runs as long as possible from the left, and at
+/// each run start the left diffusion columns with the lowest-ranked nets
+/// (VSS/VDD, then the output, then internal nets). The search is exhaustive
+/// (dynamic programming over the placed devices of each side and the run
+/// ends); if it needs more than the bound of states it returns
 /// [`ExprError::SearchLimit`] instead of a guess.
 pub fn order(net: &Network) -> Result<Layout, ExprError> {
     order_with_limit(net, DEFAULT_SEARCH_LIMIT)
@@ -924,62 +1004,55 @@ pub fn order(net: &Network) -> Result<Layout, ExprError> {
 /// [`order`] with an explicit bound on the number of search states.
 pub fn order_with_limit(net: &Network, limit: usize) -> Result<Layout, ExprError> {
     let pb = Problem::new(net)?;
-    let k = pb.gates.len();
+    let k = pb.columns;
     if k == 0 {
         return Ok(Layout { runs: Vec::new() });
     }
-    let mut s = Search {
-        pb: &pb,
-        full: (1u64 << k) - 1,
-        memo: HashMap::new(),
-        seq_memo: HashMap::new(),
-        evaluated: 0,
-        limit,
-    };
-    let rmin = s.best(0, None)?;
+    let mut s = Search { pb: &pb, memo: HashMap::new(), seq_memo: HashMap::new(), evaluated: 0, limit };
+    let start = State { n_used: 0, p_used: 0, ends: None };
+    let rmin = s.best(&start)?;
 
-    // Lexicographically smallest gate sequence achieving `rmin` runs: extend
-    // greedily, keeping the set of reachable (runs used, ends) states.
-    let mut states: Vec<(u8, Option<Ends>)> = vec![(0, None)];
-    let mut mask = 0u64;
+    // Lexicographically smallest signal sequence achieving `rmin` runs: extend
+    // greedily, keeping the set of reachable (runs used, state) pairs.
+    let mut states: Vec<(u8, State)> = vec![(0, start)];
     let mut seq = Vec::with_capacity(k);
     for _ in 0..k {
         let mut chosen = None;
-        for g in 0..k {
-            if mask & (1 << g) != 0 {
+        for g in 0..pb.gates.len() {
+            if pb.left(g, &states[0].1) == 0 {
                 continue;
             }
-            let mut next: Vec<(u8, Option<Ends>)> = Vec::new();
-            for &(r, e) in &states {
-                for m in pb.moves(g, e) {
+            let mut next: Vec<(u8, State)> = Vec::new();
+            for (r, state) in &states {
+                for m in pb.moves(g, state) {
                     let r2 = r + m.brk as u8;
-                    if r2 + s.best(mask | (1 << g), Some(m.end))? <= rmin {
-                        next.push((r2, Some(m.end)));
+                    let after = pb.after(state, &m);
+                    if r2 + s.best(&after)? <= rmin {
+                        next.push((r2, after));
                     }
                 }
             }
             if !next.is_empty() {
-                next.sort();
-                next.dedup_by(|a, b| a.1 == b.1); // keep fewest runs per ends
+                next.sort_by_key(|(r, state)| (*state, *r));
+                next.dedup_by(|a, b| a.1 == b.1); // keep fewest runs per state
                 chosen = Some((g, next));
                 break;
             }
         }
         let (g, next) = chosen.ok_or_else(|| ExprError::BadNetwork("internal error: search lost its path".into()))?;
         seq.push(g);
-        mask |= 1 << g;
         states = next;
     }
 
     // Realize the sequence: prefer continuing, then lowest-ranked run starts.
     let mut runs: Vec<Run> = Vec::new();
-    let mut ends = None;
+    let mut state = start;
     let mut used = 0u8;
     for pos in 0..k {
         let g = seq[pos];
         let mut pick = None;
-        for m in pb.moves(g, ends) {
-            if used + m.brk as u8 + s.best_seq(&seq, pos + 1, Some(m.end))? <= rmin {
+        for m in pb.moves(g, &state) {
+            if used + m.brk as u8 + s.best_seq(&seq, pos + 1, &pb.after(&state, &m))? <= rmin {
                 pick = Some(m);
                 break;
             }
@@ -997,11 +1070,118 @@ pub fn order_with_limit(net: &Network, limit: usize) -> Result<Layout, ExprError
         run.gates.push(pb.gates[g].clone());
         run.n_nodes.push(pb.n_names[m.end.0 as usize].clone());
         run.p_nodes.push(pb.p_names[m.end.1 as usize].clone());
-        ends = Some(m.end);
+        state = pb.after(&state, &m);
     }
     let layout = Layout { runs };
     validate_layout(net, &layout)?;
     Ok(layout)
+}
+
+/// Gate orders with the fewest runs, as [`fewest_run_orders`] lists them.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Orders {
+    pub layouts: Vec<Layout>,
+    /// More orders exist than the cap let in.
+    pub more: bool,
+}
+
+/// The same layout seen from the other side: runs and columns right to left.
+pub fn mirrored(layout: &Layout) -> Layout {
+    let runs = layout
+        .runs
+        .iter()
+        .rev()
+        .map(|run| Run {
+            gates: run.gates.iter().rev().cloned().collect(),
+            n_nodes: run.n_nodes.iter().rev().cloned().collect(),
+            p_nodes: run.p_nodes.iter().rev().cloned().collect(),
+        })
+        .collect();
+    Layout { runs }
+}
+
+/// Every realisation with the fewest runs: the one [`order`] returns, then each other order of
+/// columns, device choice and run start that the search could take, in the order it meets them.
+/// A layout whose mirror image is already listed is left out, since a row cell may be flipped.
+/// At most `cap` layouts are listed (`more` says whether others were left out); past `limit`
+/// search states the result is [`ExprError::SearchLimit`].
+pub fn fewest_run_orders(net: &Network, limit: usize, cap: usize) -> Result<Orders, ExprError> {
+    let pb = Problem::new(net)?;
+    if pb.columns == 0 {
+        return Ok(Orders { layouts: vec![Layout { runs: Vec::new() }], more: false });
+    }
+    let mut s = Search { pb: &pb, memo: HashMap::new(), seq_memo: HashMap::new(), evaluated: 0, limit };
+    let start = State { n_used: 0, p_used: 0, ends: None };
+    let rmin = s.best(&start)?;
+    // The order that `order` picks comes first; the walk adds the others.
+    let first = order_with_limit(net, limit)?;
+    let mut found = Orders { layouts: vec![first], more: false };
+    let mut walk = Walk { pb: &pb, rmin, cap: cap.max(1), runs: Vec::new(), found: &mut found };
+    walk.step(&mut s, &start, 0)?;
+    for layout in &found.layouts {
+        validate_layout(net, layout)?;
+    }
+    Ok(found)
+}
+
+struct Walk<'a> {
+    pb: &'a Problem,
+    rmin: u8,
+    cap: usize,
+    runs: Vec<Run>,
+    found: &'a mut Orders,
+}
+
+impl Walk<'_> {
+    /// Depth-first over the moves that can still finish in `rmin` runs; false once the cap is hit.
+    fn step(&mut self, s: &mut Search, state: &State, used: u8) -> Result<bool, ExprError> {
+        let pb = self.pb;
+        if state.n_used == pb.n_full && state.p_used == pb.p_full {
+            let layout = Layout { runs: self.runs.clone() };
+            let mirror = mirrored(&layout);
+            if self.found.layouts.iter().any(|l| *l == mirror || *l == layout) {
+                return Ok(true);
+            }
+            if self.found.layouts.len() == self.cap {
+                self.found.more = true;
+                return Ok(false);
+            }
+            self.found.layouts.push(layout);
+            return Ok(true);
+        }
+        for g in 0..pb.gates.len() {
+            for m in pb.moves(g, state) {
+                let after = pb.after(state, &m);
+                if used + m.brk as u8 + s.best(&after)? > self.rmin {
+                    continue;
+                }
+                s.tick()?;
+                if m.brk {
+                    self.runs.push(Run {
+                        gates: Vec::new(),
+                        n_nodes: vec![pb.n_names[m.start.0 as usize].clone()],
+                        p_nodes: vec![pb.p_names[m.start.1 as usize].clone()],
+                    });
+                }
+                let run = self.runs.last_mut().unwrap();
+                run.gates.push(pb.gates[g].clone());
+                run.n_nodes.push(pb.n_names[m.end.0 as usize].clone());
+                run.p_nodes.push(pb.p_names[m.end.1 as usize].clone());
+                let go_on = self.step(s, &after, used + m.brk as u8)?;
+                let run = self.runs.last_mut().unwrap();
+                run.gates.pop();
+                run.n_nodes.pop();
+                run.p_nodes.pop();
+                if m.brk {
+                    self.runs.pop();
+                }
+                if !go_on {
+                    return Ok(false);
+                }
+            }
+        }
+        Ok(true)
+    }
 }
 
 fn is_plain_series_node(net: &str, side: Kind) -> bool {
@@ -1132,9 +1312,11 @@ mod tests {
         }
     }
 
-    /// Independent brute force: for every permutation of the gates (in rank
-    /// order) compute the fewest runs with a state-set walk over net names.
-    /// Returns (fewest runs, first permutation achieving it).
+    /// Independent brute force: for every distinct order of the gate columns
+    /// (signals in rank order, a signal used k times appearing k times),
+    /// compute the fewest runs with a state-set walk over net names, where a
+    /// column may take any unused NMOS and any unused PMOS of its signal.
+    /// Returns (fewest runs, first order achieving it).
     fn brute_force(net: &Network) -> (usize, Vec<String>) {
         let mut gates: Vec<String> = net.inputs.clone();
         for d in &net.devices {
@@ -1142,54 +1324,67 @@ mod tests {
                 gates.push(d.gate.clone());
             }
         }
-        let dev = |g: &str, k: Kind| {
-            let d = net.devices.iter().find(|d| d.gate == g && d.kind == k).unwrap();
-            (d.source.clone(), d.drain.clone())
+        let devs = |k: Kind| -> Vec<(String, String, String)> {
+            net.devices.iter().filter(|d| d.kind == k).map(|d| (d.gate.clone(), d.source.clone(), d.drain.clone())).collect()
         };
-        let oth = |t: &(String, String), x: &str| {
-            if t.0 == x {
+        let (n_devs, p_devs) = (devs(Kind::N), devs(Kind::P));
+        let oth = |t: &(String, String, String), x: &str| {
+            if t.1 == x {
+                Some(t.2.clone())
+            } else if t.2 == x {
                 Some(t.1.clone())
-            } else if t.1 == x {
-                Some(t.0.clone())
             } else {
                 None
             }
         };
-        fn perms(items: &[usize], out: &mut Vec<Vec<usize>>, cur: &mut Vec<usize>) {
-            if cur.len() == items.len() {
+        // Distinct orders of the multiset of column signals, in lexicographic rank order.
+        fn orders(left: &mut Vec<usize>, out: &mut Vec<Vec<usize>>, cur: &mut Vec<usize>) {
+            if left.iter().all(|&c| c == 0) {
                 out.push(cur.clone());
                 return;
             }
-            for &i in items {
-                if !cur.contains(&i) {
-                    cur.push(i);
-                    perms(items, out, cur);
+            for g in 0..left.len() {
+                if left[g] > 0 {
+                    left[g] -= 1;
+                    cur.push(g);
+                    orders(left, out, cur);
                     cur.pop();
+                    left[g] += 1;
                 }
             }
         }
+        let mut counts: Vec<usize> = gates.iter().map(|g| n_devs.iter().filter(|d| &d.0 == g).count()).collect();
         let mut all = Vec::new();
-        perms(&(0..gates.len()).collect::<Vec<_>>(), &mut all, &mut Vec::new());
+        orders(&mut counts, &mut all, &mut Vec::new());
+        type Walk = (usize, Vec<bool>, Vec<bool>, Option<(String, String)>);
         let mut best: Option<(usize, Vec<String>)> = None;
         for p in all {
-            let mut states: Vec<(usize, Option<(String, String)>)> = vec![(0, None)];
+            let mut states: Vec<Walk> = vec![(0, vec![false; n_devs.len()], vec![false; p_devs.len()], None)];
             for &g in &p {
-                let (nt, pt) = (dev(&gates[g], Kind::N), dev(&gates[g], Kind::P));
-                let mut next = Vec::new();
-                for (r, e) in &states {
-                    if let Some((ne, pe)) = e {
-                        if let (Some(a), Some(b)) = (oth(&nt, ne), oth(&pt, pe)) {
-                            next.push((*r, Some((a, b))));
-                        }
-                    }
-                    for x in [&nt.0, &nt.1] {
-                        for y in [&pt.0, &pt.1] {
-                            next.push((r + 1, Some((oth(&nt, x).unwrap(), oth(&pt, y).unwrap()))));
+                let mut next: Vec<Walk> = Vec::new();
+                for (r, n_used, p_used, e) in &states {
+                    for (i, nt) in n_devs.iter().enumerate().filter(|(i, d)| d.0 == gates[g] && !n_used[*i]) {
+                        for (j, pt) in p_devs.iter().enumerate().filter(|(j, d)| d.0 == gates[g] && !p_used[*j]) {
+                            let mut n2 = n_used.clone();
+                            n2[i] = true;
+                            let mut p2 = p_used.clone();
+                            p2[j] = true;
+                            if let Some((ne, pe)) = e {
+                                if let (Some(a), Some(b)) = (oth(nt, ne), oth(pt, pe)) {
+                                    next.push((*r, n2.clone(), p2.clone(), Some((a, b))));
+                                }
+                            }
+                            for x in [&nt.1, &nt.2] {
+                                for y in [&pt.1, &pt.2] {
+                                    let ends = (oth(nt, x).unwrap(), oth(pt, y).unwrap());
+                                    next.push((r + 1, n2.clone(), p2.clone(), Some(ends)));
+                                }
+                            }
                         }
                     }
                 }
-                next.sort();
-                next.dedup_by(|a, b| a.1 == b.1);
+                next.sort_by(|a, b| (&a.1, &a.2, &a.3, a.0).cmp(&(&b.1, &b.2, &b.3, b.0)));
+                next.dedup_by(|a, b| (&a.1, &a.2, &a.3) == (&b.1, &b.2, &b.3));
                 states = next;
             }
             let r = states.iter().map(|s| s.0).min().unwrap();
@@ -1257,8 +1452,11 @@ mod tests {
         assert_eq!(e("Y=~~A;"), MisplacedNot { col: 4 });
         assert_eq!(e("Y=~A&B;"), NotScope { col: 3 });
         assert_eq!(e("Y=~(A)&(B);"), NotScope { col: 3 });
-        assert_eq!(e("Y=~(A&B&A);"), DuplicateInput { name: "A".into(), first_col: 5, col: 9 });
-        assert_eq!(e("Y=~(a&A);"), DuplicateInput { name: "A".into(), first_col: 5, col: 7 });
+        assert_eq!(e("Y=~(a&A);"), InputSpelling { name: "A".into(), first: "a".into(), first_col: 5, col: 7 });
+        assert_eq!(
+            e("Y=~(A&B|b&C);"),
+            InputSpelling { name: "b".into(), first: "B".into(), first_col: 7, col: 9 }
+        );
         assert_eq!(e("Y=~(A&B); C"), TextAfterSemicolon { col: 11 });
         assert_eq!(e("=A;"), MissingOutput { col: 1 });
         assert!(matches!(e("Y=A&&B;"), Unexpected { col: 5, .. }));
@@ -1274,7 +1472,9 @@ mod tests {
         assert!(parse("Y=~(A&Y_n);").is_ok()); // no internal net when inverted
         // Messages name the column and the reason.
         assert!(e("Y=~(A^B);").to_string().contains("column 6"));
-        assert!(e("Y=~(A&B&A);").to_string().contains("appears twice"));
+        assert!(e("Y=~(a&A);").to_string().contains("is spelt `a` at column 5"));
+        // An input used twice, spelt alike, is an expression of the syntax.
+        assert!(parse("Y=~(A&B&A);").is_ok());
         assert!(e("Y=~(A&~B);").to_string().contains("only allowed right after `=`"));
     }
 
@@ -1392,6 +1592,67 @@ mod tests {
     }
 
     #[test]
+    fn repeated_inputs_get_a_column_per_use() {
+        // Majority (carry) of three: each input is used twice.
+        let net = networks(&parse("Co=(A&B)|(B&C)|(C&A);").unwrap());
+        assert_eq!(net.inputs, ["A", "B", "C"]);
+        for input in ["A", "B", "C"] {
+            for kind in [Kind::N, Kind::P] {
+                let uses = net.devices.iter().filter(|d| d.gate == input && d.kind == kind).count();
+                assert_eq!(uses, 2, "{input} {kind:?}");
+            }
+        }
+        assert_eq!(net.devices.len(), 14);
+        let lay = check_optimal("Co=(A&B)|(B&C)|(C&A);");
+        assert_eq!(lay.gate_sequence().iter().filter(|g| *g == "A").count(), 2);
+        // The inverted carry of Exercise 6.3 and other gates with a shared input
+        for line in [
+            "F=~(A&B|C&(A|B));",
+            "Y=~((A|B)&(B|C)&(C|A));",
+            "Y=~(A&(B|D)|C&D);",
+            "Y=~(A&B|A&C);",
+            "Y=~(A&B&A);",
+            "Y=~(A|A);",
+        ] {
+            let lay = check_optimal(line);
+            assert_eq!(lay.runs.len(), 1, "{line}");
+        }
+        // A used twice in series: two NMOS between Y and VSS, two PMOS side by side
+        let lay = check_optimal("Y=~(A&A);");
+        assert_eq!(lay.gate_sequence(), ["A", "A"]);
+        assert_eq!(lay.runs[0].n_nodes, ["VSS", "n1", "Y"]);
+        assert!(!contacted(&lay.runs[0], Kind::N, 1));
+    }
+
+    #[test]
+    fn fewest_run_orders_start_with_order_and_hold_no_mirror() {
+        for line in ["Y=~((A|B)&(C|D));", "F=~(A&B|C&(A|B));", "Andor=A&(B|C);", "Y=~(A&B&C&D);"] {
+            let net = networks(&parse(line).unwrap());
+            let all = fewest_run_orders(&net, DEFAULT_SEARCH_LIMIT, 1000).unwrap();
+            assert!(!all.more, "{line}");
+            assert_eq!(all.layouts[0], order(&net).unwrap(), "{line}");
+            let runs = all.layouts[0].runs.len();
+            for (i, a) in all.layouts.iter().enumerate() {
+                validate_layout(&net, a).unwrap();
+                check_contacts(&net, a);
+                assert_eq!(a.runs.len(), runs, "{line}: only the fewest runs");
+                for b in &all.layouts[i + 1..] {
+                    assert!(a != b && mirrored(a) != *b, "{line}: {a:?} twice");
+                }
+            }
+        }
+        // The cap, one below and at the count
+        let net = networks(&parse("Y=~((A|B)&(C|D));").unwrap());
+        let count = fewest_run_orders(&net, DEFAULT_SEARCH_LIMIT, 1000).unwrap().layouts.len();
+        assert_eq!(count, 4);
+        let capped = fewest_run_orders(&net, DEFAULT_SEARCH_LIMIT, count - 1).unwrap();
+        assert_eq!((capped.layouts.len(), capped.more), (count - 1, true));
+        let exact = fewest_run_orders(&net, DEFAULT_SEARCH_LIMIT, count).unwrap();
+        assert_eq!((exact.layouts.len(), exact.more), (count, false));
+        assert_eq!(fewest_run_orders(&net, 2, 1000), Err(ExprError::SearchLimit { limit: 2 }));
+    }
+
+    #[test]
     fn validate_rejects_corruption() {
         let (net, lay) = layout_of("Y=~((A&B)|C);");
         let mut bad = lay.clone();
@@ -1411,13 +1672,22 @@ mod tests {
         let mut bad = lay.clone();
         bad.runs[0].p_nodes.push("VDD".into());
         assert!(validate_layout(&net, &bad).is_err());
+        // One use of a repeated input placed twice and the other left out
+        let (net, lay) = layout_of("Y=~(A&B|A&C);");
+        let run = &lay.runs[0];
+        let first = run.gates.iter().position(|g| g == "A").unwrap();
+        let second = run.gates.iter().rposition(|g| g == "A").unwrap();
+        let mut bad = lay.clone();
+        bad.runs[0].n_nodes[second] = run.n_nodes[first].clone();
+        bad.runs[0].n_nodes[second + 1] = run.n_nodes[first + 1].clone();
+        assert!(validate_layout(&net, &bad).is_err());
     }
 
     #[test]
     fn search_bound_is_an_error() {
         let net = networks(&parse("Y=~((A&B)|(C&D)|(E&F));").unwrap());
         assert_eq!(order_with_limit(&net, 3), Err(ExprError::SearchLimit { limit: 3 }));
-        // Two devices on one gate is not an orderable network.
+        // An NMOS with no PMOS of its gate is not an orderable network.
         let mut bad = net.clone();
         let mut extra = bad.devices[0].clone();
         extra.name = "MNX".into();

@@ -1,12 +1,32 @@
-use crate::expr::{self, Kind};
+use crate::expr::{self, Kind, Layout, Network};
 use crate::model::{Column, RunSpec, Topology};
 
-/// Networks and gate order of a one-line expression, as the model writer takes them.
-pub fn topology(line: &str) -> Result<Topology, String> {
+/// Bound on the gate orders handed to the solver for one slice, by count.
+pub const MAX_ORDERS: usize = 32;
+
+/// Gate orders of a one-line expression as the model writer takes them: every order with the
+/// fewest diffusion runs, up to `cap`, the one that [`expr::order`] picks first. The flag says
+/// whether orders were left out by the cap.
+pub fn topologies(line: &str, cap: usize) -> Result<(Vec<Topology>, bool), String> {
     let expression = expr::parse(line).map_err(|e| e.to_string())?;
     let network = expr::networks(&expression);
-    let layout = expr::order(&network).map_err(|e| e.to_string())?;
-    expr::validate_layout(&network, &layout).map_err(|e| e.to_string())?;
+    let orders =
+        expr::fewest_run_orders(&network, expr::DEFAULT_SEARCH_LIMIT, cap).map_err(|e| e.to_string())?;
+    let mut out = Vec::new();
+    for layout in &orders.layouts {
+        expr::validate_layout(&network, layout).map_err(|e| e.to_string())?;
+        out.push(from_layout(&network, layout));
+    }
+    Ok((out, orders.more))
+}
+
+/// The first gate order of a one-line expression, the one that [`expr::order`] picks.
+pub fn topology(line: &str) -> Result<Topology, String> {
+    let (mut all, _) = topologies(line, 1)?;
+    Ok(all.remove(0))
+}
+
+fn from_layout(network: &Network, layout: &Layout) -> Topology {
     let mut runs = Vec::new();
     for run in &layout.runs {
         let columns = (0..run.n_nodes.len())
@@ -19,7 +39,7 @@ pub fn topology(line: &str) -> Result<Topology, String> {
             .collect();
         runs.push(RunSpec { gates: run.gates.clone(), columns });
     }
-    Ok(Topology { runs, inputs: network.inputs.clone(), output: network.output.clone() })
+    Topology { runs, inputs: network.inputs.clone(), output: network.output.clone() }
 }
 
 #[cfg(test)]

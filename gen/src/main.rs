@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -11,8 +12,11 @@ use urfgen::{draw, front};
 
 const USAGE: &str = "usage:
   urfgen sources CASES.txt --out FOLDER
-  urfgen model CELL.toml --template T.toml --out MODEL.smt2
-  urfgen draw CELL.toml --template T.toml --model MODEL.smt2 --answer ANSWER --gds OUT.gds --lef OUT.lef";
+  urfgen model CELL.toml --template T.toml --out FOLDER
+  urfgen draw CELL.toml --template T.toml --model FOLDER --answer ANSWER --gds OUT.gds --lef OUT.lef
+
+A model folder holds orders.txt and one model, order_K.smt2, for each gate order with the fewest
+diffusion runs; the answer names the one that it solves.";
 
 struct Options {
     command: String,
@@ -37,14 +41,44 @@ fn flag<'a>(options: &'a Options, key: &str) -> Result<&'a Path, String> {
     options.flags.get(key).map(|p| p.as_path()).ok_or_else(|| format!("--{key} is missing\n{USAGE}"))
 }
 
-/// The model of a slice, built from its source, the template and the kit's rules.
-fn build_model(options: &Options) -> Result<(CellSource, Template, Model), String> {
+/// Source, template and rules of a slice, and its candidate gate orders.
+struct Slice {
+    cell: CellSource,
+    template: Template,
+    rules: Rules,
+    topologies: Vec<model::Topology>,
+    more: bool,
+}
+
+fn load_slice(options: &Options) -> Result<Slice, String> {
     let cell = CellSource::load(&options.cell)?;
     let template = Template::load(flag(options, "template")?)?;
     let rules = Rules::load(&template.rules_path()?).map_err(|e| e.to_string())?;
-    let topology = front::topology(&cell.expression).map_err(|e| format!("{}: {e}", cell.name))?;
-    let model = model::build(&cell.name, &topology, cell.nmos_width, cell.pmos_width, cell.max_sites, &template, &rules)?;
-    Ok((cell, template, model))
+    let (topologies, more) =
+        front::topologies(&cell.expression, front::MAX_ORDERS).map_err(|e| format!("{}: {e}", cell.name))?;
+    Ok(Slice { cell, template, rules, topologies, more })
+}
+
+/// The model of gate order `index` of a slice.
+fn build_model(slice: &Slice, index: usize) -> Result<Model, String> {
+    let cell = &slice.cell;
+    let topology = slice.topologies.get(index).ok_or_else(|| {
+        format!("{}: there is no gate order {index}; the slice has {}", cell.name, slice.topologies.len())
+    })?;
+    model::build(&cell.name, topology, cell.nmos_width, cell.pmos_width, cell.max_sites, &slice.template, &slice.rules)
+}
+
+fn order_file(index: usize) -> String {
+    format!("order_{index}.smt2")
+}
+
+/// The index K of a model file named order_K.smt2.
+fn order_index(file: &str) -> Option<usize> {
+    let digits = file.strip_prefix("order_")?.strip_suffix(".smt2")?;
+    if digits.is_empty() || !digits.bytes().all(|b| b.is_ascii_digit()) || (digits.len() > 1 && digits.starts_with('0')) {
+        return None;
+    }
+    digits.parse().ok()
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -71,22 +105,63 @@ fn run() -> Result<(), String> {
             println!("{}: {} slice sources written to {}", list.display(), cells.len(), folder.display());
         }
         "model" => {
-            let (cell, _, model) = build_model(&options)?;
-            let out = flag(&options, "out")?;
-            write(out, &model.to_smt())?;
-            println!("{}: model with {} variables and {} constraints", cell.name, model.decls.len(), model.asserts.len());
+            let slice = load_slice(&options)?;
+            let name = &slice.cell.name;
+            let folder = flag(&options, "out")?;
+            std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+            // Models of an earlier run must not stay beside these as candidates.
+            for entry in std::fs::read_dir(folder).map_err(|e| format!("{}: {e}", folder.display()))? {
+                let path = entry.map_err(|e| format!("{}: {e}", folder.display()))?.path();
+                let file = path.file_name().and_then(|f| f.to_str()).unwrap_or("");
+                if order_index(file).is_some() || file == "orders.txt" {
+                    std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+                }
+            }
+            let mut list = format!(
+                "# Gate orders of {name} with the fewest diffusion runs, one model each, written by urfgen model.\n\
+                 # solve.py takes the first that is sat.{}\n",
+                if slice.more { format!(" The search had more; only the first {} are listed.", front::MAX_ORDERS) } else { String::new() }
+            );
+            let mut first = None;
+            for (index, topology) in slice.topologies.iter().enumerate() {
+                let model = build_model(&slice, index)?;
+                write(&folder.join(order_file(index)), &model.to_smt())?;
+                let runs: Vec<String> = topology.runs.iter().map(|r| r.gates.join(" ")).collect();
+                writeln!(list, "{}  {}", order_file(index), runs.join(" | ")).unwrap();
+                first.get_or_insert((model.decls.len(), model.asserts.len()));
+            }
+            write(&folder.join("orders.txt"), &list)?;
+            let (variables, constraints) = first.unwrap_or((0, 0));
+            println!(
+                "{name}: {} gate orders of {} runs{}; the first model has {variables} variables and {constraints} constraints",
+                slice.topologies.len(),
+                slice.topologies[0].runs.len(),
+                if slice.more { " (the search had more)" } else { "" },
+            );
         }
         "draw" => {
-            let (cell, template, model) = build_model(&options)?;
-            let name = &cell.name;
+            let slice = load_slice(&options)?;
+            let name = &slice.cell.name;
+            let folder = flag(&options, "model")?;
+            let answer = check::parse_answer(&read(flag(&options, "answer")?)?).map_err(|e| format!("{name}: {e}"))?;
+
+            // An answer that is not sat names no model: its status is the error.
+            check::require_sat(&answer).map_err(|e| format!("{name}: {e}"))?;
+            let file = answer
+                .model
+                .clone()
+                .ok_or_else(|| format!("{name}: the answer names no model of {}", folder.display()))?;
+            let index = order_index(&file)
+                .ok_or_else(|| format!("{name}: the answer names model {file}, which is no order_K.smt2"))?;
+            let model = build_model(&slice, index)?;
 
             // Only the model as written is checked, and it must be the one these sources give.
-            let written = read(flag(&options, "model")?)?;
+            let path = folder.join(&file);
+            let written = read(&path)?;
             if written != model.to_smt() {
-                return Err(format!("{name}: {} is stale; run urfgen model again", flag(&options, "model")?.display()));
+                return Err(format!("{name}: {} is stale; run urfgen model again", path.display()));
             }
             let parsed = check::parse_model(&written).map_err(|e| format!("{name}: {e}"))?;
-            let answer = check::parse_answer(&read(flag(&options, "answer")?)?).map_err(|e| format!("{name}: {e}"))?;
             let assignment = check::check(&parsed, &answer).map_err(|e| format!("{name}: {e}"))?;
             let mut values = BTreeMap::new();
             for (key, value) in &assignment {
@@ -96,13 +171,15 @@ fn run() -> Result<(), String> {
             }
             let objectives = check::objective_values(&parsed, &assignment);
 
-            let layout = draw::realise(&model, &values, &template)?;
-            draw::write_gds(&layout, &template, flag(&options, "gds")?)?;
-            draw::write_lef(&layout, &model, &template, flag(&options, "lef")?)?;
+            let layout = draw::realise(&model, &values, &slice.template)?;
+            draw::write_gds(&layout, &slice.template, flag(&options, "gds")?)?;
+            draw::write_lef(&layout, &model, &slice.template, flag(&options, "lef")?)?;
             let rlimit = answer.rlimit.map_or("n/a".to_string(), |r| r.to_string());
+            let gates: Vec<String> = slice.topologies[index].runs.iter().map(|r| r.gates.join(" ")).collect();
             println!(
-                "{name}: checked {} constraints; {} sites, wire length {} grid units, rlimit used {rlimit}",
+                "{name}: checked {} constraints of gate order {index} ({}); {} sites, wire length {} grid units, rlimit used {rlimit}",
                 parsed.asserts.len(),
+                gates.join(" | "),
                 objectives.first().copied().unwrap_or(0),
                 objectives.get(1).copied().unwrap_or(0),
             );

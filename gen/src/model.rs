@@ -241,10 +241,11 @@ struct Attachment {
     span: Lin,
 }
 
-/// Metal1 of one signal net: a strap on a Metal1 track and the vertical pieces that reach it.
+/// Metal1 of one signal net: a horizontal strap and the vertical pieces that reach it.
 struct NetWiring {
     strap: Rect,
-    row: Lin,
+    centre: Lin,
+    thickness: i64,
     attachments: Vec<Attachment>,
 }
 
@@ -441,7 +442,9 @@ pub fn build(
         m.shape("Cont", Some(net), rect.clone(), Role::ContactStack { count: count.clone(), pitch: contact_pitch });
     }
 
-    // Signal nets: a strap on a Metal1 track and the pieces that reach it
+    // Signal nets: a strap and the pieces that reach it. A pin's strap lies on a Metal1 track and is
+    // as tall as a Via1 landing; an internal net's strap is a plain Metal1 wire at any height, so
+    // that it can pass between two contact stacks of one device row.
     let mut wiring: BTreeMap<String, NetWiring> = BTreeMap::new();
     let signal_nets: BTreeSet<String> = stacks
         .iter()
@@ -454,13 +457,19 @@ pub fn build(
     let m1_margin = (k.m1_b + 1) / 2;
     let half_along = k.landing_along / 2;
     for net in &signal_nets {
-        let row = m.var(&format!("row_{net}"), k.first_track, k.last_track);
+        let pin = topology.inputs.contains(net) || *net == topology.output;
+        let (centre, half) = if pin {
+            (m.var(&format!("row_{net}"), k.first_track, k.last_track).scaled(k.m1_pitch), half_along)
+        } else {
+            let half = (k.m1_a + 1) / 2;
+            let lowest = k.rail_half + k.m1_b + half;
+            (m.var(&format!("strap_y_{net}"), lowest, k.height - lowest), half)
+        };
         let x0 = m.var(&format!("strap_x0_{net}"), 0, x_max);
         let x1 = m.var(&format!("strap_x1_{net}"), 0, x_max);
         m.le(&format!("strap_width_{net}"), &x0.plus(k.m1_a), &x1);
-        let centre = row.scaled(k.m1_pitch);
-        let strap = Rect::new(x0, centre.plus(-half_along), x1, centre.plus(half_along));
-        wiring.insert(net.clone(), NetWiring { strap, row, attachments: Vec::new() });
+        let strap = Rect::new(x0, centre.plus(-half), x1, centre.plus(half));
+        wiring.insert(net.clone(), NetWiring { strap, centre, thickness: 2 * half, attachments: Vec::new() });
     }
     let mut rail_strips: Vec<(String, Rect)> = Vec::new();
     let mut piece = 0;
@@ -505,7 +514,7 @@ pub fn build(
         let (x0, x1) = (wires.strap.x0.clone(), wires.strap.x1.clone());
         m.le(&format!("landing_{net}_left"), &x0, &centre.plus(-k.landing_across / 2));
         m.le(&format!("landing_{net}_right"), &centre.plus(k.landing_across / 2), &x1);
-        m.labels.push(Label { net: net.clone(), x: centre, y: wires.row.scaled(k.m1_pitch) });
+        m.labels.push(Label { net: net.clone(), x: centre, y: wires.centre.clone() });
         let direction = if *net == topology.output { "OUTPUT" } else { "INPUT" };
         m.pins.push(PinSpec { name: net.clone(), direction, usage: "SIGNAL" });
         tracks.push(track);
@@ -542,12 +551,12 @@ pub fn build(
             return Err(format!("{name}: net {net} reaches no device"));
         }
         let strap_length = &wires.strap.x1 - &wires.strap.x0;
-        let mut area = strap_length.scaled(k.landing_along);
+        let mut area = strap_length.scaled(wires.thickness);
         wire_length = &wire_length + &strap_length;
         for piece in &wires.attachments {
             let length = &piece.rect.y1 - &piece.rect.y0;
             area = &area + &length.scaled(k.cont);
-            area = area.plus(-k.cont * k.landing_along);
+            area = area.plus(-k.cont * wires.thickness);
             wire_length = &wire_length + &(&length - &piece.span);
             metal.push((net.clone(), piece.rect.clone()));
             m.shape("Metal1", Some(net), piece.rect.clone(), Role::Plain);
@@ -638,6 +647,26 @@ pub mod tests {
         assert_eq!(topology.runs.len(), 2);
         let model = build("urf_andor_1", &topology, 0.74, 1.12, 12, &template, &rules).unwrap();
         assert!(model.decls.iter().any(|(name, lo, _)| name == "break_1" && *lo == rules.grid_units("Act_b").unwrap()));
+    }
+
+    #[test]
+    fn pins_stay_on_tracks_and_internal_nets_do_not() {
+        let (template, rules) = kit();
+        let topology = crate::front::topology("Y=~((A|B)&(C|D));").unwrap();
+        let model = build("gate_oai22", &topology, 0.74, 1.12, 10, &template, &rules).unwrap();
+        let decl = |name: &str| model.decls.iter().find(|(n, _, _)| n == name).cloned();
+        for pin in ["A", "B", "C", "D", "Y"] {
+            let (_, low, high) = decl(&format!("row_{pin}")).unwrap();
+            assert_eq!((low, high), (template.pins.metal1_first_track, template.pins.metal1_last_track));
+            assert!(decl(&format!("strap_y_{pin}")).is_none());
+        }
+        let m1_a = rules.grid_units("M1_a").unwrap();
+        let (_, low, high) = decl("strap_y_nj1").expect("the junction net has a free strap");
+        assert!(decl("row_nj1").is_none());
+        let lowest = (template.rails.width / 2.0 / rules.grid).round() as i64 + rules.grid_units("M1_b").unwrap() + m1_a / 2;
+        assert_eq!((low, high), (lowest, model.height - lowest));
+        let strap = model.shapes.iter().filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some("nj1")).last().unwrap();
+        assert_eq!(&strap.rect.y1 - &strap.rect.y0, Lin::constant(m1_a), "an internal strap is a minimum-width wire");
     }
 
     #[test]

@@ -51,8 +51,13 @@ fn write_cell(dir: &Path, expression: &str, max_sites: i64) -> PathBuf {
     path
 }
 
+/// The folder of the cell's candidate models
+fn models(dir: &Path) -> PathBuf {
+    dir.join("case_model")
+}
+
 fn model(dir: &Path, cell: &Path, template: &Path) -> Output {
-    urfgen(&[Path::new("model"), cell, Path::new("--template"), template, Path::new("--out"), &dir.join("case.smt2")])
+    urfgen(&[Path::new("model"), cell, Path::new("--template"), template, Path::new("--out"), &models(dir)])
 }
 
 fn draw(dir: &Path, cell: &Path, answer: &Path) -> Output {
@@ -62,7 +67,7 @@ fn draw(dir: &Path, cell: &Path, answer: &Path) -> Output {
         Path::new("--template"),
         &template(),
         Path::new("--model"),
-        &dir.join("case.smt2"),
+        &models(dir),
         Path::new("--answer"),
         answer,
         Path::new("--gds"),
@@ -91,7 +96,7 @@ fn model_and_solve(name: &str, max_sites: i64, rlimit: &str) -> (PathBuf, PathBu
     let cell = write_cell(&dir, GOOD, max_sites);
     passes(&model(&dir, &cell, &template()));
     let answer = dir.join("case.answer");
-    passes(&solve(&dir.join("case.smt2"), &answer, rlimit));
+    passes(&solve(&models(&dir), &answer, rlimit));
     (dir, cell, answer)
 }
 
@@ -110,7 +115,11 @@ fn with_answer(name: &str, text: &str) -> (PathBuf, PathBuf, PathBuf) {
     let dir = folder(name);
     let cell = dir.join("case.toml");
     std::fs::copy(solved_dir.join("case.toml"), &cell).unwrap();
-    std::fs::copy(solved_dir.join("case.smt2"), dir.join("case.smt2")).unwrap();
+    std::fs::create_dir_all(models(&dir)).unwrap();
+    for entry in std::fs::read_dir(models(solved_dir)).unwrap() {
+        let path = entry.unwrap().path();
+        std::fs::copy(&path, models(&dir).join(path.file_name().unwrap())).unwrap();
+    }
     let answer = dir.join("case.answer");
     std::fs::write(&answer, text).unwrap();
     (dir, cell, answer)
@@ -267,13 +276,49 @@ fn solver_unsat_and_resource_limit_stop_the_draw() {
 }
 
 #[test]
+fn answer_must_name_a_model_of_the_folder() {
+    let (_, text) = solved();
+    assert!(text.contains("\nmodel order_0.smt2\n"), "the good gate's first order is sat");
+    let unnamed: String = text.lines().filter(|line| !line.starts_with("model ")).map(|line| format!("{line}\n")).collect();
+    for (name, changed, needle) in [
+        ("unnamed", unnamed, "names no model"),
+        ("beyond", text.replace("model order_0.smt2", "model order_31.smt2"), "no gate order 31"),
+        ("other_file", text.replace("model order_0.smt2", "model case.smt2"), "no order_K.smt2"),
+        ("leading_zero", text.replace("model order_0.smt2", "model order_00.smt2"), "no order_K.smt2"),
+        ("twice", text.replace("model order_0.smt2", "model order_0.smt2\nmodel order_1.smt2"), "second model line"),
+    ] {
+        let (dir, cell, answer) = with_answer(&format!("model_{name}"), &changed);
+        fails(&draw(&dir, &cell, &answer), &["case_gate", needle]);
+        assert!(!dir.join("case.gds").exists(), "an answer naming no true model was drawn ({name})");
+    }
+    // The answer of order 0 does not hold for order 1, whose model the answer now names
+    let (dir, cell, answer) = with_answer("model_other_order", &text.replace("model order_0.smt2", "model order_1.smt2"));
+    fails(&draw(&dir, &cell, &answer), &["case_gate"]);
+}
+
+#[test]
 fn stale_model_stops() {
     let (_, text) = solved();
     let (dir, cell, answer) = with_answer("stale", text);
-    let model_path = dir.join("case.smt2");
+    let model_path = models(&dir).join("order_0.smt2");
     let changed = std::fs::read_to_string(&model_path).unwrap().replacen("(check-sat)", "(assert true)\n(check-sat)", 1);
     std::fs::write(&model_path, changed).unwrap();
     fails(&draw(&dir, &cell, &answer), &["case_gate", "stale"]);
+    std::fs::remove_file(&model_path).unwrap();
+    fails(&draw(&dir, &cell, &answer), &["order_0.smt2"]);
+}
+
+#[test]
+fn a_second_model_leaves_no_stale_candidates() {
+    // A gate with four orders, then one with two, written to the same folder
+    let dir = folder("rewrite");
+    passes(&model(&dir, &write_cell(&dir, "Y=~((A|B)&(C|D));", 10), &template()));
+    assert!(models(&dir).join("order_3.smt2").exists());
+    passes(&model(&dir, &write_cell(&dir, GOOD, 6), &template()));
+    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    let listed: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
+    assert_eq!(listed.len(), 2, "{listing}");
+    assert!(!models(&dir).join("order_2.smt2").exists() && !models(&dir).join("order_3.smt2").exists());
 }
 
 #[test]
@@ -288,4 +333,27 @@ fn case_list_writes_sources_or_names_the_bad_line() {
     std::fs::write(&list, "case_nor2 Y=~(A|B); 0.74 1.12 6\n").unwrap();
     passes(&urfgen(&[Path::new("sources"), &list, Path::new("--out"), &out]));
     passes(&model(&dir, &out.join("case_nor2.toml"), &template()));
+}
+
+#[test]
+fn repeated_input_is_parsed_solved_checked_and_drawn() {
+    // A used twice: two NMOS and two PMOS on the one net A. The first order does not route, the second does.
+    let dir = folder("repeated");
+    let cell = write_cell(&dir, "Y=~(A&B|A&C);", 8);
+    passes(&model(&dir, &cell, &template()));
+    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    let orders: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
+    assert_eq!(orders.len(), 4, "{listing}");
+    assert!(orders.iter().all(|line| line.matches('A').count() == 2), "{listing}");
+    let answer = dir.join("case.answer");
+    passes(&solve(&models(&dir), &answer, "500000000"));
+    let text = std::fs::read_to_string(&answer).unwrap();
+    assert!(text.contains("\nmodel order_1.smt2\n"), "{}", &text[..200.min(text.len())]);
+    let output = draw(&dir, &cell, &answer);
+    passes(&output);
+    assert!(String::from_utf8_lossy(&output.stdout).contains("gate order 1 (A B C A)"));
+    let lef = std::fs::read_to_string(dir.join("case.lef")).unwrap();
+    for pin in ["A", "B", "C", "Y"] {
+        assert_eq!(lef.matches(&format!("PIN {pin} \n")).count(), 1, "pin {pin}");
+    }
 }
