@@ -13,6 +13,8 @@ GATE_CHECKS  := drc,lvs,lef,original,abutment,logic
 PYTHON     ?= .venv/bin/python
 VENV       := .venv/installed
 KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
+KIT_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATE_TABLE := --cases $(CASES) --built build/gates --schematics tests/cases/gates --template $(TEMPLATE)
 URFGEN     := target/release/urfgen
 RLIMIT     ?= 500000000
 SEED       ?= 1
@@ -31,7 +33,7 @@ ifeq ($(origin RUSTUP_HOME)$(wildcard $(HOME)/.rustup),undefined)
   endif
 endif
 
-.PHONY: all views gate-views gates venv copy unit footprint lef-read signoff test clean
+.PHONY: all views gate-views gates gate-widths venv copy unit footprint lef-read signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -88,13 +90,24 @@ gates: $(VENV)
 	@signoff run $(GATES_CONFIG) --only $(GATE_CHECKS) > build/gates/signoff.txt 2>&1; status=$$?; \
 	cat build/gates/signoff.txt; last=$$(tail -n 1 build/gates/signoff.txt); \
 	case "$$last" in "SIGNOFF PARTIAL"*) ;; *) echo "make: gate sign-off ended with: $$last"; exit 1;; esac; \
-	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi; \
-	echo "make: gates took $$(( $$(date +%s) - $$(cat build/gates/start) )) s"
+	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
+	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --out build/gates/solve.md
+	@cat build/gates/solve.md
+	@$(MAKE) --no-print-directory gate-widths
+	@echo "make: gates took $$(( $$(date +%s) - $$(cat build/gates/start) )) s"
 
-# Committed copies of the small views
+# Widths of the gates beside the kit cells that Yosys maps them to; the committed table must be current
+gate-widths: $(VENV)
+	$(PYTHON) checks/gate_table.py widths $(GATE_TABLE) --kit-lef $(KIT_LEF)/sg13g2_stdcell.lef \
+	  --liberty $(KIT_LIB) --out build/gates/widths.md
+	@diff -u doc/gate_widths.md build/gates/widths.md || \
+	  { echo "make: doc/gate_widths.md is not what the gates give; make copy updates it"; exit 1; }
+
+# Committed copies of the small views and of the gates' width table
 copy: $(LEF)
 	mkdir -p lef
 	cp $(LEF) lef/
+	if [ -f build/gates/widths.md ]; then cp build/gates/widths.md doc/gate_widths.md; fi
 
 # Each test target prints the seconds it took, for doc/budget.md
 unit: $(VENV)

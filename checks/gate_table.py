@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Tables of the case-list gates: width against the kit's cells, and solver cost."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+
+class TableError(Exception):
+    pass
+
+
+def read_text(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: {error}") from error
+
+
+def site_width(template_path):
+    try:
+        with open(template_path, "rb") as handle:
+            return float(tomllib.load(handle)["site"]["width"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{template_path}: no site width ({error})") from error
+
+
+def cases(path):
+    """(name, expression) of every line of the case list, in file order."""
+    out = []
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 5:
+            raise TableError(f"{path} line {number}: expected NAME EXPRESSION NMOS PMOS MAX_SITES")
+        out.append((fields[0], fields[1]))
+    if not out:
+        raise TableError(f"{path}: no gate")
+    return out
+
+
+def macro_widths(lef_path):
+    """Width in um of every MACRO of a LEF file."""
+    text = read_text(lef_path)
+    widths = {}
+    for macro in re.finditer(r"^\s*MACRO\s+(\S+?)\s*;?\s*$(.*?)^\s*END\s+\1\b", text, re.S | re.M):
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(2), re.M)
+        if not size:
+            raise TableError(f"{lef_path}: MACRO {macro.group(1)} has no SIZE")
+        widths[macro.group(1)] = float(size.group(1))
+    if not widths:
+        raise TableError(f"{lef_path}: no MACRO")
+    return widths
+
+
+def sites(width_um, site):
+    count = width_um / site
+    if abs(count - round(count)) > 1e-6:
+        raise TableError(f"width {width_um} um is not a whole number of {site} um sites")
+    return round(count)
+
+
+def devices(cdl_path):
+    count = sum(1 for line in read_text(cdl_path).splitlines() if line[:1] in ("M", "m"))
+    if count == 0:
+        raise TableError(f"{cdl_path}: no device")
+    return count
+
+
+SOLVE = re.compile(
+    r"^solve (?P<model>\S+): (?:(?P<status>sat|rlimit|unknown) with (?P<file>order_\d+\.smt2)|(?P<unsat>unsat))"
+    r" after (?P<tried>\d+) of (?P<listed>\d+) models, rlimit used (?P<used>\d+), (?P<seconds>[0-9.]+) s$"
+)
+
+
+def solve_line(path):
+    """The fields of the one line that solve.py printed for a model folder."""
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise TableError(f"{path}: expected one solve line, found {len(lines)}")
+    match = SOLVE.match(lines[0])
+    if not match:
+        raise TableError(f"{path}: cannot read '{lines[0]}'")
+    fields = match.groupdict()
+    fields["status"] = fields["status"] or fields["unsat"]
+    return fields
+
+
+def constraints(model_path):
+    count = read_text(model_path).count("(assert ")
+    if count == 0:
+        raise TableError(f"{model_path}: no constraint")
+    return count
+
+
+def built_sites(built, name, site):
+    """Sites of a built gate, or None where the solver proved every order unsat."""
+    lef = os.path.join(built, "lef", f"{name}.lef")
+    if os.path.exists(lef):
+        widths = macro_widths(lef)
+        if name not in widths:
+            raise TableError(f"{lef}: no MACRO {name}")
+        return sites(widths[name], site)
+    solved = solve_line(os.path.join(built, "model", f"{name}.solve"))
+    if solved["status"] != "unsat":
+        raise TableError(f"{name}: no LEF, and its solve line says {solved['status']}, not unsat")
+    return None
+
+
+def kit_mapping(verilog, top, liberty, runner="yosys"):
+    """Cell counts of the gate's Verilog mapped by Yosys (abc) onto the kit's Liberty."""
+    with tempfile.TemporaryDirectory() as folder:
+        report = os.path.join(folder, "stat.json")
+        script = (
+            f"read_verilog {verilog}; synth -top {top} -flatten; abc -liberty {liberty}; opt_clean; "
+            f"tee -q -o {report} stat -json -liberty {liberty}"
+        )
+        try:
+            result = subprocess.run([runner, "-q", "-p", script], capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise TableError(f"{top}: Yosys did not run ({error})") from error
+        if result.returncode != 0:
+            raise TableError(f"{top}: Yosys exited {result.returncode}: {result.stderr.strip()[-300:]}")
+        return stat_cells(read_text(report), top)
+
+
+def stat_cells(text, top):
+    try:
+        modules = json.loads(text)["modules"]
+        by_type = next(v for k, v in modules.items() if k.lstrip("\\") == top)["num_cells_by_type"]
+        counts = {str(cell).lstrip("\\"): int(count) for cell, count in by_type.items()}
+    except (json.JSONDecodeError, KeyError, StopIteration, TypeError, ValueError, AttributeError) as error:
+        raise TableError(f"{top}: cannot read Yosys's stat report ({error})") from error
+    if not counts:
+        raise TableError(f"{top}: Yosys mapped it to no cell")
+    return counts
+
+
+def kit_sites(counts, kit_widths, site):
+    total = 0
+    for cell, count in counts.items():
+        if cell not in kit_widths:
+            raise TableError(f"Yosys used {cell}, which is not in the kit's LEF")
+        total += count * sites(kit_widths[cell], site)
+    return total
+
+
+def by_devices(rows):
+    return sorted(rows, key=lambda row: (row["devices"], row["name"]))
+
+
+def width_rows(arguments, site):
+    kit_widths = macro_widths(arguments.kit_lef)
+    rows = []
+    for name, expression in cases(arguments.cases):
+        counts = kit_mapping(os.path.join(arguments.schematics, f"{name}.v"), name, arguments.liberty, arguments.yosys)
+        rows.append({
+            "name": name,
+            "expression": expression,
+            "devices": devices(os.path.join(arguments.schematics, f"{name}.cdl")),
+            "sites": built_sites(arguments.built, name, site),
+            "kit": counts,
+            "kit_sites": kit_sites(counts, kit_widths, site),
+        })
+    return by_devices(rows)
+
+
+def yosys_version(runner):
+    try:
+        result = subprocess.run([runner, "-V"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise TableError(f"Yosys did not run ({error})") from error
+    words = result.stdout.split()
+    if result.returncode != 0 or len(words) < 2:
+        raise TableError(f"Yosys -V gave '{result.stdout.strip()}'")
+    return f"{words[0]} {words[1]}"
+
+
+def width_table(rows, liberty, version):
+    lines = [
+        "# Widths of the case-list gates",
+        "",
+        "<!-- Written by checks/gate_table.py widths (make gate-widths); do not edit. -->",
+        "",
+        "| Gate | Expression | Devices | Our width | Kit cells | Kit width |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        ours = "no layout" if row["sites"] is None else f"{row['sites']} sites"
+        kit = " + ".join(f"{count} x {cell}" if count > 1 else cell for cell, count in sorted(row["kit"].items()))
+        expression = row["expression"].replace("|", "\\|")
+        lines.append(f"| {row['name']} | `{expression}` | {row['devices']} | {ours} | {kit} | {row['kit_sites']} sites |")
+    lines += [
+        "",
+        f"Our width is that of the gate as `make gates` draws it. Kit cells are those that {version} maps the "
+        f"gate's Verilog to with abc on {os.path.basename(liberty)}.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def solve_rows(arguments, site):
+    rows = []
+    named = [(name, arguments.built, arguments.schematics) for name, _ in cases(arguments.cases)]
+    named += [(name, folder, schematics) for name, folder, schematics in
+              (extra.split(":") for extra in arguments.also)]
+    for name, folder, schematics in named:
+        solved = solve_line(os.path.join(folder, "model", f"{name}.solve"))
+        model = os.path.join(folder, "model", name, solved["file"] or "order_0.smt2")
+        rows.append({
+            "name": name,
+            "devices": devices(os.path.join(schematics, f"{name}.cdl")),
+            "constraints": constraints(model),
+            "tried": f"{solved['tried']} of {solved['listed']}",
+            "used": int(solved["used"]),
+            "seconds": float(solved["seconds"]),
+            "sites": built_sites(folder, name, site),
+        })
+    return by_devices(rows)
+
+
+def solve_table(rows):
+    lines = ["| Cell | Devices | Constraints | Orders tried | rlimit used | Time | Width |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
+        lines.append(
+            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['tried']} | {row['used']:,} "
+            f"| {row['seconds']:.2f} s | {width} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", choices=["widths", "solve"])
+    parser.add_argument("--cases", required=True)
+    parser.add_argument("--built", required=True, help="build folder of the gates (lef/, model/)")
+    parser.add_argument("--schematics", required=True, help="folder of the gates' CDL and Verilog")
+    parser.add_argument("--template", required=True)
+    parser.add_argument("--kit-lef")
+    parser.add_argument("--liberty")
+    parser.add_argument("--yosys", default="yosys")
+    parser.add_argument("--also", action="append", default=[], help="NAME:BUILD:SCHEMATICS of a slice for the solve table")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        site = site_width(arguments.template)
+        if arguments.table == "widths":
+            if not arguments.kit_lef or not arguments.liberty:
+                raise TableError("widths needs --kit-lef and --liberty")
+            text = width_table(width_rows(arguments, site), arguments.liberty, yosys_version(arguments.yosys))
+        else:
+            text = solve_table(solve_rows(arguments, site))
+    except TableError as error:
+        print(f"gate_table: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    print(f"gate_table: {arguments.table} table written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import json
+import os
+
+import pytest
+
+import gate_table as gt
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+KIT_LEF = os.path.join(KIT, "lef/sg13g2_stdcell.lef")
+KIT_LIB = os.path.join(KIT, "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+SITE = 0.48
+
+SAT = "solve build/gates/model/gate_oai22: sat with order_1.smt2 after 2 of 4 models, rlimit used 48934239, 20.35 s\n"
+UNSAT = "solve build/gates/model/gate_maj3: unsat after 32 of 32 models, rlimit used 6747401, 3.18 s\n"
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_kit_widths_match_a_hand_count():
+    # sg13g2_nand2_1 is 1.92 um wide and sg13g2_a21oi_1 2.40 um: 4 and 5 sites of 0.48 um
+    widths = gt.macro_widths(KIT_LEF)
+    assert gt.sites(widths["sg13g2_nand2_1"], SITE) == 4
+    assert gt.sites(widths["sg13g2_a21oi_1"], SITE) == 5
+    # two NAND2 and an O21AI (2.40 um): 4 + 4 + 5
+    assert gt.kit_sites({"sg13g2_nand2_1": 2, "sg13g2_o21ai_1": 1}, widths, SITE) == 13
+
+
+def test_width_off_the_site_grid_fails():
+    assert gt.sites(1.92, SITE) == 4
+    with pytest.raises(gt.TableError, match="whole number"):
+        gt.sites(1.925, SITE)
+
+
+def test_unknown_kit_cell_fails():
+    with pytest.raises(gt.TableError, match="nokit_nand2"):
+        gt.kit_sites({"nokit_nand2": 1}, {"sg13g2_nand2_1": 1.92}, SITE)
+
+
+def test_lef_without_size_or_macro_fails(tmp_path):
+    with pytest.raises(gt.TableError, match="no SIZE"):
+        gt.macro_widths(write(tmp_path / "a.lef", "MACRO g\n  CLASS CORE ;\nEND g\n"))
+    with pytest.raises(gt.TableError, match="no MACRO"):
+        gt.macro_widths(write(tmp_path / "b.lef", "VERSION 5.8 ;\n"))
+    with pytest.raises(gt.TableError, match="absent.lef"):
+        gt.macro_widths(str(tmp_path / "absent.lef"))
+
+
+def test_stat_report():
+    good = json.dumps({"modules": {"\\gate": {"num_cells_by_type": {"\\sg13g2_nand2_1": 2}}}})
+    assert gt.stat_cells(good, "gate") == {"sg13g2_nand2_1": 2}
+    for bad in ("{", json.dumps({"modules": {}}), json.dumps({"modules": {"gate": {"num_cells_by_type": {}}}})):
+        with pytest.raises(gt.TableError, match="gate"):
+            gt.stat_cells(bad, "gate")
+
+
+def test_solve_lines(tmp_path):
+    sat = gt.solve_line(write(tmp_path / "a.solve", SAT))
+    assert (sat["status"], sat["file"], sat["tried"], sat["listed"], sat["used"]) == ("sat", "order_1.smt2", "2", "4", "48934239")
+    unsat = gt.solve_line(write(tmp_path / "b.solve", UNSAT))
+    assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "3.18")
+    for name, text in (("garbled", SAT.replace("rlimit used", "rlimit")), ("two", SAT + UNSAT), ("empty", "")):
+        with pytest.raises(gt.TableError):
+            gt.solve_line(write(tmp_path / f"{name}.solve", text))
+    with pytest.raises(gt.TableError, match="absent.solve"):
+        gt.solve_line(str(tmp_path / "absent.solve"))
+
+
+def test_missing_layout_needs_an_unsat_answer(tmp_path):
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "model").mkdir()
+    write(tmp_path / "model/gate_a.solve", UNSAT)
+    assert gt.built_sites(str(tmp_path), "gate_a", SITE) is None
+    write(tmp_path / "model/gate_b.solve", SAT)
+    with pytest.raises(gt.TableError, match="not unsat"):
+        gt.built_sites(str(tmp_path), "gate_b", SITE)
+    write(tmp_path / "lef/gate_b.lef", "MACRO gate_b\n  SIZE 3.360 BY 3.780 ;\nEND gate_b\n")
+    assert gt.built_sites(str(tmp_path), "gate_b", SITE) == 7
+    with pytest.raises(gt.TableError):
+        gt.built_sites(str(tmp_path), "gate_c", SITE)
+
+
+def test_rows_sort_by_devices_then_name_from_either_order():
+    rows = [{"name": "b", "devices": 6}, {"name": "a", "devices": 8}, {"name": "c", "devices": 6}]
+    expected = ["b", "c", "a"]
+    assert [row["name"] for row in gt.by_devices(rows)] == expected
+    assert [row["name"] for row in gt.by_devices(list(reversed(rows)))] == expected
+
+
+def test_case_list(tmp_path):
+    assert gt.cases(write(tmp_path / "a.txt", "# gates\ng1 Y=~(A&B); 0.74 1.12 8  # two\n\n")) == [("g1", "Y=~(A&B);")]
+    with pytest.raises(gt.TableError, match="line 2"):
+        gt.cases(write(tmp_path / "b.txt", "g1 Y=~(A&B); 0.74 1.12 8\ng2 Y=~(A|B); 0.74\n"))
+    with pytest.raises(gt.TableError, match="no gate"):
+        gt.cases(write(tmp_path / "c.txt", "# nothing\n"))
+
+
+def test_yosys_maps_a_nand2_to_the_kit_nand2(tmp_path):
+    verilog = write(tmp_path / "g.v", "module g (Y, A, B);\n  output Y;\n  input A, B;\n  assign Y = ~(A & B);\nendmodule\n")
+    assert gt.kit_mapping(verilog, "g", KIT_LIB) == {"sg13g2_nand2_1": 1}
+    with pytest.raises(gt.TableError, match="Yosys"):
+        gt.kit_mapping(verilog, "g", KIT_LIB, runner=str(tmp_path / "no_yosys"))
+    with pytest.raises(gt.TableError, match="Yosys exited"):
+        gt.kit_mapping(verilog, "other_top", KIT_LIB)
+
+
+def test_widths_without_kit_views_fails(tmp_path):
+    template = write(tmp_path / "t.toml", "[site]\nwidth = 0.48\n")
+    status = gt.main(["widths", "--cases", "x", "--built", "x", "--schematics", "x", "--template", template,
+                      "--out", str(tmp_path / "out.md")])
+    assert status == 1
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_yosys_version_is_named_or_fails(tmp_path):
+    assert gt.yosys_version("yosys").startswith("Yosys ")
+    for runner in (str(tmp_path / "no_yosys"), "false"):
+        with pytest.raises(gt.TableError, match="Yosys"):
+            gt.yosys_version(runner)
