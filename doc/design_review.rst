@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet.
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - The leaf's max_capacitance is the disturb limit over the two leaf levels allowed, stated in the latch and leaf datasheets.
      - pending row plan:case:leaf_max_capacitance; not yet run
+   * - 16
+     - gate_oai22 had no layout. The plan gives the model one gate order and puts every internal net on a Metal1 track, and in that order (A B D C) the output's NMOS contact lies between two contacts of the NMOS junction net, whose strap spans them. With every net on a track, no other order was sat either.
+     - medium
+     - The model gets every gate order with the fewest runs, and the solver takes the first that is sat. An internal net's strap is a minimum-width wire at any height, so it can pass beside a short contact stack. Pins stay on Metal1 tracks.
+     - make gates in .ci/run, where gate_oai22 passes drc, lvs, lef, original, abutment and logic with the second of its four orders; the two majority gates and gate_carry_n still have no layout and stand in signoff/pending

@@ -8,8 +8,8 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 |---|---|
 | `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
 | `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD, the gates of the case list (`make gates`) and the whole sign-off |
-| `make gates` | builds every gate of tests/cases/expressions.txt and signs them off for drc, lvs, lef, original and abutment (signoff/urf_gates.toml) |
-| `make copy` | copies the built LEF into lef/, which is committed |
+| `make gates` | builds every gate of tests/cases/expressions.txt, signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates |
+| `make copy` | copies the built LEF into lef/ and the gates' width table into doc/gate_widths.md, which are committed |
 
 `make test` fails unless `signoff run signoff/urf_cells.toml` exits 0 and ends in SIGNOFF PASS or SIGNOFF OPEN, and the gates' partial run ends in SIGNOFF PARTIAL, which it prints only when every failing item is pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that still fails is listed with its reason in signoff/pending, which CI prints.
 
@@ -22,11 +22,13 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 
 ## How a slice is made
 
-A static slice is given as a one-line expression in cells/NAME.toml, for example `Y=~(A&B&C&D);`, with its device widths. `urfgen model` builds the NMOS and PMOS networks, orders the gates along a common Euler path, and writes a placement model in SMT-LIB2 to build/model/NAME.smt2. The model's variables are the gate and contact columns, the poly contacts, the Metal1 track of every net and the Metal2 track of every pin. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
+A static slice is given as a one-line expression in cells/NAME.toml, for example `Y=~(A&B&C&D);`, with its device widths. An input may be used more than once, as in the carry `Co=(A&B)|(B&C)|(C&A);`. Each use is its own NMOS and PMOS on its own gate column, and every column of an input lies on the input's one net. `urfgen model` builds the NMOS and PMOS networks and finds the gate orders along common Euler paths with the fewest diffusion runs. An order may pair any NMOS of an input with any PMOS of it.
 
-solver/solve.py solves the model with z3 under a fixed seed and a resource limit by count. `urfgen draw` then checks the answer against every constraint of the model as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
 
-Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale model, and an answer that is unsat, unknown, over the resource limit, missing a value, out of a variable's range or unreadable. gen/tests/failures.rs runs the binary on each of these and on a good gate.
+solver/solve.py solves the listed models in turn with z3 under a fixed seed and one resource limit by count for all of them. It takes the first model that is sat, and the answer names it. An unsat model passes to the next, and an undecided one stops the run. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+
+Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the resource limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
 
 The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference has no semicolon after the macro name, and OpenROAD's reader stops there and discards the file, so `urfgen draw` drops that semicolon after lef21 has written the text. checks/lef_read.py then has OpenROAD read every built and committed slice LEF after the kit's sg13g2_tech.lef and sg13g2_stdcell.lef, and fails on any error line, on a line that it does not expect, or when OpenROAD does not run.
 
@@ -40,20 +42,26 @@ The size is the one that `make` gives (solve.py with seed 1). A word's write ena
 
 ## Gates of the case list
 
-The generator is also tried on the gates of tests/cases/expressions.txt, which are not slices of the library. `urfgen sources` turns each line into a slice source under build/gates/cells, and each gate has a hand-written schematic and Verilog model in tests/cases/gates. All gates use 0.74 um NMOS and 1.12 um PMOS.
+The generator is also tried on the gates of tests/cases/expressions.txt, which are not slices of the library. `urfgen sources` turns each line into a slice source under build/gates/cells, and each gate has a hand-written schematic and Verilog model in tests/cases/gates. All gates use 0.74 um NMOS and 1.12 um PMOS. signoff checks them for drc, lvs, lef, original, abutment, and for logic at typ_1p20V_25C and slow_1p08V_125C.
 
 | Gate | Expression | Size | Result |
 |---|---|---|---|
-| gate_nand2 | `Y=~(A&B);` | 4 sites | passes drc, lvs, lef, original, abutment |
+| gate_nand2 | `Y=~(A&B);` | 4 sites | passes |
 | gate_nand3 | `Y=~(A&B&C);` | 5 sites | passes |
 | gate_nor2 | `Y=~(A\|B);` | 4 sites | passes |
 | gate_nor3 | `Y=~(A\|B\|C);` | 5 sites | passes |
 | gate_andor | `Andor=A&(B\|C);` (two runs, output inverter) | 7 sites | passes |
 | gate_oai21 | `Y=~(A&(B\|C));` | 5 sites | passes |
 | gate_aoi21 | `Y=~((A&B)\|C);` | 5 sites | passes |
-| gate_oai22 | `Y=~((A\|B)&(C\|D));` | none | unsat, listed in signoff/pending |
+| gate_oai22 | `Y=~((A\|B)&(C\|D));` | 7 sites | passes, with the second of its four orders |
+| gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` (D used twice) | 9 sites | passes |
+| gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | none | unsat in all 3 orders, listed in signoff/pending |
+| gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders, listed |
+| gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` (carry) | none | unsat in the first 32 orders, listed |
 
-The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. gate_oai22 has no layout because the model routes each net on one Metal1 strap: in the only one-run order, the output's NMOS contact sits between two contacts of the NMOS junction net, whose strap must span both.
+The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout have every net wired in Metal1 alone, as one strap with vertical pieces. For the first order of each, the spacing constraints in the unsat core that solver/core.py prints are all Metal1 spaces between the output (the stage net Co_n in gate_maj3), an internal net and a VSS strip, which are wires that would have to cross. The model has no second wiring layer yet.
+
+doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (7 against 10) and gate_ab_ad_cd (9 against 11) are narrower than the two kit cells that they take.
 
 ## Planted fault
 
@@ -64,12 +72,12 @@ signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of t
 | Folder | Holds |
 |---|---|
 | gen/ | the generator `urfgen` (Rust) with its unit tests |
-| solver/ | the z3 runner and its tests |
+| solver/ | the z3 runner, the unsat-core printer and their tests |
 | tech/ | the slice template |
 | cells/ | slice sources |
 | cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |
-| checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD), with their tests |
+| checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD) and the gate table, with their tests |
 | tests/cases | the gate case list, its schematics and Verilog models |
 | tests/faults | planted-fault patches for signoff's faults check |
 | signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
-| doc/ | the design review table and the time budget |
+| doc/ | the design review table, the time budget and the gates' width table |
