@@ -17,7 +17,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 
 - `signoff`, the sign-off command on this machine's PATH. It runs the kit's DRC and LVS, extraction, the LEF, abutment and originality checks, logic and Liberty checks, and the specification rows. We never edit or wrap it.
 - The IHP SG13G2 PDK under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which signoff calls.
-- OpenROAD on PATH, which reads every slice LEF in `make test` (checks/lef_read.py).
+- OpenROAD on PATH, which reads every slice LEF in `make test` (checks/lef_read.py), and Yosys, which maps the gates onto the kit's cells for doc/gate_widths.md.
 - Rust (cargo) for the generator, and Python 3 with venv. `make` and `make test` make the venv .venv from requirements.txt (z3-solver, klayout and pytest, pinned) when it is missing or older than requirements.txt, and cargo fetches the crates in Cargo.lock (gds21, lef21, serde, toml). With an empty HOME, the Makefile takes RUSTUP_HOME from beside the cargo home that holds the cargo proxy, where rustup installs it. .ci/run also installs make, git and Python's venv from Debian where they are missing, and sets `RUSTUP_HOME=/root/.rustup`.
 
 ## How a slice is made
