@@ -17,6 +17,7 @@ KIT_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_
 GATE_TABLE := --cases $(CASES) --built build/gates --schematics tests/cases/gates --template $(TEMPLATE)
 URFGEN     := target/release/urfgen
 RLIMIT     ?= 500000000
+JOBS       ?= $(shell nproc)
 SEED       ?= 1
 
 GDS   := $(CELLS:%=build/gds/%.gds)
@@ -79,11 +80,11 @@ $(GATE_SOURCES) &: $(CASES) $(URFGEN)
 
 gate-views: $(GATE_VIEWS)
 
-# The case list's gates, signed off in part. A gate that can't be drawn is left missing, so that
-# signoff fails its items and signoff/pending must name it.
+# The case list's gates, signed off in part, built side by side with one solver thread each. A gate
+# that can't be drawn is left missing, so that signoff fails its items and signoff/pending must name it.
 gates: $(VENV)
 	@mkdir -p build/gates && date +%s > build/gates/start
-	-$(MAKE) -k gate-views
+	-$(MAKE) -k -j $(JOBS) gate-views
 	@for gate in $(GATES); do cat build/gates/model/$$gate.solve 2>/dev/null || echo "make: $$gate has no answer"; done
 	$(PYTHON) checks/lef_read.py --tech $(KIT_LEF)/sg13g2_tech.lef --stdcell $(KIT_LEF)/sg13g2_stdcell.lef \
 	  $$(ls build/gates/lef/*.lef)
