@@ -133,10 +133,10 @@ fn run() -> Result<(), String> {
             write(&folder.join("orders.txt"), &list)?;
             let (variables, constraints) = first.unwrap_or((0, 0));
             println!(
-                "{name}: {} gate orders of {} runs{}; the first model has {variables} variables and {constraints} constraints",
+                "{name}: {} gate orders with the fewest runs ({}){}; the first model has {variables} variables and {constraints} constraints",
                 slice.topologies.len(),
                 slice.topologies[0].runs.len(),
-                if slice.more { " (the search had more)" } else { "" },
+                if slice.more { ", and the search had more" } else { "" },
             );
         }
         "draw" => {
