@@ -75,8 +75,9 @@ def devices(cdl_path):
 
 
 SOLVE = re.compile(
-    r"^solve (?P<model>\S+): (?:(?P<status>sat|rlimit|unknown) with (?P<file>order_\d+\.smt2)|(?P<unsat>unsat))"
-    r" after (?P<tried>\d+) of (?P<listed>\d+) models, rlimit used (?P<used>\d+), (?P<seconds>[0-9.]+) s$"
+    r"^solve (?P<model>\S+): (?:sat with (?P<file>order_\d+\.smt2), the narrowest of"
+    r"|(?P<undecided>rlimit|unknown) at (?P<at>order_\d+\.smt2) of|(?P<unsat>unsat) in all)"
+    r" (?P<listed>\d+) models, rlimit used (?P<used>\d+), (?P<seconds>[0-9.]+) s$"
 )
 
 
@@ -89,7 +90,7 @@ def solve_line(path):
     if not match:
         raise TableError(f"{path}: cannot read '{lines[0]}'")
     fields = match.groupdict()
-    fields["status"] = fields["status"] or fields["unsat"]
+    fields["status"] = "sat" if fields["file"] else fields["undecided"] or fields["unsat"]
     return fields
 
 
@@ -217,7 +218,7 @@ def solve_rows(arguments, site):
             "name": name,
             "devices": devices(os.path.join(schematics, f"{name}.cdl")),
             "constraints": constraints(model),
-            "tried": f"{solved['tried']} of {solved['listed']}",
+            "order": f"{solved['file'][:-5] if solved['file'] else 'none'} of {solved['listed']}",
             "used": int(solved["used"]),
             "seconds": float(solved["seconds"]),
             "sites": built_sites(folder, name, site),
@@ -226,11 +227,11 @@ def solve_rows(arguments, site):
 
 
 def solve_table(rows):
-    lines = ["| Cell | Devices | Constraints | Orders tried | rlimit used | Time | Width |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | Devices | Constraints | Order taken | rlimit used | Time | Width |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
         lines.append(
-            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['tried']} | {row['used']:,} "
+            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {row['used']:,} "
             f"| {row['seconds']:.2f} s | {width} |"
         )
     return "\n".join(lines) + "\n"

@@ -10,8 +10,9 @@ KIT_LEF = os.path.join(KIT, "lef/sg13g2_stdcell.lef")
 KIT_LIB = os.path.join(KIT, "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 SITE = 0.48
 
-SAT = "solve build/gates/model/gate_oai22: sat with order_1.smt2 after 2 of 4 models, rlimit used 48934239, 20.35 s\n"
-UNSAT = "solve build/gates/model/gate_maj3: unsat after 32 of 32 models, rlimit used 6747401, 3.18 s\n"
+SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2, the narrowest of 4 models, rlimit used 85233624, 43.60 s\n"
+UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models, rlimit used 6747401, 3.18 s\n"
+RLIMIT = "solve build/gates/model/gate_maj3: rlimit at order_2.smt2 of 32 models, rlimit used 500000000, 93.10 s\n"
 
 
 def write(path, text):
@@ -58,9 +59,11 @@ def test_stat_report():
 
 def test_solve_lines(tmp_path):
     sat = gt.solve_line(write(tmp_path / "a.solve", SAT))
-    assert (sat["status"], sat["file"], sat["tried"], sat["listed"], sat["used"]) == ("sat", "order_1.smt2", "2", "4", "48934239")
+    assert (sat["status"], sat["file"], sat["listed"], sat["used"]) == ("sat", "order_3.smt2", "4", "85233624")
     unsat = gt.solve_line(write(tmp_path / "b.solve", UNSAT))
     assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "3.18")
+    undecided = gt.solve_line(write(tmp_path / "c.solve", RLIMIT))
+    assert (undecided["status"], undecided["file"], undecided["at"]) == ("rlimit", None, "order_2.smt2")
     for name, text in (("garbled", SAT.replace("rlimit used", "rlimit")), ("two", SAT + UNSAT), ("empty", "")):
         with pytest.raises(gt.TableError):
             gt.solve_line(write(tmp_path / f"{name}.solve", text))
@@ -76,6 +79,9 @@ def test_missing_layout_needs_an_unsat_answer(tmp_path):
     write(tmp_path / "model/gate_b.solve", SAT)
     with pytest.raises(gt.TableError, match="not unsat"):
         gt.built_sites(str(tmp_path), "gate_b", SITE)
+    write(tmp_path / "model/gate_d.solve", RLIMIT)
+    with pytest.raises(gt.TableError, match="rlimit, not unsat"):
+        gt.built_sites(str(tmp_path), "gate_d", SITE)
     write(tmp_path / "lef/gate_b.lef", "MACRO gate_b\n  SIZE 3.360 BY 3.780 ;\nEND gate_b\n")
     assert gt.built_sites(str(tmp_path), "gate_b", SITE) == 7
     with pytest.raises(gt.TableError):

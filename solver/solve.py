@@ -50,13 +50,14 @@ def used_count(solver):
     return statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
 
 
-def solve(model_path, rlimit, seed):
+def solve(model_path, rlimit, seed, below=None):
     """Run z3 on one model. Returns the answer lines and the summary fields.
 
     Objectives are minimized one after another in file order, each by asking a
     plain solver for a smaller value until it answers unsat, then fixing it.
     On these placement models that is much faster than z3's Optimize. The
     resource limit covers the whole run: each check gets what is left of it.
+    With `below`, only answers whose first objective is under it are sought.
     """
     z3.set_param("smt.random_seed", seed)
     z3.set_param("sat.random_seed", seed)
@@ -65,6 +66,8 @@ def solve(model_path, rlimit, seed):
     objectives = list(reader.objectives())
     solver = z3.Solver()
     solver.add(reader.assertions())
+    if below is not None and objectives:
+        solver.add(objectives[0] < below)
     # z3 counts resources for the whole process, so a second model starts above zero.
     baseline = used_count(solver)
 
@@ -141,32 +144,44 @@ def candidates(folder):
     return files
 
 
-def solve_first(folder, rlimit, seed):
-    """Solve the listed models of a folder in turn and keep the first that is sat.
+def solve_orders(folder, rlimit, seed):
+    """Solve the listed models of a folder in turn and keep the narrowest answer.
 
-    An unsat model passes to the next; an rlimit or unknown answer stops the run with that status,
-    since the model it left undecided might have been the one to take. The resource limit covers
-    all the models together. The answer names the model that it solves.
+    After the first sat model, each later one is asked only for answers narrower than the best so
+    far (its first objective smaller), so an unsat answer there means that it is no narrower. Of
+    equally narrow models the earlier one is kept. An rlimit or unknown answer stops the run with
+    that status, since the model it left undecided might have been narrower. The resource limit
+    covers all the models together. The answer names the model that it solves.
     """
     files = candidates(folder)
-    total, seconds, tried = 0, 0.0, 0
-    lines, status = [], "unsat"
+    total, seconds = 0, 0.0
+    best, width, chosen = None, None, None
     for name in files:
         try:
-            lines, status, used, spent = solve(os.path.join(folder, name), rlimit - total, seed)
+            lines, status, used, spent = solve(os.path.join(folder, name), rlimit - total, seed, below=width)
         except z3.Z3Exception as error:
             raise ValueError(f"z3 cannot read {name}: {z3_message(error)}") from error
         total += used
         seconds += spent
-        tried += 1
-        if status != "unsat":
+        if status == "sat":
+            best, chosen = lines, name
+            width = next(int(line.split()[2]) for line in lines if line.startswith("objective 0 "))
+        elif status != "unsat":
+            best, chosen = lines, name
             break
+    if best is None:
+        status, lines, summary = "unsat", ["status unsat"], f"unsat in all {len(files)} models"
+    else:
+        status, lines = best[0].split()[1], best
+        if status == "sat":
+            summary = f"sat with {chosen}, the narrowest of {len(files)} models"
+        else:
+            summary = f"{status} at {chosen} of {len(files)} models"
     lines = [line for line in lines if not line.startswith("rlimit_used ")]
     lines.insert(1, f"rlimit_used {total}")
     if status == "sat":
-        lines.insert(1, f"model {name}")
-    summary = f"{status} with {name}" if status != "unsat" else "unsat"
-    return lines, f"{summary} after {tried} of {len(files)} models", total, seconds
+        lines.insert(1, f"model {chosen}")
+    return lines, summary, total, seconds
 
 
 def main(argv=None):
@@ -192,7 +207,7 @@ def main(argv=None):
 
     try:
         if os.path.isdir(args.model):
-            lines, summary, used, seconds = solve_first(args.model, args.rlimit, args.seed)
+            lines, summary, used, seconds = solve_orders(args.model, args.rlimit, args.seed)
         else:
             lines, summary, used, seconds = solve(args.model, args.rlimit, args.seed)
     except z3.Z3Exception as error:

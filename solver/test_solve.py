@@ -117,10 +117,6 @@ def test_zero_rlimit_refused(tmp_path):
     assert not answer.exists()
 
 
-# The same bounds as LEX_MODEL with the other objective first: x = 10, y = 0
-OTHER_MODEL = LEX_MODEL.replace("(minimize x)\n(minimize y)", "(minimize y)\n(minimize x)")
-
-
 def folder(tmp_path, models, listing=None):
     """A model folder with the given files and an orders.txt listing them in this order."""
     path = tmp_path / "models"
@@ -141,36 +137,43 @@ def run_folder(tmp_path, path, *extra):
     return result, answer
 
 
-def test_folder_takes_the_first_sat_model(tmp_path):
-    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": LEX_MODEL, "order_2.smt2": OTHER_MODEL})
+# x is the first objective, and here it can go no lower than 3
+WIDE_MODEL = LEX_MODEL.replace("(and (<= 0 x) (<= x 10))", "(and (<= 3 x) (<= x 10))")
+assert WIDE_MODEL != LEX_MODEL
+
+
+def test_folder_keeps_the_narrowest_model(tmp_path):
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": WIDE_MODEL, "order_2.smt2": LEX_MODEL})
     result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
-    assert "sat with order_1.smt2 after 2 of 3 models" in result.stdout
+    assert "sat with order_2.smt2, the narrowest of 3 models" in result.stdout
     fields = read_answer(answer)
     assert fields["status"] == "sat"
-    assert fields["model"] == "order_1.smt2"
+    assert fields["model"] == "order_2.smt2"
     assert (fields["value"]["x"], fields["value"]["y"]) == ("0", "10")
+    assert fields["objective"] == {"0": "0", "1": "10"}
     assert int(fields["rlimit_used"]) > 0
 
 
-def test_folder_keeps_the_listed_order_both_ways(tmp_path):
-    for first, second, x in (("a.smt2", "b.smt2", "0"), ("b.smt2", "a.smt2", "10")):
-        base = tmp_path / first
+def test_folder_narrowest_wins_from_either_place(tmp_path):
+    # unequal widths in both orders, then equal widths, where the earlier model is kept
+    for first, second, chosen in (("a.smt2", "b.smt2", "b.smt2"), ("b.smt2", "a.smt2", "b.smt2"),
+                                  ("a.smt2", "c.smt2", "a.smt2"), ("c.smt2", "a.smt2", "c.smt2")):
+        base = tmp_path / f"{first}_{second}"
         base.mkdir()
-        listing = f"{first}\n{second}\n"
-        path = folder(base, {"a.smt2": LEX_MODEL, "b.smt2": OTHER_MODEL}, listing)
+        path = folder(base, {"a.smt2": WIDE_MODEL, "b.smt2": LEX_MODEL, "c.smt2": WIDE_MODEL}, f"{first}\n{second}\n")
         result, answer = run_folder(base, path)
         assert result.returncode == 0, result.stderr
         fields = read_answer(answer)
-        assert fields["model"] == first
-        assert fields["value"]["x"] == x
+        assert fields["model"] == chosen, (first, second)
+        assert fields["value"]["x"] == ("0" if chosen == "b.smt2" else "3")
 
 
 def test_folder_all_unsat(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": UNSAT_MODEL})
     result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
-    assert "unsat after 2 of 2 models" in result.stdout
+    assert "unsat in all 2 models" in result.stdout
     fields = read_answer(answer)
     assert fields["status"] == "unsat"
     assert "model" not in fields
@@ -181,7 +184,7 @@ def test_folder_stops_at_an_undecided_model(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": LEX_MODEL, "order_1.smt2": UNSAT_MODEL})
     result, answer = run_folder(tmp_path, path, "--rlimit", "1")
     assert result.returncode == 0, result.stderr
-    assert "after 1 of 2 models" in result.stdout
+    assert "at order_0.smt2 of 2 models" in result.stdout
     fields = read_answer(answer)
     assert fields["status"] in ("rlimit", "unknown")
     assert "model" not in fields

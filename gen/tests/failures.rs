@@ -337,7 +337,8 @@ fn case_list_writes_sources_or_names_the_bad_line() {
 
 #[test]
 fn repeated_input_is_parsed_solved_checked_and_drawn() {
-    // A used twice: two NMOS and two PMOS on the one net A. The first order does not route, the second does.
+    // A used twice: two NMOS and two PMOS on the one net A. The first of its four orders does not route,
+    // and the last is the narrowest.
     let dir = folder("repeated");
     let cell = write_cell(&dir, "Y=~(A&B|A&C);", 8);
     passes(&model(&dir, &cell, &template()));
@@ -348,10 +349,10 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
     let answer = dir.join("case.answer");
     passes(&solve(&models(&dir), &answer, "500000000"));
     let text = std::fs::read_to_string(&answer).unwrap();
-    assert!(text.contains("\nmodel order_1.smt2\n"), "{}", &text[..200.min(text.len())]);
+    assert!(text.contains("\nmodel order_3.smt2\n"), "{}", &text[..200.min(text.len())]);
     let output = draw(&dir, &cell, &answer);
     passes(&output);
-    assert!(String::from_utf8_lossy(&output.stdout).contains("gate order 1 (A B C A)"));
+    assert!(String::from_utf8_lossy(&output.stdout).contains("gate order 3 (B A A C)"));
     let lef = std::fs::read_to_string(dir.join("case.lef")).unwrap();
     for pin in ["A", "B", "C", "Y"] {
         assert_eq!(lef.matches(&format!("PIN {pin} \n")).count(), 1, "pin {pin}");

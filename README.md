@@ -26,7 +26,7 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
 
-solver/solve.py solves the listed models in turn with z3 under a fixed seed and one resource limit by count for all of them. It takes the first model that is sat, and the answer names it. An unsat model passes to the next, and an undecided one stops the run. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+solver/solve.py solves the listed models in turn with z3 under a fixed seed and one resource limit by count for all of them. After the first sat model it asks each later one only for a narrower answer, keeps the narrowest (the earlier one of equal widths), and names its model in the answer. An undecided model stops the run, since it might have been narrower. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
 
 Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the resource limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
 
@@ -53,7 +53,7 @@ The generator is also tried on the gates of tests/cases/expressions.txt, which a
 | gate_andor | `Andor=A&(B\|C);` (two runs, output inverter) | 7 sites | passes |
 | gate_oai21 | `Y=~(A&(B\|C));` | 5 sites | passes |
 | gate_aoi21 | `Y=~((A&B)\|C);` | 5 sites | passes |
-| gate_oai22 | `Y=~((A\|B)&(C\|D));` | 7 sites | passes, with the second of its four orders |
+| gate_oai22 | `Y=~((A\|B)&(C\|D));` | 6 sites | passes, with the last of its four orders, the narrowest |
 | gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` (D used twice) | 9 sites | passes |
 | gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | none | unsat in all 3 orders, listed in signoff/pending |
 | gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders, listed |
@@ -61,7 +61,7 @@ The generator is also tried on the gates of tests/cases/expressions.txt, which a
 
 The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout have every net wired in Metal1 alone, as one strap with vertical pieces. For the first order of each, the spacing constraints in the unsat core that solver/core.py prints are all Metal1 spaces between the output (the stage net Co_n in gate_maj3), an internal net and a VSS strip, which are wires that would have to cross. The model has no second wiring layer yet.
 
-doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (7 against 10) and gate_ab_ad_cd (9 against 11) are narrower than the two kit cells that they take.
+doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10) and gate_ab_ad_cd (9 against 11) are narrower than the two kit cells that they take.
 
 ## Planted fault
 

@@ -11,7 +11,7 @@
 | gate_nor3 | `Y=~(A\|B\|C);` | 6 | 5 sites | sg13g2_nor3_1 | 5 sites |
 | gate_oai21 | `Y=~(A&(B\|C));` | 6 | 5 sites | sg13g2_o21ai_1 | 5 sites |
 | gate_andor | `Andor=A&(B\|C);` | 8 | 7 sites | sg13g2_inv_1 + sg13g2_o21ai_1 | 8 sites |
-| gate_oai22 | `Y=~((A\|B)&(C\|D));` | 8 | 7 sites | sg13g2_o21ai_1 + sg13g2_or2_1 | 10 sites |
+| gate_oai22 | `Y=~((A\|B)&(C\|D));` | 8 | 6 sites | sg13g2_o21ai_1 + sg13g2_or2_1 | 10 sites |
 | gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` | 10 | 9 sites | sg13g2_a22oi_1 + sg13g2_or2_1 | 11 sites |
 | gate_carry_n | `F=~(A&B\|C&(A\|B));` | 10 | no layout | sg13g2_a21o_1 + sg13g2_o21ai_1 | 12 sites |
 | gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | 12 | no layout | sg13g2_a21o_1 + sg13g2_o21ai_1 | 12 sites |
