@@ -149,9 +149,10 @@ def solve_orders(folder, rlimit, seed):
 
     After the first sat model, each later one is asked only for answers narrower than the best so
     far (its first objective smaller), so an unsat answer there means that it is no narrower. Of
-    equally narrow models the earlier one is kept. An rlimit or unknown answer stops the run with
-    that status, since the model it left undecided might have been narrower. The resource limit
-    covers all the models together. The answer names the model that it solves.
+    equally narrow models the earlier one is kept, and a sat model with no objective ends the
+    search. An rlimit or unknown answer stops the run with that status, since the model it left
+    undecided might have been narrower. The resource limit covers all the models together. The
+    answer names the model that it solves.
     """
     files = candidates(folder)
     total, seconds = 0, 0.0
@@ -165,7 +166,9 @@ def solve_orders(folder, rlimit, seed):
         seconds += spent
         if status == "sat":
             best, chosen = lines, name
-            width = next(int(line.split()[2]) for line in lines if line.startswith("objective 0 "))
+            width = next((int(line.split()[2]) for line in lines if line.startswith("objective 0 ")), None)
+            if width is None:
+                break
         elif status != "unsat":
             best, chosen = lines, name
             break

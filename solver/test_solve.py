@@ -169,6 +169,16 @@ def test_folder_narrowest_wins_from_either_place(tmp_path):
         assert fields["value"]["x"] == ("0" if chosen == "b.smt2" else "3")
 
 
+def test_folder_takes_a_model_without_objectives_as_it_is(tmp_path):
+    plain = "\n".join(line for line in LEX_MODEL.splitlines() if not line.startswith("(minimize"))
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": plain, "order_2.smt2": LEX_MODEL})
+    result, answer = run_folder(tmp_path, path)
+    assert result.returncode == 0, result.stderr
+    fields = read_answer(answer)
+    assert fields["model"] == "order_1.smt2"
+    assert fields["objective"] == {}
+
+
 def test_folder_all_unsat(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": UNSAT_MODEL})
     result, answer = run_folder(tmp_path, path)
