@@ -1,6 +1,6 @@
 # usable-regfile
 
-usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The first slice, the word decoder urf_nand4_1, is drawn and signed off; the other slices, the Liberty views and the macro are listed in signoff/pending until they are built.
+usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The first slice, the word decoder urf_nand4_1, is drawn and passes signoff's drc, lvs, pex, lef, original, abutment and logic checks. It is not signed off yet, because its Liberty, the routed block and the specification rows are still open. The other slices, the Liberty views and the macro are listed in signoff/pending until they are built.
 
 ## Commands
 
