@@ -14,7 +14,8 @@ PYTHON     ?= .venv/bin/python
 VENV       := .venv/installed
 KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-GATE_TABLE := --cases $(CASES) --built build/gates --schematics tests/cases/gates --template $(TEMPLATE)
+GATE_TABLE := --gates $(GATES) --sources build/gates/cells --built build/gates --schematics tests/cases/gates \
+              --template $(TEMPLATE)
 URFGEN     := target/release/urfgen
 RLIMIT     ?= 500000000
 JOBS       ?= $(shell nproc)

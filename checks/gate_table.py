@@ -31,18 +31,33 @@ def site_width(template_path):
         raise TableError(f"{template_path}: no site width ({error})") from error
 
 
-def cases(path):
-    """(name, expression) of every line of the case list, in file order."""
+def sources(folder, names):
+    """(name, expression) of each gate, from the slice sources that urfgen sources wrote."""
     out = []
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 5:
-            raise TableError(f"{path} line {number}: expected NAME EXPRESSION NMOS PMOS MAX_SITES")
-        out.append((fields[0], fields[1]))
+    for name in names:
+        path = os.path.join(folder, f"{name}.toml")
+        try:
+            with open(path, "rb") as handle:
+                source = tomllib.load(handle)
+            expression = source["expression"]
+        except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+            raise TableError(f"{path}: no slice source with an expression ({error})") from error
+        if source.get("name") != name or not isinstance(expression, str):
+            raise TableError(f"{path}: is not the source of {name}")
+        out.append((name, expression))
     if not out:
-        raise TableError(f"{path}: no gate")
+        raise TableError("no gate named")
+    return out
+
+
+def also(entries):
+    """NAME:BUILD:SCHEMATICS entries of slices added to the solve table."""
+    out = []
+    for entry in entries:
+        fields = entry.split(":")
+        if len(fields) != 3 or not all(fields):
+            raise TableError(f"--also {entry}: expected NAME:BUILD:SCHEMATICS")
+        out.append(tuple(fields))
     return out
 
 
@@ -160,7 +175,7 @@ def by_devices(rows):
 def width_rows(arguments, site):
     kit_widths = macro_widths(arguments.kit_lef)
     rows = []
-    for name, expression in cases(arguments.cases):
+    for name, expression in sources(arguments.sources, arguments.gates):
         counts = kit_mapping(os.path.join(arguments.schematics, f"{name}.v"), name, arguments.liberty, arguments.yosys)
         rows.append({
             "name": name,
@@ -208,9 +223,8 @@ def width_table(rows, liberty, version):
 
 def solve_rows(arguments, site):
     rows = []
-    named = [(name, arguments.built, arguments.schematics) for name, _ in cases(arguments.cases)]
-    named += [(name, folder, schematics) for name, folder, schematics in
-              (extra.split(":") for extra in arguments.also)]
+    named = [(name, arguments.built, arguments.schematics) for name, _ in sources(arguments.sources, arguments.gates)]
+    named += also(arguments.also)
     for name, folder, schematics in named:
         solved = solve_line(os.path.join(folder, "model", f"{name}.solve"))
         model = os.path.join(folder, "model", name, solved["file"] or "order_0.smt2")
@@ -240,7 +254,8 @@ def solve_table(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", choices=["widths", "solve"])
-    parser.add_argument("--cases", required=True)
+    parser.add_argument("--gates", nargs="+", required=True, help="names of the gates, in case-list order")
+    parser.add_argument("--sources", required=True, help="folder of the gates' slice sources")
     parser.add_argument("--built", required=True, help="build folder of the gates (lef/, model/)")
     parser.add_argument("--schematics", required=True, help="folder of the gates' CDL and Verilog")
     parser.add_argument("--template", required=True)

@@ -95,12 +95,24 @@ def test_rows_sort_by_devices_then_name_from_either_order():
     assert [row["name"] for row in gt.by_devices(list(reversed(rows)))] == expected
 
 
-def test_case_list(tmp_path):
-    assert gt.cases(write(tmp_path / "a.txt", "# gates\ng1 Y=~(A&B); 0.74 1.12 8  # two\n\n")) == [("g1", "Y=~(A&B);")]
-    with pytest.raises(gt.TableError, match="line 2"):
-        gt.cases(write(tmp_path / "b.txt", "g1 Y=~(A&B); 0.74 1.12 8\ng2 Y=~(A|B); 0.74\n"))
+def test_gate_sources(tmp_path):
+    write(tmp_path / "g1.toml", 'name = "g1"\nexpression = "Y=~(A&B);"\nnmos_width = 0.74\n')
+    write(tmp_path / "g2.toml", 'name = "other"\nexpression = "Y=~(A|B);"\n')
+    write(tmp_path / "g3.toml", 'name = "g3"\n')
+    write(tmp_path / "g4.toml", 'name = "g4\nexpression')
+    assert gt.sources(str(tmp_path), ["g1"]) == [("g1", "Y=~(A&B);")]
+    for name, needle in (("g2", "not the source"), ("g3", "expression"), ("g4", "g4.toml"), ("g5", "g5.toml")):
+        with pytest.raises(gt.TableError, match=needle):
+            gt.sources(str(tmp_path), ["g1", name])
     with pytest.raises(gt.TableError, match="no gate"):
-        gt.cases(write(tmp_path / "c.txt", "# nothing\n"))
+        gt.sources(str(tmp_path), [])
+
+
+def test_extra_slices():
+    assert gt.also(["urf_nand4_1:build:cdl"]) == [("urf_nand4_1", "build", "cdl")]
+    for bad in ("urf_nand4_1:build", "urf_nand4_1:build:cdl:x", "urf_nand4_1::cdl"):
+        with pytest.raises(gt.TableError, match="NAME:BUILD:SCHEMATICS"):
+            gt.also([bad])
 
 
 def test_yosys_maps_a_nand2_to_the_kit_nand2(tmp_path):
@@ -114,7 +126,7 @@ def test_yosys_maps_a_nand2_to_the_kit_nand2(tmp_path):
 
 def test_widths_without_kit_views_fails(tmp_path):
     template = write(tmp_path / "t.toml", "[site]\nwidth = 0.48\n")
-    status = gt.main(["widths", "--cases", "x", "--built", "x", "--schematics", "x", "--template", template,
+    status = gt.main(["widths", "--gates", "x", "--sources", "x", "--built", "x", "--schematics", "x", "--template", template,
                       "--out", str(tmp_path / "out.md")])
     assert status == 1
     assert not (tmp_path / "out.md").exists()
