@@ -1333,14 +1333,34 @@ value brk_1 false
 
     #[test]
     fn chained_comparison() {
-        assert!(one_assertion("(<= a b c)", "value a 1\nvalue b 2\nvalue c 2\n").is_ok());
-        assert!(one_assertion("(<= a b c)", "value a 1\nvalue b 3\nvalue c 2\n").is_err());
-        assert!(one_assertion("(<= a b c)", "value a 3\nvalue b 2\nvalue c 4\n").is_err());
-        assert!(one_assertion("(< a b c)", "value a 1\nvalue b 2\nvalue c 2\n").is_err());
-        assert!(one_assertion("(> a b c)", "value a 3\nvalue b 2\nvalue c 1\n").is_ok());
-        assert!(one_assertion("(>= a b c)", "value a 3\nvalue b 3\nvalue c 4\n").is_err());
-        assert!(one_assertion("(= a b c)", "value a 3\nvalue b 3\nvalue c 3\n").is_ok());
-        assert!(one_assertion("(= a b c)", "value a 3\nvalue b 3\nvalue c 4\n").is_err());
+        // Equal neighbours at the front and at the back of the chain, and none
+        let cases = [
+            ("<=", [1, 2, 2], true),
+            ("<=", [2, 2, 3], true),
+            ("<=", [1, 3, 2], false),
+            ("<=", [3, 2, 4], false),
+            ("<", [1, 2, 3], true),
+            ("<", [1, 2, 2], false),
+            ("<", [2, 2, 3], false),
+            (">", [3, 2, 1], true),
+            (">", [3, 2, 2], false),
+            (">", [3, 3, 1], false),
+            (">=", [3, 2, 2], true),
+            (">=", [3, 3, 1], true),
+            (">=", [3, 3, 4], false),
+            (">=", [2, 3, 1], false),
+            ("=", [3, 3, 3], true),
+            ("=", [3, 3, 4], false),
+            ("=", [4, 3, 3], false),
+        ];
+        for (op, [a, b, c], holds) in cases {
+            let answer = format!("value a {a}\nvalue b {b}\nvalue c {c}\n");
+            match (holds, one_assertion(&format!("({op} a b c)"), &answer)) {
+                (true, Ok(_)) => {}
+                (false, Err(CheckError::Violated { constraint })) => assert_eq!(constraint, "constraint probe"),
+                (_, result) => panic!("({op} {a} {b} {c}) should be {holds}, the checker gave {result:?}"),
+            }
+        }
     }
 
     #[test]

@@ -1395,11 +1395,124 @@ mod tests {
         best.unwrap()
     }
 
+    /// Independent realisation of a gate sequence in `runs` runs, depth first over every device
+    /// choice and run start. At each column the run goes on before a new one starts, new runs are
+    /// tried by the rank of their NMOS net and then of their PMOS net (supplies, output, internal
+    /// nets, then the rest as devices meet them), and devices in network order. The first complete
+    /// realisation is the one that the documented rule picks.
+    struct Realise<'a> {
+        net: &'a Network,
+        seq: &'a [String],
+        runs: usize,
+        ranked: Vec<String>,
+        used: Vec<bool>,
+        layout: Vec<Run>,
+    }
+
+    impl Realise<'_> {
+        fn rank(&self, name: &str) -> usize {
+            self.ranked.iter().position(|n| n == name).unwrap()
+        }
+
+        fn free(&self, kind: Kind, gate: &str) -> Vec<usize> {
+            (0..self.net.devices.len())
+                .filter(|&i| !self.used[i] && self.net.devices[i].kind == kind && self.net.devices[i].gate == gate)
+                .collect()
+        }
+
+        fn far_end(&self, device: usize, near: &str) -> Option<String> {
+            let d = &self.net.devices[device];
+            if d.source == near {
+                Some(d.drain.clone())
+            } else if d.drain == near {
+                Some(d.source.clone())
+            } else {
+                None
+            }
+        }
+
+        fn walk(&mut self, pos: usize) -> bool {
+            if pos == self.seq.len() {
+                return true;
+            }
+            let gate = self.seq[pos].clone();
+            let (ns, ps) = (self.free(Kind::N, &gate), self.free(Kind::P, &gate));
+            // (new run, NMOS device, PMOS device, NMOS start, PMOS start)
+            let mut moves: Vec<(bool, usize, usize, String, String)> = Vec::new();
+            if let Some(run) = self.layout.last() {
+                let (n_end, p_end) = (run.n_nodes.last().unwrap(), run.p_nodes.last().unwrap());
+                for &n in &ns {
+                    for &p in &ps {
+                        if self.far_end(n, n_end).is_some() && self.far_end(p, p_end).is_some() {
+                            moves.push((false, n, p, n_end.clone(), p_end.clone()));
+                        }
+                    }
+                }
+            }
+            if self.layout.len() < self.runs {
+                let mut starts = Vec::new();
+                for &n in &ns {
+                    for &p in &ps {
+                        let (dn, dp) = (&self.net.devices[n], &self.net.devices[p]);
+                        for x in [&dn.source, &dn.drain] {
+                            for y in [&dp.source, &dp.drain] {
+                                starts.push((self.rank(x), self.rank(y), n, p, x.clone(), y.clone()));
+                            }
+                        }
+                    }
+                }
+                starts.sort();
+                moves.extend(starts.into_iter().map(|(_, _, n, p, x, y)| (true, n, p, x, y)));
+            }
+            for (new_run, n, p, x, y) in moves {
+                let (n_far, p_far) = (self.far_end(n, &x).unwrap(), self.far_end(p, &y).unwrap());
+                if new_run {
+                    self.layout.push(Run { gates: Vec::new(), n_nodes: vec![x], p_nodes: vec![y] });
+                }
+                let run = self.layout.last_mut().unwrap();
+                run.gates.push(gate.clone());
+                run.n_nodes.push(n_far);
+                run.p_nodes.push(p_far);
+                self.used[n] = true;
+                self.used[p] = true;
+                if self.walk(pos + 1) {
+                    return true;
+                }
+                self.used[n] = false;
+                self.used[p] = false;
+                let run = self.layout.last_mut().unwrap();
+                run.gates.pop();
+                run.n_nodes.pop();
+                run.p_nodes.pop();
+                if new_run {
+                    self.layout.pop();
+                }
+            }
+            false
+        }
+    }
+
+    fn realise(net: &Network, seq: &[String], runs: usize) -> Layout {
+        let mut ranked: Vec<String> = vec!["VSS".into(), "VDD".into(), net.output.clone()];
+        ranked.extend(net.internal.iter().cloned());
+        for d in &net.devices {
+            for name in [&d.source, &d.drain] {
+                if !ranked.contains(name) {
+                    ranked.push(name.clone());
+                }
+            }
+        }
+        let mut walk = Realise { net, seq, runs, ranked, used: vec![false; net.devices.len()], layout: Vec::new() };
+        assert!(walk.walk(0), "{seq:?} can't be realised in {runs} runs");
+        Layout { runs: walk.layout }
+    }
+
     fn check_optimal(line: &str) -> Layout {
         let (net, lay) = layout_of(line);
         let (r, seq) = brute_force(&net);
         assert_eq!(lay.runs.len(), r, "{}: run count", line);
         assert_eq!(lay.gate_sequence(), seq, "{}: lexicographic choice", line);
+        assert_eq!(lay, realise(&net, &seq, r), "{}: runs and run starts", line);
         lay
     }
 
@@ -1592,6 +1705,14 @@ mod tests {
     }
 
     #[test]
+    fn run_cuts_and_starts_follow_the_rule() {
+        // Sequences with more than one way to cut them into their fewest runs, or to start a run
+        for line in ["Y=(A&B)|A;", "Y=~(A|(B&C)|C);", "Y=(A&B)|(B|A);", "Y=(A|B|A)&(B|A);"] {
+            check_optimal(line);
+        }
+    }
+
+    #[test]
     fn repeated_inputs_get_a_column_per_use() {
         // Majority (carry) of three: each input is used twice.
         let net = networks(&parse("Co=(A&B)|(B&C)|(C&A);").unwrap());
@@ -1653,6 +1774,24 @@ mod tests {
     }
 
     #[test]
+    fn a_series_net_met_twice_in_a_run_is_contacted() {
+        // Only a plain series net that the run meets once, between its two devices, goes bare.
+        let run = Run {
+            gates: vec!["A".into(), "B".into(), "C".into()],
+            n_nodes: vec!["n1".into(), "Y".into(), "n1".into(), "VSS".into()],
+            p_nodes: vec!["VDD".into(), "p1".into(), "Y".into(), "VDD".into()],
+        };
+        assert!(contacted(&run, Kind::N, 2), "n1 also stands at the run's start");
+        assert!(!contacted(&run, Kind::P, 1), "p1 stands once");
+        let run = Run {
+            gates: vec!["A".into(), "B".into(), "C".into(), "D".into()],
+            n_nodes: vec!["VSS".into(), "n1".into(), "Y".into(), "n1".into(), "VSS".into()],
+            p_nodes: vec!["VDD".into(); 5],
+        };
+        assert!(contacted(&run, Kind::N, 1) && contacted(&run, Kind::N, 3), "n1 stands twice inside the run");
+    }
+
+    #[test]
     fn validate_rejects_corruption() {
         let (net, lay) = layout_of("Y=~((A&B)|C);");
         let mut bad = lay.clone();
@@ -1687,6 +1826,15 @@ mod tests {
     fn search_bound_is_an_error() {
         let net = networks(&parse("Y=~((A&B)|(C&D)|(E&F));").unwrap());
         assert_eq!(order_with_limit(&net, 3), Err(ExprError::SearchLimit { limit: 3 }));
+
+        // An inverter's order search visits one state, the empty placement, and the walk over its
+        // orders then tries four run starts (either end of the NMOS with either end of the PMOS).
+        // Two of the four layouts are mirror images of the other two.
+        let inverter = networks(&parse("Y=~A;").unwrap());
+        assert!(order_with_limit(&inverter, 1).is_ok());
+        assert_eq!(order_with_limit(&inverter, 0), Err(ExprError::SearchLimit { limit: 0 }));
+        assert_eq!(fewest_run_orders(&inverter, 5, 32).unwrap().layouts.len(), 2);
+        assert_eq!(fewest_run_orders(&inverter, 4, 32), Err(ExprError::SearchLimit { limit: 4 }));
         // An NMOS with no PMOS of its gate is not an orderable network.
         let mut bad = net.clone();
         let mut extra = bad.devices[0].clone();

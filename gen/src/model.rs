@@ -594,6 +594,7 @@ pub fn build(
 #[cfg(test)]
 pub mod tests {
     use super::*;
+    use crate::check::{self, Answer, CheckError, Status, Value};
     use std::path::Path;
 
     pub fn nand4() -> Topology {
@@ -682,6 +683,315 @@ pub mod tests {
         assert_eq!(model.asserts[0].1, "(or (<= 46 x) (<= (+ x 46) 0))", "only the x sides are open");
         model.apart("overlap", &low, &Rect::fixed(5, 5, 20, 20), 36);
         assert_eq!(model.conflicts, ["overlap"]);
+    }
+
+    // Rule groups at their limits. Each case sets one shape of a written model so that its distance
+    // to another, measured on the drawn rectangles, is exactly the kit's rule value, and then one grid
+    // unit less. The answer checker evaluates the named constraint on both, from the model text.
+
+    type Values = BTreeMap<String, i64>;
+
+    fn nand4_model() -> (Model, Template, Rules) {
+        let (template, rules) = kit();
+        let topology = crate::front::topology("Y=~(A&B&C&D);").unwrap();
+        (build("urf_nand4_1", &topology, 0.74, 1.12, 6, &template, &rules).unwrap(), template, rules)
+    }
+
+    /// The Metal2 pitch in grid units
+    fn pitch(template: &Template, rules: &Rules) -> i64 {
+        grid(template.tracks.metal2_pitch, rules.grid, "tracks.metal2_pitch").unwrap()
+    }
+
+    /// Every variable at the low end of its range
+    fn lowest(model: &Model) -> Values {
+        model.decls.iter().map(|(name, low, _)| (name.clone(), *low)).collect()
+    }
+
+    fn answer(values: &Values) -> Answer {
+        Answer {
+            status: Status::Sat,
+            values: values.iter().map(|(name, value)| (name.clone(), Value::Int(*value))).collect(),
+            rlimit: None,
+            reason: None,
+            objectives: BTreeMap::new(),
+            model: None,
+        }
+    }
+
+    /// The named constraint, read back from the model text and evaluated by the answer checker
+    fn holds(model: &Model, name: &str, values: &Values) -> bool {
+        let mut parsed = check::parse_model(&model.to_smt()).unwrap();
+        parsed.asserts.retain(|assertion| assertion.name.as_deref() == Some(name));
+        assert_eq!(parsed.asserts.len(), 1, "the model has no constraint {name}");
+        parsed.objectives.clear();
+        match check::check(&parsed, &answer(values)) {
+            Ok(_) => true,
+            Err(CheckError::Violated { .. }) => false,
+            Err(error) => panic!("{name}: {error}"),
+        }
+    }
+
+    /// The one constraint whose name starts with `prefix` and that reads every variable listed
+    fn constraint(model: &Model, prefix: &str, reads: &[&str]) -> String {
+        let found: Vec<&String> = model
+            .asserts
+            .iter()
+            .filter(|(name, smt)| {
+                let words: Vec<&str> = smt.split(['(', ')', ' ']).collect();
+                name.starts_with(prefix) && reads.iter().all(|variable| words.contains(variable))
+            })
+            .map(|(name, _)| name)
+            .collect();
+        assert_eq!(found.len(), 1, "constraints {prefix}* reading {reads:?}: {found:?}");
+        found[0].clone()
+    }
+
+    fn shape<'a>(model: &'a Model, layer: &str, net: Option<&str>, pick: impl Fn(&Shape) -> bool) -> &'a Rect {
+        let found: Vec<&Shape> =
+            model.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == net && pick(s)).collect();
+        assert_eq!(found.len(), 1, "{layer} {net:?}");
+        &found[0].rect
+    }
+
+    /// Gate (first) or pad (second) poly of a gate net
+    fn poly<'a>(model: &'a Model, net: &str, pad: bool) -> &'a Rect {
+        let found: Vec<&Shape> =
+            model.shapes.iter().filter(|s| s.layer == "GatPoly" && s.net.as_deref() == Some(net)).collect();
+        assert_eq!(found.len(), 2, "{net}");
+        &found[pad as usize].rect
+    }
+
+    fn pad_contact<'a>(model: &'a Model, net: &str) -> &'a Rect {
+        shape(model, "Cont", Some(net), |s| s.role == Role::Plain)
+    }
+
+    fn stack<'a>(model: &'a Model, count: &str) -> &'a Rect {
+        let found: Vec<&Shape> = model
+            .shapes
+            .iter()
+            .filter(|s| matches!(&s.role, Role::ContactStack { count: name, .. } if name == count))
+            .collect();
+        assert_eq!(found.len(), 1, "{count}");
+        &found[0].rect
+    }
+
+    fn strap<'a>(model: &'a Model, net: &str) -> &'a Rect {
+        let x0 = Lin::var(&format!("strap_x0_{net}"));
+        shape(model, "Metal1", Some(net), |s| s.rect.x0 == x0)
+    }
+
+    fn activ(model: &Model, index: usize) -> &Rect {
+        &model.shapes.iter().filter(|s| s.layer == "Activ").nth(index).unwrap().rect
+    }
+
+    /// Moves `variable` so that the drawn distance `gap` is `target`.
+    fn set_gap(values: &mut Values, gap: &Lin, variable: &str, target: i64) {
+        let step = *gap.terms.get(variable).unwrap_or_else(|| panic!("{} does not move with {variable}", gap.smt()));
+        let missing = target - gap.eval(values).unwrap();
+        assert_eq!(missing % step, 0, "{variable} can't make {} exactly {target}", gap.smt());
+        *values.get_mut(variable).unwrap() += missing / step;
+    }
+
+    /// The constraint holds at the rule value and is broken one grid unit under it.
+    fn at_the_rule(model: &Model, name: &str, values: &Values, gap: &Lin, variable: &str, rule: i64) {
+        let mut at = values.clone();
+        set_gap(&mut at, gap, variable, rule);
+        assert!(holds(model, name, &at), "{name} must hold at {rule} grid units");
+        set_gap(&mut at, gap, variable, rule - 1);
+        assert!(!holds(model, name, &at), "{name} must be broken at {} grid units", rule - 1);
+    }
+
+    #[test]
+    fn contact_rules_hold_at_their_values() {
+        let (model, _, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let base = lowest(&model);
+
+        // Cnt_b between the poly contacts of A and B, which sit at one height here
+        let gap = &pad_contact(&model, "B").x0 - &pad_contact(&model, "A").x1;
+        let name = constraint(&model, "cont_space_", &["pad_x_0", "pad_x_1"]);
+        at_the_rule(&model, &name, &base, &gap, "pad_x_1", rule("Cnt_b"));
+
+        // Cnt_f from the first diffusion contact column to gate A
+        let gap = &poly(&model, "A", false).x0 - &stack(&model, "cont_count_n_0_0").x1;
+        at_the_rule(&model, "cont_gate_0_0_right", &base, &gap, "gate_x_0_0", rule("Cnt_f"));
+
+        // Cnt_c from the top and the bottom of a contact stack to its Activ edge
+        let gap = &activ(&model, 0).y1 - &stack(&model, "cont_count_n_0_0").y1;
+        at_the_rule(&model, "cont_in_activ_n_0_0", &base, &gap, "cont_y_n_0_0", rule("Cnt_c"));
+        let gap = &stack(&model, "cont_count_n_0_0").y0 - &activ(&model, 0).y0;
+        at_the_rule(&model, "range_cont_y_n_0_0", &base, &gap, "cont_y_n_0_0", rule("Cnt_c"));
+
+        // Cnt_e from a poly contact to the NMOS Activ
+        let gap = &pad_contact(&model, "A").y0 - &activ(&model, 0).y1;
+        at_the_rule(&model, "pad_cont_nmos_0", &base, &gap, "pad_y_0", rule("Cnt_e"));
+    }
+
+    #[test]
+    fn poly_and_activ_rules_hold_at_their_values() {
+        let (model, _, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let base = lowest(&model);
+
+        // Gat_b from the pad of A to the gate of B, the space of the dropped_spacing fault
+        let gap = &poly(&model, "B", false).x0 - &poly(&model, "A", true).x1;
+        let name = constraint(&model, "poly_space_", &["pad_x_0", "gate_x_0_1"]);
+        at_the_rule(&model, &name, &base, &gap, "gate_x_0_1", rule("Gat_b"));
+
+        // Gat_d from a pad to the NMOS Activ
+        let gap = &poly(&model, "A", true).y0 - &activ(&model, 0).y1;
+        at_the_rule(&model, "pad_activ_nmos_0", &base, &gap, "pad_y_0", rule("Gat_d"));
+
+        // Act_c, Activ past the first gate
+        let gap = &poly(&model, "A", false).x0 - &activ(&model, 0).x0;
+        at_the_rule(&model, "act_ext_0_left", &base, &gap, "gate_x_0_0", rule("Act_c"));
+
+        // Half of Gat_b from the slice edge, so that abutting slices keep the space
+        let gap = poly(&model, "A", false).x0.clone();
+        at_the_rule(&model, "poly_edge_0_left", &base, &gap, "gate_x_0_0", (rule("Gat_b") + 1) / 2);
+    }
+
+    #[test]
+    fn uncontacted_gate_pitch_holds_at_gat_b() {
+        let (template, rules) = kit();
+        let column = |n: &str, p: &str, contacted: bool| Column {
+            net_n: n.into(),
+            net_p: p.into(),
+            contact_n: contacted,
+            contact_p: contacted,
+        };
+        let topology = Topology {
+            runs: vec![RunSpec {
+                gates: vec!["A".into(), "B".into()],
+                columns: vec![column("VSS", "VDD", true), column("n1", "p1", false), column("Y", "Y", true)],
+            }],
+            inputs: vec!["A".into(), "B".into()],
+            output: "Y".into(),
+        };
+        let model = build("series_pair", &topology, 0.74, 1.12, 6, &template, &rules).unwrap();
+        let gap = &poly(&model, "B", false).x0 - &poly(&model, "A", false).x1;
+        at_the_rule(&model, "pitch_0_1", &lowest(&model), &gap, "gate_x_0_1", rules.grid_units("Gat_b").unwrap());
+    }
+
+    #[test]
+    fn diffusion_break_holds_at_act_b() {
+        let (template, rules) = kit();
+        let topology = crate::front::topology("Andor=A&(B|C);").unwrap();
+        let model = build("gate_andor", &topology, 0.74, 1.12, 12, &template, &rules).unwrap();
+        let gap = &activ(&model, 2).x0 - &activ(&model, 0).x1;
+        let act_b = rules.grid_units("Act_b").unwrap();
+        for (space, legal) in [(act_b, true), (act_b - 1, false)] {
+            let mut values = lowest(&model);
+            set_gap(&mut values, &gap, "column_x_1_0", space);
+            values.insert("break_1".into(), space);
+            assert!(holds(&model, "break_1_width", &values), "the break variable is the drawn gap");
+            assert_eq!(holds(&model, "range_break_1", &values), legal, "a break of {space} grid units");
+        }
+    }
+
+    #[test]
+    fn metal1_rules_hold_at_their_values() {
+        let (model, template, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let mut base = lowest(&model);
+        base.insert("strap_x1_A".into(), 100);
+        base.insert("strap_x1_B".into(), 1000);
+
+        // M1_a, the strap's length
+        let gap = &strap(&model, "A").x1 - &strap(&model, "A").x0;
+        at_the_rule(&model, "strap_width_A", &base, &gap, "strap_x1_A", rule("M1_a"));
+
+        // M1_b between the straps of A and B on one track
+        let gap = &strap(&model, "B").x0 - &strap(&model, "A").x1;
+        let name = constraint(&model, "metal1_space_", &["strap_x1_A", "strap_x0_B", "row_A", "row_B"]);
+        at_the_rule(&model, &name, &base, &gap, "strap_x0_B", rule("M1_b"));
+
+        // Half of M1_b from the slice edge
+        let gap = strap(&model, "A").x0.clone();
+        let name = constraint(&model, "metal1_edge_", &["strap_x0_A"]);
+        at_the_rule(&model, &name, &base, &gap, "strap_x0_A", (rule("M1_b") + 1) / 2);
+
+        // V1 landing: V1_a plus V1_c1 on each side, inside the strap
+        let track = &Lin::var("track_A").scaled(pitch(&template, &rules)) - &strap(&model, "A").x0;
+        let mut values = base.clone();
+        values.insert("track_A".into(), 2);
+        let landing = rule("V1_a") / 2 + rule("V1_c1");
+        at_the_rule(&model, "landing_A_left", &values, &track, "strap_x0_A", landing);
+    }
+
+    #[test]
+    fn metal1_area_holds_at_m1_d() {
+        let (model, _, rules) = nand4_model();
+        let strap = strap(&model, "A");
+        let piece = shape(&model, "Metal1", Some("A"), |s| s.rect.x0 != strap.x0);
+        let variable = |lin: &Lin| lin.terms.keys().next().unwrap().clone();
+
+        // The pad's piece lies on the strap, so the strap is all the Metal1 of A
+        let mut values = lowest(&model);
+        let [_, y0, _, y1] = strap.eval(&values).unwrap();
+        values.insert(variable(&piece.y0), y0);
+        values.insert(variable(&piece.y1), y1);
+
+        let square = rules.grid * rules.grid;
+        let limit = rules.um("M1_d").unwrap();
+        let area = |length: i64| (length * (y1 - y0)) as f64 * square;
+        let shortest = (1..).find(|&length| area(length) >= limit - 1e-9).unwrap();
+        assert!(area(shortest - 1) < limit);
+        for (length, legal) in [(shortest, true), (shortest - 1, false)] {
+            values.insert("strap_x1_A".into(), length);
+            assert_eq!(holds(&model, "metal1_area_A", &values), legal, "{:.5} um2 of Metal1", area(length));
+        }
+    }
+
+    #[test]
+    fn pin_tracks_stay_off_the_slice_edges() {
+        let (model, template, rules) = nand4_model();
+        let site = grid(template.site.width, rules.grid, "site.width").unwrap();
+        let mut values = lowest(&model);
+        values.insert("sites".into(), 4);
+        for track in 0..=5 {
+            values.insert("track_A".into(), track);
+            let x = track * pitch(&template, &rules);
+            let inside = 0 < x && x < 4 * site;
+            let legal = holds(&model, "range_track_A", &values) && holds(&model, "track_inside_A", &values);
+            assert_eq!(legal, inside, "Metal2 track {track} of a 4-site slice");
+        }
+    }
+
+    #[test]
+    fn objectives_order_two_layouts() {
+        let (model, _, _) = nand4_model();
+        let names: Vec<&str> = model.objectives.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["width in sites", "wire length", "missing diffusion contacts"]);
+        let parsed = check::parse_model(&model.to_smt()).unwrap();
+        let objectives = |values: &Values| {
+            let assignment = values.iter().map(|(name, value)| (name.clone(), Value::Int(*value))).collect();
+            check::try_objective_values(&parsed, &assignment).unwrap()
+        };
+
+        // Every contact stack as tall as its Activ allows
+        let mut full = lowest(&model);
+        for (name, _, high) in &model.decls {
+            if name.starts_with("cont_count_") {
+                full.insert(name.clone(), *high);
+            }
+        }
+        full.insert("sites".into(), 5);
+        full.insert("strap_x1_A".into(), 100);
+        let best = objectives(&full);
+        assert_eq!(best[2], 0, "no contact is missing");
+
+        let mut wider = full.clone();
+        wider.insert("sites".into(), 6);
+        assert!(objectives(&wider)[0] > best[0], "six sites must cost more than five");
+
+        let mut longer = full.clone();
+        longer.insert("strap_x1_A".into(), 120);
+        assert_eq!(objectives(&longer)[1] - best[1], 20, "a strap 20 units longer");
+
+        let mut fewer = full.clone();
+        *fewer.get_mut("cont_count_p_0_0").unwrap() -= 1;
+        assert_eq!(objectives(&fewer)[2], 1, "one contact missing");
     }
 
     #[test]

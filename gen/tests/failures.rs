@@ -125,6 +125,12 @@ fn with_answer(name: &str, text: &str) -> (PathBuf, PathBuf, PathBuf) {
     (dir, cell, answer)
 }
 
+/// The first objective of an answer, the width in sites
+fn width_of(answer: &str) -> i64 {
+    let line = answer.lines().find(|line| line.starts_with("objective 0 ")).unwrap();
+    line["objective 0 ".len()..].parse().unwrap()
+}
+
 fn value_of(answer: &str, name: &str) -> i64 {
     let prefix = format!("value {name} ");
     let line = answer.lines().find(|line| line.starts_with(&prefix)).unwrap();
@@ -291,9 +297,37 @@ fn answer_must_name_a_model_of_the_folder() {
         fails(&draw(&dir, &cell, &answer), &["case_gate", needle]);
         assert!(!dir.join("case.gds").exists(), "an answer naming no true model was drawn ({name})");
     }
-    // The answer of order 0 does not hold for order 1, whose model the answer now names
-    let (dir, cell, answer) = with_answer("model_other_order", &text.replace("model order_0.smt2", "model order_1.smt2"));
-    fails(&draw(&dir, &cell, &answer), &["case_gate"]);
+}
+
+#[test]
+fn answer_of_one_order_breaks_the_other() {
+    // Order 1's own answer, named as its model, is drawn
+    let (_, text) = solved();
+    let (dir, cell, answer) = with_answer("model_other_order", text);
+    let own = dir.join("order_1.answer");
+    passes(&solve(&models(&dir).join("order_1.smt2"), &own, "500000000"));
+    let own = std::fs::read_to_string(own).unwrap().replacen("status sat\n", "status sat\nmodel order_1.smt2\n", 1);
+    std::fs::write(&answer, &own).unwrap();
+    passes(&draw(&dir, &cell, &answer));
+    std::fs::remove_file(dir.join("case.gds")).unwrap();
+
+    // The same answer with order 0's values wherever order 0 has the variable. The two orders wire
+    // their nets differently, so the checker must find a broken constraint of order 1, not a foreign
+    // or missing variable.
+    let mixed: String = own
+        .lines()
+        .map(|line| match line.strip_prefix("value ").and_then(|rest| rest.split_once(' ')) {
+            Some((name, _)) if text.contains(&format!("\nvalue {name} ")) => {
+                format!("value {name} {}\n", value_of(text, name))
+            }
+            _ => format!("{line}\n"),
+        })
+        .collect();
+    assert_ne!(mixed, own);
+    std::fs::write(&answer, &mixed).unwrap();
+    let output = draw(&dir, &cell, &answer);
+    fails(&output, &["case_gate", "is violated"]);
+    assert!(!dir.join("case.gds").exists());
 }
 
 #[test]
@@ -337,8 +371,7 @@ fn case_list_writes_sources_or_names_the_bad_line() {
 
 #[test]
 fn repeated_input_is_parsed_solved_checked_and_drawn() {
-    // A used twice: two NMOS and two PMOS on the one net A. The first of its four orders does not route,
-    // and the last is the narrowest.
+    // A used twice: two NMOS and two PMOS on the one net A
     let dir = folder("repeated");
     let cell = write_cell(&dir, "Y=~(A&B|A&C);", 8);
     passes(&model(&dir, &cell, &template()));
@@ -346,13 +379,40 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
     let orders: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
     assert_eq!(orders.len(), 4, "{listing}");
     assert!(orders.iter().all(|line| line.matches('A').count() == 2), "{listing}");
+
+    // Each order solved alone gives its width; the folder must take the narrowest, the earlier of equals
+    let alone: Vec<(PathBuf, std::process::Child)> = (0..orders.len())
+        .map(|k| {
+            let answer = dir.join(format!("alone_{k}.answer"));
+            let child = Command::new(python())
+                .arg(root().join("solver/solve.py"))
+                .arg(models(&dir).join(format!("order_{k}.smt2")))
+                .arg(&answer)
+                .args(["--rlimit", "500000000", "--seed", "1"])
+                .stdout(std::process::Stdio::null())
+                .spawn()
+                .expect("solve.py runs");
+            (answer, child)
+        })
+        .collect();
+    let mut widths = Vec::new();
+    for (answer, mut child) in alone {
+        assert!(child.wait().unwrap().success());
+        let text = std::fs::read_to_string(answer).unwrap();
+        widths.push(if text.starts_with("status sat\n") { Some(width_of(&text)) } else { None });
+    }
+    let narrowest = widths.iter().flatten().min().expect("some order is sat");
+    let expected = widths.iter().position(|width| width.as_ref() == Some(narrowest)).unwrap();
+
     let answer = dir.join("case.answer");
     passes(&solve(&models(&dir), &answer, "500000000"));
     let text = std::fs::read_to_string(&answer).unwrap();
-    assert!(text.contains("\nmodel order_3.smt2\n"), "{}", &text[..200.min(text.len())]);
+    assert!(text.contains(&format!("\nmodel order_{expected}.smt2\n")), "widths {widths:?}: {}", &text[..200.min(text.len())]);
     let output = draw(&dir, &cell, &answer);
     passes(&output);
-    assert!(String::from_utf8_lossy(&output.stdout).contains("gate order 3 (B A A C)"));
+    let sequence = orders[expected].split_whitespace().skip(1).collect::<Vec<_>>().join(" ");
+    let named = format!("gate order {expected} ({sequence})");
+    assert!(String::from_utf8_lossy(&output.stdout).contains(&named), "{named}");
     let lef = std::fs::read_to_string(dir.join("case.lef")).unwrap();
     for pin in ["A", "B", "C", "Y"] {
         assert_eq!(lef.matches(&format!("PIN {pin} \n")).count(), 1, "pin {pin}");
