@@ -142,6 +142,16 @@ WIDE_MODEL = LEX_MODEL.replace("(and (<= 0 x) (<= x 10))", "(and (<= 3 x) (<= x 
 assert WIDE_MODEL != LEX_MODEL
 
 
+def pigeon_model(holes):
+    """holes + 1 pigeons, each in one of `holes` holes, no two in the same hole: unsat, and costly to show."""
+    pigeons = range(holes + 1)
+    lines = [f"(declare-const p{p}h{h} Bool)" for p in pigeons for h in range(holes)]
+    lines += [f"(assert (or {' '.join(f'p{p}h{h}' for h in range(holes))}))" for p in pigeons]
+    pairs = [(a, b) for a in pigeons for b in pigeons if a < b]
+    lines += [f"(assert (not (and p{a}h{h} p{b}h{h})))" for h in range(holes) for a, b in pairs]
+    return "\n".join(lines) + "\n(check-sat)\n"
+
+
 def test_folder_keeps_the_narrowest_model(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": WIDE_MODEL, "order_2.smt2": LEX_MODEL})
     result, answer = run_folder(tmp_path, path)
@@ -198,6 +208,45 @@ def test_folder_stops_at_an_undecided_model(tmp_path):
     fields = read_answer(answer)
     assert fields["status"] in ("rlimit", "unknown")
     assert "model" not in fields
+
+
+# Units each takes alone, with z3 5.5.0.0 and seed 1: WIDE_MODEL 974, pigeon_model(6) 17221, pigeon_model(8) 694961.
+
+
+def test_folder_stops_at_an_undecided_model_after_a_sat_one(tmp_path):
+    # order_0 is sat well within the limit, order_1 runs out of it, and order_2 would be narrower than order_0
+    models = {"order_0.smt2": WIDE_MODEL, "order_1.smt2": pigeon_model(8), "order_2.smt2": LEX_MODEL}
+    result, answer = run_folder(tmp_path, folder(tmp_path, models), "--rlimit", "20000")
+    assert result.returncode == 0, result.stderr
+    assert "rlimit at order_1.smt2 of 3 models" in result.stdout
+    fields = read_answer(answer)
+    assert fields["status"] == "rlimit"
+    assert "model" not in fields
+    assert fields["value"] == {}
+
+
+def test_folder_rlimit_covers_the_models_together(tmp_path):
+    # each copy fits in the limit alone, the two together do not
+    models = {"order_0.smt2": pigeon_model(6), "order_1.smt2": pigeon_model(6)}
+    result, answer = run_folder(tmp_path, folder(tmp_path, models), "--rlimit", "26000")
+    assert result.returncode == 0, result.stderr
+    assert "rlimit at order_1.smt2 of 2 models" in result.stdout
+    assert read_answer(answer)["status"] == "rlimit"
+
+
+def test_folder_rlimit_used_counts_every_model(tmp_path):
+    # The first model of a folder starts in a fresh process, as it does alone, so it takes the same
+    # units, and the second adds to them. A later model's units depend on what ran before it in the
+    # process, so the total is not compared with a sum of runs alone.
+    alone, alone_answer = run(tmp_path, pigeon_model(6))
+    assert alone.returncode == 0, alone.stderr
+    first = int(read_answer(alone_answer)["rlimit_used"])
+    models = {"order_0.smt2": pigeon_model(6), "order_1.smt2": LEX_MODEL}
+    result, answer = run_folder(tmp_path, folder(tmp_path, models))
+    assert result.returncode == 0, result.stderr
+    fields = read_answer(answer)
+    assert fields["model"] == "order_1.smt2"
+    assert int(fields["rlimit_used"]) > first, (fields["rlimit_used"], first)
 
 
 def test_folder_listing_faults_fail(tmp_path):
