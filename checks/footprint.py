@@ -33,8 +33,8 @@ def spec_row(limits_path, row_name):
         raise FootprintError(f"{limits_path}: no single spec row named {row_name}")
     row = rows[0]
     cell, _, quantity = str(row.get("figure", "")).partition(".")
-    if quantity != "area_um2" or "max" not in row:
-        raise FootprintError(f"spec row {row_name} is not a maximum on CELL.area_um2")
+    if quantity != "area_um2" or not isinstance(row.get("max"), (int, float)) or isinstance(row["max"], bool):
+        raise FootprintError(f"spec row {row_name} is not a numeric maximum on CELL.area_um2")
     return cell, float(row["max"])
 
 
@@ -47,7 +47,7 @@ def lef_size(lef_path, cell):
     macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*;?\s*$(.*?)^\s*END\s+{re.escape(cell)}\b", text, re.S | re.M)
     if not macro:
         raise FootprintError(f"{lef_path}: no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
+    size = re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", macro.group(1), re.M)
     if not size:
         raise FootprintError(f"{lef_path}: MACRO {cell} has no SIZE")
     return float(size.group(1)), float(size.group(2))
