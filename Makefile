@@ -140,7 +140,7 @@ signoff: views
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi; \
 	echo "make: signoff took $$SECONDS s"
 
-test: unit footprint lef-read gates signoff
+test: unit footprint lef-read signoff gates
 
 clean:
 	rm -rf build

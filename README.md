@@ -7,7 +7,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 | Command | What it does |
 |---|---|
 | `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
-| `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD, the gates of the case list (`make gates`) and the whole sign-off |
+| `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, and then the gates of the case list (`make gates`) |
 | `make gates` | builds every gate of tests/cases/expressions.txt, signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates |
 | `make copy` | copies the built LEF into lef/ and the gates' width table into doc/gate_widths.md, which are committed |
 
