@@ -852,6 +852,27 @@ pub mod tests {
     }
 
     #[test]
+    fn drawn_enclosures_are_the_kit_values() {
+        let (model, _, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let values = lowest(&model);
+        let size = |rect: &Rect| rect.eval(&values).unwrap();
+
+        // Cnt_d, poly around a poly contact
+        let [px0, py0, px1, py1] = size(poly(&model, "A", true));
+        let [cx0, cy0, cx1, cy1] = size(pad_contact(&model, "A"));
+        assert_eq!([cx0 - px0, cy0 - py0, px1 - cx1, py1 - cy1], [rule("Cnt_d"); 4]);
+
+        // Gat_c, gate poly past both Activ rows
+        let [_, gate_low, _, gate_high] = size(poly(&model, "A", false));
+        assert_eq!(size(activ(&model, 0))[1] - gate_low, rule("Gat_c"));
+        assert_eq!(gate_high - size(activ(&model, 1))[3], rule("Gat_c"));
+
+        // Cnt_a, the contact edge
+        assert_eq!([cx1 - cx0, cy1 - cy0], [rule("Cnt_a"); 2]);
+    }
+
+    #[test]
     fn uncontacted_gate_pitch_holds_at_gat_b() {
         let (template, rules) = kit();
         let column = |n: &str, p: &str, contacted: bool| Column {
@@ -910,6 +931,13 @@ pub mod tests {
         let gap = strap(&model, "A").x0.clone();
         let name = constraint(&model, "metal1_edge_", &["strap_x0_A"]);
         at_the_rule(&model, &name, &base, &gap, "strap_x0_A", (rule("M1_b") + 1) / 2);
+
+        // M1_c1, Metal1 past the poly contact of A below it
+        let piece = shape(&model, "Metal1", Some("A"), |s| s.rect.x0 != strap(&model, "A").x0);
+        let low = piece.y0.terms.keys().next().unwrap().clone();
+        let gap = &pad_contact(&model, "A").y0 - &piece.y0;
+        let name = constraint(&model, "piece_low_", &[&low, "pad_y_0"]);
+        at_the_rule(&model, &name, &base, &gap, &low, rule("M1_c1"));
 
         // V1 landing: V1_a plus V1_c1 on each side, inside the strap
         let track = &Lin::var("track_A").scaled(pitch(&template, &rules)) - &strap(&model, "A").x0;
