@@ -67,6 +67,14 @@ doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps 
 
 signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of the project, remakes urf_nand4_1 alone and runs the sign-off there. The patch leaves out of the model the GatPoly space from each poly contact pad to the next gate. The checker still accepts the answer, because it evaluates the model as written, and the solver shortens the wire length from 915 to 901 grid units by moving pads closer to their neighbours. The kit's DRC must then report Gat.b, which it does at three places.
 
+## Mutants of the unit tests
+
+tests/cases/mutants holds 22 small changes to the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py. Each patch begins by saying that it is a deliberate test bug and what it changes. The unit tests of `make test` must fail on every one of them but expr_1036, which is equivalent: every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. In a replay on a clean clone of commit 44b868f, each of the other 21 failed the test written for it and no other, and expr_1036 passed every test. A mutant is replayed on a clean checkout like this:
+
+    git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
+
+The model writer's tests set one shape of a written model so that its distance to another, measured on the drawn rectangles, is exactly the kit's rule value and then one grid unit less, and the answer checker must accept the first and refuse the second. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
+
 ## Repository
 
 | Folder | Holds |
@@ -77,7 +85,7 @@ signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of t
 | cells/ | slice sources |
 | cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |
 | checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD) and the gate table, with their tests |
-| tests/cases | the gate case list, its schematics and Verilog models |
+| tests/cases | the gate case list, its schematics and Verilog models, and the mutants of the unit tests |
 | tests/faults | planted-fault patches for signoff's faults check |
 | signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
 | doc/ | the design review table, the time budget and the gates' width table |
