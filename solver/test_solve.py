@@ -143,7 +143,11 @@ assert WIDE_MODEL != LEX_MODEL
 
 
 def pigeon_model(holes):
-    """holes + 1 pigeons, each in one of `holes` holes, no two in the same hole: unsat, and costly to show."""
+    """holes + 1 pigeons, each in one of `holes` holes, no two in the same hole: unsat, and costly to show.
+
+    Alone, with z3 5.5.0.0 and seed 1, six holes take 17,221 units and eight take 694,961. WIDE_MODEL
+    takes 974.
+    """
     pigeons = range(holes + 1)
     lines = [f"(declare-const p{p}h{h} Bool)" for p in pigeons for h in range(holes)]
     lines += [f"(assert (or {' '.join(f'p{p}h{h}' for h in range(holes))}))" for p in pigeons]
@@ -208,9 +212,6 @@ def test_folder_stops_at_an_undecided_model(tmp_path):
     fields = read_answer(answer)
     assert fields["status"] in ("rlimit", "unknown")
     assert "model" not in fields
-
-
-# Units each takes alone, with z3 5.5.0.0 and seed 1: WIDE_MODEL 974, pigeon_model(6) 17221, pigeon_model(8) 694961.
 
 
 def test_folder_stops_at_an_undecided_model_after_a_sat_one(tmp_path):
