@@ -33,13 +33,14 @@ fn python() -> PathBuf {
     path
 }
 
+fn solve_command(model: &Path, answer: &Path, rlimit: &str) -> Command {
+    let mut command = Command::new(python());
+    command.arg(root().join("solver/solve.py")).args([model, answer]).args(["--rlimit", rlimit, "--seed", "1"]);
+    command
+}
+
 fn solve(model: &Path, answer: &Path, rlimit: &str) -> Output {
-    Command::new(python())
-        .arg(root().join("solver/solve.py"))
-        .args([model, answer])
-        .args(["--rlimit", rlimit, "--seed", "1"])
-        .output()
-        .expect("solve.py runs")
+    solve_command(model, answer, rlimit).output().expect("solve.py runs")
 }
 
 fn write_cell(dir: &Path, expression: &str, max_sites: i64) -> PathBuf {
@@ -384,11 +385,7 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
     let alone: Vec<(PathBuf, std::process::Child)> = (0..orders.len())
         .map(|k| {
             let answer = dir.join(format!("alone_{k}.answer"));
-            let child = Command::new(python())
-                .arg(root().join("solver/solve.py"))
-                .arg(models(&dir).join(format!("order_{k}.smt2")))
-                .arg(&answer)
-                .args(["--rlimit", "500000000", "--seed", "1"])
+            let child = solve_command(&models(&dir).join(format!("order_{k}.smt2")), &answer, "500000000")
                 .stdout(std::process::Stdio::null())
                 .spawn()
                 .expect("solve.py runs");
