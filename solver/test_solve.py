@@ -61,6 +61,14 @@ def read_answer(path):
     return fields
 
 
+def status_without_values(path):
+    """The status of an answer that names no model and gives no value."""
+    fields = read_answer(path)
+    assert "model" not in fields
+    assert fields["value"] == {}
+    return fields["status"]
+
+
 def test_sat_with_known_optimum(tmp_path):
     result, answer = run(tmp_path, LEX_MODEL)
     assert result.returncode == 0, result.stderr
@@ -198,10 +206,7 @@ def test_folder_all_unsat(tmp_path):
     result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
     assert "unsat in all 2 models" in result.stdout
-    fields = read_answer(answer)
-    assert fields["status"] == "unsat"
-    assert "model" not in fields
-    assert fields["value"] == {}
+    assert status_without_values(answer) == "unsat"
 
 
 def test_folder_stops_at_an_undecided_model(tmp_path):
@@ -209,9 +214,7 @@ def test_folder_stops_at_an_undecided_model(tmp_path):
     result, answer = run_folder(tmp_path, path, "--rlimit", "1")
     assert result.returncode == 0, result.stderr
     assert "at order_0.smt2 of 2 models" in result.stdout
-    fields = read_answer(answer)
-    assert fields["status"] in ("rlimit", "unknown")
-    assert "model" not in fields
+    assert status_without_values(answer) in ("rlimit", "unknown")
 
 
 def test_folder_stops_at_an_undecided_model_after_a_sat_one(tmp_path):
@@ -220,10 +223,7 @@ def test_folder_stops_at_an_undecided_model_after_a_sat_one(tmp_path):
     result, answer = run_folder(tmp_path, folder(tmp_path, models), "--rlimit", "20000")
     assert result.returncode == 0, result.stderr
     assert "rlimit at order_1.smt2 of 3 models" in result.stdout
-    fields = read_answer(answer)
-    assert fields["status"] == "rlimit"
-    assert "model" not in fields
-    assert fields["value"] == {}
+    assert status_without_values(answer) == "rlimit"
 
 
 def test_folder_rlimit_covers_the_models_together(tmp_path):
@@ -232,7 +232,7 @@ def test_folder_rlimit_covers_the_models_together(tmp_path):
     result, answer = run_folder(tmp_path, folder(tmp_path, models), "--rlimit", "26000")
     assert result.returncode == 0, result.stderr
     assert "rlimit at order_1.smt2 of 2 models" in result.stdout
-    assert read_answer(answer)["status"] == "rlimit"
+    assert status_without_values(answer) == "rlimit"
 
 
 def test_folder_rlimit_used_counts_every_model(tmp_path):
