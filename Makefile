@@ -17,7 +17,7 @@ KIT_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_
 GATE_TABLE := --gates $(GATES) --sources build/gates/cells --built build/gates --schematics tests/cases/gates \
               --template $(TEMPLATE)
 URFGEN     := target/release/urfgen
-RLIMIT     ?= 500000000
+LIMIT      ?= 20
 JOBS       ?= $(shell nproc)
 SEED       ?= 1
 
@@ -61,7 +61,7 @@ $(2)/model/%/orders.txt: $(1)/%.toml $(TEMPLATE) $(URFGEN)
 	$(URFGEN) model $$< --template $(TEMPLATE) --out $(2)/model/$$*
 
 $(2)/model/%.answer $(2)/model/%.solve &: $(2)/model/%/orders.txt solver/solve.py | $(VENV)
-	$(PYTHON) solver/solve.py $(2)/model/$$* $(2)/model/$$*.answer --rlimit $(RLIMIT) --seed $(SEED) \
+	$(PYTHON) solver/solve.py $(2)/model/$$* $(2)/model/$$*.answer --limit $(LIMIT) --seed $(SEED) \
 	  | tee $(2)/model/$$*.solve
 
 $(2)/gds/%.gds $(2)/lef/%.lef &: $(1)/%.toml $(2)/model/%/orders.txt $(2)/model/%.answer

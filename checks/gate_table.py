@@ -90,9 +90,10 @@ def devices(cdl_path):
 
 
 SOLVE = re.compile(
-    r"^solve (?P<model>\S+): (?:sat with (?P<file>order_\d+\.smt2), the narrowest of"
-    r"|(?P<undecided>rlimit|unknown) at (?P<at>order_\d+\.smt2) of|(?P<unsat>unsat) in all)"
-    r" (?P<listed>\d+) models, rlimit used (?P<used>\d+), (?P<seconds>[0-9.]+) s$"
+    r"^solve (?P<model>\S+): (?:sat with (?P<file>order_\d+\.smt2), the best of"
+    r"|(?P<undecided>limit|unknown) at (?P<at>order_\d+\.smt2) of|(?P<unsat>unsat) in all)"
+    r" (?P<listed>\d+) models(?: \((?P<tied>\d+) at its width\))?, work used (?P<used>\d+\.\d+),"
+    r" (?P<seconds>[0-9.]+) s$"
 )
 
 
@@ -102,7 +103,7 @@ def solve_line(path):
     if len(lines) != 1:
         raise TableError(f"{path}: expected one solve line, found {len(lines)}")
     match = SOLVE.match(lines[0])
-    if not match:
+    if not match or (match["file"] is None) != (match["tied"] is None):
         raise TableError(f"{path}: cannot read '{lines[0]}'")
     fields = match.groupdict()
     fields["status"] = "sat" if fields["file"] else fields["undecided"] or fields["unsat"]
@@ -233,7 +234,8 @@ def solve_rows(arguments, site):
             "devices": devices(os.path.join(schematics, f"{name}.cdl")),
             "constraints": constraints(model),
             "order": f"{solved['file'][:-5] if solved['file'] else 'none'} of {solved['listed']}",
-            "used": int(solved["used"]),
+            "tied": int(solved["tied"]) if solved["tied"] else None,
+            "used": float(solved["used"]),
             "seconds": float(solved["seconds"]),
             "sites": built_sites(folder, name, site),
         })
@@ -241,11 +243,13 @@ def solve_rows(arguments, site):
 
 
 def solve_table(rows):
-    lines = ["| Cell | Devices | Constraints | Order taken | rlimit used | Time | Width |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Work | Time | Width |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
+        tied = "" if row["tied"] is None else str(row["tied"])
         lines.append(
-            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {row['used']:,} "
+            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} | {row['used']:.3f} "
             f"| {row['seconds']:.2f} s | {width} |"
         )
     return "\n".join(lines) + "\n"

@@ -10,9 +10,9 @@ KIT_LEF = os.path.join(KIT, "lef/sg13g2_stdcell.lef")
 KIT_LIB = os.path.join(KIT, "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 SITE = 0.48
 
-SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2, the narrowest of 4 models, rlimit used 85233624, 43.60 s\n"
-UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models, rlimit used 6747401, 3.18 s\n"
-RLIMIT = "solve build/gates/model/gate_maj3: rlimit at order_2.smt2 of 32 models, rlimit used 500000000, 93.10 s\n"
+SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2, the best of 4 models (1 at its width), work used 0.093066, 1.82 s\n"
+UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models, work used 0.045718, 14.29 s\n"
+LIMIT = "solve build/gates/model/gate_maj3: limit at order_2.smt2 of 32 models, work used 20.000131, 93.10 s\n"
 
 
 def write(path, text):
@@ -59,12 +59,15 @@ def test_stat_report():
 
 def test_solve_lines(tmp_path):
     sat = gt.solve_line(write(tmp_path / "a.solve", SAT))
-    assert (sat["status"], sat["file"], sat["listed"], sat["used"]) == ("sat", "order_3.smt2", "4", "85233624")
+    assert (sat["status"], sat["file"], sat["listed"], sat["tied"], sat["used"]) == ("sat", "order_3.smt2", "4", "1", "0.093066")
     unsat = gt.solve_line(write(tmp_path / "b.solve", UNSAT))
-    assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "3.18")
-    undecided = gt.solve_line(write(tmp_path / "c.solve", RLIMIT))
-    assert (undecided["status"], undecided["file"], undecided["at"]) == ("rlimit", None, "order_2.smt2")
-    for name, text in (("garbled", SAT.replace("rlimit used", "rlimit")), ("two", SAT + UNSAT), ("empty", "")):
+    assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "14.29")
+    undecided = gt.solve_line(write(tmp_path / "c.solve", LIMIT))
+    assert (undecided["status"], undecided["file"], undecided["at"]) == ("limit", None, "order_2.smt2")
+    for name, text in (("garbled", SAT.replace("work used", "work")), ("two", SAT + UNSAT), ("empty", ""),
+                       ("untied", SAT.replace(" (1 at its width)", "")),
+                       ("tied_unsat", UNSAT.replace("models,", "models (2 at its width),")),
+                       ("whole_work", SAT.replace("0.093066", "93066"))):
         with pytest.raises(gt.TableError):
             gt.solve_line(write(tmp_path / f"{name}.solve", text))
     with pytest.raises(gt.TableError, match="absent.solve"):
@@ -79,8 +82,8 @@ def test_missing_layout_needs_an_unsat_answer(tmp_path):
     write(tmp_path / "model/gate_b.solve", SAT)
     with pytest.raises(gt.TableError, match="not unsat"):
         gt.built_sites(str(tmp_path), "gate_b", SITE)
-    write(tmp_path / "model/gate_d.solve", RLIMIT)
-    with pytest.raises(gt.TableError, match="rlimit, not unsat"):
+    write(tmp_path / "model/gate_d.solve", LIMIT)
+    with pytest.raises(gt.TableError, match="limit, not unsat"):
         gt.built_sites(str(tmp_path), "gate_d", SITE)
     write(tmp_path / "lef/gate_b.lef", "MACRO gate_b\n  SIZE 3.360 BY 3.780 ;\nEND gate_b\n")
     assert gt.built_sites(str(tmp_path), "gate_b", SITE) == 7

@@ -10,8 +10,8 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.775 1.525 0.935 1.785 ; 
-                RECT 0.710 1.575 1.105 1.785 ; 
+                RECT 0.715 1.550 0.875 1.815 ; 
+                RECT 0.715 1.575 1.105 1.785 ; 
         END 
     END A 
     PIN B 
@@ -19,8 +19,8 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.285 1.415 1.445 1.785 ; 
-                RECT 1.285 1.575 1.595 1.785 ; 
+                RECT 1.285 1.405 1.445 1.785 ; 
+                RECT 1.285 1.575 1.585 1.785 ; 
         END 
     END B 
     PIN C 
@@ -28,8 +28,8 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.795 1.435 1.955 1.815 ; 
-                RECT 1.775 1.575 2.075 1.785 ; 
+                RECT 1.765 1.440 1.925 1.815 ; 
+                RECT 1.765 1.575 2.070 1.785 ; 
         END 
     END C 
     PIN D 
@@ -37,8 +37,8 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.275 1.525 2.435 1.785 ; 
-                RECT 2.255 1.575 2.650 1.785 ; 
+                RECT 2.485 1.575 2.645 1.835 ; 
+                RECT 2.250 1.575 2.645 1.785 ; 
         END 
     END D 
     PIN Y 
@@ -47,7 +47,7 @@ MACRO urf_nand4_1
         PORT 
             LAYER Metal1 ;
                 RECT 0.335 0.730 0.495 2.205 ; 
-                RECT 0.915 1.995 1.075 3.090 ; 
+                RECT 0.845 1.995 1.005 3.090 ; 
                 RECT 1.935 1.995 2.095 3.090 ; 
                 RECT 0.335 1.995 2.095 2.205 ; 
         END 
@@ -71,9 +71,9 @@ MACRO urf_nand4_1
     OBS 
         LAYER Metal1 ;
             RECT 0.335 2.630 0.495 3.780 ; 
-            RECT 1.425 2.385 1.585 3.780 ; 
-            RECT 2.540 2.150 2.700 3.780 ; 
-            RECT 2.540 0.000 2.700 1.330 ; 
+            RECT 1.365 2.630 1.525 3.780 ; 
+            RECT 2.540 2.290 2.700 3.780 ; 
+            RECT 2.540 0.000 2.700 1.230 ; 
     END 
 END urf_nand4_1 
 END LIBRARY 

@@ -7,7 +7,11 @@ import sys
 
 import z3
 
-from solve import z3_message
+
+def z3_message(error):
+    text = error.value.decode() if isinstance(error.value, bytes) else str(error.value)
+    return " ".join(text.split())
+
 
 NAMED = re.compile(r"\(assert \(! (.*) :named ([^\s()]+)\)\)$")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Solve one placement model with z3 and write the answer file that the checker reads."""
+"""Solve placement models with OR-Tools CP-SAT and write the answer file that the checker reads."""
 
 import argparse
 import os
@@ -7,119 +7,390 @@ import re
 import sys
 import time
 
-import z3
+from ortools.sat.python import cp_model
 
-RLIMIT_REASONS = ("resource limit", "max. resource", "canceled")
-
-DECLARATION = re.compile(
-    r"\(\s*declare-(?:const\s+([^\s()|;]+)|fun\s+([^\s()|;]+)\s+\(\s*\))\s+([^\s()|;]+)\s*\)"
-)
-
-
-def declarations(text):
-    """Declared constants as (name, sort), in file order."""
-    text = re.sub(r";[^\n]*", "", text)
-    return [(const or fun, sort) for const, fun, sort in DECLARATION.findall(text)]
+TOKEN = re.compile(r"[();]|[^\s();]+")
+NUMERAL = re.compile(r"0|[1-9][0-9]*")
+SYMBOL = re.compile(r"[A-Za-z_.$@%&~^!?<>=+\-*/][A-Za-z0-9_.$@%&~^!?<>=+\-*/]*")
+COMPARISONS = ("<=", "<", ">=", ">", "=")
+NEGATED = {"<=": ">", "<": ">=", ">=": "<", ">": "<="}
+IGNORED = ("set-option", "check-sat", "get-model", "get-objectives", "exit")
 
 
-def constant(name, sort):
-    if sort == "Int":
-        return z3.Int(name)
-    if sort == "Bool":
-        return z3.Bool(name)
-    raise ValueError(f"constant {name} has sort {sort}, only Int and Bool are supported")
+class ModelError(ValueError):
+    pass
 
 
-def value_text(value):
-    if z3.is_true(value):
-        return "true"
-    if z3.is_false(value):
-        return "false"
-    if z3.is_int_value(value):
-        return str(value.as_long())
-    raise ValueError(f"z3 gave no literal value: {value}")
+class Atom(str):
+    line = 0
 
 
-def z3_message(error):
-    text = error.value.decode() if isinstance(error.value, bytes) else str(error.value)
-    return " ".join(text.split())
+class Group(list):
+    line = 0
 
 
-def used_count(solver):
-    statistics = solver.statistics()
-    return statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
-
-
-def solve(model_path, rlimit, seed, below=None):
-    """Run z3 on one model. Returns the answer lines and the summary fields.
-
-    Objectives are minimized one after another in file order, each by asking a
-    plain solver for a smaller value until it answers unsat, then fixing it.
-    On these placement models that is much faster than z3's Optimize. The
-    resource limit covers the whole run: each check gets what is left of it.
-    With `below`, only answers whose first objective is under it are sought.
-    """
-    z3.set_param("smt.random_seed", seed)
-    z3.set_param("sat.random_seed", seed)
-    reader = z3.Optimize()
-    reader.from_file(model_path)
-    objectives = list(reader.objectives())
-    solver = z3.Solver()
-    solver.add(reader.assertions())
-    if below is not None and objectives:
-        solver.add(objectives[0] < below)
-    # z3 counts resources for the whole process, so a second model starts above zero.
-    baseline = used_count(solver)
-
-    start = time.monotonic()
-    status, reason, best = None, None, None
-    for objective in objectives or [None]:
-        value = None
-        solver.push()
-        while True:
-            left = rlimit - (used_count(solver) - baseline)
-            if left <= 0:
-                status, reason = "rlimit", "max. resource limit exceeded"
+def expressions(text):
+    """The top-level S-expressions of an SMT-LIB2 text, each item knowing its line."""
+    stack = [Group()]
+    for line, content in enumerate(text.split("\n"), 1):
+        for token in TOKEN.findall(content):
+            if token == ";":
                 break
-            solver.set("rlimit", left)
-            result = solver.check()
-            if result == z3.sat:
-                best = solver.model()
-                if objective is None:
-                    break
-                value = best.eval(objective, model_completion=True)
-                solver.add(objective < value)
-            elif result == z3.unsat:
-                if best is None:
-                    status = "unsat"
-                break
+            if token == "(":
+                group = Group()
+                group.line = line
+                stack[-1].append(group)
+                stack.append(group)
+            elif token == ")":
+                if len(stack) == 1:
+                    raise ModelError(f"line {line}: ')' without '('")
+                stack.pop()
             else:
-                reason = " ".join(solver.reason_unknown().split())
-                status = "rlimit" if any(word in reason for word in RLIMIT_REASONS) else "unknown"
-                break
-        solver.pop()
-        if status is not None:
-            break
-        if objective is not None:
-            solver.add(objective == value)
-    seconds = time.monotonic() - start
-    if status is None:
-        status = "sat"
-    used = used_count(solver) - baseline
+                atom = Atom(token)
+                atom.line = line
+                stack[-1].append(atom)
+    if len(stack) > 1:
+        raise ModelError(f"line {stack[-1].line}: '(' is never closed")
+    return stack[0]
 
+
+def line_of(item):
+    return getattr(item, "line", 0)
+
+
+class Model:
+    """One placement model, read from the SMT-LIB2 (QF_LIA) subset that the model writer uses, as a
+    CP-SAT model.
+
+    Terms are linear: numerals, constants, +, - and * by a numeral. Formulas are comparisons
+    (chained as SMT-LIB allows), Boolean constants, not, and, or and =>, and distinct of terms at
+    the top level. Every integer constant needs a lower and an upper bound among the top-level
+    comparisons, since CP-SAT works on finite domains. Anything else is refused with its line.
+    """
+
+    def __init__(self, path):
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+        self.sorts, self.declared = {}, []
+        formulas, objectives = [], []
+        for command in expressions(text):
+            if not isinstance(command, Group) or not command or not isinstance(command[0], Atom):
+                raise ModelError(f"line {line_of(command)}: not a command")
+            word = command[0]
+            if word in ("declare-const", "declare-fun"):
+                self.declare(command)
+            elif word == "set-logic":
+                if command[1:] != ["QF_LIA"]:
+                    raise ModelError(f"line {command.line}: logic {' '.join(map(str, command[1:]))}, not QF_LIA")
+            elif word == "assert" and len(command) == 2:
+                formulas.append(self.formula(command[1]))
+            elif word == "minimize" and len(command) == 2:
+                objectives.append(self.term(command[1]))
+            elif word not in IGNORED:
+                raise ModelError(f"line {command.line}: command {word} is not read here")
+
+        self.lower, self.upper = bounds(formulas)
+        self.cp = cp_model.CpModel()
+        self.variables = {}
+        for formula in formulas:
+            self.require(formula)
+        self.objective_terms = objectives
+        self.objectives = [self.expression(terms) for terms in objectives]
+        self.values = {}
+
+    # Reading
+
+    def declare(self, command):
+        if command[0] == "declare-const" and len(command) == 3:
+            name, sort = command[1], command[2]
+        elif command[0] == "declare-fun" and len(command) == 4 and command[2] == []:
+            name, sort = command[1], command[3]
+        else:
+            raise ModelError(f"line {command.line}: only constants of sort Int or Bool are read")
+        if not isinstance(name, Atom) or not SYMBOL.fullmatch(name) or sort not in ("Int", "Bool"):
+            raise ModelError(f"line {command.line}: only constants of sort Int or Bool are read")
+        if name in self.sorts:
+            raise ModelError(f"line {command.line}: {name} is declared twice")
+        self.sorts[str(name)] = str(sort)
+        self.declared.append((str(name), str(sort)))
+
+    def term(self, item):
+        """An integer term as ({name: coefficient}, constant)."""
+        if isinstance(item, Atom):
+            if NUMERAL.fullmatch(item):
+                return {}, int(item)
+            if self.sorts.get(item) == "Int":
+                return {str(item): 1}, 0
+            raise ModelError(f"line {item.line}: {item} is not a numeral or a declared Int")
+        if not item or not isinstance(item[0], Atom):
+            raise ModelError(f"line {line_of(item)}: not a term")
+        operator, arguments = item[0], [self.term(argument) for argument in item[1:]]
+        if operator == "+" and arguments:
+            return combine(arguments, [1] * len(arguments))
+        if operator == "-" and len(arguments) == 1:
+            return combine(arguments, [-1])
+        if operator == "-" and arguments:
+            return combine(arguments, [1] + [-1] * (len(arguments) - 1))
+        if operator == "*" and arguments:
+            variable = [argument for argument in arguments if argument[0]]
+            if len(variable) > 1:
+                raise ModelError(f"line {item.line}: product of two variables is not linear")
+            factor = 1
+            for coefficients, constant in arguments:
+                if not coefficients:
+                    factor *= constant
+            return combine(variable or [({}, 1)], [factor])
+        raise ModelError(f"line {item.line}: integer operator {operator} is not read here")
+
+    def formula(self, item):
+        """A formula as nested tuples: ('and' | 'or', parts), ('not', part), ('bool', name),
+        ('constant', truth), ('compare', operator, coefficients, constant) for sum + constant
+        OPERATOR 0, and ('distinct', terms)."""
+        if isinstance(item, Atom):
+            if item in ("true", "false"):
+                return ("constant", item == "true")
+            if self.sorts.get(item) == "Bool":
+                return ("bool", str(item))
+            raise ModelError(f"line {item.line}: {item} is not a declared Bool")
+        if not item or not isinstance(item[0], Atom):
+            raise ModelError(f"line {line_of(item)}: not a formula")
+        operator, arguments = item[0], item[1:]
+        if operator == "!" and len(arguments) >= 1:
+            return self.formula(arguments[0])
+        if operator in ("and", "or") and arguments:
+            return (str(operator), [self.formula(argument) for argument in arguments])
+        if operator == "not" and len(arguments) == 1:
+            return ("not", self.formula(arguments[0]))
+        if operator == "=>" and len(arguments) >= 2:
+            # right associative: (=> a b c) is (=> a (=> b c))
+            result = self.formula(arguments[-1])
+            for premise in reversed(arguments[:-1]):
+                result = ("or", [("not", self.formula(premise)), result])
+            return result
+        if operator in COMPARISONS and len(arguments) >= 2:
+            terms = [self.term(argument) for argument in arguments]
+            parts = []
+            for left, right in zip(terms, terms[1:]):
+                coefficients, constant = combine([left, right], [1, -1])
+                coefficients = {name: value for name, value in coefficients.items() if value}
+                if coefficients:
+                    parts.append(("compare", str(operator), coefficients, constant))
+                else:
+                    truth = {"<=": constant <= 0, "<": constant < 0, ">=": constant >= 0, ">": constant > 0,
+                             "=": constant == 0}[operator]
+                    parts.append(("constant", truth))
+            return parts[0] if len(parts) == 1 else ("and", parts)
+        if operator == "distinct" and len(arguments) >= 2:
+            return ("distinct", [self.term(argument) for argument in arguments])
+        raise ModelError(f"line {item.line}: formula {operator} is not read here")
+
+    # CP-SAT model
+
+    def variable(self, name, boolean=False):
+        if name not in self.variables:
+            if boolean:
+                self.variables[name] = self.cp.new_bool_var(name)
+            else:
+                if name not in self.lower or name not in self.upper:
+                    side = "lower" if name not in self.lower else "upper"
+                    raise ModelError(f"integer {name} has no {side} bound in the model")
+                # bounds that cross leave the model infeasible, as they should
+                low, high = self.lower[name], self.upper[name]
+                self.variables[name] = self.cp.new_int_var(low, max(low, high), name)
+                if high < low:
+                    self.cp.add(self.variables[name] <= high)
+        return self.variables[name]
+
+    def expression(self, terms):
+        coefficients, constant = terms
+        return sum(value * self.variable(name) for name, value in coefficients.items()) + constant
+
+    def choices(self, operator, coefficients, constant, negated):
+        """Linear constraints of which one must hold: one, or two for a negated equality."""
+        total = self.expression((coefficients, constant))
+        if negated and operator == "=":
+            return [total <= -1, total >= 1]
+        if negated:
+            operator = NEGATED[operator]
+        return [{"<=": total <= 0, "<": total <= -1, ">=": total >= 0, ">": total >= 1, "=": total == 0}[operator]]
+
+    def require(self, formula, negated=False):
+        """Add a top-level formula, or its negation."""
+        kind = formula[0]
+        if kind == "not":
+            return self.require(formula[1], not negated)
+        if (kind == "and" and not negated) or (kind == "or" and negated):
+            for part in formula[1]:
+                self.require(part, negated)
+            return
+        if kind == "distinct" and not negated:
+            self.cp.add_all_different([self.expression(terms) for terms in formula[1]])
+            return
+        if kind == "compare":
+            choices = self.choices(*formula[1:], negated)
+            if len(choices) == 1:
+                self.cp.add(choices[0])
+                return
+        if kind in ("and", "or"):
+            # what is left here is a disjunction
+            self.cp.add_bool_or([self.literal(part, negated) for part in formula[1]])
+            return
+        self.cp.add_bool_or([self.literal(formula, negated)])
+
+    def literal(self, formula, negated=False):
+        """A literal that, where it is true, makes the formula (or its negation) hold."""
+        kind = formula[0]
+        if kind == "constant":
+            return self.cp.new_constant(1 if formula[1] != negated else 0)
+        if kind == "bool":
+            variable = self.variable(formula[1], boolean=True)
+            return variable.Not() if negated else variable
+        if kind == "not":
+            return self.literal(formula[1], not negated)
+        switch = self.cp.new_bool_var("")
+        if kind == "compare":
+            choices = self.choices(*formula[1:], negated)
+            if len(choices) == 1:
+                self.cp.add(choices[0]).only_enforce_if(switch)
+            else:
+                self.cp.add_bool_or([self.enforced(choice) for choice in choices]).only_enforce_if(switch)
+            return switch
+        if kind in ("and", "or"):
+            parts = formula[1]
+            if (kind == "and") != negated:
+                # a conjunction: comparisons go straight under the switch
+                for part in parts:
+                    if part[0] == "compare" and (part[1] != "=" or not negated):
+                        self.cp.add(self.choices(*part[1:], negated)[0]).only_enforce_if(switch)
+                    else:
+                        self.cp.add_implication(switch, self.literal(part, negated))
+            else:
+                self.cp.add_bool_or([self.literal(part, negated) for part in parts]).only_enforce_if(switch)
+            return switch
+        raise ModelError(f"{'negated ' if negated else ''}{kind} can only stand at the top level")
+
+    def enforced(self, constraint):
+        switch = self.cp.new_bool_var("")
+        self.cp.add(constraint).only_enforce_if(switch)
+        return switch
+
+    # Solving
+
+    def run(self, objective, limit, seed):
+        """One CP-SAT run, minimizing `objective` (or none). Returns the status and the work used."""
+        if objective is None:
+            self.cp.clear_objective()
+        else:
+            self.cp.minimize(objective)
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = seed
+        solver.parameters.max_deterministic_time = limit
+        status = solver.solve(self.cp)
+        if status == cp_model.MODEL_INVALID:
+            raise ModelError(f"CP-SAT refuses the model: {self.cp.validate()}")
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            self.values = {name: solver.value(variable) for name, variable in self.variables.items()}
+        return status, solver.deterministic_time
+
+    def solve(self, limit, seed, first=0, last=None):
+        """Minimize objectives first to last - 1 (all by default) one after another.
+
+        Returns the status (sat, unsat, limit or unknown), the objective values reached and the work
+        used. Each objective is fixed at its least value before the next is minimized, and the
+        values of the last answer stay in `values`.
+        """
+        last = len(self.objectives) if last is None else last
+        used, reached = 0.0, []
+        indices = range(first, last) if self.objectives else [None][first:]
+        for index in indices:
+            objective = None if index is None else self.objectives[index]
+            left = limit - used
+            if left <= 0:
+                return "limit", reached, used
+            status, work = self.run(objective, left, seed)
+            used += work
+            if status == cp_model.INFEASIBLE:
+                # Past the first objective the earlier answer still meets every constraint, so
+                # infeasible there is a solver fault.
+                return ("unsat" if index in (None, 0) else "unknown"), reached, used
+            if status != cp_model.OPTIMAL:
+                return "limit", reached, used
+            if objective is not None:
+                value = self.evaluate(index)
+                reached.append(value)
+                self.cp.add(objective == value)
+        return "sat", reached, used
+
+    def evaluate(self, index):
+        coefficients, constant = self.objective_terms[index]
+        return sum(value * self.values[name] for name, value in coefficients.items()) + constant
+
+    def answer(self):
+        """The value lines of every declared constant; one that no constraint uses is given as 0 or false."""
+        lines = []
+        for name, sort in self.declared:
+            value = self.values.get(name, 0)
+            if sort == "Bool":
+                lines.append(f"value {name} {'true' if value else 'false'}")
+            else:
+                lines.append(f"value {name} {value}")
+        return lines
+
+
+def combine(parts, factors):
+    coefficients, constant = {}, 0
+    for (terms, offset), factor in zip(parts, factors):
+        for name, value in terms.items():
+            coefficients[name] = coefficients.get(name, 0) + factor * value
+        constant += factor * offset
+    return coefficients, constant
+
+
+def bounds(formulas):
+    """Lower and upper bounds of the integer constants from top-level comparisons of one constant."""
+    lower, upper = {}, {}
+    stack = list(formulas)
+    while stack:
+        formula = stack.pop()
+        if formula[0] == "and":
+            stack.extend(formula[1])
+            continue
+        if formula[0] != "compare" or len(formula[2]) != 1:
+            continue
+        operator, coefficients, constant = formula[1:]
+        (name, coefficient), = coefficients.items()
+        if coefficient not in (1, -1):
+            continue
+        # coefficient * x + constant OPERATOR 0, turned into x OPERATOR value
+        if coefficient == -1:
+            operator = {"<=": ">=", "<": ">", ">=": "<=", ">": "<"}.get(operator, operator)
+        value = -constant * coefficient
+        value += {"<": -1, ">": 1}.get(operator, 0)
+        if operator in ("<=", "<", "="):
+            upper[name] = min(upper.get(name, value), value)
+        if operator in (">=", ">", "="):
+            lower[name] = max(lower.get(name, value), value)
+    return lower, upper
+
+
+def work_text(used):
+    return f"{used:.6f}"
+
+
+def solve_model(path, limit, seed):
+    """Solve one model file. Returns the answer lines, the status, the work used and the seconds."""
+    start = time.monotonic()
+    model = Model(path)
+    status, reached, used = model.solve(limit, seed)
     lines = [f"status {status}"]
-    if reason:
-        lines.append(f"reason {reason}")
-    lines.append(f"rlimit_used {used}")
+    if status == "limit":
+        lines.append(f"reason CP-SAT reached the work limit of {work_text(limit)}")
+    lines.append(f"work_used {work_text(used)}")
     if status == "sat":
-        for index, objective in enumerate(objectives):
-            lines.append(f"objective {index} {value_text(best.eval(objective, model_completion=True))}")
-        with open(model_path, encoding="utf-8") as handle:
-            declared = declarations(handle.read())
-        for name, sort in declared:
-            value = best.eval(constant(name, sort), model_completion=True)
-            lines.append(f"value {name} {value_text(value)}")
-    return lines, status, used, seconds
+        lines += [f"objective {index} {value}" for index, value in enumerate(reached)]
+        lines += model.answer()
+    return lines, status, used, time.monotonic() - start
 
 
 def candidates(folder):
@@ -144,60 +415,87 @@ def candidates(folder):
     return files
 
 
-def solve_orders(folder, rlimit, seed):
-    """Solve the listed models of a folder in turn and keep the narrowest answer.
+def read_model(folder, name):
+    try:
+        return Model(os.path.join(folder, name))
+    except ModelError as error:
+        raise ValueError(f"{name}: {error}") from error
 
-    After the first sat model, each later one is asked only for answers narrower than the best so
-    far (its first objective smaller), so an unsat answer there means that it is no narrower. Of
-    equally narrow models the earlier one is kept, and a sat model with no objective ends the
-    search. An rlimit or unknown answer stops the run with that status, since the model it left
-    undecided might have been narrower. The resource limit covers all the models together. The
-    answer names the model that it solves.
+
+def solve_orders(folder, limit, seed):
+    """Solve the listed models of a folder and keep the best answer.
+
+    Every model first gets its least first objective (the width). Only the models at the least
+    width are then taken through the later objectives, and of those the one with the least values,
+    compared in objective order, is kept; of equal ones, the earlier. A model that reaches the
+    work limit stops the run with status limit, since it might have been the best. The work limit
+    covers all the models together. The answer names the model that it solves.
     """
+    start = time.monotonic()
     files = candidates(folder)
-    total, seconds = 0, 0.0
-    best, width, chosen = None, None, None
+    used = 0.0
+    models, widths = {}, {}
+
+    def stop(status, name):
+        lines = [f"status {status}"]
+        if status == "limit":
+            lines.append(f"reason CP-SAT reached the work limit of {work_text(limit)}")
+        lines.append(f"work_used {work_text(used)}")
+        return lines, f"{status} at {name} of {len(files)} models", used, time.monotonic() - start
+
+    # least width of each order
     for name in files:
-        try:
-            lines, status, used, spent = solve(os.path.join(folder, name), rlimit - total, seed, below=width)
-        except z3.Z3Exception as error:
-            raise ValueError(f"z3 cannot read {name}: {z3_message(error)}") from error
-        total += used
-        seconds += spent
-        if status == "sat":
-            best, chosen = lines, name
-            width = next((int(line.split()[2]) for line in lines if line.startswith("objective 0 ")), None)
-            if width is None:
-                break
-        elif status != "unsat":
-            best, chosen = lines, name
+        model = read_model(folder, name)
+        if models and len(model.objectives) != len(next(iter(models.values())).objectives):
+            raise ValueError(f"{name} has {len(model.objectives)} objectives, unlike the models before it")
+        models[name] = model
+        status, reached, spent = model.solve(limit - used, seed, last=1)
+        used += spent
+        if status == "unsat":
+            continue
+        if status != "sat":
+            return stop(status, name)
+        widths[name] = reached[0] if reached else None
+        if not reached:
             break
-    if best is None:
-        status, lines, summary = "unsat", ["status unsat"], f"unsat in all {len(files)} models"
-    else:
-        status, lines = best[0].split()[1], best
-        if status == "sat":
-            summary = f"sat with {chosen}, the narrowest of {len(files)} models"
-        else:
-            summary = f"{status} at {chosen} of {len(files)} models"
-    lines = [line for line in lines if not line.startswith("rlimit_used ")]
-    lines.insert(1, f"rlimit_used {total}")
-    if status == "sat":
-        lines.insert(1, f"model {chosen}")
-    return lines, summary, total, seconds
+
+    if not widths:
+        lines = ["status unsat", f"work_used {work_text(used)}"]
+        return lines, f"unsat in all {len(files)} models", used, time.monotonic() - start
+
+    # later objectives of the narrowest orders
+    least = None if None in widths.values() else min(widths.values())
+    chosen, best = None, None
+    for name, width in widths.items():
+        if width != least:
+            continue
+        status, reached, spent = models[name].solve(limit - used, seed, first=1)
+        used += spent
+        if status != "sat":
+            return stop(status, name)
+        if best is None or reached < best:
+            chosen, best = name, reached
+
+    values = ([] if least is None else [least]) + best
+    lines = ["status sat", f"model {chosen}", f"work_used {work_text(used)}"]
+    lines += [f"objective {index} {value}" for index, value in enumerate(values)]
+    lines += models[chosen].answer()
+    narrowest = sum(1 for width in widths.values() if width == least)
+    summary = f"sat with {chosen}, the best of {len(files)} models ({narrowest} at its width)"
+    return lines, summary, used, time.monotonic() - start
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("model", help="SMT-LIB2 placement model, or a folder whose orders.txt lists models")
     parser.add_argument("answer", help="answer file to write")
-    parser.add_argument("--rlimit", type=int, default=500000000, help="z3 resource limit (count, not time)")
-    parser.add_argument("--seed", type=int, default=1, help="random seed for z3")
+    parser.add_argument("--limit", type=float, default=60.0,
+                        help="CP-SAT work limit, its deterministic time (a count of work, not seconds)")
+    parser.add_argument("--seed", type=int, default=1, help="random seed for CP-SAT")
     args = parser.parse_args(argv)
 
-    # z3 takes an rlimit of 0 as no limit at all, so we refuse it.
-    if args.rlimit <= 0:
-        print(f"solve: --rlimit must be positive, got {args.rlimit}", file=sys.stderr)
+    if not args.limit > 0:
+        print(f"solve: --limit must be positive, got {args.limit}", file=sys.stderr)
         return 2
 
     # A stale answer must never be read as the result of this run.
@@ -210,12 +508,9 @@ def main(argv=None):
 
     try:
         if os.path.isdir(args.model):
-            lines, summary, used, seconds = solve_orders(args.model, args.rlimit, args.seed)
+            lines, summary, used, seconds = solve_orders(args.model, args.limit, args.seed)
         else:
-            lines, summary, used, seconds = solve(args.model, args.rlimit, args.seed)
-    except z3.Z3Exception as error:
-        print(f"solve: z3 cannot read {args.model}: {z3_message(error)}", file=sys.stderr)
-        return 1
+            lines, summary, used, seconds = solve_model(args.model, args.limit, args.seed)
     except (OSError, ValueError) as error:
         print(f"solve: {args.model}: {error}", file=sys.stderr)
         return 1
@@ -225,8 +520,7 @@ def main(argv=None):
         handle.write("\n".join(lines) + "\n")
     os.replace(partial, args.answer)
 
-    used_text = "n/a" if used is None else str(used)
-    print(f"solve {args.model}: {summary}, rlimit used {used_text}, {seconds:.2f} s")
+    print(f"solve {args.model}: {summary}, work used {work_text(used)}, {seconds:.2f} s")
     return 0
 
 

@@ -1,6 +1,13 @@
+import contextlib
+import io
 import os
+import random
 import subprocess
 import sys
+
+import pytest
+
+import solve
 
 SOLVE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "solve.py")
 
@@ -35,18 +42,31 @@ UNSAT_MODEL = """\
 """
 
 
-def run(tmp_path, text, *extra):
+class Result:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def call(arguments, command_line=False):
+    """solve.py run in this process (its main), or as a command where the command line itself is tested."""
+    if command_line:
+        done = subprocess.run([sys.executable, SOLVE, *arguments], capture_output=True, text=True, timeout=120)
+        return Result(done.returncode, done.stdout, done.stderr)
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        try:
+            code = solve.main(arguments)
+        except SystemExit as exit:
+            code = exit.code
+    return Result(code, stdout.getvalue(), stderr.getvalue())
+
+
+def run(tmp_path, text, *extra, command_line=False):
     model = tmp_path / "model.smt2"
     answer = tmp_path / "answer.txt"
     if text is not None:
         model.write_text(text)
-    result = subprocess.run(
-        [sys.executable, SOLVE, str(model), str(answer), *extra],
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    return result, answer
+    return call([str(model), str(answer), *extra], command_line), answer
 
 
 def read_answer(path):
@@ -70,19 +90,19 @@ def status_without_values(path):
 
 
 def test_sat_with_known_optimum(tmp_path):
-    result, answer = run(tmp_path, LEX_MODEL)
+    result, answer = run(tmp_path, LEX_MODEL, command_line=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.startswith(f"solve {tmp_path / 'model.smt2'}: sat, rlimit used ")
+    assert result.stdout.startswith(f"solve {tmp_path / 'model.smt2'}: sat, work used ")
     fields = read_answer(answer)
     assert fields["status"] == "sat"
-    assert int(fields["rlimit_used"]) > 0
+    assert float(fields["work_used"]) >= 0
     assert fields["objective"] == {"0": "0", "1": "10"}
     assert fields["value"]["x"] == "0"
     assert fields["value"]["y"] == "10"
     assert fields["value"]["brk"] == "false"
     # declared but unused, still reported; labels are not constants
     assert set(fields["value"]) == {"x", "y", "spare", "brk"}
-    int(fields["value"]["spare"])
+    assert fields["value"]["spare"] == "0"
 
 
 def test_unsat(tmp_path):
@@ -94,11 +114,12 @@ def test_unsat(tmp_path):
     assert "unsat" in result.stdout
 
 
-def test_tiny_rlimit_is_never_sat(tmp_path):
-    result, answer = run(tmp_path, LEX_MODEL, "--rlimit", "1")
+def test_tiny_limit_is_never_sat(tmp_path):
+    result, answer = run(tmp_path, random_clauses(200), "--limit", "0.000001")
     assert result.returncode == 0, result.stderr
     fields = read_answer(answer)
-    assert fields["status"] in ("rlimit", "unknown")
+    assert fields["status"] == "limit"
+    assert "work limit" in fields["reason"]
     assert fields["value"] == {}
     assert fields["objective"] == {}
 
@@ -106,7 +127,7 @@ def test_tiny_rlimit_is_never_sat(tmp_path):
 def test_missing_model_fails(tmp_path):
     stale = tmp_path / "answer.txt"
     stale.write_text("status sat\n")
-    result, answer = run(tmp_path, None)
+    result, answer = run(tmp_path, None, command_line=True)
     assert result.returncode != 0
     assert "not found" in result.stderr
     assert not answer.exists()
@@ -115,15 +136,117 @@ def test_missing_model_fails(tmp_path):
 def test_unreadable_model_fails(tmp_path):
     result, answer = run(tmp_path, "(declare-const x Int)\n(assert (<= x 3)\n")
     assert result.returncode != 0
-    assert "line" in result.stderr
+    assert "line 2" in result.stderr
     assert not answer.exists()
 
 
-def test_zero_rlimit_refused(tmp_path):
-    result, answer = run(tmp_path, LEX_MODEL, "--rlimit", "0")
-    assert result.returncode != 0
-    assert not answer.exists()
+def test_limit_must_be_positive(tmp_path):
+    for limit in ("0", "-1", "nan"):
+        result, answer = run(tmp_path, LEX_MODEL, "--limit", limit)
+        assert result.returncode != 0, limit
+        assert not answer.exists()
 
+
+# The reader, one construct at a time
+
+HEAD = "(set-logic QF_LIA)\n(declare-const x Int)\n(declare-const y Int)\n(declare-const b Bool)\n" \
+       "(assert (and (<= 0 x) (<= x 10) (<= 0 y) (<= y 10)))\n"
+
+
+def extremes(tmp_path, body):
+    """Least and greatest x that a model allows, or None where it is unsat."""
+    found = []
+    for objective in ("x", "(- x)"):
+        path = tmp_path / "extreme.smt2"
+        path.write_text(HEAD + body + f"\n(minimize {objective})\n")
+        model = solve.Model(str(path))
+        status, reached, _ = model.solve(10.0, 1)
+        if status == "unsat":
+            return None
+        assert status == "sat", body
+        found.append(model.values["x"])
+    return tuple(found)
+
+
+@pytest.mark.parametrize("body, least, greatest", [
+    ("(assert (<= x 3))", 0, 3),
+    ("(assert (< x 3))", 0, 2),
+    ("(assert (>= x 3))", 3, 10),
+    ("(assert (> x 3))", 4, 10),
+    ("(assert (= x 3))", 3, 3),
+    ("(assert (not (<= x 3)))", 4, 10),
+    ("(assert (not (< x 3)))", 3, 10),
+    ("(assert (not (>= x 3)))", 0, 2),
+    ("(assert (not (> x 3)))", 0, 3),
+    ("(assert (not (= x 3)))", 0, 10),
+    ("(assert (and (not (= x 0)) (not (= x 10))))", 1, 9),
+    ("(assert (<= 2 x 5))", 2, 5),
+    ("(assert (< 2 x 5))", 3, 4),
+    ("(assert (<= (+ x 4) 7))", 0, 3),
+    ("(assert (<= (- x 4) 1))", 0, 5),
+    ("(assert (<= (- 4 x) 1))", 3, 10),
+    ("(assert (>= (- x) (- 6)))", 0, 6),
+    ("(assert (<= (* 3 x) 10))", 0, 3),
+    ("(assert (<= (* x 3) 9))", 0, 3),
+    ("(assert (<= (+ (* 2 x) (* (- 1) y)) 1))\n(assert (= y 5))", 0, 3),
+    ("(assert (or (<= x 1) (>= x 8)))\n(assert (>= x 1))\n(assert (<= x 9))", 1, 9),
+    ("(assert (or (and (<= 2 x) (<= x 3)) (and (<= 6 x) (<= x 7))))", 2, 7),
+    ("(assert (not (or (<= x 2) (>= x 7))))", 3, 6),
+    ("(assert (not (and (>= x 2) (<= x 9))))\n(assert (>= x 1))", 1, 10),
+    ("(assert (or (not (or (<= x 4) (>= x 6))) (= x 9)))", 5, 9),
+    ("(assert (=> b (>= x 5)))\n(assert b)", 5, 10),
+    ("(assert (=> b (>= x 5)))\n(assert (not b))", 0, 10),
+    ("(assert (=> (<= y 2) (>= x 5)))\n(assert (= y 1))", 5, 10),
+    ("(assert (not (=> b (>= x 5))))", 0, 4),
+    ("(assert (or b (<= x 2)))\n(assert (not b))", 0, 2),
+    ("(assert (or false (<= x 2)))", 0, 2),
+    ("(assert true)\n(assert (<= x 4))", 0, 4),
+    ("(assert (<= 3 4))\n(assert (<= x 4))", 0, 4),
+    ("(assert (distinct x y))\n(assert (<= x 1))\n(assert (= y 0))", 1, 1),
+    ("(assert (! (<= x 3) :named three))", 0, 3),
+])
+def test_each_construct_at_its_limit(tmp_path, body, least, greatest):
+    assert extremes(tmp_path, body) == (least, greatest)
+
+
+@pytest.mark.parametrize("body", [
+    "(assert (<= x (- 1)))",
+    "(assert (< x 0))",
+    "(assert (<= 4 3))",
+    "(assert false)",
+    "(assert (and (>= x 5) (not (>= x 5))))",
+    "(assert (distinct x y 5))\n(assert (<= x 1))\n(assert (<= y 1))\n(assert (distinct x y))\n(assert (= x 0))\n(assert (= y 0))",
+])
+def test_contradictions_are_unsat(tmp_path, body):
+    assert extremes(tmp_path, body) is None
+
+
+@pytest.mark.parametrize("text, needle", [
+    ("(declare-const z Int)\n(assert (<= z 3))\n", "z has no lower bound"),
+    ("(declare-const z Int)\n(assert (>= z 3))\n", "z has no upper bound"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9))\n(assert (<= (* z z) 3))\n", "line 3"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9))\n(assert (<= (div z 2) 3))\n", "line 3"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9))\n(assert (<= (ite (<= z 1) z 2) 3))\n", "line 3"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9))\n(maximize z)\n", "line 3"),
+    ("(declare-const z Real)\n", "line 1"),
+    ("(declare-fun f (Int) Int)\n", "line 1"),
+    ("(declare-const z Int)\n(declare-const z Int)\n", "line 2"),
+    ("(assert (<= w 3))\n", "line 1: w"),
+    ("(set-logic QF_NIA)\n", "line 1"),
+    ("(push 1)\n", "line 1"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9))\n(assert (not (distinct z 3)))\n", "distinct"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9)))\n", "line 2"),
+    ("(declare-const z Int)\n(assert (<= 0 z 9)\n", "line 2"),
+    ("(declare-const z Int)\n(assert (<= 0 z -9))\n", "line 2"),
+])
+def test_unread_constructs_fail_with_their_place(tmp_path, text, needle):
+    path = tmp_path / "refused.smt2"
+    path.write_text(text)
+    with pytest.raises(solve.ModelError, match=needle):
+        solve.Model(str(path))
+
+
+# Folders of models
 
 def folder(tmp_path, models, listing=None):
     """A model folder with the given files and an orders.txt listing them in this order."""
@@ -139,66 +262,99 @@ def folder(tmp_path, models, listing=None):
 
 def run_folder(tmp_path, path, *extra):
     answer = tmp_path / "answer.txt"
-    result = subprocess.run(
-        [sys.executable, SOLVE, str(path), str(answer), *extra], capture_output=True, text=True, timeout=120
-    )
-    return result, answer
+    return call([str(path), str(answer), *extra]), answer
 
 
-# x is the first objective, and here it can go no lower than 3
-WIDE_MODEL = LEX_MODEL.replace("(and (<= 0 x) (<= x 10))", "(and (<= 3 x) (<= x 10))")
-assert WIDE_MODEL != LEX_MODEL
+def placed(width, wire):
+    """A model whose least first objective is `width` and whose second, at that width, is `wire`."""
+    return f"""\
+(set-logic QF_LIA)
+(declare-const sites Int)
+(declare-const length Int)
+(assert (and (<= 1 sites) (<= sites 20) (<= 0 length) (<= length 100)))
+(assert (>= sites {width}))
+(assert (>= (+ length sites) {wire + width}))
+(minimize sites)
+(minimize length)
+"""
 
 
-def pigeon_model(holes):
-    """holes + 1 pigeons, each in one of `holes` holes, no two in the same hole: unsat, and costly to show.
+def random_clauses(variables, objectives=False):
+    """Random 3-SAT at 4.26 clauses a variable, drawn with seed 1: costly to settle either way.
 
-    Alone, with z3 5.5.0.0 and seed 1, six holes take 17,221 units and eight take 694,961. WIDE_MODEL
-    takes 974.
+    Alone, with ortools 9.15.6755 and seed 1, 150 variables are sat after 0.108 work units (0.130
+    with the objectives of `placed`), 170 are unsat after 0.336, and 200 are unsat after 3.15 (1.73).
     """
-    pigeons = range(holes + 1)
-    lines = [f"(declare-const p{p}h{h} Bool)" for p in pigeons for h in range(holes)]
-    lines += [f"(assert (or {' '.join(f'p{p}h{h}' for h in range(holes))}))" for p in pigeons]
-    pairs = [(a, b) for a in pigeons for b in pigeons if a < b]
-    lines += [f"(assert (not (and p{a}h{h} p{b}h{h})))" for h in range(holes) for a, b in pairs]
-    return "\n".join(lines) + "\n(check-sat)\n"
+    draw = random.Random(1)
+    lines = [f"(declare-const v{index} Bool)" for index in range(variables)]
+    for _ in range(int(4.26 * variables)):
+        literals = [f"v{index}" if draw.random() < 0.5 else f"(not v{index})"
+                    for index in draw.sample(range(variables), 3)]
+        lines.append(f"(assert (or {' '.join(literals)}))")
+    if objectives:
+        lines += placed(1, 0).splitlines()[1:]
+    return "\n".join(lines) + "\n"
+
+
+UNSAT_PLACED = placed(5, 3) + "(assert (<= sites 4))\n"
 
 
 def test_folder_keeps_the_narrowest_model(tmp_path):
-    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": WIDE_MODEL, "order_2.smt2": LEX_MODEL})
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_PLACED, "order_1.smt2": placed(5, 3), "order_2.smt2": placed(4, 9)})
     result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
-    assert "sat with order_2.smt2, the narrowest of 3 models" in result.stdout
+    assert "sat with order_2.smt2, the best of 3 models (1 at its width)" in result.stdout
     fields = read_answer(answer)
     assert fields["status"] == "sat"
     assert fields["model"] == "order_2.smt2"
-    assert (fields["value"]["x"], fields["value"]["y"]) == ("0", "10")
-    assert fields["objective"] == {"0": "0", "1": "10"}
-    assert int(fields["rlimit_used"]) > 0
+    assert fields["objective"] == {"0": "4", "1": "9"}
+    assert (fields["value"]["sites"], fields["value"]["length"]) == ("4", "9")
 
 
-def test_folder_narrowest_wins_from_either_place(tmp_path):
-    # unequal widths in both orders, then equal widths, where the earlier model is kept
-    for first, second, chosen in (("a.smt2", "b.smt2", "b.smt2"), ("b.smt2", "a.smt2", "b.smt2"),
-                                  ("a.smt2", "c.smt2", "a.smt2"), ("c.smt2", "a.smt2", "c.smt2")):
-        base = tmp_path / f"{first}_{second}"
+@pytest.mark.parametrize("step", [-1, 0, 1])
+def test_width_just_below_equal_and_above_the_best(tmp_path, step):
+    # order b is `step` sites wider than order a, and it has the shorter wire, in both list orders
+    for first, second in (("a.smt2", "b.smt2"), ("b.smt2", "a.smt2")):
+        base = tmp_path / f"{step}_{first}"
         base.mkdir()
-        path = folder(base, {"a.smt2": WIDE_MODEL, "b.smt2": LEX_MODEL, "c.smt2": WIDE_MODEL}, f"{first}\n{second}\n")
+        path = folder(base, {"a.smt2": placed(6, 20), "b.smt2": placed(6 + step, 10)}, f"{first}\n{second}\n")
         result, answer = run_folder(base, path)
         assert result.returncode == 0, result.stderr
         fields = read_answer(answer)
-        assert fields["model"] == chosen, (first, second)
-        assert fields["value"]["x"] == ("0" if chosen == "b.smt2" else "3")
+        chosen = "a.smt2" if step > 0 else "b.smt2"
+        assert fields["model"] == chosen, (step, first)
+        assert fields["objective"]["0"] == str(min(6, 6 + step))
+        assert fields["objective"]["1"] == ("20" if chosen == "a.smt2" else "10")
+        assert f"({1 + (step == 0)} at its width)" in result.stdout
 
 
-def test_folder_takes_a_model_without_objectives_as_it_is(tmp_path):
+def test_equal_models_keep_the_earlier(tmp_path):
+    for first, second in (("a.smt2", "c.smt2"), ("c.smt2", "a.smt2")):
+        base = tmp_path / first
+        base.mkdir()
+        path = folder(base, {"a.smt2": placed(6, 20), "c.smt2": placed(6, 20)}, f"{first}\n{second}\n")
+        result, answer = run_folder(base, path)
+        assert result.returncode == 0, result.stderr
+        assert read_answer(answer)["model"] == first
+
+
+def test_folder_of_models_without_objectives_takes_the_first_sat(tmp_path):
     plain = "\n".join(line for line in LEX_MODEL.splitlines() if not line.startswith("(minimize"))
-    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": plain, "order_2.smt2": LEX_MODEL})
-    result, answer = run_folder(tmp_path, path)
+    path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": plain, "order_2.smt2": random_clauses(200)})
+    result, answer = run_folder(tmp_path, path, "--limit", "0.5")
     assert result.returncode == 0, result.stderr
     fields = read_answer(answer)
     assert fields["model"] == "order_1.smt2"
     assert fields["objective"] == {}
+
+
+def test_folder_models_must_share_their_objectives(tmp_path):
+    plain = "\n".join(line for line in LEX_MODEL.splitlines() if not line.startswith("(minimize y"))
+    path = folder(tmp_path, {"order_0.smt2": LEX_MODEL, "order_1.smt2": plain})
+    result, answer = run_folder(tmp_path, path)
+    assert result.returncode == 1
+    assert "order_1.smt2 has 1 objectives" in result.stderr
+    assert not answer.exists()
 
 
 def test_folder_all_unsat(tmp_path):
@@ -210,44 +366,51 @@ def test_folder_all_unsat(tmp_path):
 
 
 def test_folder_stops_at_an_undecided_model(tmp_path):
-    path = folder(tmp_path, {"order_0.smt2": LEX_MODEL, "order_1.smt2": UNSAT_MODEL})
-    result, answer = run_folder(tmp_path, path, "--rlimit", "1")
+    path = folder(tmp_path, {"order_0.smt2": random_clauses(200), "order_1.smt2": LEX_MODEL})
+    result, answer = run_folder(tmp_path, path, "--limit", "0.5")
     assert result.returncode == 0, result.stderr
-    assert "at order_0.smt2 of 2 models" in result.stdout
-    assert status_without_values(answer) in ("rlimit", "unknown")
+    assert "limit at order_0.smt2 of 2 models" in result.stdout
+    assert status_without_values(answer) == "limit"
 
 
 def test_folder_stops_at_an_undecided_model_after_a_sat_one(tmp_path):
     # order_0 is sat well within the limit, order_1 runs out of it, and order_2 would be narrower than order_0
-    models = {"order_0.smt2": WIDE_MODEL, "order_1.smt2": pigeon_model(8), "order_2.smt2": LEX_MODEL}
-    result, answer = run_folder(tmp_path, folder(tmp_path, models), "--rlimit", "20000")
+    models = {"order_0.smt2": placed(6, 20), "order_1.smt2": random_clauses(200, objectives=True), "order_2.smt2": placed(4, 20)}
+    result, answer = run_folder(tmp_path, folder(tmp_path, models), "--limit", "0.5")
     assert result.returncode == 0, result.stderr
-    assert "rlimit at order_1.smt2 of 3 models" in result.stdout
-    assert status_without_values(answer) == "rlimit"
+    assert "limit at order_1.smt2 of 3 models" in result.stdout
+    assert status_without_values(answer) == "limit"
 
 
-def test_folder_rlimit_covers_the_models_together(tmp_path):
+def work_alone(tmp_path, text):
+    result, answer = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    return float(read_answer(answer)["work_used"])
+
+
+def test_folder_limit_covers_the_models_together(tmp_path):
     # each copy fits in the limit alone, the two together do not
-    models = {"order_0.smt2": pigeon_model(6), "order_1.smt2": pigeon_model(6)}
-    result, answer = run_folder(tmp_path, folder(tmp_path, models), "--rlimit", "26000")
+    alone = work_alone(tmp_path, random_clauses(170))
+    assert alone > 0.01
+    models = {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": random_clauses(170), "order_2.smt2": random_clauses(170)}
+    listing = "order_1.smt2\norder_2.smt2\n"
+    result, answer = run_folder(tmp_path, folder(tmp_path, models, listing), "--limit", f"{1.5 * alone:.6f}")
     assert result.returncode == 0, result.stderr
-    assert "rlimit at order_1.smt2 of 2 models" in result.stdout
-    assert status_without_values(answer) == "rlimit"
+    assert "limit at order_2.smt2 of 2 models" in result.stdout
+    assert status_without_values(answer) == "limit"
 
 
-def test_folder_rlimit_used_counts_every_model(tmp_path):
-    # The first model of a folder starts in a fresh process, as it does alone, so it takes the same
-    # units, and the second adds to them. A later model's units depend on what ran before it in the
-    # process, so the total is not compared with a sum of runs alone.
-    alone, alone_answer = run(tmp_path, pigeon_model(6))
-    assert alone.returncode == 0, alone.stderr
-    first = int(read_answer(alone_answer)["rlimit_used"])
-    models = {"order_0.smt2": pigeon_model(6), "order_1.smt2": LEX_MODEL}
+def test_folder_work_used_counts_every_model(tmp_path):
+    # Each model gets a CP-SAT model of its own, so its work is what it takes alone. Both copies are
+    # sat at the least width and go through the later objectives, and placed(3, 5) is wider.
+    alone = work_alone(tmp_path, random_clauses(150, objectives=True))
+    models = {"order_0.smt2": random_clauses(150, objectives=True), "order_1.smt2": placed(3, 5),
+              "order_2.smt2": random_clauses(150, objectives=True)}
     result, answer = run_folder(tmp_path, folder(tmp_path, models))
     assert result.returncode == 0, result.stderr
     fields = read_answer(answer)
-    assert fields["model"] == "order_1.smt2"
-    assert int(fields["rlimit_used"]) > first, (fields["rlimit_used"], first)
+    assert fields["model"] == "order_0.smt2"
+    assert 2 * alone - 0.00001 <= float(fields["work_used"]) < 2 * alone + 0.01, (fields["work_used"], alone)
 
 
 def test_folder_listing_faults_fail(tmp_path):

@@ -177,7 +177,7 @@ pub enum Status {
     Sat,
     Unsat,
     Unknown,
-    Rlimit,
+    Limit,
 }
 
 impl fmt::Display for Status {
@@ -186,7 +186,7 @@ impl fmt::Display for Status {
             Status::Sat => "sat",
             Status::Unsat => "unsat",
             Status::Unknown => "unknown",
-            Status::Rlimit => "rlimit",
+            Status::Limit => "limit",
         };
         write!(f, "{word}")
     }
@@ -198,7 +198,8 @@ impl fmt::Display for Status {
 pub struct Answer {
     pub status: Status,
     pub values: BTreeMap<String, Value>,
-    pub rlimit: Option<u64>,
+    /// Work that the solver reported, as written (CP-SAT deterministic time)
+    pub work: Option<String>,
     pub reason: Option<String>,
     pub objectives: BTreeMap<usize, i64>,
     /// The model file, of several candidates, that the answer belongs to
@@ -221,7 +222,7 @@ pub enum CheckError {
     Status {
         status: Status,
         reason: Option<String>,
-        rlimit: Option<u64>,
+        work: Option<String>,
     },
     MissingValue(String),
     UndeclaredValue(String),
@@ -261,16 +262,16 @@ impl fmt::Display for CheckError {
             CheckError::Status {
                 status,
                 reason,
-                rlimit,
+                work,
             } => {
                 match status {
                     Status::Sat => write!(f, "solver status is sat")?,
                     Status::Unsat => write!(f, "solver found the model unsat")?,
                     Status::Unknown => write!(f, "solver gave up with status unknown")?,
-                    Status::Rlimit => write!(f, "solver ran out of its resource limit")?,
+                    Status::Limit => write!(f, "solver reached its work limit")?,
                 }
-                if let Some(used) = rlimit {
-                    write!(f, " after {used} resource units")?;
+                if let Some(used) = work {
+                    write!(f, " after {used} work units")?;
                 }
                 if let Some(reason) = reason {
                     write!(f, " ({reason})")?;
@@ -452,6 +453,13 @@ fn is_symbol(text: &str) -> bool {
 
 fn is_numeral(text: &str) -> bool {
     !text.is_empty() && text.bytes().all(|b| b.is_ascii_digit())
+}
+
+/// Digits with at most one point between them, as in 0.125
+fn is_decimal(text: &str) -> bool {
+    let mut parts = text.splitn(2, '.');
+    let whole = parts.next().unwrap_or("");
+    is_numeral(whole) && parts.next().is_none_or(is_numeral)
 }
 
 // Model reader
@@ -711,7 +719,7 @@ fn parse_int(text: &str) -> Option<i64> {
 pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
     let mut status = None;
     let mut values = BTreeMap::new();
-    let mut rlimit = None;
+    let mut work = None;
     let mut reason = None;
     let mut objectives = BTreeMap::new();
     let mut model = None;
@@ -733,7 +741,7 @@ pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
                     "sat" => Status::Sat,
                     "unsat" => Status::Unsat,
                     "unknown" => Status::Unknown,
-                    "rlimit" => Status::Rlimit,
+                    "limit" => Status::Limit,
                     other => return Err(garbled(format!("unknown status {other}"))),
                 };
                 if status.replace(parsed).is_some() {
@@ -751,12 +759,12 @@ pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
                     return Err(garbled("second model line".into()));
                 }
             }
-            ("rlimit_used", [count]) => {
-                let count = count
-                    .parse::<u64>()
-                    .map_err(|_| garbled(format!("bad resource count {count}")))?;
-                if rlimit.replace(count).is_some() {
-                    return Err(garbled("second rlimit_used line".into()));
+            ("work_used", [amount]) => {
+                if !is_decimal(amount) {
+                    return Err(garbled(format!("bad work amount {amount}")));
+                }
+                if work.replace(amount.to_string()).is_some() {
+                    return Err(garbled("second work_used line".into()));
                 }
             }
             ("objective", [position, value]) => {
@@ -793,7 +801,7 @@ pub fn parse_answer(text: &str) -> Result<Answer, CheckError> {
     Ok(Answer {
         status,
         values,
-        rlimit,
+        work,
         reason,
         objectives,
         model,
@@ -1008,13 +1016,13 @@ pub fn objective_values(model: &Model, assignment: &Assignment) -> Vec<i64> {
     }
 }
 
-/// An answer other than sat, as the error that names its status, reason and resource count.
+/// An answer other than sat, as the error that names its status, reason and the work used.
 pub fn require_sat(answer: &Answer) -> Result<(), CheckError> {
     if answer.status != Status::Sat {
         return Err(CheckError::Status {
             status: answer.status,
             reason: answer.reason.clone(),
-            rlimit: answer.rlimit,
+            work: answer.work.clone(),
         });
     }
     Ok(())
@@ -1128,7 +1136,7 @@ mod tests {
 
     const ANSWER: &str = "\
 status sat
-rlimit_used 5120
+work_used 0.012
 objective 0 3
 objective 1 150
 value gate_x_0 24
@@ -1212,20 +1220,20 @@ value brk_1 false
         for (word, status) in [
             ("unsat", Status::Unsat),
             ("unknown", Status::Unknown),
-            ("rlimit", Status::Rlimit),
+            ("limit", Status::Limit),
         ] {
             let text = ANSWER.replace(
                 "status sat",
-                &format!("status {word}\nreason max. resource limit exceeded"),
+                &format!("status {word}\nreason CP-SAT reached the work limit of 0.001"),
             );
             let answer = parse_answer(&text).unwrap();
             assert_eq!(answer.status, status);
             let error = check(&model, &answer).unwrap_err();
             assert!(matches!(error, CheckError::Status { status: found, .. } if found == status));
         }
-        let answer = parse_answer("status rlimit\nrlimit_used 20000001\n").unwrap();
+        let answer = parse_answer("status limit\nwork_used 20.001\n").unwrap();
         let error = check(&model, &answer).unwrap_err().to_string();
-        assert!(error.contains("20000001"), "{error}");
+        assert!(error.contains("work limit after 20.001 work units"), "{error}");
     }
 
     #[test]
@@ -1267,6 +1275,11 @@ value brk_1 false
             ("status sat\nstatus sat\n", 2),
             ("status sat\nvalue a 99999999999999999999\n", 2),
             ("status sat\nwhatever 1\n", 2),
+            ("status sat\nwork_used 1.2.3\n", 2),
+            ("status sat\nwork_used -0.5\n", 2),
+            ("status sat\nwork_used .5\n", 2),
+            ("status sat\nwork_used 0.1\nwork_used 0.1\n", 3),
+            ("status rlimit\n", 1),
         ] {
             match parse_answer(text) {
                 Err(CheckError::Answer {
@@ -1280,6 +1293,8 @@ value brk_1 false
             Err(CheckError::Answer { line: None, .. })
         ));
         assert!(parse_answer("").is_err());
+        let answer = parse_answer("status sat\nwork_used 12\n").unwrap();
+        assert_eq!(answer.work.as_deref(), Some("12"));
     }
 
     #[test]

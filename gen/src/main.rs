@@ -174,10 +174,10 @@ fn run() -> Result<(), String> {
             let layout = draw::realise(&model, &values, &slice.template)?;
             draw::write_gds(&layout, &slice.template, flag(&options, "gds")?)?;
             draw::write_lef(&layout, &model, &slice.template, flag(&options, "lef")?)?;
-            let rlimit = answer.rlimit.map_or("n/a".to_string(), |r| r.to_string());
+            let work = answer.work.as_deref().unwrap_or("not given");
             let gates: Vec<String> = slice.topologies[index].runs.iter().map(|r| r.gates.join(" ")).collect();
             println!(
-                "{name}: checked {} constraints of gate order {index} ({}); {} sites, wire length {} grid units, rlimit used {rlimit}",
+                "{name}: checked {} constraints of gate order {index} ({}); {} sites, wire length {} grid units, work used {work}",
                 parsed.asserts.len(),
                 gates.join(" | "),
                 objectives.first().copied().unwrap_or(0),

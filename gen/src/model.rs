@@ -711,7 +711,7 @@ pub mod tests {
         Answer {
             status: Status::Sat,
             values: values.iter().map(|(name, value)| (name.clone(), Value::Int(*value))).collect(),
-            rlimit: None,
+            work: None,
             reason: None,
             objectives: BTreeMap::new(),
             model: None,

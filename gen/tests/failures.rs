@@ -33,14 +33,14 @@ fn python() -> PathBuf {
     path
 }
 
-fn solve_command(model: &Path, answer: &Path, rlimit: &str) -> Command {
+fn solve_command(model: &Path, answer: &Path, limit: &str) -> Command {
     let mut command = Command::new(python());
-    command.arg(root().join("solver/solve.py")).args([model, answer]).args(["--rlimit", rlimit, "--seed", "1"]);
+    command.arg(root().join("solver/solve.py")).args([model, answer]).args(["--limit", limit, "--seed", "1"]);
     command
 }
 
-fn solve(model: &Path, answer: &Path, rlimit: &str) -> Output {
-    solve_command(model, answer, rlimit).output().expect("solve.py runs")
+fn solve(model: &Path, answer: &Path, limit: &str) -> Output {
+    solve_command(model, answer, limit).output().expect("solve.py runs")
 }
 
 fn write_cell(dir: &Path, expression: &str, max_sites: i64) -> PathBuf {
@@ -92,12 +92,12 @@ fn fails(output: &Output, needles: &[&str]) {
 }
 
 /// The good gate at this width, modelled and solved in a folder of its own
-fn model_and_solve(name: &str, max_sites: i64, rlimit: &str) -> (PathBuf, PathBuf, PathBuf) {
+fn model_and_solve(name: &str, max_sites: i64, limit: &str) -> (PathBuf, PathBuf, PathBuf) {
     let dir = folder(name);
     let cell = write_cell(&dir, GOOD, max_sites);
     passes(&model(&dir, &cell, &template()));
     let answer = dir.join("case.answer");
-    passes(&solve(&models(&dir), &answer, rlimit));
+    passes(&solve(&models(&dir), &answer, limit));
     (dir, cell, answer)
 }
 
@@ -105,7 +105,7 @@ fn model_and_solve(name: &str, max_sites: i64, rlimit: &str) -> (PathBuf, PathBu
 fn solved() -> &'static (PathBuf, String) {
     static SOLVED: OnceLock<(PathBuf, String)> = OnceLock::new();
     SOLVED.get_or_init(|| {
-        let (dir, _, answer) = model_and_solve("solved", 6, "500000000");
+        let (dir, _, answer) = model_and_solve("solved", 6, "60");
         (dir, std::fs::read_to_string(answer).unwrap())
     })
 }
@@ -127,9 +127,19 @@ fn with_answer(name: &str, text: &str) -> (PathBuf, PathBuf, PathBuf) {
 }
 
 /// The first objective of an answer, the width in sites
-fn width_of(answer: &str) -> i64 {
-    let line = answer.lines().find(|line| line.starts_with("objective 0 ")).unwrap();
-    line["objective 0 ".len()..].parse().unwrap()
+/// The objective values of an answer, in objective order
+fn objectives_of(answer: &str) -> Vec<i64> {
+    let mut values: Vec<(usize, i64)> = answer
+        .lines()
+        .filter_map(|line| line.strip_prefix("objective "))
+        .map(|rest| {
+            let (index, value) = rest.split_once(' ').unwrap();
+            (index.parse().unwrap(), value.parse().unwrap())
+        })
+        .collect();
+    values.sort();
+    assert!(values.iter().enumerate().all(|(k, (index, _))| k == *index), "{values:?}");
+    values.into_iter().map(|(_, value)| value).collect()
 }
 
 fn value_of(answer: &str, name: &str) -> i64 {
@@ -227,7 +237,7 @@ fn missing_or_garbled_template_stops() {
 #[test]
 fn answer_status_other_than_sat_stops() {
     let (_, text) = solved();
-    for (status, needle) in [("unsat", "unsat"), ("unknown", "unknown"), ("rlimit", "resource limit")] {
+    for (status, needle) in [("unsat", "unsat"), ("unknown", "unknown"), ("limit", "work limit")] {
         let changed = text.replacen("status sat", &format!("status {status}"), 1);
         let (dir, cell, answer) = with_answer(&format!("status_{status}"), &changed);
         fails(&draw(&dir, &cell, &answer), &["case_gate", needle]);
@@ -271,12 +281,12 @@ fn garbled_or_missing_answer_stops() {
 }
 
 #[test]
-fn solver_unsat_and_resource_limit_stop_the_draw() {
-    // One site holds no two-input gate, and 1000 units solve nothing
-    for (name, max_sites, rlimit, status, needle) in
-        [("unsat", 1, "500000000", "unsat", "unsat"), ("rlimit", 6, "1000", "rlimit", "resource limit")]
+fn solver_unsat_and_work_limit_stop_the_draw() {
+    // One site holds no two-input gate, and a millionth of a work unit solves nothing
+    for (name, max_sites, limit, status, needle) in
+        [("unsat", 1, "60", "unsat", "unsat"), ("limit", 6, "0.000001", "limit", "work limit")]
     {
-        let (dir, cell, answer) = model_and_solve(name, max_sites, rlimit);
+        let (dir, cell, answer) = model_and_solve(name, max_sites, limit);
         assert!(std::fs::read_to_string(&answer).unwrap().starts_with(&format!("status {status}\n")));
         fails(&draw(&dir, &cell, &answer), &["case_gate", needle]);
     }
@@ -306,7 +316,7 @@ fn answer_of_one_order_breaks_the_other() {
     let (_, text) = solved();
     let (dir, cell, answer) = with_answer("model_other_order", text);
     let own = dir.join("order_1.answer");
-    passes(&solve(&models(&dir).join("order_1.smt2"), &own, "500000000"));
+    passes(&solve(&models(&dir).join("order_1.smt2"), &own, "60"));
     let own = std::fs::read_to_string(own).unwrap().replacen("status sat\n", "status sat\nmodel order_1.smt2\n", 1);
     std::fs::write(&answer, &own).unwrap();
     passes(&draw(&dir, &cell, &answer));
@@ -381,30 +391,31 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
     assert_eq!(orders.len(), 4, "{listing}");
     assert!(orders.iter().all(|line| line.matches('A').count() == 2), "{listing}");
 
-    // Each order solved alone gives its width; the folder must take the narrowest, the earlier of equals
+    // Each order solved alone gives its objectives; the folder must take the least, compared in
+    // objective order (the width first), and the earlier of equals
     let alone: Vec<(PathBuf, std::process::Child)> = (0..orders.len())
         .map(|k| {
             let answer = dir.join(format!("alone_{k}.answer"));
-            let child = solve_command(&models(&dir).join(format!("order_{k}.smt2")), &answer, "500000000")
+            let child = solve_command(&models(&dir).join(format!("order_{k}.smt2")), &answer, "60")
                 .stdout(std::process::Stdio::null())
                 .spawn()
                 .expect("solve.py runs");
             (answer, child)
         })
         .collect();
-    let mut widths = Vec::new();
+    let mut objectives = Vec::new();
     for (answer, mut child) in alone {
         assert!(child.wait().unwrap().success());
         let text = std::fs::read_to_string(answer).unwrap();
-        widths.push(if text.starts_with("status sat\n") { Some(width_of(&text)) } else { None });
+        objectives.push(if text.starts_with("status sat\n") { Some(objectives_of(&text)) } else { None });
     }
-    let narrowest = widths.iter().flatten().min().expect("some order is sat");
-    let expected = widths.iter().position(|width| width.as_ref() == Some(narrowest)).unwrap();
+    let least = objectives.iter().flatten().min().expect("some order is sat");
+    let expected = objectives.iter().position(|values| values.as_ref() == Some(least)).unwrap();
 
     let answer = dir.join("case.answer");
-    passes(&solve(&models(&dir), &answer, "500000000"));
+    passes(&solve(&models(&dir), &answer, "60"));
     let text = std::fs::read_to_string(&answer).unwrap();
-    assert!(text.contains(&format!("\nmodel order_{expected}.smt2\n")), "widths {widths:?}: {}", &text[..200.min(text.len())]);
+    assert!(text.contains(&format!("\nmodel order_{expected}.smt2\n")), "objectives {objectives:?}: {}", &text[..200.min(text.len())]);
     let output = draw(&dir, &cell, &answer);
     passes(&output);
     let sequence = orders[expected].split_whitespace().skip(1).collect::<Vec<_>>().join(" ");

@@ -18,7 +18,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 - `signoff`, the sign-off command on this machine's PATH. It runs the kit's DRC and LVS, extraction, the LEF, abutment and originality checks, logic and Liberty checks, and the specification rows. We never edit or wrap it.
 - The IHP SG13G2 PDK under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which signoff calls.
 - OpenROAD on PATH, which reads every slice LEF in `make test` (checks/lef_read.py), and Yosys, which maps the gates onto the kit's cells for doc/gate_widths.md.
-- Rust (cargo) for the generator, and Python 3 with venv. `make` and `make test` make the venv .venv from requirements.txt (z3-solver, klayout and pytest, pinned) when it is missing or older than requirements.txt, and cargo fetches the crates in Cargo.lock (gds21, lef21, serde, toml). With an empty HOME, the Makefile takes RUSTUP_HOME from beside the cargo home that holds the cargo proxy, where rustup installs it. .ci/run also installs make, git and Python's venv from Debian where they are missing, and sets `RUSTUP_HOME=/root/.rustup`.
+- Rust (cargo) for the generator, and Python 3 with venv. `make` and `make test` make the venv .venv from requirements.txt (z3-solver, ortools, klayout and pytest, pinned) when it is missing or older than requirements.txt, and cargo fetches the crates in Cargo.lock (gds21, lef21, serde, toml). With an empty HOME, the Makefile takes RUSTUP_HOME from beside the cargo home that holds the cargo proxy, where rustup installs it. .ci/run also installs make, git and Python's venv from Debian where they are missing, and sets `RUSTUP_HOME=/root/.rustup`.
 
 ## How a slice is made
 
@@ -26,9 +26,9 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
 
-solver/solve.py solves the listed models in turn with z3 under a fixed seed and one resource limit by count for all of them. After the first sat model it asks each later one only for a narrower answer, keeps the narrowest (the earlier one of equal widths), and names its model in the answer. An undecided model stops the run, since it might have been narrower. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed, under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It first finds the least width of every order. Only the orders at the least width of all then go on to the later objectives, one after another, and the one with the least values is kept (of equal ones, the earlier). The answer names its model. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
 
-Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the resource limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
+Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the work limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
 
 The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference has no semicolon after the macro name, and OpenROAD's reader stops there and discards the file, so `urfgen draw` drops that semicolon after lef21 has written the text. checks/lef_read.py then has OpenROAD read every built and committed slice LEF after the kit's sg13g2_tech.lef and sg13g2_stdcell.lef, and fails on any error line, on a line that it does not expect, or when OpenROAD does not run.
 
@@ -42,7 +42,7 @@ The size is the one that `make` gives (solve.py with seed 1). A word's write ena
 
 ## Gates of the case list
 
-The generator is also tried on the gates of tests/cases/expressions.txt, which are not slices of the library. `urfgen sources` turns each line into a slice source under build/gates/cells, and each gate has a hand-written schematic and Verilog model in tests/cases/gates. All gates use 0.74 um NMOS and 1.12 um PMOS. signoff checks them for drc, lvs, lef, original, abutment, and for logic at typ_1p20V_25C and slow_1p08V_125C.
+The generator is also tried on the gates of tests/cases/expressions.txt, which are not slices of the library. `urfgen sources` turns each line into a slice source under build/gates/cells, and each gate has its schematic and Verilog model in tests/cases/gates. All gates use 0.74 um NMOS and 1.12 um PMOS. signoff checks them for drc, lvs, lef, original, abutment, and for logic at typ_1p20V_25C and slow_1p08V_125C.
 
 | Gate | Expression | Size | Result |
 |---|---|---|---|
@@ -55,13 +55,15 @@ The generator is also tried on the gates of tests/cases/expressions.txt, which a
 | gate_aoi21 | `Y=~((A&B)\|C);` | 5 sites | passes |
 | gate_oai22 | `Y=~((A\|B)&(C\|D));` | 6 sites | passes, with the last of its four orders, the narrowest |
 | gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` (D used twice) | 9 sites | passes |
+| gate_a_bc_bd | `Y=A\|B&C\|B&D;` (B used twice, output inverter) | 9 sites | passes |
+| gate_ab_cb_d | `Y=A&B\|C&B\|D;` (the same function, inputs renamed) | 9 sites | passes |
 | gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | none | unsat in all 3 orders, listed in signoff/pending |
 | gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders, listed |
 | gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` (carry) | none | unsat in the first 32 orders, listed |
 
 The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout have every net wired in Metal1 alone, as one strap with vertical pieces. For the first order of each, the spacing constraints in the unsat core that solver/core.py prints are all Metal1 spaces between the output (the stage net Co_n in gate_maj3), an internal net and a VSS strip, which are wires that would have to cross. The model has no second wiring layer yet.
 
-doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10) and gate_ab_ad_cd (9 against 11) are narrower than the two kit cells that they take.
+doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (9 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take.
 
 ## Planted fault
 
@@ -80,7 +82,7 @@ The model writer's tests set one shape of a written model so that its distance t
 | Folder | Holds |
 |---|---|
 | gen/ | the generator `urfgen` (Rust) with its unit tests |
-| solver/ | the z3 runner, the unsat-core printer and their tests |
+| solver/ | the CP-SAT runner, the unsat-core printer (z3) and their tests |
 | tech/ | the slice template |
 | cells/ | slice sources |
 | cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |

@@ -14,6 +14,8 @@
 | gate_oai22 | `Y=~((A\|B)&(C\|D));` | 8 | 6 sites | sg13g2_o21ai_1 + sg13g2_or2_1 | 10 sites |
 | gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` | 10 | 9 sites | sg13g2_a22oi_1 + sg13g2_or2_1 | 11 sites |
 | gate_carry_n | `F=~(A&B\|C&(A\|B));` | 10 | no layout | sg13g2_a21o_1 + sg13g2_o21ai_1 | 12 sites |
+| gate_a_bc_bd | `Y=A\|B&C\|B&D;` | 12 | 9 sites | sg13g2_nand2b_1 + sg13g2_o21ai_1 | 10 sites |
+| gate_ab_cb_d | `Y=A&B\|C&B\|D;` | 12 | 9 sites | sg13g2_nand2b_1 + sg13g2_o21ai_1 | 10 sites |
 | gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | 12 | no layout | sg13g2_a21o_1 + sg13g2_o21ai_1 | 12 sites |
 | gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` | 14 | no layout | 2 x sg13g2_nand2_1 + sg13g2_o21ai_1 | 13 sites |
 
