@@ -489,7 +489,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("model", help="SMT-LIB2 placement model, or a folder whose orders.txt lists models")
     parser.add_argument("answer", help="answer file to write")
-    parser.add_argument("--limit", type=float, default=60.0,
+    parser.add_argument("--limit", type=float, default=20.0,
                         help="CP-SAT work limit, its deterministic time (a count of work, not seconds)")
     parser.add_argument("--seed", type=int, default=1, help="random seed for CP-SAT")
     args = parser.parse_args(argv)
