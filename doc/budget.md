@@ -1,47 +1,74 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 2.5 minutes on 8 cores and 5 minutes on 2, so nearly all of the budget is still free for the characteriser, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 2 minutes on 8 cores, so nearly all of the budget is still free for the characteriser, the benches and the blocks.
 
-The stage times below come from two clean-clone runs of commit d530b1d on 2026-12-20. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. The first run had all 8 cores, and the second ran under `taskset -c 0,1`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print.
+The stage times below come from a clean-clone run of commit 27c117b on 2026-12-20. The run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run` with all 8 cores. It ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of d530b1d, the last one with the z3 runner.
 
 ## Stages
 
-| Stage | 8 cores | 2 cores | What runs |
+| Stage | 8 cores | before | What runs |
 |---|---|---|---|
-| install | 1 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 9 s | 8 s | `make venv`: z3-solver, klayout and pytest from the registry |
+| install | 0 s | 1 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
+| venv | 22 s | 9 s | `make venv`: z3-solver, ortools (with numpy, pandas and protobuf), klayout and pytest from the registry |
 | fetch | 2 s | 2 s | `cargo fetch --locked` |
-| make | 26 s | 82 s | builds urfgen (19 s and 75 s) and makes urf_nand4_1 |
-| unit | 34 s | 49 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ and checks/ |
-| footprint | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 0 s | 1 s | OpenROAD reads every slice LEF |
-| signoff | 33 s | 56 s | the whole sign-off of urf_cells, with the fault replay |
-| gates | 36 s | 88 s | builds the twelve gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| make test | 103 s | 194 s | the five stages above |
-| whole run | 141 s | 286 s | |
+| make | 20 s | 26 s | builds urfgen (19 s) and makes urf_nand4_1 |
+| unit | 18 s | 34 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ and checks/ |
+| footprint | 1 s | 0 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 0 s | 0 s | OpenROAD reads every slice LEF |
+| signoff | 26 s | 33 s | the whole sign-off of urf_cells, with the fault replay |
+| gates | 41 s | 36 s | builds the fourteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| make test | 86 s | 103 s | the five stages above |
+| whole run | 130 s | 141 s | |
 
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, the longest checks were faults (22 s and 31 s), abutment (9 s and 23 s), drc (8 s and 21 s) and logic (7 s and 23 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it. In the gates stage on 8 cores, the gates' sign-off spent the longest on abutment (12 s) and logic (11 s), and the longest solve, gate_oai22's, took 18.3 s.
-
-The two runs of commit 4fa71e0, the day's earlier figures, took 254 s on 8 cores and 448 s on 2. They solved every model with the same units as d530b1d's runs, but gate_oai22 took 46.3 s there against 18.3 s here, so the seconds of a solve depend on what else the machine was running and are no bound by themselves.
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, the longest checks were faults (18 s), drc (7 s), logic (7 s) and abutment (6 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it. In the gates stage, the gates' sign-off spent the longest on abutment (19 s) and logic (15 s), and the longest solve, gate_a_bc_bd's, took 14.2 s. The gates stage has two gates more than before and ends 5 s later. The venv stage grew by 13 s, which is the download and install of ortools. The 2-core run of d530b1d (286 s) has not been repeated.
 
 ## Solver
 
-Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py solves them in turn with seed 1 and one resource limit of 500,000,000 z3 units for all of them (the Makefile's RLIMIT), and keeps the narrowest answer. `make` prints the solve line of each slice, and `make gates` prints those of the gates and this table (checks/gate_table.py). The table gives the order taken, the units used and the time of the 8-core run of 4fa71e0, sorted by device count. Constraints are those of the model taken, or of the first one where all are unsat. Each solve is one thread. On 2 cores the times differed by up to 4.5 s, and all but one were lower. The units used were the same in both runs.
+Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1. It first finds the least width of every order. Only the orders at the least width of all then go on to the wire length and the contacts, and of those the one with the least values is kept, the earlier of equals. One work limit covers all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate.
 
-| Cell | Devices | Constraints | Order taken | rlimit used | Time | Width |
-|---|---|---|---|---|---|---|
-| gate_nand2 | 4 | 223 | order_0 of 2 | 1,507,651 | 2.81 s | 4 sites |
-| gate_nor2 | 4 | 223 | order_0 of 2 | 873,522 | 2.03 s | 4 sites |
-| gate_aoi21 | 6 | 414 | order_0 of 2 | 8,896,822 | 5.27 s | 5 sites |
-| gate_nand3 | 6 | 342 | order_0 of 2 | 5,540,319 | 4.35 s | 5 sites |
-| gate_nor3 | 6 | 342 | order_0 of 2 | 5,304,810 | 5.45 s | 5 sites |
-| gate_oai21 | 6 | 414 | order_0 of 2 | 8,098,157 | 5.96 s | 5 sites |
-| gate_andor | 8 | 706 | order_0 of 28 | 17,768,996 | 14.02 s | 7 sites |
-| gate_oai22 | 8 | 629 | order_3 of 4 | 85,233,624 | 46.29 s | 6 sites |
-| urf_nand4_1 | 8 | 470 | order_0 of 2 | 32,242,654 | 13.13 s | 6 sites |
-| gate_ab_ad_cd | 10 | 759 | order_0 of 3 | 29,584,357 | 16.13 s | 9 sites |
-| gate_carry_n | 10 | 820 | none of 3 | 248,993 | 0.13 s | unsat |
-| gate_maj3_pos | 12 | 884 | none of 4 | 384,000 | 0.23 s | unsat |
-| gate_maj3 | 14 | 1420 | none of 32 | 6,747,401 | 2.97 s | unsat |
+`make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the CI run named above and sorted by device count. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later objectives.
 
-The units grow with the devices and the width, from under 1.5 million for a two-input gate to between 18 and 32 million for the other drawn cells of 8 and 10 devices. gate_oai22 solves two of its orders to the end, the second at 7 sites and the last at 6, and uses the most, 85 million units or 17% of the limit. An order that is no narrower than the best so far, or that cannot be routed at all, is settled as unsat in well under a million units. The 27 later orders of gate_andor add 1.1 million units to its first, against the 16.7 million that it used in the run of 008705c, where solve.py still took the first sat order. The 32 unsat orders of gate_maj3 cost 6.7 million together.
+| Cell | Devices | Constraints | Order taken | Orders at its width | Work | Time | Width |
+|---|---|---|---|---|---|---|---|
+| gate_nand2 | 4 | 223 | order_0 of 2 | 2 | 0.018 | 0.42 s | 4 sites |
+| gate_nor2 | 4 | 223 | order_0 of 2 | 2 | 0.020 | 0.22 s | 4 sites |
+| gate_aoi21 | 6 | 405 | order_1 of 2 | 2 | 0.053 | 0.75 s | 5 sites |
+| gate_nand3 | 6 | 342 | order_1 of 2 | 2 | 0.058 | 0.80 s | 5 sites |
+| gate_nor3 | 6 | 342 | order_0 of 2 | 2 | 0.015 | 0.53 s | 5 sites |
+| gate_oai21 | 6 | 405 | order_1 of 2 | 2 | 0.015 | 0.55 s | 5 sites |
+| gate_andor | 8 | 697 | order_18 of 28 | 20 | 1.582 | 13.32 s | 7 sites |
+| gate_oai22 | 8 | 629 | order_3 of 4 | 1 | 0.093 | 1.47 s | 6 sites |
+| urf_nand4_1 | 8 | 470 | order_0 of 2 | 2 | 0.105 | 0.73 s | 6 sites |
+| gate_ab_ad_cd | 10 | 759 | order_0 of 3 | 1 | 0.529 | 2.69 s | 9 sites |
+| gate_carry_n | 10 | 820 | none of 3 |  | 0.002 | 0.66 s | unsat |
+| gate_a_bc_bd | 12 | 1162 | order_29 of 32 | 6 | 1.443 | 14.20 s | 9 sites |
+| gate_ab_cb_d | 12 | 1153 | order_13 of 16 | 2 | 0.047 | 5.98 s | 9 sites |
+| gate_maj3_pos | 12 | 884 | none of 4 |  | 0.001 | 0.64 s | unsat |
+| gate_maj3 | 14 | 1420 | none of 32 |  | 0.046 | 10.87 s | unsat |
+
+Work is in units of CP-SAT's deterministic time. The work of every solve was the same in this run as in our runs of the same code outside CI, and the seconds are those of the CI run, with up to eight gates solving at once. Both new gates, which are one function under two namings of the inputs, are 9 sites wide. No gate is wider than with the z3 runner, and where several orders have the least width, the one taken now has the least wire. gate_a_bc_bd takes order_29 with 2133 grid units of wire, where the z3 runner's search would have kept order_8 with 2882.
+
+gate_andor and gate_a_bc_bd use the most work, 1.6 and 1.4 units, with 20 and 6 orders at their least width. The unsat gates are settled in under 0.05 units each.
+
+### How long the limit can take
+
+We timed every CP-SAT run of the case list's gates and of urf_nand4_1 one after another, on the 8-core machine while three other single-thread jobs ran (224 runs on 136 models). Of the runs that did at least 0.05 units of work, the slowest did 0.124 units a second (gate_oai22, order_3, 0.065 units in 0.53 s), and the runs with the most work did 0.27 to 0.45. A run with less work than that still takes up to 0.2 s, which is CP-SAT's start-up. Reading a model into CP-SAT is not counted as work and takes up to 0.4 s (one of gate_maj3's models), 26 s for all 136 models together.
+
+At the slowest rate, the limit of 20 units is about 160 s of search. So a slice or gate of up to 32 orders stops within about 3 minutes: 160 s of search, 13 s of reading and some 0.2 s for each of its runs. Every gate of the case list uses less than a tenth of the limit. The rate was measured on these models only, and the slices to come (latch, leaf, word-line driver) must be timed again when they are added to the table.
+
+## Why the order search moved from z3 to CP-SAT
+
+Until commit f06d536, solve.py ran z3 on each order in turn and minimized the objectives one after another, asking a plain solver for a smaller value until it answered unsat. `Y=A|B&C|B&D;` (gate_a_bc_bd) then ran for more than half an hour, while the same function with its inputs renamed, `Y=A&B|C&B|D;` (gate_ab_cb_d), took 26 s. We ran z3 5.5.0.0 alone on the committed models of gate_a_bc_bd, with the objectives in the same order as solve.py and seed 1:
+
+| Order | Gates | Width | Wire length | Contacts |
+|---|---|---|---|---|
+| order_8 | `B C \| D B A Y_n` | 9 sites in 5 checks, 1.8 s | 2882 after 799 checks, 16 s | 12, the last proof 189 s at 0.11 million units a second |
+| order_12 | `B C D B \| A Y_n` | 10 sites in 4 checks, 0.6 s | 3225 after 484 checks, 17 s | undecided after 20 minutes |
+| order_13 | `B D C B \| A Y_n` | 10 sites in 4 checks, 0.7 s | 3021 after 1171 checks, 33 s | 11, the last proof 92 s at 0.53 million units a second |
+| order_14 | `B D C \| B A Y_n` | 10 sites in 4 checks, 1.5 s | 2890 after 993 checks, 24 s | undecided after 20 minutes, one step alone 342 s at 0.016 million units a second |
+| order_25 | `C B B D \| A Y_n` | 9 sites in 5 checks, 0.2 s | 2227 after 934 checks, 16 s | 8 in 4.5 s |
+| order_29 | `D B B C \| A Y_n` | 9 sites in 5 checks, 1.2 s | 2133 after 1196 checks, 21 s | 5 in 3.0 s |
+
+So the width was never the hard part. It took at most 3 million units and 2 s in every order. The cost lay in the later objectives. The wire length came down one step per check, in 500 to 1,200 checks, and the contacts ended with a proof that no better count exists at that wire length. That proof is a large unsat search over the disjunctive spacing rules, and there z3's arithmetic slowed to between 0.016 and 0.5 million units a second, against 2 to 5 million elsewhere. The Makefile's limit of 500 million units would have been hours at those rates, so it bounded nothing in practice. Which orders reached the later objectives hung on their place in the list, and so on the names of the inputs, because the old search took the first sat order at full depth. For gate_ab_cb_d that order was easy, and for gate_a_bc_bd it was order_8. solve.py of f06d536 on the whole folder of gate_a_bc_bd was stopped after 25 minutes without an answer, and on gate_ab_cb_d it answered in 26 s with 65 million units.
+
+The encoding is not what is weak. CP-SAT, which adds a linear relaxation to clause learning, proves the same three optima on the same models in under 1 work unit each. Where both solvers finished, they gave the same values (orders 8, 13, 25 and 29 in the table), and every gate of the case list has the width that z3 gave it. The runner still gets every model, answers only what the model writer's SMT-LIB2 holds, and `urfgen draw` checks every answer against the model as written.
