@@ -55,7 +55,7 @@ views: $(GDS) $(LEF)
 
 # Model, answer and drawing of one slice: $(1) holds the sources, $(2) is the build folder.
 # The model folder holds one model for each gate order with the fewest runs, listed in orders.txt;
-# solve.py keeps the narrowest answer, and the answer names its model.
+# solve.py keeps the narrowest answer (then the least wire), and the answer names its model.
 define SLICE_RULES
 $(2)/model/%/orders.txt: $(1)/%.toml $(TEMPLATE) $(URFGEN)
 	$(URFGEN) model $$< --template $(TEMPLATE) --out $(2)/model/$$*

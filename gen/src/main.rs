@@ -119,7 +119,7 @@ fn run() -> Result<(), String> {
             }
             let mut list = format!(
                 "# Gate orders of {name} with the fewest diffusion runs, one model each, written by urfgen model.\n\
-                 # solve.py keeps the narrowest answer, the earlier of equals.{}\n",
+                 # solve.py keeps the narrowest answer, then the one with the least wire and contacts, the earlier of equals.{}\n",
                 if slice.more { format!(" The search had more; only the first {} are listed.", front::MAX_ORDERS) } else { String::new() }
             );
             let mut first = None;
