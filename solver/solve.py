@@ -2,6 +2,7 @@
 """Solve placement models with OR-Tools CP-SAT and write the answer file that the checker reads."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -378,15 +379,20 @@ def work_text(used):
     return f"{used:.6f}"
 
 
+def head(status, limit, used):
+    """The first lines of an answer: its status, why it stopped where it hit the limit, and the work."""
+    lines = [f"status {status}"]
+    if status == "limit":
+        lines.append(f"reason CP-SAT reached the work limit of {work_text(limit)}")
+    return lines + [f"work_used {work_text(used)}"]
+
+
 def solve_model(path, limit, seed):
     """Solve one model file. Returns the answer lines, the status, the work used and the seconds."""
     start = time.monotonic()
     model = Model(path)
     status, reached, used = model.solve(limit, seed)
-    lines = [f"status {status}"]
-    if status == "limit":
-        lines.append(f"reason CP-SAT reached the work limit of {work_text(limit)}")
-    lines.append(f"work_used {work_text(used)}")
+    lines = head(status, limit, used)
     if status == "sat":
         lines += [f"objective {index} {value}" for index, value in enumerate(reached)]
         lines += model.answer()
@@ -437,11 +443,7 @@ def solve_orders(folder, limit, seed):
     models, widths = {}, {}
 
     def stop(status, name):
-        lines = [f"status {status}"]
-        if status == "limit":
-            lines.append(f"reason CP-SAT reached the work limit of {work_text(limit)}")
-        lines.append(f"work_used {work_text(used)}")
-        return lines, f"{status} at {name} of {len(files)} models", used, time.monotonic() - start
+        return head(status, limit, used), f"{status} at {name} of {len(files)} models", used, time.monotonic() - start
 
     # least width of each order
     for name in files:
@@ -460,8 +462,7 @@ def solve_orders(folder, limit, seed):
             break
 
     if not widths:
-        lines = ["status unsat", f"work_used {work_text(used)}"]
-        return lines, f"unsat in all {len(files)} models", used, time.monotonic() - start
+        return head("unsat", limit, used), f"unsat in all {len(files)} models", used, time.monotonic() - start
 
     # later objectives of the narrowest orders
     least = None if None in widths.values() else min(widths.values())
@@ -477,7 +478,8 @@ def solve_orders(folder, limit, seed):
             chosen, best = name, reached
 
     values = ([] if least is None else [least]) + best
-    lines = ["status sat", f"model {chosen}", f"work_used {work_text(used)}"]
+    lines = head("sat", limit, used)
+    lines.insert(1, f"model {chosen}")
     lines += [f"objective {index} {value}" for index, value in enumerate(values)]
     lines += models[chosen].answer()
     narrowest = sum(1 for width in widths.values() if width == least)
@@ -494,8 +496,9 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="random seed for CP-SAT")
     args = parser.parse_args(argv)
 
-    if not args.limit > 0:
-        print(f"solve: --limit must be positive, got {args.limit}", file=sys.stderr)
+    # CP-SAT takes an infinite limit as none at all, so we refuse it.
+    if not (math.isfinite(args.limit) and args.limit > 0):
+        print(f"solve: --limit must be positive and finite, got {args.limit}", file=sys.stderr)
         return 2
 
     # A stale answer must never be read as the result of this run.

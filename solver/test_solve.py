@@ -140,8 +140,8 @@ def test_unreadable_model_fails(tmp_path):
     assert not answer.exists()
 
 
-def test_limit_must_be_positive(tmp_path):
-    for limit in ("0", "-1", "nan"):
+def test_limit_must_be_positive_and_finite(tmp_path):
+    for limit in ("0", "-1", "nan", "inf"):
         result, answer = run(tmp_path, LEX_MODEL, "--limit", limit)
         assert result.returncode != 0, limit
         assert not answer.exists()
