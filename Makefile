@@ -21,8 +21,19 @@ LIMIT      ?= 20
 JOBS       ?= $(shell nproc)
 SEED       ?= 1
 
+CORNERS    := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+KIT_CELLS  := sg13g2_nand4_1 sg13g2_inv_1
+# The specify delays are the typical tables' entry at the second slew and the second load
+SPECIFY_LIB   := build/lib/urf_typ_1p20V_25C.lib
+SPECIFY_ENTRY := 2,2
+CHAR_SOURCES  := char/characterise.py char/cell.py char/measure.py char/ngspice.py char/liberty.py
+
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+LIBS  := $(CORNERS:%=build/lib/urf_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 GATE_SOURCES := $(GATES:%=build/gates/cells/%.toml)
 GATE_VIEWS   := $(GATES:%=build/gates/gds/%.gds) $(GATES:%=build/gates/lef/%.lef)
 
@@ -35,7 +46,7 @@ ifeq ($(origin RUSTUP_HOME)$(wildcard $(HOME)/.rustup),undefined)
   endif
 endif
 
-.PHONY: all views gate-views gates gate-widths venv copy unit footprint lef-read signoff test clean
+.PHONY: all views gate-views gates gate-widths venv copy datasheet unit models footprint lef-read signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -50,7 +61,7 @@ $(VENV): requirements.txt
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-views: $(GDS) $(LEF)
+views: $(GDS) $(LEF) $(LIBS) $(VERILOG)
 	@cat $(CELLS:%=build/model/%.solve)
 
 # Model, answer and drawing of one slice: $(1) holds the sources, $(2) is the build folder.
@@ -74,6 +85,23 @@ $(URFGEN): $(wildcard gen/src/*.rs) gen/Cargo.toml Cargo.toml Cargo.lock
 
 $(eval $(call SLICE_RULES,cells,build))
 $(eval $(call SLICE_RULES,build/gates/cells,build/gates))
+
+# Netlists with wire resistance and capacitance, as signoff simulates them; kit cells for the benches
+$(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+$(KIT_EXTRACTED): build/extracted/%.spice: $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+# Liberty at every corner of the specification, one ngspice thread a worker
+$(LIBS) &: $(EXTRACTED) $(CELLS:%=cells/%.toml) $(LEF) $(CHAR_SOURCES) $(LIMITS) | $(VENV)
+	$(PYTHON) char/characterise.py --cells $(CELLS) --corners $(CORNERS) --limits $(LIMITS) \
+	  --sources cells --netlists build/extracted --lef build/lef --out build/lib --work build/char --jobs $(JOBS)
+
+# Verilog models: the hand-written model with specify delays from the typical Liberty
+build/verilog/%.v: verilog/%.v $(SPECIFY_LIB) char/specify.py char/libread.py | $(VENV)
+	@mkdir -p build/verilog
+	$(PYTHON) char/specify.py --cell $* --liberty $(SPECIFY_LIB) --source $< --entry $(SPECIFY_ENTRY) --out $@
 
 # Gate sources from the case list
 $(GATE_SOURCES) &: $(CASES) $(URFGEN)
@@ -105,17 +133,45 @@ gate-widths: $(VENV)
 	@diff -u doc/gate_widths.md build/gates/widths.md || \
 	  { echo "make: doc/gate_widths.md is not what the gates give; make copy updates it"; exit 1; }
 
+# Datasheets: our Liberty beside the kit cell simulated through the same decks, and the bench figures
+DATASHEET_CELLS := urf_nand4_1
+KIT_urf_nand4_1 := sg13g2_nand4_1
+BENCH_urf_nand4_1 := cmp_nand4
+ABOUT_urf_nand4_1 := word decoder of the register file, a four-input NAND whose input A, next to the output, \
+  takes the write enable
+
+datasheet: $(DATASHEET_CELLS:%=build/datasheets/%.md)
+
+build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef $(KIT_EXTRACTED) char/datasheet.py $(CHAR_SOURCES) \
+                       char/libread.py | $(VENV)
+	@mkdir -p build/datasheets
+	signoff sim $(CONFIG) $(BENCH_$*) > build/datasheets/$(BENCH_$*).txt 2>&1 || \
+	  { cat build/datasheets/$(BENCH_$*).txt; exit 1; }
+	$(PYTHON) char/datasheet.py --cell $* --kit $(KIT_$*) --about "$(ABOUT_$*)" --corners $(CORNERS) \
+	  --limits $(LIMITS) --lef build/lef/$*.lef --gds build/gds/$*.gds --kit-liberty $(KIT_LIB) \
+	  --kit-netlist build/extracted/$(KIT_$*).spice --bench-values build/signoff/urf_cells.sim.$(BENCH_$*)/spec/values.csv \
+	  --bench-command "signoff sim $(CONFIG) $(BENCH_$*)" --entry $(SPECIFY_ENTRY) --jobs $(JOBS) \
+	  --work build/datasheets/work --out $@
+
 # Committed copies of the small views and of the gates' width table
-copy: $(LEF)
-	mkdir -p lef
+copy: $(LEF) $(LIBS) $(VERILOG)
+	mkdir -p lef lib verilog
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 	if [ -f build/gates/widths.md ]; then cp build/gates/widths.md doc/gate_widths.md; fi
+	if [ -d build/datasheets ]; then mkdir -p doc/datasheets && cp build/datasheets/*.md build/datasheets/*.png doc/datasheets/; fi
 
 # Each test target prints the seconds it took, for doc/budget.md
 unit: $(VENV)
 	@SECONDS=0; set -x; cargo test --release --locked && (cd solver && ../$(PYTHON) -m pytest -q) \
 	  && (cd checks && ../$(PYTHON) -m pytest -q); status=$$?; { set +x; } 2>/dev/null; \
 	echo "make: unit took $$SECONDS s"; exit $$status
+
+# The characteriser's and the benches' own tests, which simulate the extracted netlists
+models: views $(KIT_EXTRACTED) $(VENV)
+	@SECONDS=0; set -x; (cd char && ../$(PYTHON) -m pytest -q) && (cd benches && ../$(PYTHON) -m pytest -q); \
+	status=$$?; { set +x; } 2>/dev/null; echo "make: models took $$SECONDS s"; exit $$status
 
 # Stands in for signoff's area rows, which measure the bounding box of every layer (see signoff/pending)
 footprint: views $(VENV)
@@ -140,7 +196,7 @@ signoff: views
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi; \
 	echo "make: signoff took $$SECONDS s"
 
-test: unit footprint lef-read signoff gates
+test: unit models footprint lef-read signoff gates
 
 clean:
 	rm -rf build

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Liberty of our slices at the specification's corners, from their extracted netlists."""
+
+import argparse
+import os
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cell import CellError, load_cell
+from liberty import library_text
+from measure import ArcRow, Corner, Leakage
+from ngspice import Pool, RunError
+
+# Table grid of the kit's single-drive cells: input slew in ns, output load in pF
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# Pin capacitance is taken from the arc runs at this grid point
+CAPACITANCE_POINT = (1, 1)
+
+WHEN_SHARE = 0.05
+
+EDGES = ("rise", "fall")
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass
+class StateFigures:
+    """The tables of one arc at one side state."""
+    side: tuple
+    sense: str
+    tables: dict
+    charge: tuple = (0.0, 0.0)
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    tables: dict
+    when: str = ""
+    sdf_cond: str = ""
+
+
+@dataclass
+class CellResult:
+    cell: object
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    mean_leakage: float = 0.0
+
+
+def read_corners(limits_path, names):
+    try:
+        with open(limits_path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"{limits_path}: {error}") from error
+    corners = {}
+    for entry in limits.get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], str(entry["process"]), float(entry["vdd"]),
+                                            float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharError(f"{limits_path}: corner {entry.get('name', '?')} lacks {error}") from error
+    missing = [name for name in names if name not in corners]
+    if missing:
+        raise CharError(f"{limits_path}: no corner {', '.join(missing)}")
+    return [corners[name] for name in names]
+
+
+def side_states(cell, pin, output):
+    """Every state of the other inputs in which the output follows the pin, with its sense."""
+    others = [other for other in cell.inputs if other != pin]
+    found = []
+    for state in cell.states():
+        if state[pin] != 0:
+            continue
+        low = cell.evaluate(output, state)
+        high = cell.evaluate(output, {**state, pin: 1})
+        if low != high:
+            side = tuple((other, state[other]) for other in others)
+            found.append((side, "positive_unate" if high > low else "negative_unate"))
+    return found
+
+
+def condition(side):
+    return "&".join(pin if value else f"!{pin}" for pin, value in side)
+
+
+def sdf_condition(side):
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in side)
+
+
+def slowest(states):
+    """Per grid point and output edge, the figures of the side state with the largest delay."""
+    if not states:
+        raise CharError("an arc with no side state")
+    rows, columns = len(states[0].tables["cell_rise"]), len(states[0].tables["cell_rise"][0])
+    tables = {name: [[None] * columns for _ in range(rows)] for name in states[0].tables}
+    for edge in EDGES:
+        for i in range(rows):
+            for j in range(columns):
+                worst = max(states, key=lambda state: state.tables[f"cell_{edge}"][i][j])
+                for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                    tables[name][i][j] = worst.tables[name][i][j]
+    return tables
+
+
+def moved(state, default, share=WHEN_SHARE):
+    """True where the state's delay differs from the default arc's by more than the share."""
+    for edge in EDGES:
+        for state_row, default_row in zip(state.tables[f"cell_{edge}"], default[f"cell_{edge}"]):
+            for value, reference in zip(state_row, default_row):
+                if abs(value - reference) > share * reference:
+                    return True
+    return False
+
+
+def arcs_of(pin, output, states):
+    senses = {state.sense for state in states}
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    default = slowest(states)
+    arcs = [Arc(pin, output, sense, default)]
+    # Where one state moves the delay, every state gets its own arc, so that a known state finds its own
+    if len(states) > 1 and any(moved(state, default) for state in states):
+        for state in states:
+            arcs.append(Arc(pin, output, state.sense, state.tables, condition(state.side),
+                            sdf_condition(state.side)))
+    return arcs
+
+
+def state_tables(rows, vdd, loads):
+    """Tables of one side state from its rows of runs (one row a slew), in ns and pJ."""
+    tables = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                    "rise_power", "fall_power")}
+    for job, values in rows:
+        line = {name: [] for name in tables}
+        for index, load in enumerate(loads):
+            for edge_name in ("first", "second"):
+                input_rises = edge_name == "first"
+                output_rises = input_rises == job.output_rises_with_input
+                edge = "rise" if output_rises else "fall"
+                key = f"{edge_name}_{index}"
+                if values[f"settled_{key}"] > 0.01:
+                    raise CharError(f"{job.what()}, load {load} pF: output not settled at the end of the "
+                                    f"{edge_name} edge")
+                delay, slew = values[f"delay_{key}"], values[f"slew_{key}"]
+                if delay <= 0 or slew <= 0:
+                    raise CharError(f"{job.what()}, load {load} pF: delay {delay} or slew {slew} not positive")
+                energy = values[f"energy_{key}"] * 1e12
+                if output_rises:
+                    energy -= load * vdd * vdd
+                line[f"cell_{edge}"].append(delay * 1e9)
+                line[f"{edge}_transition"].append(slew * 1e9)
+                line[f"{edge}_power"].append(energy)
+        for name in tables:
+            tables[name].append(line[name])
+    return tables
+
+
+def characterise(cells, corner, pool, slews=SLEWS, loads=LOADS, capacitance_point=CAPACITANCE_POINT):
+    jobs, plan = [], []
+    for cell, netlist in cells:
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                states = side_states(cell, pin, output)
+                for side, sense in states:
+                    rows = []
+                    for slew in slews:
+                        rows.append(len(jobs))
+                        jobs.append(ArcRow(cell.name, str(netlist), tuple(cell.ports), corner, pin, output, side,
+                                           sense == "positive_unate", slew, tuple(loads)))
+                    plan.append((cell.name, output, pin, side, sense, rows))
+        plan.append((cell.name, None, None, None, None, [len(jobs)]))
+        jobs.append(Leakage(cell.name, str(netlist), tuple(cell.ports), corner, tuple(cell.inputs)))
+
+    values = pool.map(jobs)
+
+    results = []
+    for cell, _ in cells:
+        result = CellResult(cell)
+        figures = {}
+        for name, output, pin, side, sense, rows in plan:
+            if name != cell.name:
+                continue
+            if output is None:
+                job = jobs[rows[0]]
+                leakage = [values[rows[0]][f"leakage_{index}"] * 1e12 for index in range(len(job.states()))]
+                for state, value in zip(job.states(), leakage):
+                    if value <= 0:
+                        raise CharError(f"{job.what()}: leakage {value} pW in state {state}")
+                    result.leakage.append((condition(tuple(zip(cell.inputs, state))), value))
+                result.mean_leakage = sum(leakage) / len(leakage)
+                continue
+            measured = [(jobs[index], values[index]) for index in rows]
+            tables = state_tables(measured, corner.vdd, loads)
+            i, j = capacitance_point
+            point = measured[i][1]
+            charge = (point[f"charge_first_{j}"] / corner.vdd * 1e12, -point[f"charge_second_{j}"] / corner.vdd * 1e12)
+            figures.setdefault((output, pin), []).append(StateFigures(side, sense, tables, charge))
+        for (output, pin), states in figures.items():
+            result.arcs += arcs_of(pin, output, states)
+            rise = max(state.charge[0] for state in states)
+            fall = max(state.charge[1] for state in states)
+            if rise <= 0 or fall <= 0:
+                raise CharError(f"{cell.name} at {corner.name}: pin {pin} capacitance {rise}, {fall} pF not positive")
+            previous = result.capacitance.get(pin, (0.0, 0.0))
+            result.capacitance[pin] = (max(previous[0], rise), max(previous[1], fall))
+        missing = [pin for pin in cell.inputs if pin not in result.capacitance]
+        if missing:
+            raise CharError(f"{cell.name} at {corner.name}: no arc from {', '.join(missing)}")
+        results.append(result)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--limits", required=True, help="the specification's limits, which hold the corners")
+    parser.add_argument("--sources", default="cells")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        corners = read_corners(args.limits, args.corners)
+        cells = []
+        for name in args.cells:
+            netlist = Path(args.netlists) / f"{name}.spice"
+            cell = load_cell(Path(args.sources) / f"{name}.toml", netlist, Path(args.lef) / f"{name}.lef")
+            cells.append((cell, netlist.resolve()))
+        pool = Pool(args.jobs, args.work)
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            pool.label = f"char {corner.name}"
+            results = characterise(cells, corner, pool)
+            name = f"urf_{corner.name}"
+            text = library_text(name, corner, results, SLEWS, LOADS, SLEWS[-1])
+            (Path(args.out) / f"{name}.lib").write_text(text)
+            print(f"char: wrote {args.out}/{name}.lib", flush=True)
+    except (CellError, CharError, RunError) as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    print(f"char: {len(args.cells)} cells at {len(corners)} corners took {time.monotonic() - started:.0f} s "
+          f"on {args.jobs} workers", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,190 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cell import Cell, CellError, load_cell, netlist_ports, parse_expression, read_source
+from characterise import (CharError, StateFigures, arcs_of, characterise, read_corners, side_states,
+                          slowest)
+from measure import ArcRow, Corner
+from ngspice import Pool, RunError, header, parse_measures, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "extracted" / "urf_nand4_1.spice"
+LIMITS = ROOT / "signoff" / "urf_cells.limits.toml"
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+
+
+def figures(side, rise, fall, sense="negative_unate"):
+    """Two by two tables whose slews and energies tell which state they came from."""
+    tables = {"cell_rise": rise, "cell_fall": fall}
+    marker = side[0][1]
+    for edge in ("rise", "fall"):
+        tables[f"{edge}_transition"] = [[10 + marker, 20 + marker], [30 + marker, 40 + marker]]
+        tables[f"{edge}_power"] = [[100 + marker, 200 + marker], [300 + marker, 400 + marker]]
+    return StateFigures(side, sense, tables)
+
+
+def nand4():
+    cell = read_source(ROOT / "cells" / "urf_nand4_1.toml")
+    cell.ports = ["A", "B", "C", "D", "Y", "VDD", "VSS"]
+    return cell
+
+
+# Side states and the slowest pick
+
+def test_nand4_has_one_side_state_per_arc():
+    cell = nand4()
+    for pin in "ABCD":
+        states = side_states(cell, pin, "Y")
+        assert len(states) == 1
+        side, sense = states[0]
+        assert sense == "negative_unate"
+        assert all(value == 1 for _, value in side)
+
+
+def test_mux_select_is_binate_and_data_is_unate():
+    output, tree = parse_expression("Y=A&~S|B&S;")
+    cell = Cell("mux", tree.pins(), {output: tree})
+    senses = sorted(sense for _, sense in side_states(cell, "S", "Y"))
+    assert senses == ["negative_unate", "positive_unate"]
+    assert [sense for _, sense in side_states(cell, "A", "Y")] == ["positive_unate", "positive_unate"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_is_taken_per_point_in_either_order(order):
+    first = figures((("B", 0),), rise=[[5.0, 1.0], [1.0, 1.0]], fall=[[1.0, 1.0], [1.0, 2.0]])
+    second = figures((("B", 1),), rise=[[4.0, 2.0], [1.0, 1.0]], fall=[[1.0, 1.0], [1.0, 3.0]])
+    states = [first, second]
+    tables = slowest([states[index] for index in order])
+    assert tables["cell_rise"][0] == [5.0, 2.0]
+    assert tables["rise_transition"][0] == [10, 21]
+    assert tables["rise_power"][0] == [100, 201]
+    assert tables["cell_fall"][1] == [1.0, 3.0]
+    assert tables["fall_transition"][1][1] == 41
+    assert tables["fall_power"][1][1] == 401
+
+
+@pytest.mark.parametrize("share, arcs", [(0.049, 1), (0.051, 3)])
+def test_when_arcs_past_five_percent(share, arcs):
+    slow = figures((("B", 0),), rise=[[1.0, 1.0], [1.0, 1.0]], fall=[[1.0, 1.0], [1.0, 1.0]])
+    fast = figures((("B", 1),), rise=[[1.0, 1.0], [1.0, 1.0 - share]], fall=[[1.0, 1.0], [1.0, 1.0]])
+    found = arcs_of("A", "Y", [slow, fast])
+    assert len(found) == arcs
+    assert found[0].when == ""
+    if arcs == 3:
+        assert [arc.when for arc in found[1:]] == ["!B", "B"]
+        assert found[2].tables["cell_rise"][1][1] == pytest.approx(1.0 - share)
+
+
+def test_no_state_fails():
+    with pytest.raises(CharError):
+        slowest([])
+
+
+# Inputs that must stop the characterisation
+
+def test_corner_missing_from_limits_fails():
+    with pytest.raises(CharError, match="nokit_corner"):
+        read_corners(LIMITS, ["nokit_corner"])
+
+
+def test_expression_garbled_fails():
+    with pytest.raises(CellError):
+        parse_expression("Y=~(A&B;")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no subcircuit here\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(CellError):
+        netlist_ports(garbled, "urf_nand4_1")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt urf_nand4_1 A B C Y VDD VSS\n.ends\n")
+    with pytest.raises(CellError, match="ports"):
+        load_cell(ROOT / "cells" / "urf_nand4_1.toml", other, ROOT / "lef" / "urf_nand4_1.lef")
+
+
+def test_measure_missing_from_output_fails():
+    with pytest.raises(RunError, match="delay_first_0"):
+        parse_measures("slew_first_0 = 1e-11\n", ["delay_first_0", "slew_first_0"], "test")
+
+
+def test_failed_measure_fails():
+    text = "delay_first_0 = 1e-11\n meas tran slew_first_0 trig v(y) val=0.96 rise=1 failed!\n"
+    with pytest.raises(RunError, match="failed"):
+        parse_measures(text, ["delay_first_0"], "test")
+
+
+def test_failing_ngspice_run_fails(tmp_path):
+    deck = "* broken deck\n" + header("tt", 1.2, 25) + "xdut a y nokit_cell\n.end\n"
+    with pytest.raises(RunError):
+        run_deck(tmp_path, deck, ["delay"], "broken deck")
+
+
+def test_garbled_netlist_fails_in_ngspice(tmp_path):
+    garbled = tmp_path / "urf_nand4_1.spice"
+    garbled.write_text(NETLIST.read_text().replace("sg13_lv_nmos", "sg13_nokit_nmos", 1))
+    job = ArcRow("urf_nand4_1", str(garbled), ("A", "B", "C", "D", "Y", "VDD", "VSS"), TYPICAL, "A", "Y",
+                 (("B", 1), ("C", 1), ("D", 1)), False, 0.0966, (0.0234,))
+    with pytest.raises(RunError, match="urf_nand4_1 at typ_1p20V_25C, arc A to Y"):
+        Pool(1, tmp_path).map([job])
+
+
+# One point against a plain transient written apart from the characteriser
+
+PLAIN = """* plain transient of urf_nand4_1, A rising then falling, 0.0234 pF
+{header}
+.include {netlist}
+xdut a side side side y vdd 0 urf_nand4_1
+vvdd vdd 0 1.2
+vside side 0 1.2
+va a 0 pwl(0 0 1n 0 1.161n 1.2 11n 1.2 11.161n 0)
+cy y 0 23.4f
+.option method=gear reltol=1e-5
+.tran 1p 21n 0 1p
+.meas tran tpfall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+.meas tran tprise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+.meas tran tffall trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
+.meas tran trrise trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+.meas tran qvdd_up integ i(vvdd) from=1n to=11n
+.meas tran qvdd_down integ i(vvdd) from=11n to=20.99n
+.meas tran qin_up integ i(va) from=1n to=11n
+.meas tran qin_down integ i(va) from=11n to=20.99n
+.end
+"""
+
+
+def test_one_point_against_a_plain_transient(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing; make builds it"
+    plain = PLAIN.format(header=header("tt", 1.2, 25), netlist=NETLIST)
+    wanted = ["tpfall", "tprise", "tffall", "trrise", "qvdd_up", "qvdd_down", "qin_up", "qin_down"]
+    measured = run_deck(tmp_path / "plain", plain, wanted, "plain transient")
+
+    cell = load_cell(ROOT / "cells" / "urf_nand4_1.toml", NETLIST, ROOT / "lef" / "urf_nand4_1.lef")
+    results = characterise([(cell, NETLIST)], TYPICAL, Pool(1, tmp_path / "char"), slews=(0.0966,),
+                           loads=(0.0234,), capacitance_point=(0, 0))
+    arc = [arc for arc in results[0].arcs if arc.pin == "A"][0]
+
+    # 0.161 ns from 0% to 100% is 0.0966 ns from 20% to 80%
+    assert arc.tables["cell_fall"][0][0] == pytest.approx(measured["tpfall"] * 1e9, rel=0.01)
+    assert arc.tables["cell_rise"][0][0] == pytest.approx(measured["tprise"] * 1e9, rel=0.01)
+    assert arc.tables["fall_transition"][0][0] == pytest.approx(measured["tffall"] * 1e9, rel=0.01)
+    assert arc.tables["rise_transition"][0][0] == pytest.approx(measured["trrise"] * 1e9, rel=0.01)
+
+    # Energy in pJ: the supply's charge times vdd, less the load's CV2 on the rising output; the side
+    # inputs have their own source, as in the characteriser
+    rise_energy = -measured["qvdd_down"] * 1.2 * 1e12 - 0.0234 * 1.44
+    fall_energy = -measured["qvdd_up"] * 1.2 * 1e12
+    assert arc.tables["rise_power"][0][0] == pytest.approx(rise_energy, rel=0.03)
+    assert arc.tables["fall_power"][0][0] == pytest.approx(fall_energy, rel=0.05, abs=2e-5)
+
+    # Capacitance in pF: charge through the input source over the swing
+    rise, fall = results[0].capacitance["A"]
+    assert rise == pytest.approx(-measured["qin_up"] / 1.2 * 1e12, rel=0.02)
+    assert fall == pytest.approx(measured["qin_down"] / 1.2 * 1e12, rel=0.02)
+

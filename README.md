@@ -1,15 +1,16 @@
 # usable-regfile
 
-usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The first slice, the word decoder urf_nand4_1, is drawn and passes signoff's drc, lvs, pex, lef, original, abutment and logic checks. It is not signed off yet, because its Liberty, the routed block and the specification rows are still open. The other slices, the Liberty views and the macro are listed in signoff/pending until they are built.
+usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The first slice, the word decoder urf_nand4_1, is drawn and characterised. It passes signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt checks and its delay and energy rows against sg13g2_nand4_1. It is not signed off yet, because the routed block and the other slices' specification rows are still open. The other slices and the macro are listed in signoff/pending until they are built.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds and build/lef/NAME.lef for every slice |
-| `make test` | runs the unit tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, and then the gates of the case list (`make gates`) |
+| `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds, build/lef/NAME.lef, the extracted netlists in build/extracted, Liberty at the three corners in build/lib and the Verilog models in build/verilog |
+| `make test` | runs the unit tests, the characteriser's and the benches' tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, and then the gates of the case list (`make gates`) |
 | `make gates` | builds every gate of tests/cases/expressions.txt, signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates |
-| `make copy` | copies the built LEF into lef/ and the gates' width table into doc/gate_widths.md, which are committed |
+| `make datasheet` | writes build/datasheets/NAME.md and a picture of the layout for every slice that has a datasheet |
+| `make copy` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the gates' width table into doc/gate_widths.md and the datasheets into doc/datasheets, which are committed |
 
 `make test` fails unless `signoff run signoff/urf_cells.toml` exits 0 and ends in SIGNOFF PASS or SIGNOFF OPEN, and the gates' partial run ends in SIGNOFF PARTIAL, which it prints only when every failing item is pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that still fails is listed with its reason in signoff/pending, which CI prints.
 
@@ -17,7 +18,8 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 
 - `signoff`, the sign-off command on this machine's PATH. It runs the kit's DRC and LVS, extraction, the LEF, abutment and originality checks, logic and Liberty checks, and the specification rows. We never edit or wrap it.
 - The IHP SG13G2 PDK under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which signoff calls.
-- OpenROAD on PATH, which reads every slice LEF in `make test` (checks/lef_read.py), and Yosys, which maps the gates onto the kit's cells for doc/gate_widths.md.
+- OpenROAD on PATH, which reads every slice LEF in `make test` (checks/lef_read.py), and Yosys, which maps the gates onto the kit's cells for doc/gate_widths.md and reads the generated Verilog in the tests of char/specify.py, with Icarus Verilog.
+- ngspice with the kit's compiled PSP models (libs.tech/ngspice/osdi), which the characteriser loads itself.
 - Rust (cargo) for the generator, and Python 3 with venv. `make` and `make test` make the venv .venv from requirements.txt (z3-solver, ortools, klayout and pytest, pinned) when it is missing or older than requirements.txt, and cargo fetches the crates in Cargo.lock (gds21, lef21, serde, toml). With an empty HOME, the Makefile takes RUSTUP_HOME from beside the cargo home that holds the cargo proxy, where rustup installs it. .ci/run also installs make, git and Python's venv from Debian where they are missing, and sets `RUSTUP_HOME=/root/.rustup`.
 
 ## How a slice is made
@@ -39,6 +41,28 @@ The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference h
 | urf_nand4_1 | word decoder, `Y=~(A&B&C&D);`, A next to the output | 6 sites, 2.88 x 3.78 um | sg13g2_nand4_1 (6 sites) |
 
 The size is the one that `make` gives (solve.py with seed 1). A word's write enable should drive A, the input next to the output.
+
+## Characterisation
+
+char/characterise.py writes lib/urf_CORNER.lib for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, taking the corners' process, supply and temperature from signoff/urf_cells.limits.toml. It reads the pins and the function of each slice from cells/NAME.toml and simulates build/extracted/NAME.spice, the netlist that `signoff extract` writes with wire resistance and capacitance (`parasitics = "rc"`). These are the netlists and the device models that signoff's arcs check simulates again.
+
+The tables are 7 by 7 on the grid of the kit's single-drive cells, input slews from 18.6 ps to 2.51 ns and loads from 1 fF to 300 fF. The thresholds are the kit's (delays at 50%, slews from 20% to 80%), and the input edge is a straight ramp whose 20% to 80% time is the table's slew. Each run holds one arc at one slew over the seven loads. The input rises and then falls, each edge followed by a wait that grows with the load, and the run fails unless the output has settled within 1% of its rail at the end of each wait.
+
+| Table or figure | How it is measured |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | per arc and output edge, at the side state with the largest delay at each grid point |
+| `when` arcs | one for every side state, beside the arc without `when`, wherever one state moves the delay by more than 5% at some grid point |
+| rise_power, fall_power | energy from VDD over the edge, less leakage and, for a rising output, the load's CV2 |
+| pin capacitance | charge through the input source over the swing, at input slew 96.6 ps and load 23.4 fF, rise and fall apart, the largest over the pin's arcs |
+| leakage | power from VDD and from every input held high, for every input state, and their mean |
+
+The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that urf_nand4_1 takes at three corners.
+
+The Verilog model verilog/NAME.v is written by hand up to its specify block. char/specify.py writes that block from the typical Liberty, each path as cell_rise and cell_fall at entry (2,2), input slew 96.6 ps and load 23.4 fF, and the block says so. `make` builds the model into build/verilog, `make copy` puts it back into verilog/, and a [[rebuilt]] pair fails a stale copy, as it does for lib/ and lef/.
+
+Bench cmp_nand4 (benches/cmp_nand4.sp) drives urf_nand4_1 and sg13g2_nand4_1, both extracted, each from its own sg13g2_inv_1 into four sg13g2_inv_1 inputs, over every input and both edges. benches/cmp_nand4.py prints delay_ratio, the worst delay of ours over the kit's worst, and energy_ratio, the mean energy of ours over the kit's, for rows nand4_delay and nand4_energy. char/datasheet.py writes doc/datasheets/NAME.md from the Liberty, the same decks run on the kit cell at the same point and the bench's figures.
+
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself. Another runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there.
 
 ## Gates of the case list
 
@@ -85,9 +109,12 @@ The model writer's tests set one shape of a written model so that its distance t
 | solver/ | the CP-SAT runner, the unsat-core printer (z3) and their tests |
 | tech/ | the slice template |
 | cells/ | slice sources |
-| cdl/, verilog/, lef/ | schematics, behavioural models and committed abstracts |
+| cdl/, verilog/, lef/ | schematics, behavioural models with generated specify blocks, and committed abstracts |
+| char/ | the characteriser, the Liberty reader, the specify generator and the datasheet generator, with their tests |
+| benches/ | ngspice decks for specification rows, their post scripts and tests |
+| lib/ | committed Liberty, one file a corner |
 | checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD) and the gate table, with their tests |
-| tests/cases | the gate case list, its schematics and Verilog models, and the mutants of the unit tests |
+| tests/cases | the gate case list, its schematics and Verilog models, the mutants of the unit tests, and the Liberty and Verilog inputs of the tests in char/ |
 | tests/faults | planted-fault patches for signoff's faults check |
 | signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
-| doc/ | the design review table, the time budget and the gates' width table |
+| doc/ | the datasheets, the design review table, the time budget and the gates' width table |
