@@ -188,3 +188,29 @@ def test_one_point_against_a_plain_transient(tmp_path):
     assert rise == pytest.approx(-measured["qin_up"] / 1.2 * 1e12, rel=0.02)
     assert fall == pytest.approx(measured["qin_down"] / 1.2 * 1e12, rel=0.02)
 
+
+
+# Liberty text read back
+
+def test_liberty_with_a_when_arc_reads_back():
+    from characterise import Arc, CellResult
+    from liberty import library_text
+    from libread import parse
+
+    output, tree = parse_expression("Y=A&~S|B&S;")
+    cell = Cell("case_mux", tree.pins(), {output: tree}, area=12.5)
+    grid = [[0.1, 0.2], [0.3, 0.4]]
+    tables = {name: [[value + offset for value in row] for row in grid]
+              for offset, name in enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                             "rise_power", "fall_power"))}
+    arcs = [Arc("S", "Y", "non_unate", tables),
+            Arc("S", "Y", "positive_unate", tables, "!A&B", "A == 1'b0 && B == 1'b1")]
+    result = CellResult(cell, arcs, {pin: (0.002, 0.003) for pin in cell.inputs}, [("!A&!S&!B", 5.0)], 5.0)
+    text = library_text("case_typ", TYPICAL, [result], (0.01, 0.1), (0.001, 0.01), 0.1)
+    read = parse(text).cell("case_mux")
+    timing = read.pin("Y").timing
+    assert [arc.when for arc in timing] == [None, "!A&B"]
+    assert timing[1].cell_fall.entry(2, 1) == pytest.approx(2.3)
+    assert timing[0].rise_transition.entry(1, 2) == pytest.approx(1.2)
+    assert read.pin("Y").function == "A&!S|B&S"
+    assert read.pin("S").fall_capacitance == pytest.approx(0.003)
