@@ -214,3 +214,37 @@ def test_liberty_with_a_when_arc_reads_back():
     assert timing[0].rise_transition.entry(1, 2) == pytest.approx(1.2)
     assert read.pin("Y").function == "A&!S|B&S"
     assert read.pin("S").fall_capacitance == pytest.approx(0.003)
+
+
+LEAKAGE = """* plain operating point of urf_nand4_1 with every input high
+{header}
+.include {netlist}
+xdut a b c d y vdd 0 urf_nand4_1
+vvdd vdd 0 1.2
+va a 0 1.2
+vb b 0 1.2
+vc c 0 1.2
+vd d 0 1.2
+.control
+op
+let total = -1.2*(i(vvdd) + i(va) + i(vb) + i(vc) + i(vd))
+let supply = -1.2*i(vvdd)
+print total supply
+.endc
+.end
+"""
+
+
+def test_leakage_counts_the_inputs_as_a_plain_operating_point_does(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing; make builds it"
+    plain = run_deck(tmp_path / "plain", LEAKAGE.format(header=header("tt", 1.2, 25), netlist=NETLIST),
+                     ["total", "supply"], "plain operating point")
+    cell = load_cell(ROOT / "cells" / "urf_nand4_1.toml", NETLIST, ROOT / "lef" / "urf_nand4_1.lef")
+    results = characterise([(cell, NETLIST)], TYPICAL, Pool(1, tmp_path / "char"), slews=(0.0966,),
+                           loads=(0.0234,), capacitance_point=(0, 0))
+    leakage = dict(results[0].leakage)
+    assert len(leakage) == 16
+    # In pW; with every input high the gates' leakage adds a third to what the supply alone gives
+    assert leakage["A&B&C&D"] == pytest.approx(plain["total"] * 1e12, rel=0.01)
+    assert plain["total"] > 1.3 * plain["supply"]
+    assert results[0].mean_leakage == pytest.approx(sum(leakage.values()) / 16)
