@@ -62,7 +62,7 @@ The Verilog model verilog/NAME.v is written by hand up to its specify block. cha
 
 Bench cmp_nand4 (benches/cmp_nand4.sp) drives urf_nand4_1 and sg13g2_nand4_1, both extracted, each from its own sg13g2_inv_1 into four sg13g2_inv_1 inputs, over every input and both edges. benches/cmp_nand4.py prints delay_ratio, the worst delay of ours over the kit's worst, and energy_ratio, the mean energy of ours over the kit's, for rows nand4_delay and nand4_energy. char/datasheet.py writes doc/datasheets/NAME.md from the Liberty, the same decks run on the kit cell at the same point and the bench's figures.
 
-`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself. Another runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there.
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there.
 
 ## Gates of the case list
 
@@ -95,9 +95,11 @@ signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of t
 
 ## Mutants of the unit tests
 
-tests/cases/mutants holds 28 small changes to the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py. Each patch begins by saying that it is a deliberate test bug and what it changes. The unit tests of `make test` must fail on every one of them but expr_1036, which is equivalent: every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. In a replay on a clean clone of commit ca1dbd3 (`make unit` once for each mutant), each of the other 27 made `make unit` fail, and expr_1036 passed every test. The nine mutants of solve.py were then written again on the next change to solve.py, which moved their lines, and replayed on a clean clone of 03b7bc5 with the same results. 26 of the 27 failed the test written for them and no test outside the module that they change. solve_459 failed the end-to-end test of a solve that reaches the work limit in gen/tests/failures.rs. `make unit` runs cargo test before the pytest suites and stops there, so the pytest suites did not run for solve_459 and the Rust mutants. The pytest suite of solver/ alone fails three tests on solve_459, among them the one written for it. A mutant is replayed on a clean checkout like this:
+tests/cases/mutants holds 36 small changes. 28 of them change the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py. Each patch begins by saying that it is a deliberate test bug and what it changes. The unit tests of `make test` must fail on every one of them but expr_1036, which is equivalent: every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. In a replay on a clean clone of commit ca1dbd3 (`make unit` once for each mutant), each of the other 27 made `make unit` fail, and expr_1036 passed every test. The nine mutants of solve.py were then written again on the next change to solve.py, which moved their lines, and replayed on a clean clone of 03b7bc5 with the same results. 26 of the 27 failed the test written for them and no test outside the module that they change. solve_459 failed the end-to-end test of a solve that reaches the work limit in gen/tests/failures.rs. `make unit` runs cargo test before the pytest suites and stops there, so the pytest suites did not run for solve_459 and the Rust mutants. The pytest suite of solver/ alone fails three tests on solve_459, among them the one written for it. A mutant is replayed on a clean checkout like this:
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
+
+The other eight change the characteriser: the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check. In a replay on a clean clone of a3daee2, with the extracted netlists of a `make` beside it, the tests of char/ (`cd char && ../.venv/bin/python -m pytest -q -x`) failed on each of the eight and passed without them.
 
 The model writer's tests set one shape of a written model so that its distance to another, measured on the drawn rectangles, is exactly the kit's rule value and then one grid unit less, and the answer checker must accept the first and refuse the second. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
 

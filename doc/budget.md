@@ -1,32 +1,39 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 2 minutes on 8 cores, so nearly all of the budget is still free for the characteriser, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 3 minutes on 8 cores, so nearly all of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from a clean-clone run of commit 27c117b on 2026-12-20. The run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run` with all 8 cores. It ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of d530b1d, the last one with the z3 runner.
+The stage times below come from two clean-clone runs on 2026-12-20, of commit 631f09a with all 8 cores and of 29ca30a, which adds one test of the Liberty writer, under `taskset -c 0,1`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 27c117b, the last one before the characteriser.
 
 ## Stages
 
-| Stage | 8 cores | before | What runs |
-|---|---|---|---|
-| install | 0 s | 1 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 22 s | 9 s | `make venv`: z3-solver, ortools (with numpy, pandas and protobuf), klayout and pytest from the registry |
-| fetch | 2 s | 2 s | `cargo fetch --locked` |
-| make | 20 s | 26 s | builds urfgen (19 s) and makes urf_nand4_1 |
-| unit | 18 s | 34 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ and checks/ |
-| footprint | 1 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 0 s | 0 s | OpenROAD reads every slice LEF |
-| signoff | 26 s | 33 s | the whole sign-off of urf_cells, with the fault replay |
-| gates | 41 s | 36 s | builds the fourteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| make test | 86 s | 103 s | the five stages above |
-| whole run | 130 s | 141 s | |
+| Stage | 8 cores | 2 cores | before | What runs |
+|---|---|---|---|---|
+| install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
+| venv | 18 s | 25 s | 22 s | `make venv`: z3-solver, ortools (with numpy, pandas and protobuf), klayout and pytest from the registry |
+| fetch | 1 s | 1 s | 2 s | `cargo fetch --locked` |
+| make | 34 s | 131 s | 20 s | builds urfgen and makes urf_nand4_1, its extracted netlist, its Liberty at three corners (13 s and 59 s) and its Verilog model |
+| unit | 16 s | 32 s | 18 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ and checks/ |
+| models | 29 s | 35 s | | the tests of char/ (7 s) and of benches/ (22 s, most of it the bench through `signoff sim` and eight plain transients) |
+| footprint | 0 s | 1 s | 1 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 0 s | 0 s | 0 s | OpenROAD reads every slice LEF |
+| signoff | 32 s | 65 s | 26 s | the whole sign-off of urf_cells, with the fault replay and now liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
+| gates | 40 s | 101 s | 41 s | builds the fourteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| make test | 120 s | 236 s | 86 s | the six stages above |
+| whole run | 173 s | 393 s | 130 s | |
 
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, the longest checks were faults (18 s), drc (7 s), logic (7 s) and abutment (6 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it. In the gates stage, the gates' sign-off spent the longest on abutment (19 s) and logic (15 s), and the longest solve, gate_a_bc_bd's, took 14.2 s. The gates stage has two gates more than before and ends 5 s later. The venv stage grew by 13 s, which is the download and install of ortools. The 2-core run of d530b1d (286 s) has not been repeated.
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, the longest checks were faults (17 s), spec (14 s, cmp_nand4 at three corners), drc (8 s) and abutment (8 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it.
+
+## Characterisation
+
+char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 13 s on 8 workers and 59 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
+
+signoff's own arcs check of the three corners took 6 s in the 8-core run and 30 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 14 s and 38 s.
 
 ## Solver
 
 Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1. It first finds the least width of every order. Only the orders at the least width of all then go on to the wire length and the contacts, and of those the one with the least values is kept, the earlier of equals. One work limit covers all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate.
 
-`make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the CI run named above and sorted by device count. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later objectives.
+`make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the clean-clone run of 27c117b (the "before" column above) and sorted by device count. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later objectives.
 
 | Cell | Devices | Constraints | Order taken | Orders at its width | Work | Time | Width |
 |---|---|---|---|---|---|---|---|
