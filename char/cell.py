@@ -172,7 +172,8 @@ def netlist_ports(path, name):
     return matching[0][2:]
 
 
-def lef_area(path, name):
+def lef_size(path, name):
+    """Width and height of a macro in um, from its SIZE."""
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
@@ -182,7 +183,12 @@ def lef_area(path, name):
     size = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
     if not size:
         raise CellError(f"{path}: no SIZE of MACRO {name}")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+    return float(size.group(1)), float(size.group(2))
+
+
+def lef_area(path, name):
+    width, height = lef_size(path, name)
+    return round(width * height, 6)
 
 
 def load_cell(source, netlist, lef):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from cell import CellError, load_cell
 from liberty import library_text
-from measure import ArcRow, Corner, Leakage
+from measure import SETTLED, ArcRow, Corner, Leakage
 from ngspice import Pool, RunError
 
 # Table grid of the kit's single-drive cells: input slew in ns, output load in pF
@@ -150,7 +150,7 @@ def state_tables(rows, vdd, loads):
                 output_rises = input_rises == job.output_rises_with_input
                 edge = "rise" if output_rises else "fall"
                 key = f"{edge_name}_{index}"
-                if values[f"settled_{key}"] > 0.01:
+                if values[f"settled_{key}"] > SETTLED:
                     raise CharError(f"{job.what()}, load {load} pF: output not settled at the end of the "
                                     f"{edge_name} edge")
                 delay, slew = values[f"delay_{key}"], values[f"slew_{key}"]

@@ -4,12 +4,11 @@
 import argparse
 import csv
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from cell import Cell, CellError, lef_area, netlist_ports, parse_expression, read_source
+from cell import Cell, CellError, lef_area, lef_size, netlist_ports, parse_expression, read_source
 from characterise import CharError, characterise, read_corners
 from libread import LibertyError, read
 from ngspice import Pool, RunError
@@ -133,10 +132,7 @@ def write_sheet(args):
     corners = read_corners(args.limits, args.corners)
     source = read_source(Path(args.sources) / f"{args.cell}.toml")
     output = next(iter(source.outputs))
-    width_height = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(args.lef).read_text(), re.M)
-    if not width_height:
-        raise SheetError(f"{args.lef}: no SIZE")
-    width, height = (float(value) for value in width_height.groups())
+    width, height = lef_size(args.lef, args.cell)
     area = lef_area(args.lef, args.cell)
     entry = tuple(int(value) for value in args.entry.split(","))
 
@@ -144,9 +140,10 @@ def write_sheet(args):
     kit = kit_cell(kit_library, args.kit, args.kit_netlist)
     pool = Pool(args.jobs, args.work, label=f"datasheet {args.kit}")
     rows = {}
+    libraries = {}
     point = None
     for corner in corners:
-        library = read(Path(args.libs) / f"urf_{corner.name}.lib")
+        library = libraries[corner.name] = read(Path(args.libs) / f"urf_{corner.name}.lib")
         arc_table = next(timing.cell_rise for pin in library.cell(args.cell).pins.values() for timing in pin.timing)
         slew, load = arc_table.index_1[entry[0] - 1], arc_table.index_2[entry[1] - 1]
         if point not in (None, (slew, load)):
@@ -167,7 +164,7 @@ def write_sheet(args):
              f"takes {kit.area:.2f} um2.", "",
              f"| Pin | Direction | Function | Capacitance at {corners[0].name} |",
              "|---|---|---|---|"]
-    typical = read(Path(args.libs) / f"urf_{corners[0].name}.lib").cell(args.cell)
+    typical = libraries[corners[0].name].cell(args.cell)
     for name in source.inputs:
         lines.append(f"| {name} | input | | {typical.pin(name).capacitance * 1000:.2f} fF |")
     lines.append(f"| {output} | output | `{source.function(output)}` | |")
