@@ -99,7 +99,7 @@ tests/cases/mutants holds 36 small changes. 28 of them change the model writer, 
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 
-The other eight change the characteriser: the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check. In a replay on a clean clone of a3daee2, with the extracted netlists of a `make` beside it, the tests of char/ (`cd char && ../.venv/bin/python -m pytest -q -x`) failed on each of the eight and passed without them.
+The other eight change the characteriser: the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check. In a replay on a clean clone of bcdd438, with the extracted netlists of a `make` beside it, the tests of char/ (`cd char && ../.venv/bin/python -m pytest -q -x`) failed on each of the eight and passed without them.
 
 The model writer's tests set one shape of a written model so that its distance to another, measured on the drawn rectangles, is exactly the kit's rule value and then one grid unit less, and the answer checker must accept the first and refuse the second. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
 
