@@ -294,14 +294,41 @@ class Model:
             self.values = {name: solver.value(variable) for name, variable in self.variables.items()}
         return status, solver.deterministic_time
 
-    def solve(self, limit, seed, first=0, last=None):
+    def bound(self, first, values, strict):
+        """Require objectives first, first + 1, ... to be lexicographically at most `values`, or
+        below them where `strict`."""
+        terms = self.objectives[first:first + len(values)]
+        if len(terms) != len(values) or not values:
+            raise ModelError(f"a bound of {len(values)} values on objectives from {first}, of {len(self.objectives)}")
+
+        # tail: the objectives from this position on meet the bound, those before it being equal
+        tail = None
+        for position in reversed(range(len(values))):
+            term, value = terms[position], values[position]
+            condition = self.cp.new_bool_var("")
+            if tail is None:
+                self.cp.add(term <= value - (1 if strict else 0)).only_enforce_if(condition)
+            else:
+                less = self.cp.new_bool_var("")
+                self.cp.add(term <= value).only_enforce_if(condition)
+                self.cp.add(term <= value - 1).only_enforce_if(less)
+                self.cp.add_bool_or([less, tail]).only_enforce_if(condition)
+            tail = condition
+        self.cp.add_bool_or([tail])
+        self.cp.add(terms[0] <= values[0] - (1 if strict and len(values) == 1 else 0))
+
+    def solve(self, limit, seed, first=0, last=None, below=None, strict=False):
         """Minimize objectives first to last - 1 (all by default) one after another.
 
+        Where `below` gives values, the objectives from `first` on must first be lexicographically at
+        most those values, or below them where `strict`, so a model that can't meet them ends unsat.
         Returns the status (sat, unsat, limit or unknown), the objective values reached and the work
         used. Each objective is fixed at its least value before the next is minimized, and the
         values of the last answer stay in `values`.
         """
         last = len(self.objectives) if last is None else last
+        if below is not None:
+            self.bound(first, below, strict)
         used, reached = 0.0, []
         indices = range(first, last) if self.objectives else [None][first:]
         for index in indices:
@@ -312,9 +339,11 @@ class Model:
             status, work = self.run(objective, left, seed)
             used += work
             if status == cp_model.INFEASIBLE:
-                # Past the first objective the earlier answer still meets every constraint, so
-                # infeasible there is a solver fault.
-                return ("unsat" if index in (None, 0) else "unknown"), reached, used
+                # Past the first objective of a run the earlier answer still meets every
+                # constraint, so infeasible there is a solver fault. At the first one only the
+                # model or the bound can make it so.
+                settled = index in (None, 0) or (index == first and below is not None)
+                return ("unsat" if settled else "unknown"), reached, used
             if status != cp_model.OPTIMAL:
                 return "limit", reached, used
             if objective is not None:
@@ -379,6 +408,12 @@ def work_text(used):
     return f"{used:.6f}"
 
 
+def phases(used):
+    """The work of a folder, in all and in its two phases."""
+    width, later = used
+    return f"{work_text(width + later)} (width {work_text(width)}, later {work_text(later)})"
+
+
 def head(status, limit, used):
     """The first lines of an answer: its status, why it stopped where it hit the limit, and the work."""
     lines = [f"status {status}"]
@@ -396,7 +431,7 @@ def solve_model(path, limit, seed):
     if status == "sat":
         lines += [f"objective {index} {value}" for index, value in enumerate(reached)]
         lines += model.answer()
-    return lines, status, used, time.monotonic() - start
+    return lines, status, work_text(used), time.monotonic() - start
 
 
 def candidates(folder):
@@ -431,60 +466,70 @@ def read_model(folder, name):
 def solve_orders(folder, limit, seed):
     """Solve the listed models of a folder and keep the best answer.
 
-    Every model first gets its least first objective (the width). Only the models at the least
-    width are then taken through the later objectives, and of those the one with the least values,
-    compared in objective order, is kept; of equal ones, the earlier. A model that reaches the
-    work limit stops the run with status limit, since it might have been the best. The work limit
-    covers all the models together. The answer names the model that it solves.
+    Every model first gets its least first objective (the width), each bounded by the least width
+    found so far, so an order that can't reach it ends in a short proof. Only the models at the
+    least width are then taken through the later objectives, each bounded strictly by the best
+    values found so far, compared in objective order. The last model that beats its bound is kept,
+    so of equal ones the earlier stays. A model that reaches the work limit stops the run with
+    status limit, since it might have been the best. The work limit covers all the models together.
+    The answer names the model that it solves.
     """
     start = time.monotonic()
     files = candidates(folder)
-    used = 0.0
+    used = [0.0, 0.0]
     models, widths = {}, {}
 
     def stop(status, name):
-        return head(status, limit, used), f"{status} at {name} of {len(files)} models", used, time.monotonic() - start
+        return head(status, limit, sum(used)), f"{status} at {name} of {len(files)} models", phases(used), \
+            time.monotonic() - start
 
     # least width of each order
+    least = None
     for name in files:
         model = read_model(folder, name)
         if models and len(model.objectives) != len(next(iter(models.values())).objectives):
             raise ValueError(f"{name} has {len(model.objectives)} objectives, unlike the models before it")
         models[name] = model
-        status, reached, spent = model.solve(limit - used, seed, last=1)
-        used += spent
+        below = None if least is None else [least]
+        status, reached, spent = model.solve(limit - sum(used), seed, last=1, below=below)
+        used[0] += spent
         if status == "unsat":
             continue
         if status != "sat":
             return stop(status, name)
-        widths[name] = reached[0] if reached else None
         if not reached:
+            widths[name] = None
             break
+        widths[name] = least = reached[0]
 
     if not widths:
-        return head("unsat", limit, used), f"unsat in all {len(files)} models", used, time.monotonic() - start
+        return head("unsat", limit, sum(used)), f"unsat in all {len(files)} models", phases(used), \
+            time.monotonic() - start
 
-    # later objectives of the narrowest orders
-    least = None if None in widths.values() else min(widths.values())
+    # later objectives of the narrowest orders, each against the best so far
     chosen, best = None, None
     for name, width in widths.items():
         if width != least:
             continue
-        status, reached, spent = models[name].solve(limit - used, seed, first=1)
-        used += spent
+        status, reached, spent = models[name].solve(limit - sum(used), seed, first=1, below=best or None, strict=True)
+        used[1] += spent
+        if status == "unsat":
+            continue
         if status != "sat":
             return stop(status, name)
-        if best is None or reached < best:
-            chosen, best = name, reached
+        chosen, best = name, reached
+        if not reached:
+            # the width was the only objective, so the earliest stays
+            break
 
     values = ([] if least is None else [least]) + best
-    lines = head("sat", limit, used)
+    lines = head("sat", limit, sum(used))
     lines.insert(1, f"model {chosen}")
     lines += [f"objective {index} {value}" for index, value in enumerate(values)]
     lines += models[chosen].answer()
     narrowest = sum(1 for width in widths.values() if width == least)
     summary = f"sat with {chosen}, the best of {len(files)} models ({narrowest} at its width)"
-    return lines, summary, used, time.monotonic() - start
+    return lines, summary, phases(used), time.monotonic() - start
 
 
 def main(argv=None):
@@ -511,9 +556,9 @@ def main(argv=None):
 
     try:
         if os.path.isdir(args.model):
-            lines, summary, used, seconds = solve_orders(args.model, args.limit, args.seed)
+            lines, summary, work, seconds = solve_orders(args.model, args.limit, args.seed)
         else:
-            lines, summary, used, seconds = solve_model(args.model, args.limit, args.seed)
+            lines, summary, work, seconds = solve_model(args.model, args.limit, args.seed)
     except (OSError, ValueError) as error:
         print(f"solve: {args.model}: {error}", file=sys.stderr)
         return 1
@@ -523,7 +568,7 @@ def main(argv=None):
         handle.write("\n".join(lines) + "\n")
     os.replace(partial, args.answer)
 
-    print(f"solve {args.model}: {summary}, work used {work_text(used)}, {seconds:.2f} s")
+    print(f"solve {args.model}: {summary}, work used {work}, {seconds:.2f} s")
     return 0
 
 

@@ -279,7 +279,7 @@ def placed(width, wire):
 """
 
 
-def random_clauses(variables, objectives=False):
+def random_clauses(variables, objectives=False, wire=0):
     """Random 3-SAT at 4.26 clauses a variable, drawn with seed 1: costly to settle either way.
 
     Alone, with ortools 9.15.6755 and seed 1, 150 variables are sat after 0.108 work units (0.130
@@ -292,7 +292,7 @@ def random_clauses(variables, objectives=False):
                     for index in draw.sample(range(variables), 3)]
         lines.append(f"(assert (or {' '.join(literals)}))")
     if objectives:
-        lines += placed(1, 0).splitlines()[1:]
+        lines += placed(1, wire).splitlines()[1:]
     return "\n".join(lines) + "\n"
 
 
@@ -348,6 +348,19 @@ def test_folder_of_models_without_objectives_takes_the_first_sat(tmp_path):
     assert fields["objective"] == {}
 
 
+def test_folder_of_models_with_the_width_alone_keeps_the_earlier(tmp_path):
+    narrow = "\n".join(line for line in placed(4, 9).splitlines() if line != "(minimize length)")
+    for first, second in (("a.smt2", "c.smt2"), ("c.smt2", "a.smt2")):
+        base = tmp_path / first
+        base.mkdir()
+        path = folder(base, {"a.smt2": narrow, "c.smt2": narrow}, f"{first}\n{second}\n")
+        result, answer = run_folder(base, path)
+        assert result.returncode == 0, result.stderr
+        fields = read_answer(answer)
+        assert (fields["model"], fields["objective"]) == (first, {"0": "4"})
+        assert "(2 at its width)" in result.stdout
+
+
 def test_folder_models_must_share_their_objectives(tmp_path):
     plain = "\n".join(line for line in LEX_MODEL.splitlines() if not line.startswith("(minimize y"))
     path = folder(tmp_path, {"order_0.smt2": LEX_MODEL, "order_1.smt2": plain})
@@ -400,17 +413,152 @@ def test_folder_limit_covers_the_models_together(tmp_path):
     assert status_without_values(answer) == "limit"
 
 
+def phase_work(path, below_width=None, below_later=None):
+    """Work of one model's two phases, run as solve_orders runs them with the given bounds."""
+    model = solve.Model(str(path))
+    width_status, _, width = model.solve(20.0, 1, last=1, below=below_width)
+    if width_status != "sat":
+        return width, 0.0
+    _, _, later = model.solve(20.0, 1, first=1, below=below_later, strict=True)
+    return width, later
+
+
 def test_folder_work_used_counts_every_model(tmp_path):
-    # Each model gets a CP-SAT model of its own, so its work is what it takes alone. Both copies are
-    # sat at the least width and go through the later objectives, and placed(3, 5) is wider.
-    alone = work_alone(tmp_path, random_clauses(150, objectives=True))
-    models = {"order_0.smt2": random_clauses(150, objectives=True), "order_1.smt2": placed(3, 5),
+    # Each model gets a CP-SAT model of its own. order_0 is solved unbounded, placed(3, 5) is wider
+    # than its bound, and order_2 beats order_0 by one unit of wire under the bound (1, 1).
+    models = {"order_0.smt2": random_clauses(150, objectives=True, wire=1), "order_1.smt2": placed(3, 5),
               "order_2.smt2": random_clauses(150, objectives=True)}
-    result, answer = run_folder(tmp_path, folder(tmp_path, models))
+    path = folder(tmp_path, models)
+    result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
     fields = read_answer(answer)
-    assert fields["model"] == "order_0.smt2"
-    assert 2 * alone - 0.00001 <= float(fields["work_used"]) < 2 * alone + 0.01, (fields["work_used"], alone)
+    assert fields["model"] == "order_2.smt2"
+
+    runs = [phase_work(path / "order_0.smt2"), phase_work(path / "order_1.smt2", [1]),
+            phase_work(path / "order_2.smt2", [1], [1])]
+    width, later = sum(run[0] for run in runs), sum(run[1] for run in runs)
+    assert min(runs[0] + runs[2]) > 0.01, runs
+    assert abs(float(fields["work_used"]) - (width + later)) < 0.00001, (fields["work_used"], runs)
+    assert f"work used {width + later:.6f} (width {width:.6f}, later {later:.6f})" in result.stdout
+
+
+# The bound carried from order to order
+
+def ranked(width, wire, contacts):
+    """A model whose least objectives, one after another, are width, wire and contacts."""
+    return f"""\
+(set-logic QF_LIA)
+(declare-const sites Int)
+(declare-const length Int)
+(declare-const cuts Int)
+(assert (and (<= 1 sites) (<= sites 20) (<= 0 length) (<= length 100) (<= 0 cuts) (<= cuts 20)))
+(assert (>= sites {width}))
+(assert (>= (+ length sites) {wire + width}))
+(assert (>= (+ cuts length) {contacts + wire}))
+(minimize sites)
+(minimize length)
+(minimize cuts)
+"""
+
+
+@pytest.mark.parametrize("later, taken", [
+    ((19, 5), True),   # one grid unit less wire
+    ((20, 4), True),   # equal wire, one contact fewer
+    ((20, 5), False),  # a tie keeps the earlier
+    ((21, 0), False),  # more wire, whatever the contacts
+    ((20, 6), False),  # equal wire, one contact more
+])
+def test_bound_takes_only_a_better_order(tmp_path, later, taken):
+    best, other = ranked(6, 20, 5), ranked(6, *later)
+    for first, second in (("best.smt2", "other.smt2"), ("other.smt2", "best.smt2")):
+        base = tmp_path / first
+        base.mkdir()
+        path = folder(base, {"best.smt2": best, "other.smt2": other}, f"{first}\n{second}\n")
+        result, answer = run_folder(base, path)
+        assert result.returncode == 0, result.stderr
+        fields = read_answer(answer)
+        expected = "other.smt2" if taken or (later == (20, 5) and first == "other.smt2") else "best.smt2"
+        assert fields["model"] == expected, (later, first)
+        assert (fields["objective"]["1"], fields["objective"]["2"]) == \
+            tuple(map(str, later if expected == "other.smt2" else (20, 5)))
+
+    # the bound alone, as the later of the two orders meets it
+    path = tmp_path / "alone.smt2"
+    path.write_text(other)
+    model = solve.Model(str(path))
+    status, reached, _ = model.solve(20.0, 1, last=1)
+    assert (status, reached) == ("sat", [6])
+    status, reached, _ = model.solve(20.0, 1, first=1, below=[20, 5], strict=True)
+    assert (status, reached) == (("sat", list(later)) if taken else ("unsat", [])), later
+
+
+def test_bound_on_the_width_keeps_ties_and_refuses_wider(tmp_path):
+    for width, status in ((5, "sat"), (6, "sat"), (7, "unsat")):
+        path = tmp_path / f"{width}.smt2"
+        path.write_text(ranked(width, 20, 5))
+        found, reached, _ = solve.Model(str(path)).solve(20.0, 1, last=1, below=[6])
+        assert (found, reached) == (status, [width] if status == "sat" else []), width
+
+
+def test_bound_of_the_wrong_length_is_refused(tmp_path):
+    path = tmp_path / "model.smt2"
+    path.write_text(ranked(6, 20, 5))
+    for first, values in ((1, [20, 5, 0]), (1, []), (3, [1])):
+        with pytest.raises(solve.ModelError, match="bound"):
+            solve.Model(str(path)).solve(20.0, 1, first=first, below=values, strict=True)
+
+
+def guarded(width, wire, variables, costly=("width", "wire")):
+    """A model at `width` sites and `wire` units whose own least width or wire, where `costly` says
+    so, needs a proof that random 3-SAT of `variables` is unsat: below width + 2 or wire + 2, the
+    clauses must all hold. A bound below `width` or `wire` ends it at once."""
+    draw = random.Random(1)
+    lines = ["(set-logic QF_LIA)", "(declare-const sites Int)", "(declare-const length Int)",
+             "(assert (and (<= 1 sites) (<= sites 20) (<= 0 length) (<= length 100)))",
+             f"(assert (>= sites {width}))", f"(assert (>= length {wire}))"]
+    for objective, term, floor in (("width", "sites", width), ("wire", "length", wire)):
+        if objective not in costly:
+            continue
+        lines.append(f"(declare-const free_{objective} Bool)")
+        lines.append(f"(assert (or free_{objective} (>= {term} {floor + 2})))")
+        lines += [f"(declare-const {objective}{index} Bool)" for index in range(variables)]
+        for _ in range(int(4.26 * variables)):
+            literals = [f"{objective}{index}" if draw.random() < 0.5 else f"(not {objective}{index})"
+                        for index in draw.sample(range(variables), 3)]
+            lines.append(f"(assert (or {' '.join(literals)} (not free_{objective})))")
+    lines += ["(minimize sites)", "(minimize length)"]
+    return "\n".join(lines) + "\n"
+
+
+def test_an_order_that_cannot_beat_the_best_ends_early(tmp_path):
+    # Alone, the guarded order needs more than the limit to settle its own least wire (or width).
+    # After order_0 (1 site, wire 3) the bound ends it at once, in both phases.
+    for costly, hard in (("wire", guarded(1, 3, 200, ("wire",))), ("width", guarded(2, 0, 200, ("width",)))):
+        base = tmp_path / costly
+        base.mkdir()
+        alone, answer = run(base, hard, "--limit", "0.5")
+        assert alone.returncode == 0, alone.stderr
+        assert status_without_values(answer) == "limit", costly
+        path = folder(base, {"order_0.smt2": placed(1, 3), "order_1.smt2": hard})
+        result, answer = run_folder(base, path, "--limit", "0.5")
+        assert result.returncode == 0, result.stderr
+        fields = read_answer(answer)
+        assert fields["model"] == "order_0.smt2", costly
+        assert float(fields["work_used"]) < 0.05, (costly, fields["work_used"])
+
+
+def test_both_phases_count_against_one_limit(tmp_path):
+    # Each phase of the guarded model fits in the limit alone, and the two together do not.
+    hard = guarded(1, 0, 170)
+    path = folder(tmp_path, {"order_0.smt2": hard})
+    width, later = phase_work(path / "order_0.smt2")
+    assert width > 0.05 and later > 0.05, (width, later)
+    limit = max(width, later) + 0.5 * min(width, later)
+    assert limit < width + later
+    result, answer = run_folder(tmp_path, path, "--limit", f"{limit:.6f}")
+    assert result.returncode == 0, result.stderr
+    assert "limit at order_0.smt2 of 1 models" in result.stdout
+    assert status_without_values(answer) == "limit"
 
 
 def test_folder_listing_faults_fail(tmp_path):
