@@ -121,7 +121,8 @@ gates: $(VENV)
 	cat build/gates/signoff.txt; last=$$(tail -n 1 build/gates/signoff.txt); \
 	case "$$last" in "SIGNOFF PARTIAL"*) ;; *) echo "make: gate sign-off ended with: $$last"; exit 1;; esac; \
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
-	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --out build/gates/solve.md
+	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --limit $(LIMIT) \
+	  --out build/gates/solve.md
 	@cat build/gates/solve.md
 	@$(MAKE) --no-print-directory gate-widths
 	@echo "make: gates took $$(( $$(date +%s) - $$(cat build/gates/start) )) s"

@@ -92,8 +92,8 @@ def devices(cdl_path):
 SOLVE = re.compile(
     r"^solve (?P<model>\S+): (?:sat with (?P<file>order_\d+\.smt2), the best of"
     r"|(?P<undecided>limit|unknown) at (?P<at>order_\d+\.smt2) of|(?P<unsat>unsat) in all)"
-    r" (?P<listed>\d+) models(?: \((?P<tied>\d+) at its width\))?, work used (?P<used>\d+\.\d+),"
-    r" (?P<seconds>[0-9.]+) s$"
+    r" (?P<listed>\d+) models(?: \((?P<tied>\d+) at its width\))?, work used (?P<used>\d+\.\d+)"
+    r" \(width (?P<width>\d+\.\d+), later (?P<later>\d+\.\d+)\), (?P<seconds>[0-9.]+) s$"
 )
 
 
@@ -105,6 +105,9 @@ def solve_line(path):
     match = SOLVE.match(lines[0])
     if not match or (match["file"] is None) != (match["tied"] is None):
         raise TableError(f"{path}: cannot read '{lines[0]}'")
+    # each figure is rounded to 1e-6 on its own
+    if abs(float(match["width"]) + float(match["later"]) - float(match["used"])) > 2.5e-6:
+        raise TableError(f"{path}: the work of the two phases does not add up to the work used in '{lines[0]}'")
     fields = match.groupdict()
     fields["status"] = "sat" if fields["file"] else fields["undecided"] or fields["unsat"]
     return fields
@@ -236,22 +239,28 @@ def solve_rows(arguments, site):
             "order": f"{solved['file'][:-5] if solved['file'] else 'none'} of {solved['listed']}",
             "tied": int(solved["tied"]) if solved["tied"] else None,
             "used": float(solved["used"]),
+            "width_work": float(solved["width"]),
+            "later_work": float(solved["later"]),
             "seconds": float(solved["seconds"]),
             "sites": built_sites(folder, name, site),
         })
     return by_devices(rows)
 
 
-def solve_table(rows):
-    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Work | Time | Width |",
-             "|---|---|---|---|---|---|---|---|"]
+def solve_table(rows, limit):
+    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Width work | Later work | Work "
+             "| Time | Width |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
         tied = "" if row["tied"] is None else str(row["tied"])
         lines.append(
-            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} | {row['used']:.3f} "
-            f"| {row['seconds']:.2f} s | {width} |"
+            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} "
+            f"| {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {width} |"
         )
+    largest = max(rows, key=lambda row: (row["used"], row["name"]))
+    lines += ["", f"The largest work is {largest['used']:.3f} units, by {largest['name']}, against the limit of "
+              f"{limit:g} units."]
     return "\n".join(lines) + "\n"
 
 
@@ -267,6 +276,7 @@ def main(argv=None):
     parser.add_argument("--liberty")
     parser.add_argument("--yosys", default="yosys")
     parser.add_argument("--also", action="append", default=[], help="NAME:BUILD:SCHEMATICS of a slice for the solve table")
+    parser.add_argument("--limit", type=float, help="the solver's work limit, for the solve table")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
 
@@ -277,7 +287,9 @@ def main(argv=None):
                 raise TableError("widths needs --kit-lef and --liberty")
             text = width_table(width_rows(arguments, site), arguments.liberty, yosys_version(arguments.yosys))
         else:
-            text = solve_table(solve_rows(arguments, site))
+            if arguments.limit is None:
+                raise TableError("solve needs --limit")
+            text = solve_table(solve_rows(arguments, site), arguments.limit)
     except TableError as error:
         print(f"gate_table: {error}", file=sys.stderr)
         return 1

@@ -10,9 +10,12 @@ KIT_LEF = os.path.join(KIT, "lef/sg13g2_stdcell.lef")
 KIT_LIB = os.path.join(KIT, "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 SITE = 0.48
 
-SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2, the best of 4 models (1 at its width), work used 0.093066, 1.82 s\n"
-UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models, work used 0.045718, 14.29 s\n"
-LIMIT = "solve build/gates/model/gate_maj3: limit at order_2.smt2 of 32 models, work used 20.000131, 93.10 s\n"
+SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2, the best of 4 models (1 at its width), " \
+      "work used 0.089581 (width 0.007846, later 0.081735), 3.33 s\n"
+UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models, work used 0.045843 (width 0.045843, later 0.000000), " \
+        "25.95 s\n"
+LIMIT = "solve build/gates/model/gate_maj3: limit at order_2.smt2 of 32 models, work used 20.000131 " \
+        "(width 3.000000, later 17.000131), 93.10 s\n"
 
 
 def write(path, text):
@@ -59,19 +62,51 @@ def test_stat_report():
 
 def test_solve_lines(tmp_path):
     sat = gt.solve_line(write(tmp_path / "a.solve", SAT))
-    assert (sat["status"], sat["file"], sat["listed"], sat["tied"], sat["used"]) == ("sat", "order_3.smt2", "4", "1", "0.093066")
+    assert (sat["status"], sat["file"], sat["listed"], sat["tied"], sat["used"]) == ("sat", "order_3.smt2", "4", "1", "0.089581")
+    assert (sat["width"], sat["later"]) == ("0.007846", "0.081735")
     unsat = gt.solve_line(write(tmp_path / "b.solve", UNSAT))
-    assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "14.29")
+    assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "25.95")
     undecided = gt.solve_line(write(tmp_path / "c.solve", LIMIT))
     assert (undecided["status"], undecided["file"], undecided["at"]) == ("limit", None, "order_2.smt2")
     for name, text in (("garbled", SAT.replace("work used", "work")), ("two", SAT + UNSAT), ("empty", ""),
                        ("untied", SAT.replace(" (1 at its width)", "")),
                        ("tied_unsat", UNSAT.replace("models,", "models (2 at its width),")),
-                       ("whole_work", SAT.replace("0.093066", "93066"))):
+                       ("whole_work", SAT.replace("0.089581", "89581")),
+                       ("no_phases", SAT.replace(" (width 0.007846, later 0.081735)", "")),
+                       ("phases_short", SAT.replace("later 0.081735", "later 0.081732")),
+                       ("phases_over", SAT.replace("width 0.007846", "width 0.007849"))):
         with pytest.raises(gt.TableError):
             gt.solve_line(write(tmp_path / f"{name}.solve", text))
     with pytest.raises(gt.TableError, match="absent.solve"):
         gt.solve_line(str(tmp_path / "absent.solve"))
+
+
+def test_phases_rounded_apart_still_add_up(tmp_path):
+    # 0.0000004 + 0.0000004 = 0.0000008: printed as 0.000000, 0.000000 and 0.000001
+    line = UNSAT.replace("0.045843 (width 0.045843, later 0.000000)", "0.000001 (width 0.000000, later 0.000000)")
+    assert gt.solve_line(write(tmp_path / "a.solve", line))["used"] == "0.000001"
+
+
+def solve_row(name, used):
+    return {"name": name, "devices": 4, "constraints": 100, "order": "order_0 of 2", "tied": 2, "used": used,
+            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "sites": 4}
+
+
+def test_solve_table_names_the_largest_work():
+    for rows in ([solve_row("gate_a", 1.5), solve_row("gate_b", 0.25)], [solve_row("gate_b", 0.25), solve_row("gate_a", 1.5)]):
+        table = gt.solve_table(rows, 20.0)
+        assert table.endswith("The largest work is 1.500 units, by gate_a, against the limit of 20 units.\n")
+        assert "| gate_a | 4 | 100 | order_0 of 2 | 2 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
+
+
+def test_solve_table_needs_the_limit(tmp_path, capsys):
+    out = tmp_path / "solve.md"
+    template = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech", "slice_template.toml")
+    code = gt.main(["solve", "--gates", "gate_a", "--sources", str(tmp_path), "--built", str(tmp_path),
+                    "--schematics", str(tmp_path), "--template", template, "--out", str(out)])
+    assert code == 1
+    assert "solve needs --limit" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_missing_layout_needs_an_unsat_answer(tmp_path):
