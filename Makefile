@@ -48,7 +48,9 @@ endif
 
 .PHONY: all views gate-views gates gate-widths venv copy datasheet unit models footprint lef-read signoff test clean
 .DELETE_ON_ERROR:
-.SECONDARY:
+# No target is intermediate, so make keeps the models and answers and, unlike a bare .SECONDARY:, remakes
+# the extraction and Liberty of a slice drawn again
+.NOTINTERMEDIATE:
 
 all: views
 

@@ -1,0 +1,86 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+MAKEFILE = Path(__file__).resolve().parent.parent / "Makefile"
+
+SOURCES = [
+    "Cargo.toml",
+    "Cargo.lock",
+    "gen/Cargo.toml",
+    "gen/src/main.rs",
+    "requirements.txt",
+    "cells/urf_nand4_1.toml",
+    "tech/slice_template.toml",
+    "tests/cases/expressions.txt",
+    "solver/solve.py",
+    "cdl/urf_nand4_1.cdl",
+    "signoff/urf_cells.toml",
+    "signoff/urf_cells.limits.toml",
+    "char/characterise.py",
+    "char/cell.py",
+    "char/measure.py",
+    "char/ngspice.py",
+    "char/liberty.py",
+    "char/specify.py",
+    "char/libread.py",
+    "verilog/urf_nand4_1.v",
+]
+
+# Build outputs in the order they are made
+OUTPUTS = [
+    [".venv/installed", "target/release/urfgen"],
+    ["build/model/urf_nand4_1/orders.txt"],
+    ["build/model/urf_nand4_1.answer", "build/model/urf_nand4_1.solve"],
+    ["build/gds/urf_nand4_1.gds", "build/lef/urf_nand4_1.lef"],
+    ["build/extracted/urf_nand4_1.spice"],
+    [f"build/lib/urf_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")],
+    ["build/verilog/urf_nand4_1.v"],
+]
+
+
+def built_tree(root):
+    stamp = 1_700_000_000
+    for group in [SOURCES, *OUTPUTS]:
+        for name in group:
+            path = root / name
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.touch()
+            os.utime(path, (stamp, stamp))
+        stamp += 100
+
+
+def dry_run(root):
+    # Drop the flags of an enclosing make, which runs this suite in make unit
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["PDK_ROOT"] = str(root / "pdk")
+    result = subprocess.run(["make", "-n", "-f", str(MAKEFILE), "views"], cwd=root, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_built_tree_is_current(tmp_path):
+    built_tree(tmp_path)
+    commands = dry_run(tmp_path)
+    assert "urfgen draw" not in commands
+    assert "signoff extract" not in commands
+    assert "char/characterise.py" not in commands
+
+
+@pytest.mark.parametrize("removed", [
+    ["build/gds", "build/lef"],
+    ["build/gds", "build/lef", "build/model"],
+])
+def test_new_layout_is_extracted_and_characterised(tmp_path, removed):
+    built_tree(tmp_path)
+    for name in removed:
+        shutil.rmtree(tmp_path / name)
+
+    commands = dry_run(tmp_path)
+    assert "urfgen draw" in commands
+    assert "signoff extract" in commands
+    assert "char/characterise.py" in commands
