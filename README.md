@@ -28,7 +28,7 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the wire length, then the diffusion contacts left out.
 
-solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed, under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It first finds the least width of every order. Only the orders at the least width of all then go on to the later objectives, one after another, and the one with the least values is kept (of equal ones, the earlier). The answer names its model. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed, under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It first finds the least width of every order, and each order after the first is solved only for a width no greater than the least found so far, so an order that can't reach it ends in a short proof. Only the orders at the least width of all then go on to the later objectives, one after another. Each of them is solved only for values (wire, then contacts) strictly below the best found so far, so the last order that beats its bound is the best, and of equal ones the earlier is kept. The answer names its model. The `solve` line that `make` prints gives the work of both phases apart, and both count against the one limit. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
 
 Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the work limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
 
@@ -81,13 +81,17 @@ The generator is also tried on the gates of tests/cases/expressions.txt, which a
 | gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` (D used twice) | 9 sites | passes |
 | gate_a_bc_bd | `Y=A\|B&C\|B&D;` (B used twice, output inverter) | 9 sites | passes |
 | gate_ab_cb_d | `Y=A&B\|C&B\|D;` (the same function, inputs renamed) | 9 sites | passes |
+| gate_o221ai | `Y=~((A\|B)&(C\|D)&E);` | 8 sites | passes |
+| gate_a221oi | `Y=~((A&B)\|(C&D)\|E);` (the function of sg13g2_a221oi_1) | 8 sites | passes |
+| gate_a222oi | `Y=~((A&B)\|(C&D)\|(E&F));` | 9 sites | passes |
+| gate_o222ai | `Y=~((A\|B)&(C\|D)&(E\|F));` | 9 sites | passes, with 14.5 of the 20 work units |
 | gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | none | unsat in all 3 orders, listed in signoff/pending |
 | gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders, listed |
 | gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` (carry) | none | unsat in the first 32 orders, listed |
 
 The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout have every net wired in Metal1 alone, as one strap with vertical pieces. For the first order of each, the spacing constraints in the unsat core that solver/core.py prints are all Metal1 spaces between the output (the stage net Co_n in gate_maj3), an internal net and a VSS strip, which are wires that would have to cross. The model has no second wiring layer yet.
 
-doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (9 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take.
+doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI, A221OI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (9 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take, and gate_o221ai (8 against 14), gate_a222oi (9 against 13) and gate_o222ai (9 against 19) than the two to four that they take. signoff's logic check ran gate_o222ai on a sample of its input vectors, as it notes in its output.
 
 ## Planted fault
 
