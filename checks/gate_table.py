@@ -113,6 +113,26 @@ def solve_line(path):
     return fields
 
 
+def answer_objectives(path, solved):
+    """Objective values of the answer that the solve line reports, in objective order; none unless sat."""
+    if solved["status"] != "sat":
+        return []
+    model, values = None, {}
+    for line in read_text(path).splitlines():
+        fields = line.split()
+        if fields[:1] == ["model"] and len(fields) == 2:
+            model = fields[1]
+        elif fields[:1] == ["objective"] and len(fields) == 3 and re.fullmatch(r"\d+ -?\d+", " ".join(fields[1:])):
+            values[int(fields[1])] = int(fields[2])
+        elif fields[:1] == ["objective"]:
+            raise TableError(f"{path}: cannot read '{line}'")
+    if model != solved["file"]:
+        raise TableError(f"{path}: answers {model}, while the solve line names {solved['file']}")
+    if not values or sorted(values) != list(range(len(values))):
+        raise TableError(f"{path}: objectives {sorted(values)} are not 0 to n - 1")
+    return [values[index] for index in range(len(values))]
+
+
 def constraints(model_path):
     count = read_text(model_path).count("(assert ")
     if count == 0:
@@ -242,20 +262,22 @@ def solve_rows(arguments, site):
             "width_work": float(solved["width"]),
             "later_work": float(solved["later"]),
             "seconds": float(solved["seconds"]),
+            "objectives": answer_objectives(os.path.join(folder, "model", f"{name}.answer"), solved),
             "sites": built_sites(folder, name, site),
         })
     return by_devices(rows)
 
 
 def solve_table(rows, limit):
-    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Width work | Later work | Work "
-             "| Time | Width |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Width work | Later work "
+             "| Work | Time | Width |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
         tied = "" if row["tied"] is None else str(row["tied"])
+        objectives = ", ".join(map(str, row["objectives"]))
         lines.append(
-            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} "
+            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} | {objectives} "
             f"| {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {width} |"
         )
     largest = max(rows, key=lambda row: (row["used"], row["name"]))

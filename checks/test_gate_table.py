@@ -87,16 +87,33 @@ def test_phases_rounded_apart_still_add_up(tmp_path):
     assert gt.solve_line(write(tmp_path / "a.solve", line))["used"] == "0.000001"
 
 
+ANSWER = "status sat\nmodel order_3.smt2\nwork_used 0.089581\nobjective 0 6\nobjective 1 1337\nobjective 2 5\nvalue x 1\n"
+
+
+def test_answer_objectives(tmp_path):
+    sat = gt.solve_line(write(tmp_path / "a.solve", SAT))
+    assert gt.answer_objectives(write(tmp_path / "a.answer", ANSWER), sat) == [6, 1337, 5]
+    unsat = gt.solve_line(write(tmp_path / "b.solve", UNSAT))
+    assert gt.answer_objectives(str(tmp_path / "absent.answer"), unsat) == []
+    for name, text in (("other_model", ANSWER.replace("order_3", "order_2")), ("no_model", ANSWER.replace("model order_3.smt2\n", "")),
+                       ("gap", ANSWER.replace("objective 1 1337\n", "")), ("none", "status sat\nmodel order_3.smt2\n"),
+                       ("garbled", ANSWER.replace("objective 2 5", "objective 2 five"))):
+        with pytest.raises(gt.TableError):
+            gt.answer_objectives(write(tmp_path / f"{name}.answer", text), sat)
+    with pytest.raises(gt.TableError, match="absent.answer"):
+        gt.answer_objectives(str(tmp_path / "absent.answer"), sat)
+
+
 def solve_row(name, used):
     return {"name": name, "devices": 4, "constraints": 100, "order": "order_0 of 2", "tied": 2, "used": used,
-            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "sites": 4}
+            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "objectives": [4, 498, 0], "sites": 4}
 
 
 def test_solve_table_names_the_largest_work():
     for rows in ([solve_row("gate_a", 1.5), solve_row("gate_b", 0.25)], [solve_row("gate_b", 0.25), solve_row("gate_a", 1.5)]):
         table = gt.solve_table(rows, 20.0)
         assert table.endswith("The largest work is 1.500 units, by gate_a, against the limit of 20 units.\n")
-        assert "| gate_a | 4 | 100 | order_0 of 2 | 2 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
+        assert "| gate_a | 4 | 100 | order_0 of 2 | 2 | 4, 498, 0 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
 
 
 def test_solve_table_needs_the_limit(tmp_path, capsys):
