@@ -99,7 +99,7 @@ signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of t
 
 ## Mutants of the unit tests
 
-tests/cases/mutants holds 36 small changes. 28 of them change the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py. Each patch begins by saying that it is a deliberate test bug and what it changes. The unit tests of `make test` must fail on every one of them but expr_1036, which is equivalent: every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. In a replay on a clean clone of commit ca1dbd3 (`make unit` once for each mutant), each of the other 27 made `make unit` fail, and expr_1036 passed every test. The nine mutants of solve.py were then written again on the next change to solve.py, which moved their lines, and replayed on a clean clone of 03b7bc5 with the same results. 26 of the 27 failed the test written for them and no test outside the module that they change. solve_459 failed the end-to-end test of a solve that reaches the work limit in gen/tests/failures.rs. `make unit` runs cargo test before the pytest suites and stops there, so the pytest suites did not run for solve_459 and the Rust mutants. The pytest suite of solver/ alone fails three tests on solve_459, among them the one written for it. A mutant is replayed on a clean checkout like this:
+tests/cases/mutants holds 36 small changes. 28 of them change the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py. Each patch begins by saying that it is a deliberate test bug and what it changes. The unit tests of `make test` must fail on every one of them but expr_1036, which is equivalent: every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. In a replay on a clean clone of commit ca1dbd3 (`make unit` once for each mutant), each of the other 27 made `make unit` fail, and expr_1036 passed every test. The nine mutants of solve.py were then written again on the next change to solve.py, which moved their lines, and replayed on a clean clone of 03b7bc5 with the same results. 26 of the 27 failed the test written for them and no test outside the module that they change. solve_459 failed the end-to-end test of a solve that reaches the work limit in gen/tests/failures.rs. `make unit` runs cargo test before the pytest suites and stops there, so the pytest suites did not run for solve_459 and the Rust mutants. The pytest suite of solver/ alone fails three tests on solve_459, among them the one written for it. When the order search gained its bound, solve_454, solve_455, solve_459, solve_477 and solve_478 were written again on the moved lines (solve_477 now lets a tie through the bound), and all nine solve mutants were replayed with `make unit` on a clean clone of 18893ff: each made it fail, solve_459 in cargo test as before and the other eight in the pytest suite of solver/. A mutant is replayed on a clean checkout like this:
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 

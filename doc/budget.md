@@ -1,67 +1,93 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 3 minutes on 8 cores, so nearly all of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 7 minutes on 8 cores and 11 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from two clean-clone runs on 2026-12-20, of commit 631f09a with all 8 cores and of 29ca30a, which adds one test of the Liberty writer, under `taskset -c 0,1`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 27c117b, the last one before the characteriser.
+The stage times below come from two clean-clone runs on 2026-12-20, of commit 18893ff with all 8 cores and of acb48af, which adds only the objective values to the gates' solve table, under `taskset -c 0,1`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 631f09a, the last one before the bounded order search and the four gates of five and six inputs.
+
+The machine ran the stages that did not change more slowly than in the run of 631f09a. The characterisation of urf_nand4_1, the same code and the same Liberty, took 22 s on 8 workers against 13 s then, and the tests of benches/ took 47 s against 22 s.
 
 ## Stages
 
 | Stage | 8 cores | 2 cores | before | What runs |
 |---|---|---|---|---|
-| install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 18 s | 25 s | 22 s | `make venv`: z3-solver, ortools (with numpy, pandas and protobuf), klayout and pytest from the registry |
-| fetch | 1 s | 1 s | 2 s | `cargo fetch --locked` |
-| make | 34 s | 131 s | 20 s | builds urfgen and makes urf_nand4_1, its extracted netlist, its Liberty at three corners (13 s and 59 s) and its Verilog model |
-| unit | 16 s | 32 s | 18 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ and checks/ |
-| models | 29 s | 35 s | | the tests of char/ (7 s) and of benches/ (22 s, most of it the bench through `signoff sim` and eight plain transients) |
-| footprint | 0 s | 1 s | 1 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 0 s | 0 s | 0 s | OpenROAD reads every slice LEF |
-| signoff | 32 s | 65 s | 26 s | the whole sign-off of urf_cells, with the fault replay and now liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
-| gates | 40 s | 101 s | 41 s | builds the fourteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| make test | 120 s | 236 s | 86 s | the six stages above |
-| whole run | 173 s | 393 s | 130 s | |
+| install | 0 s | 1 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
+| venv | 27 s | 36 s | 18 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 1 s | 2 s | 1 s | `cargo fetch --locked` |
+| make | 51 s | 175 s | 34 s | builds urfgen and makes urf_nand4_1, its extracted netlist, its Liberty at three corners (22 s and 70 s) and its Verilog model |
+| unit | 35 s | 43 s | 16 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ (89 tests) and checks/ |
+| models | 62 s | 44 s | 29 s | the extraction of two kit cells, the tests of char/ (14 s and 12 s) and of benches/ (47 s and 32 s, most of it the bench through `signoff sim` and eight plain transients) |
+| footprint | 0 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 1 s | 1 s | 0 s | OpenROAD reads every slice LEF |
+| signoff | 59 s | 85 s | 32 s | the whole sign-off of urf_cells, with the fault replay, liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
+| gates | 164 s | 275 s | 40 s | builds the eighteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| make test | 326 s | 452 s | 120 s | the six stages above |
+| whole run | 405 s | 666 s | 173 s | |
 
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, the longest checks were faults (17 s), spec (14 s, cmp_nand4 at three corners), drc (8 s) and abutment (8 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it.
+The gates stage grew most. Its longest solve is gate_o222ai (95 s on 8 cores and 80 s on 2), and in the sign-off of the eighteen gates on 8 cores abutment took 45 s and logic 32 s.
+
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, in the 8-core run, the longest checks were faults (30 s), spec (27 s, cmp_nand4 at three corners), abutment (18 s) and drc (13 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it.
 
 ## Characterisation
 
-char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 13 s on 8 workers and 59 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
+char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 22 s on 8 workers and 70 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
 
-signoff's own arcs check of the three corners took 6 s in the 8-core run and 30 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 14 s and 38 s.
+signoff's own arcs check of the three corners took 10 s in the 8-core run and 45 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 27 s and 46 s.
 
 ## Solver
 
-Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1. It first finds the least width of every order. Only the orders at the least width of all then go on to the wire length and the contacts, and of those the one with the least values is kept, the earlier of equals. One work limit covers all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate.
+Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1, in two phases. The width phase finds the least width of every order, each order after the first being solved only for a width no greater than the least found so far. The later phase takes only the orders at the least width of all through the wire length and then the contacts, each solved only for values strictly below the best found so far, compared wire first. So an order that can't beat the best ends in a short unsat proof instead of being taken to its own optimum, and of equal orders the earlier is kept. One work limit covers both phases of all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate.
 
-`make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the clean-clone run of 27c117b (the "before" column above) and sorted by device count. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later objectives.
+`make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the 2-core clean-clone run of acb48af and sorted by device count. The work of every solve in the 8-core run of 18893ff was the same, and the seconds are those of the 2-core run, with up to two gates solving at once. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later phase, and the objectives are width in sites, wire length in grid units and contacts left out.
 
-| Cell | Devices | Constraints | Order taken | Orders at its width | Work | Time | Width |
-|---|---|---|---|---|---|---|---|
-| gate_nand2 | 4 | 223 | order_0 of 2 | 2 | 0.018 | 0.42 s | 4 sites |
-| gate_nor2 | 4 | 223 | order_0 of 2 | 2 | 0.020 | 0.22 s | 4 sites |
-| gate_aoi21 | 6 | 405 | order_1 of 2 | 2 | 0.053 | 0.75 s | 5 sites |
-| gate_nand3 | 6 | 342 | order_1 of 2 | 2 | 0.058 | 0.80 s | 5 sites |
-| gate_nor3 | 6 | 342 | order_0 of 2 | 2 | 0.015 | 0.53 s | 5 sites |
-| gate_oai21 | 6 | 405 | order_1 of 2 | 2 | 0.015 | 0.55 s | 5 sites |
-| gate_andor | 8 | 697 | order_18 of 28 | 20 | 1.582 | 13.32 s | 7 sites |
-| gate_oai22 | 8 | 629 | order_3 of 4 | 1 | 0.093 | 1.47 s | 6 sites |
-| urf_nand4_1 | 8 | 470 | order_0 of 2 | 2 | 0.105 | 0.73 s | 6 sites |
-| gate_ab_ad_cd | 10 | 759 | order_0 of 3 | 1 | 0.529 | 2.69 s | 9 sites |
-| gate_carry_n | 10 | 820 | none of 3 |  | 0.002 | 0.66 s | unsat |
-| gate_a_bc_bd | 12 | 1162 | order_29 of 32 | 6 | 1.443 | 14.20 s | 9 sites |
-| gate_ab_cb_d | 12 | 1153 | order_13 of 16 | 2 | 0.047 | 5.98 s | 9 sites |
-| gate_maj3_pos | 12 | 884 | none of 4 |  | 0.001 | 0.64 s | unsat |
-| gate_maj3 | 14 | 1420 | none of 32 |  | 0.046 | 10.87 s | unsat |
+| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Width work | Later work | Work | Time | Width |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gate_nand2 | 4 | 223 | order_0 of 2 | 2 | 4, 498, 0 | 0.002 | 0.011 | 0.012 | 0.29 s | 4 sites |
+| gate_nor2 | 4 | 223 | order_0 of 2 | 2 | 4, 498, 0 | 0.001 | 0.017 | 0.018 | 0.39 s | 4 sites |
+| gate_aoi21 | 6 | 405 | order_1 of 2 | 2 | 5, 818, 3 | 0.005 | 0.037 | 0.042 | 0.81 s | 5 sites |
+| gate_nand3 | 6 | 342 | order_1 of 2 | 2 | 5, 716, 1 | 0.004 | 0.023 | 0.028 | 1.08 s | 5 sites |
+| gate_nor3 | 6 | 342 | order_0 of 2 | 2 | 5, 692, 1 | 0.003 | 0.005 | 0.008 | 0.31 s | 5 sites |
+| gate_oai21 | 6 | 405 | order_1 of 2 | 2 | 5, 832, 2 | 0.004 | 0.007 | 0.011 | 0.42 s | 5 sites |
+| gate_andor | 8 | 697 | order_18 of 28 | 20 | 7, 1191, 2 | 0.034 | 0.078 | 0.112 | 10.28 s | 7 sites |
+| gate_oai22 | 8 | 629 | order_3 of 4 | 1 | 6, 1337, 5 | 0.008 | 0.082 | 0.090 | 1.55 s | 6 sites |
+| urf_nand4_1 | 8 | 470 | order_0 of 2 | 2 | 6, 915, 2 | 0.003 | 0.023 | 0.026 | 0.59 s | 6 sites |
+| gate_a221oi | 10 | 924 | order_20 of 32 | 26 | 8, 1526, 8 | 0.168 | 1.034 | 1.202 | 22.91 s | 8 sites |
+| gate_ab_ad_cd | 10 | 759 | order_0 of 3 | 1 | 9, 2064, 8 | 0.006 | 0.521 | 0.527 | 3.34 s | 9 sites |
+| gate_carry_n | 10 | 820 | none of 3 |  |  | 0.002 | 0.000 | 0.002 | 0.69 s | unsat |
+| gate_o221ai | 10 | 933 | order_8 of 32 | 12 | 8, 1748, 4 | 0.060 | 0.148 | 0.208 | 12.27 s | 8 sites |
+| gate_a222oi | 12 | 1134 | order_28 of 32 | 14 | 9, 1911, 5 | 0.105 | 0.463 | 0.567 | 19.75 s | 9 sites |
+| gate_a_bc_bd | 12 | 1162 | order_29 of 32 | 6 | 9, 2133, 5 | 0.033 | 1.369 | 1.402 | 20.80 s | 9 sites |
+| gate_ab_cb_d | 12 | 1153 | order_13 of 16 | 2 | 9, 2366, 10 | 0.016 | 0.015 | 0.031 | 6.30 s | 9 sites |
+| gate_maj3_pos | 12 | 884 | none of 4 |  |  | 0.001 | 0.000 | 0.001 | 1.05 s | unsat |
+| gate_o222ai | 12 | 1134 | order_16 of 32 | 7 | 9, 1935, 5 | 0.059 | 14.440 | 14.498 | 79.76 s | 9 sites |
+| gate_maj3 | 14 | 1420 | none of 32 |  |  | 0.046 | 0.000 | 0.046 | 14.99 s | unsat |
 
-Work is in units of CP-SAT's deterministic time. The work of every solve was the same in this run as in our runs of the same code outside CI, and the seconds are those of the CI run, with up to eight gates solving at once. Both new gates, which are one function under two namings of the inputs, are 9 sites wide. No gate is wider than with the z3 runner, and where several orders have the least width, the one taken now has the least wire. gate_a_bc_bd takes order_29 with 2133 grid units of wire, where the z3 runner's search would have kept order_8 with 2882.
+The largest work is 14.498 units, by gate_o222ai, against the limit of 20 units.
 
-gate_andor and gate_a_bc_bd use the most work, 1.6 and 1.4 units, with 20 and 6 orders at their least width. The unsat gates are settled in under 0.05 units each.
+Work is in units of CP-SAT's deterministic time.
+
+### What the bound changed
+
+No gate and no slice changed its answer. We ran the bounded solve.py on the models that a `make` and `make gates` of 80c7c21 had written, and every gate of that case list and urf_nand4_1 got the same model, the same objective values and the same value of every variable as the answer of 80c7c21. Three of the four new gates were solved by both runners on the same models, the old one with its limit raised to 60 units, and again got the same answers. The old runner could not finish gate_o221ai, which the repair issue reports as stopped at order_15 of 32 even with its limit raised to 300 units. The work fell most where many orders tie at the least width:
+
+| Cell | Orders at its width | Work before (80c7c21) | Work now |
+|---|---|---|---|
+| urf_nand4_1 | 2 | 0.105 | 0.026 |
+| gate_andor | 20 | 1.582 | 0.112 |
+| gate_a_bc_bd | 6 | 1.443 | 1.402 |
+| gate_o221ai | 12 | stopped at the limit at order_15, 20.28 units of 20 | 0.208 |
+| gate_a221oi | 26 | 26.389 | 1.202 |
+| gate_a222oi | 14 | 7.713 | 0.567 |
+| gate_o222ai | 7 | 54.138 | 14.498 |
+
+The figures before are those of our `make` and `make gates` on a clean clone of 80c7c21 for the old case list, and of solve.py of 80c7c21 on the models of the new gates, with gate_o221ai's as the repair issue reports it.
+
+gate_a_bc_bd gains little because four of its six tied orders (8, 10, 25 and 29) each beat the best before them, so each is still taken to its own optimum, and orders 25 and 29 take 0.81 and 0.54 units of it. gate_o222ai still uses 72% of the limit. Its first order at the least width, order_13, is solved with no bound, because nothing has been found yet, and proving its own least wire (2036) took 13.80 of the 14.50 units. order_16 then beat it (1935) in 0.60 units, and the other five tied orders were refused in under 0.01 units each. We measured these, and the figures of gate_a_bc_bd, by running the two phases order by order on the models of acb48af, as solve.py runs them. A first pass that found a good answer cheaply before any exact solve would bound order_13 too, but it is not built. The models of the next generator issue (split gates and Metal2 jumpers) are larger, so gate_o222ai is the first gate to watch against the limit.
 
 ### How long the limit can take
 
-We timed every CP-SAT run of the case list's gates and of urf_nand4_1 one after another, on the 8-core machine while three other single-thread jobs ran (224 runs on 136 models). Of the runs that did at least 0.05 units of work, the slowest did 0.124 units a second (gate_oai22, order_3, 0.065 units in 0.53 s), and the runs with the most work did 0.27 to 0.45. A run with less work than that still takes up to 0.2 s, which is CP-SAT's start-up. Reading a model into CP-SAT is not counted as work and takes up to 0.4 s (one of gate_maj3's models), 26 s for all 136 models together.
+We timed every CP-SAT run of the case list's gates and of urf_nand4_1 one after another, on 27c117b, on the 8-core machine while three other single-thread jobs ran (224 runs on 136 models). Of the runs that did at least 0.05 units of work, the slowest did 0.124 units a second (gate_oai22, order_3, 0.065 units in 0.53 s), and the runs with the most work did 0.27 to 0.45. A run with less work than that still takes up to 0.2 s, which is CP-SAT's start-up. Reading a model into CP-SAT is not counted as work and takes up to 0.4 s (one of gate_maj3's models), 26 s for all 136 models together. In the 2-core run of acb48af, gate_o222ai did its 14.5 units in 80 s, 0.18 units a second with its reading and start-up counted.
 
-At the slowest rate, the limit of 20 units is about 160 s of search. So a slice or gate of up to 32 orders stops within about 3 minutes: 160 s of search, 13 s of reading and some 0.2 s for each of its runs. Every gate of the case list uses less than a tenth of the limit. The rate was measured on these models only, and the slices to come (latch, leaf, word-line driver) must be timed again when they are added to the table.
+At the slowest rate, the limit of 20 units is about 160 s of search. So a slice or gate of up to 32 orders stops within about 3 minutes: 160 s of search, 13 s of reading and some 0.2 s for each of its runs. The rate was measured on these models only, and the slices to come (latch, leaf, word-line driver) must be timed again when they are added to the table.
 
 ## Why the order search moved from z3 to CP-SAT
 
