@@ -348,15 +348,20 @@ def test_folder_of_models_without_objectives_takes_the_first_sat(tmp_path):
     assert fields["objective"] == {}
 
 
+def both_ways(tmp_path, models):
+    """Each listing order of a folder of two models, with what solve.py answered for it."""
+    first, second = models
+    for listing in ((first, second), (second, first)):
+        base = tmp_path / listing[0]
+        base.mkdir()
+        result, answer = run_folder(base, folder(base, models, "".join(f"{name}\n" for name in listing)))
+        assert result.returncode == 0, result.stderr
+        yield listing[0], result, read_answer(answer)
+
+
 def test_folder_of_models_with_the_width_alone_keeps_the_earlier(tmp_path):
     narrow = "\n".join(line for line in placed(4, 9).splitlines() if line != "(minimize length)")
-    for first, second in (("a.smt2", "c.smt2"), ("c.smt2", "a.smt2")):
-        base = tmp_path / first
-        base.mkdir()
-        path = folder(base, {"a.smt2": narrow, "c.smt2": narrow}, f"{first}\n{second}\n")
-        result, answer = run_folder(base, path)
-        assert result.returncode == 0, result.stderr
-        fields = read_answer(answer)
+    for first, result, fields in both_ways(tmp_path, {"a.smt2": narrow, "c.smt2": narrow}):
         assert (fields["model"], fields["objective"]) == (first, {"0": "4"})
         assert "(2 at its width)" in result.stdout
 
@@ -470,13 +475,7 @@ def ranked(width, wire, contacts):
 ])
 def test_bound_takes_only_a_better_order(tmp_path, later, taken):
     best, other = ranked(6, 20, 5), ranked(6, *later)
-    for first, second in (("best.smt2", "other.smt2"), ("other.smt2", "best.smt2")):
-        base = tmp_path / first
-        base.mkdir()
-        path = folder(base, {"best.smt2": best, "other.smt2": other}, f"{first}\n{second}\n")
-        result, answer = run_folder(base, path)
-        assert result.returncode == 0, result.stderr
-        fields = read_answer(answer)
+    for first, _, fields in both_ways(tmp_path, {"best.smt2": best, "other.smt2": other}):
         expected = "other.smt2" if taken or (later == (20, 5) and first == "other.smt2") else "best.smt2"
         assert fields["model"] == expected, (later, first)
         assert (fields["objective"]["1"], fields["objective"]["2"]) == \
