@@ -122,10 +122,11 @@ def answer_objectives(path, solved):
         fields = line.split()
         if fields[:1] == ["model"] and len(fields) == 2:
             model = fields[1]
-        elif fields[:1] == ["objective"] and len(fields) == 3 and re.fullmatch(r"\d+ -?\d+", " ".join(fields[1:])):
-            values[int(fields[1])] = int(fields[2])
         elif fields[:1] == ["objective"]:
-            raise TableError(f"{path}: cannot read '{line}'")
+            objective = re.fullmatch(r"objective (\d+) (-?\d+)", line.strip())
+            if not objective:
+                raise TableError(f"{path}: cannot read '{line}'")
+            values[int(objective[1])] = int(objective[2])
     if model != solved["file"]:
         raise TableError(f"{path}: answers {model}, while the solve line names {solved['file']}")
     if not values or sorted(values) != list(range(len(values))):
