@@ -1030,4 +1030,383 @@ pub mod tests {
         let error = build("urf_nand4_1", &nand4(), 0.15, 1.12, 6, &template, &rules).unwrap_err();
         assert!(error.contains("too narrow"), "{error}");
     }
+
+    /// The least margin from a slice edge that keeps `space` between the shapes of two abutting slices
+    fn half_space(space: i64) -> i64 {
+        (0..).find(|margin| 2 * margin >= space).unwrap()
+    }
+
+    fn variable(lin: &Lin) -> String {
+        assert_eq!(lin.terms.len(), 1, "{} is not one variable", lin.smt());
+        lin.terms.keys().next().unwrap().clone()
+    }
+
+    /// The Metal1 piece of `net` over the contact whose left edge is `x0`
+    fn piece<'a>(model: &'a Model, net: &str, x0: &Lin) -> &'a Rect {
+        let on_piece = |s: &Shape| s.rect.y0.terms.keys().any(|v| v.starts_with("piece_y0_"));
+        shape(model, "Metal1", Some(net), |s| s.rect.x0 == *x0 && on_piece(s))
+    }
+
+    fn highest(model: &Model, name: &str) -> i64 {
+        model.decls.iter().find(|(declared, _, _)| declared == name).unwrap().2
+    }
+
+    #[test]
+    fn contact_to_gate_holds_at_cnt_f_on_both_sides() {
+        let (model, _, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let base = lowest(&model);
+
+        // Column 1, between gates A and B, with a PMOS stack only
+        let column = stack(&model, "cont_count_p_0_1");
+        let gap = &column.x0 - &poly(&model, "A", false).x1;
+        at_the_rule(&model, "cont_gate_0_1_left", &base, &gap, "column_x_0_1", rule("Cnt_f"));
+        let gap = &poly(&model, "B", false).x0 - &column.x1;
+        at_the_rule(&model, "cont_gate_0_1_right", &base, &gap, "column_x_0_1", rule("Cnt_f"));
+
+        // The last column, right of gate D
+        let gap = &stack(&model, "cont_count_n_0_4").x0 - &poly(&model, "D", false).x1;
+        at_the_rule(&model, "cont_gate_0_4_left", &base, &gap, "column_x_0_4", rule("Cnt_f"));
+
+        // Gate pitch across a contacted column
+        let gap = &poly(&model, "B", false).x0 - &poly(&model, "A", false).x1;
+        at_the_rule(&model, "pitch_0_1", &base, &gap, "gate_x_0_1", 2 * rule("Cnt_f") + rule("Cnt_a"));
+    }
+
+    #[test]
+    fn activ_keeps_its_margins_on_both_sides() {
+        let (model, template, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let base = lowest(&model);
+
+        // Abutting slices keep Act_b between their Activ, and pSD past the slice edge still encloses P+ Activ
+        let psd_past = grid(template.wells.psd_past_side, rules.grid, "wells.psd_past_side").unwrap();
+        let margin = (0..).find(|&m| 2 * m >= rule("Act_b") && m + psd_past >= rule("pSD_c")).unwrap();
+        let gap = activ(&model, 0).x0.clone();
+        at_the_rule(&model, "act_edge_0_left", &base, &gap, "column_x_0_0", margin);
+        let gap = &model.width - &activ(&model, 1).x1;
+        at_the_rule(&model, "act_edge_0_right", &base, &gap, "column_x_0_4", margin);
+
+        // Act_c past the last gate
+        let gap = &activ(&model, 0).x1 - &poly(&model, "D", false).x1;
+        at_the_rule(&model, "act_ext_0_right", &base, &gap, "column_x_0_4", rule("Act_c"));
+    }
+
+    #[test]
+    fn pad_and_stack_rules_hold_on_the_pmos_row() {
+        let (model, _, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let base = lowest(&model);
+        let pmos = activ(&model, 1);
+
+        // Cnt_e and Gat_d from the poly contact and the pad of A to the PMOS Activ
+        let gap = &pmos.y0 - &pad_contact(&model, "A").y1;
+        at_the_rule(&model, "pad_cont_pmos_0", &base, &gap, "pad_y_0", rule("Cnt_e"));
+        let gap = &pmos.y0 - &poly(&model, "A", true).y1;
+        at_the_rule(&model, "pad_activ_pmos_0", &base, &gap, "pad_y_0", rule("Gat_d"));
+
+        // Cnt_c from the top and the bottom of a PMOS stack to its Activ edge
+        let contacts = stack(&model, "cont_count_p_0_0");
+        let gap = &pmos.y1 - &contacts.y1;
+        at_the_rule(&model, "cont_in_activ_p_0_0", &base, &gap, "cont_y_p_0_0", rule("Cnt_c"));
+        let gap = &contacts.y0 - &pmos.y0;
+        at_the_rule(&model, "range_cont_y_p_0_0", &base, &gap, "cont_y_p_0_0", rule("Cnt_c"));
+    }
+
+    #[test]
+    fn contact_to_pad_holds_at_cnt_f() {
+        let (model, _, rules) = nand4_model();
+        let cnt_f = rules.grid_units("Cnt_f").unwrap();
+        let base = lowest(&model);
+        let pad = poly(&model, "A", true);
+        let nmos = stack(&model, "cont_count_n_0_0");
+        let pmos = stack(&model, "cont_count_p_0_0");
+
+        // Pad of A above the NMOS stack of column 0 and below its PMOS stack
+        let name = constraint(&model, "cont_poly_", &["cont_y_n_0_0", "pad_y_0"]);
+        at_the_rule(&model, &name, &base, &(&pad.y0 - &nmos.y1), "pad_y_0", cnt_f);
+        let upper = constraint(&model, "cont_poly_", &["cont_y_p_0_0", "pad_y_0"]);
+        at_the_rule(&model, &upper, &base, &(&pmos.y0 - &pad.y1), "pad_y_0", cnt_f);
+
+        // Beside the NMOS stack, with the stack at the top of its range so that it reaches the pad's level
+        let mut level = base.clone();
+        level.insert("cont_y_n_0_0".into(), highest(&model, "cont_y_n_0_0"));
+        at_the_rule(&model, &name, &level, &(&pad.x0 - &nmos.x1), "pad_x_0", cnt_f);
+        at_the_rule(&model, &name, &level, &(&nmos.x0 - &pad.x1), "pad_x_0", cnt_f);
+    }
+
+    #[test]
+    fn pad_to_activ_holds_at_gat_d() {
+        let (model, _, rules) = nand4_model();
+        let gat_d = rules.grid_units("Gat_d").unwrap();
+        let base = lowest(&model);
+        let pad = poly(&model, "A", true);
+        let (nmos, pmos) = (activ(&model, 0), activ(&model, 1));
+
+        // Poly 1 is the pad of A: above the NMOS Activ and below the PMOS Activ
+        at_the_rule(&model, "poly_activ_1_0_n", &base, &(&pad.y0 - &nmos.y1), "pad_y_0", gat_d);
+        at_the_rule(&model, "poly_activ_1_0_p", &base, &(&pmos.y0 - &pad.y1), "pad_y_0", gat_d);
+
+        // Beside each Activ, at the end of the pad's range that reaches it
+        at_the_rule(&model, "poly_activ_1_0_n", &base, &(&nmos.x0 - &pad.x1), "pad_x_0", gat_d);
+        let mut high = base.clone();
+        high.insert("pad_y_0".into(), highest(&model, "pad_y_0"));
+        at_the_rule(&model, "poly_activ_1_0_p", &high, &(&pad.x0 - &pmos.x1), "pad_x_0", gat_d);
+    }
+
+    #[test]
+    fn gate_to_the_other_run_holds_at_gat_d() {
+        let (template, rules) = kit();
+        let topology = crate::front::topology("Andor=A&(B|C);").unwrap();
+        let model = build("gate_andor", &topology, 0.74, 1.12, 12, &template, &rules).unwrap();
+        let gat_d = rules.grid_units("Gat_d").unwrap();
+        let base = lowest(&model);
+        let (gate_a, gate_last) = (poly(&model, "A", false), poly(&model, "Andor_n", false));
+
+        // Gate A (poly 0) left and right of the second run's Activ (2 and 3)
+        let gap = &activ(&model, 2).x0 - &gate_a.x1;
+        at_the_rule(&model, "poly_activ_0_1_n", &base, &gap, "column_x_1_0", gat_d);
+        let gap = &gate_a.x0 - &activ(&model, 3).x1;
+        at_the_rule(&model, "poly_activ_0_1_p", &base, &gap, "gate_x_0_0", gat_d);
+
+        // The second run's gate (poly 6) right of the first run's Activ
+        let gap = &gate_last.x0 - &activ(&model, 1).x1;
+        at_the_rule(&model, "poly_activ_6_0_p", &base, &gap, "gate_x_1_0", gat_d);
+
+        // Runs in order: the second run's gate may abut the first run's last gate but never overlap it
+        let gap = &gate_last.x0 - &poly(&model, "C", false).x1;
+        at_the_rule(&model, "order_run_1", &base, &gap, "gate_x_1_0", 0);
+    }
+
+    #[test]
+    fn poly_space_holds_at_gat_b_on_every_side() {
+        let (model, _, rules) = nand4_model();
+        let gat_b = rules.grid_units("Gat_b").unwrap();
+        let base = lowest(&model);
+        let (gate_a, gate_b) = (poly(&model, "A", false), poly(&model, "B", false));
+        let (pad_a, pad_b) = (poly(&model, "A", true), poly(&model, "B", true));
+
+        // Pad of A right of gate B
+        let name = constraint(&model, "poly_space_", &["pad_x_0", "gate_x_0_1"]);
+        at_the_rule(&model, &name, &base, &(&pad_a.x0 - &gate_b.x1), "pad_x_0", gat_b);
+
+        // Gates A and B in either order
+        let name = constraint(&model, "poly_space_", &["gate_x_0_0", "gate_x_0_1"]);
+        at_the_rule(&model, &name, &base, &(&gate_b.x0 - &gate_a.x1), "gate_x_0_1", gat_b);
+        at_the_rule(&model, &name, &base, &(&gate_a.x0 - &gate_b.x1), "gate_x_0_0", gat_b);
+
+        // Pads of A and B side by side and one above the other, in either order
+        let name = constraint(&model, "poly_space_", &["pad_x_0", "pad_x_1"]);
+        at_the_rule(&model, &name, &base, &(&pad_b.x0 - &pad_a.x1), "pad_x_1", gat_b);
+        at_the_rule(&model, &name, &base, &(&pad_a.x0 - &pad_b.x1), "pad_x_0", gat_b);
+        at_the_rule(&model, &name, &base, &(&pad_b.y0 - &pad_a.y1), "pad_y_1", gat_b);
+        at_the_rule(&model, &name, &base, &(&pad_a.y0 - &pad_b.y1), "pad_y_0", gat_b);
+    }
+
+    #[test]
+    fn contact_space_holds_at_cnt_b_on_every_side() {
+        let (model, _, rules) = nand4_model();
+        let cnt_b = rules.grid_units("Cnt_b").unwrap();
+        let base = lowest(&model);
+
+        // Poly contacts of A and B: B left of A, and one above the other in either order
+        let (a, b) = (pad_contact(&model, "A"), pad_contact(&model, "B"));
+        let name = constraint(&model, "cont_space_", &["pad_x_0", "pad_x_1"]);
+        at_the_rule(&model, &name, &base, &(&a.x0 - &b.x1), "pad_x_0", cnt_b);
+        at_the_rule(&model, &name, &base, &(&b.y0 - &a.y1), "pad_y_1", cnt_b);
+        at_the_rule(&model, &name, &base, &(&a.y0 - &b.y1), "pad_y_0", cnt_b);
+
+        // PMOS stacks of columns 0 and 1 side by side
+        let (first, second) = (stack(&model, "cont_count_p_0_0"), stack(&model, "cont_count_p_0_1"));
+        let name = constraint(&model, "cont_space_", &["cont_y_p_0_0", "cont_y_p_0_1"]);
+        at_the_rule(&model, &name, &base, &(&second.x0 - &first.x1), "column_x_0_1", cnt_b);
+
+        // Poly contact of A above the NMOS stack of column 0
+        let nmos = stack(&model, "cont_count_n_0_0");
+        let name = constraint(&model, "cont_space_", &["cont_y_n_0_0", "pad_y_0"]);
+        at_the_rule(&model, &name, &base, &(&a.y0 - &nmos.y1), "cont_y_n_0_0", cnt_b);
+    }
+
+    #[test]
+    fn poly_keeps_half_of_gat_b_from_both_slice_edges() {
+        let (model, _, rules) = nand4_model();
+        let margin = half_space(rules.grid_units("Gat_b").unwrap());
+        let base = lowest(&model);
+
+        let right = constraint(&model, "poly_edge_", &["pad_x_0", "sites"]);
+        let pad = poly(&model, "A", true);
+        at_the_rule(&model, &right.replace("_right", "_left"), &base, &pad.x0, "pad_x_0", margin);
+        at_the_rule(&model, &right, &base, &(&model.width - &pad.x1), "pad_x_0", margin);
+
+        let right = constraint(&model, "poly_edge_", &["gate_x_0_3", "sites"]);
+        let gate = poly(&model, "D", false);
+        at_the_rule(&model, &right, &base, &(&model.width - &gate.x1), "gate_x_0_3", margin);
+    }
+
+    #[test]
+    fn pad_touches_its_gate_on_either_side() {
+        let (model, _, _) = nand4_model();
+        let base = lowest(&model);
+        let (gate, pad) = (poly(&model, "A", false), poly(&model, "A", true));
+
+        // Overlap of pad and gate: zero where they abut, and one grid unit apart is open poly
+        at_the_rule(&model, "pad_touch_0_left", &base, &(&gate.x1 - &pad.x0), "pad_x_0", 0);
+        at_the_rule(&model, "pad_touch_0_right", &base, &(&pad.x1 - &gate.x0), "pad_x_0", 0);
+    }
+
+    #[test]
+    fn metal1_space_and_edges_hold_on_every_side() {
+        let (model, _, rules) = nand4_model();
+        let m1_b = rules.grid_units("M1_b").unwrap();
+        let mut base = lowest(&model);
+        base.insert("strap_x1_A".into(), 1000);
+        base.insert("strap_x1_B".into(), 100);
+        let (a, b) = (strap(&model, "A"), strap(&model, "B"));
+
+        // Strap A right of strap B on one track
+        let name = constraint(&model, "metal1_space_", &["strap_x0_A", "strap_x1_B", "row_A", "row_B"]);
+        at_the_rule(&model, &name, &base, &(&a.x0 - &b.x1), "strap_x0_A", m1_b);
+
+        // The piece on the NMOS stack of Y below strap A and above it
+        let nmos = piece(&model, "Y", &stack(&model, "cont_count_n_0_0").x0);
+        let (low, high) = (variable(&nmos.y0), variable(&nmos.y1));
+        let name = constraint(&model, "metal1_space_", &[&high, "row_A"]);
+        at_the_rule(&model, &name, &base, &(&a.y0 - &nmos.y1), &high, m1_b);
+        let mut tall = base.clone();
+        tall.insert(high.clone(), model.height);
+        at_the_rule(&model, &name, &tall, &(&nmos.y0 - &a.y1), &low, m1_b);
+
+        // The pad piece of A above the VSS rail and below the VDD rail
+        let pad = piece(&model, "A", &pad_contact(&model, "A").x0);
+        let (low, high) = (variable(&pad.y0), variable(&pad.y1));
+        let vss = shape(&model, "Metal1", Some(VSS), |s| s.role == Role::Rail);
+        let vdd = shape(&model, "Metal1", Some(VDD), |s| s.role == Role::Rail);
+        let name = constraint(&model, "metal1_space_VSS_", &[&low, "sites"]);
+        at_the_rule(&model, &name, &base, &(&pad.y0 - &vss.y1), &low, m1_b);
+        let name = constraint(&model, "metal1_space_VDD_", &[&high, "sites"]);
+        at_the_rule(&model, &name, &base, &(&vdd.y0 - &pad.y1), &high, m1_b);
+
+        // Half of M1_b from the right slice edge for strap A, and from both edges for its pad piece
+        let margin = half_space(m1_b);
+        let name = constraint(&model, "metal1_edge_", &["strap_x1_A", "sites"]);
+        at_the_rule(&model, &name, &base, &(&model.width - &a.x1), "strap_x1_A", margin);
+        let right = constraint(&model, "metal1_edge_", &["pad_x_0", "sites"]);
+        at_the_rule(&model, &right, &base, &(&model.width - &pad.x1), "pad_x_0", margin);
+        at_the_rule(&model, &right.replace("_right", "_left"), &base, &pad.x0, "pad_x_0", margin);
+    }
+
+    #[test]
+    fn pieces_cover_their_contacts_and_reach_their_straps() {
+        let (model, _, rules) = nand4_model();
+        let m1_c1 = rules.grid_units("M1_c1").unwrap();
+        let base = lowest(&model);
+
+        // M1_c1 above the poly contact of A
+        let contact = pad_contact(&model, "A");
+        let pad = piece(&model, "A", &contact.x0);
+        let (low, high) = (variable(&pad.y0), variable(&pad.y1));
+        let name = constraint(&model, "piece_high_", &[&high, "pad_y_0"]);
+        at_the_rule(&model, &name, &base, &(&pad.y1 - &contact.y1), &high, m1_c1);
+
+        // M1_c1 below and above the NMOS stack of Y in column 0, and below its PMOS stack in column 1
+        let nmos = stack(&model, "cont_count_n_0_0");
+        let wire = piece(&model, "Y", &nmos.x0);
+        let name = constraint(&model, "piece_low_", &[&variable(&wire.y0), "cont_y_n_0_0"]);
+        at_the_rule(&model, &name, &base, &(&nmos.y0 - &wire.y0), &variable(&wire.y0), m1_c1);
+        let name = constraint(&model, "piece_high_", &[&variable(&wire.y1), "cont_y_n_0_0"]);
+        at_the_rule(&model, &name, &base, &(&wire.y1 - &nmos.y1), &variable(&wire.y1), m1_c1);
+        let pmos = stack(&model, "cont_count_p_0_1");
+        let wire = piece(&model, "Y", &pmos.x0);
+        let name = constraint(&model, "piece_low_", &[&variable(&wire.y0), "cont_y_p_0_1"]);
+        at_the_rule(&model, &name, &base, &(&pmos.y0 - &wire.y0), &variable(&wire.y0), m1_c1);
+
+        // The piece reaches both long edges of its strap; one grid unit short is open Metal1
+        let strap = strap(&model, "A");
+        let name = constraint(&model, "piece_strap_low_", &[&low]);
+        at_the_rule(&model, &name, &base, &(&strap.y0 - &pad.y0), &low, 0);
+        let name = constraint(&model, "piece_strap_high_", &[&high]);
+        at_the_rule(&model, &name, &base, &(&pad.y1 - &strap.y1), &high, 0);
+
+        // The strap spans the contact under the piece at both ends
+        let name = constraint(&model, "strap_covers_", &["strap_x0_A", "pad_x_0"]);
+        at_the_rule(&model, &name, &base, &(&contact.x0 - &strap.x0), "strap_x0_A", 0);
+        let name = constraint(&model, "strap_covers_", &["strap_x1_A", "pad_x_0"]);
+        at_the_rule(&model, &name, &base, &(&strap.x1 - &contact.x1), "strap_x1_A", 0);
+    }
+
+    #[test]
+    fn landing_fits_inside_the_strap_at_both_ends() {
+        let (model, template, rules) = nand4_model();
+        let landing = rules.grid_units("V1_a").unwrap() / 2 + rules.grid_units("V1_c1").unwrap();
+        let mut values = lowest(&model);
+        for pin in ["A", "Y"] {
+            values.insert(format!("track_{pin}"), 2);
+            let strap = strap(&model, pin);
+            let centre = Lin::var(&format!("track_{pin}")).scaled(pitch(&template, &rules));
+            let (left, right) = (format!("strap_x0_{pin}"), format!("strap_x1_{pin}"));
+            at_the_rule(&model, &format!("landing_{pin}_left"), &values, &(&centre - &strap.x0), &left, landing);
+            at_the_rule(&model, &format!("landing_{pin}_right"), &values, &(&strap.x1 - &centre), &right, landing);
+        }
+    }
+
+    #[test]
+    fn pin_tracks_are_distinct() {
+        let (model, _, _) = nand4_model();
+        let pins = ["A", "B", "C", "D", "Y"];
+        let mut values = lowest(&model);
+        for (index, pin) in pins.iter().enumerate() {
+            values.insert(format!("track_{pin}"), index as i64 + 1);
+        }
+        assert!(holds(&model, "tracks_distinct", &values), "tracks 1 to 5");
+        for (index, first) in pins.iter().enumerate() {
+            for second in &pins[index + 1..] {
+                let mut shared = values.clone();
+                shared.insert(format!("track_{second}"), values[&format!("track_{first}")]);
+                assert!(!holds(&model, "tracks_distinct", &shared), "{first} and {second} on one track");
+            }
+        }
+    }
+
+    /// Every Metal1 piece from M1_c1 under its contact to M1_c1 over it, the least that the rules allow
+    fn cover_contacts(model: &Model, values: &mut Values, m1_c1: i64) {
+        for wire in model.shapes.iter().filter(|s| s.rect.y0.terms.keys().any(|v| v.starts_with("piece_y0_"))) {
+            let contact = shape(model, "Cont", wire.net.as_deref(), |s| s.rect.x0 == wire.rect.x0);
+            let [_, y0, _, y1] = contact.eval(values).unwrap();
+            values.insert(variable(&wire.rect.y0), y0 - m1_c1);
+            values.insert(variable(&wire.rect.y1), y1 + m1_c1);
+        }
+    }
+
+    #[test]
+    fn wire_length_leaves_out_the_metal1_over_contacts() {
+        let (model, _, rules) = nand4_model();
+        let m1_c1 = rules.grid_units("M1_c1").unwrap();
+        assert_eq!(model.objectives[1].0, "wire length");
+        let parsed = check::parse_model(&model.to_smt()).unwrap();
+        let objectives = |values: &Values| {
+            let assignment = values.iter().map(|(name, value)| (name.clone(), Value::Int(*value))).collect();
+            check::try_objective_values(&parsed, &assignment).unwrap()
+        };
+
+        // Straps of 100 to 140 grid units, and pieces that only cover their contacts
+        let mut values = lowest(&model);
+        for (net, length) in [("A", 100), ("B", 110), ("C", 120), ("D", 130), ("Y", 140)] {
+            values.insert(format!("strap_x1_{net}"), length);
+        }
+        cover_contacts(&model, &mut values, m1_c1);
+        assert_eq!(objectives(&values)[1], 600, "the straps are all the wire");
+
+        // A taller NMOS stack under Y costs no wire, so more contacts are never traded for wire
+        let mut taller = values.clone();
+        taller.insert("cont_count_n_0_0".into(), highest(&model, "cont_count_n_0_0"));
+        cover_contacts(&model, &mut taller, m1_c1);
+        let (short, tall) = (objectives(&values), objectives(&taller));
+        assert!(tall[2] < short[2]);
+        assert_eq!(tall[1], short[1], "wire length of a taller stack");
+
+        // Metal1 past the contact cover is wire
+        let wire = piece(&model, "Y", &stack(&model, "cont_count_n_0_0").x0);
+        *taller.get_mut(&variable(&wire.y1)).unwrap() += 84;
+        assert_eq!(objectives(&taller)[1], 684);
+    }
 }
