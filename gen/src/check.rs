@@ -1501,4 +1501,154 @@ value brk_1 false
         assert_eq!(text, "(<= (- 5) (+ a (* 2 a)) 9)");
         assert_eq!(Expr::Int(-5).to_string(), "(- 5)");
     }
+
+    // Operators with the sort of their arguments and their least and greatest argument counts
+    const ARITIES: [(&str, Sort, usize, Option<usize>); 17] = [
+        ("+", Sort::Int, 1, None),
+        ("-", Sort::Int, 1, None),
+        ("*", Sort::Int, 1, None),
+        ("div", Sort::Int, 2, Some(2)),
+        ("mod", Sort::Int, 2, Some(2)),
+        ("abs", Sort::Int, 1, Some(1)),
+        ("<=", Sort::Int, 2, None),
+        ("<", Sort::Int, 2, None),
+        (">=", Sort::Int, 2, None),
+        (">", Sort::Int, 2, None),
+        ("=", Sort::Int, 2, None),
+        ("distinct", Sort::Int, 2, None),
+        ("and", Sort::Bool, 1, None),
+        ("or", Sort::Bool, 1, None),
+        ("not", Sort::Bool, 1, Some(1)),
+        ("=>", Sort::Bool, 2, None),
+        ("ite", Sort::Int, 3, Some(3)),
+    ];
+
+    // The term sits on both sides of an `=`, so its own sort never fails the assertion.
+    fn both_sides(term: &str) -> String {
+        format!("(declare-const a Int)(declare-const f Bool)\n(assert (= {term} {term}))\n")
+    }
+
+    #[test]
+    fn argument_counts_at_each_limit() {
+        for (symbol, sort, min, max) in ARITIES {
+            let mut counts = vec![(min - 1, false), (min, true)];
+            match max {
+                Some(max) => counts.extend([(max, true), (max + 1, false)]),
+                None => counts.push((min + 4, true)),
+            }
+            for (count, good) in counts {
+                // ite takes its condition first
+                let mut args: Vec<&str> = vec![if sort == Sort::Int { "a" } else { "f" }; count];
+                if symbol == "ite" && count > 0 {
+                    args[0] = "f";
+                }
+                let term = format!("({symbol} {})", args.join(" "));
+                match (good, parse_model(&both_sides(&term))) {
+                    (true, Ok(_)) => {}
+                    (false, Err(CheckError::Model { line: 2, message })) => {
+                        assert!(message.contains("wrong number of arguments"), "{term}: {message}")
+                    }
+                    (_, result) => panic!("{term} should be read {good}, the reader gave {result:?}"),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn ite_takes_a_bool_and_two_branches_of_one_sort() {
+        for condition in ["f", "a"] {
+            for then in ["f", "a"] {
+                for otherwise in ["f", "a"] {
+                    let term = format!("(ite {condition} {then} {otherwise})");
+                    let good = condition == "f" && then == otherwise;
+                    match (good, parse_model(&both_sides(&term))) {
+                        (true, Ok(_)) => {}
+                        (false, Err(CheckError::Model { line: 2, message })) => {
+                            assert!(message.contains("sort mismatch for ite"), "{term}: {message}")
+                        }
+                        (_, result) => panic!("{term} should be read {good}, the reader gave {result:?}"),
+                    }
+                }
+            }
+        }
+
+        // the result has the sort of its branches
+        let declare = "(declare-const a Int)(declare-const f Bool)\n";
+        assert!(parse_model(&format!("{declare}(assert (ite f f (<= a 0)))\n")).is_ok());
+        assert!(parse_model(&format!("{declare}(minimize (ite f a 0))\n")).is_ok());
+        assert_eq!(model_line(&format!("{declare}(assert (ite f a 0))\n")), 2);
+        assert_eq!(model_line(&format!("{declare}(minimize (ite f f true))\n")), 2);
+    }
+
+    #[test]
+    fn every_answer_field_is_given_once() {
+        for lines in [
+            ["status sat", "status unsat"],
+            ["status sat", "status sat"],
+            ["reason out of time", "reason out of memory"],
+            ["reason out of time", "reason out of time"],
+            ["model a.smt2", "model b.smt2"],
+            ["model a.smt2", "model a.smt2"],
+            ["work_used 0.5", "work_used 0.25"],
+            ["work_used 0.5", "work_used 0.5"],
+            ["objective 0 3", "objective 0 4"],
+            ["objective 0 4", "objective 0 3"],
+            ["objective 1 3", "objective 1 3"],
+            ["value a 1", "value a 2"],
+            ["value a 1", "value a true"],
+        ] {
+            let status = if lines[0].starts_with("status") { "" } else { "status sat\n" };
+            let text = format!("{status}{}\n{}\n", lines[0], lines[1]);
+            let second = text.lines().count();
+            match parse_answer(&text) {
+                Err(CheckError::Answer { line: Some(line), .. }) => assert_eq!(line, second, "{text:?}"),
+                other => panic!("{text:?} gave {other:?}"),
+            }
+        }
+
+        // one of each, and objectives and values under different keys
+        let answer = parse_answer(
+            "status limit\nreason out of time\nmodel a.smt2\nwork_used 0.5\nobjective 0 3\nobjective 1 4\nvalue a 1\nvalue b true\n",
+        )
+        .unwrap();
+        assert_eq!(answer.status, Status::Limit);
+        assert_eq!(answer.reason.as_deref(), Some("out of time"));
+        assert_eq!(answer.model.as_deref(), Some("a.smt2"));
+        assert_eq!(answer.work.as_deref(), Some("0.5"));
+        assert_eq!(answer.objectives, BTreeMap::from([(0, 3), (1, 4)]));
+        assert_eq!(answer.values["a"], Value::Int(1));
+        assert_eq!(answer.values["b"], Value::Bool(true));
+    }
+
+    #[test]
+    fn reserved_words_and_operators_are_no_names() {
+        let operators = ARITIES.map(|(symbol, ..)| symbol);
+        for word in RESERVED.iter().chain(operators.iter()) {
+            for model in [
+                format!("(declare-const a Int)\n(declare-const {word} Int)\n"),
+                format!("(declare-const a Int)\n(assert (! (<= 0 a) :named {word}))\n"),
+            ] {
+                match parse_model(&model) {
+                    Err(CheckError::Model { line: 2, message }) => {
+                        assert!(message.contains("reserved word"), "{word}: {message}")
+                    }
+                    other => panic!("{word} gave {other:?}"),
+                }
+            }
+        }
+
+        // SMT-LIB symbols are case sensitive, so these are plain names
+        for name in ["True", "FALSE", "Let", "AS", "Par", "ITE", "Div", "AND", "Distinct", "ite2", "not_a", "x!", "_x", "letx"] {
+            let model = format!("(declare-const {name} Int)\n(assert (! (<= 0 {name}) :named {name}_label))\n");
+            assert!(parse_model(&model).is_ok(), "{name}");
+        }
+    }
+
+    #[test]
+    #[ignore = "listed miss: SMT-LIB 2.6 keeps symbols that begin with @ or . for the solver, and the reader takes them as names"]
+    fn solver_symbols_are_no_names() {
+        for name in ["@x", ".x"] {
+            assert_eq!(model_line(&format!("(declare-const {name} Int)\n")), 1, "{name}");
+        }
+    }
 }

@@ -1842,4 +1842,127 @@ mod tests {
         bad.devices.push(extra);
         assert!(matches!(order(&bad), Err(ExprError::BadNetwork(_))));
     }
+
+    // Every spelling of a name in upper and lower case letters
+    fn spellings(name: &str) -> Vec<String> {
+        let mut out = vec![String::new()];
+        for c in name.chars() {
+            let cases = if c.is_ascii_alphabetic() {
+                vec![c.to_ascii_lowercase(), c.to_ascii_uppercase()]
+            } else {
+                vec![c]
+            };
+            out = out.iter().flat_map(|head| cases.iter().map(move |c| format!("{head}{c}"))).collect();
+        }
+        out
+    }
+
+    #[test]
+    fn reserved_names_are_refused_in_every_spelling() {
+        for name in ["vdd", "vss", "n1", "p1", "nj1", "pj1", "n0", "p07", "nj12", "pj305"] {
+            for spelling in spellings(name) {
+                for (line, col) in [
+                    (format!("Y=~(A&{spelling});"), 7),
+                    (format!("Y=A|{spelling};"), 5),
+                    (format!("{spelling}=~(A&B);"), 1),
+                    (format!("{spelling}=A|B;"), 1),
+                ] {
+                    match parse(&line) {
+                        Err(ExprError::ReservedName { name, col: found, .. }) => {
+                            assert_eq!((name.as_str(), found), (spelling.as_str(), col), "{line}")
+                        }
+                        other => panic!("{line} gave {other:?}"),
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn input_named_like_the_output_is_refused_in_every_spelling() {
+        for output in ["Y", "Ab", "out_1"] {
+            for spelling in spellings(output) {
+                for (line, col) in [
+                    (format!("{output}=~(C&{spelling});"), output.len() + 6),
+                    (format!("{output}=C|{spelling};"), output.len() + 4),
+                ] {
+                    assert_eq!(parse(&line), Err(ExprError::InputIsOutput { name: spelling.clone(), col }), "{line}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn stage_net_is_refused_in_every_spelling() {
+        // OUT_n exists only between the two stages of a non-inverted expression
+        for output in ["Y", "ab"] {
+            for spelling in spellings(&format!("{output}_n")) {
+                let line = format!("{output}=C|{spelling};");
+                match parse(&line) {
+                    Err(ExprError::ReservedName { name, col, .. }) => {
+                        assert_eq!((name.as_str(), col), (spelling.as_str(), output.len() + 4), "{line}")
+                    }
+                    other => panic!("{line} gave {other:?}"),
+                }
+                assert!(parse(&format!("{output}=~(C|{spelling});")).is_ok(), "{spelling}");
+            }
+        }
+    }
+
+    #[test]
+    fn names_just_past_the_reserved_ones_are_taken() {
+        for name in [
+            "n", "p", "nj", "pj", "nja", "pjx", "n1a", "p1_", "nj1x", "pj_1", "n_1", "pn1", "njp2", "jn1", "pjj1",
+            "vd", "vdd1", "vss_", "avss", "Y1", "YY", "Y_", "Yn", "Y_m", "Y_n1", "_1",
+        ] {
+            for spelling in spellings(name) {
+                for line in [format!("Y=~(A&{spelling});"), format!("Y=A|{spelling};")] {
+                    let net = networks(&parse(&line).unwrap_or_else(|e| panic!("{line}: {e}")));
+                    assert!(net.inputs.contains(&spelling), "{line}");
+                }
+                if !name.starts_with('Y') {
+                    assert!(parse(&format!("{spelling}=~(A&B);")).is_ok(), "{spelling}");
+                    assert!(parse(&format!("{spelling}=A|B;")).is_ok(), "{spelling}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn names_hold_only_word_characters() {
+        use ExprError::*;
+        for (line, error) in [
+            ("Y=~(A&1B);", BadName { col: 7, text: "1B".into() }),
+            ("Y=~(A&0);", BadName { col: 7, text: "0".into() }),
+            ("1Y=~(A&B);", BadName { col: 1, text: "1Y".into() }),
+            ("Y=~(A&B-1);", UnknownChar { col: 8, ch: '-' }),
+            ("Y=~(A&B.1);", UnknownChar { col: 8, ch: '.' }),
+            ("Y=~(A&$B);", UnknownChar { col: 7, ch: '$' }),
+            ("Y=~(A&B\u{e9});", UnknownChar { col: 8, ch: '\u{e9}' }),
+            ("Y-1=~(A&B);", UnknownChar { col: 2, ch: '-' }),
+        ] {
+            assert_eq!(parse(line), Err(error), "{line}");
+        }
+
+        // operator symbols in place of a name
+        for symbol in ["&", "|", "~", "=", "(", ")"] {
+            for line in [format!("Y=~(A&{symbol}&B);"), format!("{symbol}=A&B;")] {
+                assert!(parse(&line).is_err(), "{line}");
+            }
+        }
+    }
+
+    #[test]
+    fn networks_refuses_names_that_parse_would_refuse() {
+        // An expression built without parse, as by deserialising one
+        for (output, input) in [("Y", "pJ1"), ("Y", "Vdd"), ("Y", "y"), ("Y", "y_N"), ("Nj1", "B")] {
+            let expression = Expression {
+                output: output.into(),
+                inverted: false,
+                tree: Node::And(vec![inp("A"), inp(input)]),
+            };
+            let result = std::panic::catch_unwind(|| networks(&expression));
+            assert!(result.is_err(), "{expression}");
+        }
+    }
 }
