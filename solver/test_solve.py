@@ -2,10 +2,12 @@ import contextlib
 import io
 import os
 import random
+import re
 import subprocess
 import sys
 
 import pytest
+from ortools.sat.python import cp_model
 
 import solve
 
@@ -244,6 +246,91 @@ def test_unread_constructs_fail_with_their_place(tmp_path, text, needle):
     path.write_text(text)
     with pytest.raises(solve.ModelError, match=needle):
         solve.Model(str(path))
+
+
+# Scaled terms on either side, each bound once at a multiple of the factor and once just past it
+@pytest.mark.parametrize("body, expected", [
+    ("(assert (< (* 2 x) 8))", (0, 3)),
+    ("(assert (< (* 2 x) 9))", (0, 4)),
+    ("(assert (>= (* 2 x) 8))", (4, 10)),
+    ("(assert (>= (* 2 x) 9))", (5, 10)),
+    ("(assert (> (* 2 x) 8))", (5, 10)),
+    ("(assert (> (* 2 x) 7))", (4, 10)),
+    ("(assert (= (* 2 x) 8))", (4, 4)),
+    ("(assert (= (* 2 x) 9))", None),
+    ("(assert (<= 9 (* 3 x)))", (3, 10)),
+    ("(assert (<= 10 (* 3 x)))", (4, 10)),
+    ("(assert (< 9 (* 3 x)))", (4, 10)),
+    ("(assert (< 8 (* 3 x)))", (3, 10)),
+    ("(assert (>= 9 (* 3 x)))", (0, 3)),
+    ("(assert (>= 8 (* 3 x)))", (0, 2)),
+    ("(assert (> 9 (* 3 x)))", (0, 2)),
+    ("(assert (> 10 (* 3 x)))", (0, 3)),
+    ("(assert (= 9 (* 3 x)))", (3, 3)),
+    ("(assert (= 10 (* 3 x)))", None),
+    ("(assert (<= (* (- 2) x) (- 8)))", (4, 10)),
+    ("(assert (<= (* (- 2) x) (- 9)))", (5, 10)),
+    ("(assert (> (* (- 2) x) (- 8)))", (0, 3)),
+    ("(assert (> (* (- 2) x) (- 9)))", (0, 4)),
+    ("(assert (<= (* 2 x) (* 3 y)))\n(assert (= y 2))", (0, 3)),
+    ("(assert (< (* 2 x) (* 3 y)))\n(assert (= y 2))", (0, 2)),
+    ("(assert (>= (* 3 y) (* 2 x)))\n(assert (= y 4))", (0, 6)),
+    ("(assert (> (* 3 y) (* 2 x)))\n(assert (= y 4))", (0, 5)),
+    ("(assert (> (* 3 y) (* 2 x)))\n(assert (= y 3))", (0, 4)),
+])
+def test_scaled_comparisons_at_and_past_their_edge(tmp_path, body, expected):
+    assert extremes(tmp_path, body) == expected
+
+
+@pytest.mark.parametrize("text, needle", [
+    ("(declare-const z Int)\n(assert (<= 0 z))\n(assert (<= (* 2 z) 7))\n", "z has no upper bound"),
+    ("(declare-const z Int)\n(assert (<= z 9))\n(assert (>= (* 2 z) 1))\n", "z has no lower bound"),
+    ("(declare-const z Int)\n(assert (<= z 9))\n(assert (>= (* (- 2) z) (- 7)))\n", "z has no lower bound"),
+])
+def test_a_scaled_comparison_is_no_bound(tmp_path, text, needle):
+    # only a factor of 1 or -1 gives a bound, so a scaled one alone leaves the domain open
+    path = tmp_path / "open.smt2"
+    path.write_text(text)
+    with pytest.raises(solve.ModelError, match=needle):
+        solve.Model(str(path))
+
+
+@pytest.mark.parametrize("comparison, truth", [
+    ("(< 3 4)", True),
+    ("(< 4 4)", False),
+    ("(< 0 0)", False),
+    ("(< (- 1) 0)", True),
+    ("(<= 4 4)", True),
+    ("(<= 5 4)", False),
+    ("(> 5 4)", True),
+    ("(> 4 4)", False),
+    ("(>= 4 4)", True),
+    ("(>= 3 4)", False),
+    ("(= 4 4)", True),
+    ("(= 5 4)", False),
+    ("(< 1 2 2)", False),
+    ("(< (* 2 x) (+ x x 1))", True),
+    ("(< (* 2 x) (+ x x))", False),
+    ("(> (+ x 3) (+ 3 x))", False),
+    ("(>= (+ x 3) (+ 3 x))", True),
+])
+def test_constant_comparisons_at_and_past_their_edge(tmp_path, comparison, truth):
+    # terms that cancel leave a comparison of constants, decided as the model is read
+    assert extremes(tmp_path, f"(assert {comparison})") == ((0, 10) if truth else None)
+    assert extremes(tmp_path, f"(assert (or {comparison} (<= x 2)))") == (0, 10 if truth else 2)
+
+
+@pytest.mark.parametrize("body, expected", [
+    ("(assert (<= (- x) (- 4)))", (4, 10)),
+    ("(assert (<= (- x y) 1))", (0, 4)),
+    ("(assert (<= (- x y 1) 1))", (0, 5)),
+    ("(assert (>= (- 9 y x) 2))", (0, 4)),
+    ("(assert (<= (- x 1 y 2) 0))", (0, 6)),
+    ("(assert (>= (- 12 y 1 x) 0))", (0, 8)),
+])
+def test_minus_of_one_to_four_terms(tmp_path, body, expected):
+    # every term after the first is subtracted
+    assert extremes(tmp_path, body + "\n(assert (= y 3))") == expected
 
 
 # Folders of models
@@ -558,6 +645,90 @@ def test_both_phases_count_against_one_limit(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "limit at order_0.smt2 of 1 models" in result.stdout
     assert status_without_values(answer) == "limit"
+
+
+@pytest.mark.parametrize("first", ["width", "later"])
+def test_folder_limit_just_at_and_past_its_work(tmp_path, first):
+    # b needs a proof of its least wire. a needs one of its least width (3 sites, wider than b) or,
+    # at the width of b, one of its least wire. Each proof takes about 0.29 units.
+    costly = ("width", "wire") if first == "width" else ("wire",)
+    models = {"a.smt2": guarded(1, 3, 170, costly), "b.smt2": guarded(1, 0, 170, ("wire",))}
+    path = folder(tmp_path, models)
+    result, answer = run_folder(tmp_path, path)
+    assert result.returncode == 0, result.stderr
+    fields = read_answer(answer)
+    assert fields["model"] == "b.smt2"
+    work = float(fields["work_used"])
+    width, later = map(float, re.search(r"\(width ([0-9.]+), later ([0-9.]+)\)", result.stdout).groups())
+    assert (width > 0.2) == (first == "width") and later > 0.2, result.stdout
+
+    for step, status in ((0.0001, "sat"), (-0.0001, "limit")):
+        base = tmp_path / status
+        base.mkdir()
+        result, answer = run_folder(base, path, "--limit", f"{work + step:.6f}")
+        assert result.returncode == 0, result.stderr
+        assert read_answer(answer)["status"] == status, step
+        if status == "limit":
+            assert "limit at b.smt2 of 2 models" in result.stdout
+
+
+SITES = "(set-logic QF_LIA)\n(declare-const sites Int)\n(assert (<= 1 sites 20))\n(minimize sites)\n"
+
+
+def covered(before):
+    """The model `before` with one more objective last: the least vertex cover of a random graph of
+    80 nodes and 240 edges, drawn with seed 1.
+
+    With ortools 9.15.6755 and seed 1, CP-SAT finds a cover at once and still has no proof of the
+    least one after 2 work units, so it stops at the limit with status FEASIBLE.
+    """
+    draw = random.Random(1)
+    lines = [f"(declare-const c{index} Int)\n(assert (<= 0 c{index} 1))" for index in range(80)]
+    for _ in range(240):
+        one, other = draw.sample(range(80), 2)
+        lines.append(f"(assert (>= (+ c{one} c{other}) 1))")
+    lines.append(f"(minimize (+ {' '.join(f'c{index}' for index in range(80))}))")
+    return before + "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("where", ["file", "width", "later"])
+def test_a_feasible_answer_at_the_limit_is_no_optimum(tmp_path, where):
+    text = covered("(set-logic QF_LIA)\n" if where == "width" else SITES)
+    path = tmp_path / "alone.smt2"
+    path.write_text(text)
+    model = solve.Model(str(path))
+    _, _, used = model.solve(0.05, 1, last=len(model.objectives) - 1)
+    status, _ = model.run(model.objectives[-1], 0.05 - used, 1)
+    assert status == cp_model.FEASIBLE
+
+    if where == "file":
+        result, answer = run(tmp_path, text, "--limit", "0.05")
+    else:
+        result, answer = run_folder(tmp_path, folder(tmp_path, {"order_0.smt2": text}), "--limit", "0.05")
+        assert "limit at order_0.smt2 of 1 models" in result.stdout
+    assert result.returncode == 0, result.stderr
+    assert status_without_values(answer) == "limit"
+    assert read_answer(answer)["objective"] == {}
+
+
+@pytest.mark.parametrize("where", ["file", "folder"])
+def test_objectives_of_one_model_share_the_limit(tmp_path, where):
+    # The least wire takes a proof of about 0.29 units and the cover is never proved, so the cover
+    # gets only what the wire left. CP-SAT checks its limit between steps, so a run may go a little
+    # past it.
+    text = covered(guarded(1, 3, 170, ("wire",)))
+    path = tmp_path / "alone.smt2"
+    path.write_text(text)
+    status, reached, used = solve.Model(str(path)).solve(20.0, 1, last=2)
+    assert (status, reached) == ("sat", [1, 5]) and used > 0.2, used
+
+    if where == "file":
+        result, answer = run(tmp_path, text, "--limit", "0.5")
+    else:
+        result, answer = run_folder(tmp_path, folder(tmp_path, {"order_0.smt2": text}), "--limit", "0.5")
+    assert result.returncode == 0, result.stderr
+    assert status_without_values(answer) == "limit"
+    assert float(read_answer(answer)["work_used"]) < 0.5 * 1.02
 
 
 def test_folder_listing_faults_fail(tmp_path):
