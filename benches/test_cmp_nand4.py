@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import cmp_nand4
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 POST = HERE / "cmp_nand4.py"
@@ -128,6 +130,25 @@ def test_bad_input_fails(tmp_path, kind):
     assert figures == {}, "a faulty run.log must give no figure"
     for word in words:
         assert word in err, f"message lacks {word!r}: {err}"
+
+
+# 1e999 is past the range of a double and reads as inf
+@pytest.mark.parametrize("value", ["inf", "-inf", "nan", "NaN", "1e999"])
+def test_non_finite_figure_fails_for_every_arc(tmp_path, capsys, value):
+    good = log_text(*good_values())
+    accepted = []
+    for cell in ("urf", "kit"):
+        for pin in PINS:
+            for edge in EDGES:
+                for kind in ("delay", "energy"):
+                    name = f"{cell}_{pin}_{edge}_{kind}"
+                    line = next(text for text in good.splitlines() if text.startswith(name + " "))
+                    (tmp_path / "run.log").write_text(good.replace(line, f"{name}    =  {value}"))
+                    code = cmp_nand4.main(["cmp_nand4.py", str(tmp_path)])
+                    printed = capsys.readouterr()
+                    if code == 0 or printed.out or "garbled: line" not in printed.err or name not in printed.err:
+                        accepted.append(name)
+    assert accepted == []
 
 
 def test_good_input_passes(tmp_path):

@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from cell import Cell, CellError, load_cell, netlist_ports, parse_expression, read_source
-from characterise import (CharError, StateFigures, arcs_of, characterise, read_corners, side_states,
-                          slowest)
-from measure import ArcRow, Corner
+from characterise import (CAPACITANCE_POINT, LOADS, SLEWS, CharError, StateFigures, arcs_of, characterise,
+                          read_corners, side_states, slowest)
+from measure import SETTLED, ArcRow, Corner, Leakage
 from ngspice import Pool, RunError, header, parse_measures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,6 +81,101 @@ def test_when_arcs_past_five_percent(share, arcs):
 def test_no_state_fails():
     with pytest.raises(CharError):
         slowest([])
+
+
+# Pin capacitance from runs that a script answers
+
+class Scripted:
+    """A pool whose runs give charge(job, load index) in fF, rise and fall, and fixed other figures."""
+
+    def __init__(self, charge, settled=0.0):
+        self.charge = charge
+        self.settled = settled
+
+    def map(self, jobs):
+        return [self.answer(job) for job in jobs]
+
+    def answer(self, job):
+        if isinstance(job, Leakage):
+            return {name: 1e-11 for name in job.wanted()}
+        values = {}
+        for index in range(len(job.loads_pf)):
+            for edge in ("first", "second"):
+                values.update({f"delay_{edge}_{index}": 1e-10, f"slew_{edge}_{index}": 1e-10,
+                               f"energy_{edge}_{index}": 1e-14, f"settled_{edge}_{index}": 0.0})
+            rise, fall = self.charge(job, index)
+            values[f"charge_first_{index}"] = rise * 1e-15 * TYPICAL.vdd
+            values[f"charge_second_{index}"] = -fall * 1e-15 * TYPICAL.vdd
+        values["settled_first_0"] = self.settled
+        return values
+
+
+def made_up(name, *expressions):
+    outputs = {}
+    for text in expressions:
+        output, tree = parse_expression(text)
+        outputs[output] = tree
+    inputs = [pin for tree in outputs.values() for pin in tree.pins()]
+    cell = Cell(name, list(dict.fromkeys(inputs)), outputs)
+    cell.ports = cell.inputs + list(outputs) + ["VDD", "VSS"]
+    return cell
+
+
+def scripted(cell, charge, settled=0.0, slews=(0.01, 0.1), loads=(0.001, 0.01)):
+    return characterise([(cell, Path("nokit.spice"))], TYPICAL, Scripted(charge, settled), slews=slews,
+                        loads=loads, capacitance_point=(0, 0))[0]
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_pin_capacitance_is_the_largest_over_side_states(larger):
+    # A's two side states differ in B; the rise is larger in one of them and the fall in the other
+    def charge(job, index):
+        if job.pin != "A":
+            return 1.0, 1.0
+        return (3.0, 4.0) if dict(job.side)["B"] == larger else (2.0, 5.0)
+    result = scripted(made_up("case_mux", "Y=A&~S|B&S;"), charge)
+    assert result.capacitance["A"] == (pytest.approx(0.003), pytest.approx(0.005))
+
+
+@pytest.mark.parametrize("larger", ["Y", "Z"])
+def test_pin_capacitance_is_the_largest_over_outputs(larger):
+    def charge(job, index):
+        return (3.0, 4.0) if job.output == larger else (2.0, 5.0)
+    result = scripted(made_up("case_andor", "Y=A&B;", "Z=A|B;"), charge)
+    for pin in "AB":
+        assert result.capacitance[pin] == (pytest.approx(0.003), pytest.approx(0.005))
+
+
+def test_pin_capacitance_is_taken_at_the_documented_point():
+    # README gives input slew 96.6 ps and load 23.4 fF; every other point of the grid gives twice the charge
+    i, j = CAPACITANCE_POINT
+    assert (SLEWS[i], LOADS[j]) == (0.0966, 0.0234)
+
+    def charge(job, index):
+        if (job.slew_ns, job.loads_pf[index]) == (0.0966, 0.0234):
+            return 2.5, 3.5
+        return 5.0, 7.0
+    cell = made_up("case_nand2", "Y=~(A&B);")
+    result = characterise([(cell, Path("nokit.spice"))], TYPICAL, Scripted(charge))[0]
+    for pin in "AB":
+        rise, fall = result.capacitance[pin]
+        assert rise == pytest.approx(0.0025, rel=1e-9)
+        assert fall == pytest.approx(0.0035, rel=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0, 1.0), (1.0, -1e-6)])
+def test_pin_capacitance_not_positive_fails(rise, fall):
+    with pytest.raises(CharError, match="pin A capacitance"):
+        scripted(made_up("case_nand2", "Y=~(A&B);"), lambda job, index: (rise, fall))
+
+
+def test_output_just_inside_the_settle_limit_passes():
+    assert scripted(made_up("case_nand2", "Y=~(A&B);"), lambda job, index: (1.0, 1.0), SETTLED * 0.99).arcs
+
+
+def test_output_just_past_the_settle_limit_fails():
+    with pytest.raises(CharError, match="not settled at the end of the first edge"):
+        scripted(made_up("case_nand2", "Y=~(A&B);"), lambda job, index: (1.0, 1.0), SETTLED * 1.01)
 
 
 # Inputs that must stop the characterisation

@@ -1,10 +1,14 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from datasheet import SheetError, bench_figures, kit_cell, summary
-from libread import read
+from cell import Cell, parse_expression
+from characterise import Arc, CellResult
+from datasheet import SheetError, bench_figures, kit_cell, our_figures, simulated_figures, summary
+from liberty import library_text
+from libread import parse, read
 from measure import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +32,57 @@ def test_worst_delay_and_slew_in_either_order(order):
     assert figures["slew_rise"] == pytest.approx(130.0)
     assert figures["energy"] == pytest.approx(5.0)
     assert figures["capacitance"] == pytest.approx(3.1)
+
+
+def made_up_tables(delay_rise, delay_fall, slew_rise, slew_fall, power_rise, power_fall):
+    """Tables whose entry (2,1) holds the given figures, and every other entry ten times as much."""
+    def table(value):
+        return [[value * 10, value * 10], [value, value * 10]]
+    return {"cell_rise": table(delay_rise), "cell_fall": table(delay_fall), "rise_transition": table(slew_rise),
+            "fall_transition": table(slew_fall), "rise_power": table(power_rise), "fall_power": table(power_fall)}
+
+
+def made_up_result(swap):
+    # A is worst in its rise delay and fall slew, B in its fall delay and rise slew; swap trades the pins
+    output, tree = parse_expression("Y=~(A&B);")
+    cell = Cell("case_nand2", tree.pins(), {output: tree}, area=5.0)
+    first, second = ("B", "A") if swap else ("A", "B")
+    tables = {first: made_up_tables(0.30, 0.15, 0.11, 0.17, 0.004, 0.001),
+              second: made_up_tables(0.20, 0.25, 0.13, 0.12, 0.006, 0.003)}
+    slower = made_up_tables(9.0, 9.0, 9.0, 9.0, 9.0, 9.0)
+    arcs = [Arc(pin, "Y", "negative_unate", tables[pin]) for pin in "AB"]
+    arcs.append(Arc("A", "Y", "negative_unate", slower, "B", "B == 1'b1"))
+    capacitance = {first: (0.002, 0.004), second: (0.0035, 0.0015)}
+    return CellResult(cell, arcs, capacitance, [("!A&!B", 40.0), ("A&B", 44.0)], 42.0), first, second
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_our_figures_are_the_liberty_entries(swap):
+    result, first, second = made_up_result(swap)
+    text = library_text("case_typ", CORNERS[0], [result], (0.01, 0.1), (0.001, 0.01), 0.1)
+    figures = our_figures(parse(text), "case_nand2", (2, 1))
+    assert figures["delay_rise"] == (pytest.approx(300.0), first)
+    assert figures["delay_fall"] == (pytest.approx(250.0), second)
+    assert figures["slew_rise"] == pytest.approx(130.0)
+    assert figures["slew_fall"] == pytest.approx(170.0)
+    # Mean of (4 + 1) and (6 + 3) fJ
+    assert figures["energy"] == pytest.approx(7.0)
+    assert figures["capacitance"] == pytest.approx(3.0)
+    assert figures["leakage"] == pytest.approx(42.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_kit_figures_from_the_characteriser(swap):
+    result, first, second = made_up_result(swap)
+    for arc in result.arcs:
+        arc.tables = {name: [row[:1] for row in values[1:]] for name, values in arc.tables.items()}
+    figures = simulated_figures(result)
+    assert figures["delay_rise"] == (pytest.approx(300.0), first)
+    assert figures["delay_fall"] == (pytest.approx(250.0), second)
+    assert (figures["slew_rise"], figures["slew_fall"]) == (pytest.approx(130.0), pytest.approx(170.0))
+    assert figures["energy"] == pytest.approx(7.0)
+    assert figures["capacitance"] == pytest.approx(3.0)
+    assert figures["leakage"] == 42.0
 
 
 def test_missing_figure_fails():
@@ -70,3 +125,66 @@ def test_kit_function_becomes_our_expression(tmp_path):
     for state in cell.states():
         assert cell.evaluate("Y", state) == int(not all(state.values()))
     assert cell.ports == ["Y", "A", "B", "C", "D", "VDD", "VSS"]
+
+
+# The committed page against the committed Liberty
+
+PAGE = ROOT / "doc" / "datasheets" / "urf_nand4_1.md"
+PAGE_FIGURES = {"delay to Y falling": "delay_fall", "delay to Y rising": "delay_rise", "Y fall slew": "slew_fall",
+                "Y rise slew": "slew_rise", "energy, rise and fall": "energy",
+                "largest input capacitance": "capacitance", "leakage": "leakage"}
+
+
+def page_rows():
+    rows, corner = {}, None
+    for line in PAGE.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 4 and cells[1] in PAGE_FIGURES:
+            corner = cells[0] or corner
+            value = re.fullmatch(r"(\d+\.\d+) (?:ps|fJ|fF|pW)(?: \(([A-D])\))?", cells[2])
+            assert value, line
+            digits = len(value.group(1).split(".")[1])
+            rows[corner, PAGE_FIGURES[cells[1]]] = (float(value.group(1)), value.group(2), digits)
+    return rows
+
+
+def liberty_figures(corner):
+    """Entry (2,2) of every table without when, read straight from the Liberty, in ps, fJ and fF."""
+    library = read(ROOT / "lib" / f"urf_{corner}.lib")
+    cell = library.cell("urf_nand4_1")
+    output = cell.pin("Y")
+    figures = {}
+    for edge in ("rise", "fall"):
+        delays = [(timing.tables[f"cell_{edge}"].entry(2, 2) * 1000, timing.related_pin)
+                  for timing in output.timing if not timing.when]
+        figures[f"delay_{edge}"] = max(delays)
+        figures[f"slew_{edge}"] = (max(timing.tables[f"{edge}_transition"].entry(2, 2) * 1000
+                                       for timing in output.timing if not timing.when), None)
+    energies = [(power.rise_power.entry(2, 2) + power.fall_power.entry(2, 2)) * 1000
+                for power in output.internal_power if not power.when]
+    assert len(energies) == 4
+    figures["energy"] = (sum(energies) / 4, None)
+    figures["capacitance"] = (max(cell.pin(pin).capacitance * 1000 for pin in "ABCD"), None)
+    figures["leakage"] = (cell.group.number("cell_leakage_power"), None)
+    return figures, output.timing[0].cell_rise
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
+def test_committed_page_figures_are_the_liberty_entries(corner):
+    rows = page_rows()
+    figures, table = liberty_figures(corner)
+    assert {key for row_corner, key in rows if row_corner == corner} == set(figures)
+    for key, (value, pin) in figures.items():
+        shown, shown_pin, digits = rows[corner, key]
+        assert shown == pytest.approx(value, abs=0.51 * 10 ** -digits), key
+        assert shown_pin == pin, key
+    assert f"at {table.index_1[1] * 1000:.1f} ps input slew and {table.index_2[1] * 1000:.1f} fF load" \
+        in PAGE.read_text()
+
+
+def test_committed_page_pin_capacitance_is_the_liberty_entry():
+    cell = read(ROOT / "lib" / "urf_typ_1p20V_25C.lib").cell("urf_nand4_1")
+    shown = dict(re.findall(r"^\| ([A-D]) \| input \| \| (\d+\.\d\d) fF \|$", PAGE.read_text(), re.M))
+    assert set(shown) == set("ABCD")
+    for pin, text in shown.items():
+        assert float(text) == pytest.approx(cell.pin(pin).capacitance * 1000, abs=0.0051), pin

@@ -321,6 +321,17 @@ def test_attribute_given_twice_fails(tmp_path):
     fails_at(path, line_of(text, "area : 9.1;"), "area is given twice")
 
 
+@pytest.mark.parametrize("line, label", [
+    ('\n          index_1 ("0.01, 0.05, 0.2");', "cell_rise of case_nand2/Y from A: index_1"),
+    ('\n          index_2 ("0.001, 0.01, 0.04, 0.1");', "cell_rise of case_nand2/Y from A: index_2"),
+    ('\n    index_1 ("0.01, 0.05, 0.2");', "template delay_3x4: index_1"),
+], ids=["table_index_1", "table_index_2", "template_index_1"])
+def test_index_given_twice_fails(tmp_path, line, label):
+    path, text = garbled(tmp_path, line, line + line)
+    second = text[:text.index(line + line) + len(line) + 1].count("\n") + 1
+    fails_at(path, second, f"{label} is given twice")
+
+
 def test_undefined_template_fails(tmp_path):
     path, text = garbled(tmp_path, "rise_power (energy_3)", "rise_power (energy_9)")
     fails_at(path, line_of(text, "energy_9"), "template energy_9 is not defined")

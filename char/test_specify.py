@@ -286,6 +286,32 @@ def test_tables_on_other_grids_fail(tmp_path, capsys):
     fails(capsys, tmp_path, "cell_rise of case_nand2/Y from B .*its index differs", liberty=liberty)
 
 
+# Each table is named by the first row of its values, and one of its indexes is moved
+@pytest.mark.parametrize("first_row, index, table", [
+    ('"0.0187, 0.0296, 0.0713, 0.1245"', 'index_1 ("0.01, 0.06, 0.2");', "cell_fall of case_nand2/Y from A"),
+    ('"0.0202, 0.0318, 0.0747, 0.1291"', 'index_2 ("0.001, 0.01, 0.05, 0.1");', "cell_fall of case_nand2/Y from B"),
+    ('"0.0243, 0.0391, 0.0925, 0.1604"', 'index_1 ("0.01, 0.06, 0.2");', "cell_rise of case_nand2/Y from B"),
+], ids=["fall_of_A_index_1", "fall_of_B_index_2", "rise_of_B_index_1"])
+def test_rise_and_fall_on_another_grid_fail(tmp_path, capsys, first_row, index, table):
+    key = index.split()[0]
+    both = ('index_1 ("0.01, 0.05, 0.2");\n          index_2 ("0.001, 0.01, 0.04, 0.1");\n'
+            '          values ( \\\n            ')
+    moved = re.sub(rf'{key} \("[^"]*"\);', lambda match: index, both)
+    liberty = replaced(tmp_path, SMALL, "grids.lib", both + first_row, moved + first_row)
+    fails(capsys, tmp_path, f"{table} .*its index differs", liberty=liberty)
+
+
+def test_fall_table_of_slew_only_fails(tmp_path, capsys):
+    table = ('cell_fall (delay_3x4) {\n          index_1 ("0.01, 0.05, 0.2");\n'
+             '          index_2 ("0.001, 0.01, 0.04, 0.1");\n'
+             '          values ( \\\n            "0.0187, 0.0296, 0.0713, 0.1245", \\\n'
+             '            "0.0263, 0.0389, 0.0841, 0.1398", \\\n            "0.0491, 0.0655, 0.1168, 0.1772" \\\n'
+             '          );')
+    liberty = replaced(tmp_path, SMALL, "slew_only.lib", table,
+                       'cell_fall (energy_3) {\n          values ("0.0187, 0.0263, 0.0491");')
+    fails(capsys, tmp_path, "cell_fall of case_nand2/Y from A .*not a table of slew and load", liberty=liberty)
+
+
 def test_cell_without_output_arcs_fails(tmp_path, capsys):
     liberty = replaced(tmp_path, SMALL, "no_output.lib", 'direction : output;\n      function : "A^B";', "direction : internal;")
     fails(capsys, tmp_path, "cell case_xor2 has no timing arc on an output", cell="case_xor2", source=XOR2, liberty=liberty)
