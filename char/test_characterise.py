@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
+import characterise as characterise_command
 from cell import Cell, CellError, load_cell, netlist_ports, parse_expression, read_source
-from characterise import (CAPACITANCE_POINT, LOADS, SLEWS, CharError, StateFigures, arcs_of, characterise,
-                          read_corners, side_states, slowest)
+from characterise import (CAPACITANCE_POINT, LOADS, SLEWS, Arc, CellResult, CharError, StateFigures, arcs_of,
+                          characterise, read_corners, side_states, slowest)
 from measure import SETTLED, ArcRow, Corner, Leakage
 from ngspice import Pool, RunError, header, parse_measures, run_deck
 
@@ -343,3 +344,40 @@ def test_leakage_counts_the_inputs_as_a_plain_operating_point_does(tmp_path):
     assert leakage["A&B&C&D"] == pytest.approx(plain["total"] * 1e12, rel=0.01)
     assert plain["total"] > 1.3 * plain["supply"]
     assert results[0].mean_leakage == pytest.approx(sum(leakage.values()) / 16)
+
+
+# The command's exit status
+
+def stand_in_results(cells, corner, pool):
+    table = [[0.1] * len(LOADS) for _ in SLEWS]
+    tables = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                       "rise_power", "fall_power")}
+    results = []
+    for cell, _ in cells:
+        arcs = [Arc(pin, "Y", "negative_unate", tables) for pin in cell.inputs]
+        results.append(CellResult(cell, arcs, {pin: (0.002, 0.003) for pin in cell.inputs}, [("!A", 5.0)], 5.0))
+    return results
+
+
+def run_main(tmp_path, corners):
+    return characterise_command.main(["--cells", "urf_nand4_1", "--corners", *corners, "--limits", str(LIMITS),
+                                      "--sources", str(ROOT / "cells"), "--netlists", str(NETLIST.parent),
+                                      "--lef", str(ROOT / "build" / "lef"), "--out", str(tmp_path / "lib"),
+                                      "--work", str(tmp_path / "work"), "--jobs", "1"])
+
+
+def test_main_exits_0_after_writing_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise_command, "characterise", stand_in_results)
+    corners = ["typ_1p20V_25C", "fast_1p32V_m40C"]
+    assert run_main(tmp_path, corners) == 0
+    assert sorted(path.name for path in (tmp_path / "lib").iterdir()) == [f"urf_{name}.lib" for name in sorted(corners)]
+
+
+def test_main_exits_1_when_a_corner_fails(tmp_path, monkeypatch, capsys):
+    def failing(cells, corner, pool):
+        raise CharError(f"urf_nand4_1 at {corner.name}: no arc from A")
+
+    monkeypatch.setattr(characterise_command, "characterise", failing)
+    assert run_main(tmp_path, ["typ_1p20V_25C"]) == 1
+    assert "no arc from A" in capsys.readouterr().err
+    assert not list((tmp_path / "lib").iterdir())
