@@ -99,13 +99,63 @@ signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of t
 
 ## Mutants of the unit tests
 
-tests/cases/mutants holds 36 small changes. 28 of them change the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py. Each patch begins by saying that it is a deliberate test bug and what it changes. The unit tests of `make test` must fail on every one of them but expr_1036, which is equivalent: every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. In a replay on a clean clone of commit ca1dbd3 (`make unit` once for each mutant), each of the other 27 made `make unit` fail, and expr_1036 passed every test. The nine mutants of solve.py were then written again on the next change to solve.py, which moved their lines, and replayed on a clean clone of 03b7bc5 with the same results. 26 of the 27 failed the test written for them and no test outside the module that they change. solve_459 failed the end-to-end test of a solve that reaches the work limit in gen/tests/failures.rs. `make unit` runs cargo test before the pytest suites and stops there, so the pytest suites did not run for solve_459 and the Rust mutants. The pytest suite of solver/ alone fails three tests on solve_459, among them the one written for it. When the order search gained its bound, solve_454, solve_455, solve_459, solve_477 and solve_478 were written again on the moved lines (solve_477 now lets a tie through the bound), and all nine solve mutants were replayed with `make unit` on a clean clone of 18893ff: each made it fail, solve_459 in cargo test as before and the other eight in the pytest suite of solver/. A mutant is replayed on a clean checkout like this:
+tests/cases/mutants holds 61 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 
-The other eight change the characteriser: the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check. In a replay on a clean clone of bcdd438, with the extracted netlists of a `make` beside it, the tests of char/ (`cd char && ../.venv/bin/python -m pytest -q -x`) failed on each of the eight and passed without them.
+All 61 were replayed on clean clones, the first 16 in alphabetical order on 79881df and the other 45 on aa58593, which adds one test of char/ and three patches. For a patch of gen/, solver/ or checks/ the replay ran cargo test and the pytest suites of solver/ and checks/ each whole, which is what `make unit` runs, and for one of char/ or benches/ the suite of that folder. Each of the 59 made its suite fail, and the two equivalent ones passed every test. Every mutant of gen/ but the equivalent two failed in cargo test, every mutant of solve.py in the suite of solver/, and solve_459 in both, where cargo test holds the end-to-end test of a solve that reaches the work limit (gen/tests/failures.rs).
 
-The model writer's tests set one shape of a written model so that its distance to another, measured on the drawn rectangles, is exactly the kit's rule value and then one grid unit less, and the answer checker must accept the first and refuse the second. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
+The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. model_piece_top_from_1 declares the top of a Metal1 piece from 1 instead of 0, but piece_strap_high already holds that top at or above its strap's top, which lies well above 0.
+
+### Where they came from
+
+| Patches | Source | What they change |
+|---|---|---|
+| the 28 of model, check, expr, solve, footprint and lef_read that carry a line number | the first draw and its repair | the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py |
+| the 8 of characterise, measure and ngspice that carry a line number | the characteriser's draw | the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check |
+| the 22 in the table below | the second draw, on 80c7c21 | the model writer, the readers, solve.py, the characteriser, the Liberty writer and reader, the datasheet and the bench |
+| libread_twice_wrong_line, model_piece_top_from_1, characterise_exit_1_after_success | the survivors of a third draw of 20, on 2a32ad2 | the line of a repeated index, a variable's lower end, the characteriser's exit status |
+
+The second draw's 22 passed every unit test when they were drawn. Each now fails a test written for the reason that it matters:
+
+| Mutant | What it changes | Test that fails on it |
+|---|---|---|
+| model_cont_gate_left_minus1 | a contact may sit one grid unit under Cnt_f from the gate on its left | contact_to_gate_holds_at_cnt_f_on_both_sides |
+| model_act_edge_right_no_margin | Activ may reach the right slice edge | activ_keeps_its_margins_on_both_sides |
+| model_wire_length_counts_span | the wire length counts the Metal1 over the contacts too, so the solver leaves contacts out | wire_length_leaves_out_the_metal1_over_contacts (964 grid units against 600 by hand) |
+| model_landing_right_minus1 | a pin strap may end one grid unit short of its Via1 landing on the right | landing_fits_inside_the_strap_at_both_ends |
+| check_ite_branch_sorts_unchecked | an ite of mixed sorts is read | ite_takes_a_bool_and_two_branches_of_one_sort |
+| check_arity_upper_bound_dropped | an operator with too many arguments is read | argument_counts_at_each_limit |
+| check_objective_twice_accepted | a repeated objective line is read, the last one winning | every_answer_field_is_given_once |
+| expr_pj_not_reserved | an input named pj1 shorts to a generated net | reserved_names_are_refused_in_every_spelling |
+| expr_input_is_output_case | `Y=~(A&y);` is taken | input_named_like_the_output_is_refused_in_every_spelling |
+| solve_bounds_any_coefficient | `(<= (* 2 x) 7)` is read as a bound on x | test_scaled_comparisons_at_and_past_their_edge, test_a_scaled_comparison_is_no_bound |
+| solve_constant_lt_as_le | `(< 0 0)` is read as true | test_constant_comparisons_at_and_past_their_edge |
+| solve_feasible_taken_as_optimal | a feasible answer at the limit is taken as the optimum | test_a_feasible_answer_at_the_limit_is_no_optimum |
+| solve_objective_limit_not_shared | each objective of a model gets the whole limit | test_objectives_of_one_model_share_the_limit (0.79 units against a limit of 0.5) |
+| solve_nary_minus_two_terms | a minus of three terms drops the third | test_minus_of_one_to_four_terms |
+| char_pin_cap_least_state | the least pin capacitance over side states is written | test_pin_capacitance_is_the_largest_over_side_states |
+| char_cap_point_next_load | the pin capacitance is taken at another grid point | test_pin_capacitance_is_taken_at_the_documented_point |
+| measure_wait_min_not_max | the wait after an edge is the shorter of its floor and two ramps | test_wait_after_an_edge, test_deck_waits_between_edges, test_fastest_edge_at_the_smallest_load_settles |
+| liberty_capacitance_sum | the Liberty pin capacitance is rise plus fall | test_pin_capacitance_is_the_mean_of_rise_and_fall |
+| libread_index_twice_off_by_one | a repeated table index is read | test_index_given_twice_fails |
+| specify_fall_grid_unchecked | a fall table on another grid goes unnoticed | test_rise_and_fall_on_another_grid_fail, test_fall_table_of_slew_only_fails |
+| datasheet_energy_rise_twice | the datasheet's energy counts the rise twice | test_our_figures_are_the_liberty_entries |
+| bench_inf_accepted | a kit arc at inf gives delay_ratio 0 | test_non_finite_figure_fails_for_every_arc |
+
+The third draw took 20 one-line changes at random (seed 29, each folder weighted by its lines of code) over gen/, solver/, char/ and benches/, on lines that no patch here changes, and ran the suite of each change's folder on 2a32ad2. 17 were caught. Of the three that passed, model_piece_top_from_1 is equivalent. libread_twice_wrong_line is caught by test_index_given_twice_fails, written for the second draw, and characterise_exit_1_after_success by test_main_exits_0_after_writing_every_corner, written for it. A replay of all 20 on aa58593 caught 19, and only the equivalent one passed. The other 17 are not kept as patches.
+
+Around these lines the tests now cover each area whole. The model writer's tests take every rule group on each side that it constrains (left and right, NMOS and PMOS rows, above and below) to the rule value and one grid unit under it, and the answer checker must accept the first and refuse the second. The expression reader is given every reserved name and every name like the output in each case spelling, and the names just past them, which it must take. solve.py is given scaled and constant comparisons of each kind at and past their edge, a minus of one to four terms, a limit just at and just under a folder's work, and a model whose last objective CP-SAT can't prove at the limit, in each phase. The characteriser's and the datasheet's picks over side states and pins are tried with unequal values in both orders, each datasheet figure is compared with the Liberty entry that it comes from, rise and fall apart, and the bench must refuse inf, -inf and NaN in each of its 32 figures. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
+
+### Known misses
+
+- The model reader takes a name that begins with `@` or `.`, which SMT-LIB 2.6 keeps for the solver (check.rs, solver_symbols_are_no_names, ignored). The model writer never writes such a name.
+- Some sides of the rule groups can't be brought to the rule value by any values inside the variables' declared ranges, so no test takes them there: the y sides of the gate-to-pad poly space, a pad below the NMOS Activ or above the PMOS Activ, a pad below an NMOS or above a PMOS contact stack, the NMOS and PMOS stacks of one column (at least 116 grid units apart), and a rail against a pin strap (tracks 2 to 7 leave at least 103 units). The x sides of the contact-to-pad space and of the pad-to-Activ and gate-to-other-run poly spaces reach their value only in layouts that other rules refuse.
+- With this kit, pad_cont_nmos and pad_activ_nmos come to the same inequality, and so do their PMOS pair, so the solver alone would not notice the loss of one of them. The tests check each named constraint apart.
+- The `if *is_pad` to `if !*is_pad` change in the cont_poly group, from the second draw, is not a patch here. It removes the stack-to-pad constraints, which contact_to_pad_holds_at_cnt_f notices, but no layout changes, because pad_activ and the contact's place in its Activ already keep every pad Gat_d + Cnt_c (28 grid units) from every stack, more than Cnt_f (22). It would matter in a kit where Gat_d + Cnt_c is less than Cnt_f.
+- The swapped terminal counts of `degree` in expr.rs, also from the second draw, are only tested at two terminals, where both forms agree.
+- char_cap_point_next_load is caught only against the documented point, with charges set by the test. On urf_nand4_1 the input charge of the A arc varies by about 0.5% over the grid, so the change would hardly move the Liberty.
+- CP-SAT goes a little past its work limit before it stops, 2.059 units at a limit of 2.0 on the vertex-cover model of the tests of solver/. test_objectives_of_one_model_share_the_limit therefore allows 2% over the limit of 0.5, where the change that it catches goes 58% over.
 
 ## Repository
 

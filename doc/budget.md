@@ -35,7 +35,7 @@ signoff's own arcs check of the three corners took 10 s in the 8-core run and 45
 
 ## Solver
 
-Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1, in two phases. The width phase finds the least width of every order, each order after the first being solved only for a width no greater than the least found so far. The later phase takes only the orders at the least width of all through the wire length and then the contacts, each solved only for values strictly below the best found so far, compared wire first. So an order that can't beat the best ends in a short unsat proof instead of being taken to its own optimum, and of equal orders the earlier is kept. One work limit covers both phases of all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate.
+Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1, in two phases. The width phase finds the least width of every order, each order after the first being solved only for a width no greater than the least found so far. The later phase takes only the orders at the least width of all through the wire length and then the contacts, each solved only for values strictly below the best found so far, compared wire first. So an order that can't beat the best ends in a short unsat proof instead of being taken to its own optimum, and of equal orders the earlier is kept. One work limit covers both phases of all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate. CP-SAT stops a little past the limit that it is given, by 3% on the vertex-cover model of the tests of solver/ (2.059 units at a limit of 2.0), so a slice can use slightly more than 20 units.
 
 `make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the 2-core clean-clone run of acb48af and sorted by device count. The work of every solve in the 8-core run of 18893ff was the same, and the seconds are those of the 2-core run, with up to two gates solving at once. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later phase, and the objectives are width in sites, wire length in grid units and contacts left out.
 
