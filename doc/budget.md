@@ -23,6 +23,8 @@ The machine ran the stages that did not change more slowly than in the run of 63
 | make test | 326 s | 452 s | 120 s | the six stages above |
 | whole run | 405 s | 666 s | 173 s | |
 
+The tests written for the second and third mutant draws came after these runs. In the 8-core clean-clone run of 676c99c, which took 413 s in all, unit took 43 s, with 149 tests in solver/, and models 66 s, with 176 tests in char/.
+
 The gates stage grew most. Its longest solve is gate_o222ai (95 s on 8 cores and 80 s on 2), and in the sign-off of the eighteen gates on 8 cores abutment took 45 s and logic 32 s.
 
 The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, in the 8-core run, the longest checks were faults (30 s), spec (27 s, cmp_nand4 at three corners), abutment (18 s) and drc (13 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it.
