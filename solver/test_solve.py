@@ -223,6 +223,13 @@ def test_contradictions_are_unsat(tmp_path, body):
     assert extremes(tmp_path, body) is None
 
 
+def refused(tmp_path, text, needle):
+    path = tmp_path / "refused.smt2"
+    path.write_text(text)
+    with pytest.raises(solve.ModelError, match=needle):
+        solve.Model(str(path))
+
+
 @pytest.mark.parametrize("text, needle", [
     ("(declare-const z Int)\n(assert (<= z 3))\n", "z has no lower bound"),
     ("(declare-const z Int)\n(assert (>= z 3))\n", "z has no upper bound"),
@@ -242,10 +249,7 @@ def test_contradictions_are_unsat(tmp_path, body):
     ("(declare-const z Int)\n(assert (<= 0 z -9))\n", "line 2"),
 ])
 def test_unread_constructs_fail_with_their_place(tmp_path, text, needle):
-    path = tmp_path / "refused.smt2"
-    path.write_text(text)
-    with pytest.raises(solve.ModelError, match=needle):
-        solve.Model(str(path))
+    refused(tmp_path, text, needle)
 
 
 # Scaled terms on either side, each bound once at a multiple of the factor and once just past it
@@ -289,10 +293,7 @@ def test_scaled_comparisons_at_and_past_their_edge(tmp_path, body, expected):
 ])
 def test_a_scaled_comparison_is_no_bound(tmp_path, text, needle):
     # only a factor of 1 or -1 gives a bound, so a scaled one alone leaves the domain open
-    path = tmp_path / "open.smt2"
-    path.write_text(text)
-    with pytest.raises(solve.ModelError, match=needle):
-        solve.Model(str(path))
+    refused(tmp_path, text, needle)
 
 
 @pytest.mark.parametrize("comparison, truth", [

@@ -718,6 +718,12 @@ pub mod tests {
         }
     }
 
+    /// The objectives of the model text at an assignment, as the answer checker reckons them
+    fn objective_values(model: &Model) -> impl Fn(&Values) -> Vec<i64> {
+        let parsed = check::parse_model(&model.to_smt()).unwrap();
+        move |values: &Values| check::try_objective_values(&parsed, &answer(values).values).unwrap()
+    }
+
     /// The named constraint, read back from the model text and evaluated by the answer checker
     fn holds(model: &Model, name: &str, values: &Values) -> bool {
         let mut parsed = check::parse_model(&model.to_smt()).unwrap();
@@ -991,11 +997,7 @@ pub mod tests {
         let (model, _, _) = nand4_model();
         let names: Vec<&str> = model.objectives.iter().map(|(name, _)| name.as_str()).collect();
         assert_eq!(names, ["width in sites", "wire length", "missing diffusion contacts"]);
-        let parsed = check::parse_model(&model.to_smt()).unwrap();
-        let objectives = |values: &Values| {
-            let assignment = values.iter().map(|(name, value)| (name.clone(), Value::Int(*value))).collect();
-            check::try_objective_values(&parsed, &assignment).unwrap()
-        };
+        let objectives = objective_values(&model);
 
         // Every contact stack as tall as its Activ allows
         let mut full = lowest(&model);
@@ -1382,11 +1384,7 @@ pub mod tests {
         let (model, _, rules) = nand4_model();
         let m1_c1 = rules.grid_units("M1_c1").unwrap();
         assert_eq!(model.objectives[1].0, "wire length");
-        let parsed = check::parse_model(&model.to_smt()).unwrap();
-        let objectives = |values: &Values| {
-            let assignment = values.iter().map(|(name, value)| (name.clone(), Value::Int(*value))).collect();
-            check::try_objective_values(&parsed, &assignment).unwrap()
-        };
+        let objectives = objective_values(&model);
 
         // Straps of 100 to 140 grid units, and pieces that only cover their contacts
         let mut values = lowest(&model);
