@@ -37,9 +37,10 @@ fn from_layout(network: &Network, layout: &Layout) -> Topology {
                 contact_p: expr::contacted(run, Kind::P, j),
             })
             .collect();
-        runs.push(RunSpec { gates: run.gates.clone(), columns });
+        let gate_nets = run.gates.iter().map(|g| (g.clone(), g.clone())).collect();
+        runs.push(RunSpec { gates: run.gates.clone(), gate_nets, columns });
     }
-    Topology { runs, inputs: network.inputs.clone(), output: network.output.clone() }
+    Topology { runs, inputs: network.inputs.clone(), outputs: vec![network.output.clone()] }
 }
 
 #[cfg(test)]

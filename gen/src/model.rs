@@ -20,7 +20,10 @@ pub struct Column {
 /// A run of gates on shared diffusion; columns has one more entry than gates.
 #[derive(Debug, Clone)]
 pub struct RunSpec {
+    /// Gate columns as orders.txt lists them
     pub gates: Vec<String>,
+    /// NMOS and PMOS gate net of each gate column; they differ in a split-gate column
+    pub gate_nets: Vec<(String, String)>,
     pub columns: Vec<Column>,
 }
 
@@ -28,7 +31,7 @@ pub struct RunSpec {
 pub struct Topology {
     pub runs: Vec<RunSpec>,
     pub inputs: Vec<String>,
-    pub output: String,
+    pub outputs: Vec<String>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -451,13 +454,13 @@ pub fn build(
         .map(|s| s.1.clone())
         .chain(pads.iter().map(|p| p.0.clone()))
         .chain(topology.inputs.iter().cloned())
-        .chain(std::iter::once(topology.output.clone()))
+        .chain(topology.outputs.iter().cloned())
         .filter(|n| n != VDD && n != VSS)
         .collect();
     let m1_margin = (k.m1_b + 1) / 2;
     let half_along = k.landing_along / 2;
     for net in &signal_nets {
-        let pin = topology.inputs.contains(net) || *net == topology.output;
+        let pin = topology.inputs.contains(net) || topology.outputs.contains(net);
         let (centre, half) = if pin {
             (m.var(&format!("row_{net}"), k.first_track, k.last_track).scaled(k.m1_pitch), half_along)
         } else {
@@ -504,7 +507,7 @@ pub fn build(
 
     // Pins: a Via1 landing on an interior Metal2 track, inside the strap
     let mut pin_nets: Vec<String> = topology.inputs.clone();
-    pin_nets.push(topology.output.clone());
+    pin_nets.extend(topology.outputs.iter().cloned());
     let mut tracks = Vec::new();
     for net in &pin_nets {
         let track = m.var(&format!("track_{net}"), 1, max_sites);
@@ -515,7 +518,7 @@ pub fn build(
         m.le(&format!("landing_{net}_left"), &x0, &centre.plus(-k.landing_across / 2));
         m.le(&format!("landing_{net}_right"), &centre.plus(k.landing_across / 2), &x1);
         m.labels.push(Label { net: net.clone(), x: centre, y: wires.centre.clone() });
-        let direction = if *net == topology.output { "OUTPUT" } else { "INPUT" };
+        let direction = if topology.outputs.contains(net) { "OUTPUT" } else { "INPUT" };
         m.pins.push(PinSpec { name: net.clone(), direction, usage: "SIGNAL" });
         tracks.push(track);
     }
@@ -607,6 +610,7 @@ pub mod tests {
         Topology {
             runs: vec![RunSpec {
                 gates: vec!["A".into(), "B".into(), "C".into(), "D".into()],
+                gate_nets: ["A", "B", "C", "D"].iter().map(|g| (g.to_string(), g.to_string())).collect(),
                 columns: vec![
                     column("VSS", "VDD", true),
                     column("n1", "Y", false),
@@ -616,7 +620,7 @@ pub mod tests {
                 ],
             }],
             inputs: vec!["A".into(), "B".into(), "C".into(), "D".into()],
-            output: "Y".into(),
+            outputs: vec!["Y".into()],
         }
     }
 
@@ -890,10 +894,11 @@ pub mod tests {
         let topology = Topology {
             runs: vec![RunSpec {
                 gates: vec!["A".into(), "B".into()],
+                gate_nets: vec![("A".into(), "A".into()), ("B".into(), "B".into())],
                 columns: vec![column("VSS", "VDD", true), column("n1", "p1", false), column("Y", "Y", true)],
             }],
             inputs: vec!["A".into(), "B".into()],
-            output: "Y".into(),
+            outputs: vec!["Y".into()],
         };
         let model = build("series_pair", &topology, 0.74, 1.12, 6, &template, &rules).unwrap();
         let gap = &poly(&model, "B", false).x0 - &poly(&model, "A", false).x1;
