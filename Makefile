@@ -1,7 +1,10 @@
 # usable-regfile: slices for IHP SG13G2
 SHELL      := bash
 .SHELLFLAGS := -o pipefail -c
-CELLS      := urf_nand4_1
+CELLS      := urf_nand4_1 urf_tgmux2_1
+# Slices that char/ characterises; the read mux leaf's Liberty and specify delays come later
+LIB_CELLS  := urf_nand4_1
+PLAIN_CELLS := $(filter-out $(LIB_CELLS),$(CELLS))
 AREA_ROWS  := urf_nand4_1:nand4_area
 TEMPLATE   := tech/slice_template.toml
 LIMITS     := signoff/urf_cells.limits.toml
@@ -31,6 +34,7 @@ CHAR_SOURCES  := char/characterise.py char/cell.py char/measure.py char/ngspice.
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB_EXTRACTED := $(LIB_CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS  := $(CORNERS:%=build/lib/urf_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -46,7 +50,7 @@ ifeq ($(origin RUSTUP_HOME)$(wildcard $(HOME)/.rustup),undefined)
   endif
 endif
 
-.PHONY: all views gate-views gates gate-widths venv copy datasheet unit models footprint lef-read signoff test clean
+.PHONY: all views gate-views gates gate-widths venv copy datasheet unit models footprint lef-read lef-tracks signoff test clean
 .DELETE_ON_ERROR:
 # No target is intermediate, so make keeps the models and answers and, unlike a bare .SECONDARY:, remakes
 # the extraction and Liberty of a slice drawn again
@@ -74,7 +78,7 @@ $(2)/model/%/orders.txt: $(1)/%.toml $(TEMPLATE) $(URFGEN)
 	$(URFGEN) model $$< --template $(TEMPLATE) --out $(2)/model/$$*
 
 $(2)/model/%.answer $(2)/model/%.solve &: $(2)/model/%/orders.txt solver/solve.py | $(VENV)
-	$(PYTHON) solver/solve.py $(2)/model/$$* $(2)/model/$$*.answer --limit $(LIMIT) --seed $(SEED) \
+	$(PYTHON) solver/solve.py $(2)/model/$$* $(2)/model/$$*.answer --limit $(LIMIT) --seed $(SEED) --later-lp \
 	  | tee $(2)/model/$$*.solve
 
 $(2)/gds/%.gds $(2)/lef/%.lef &: $(1)/%.toml $(2)/model/%/orders.txt $(2)/model/%.answer
@@ -86,6 +90,9 @@ $(URFGEN): $(wildcard gen/src/*.rs) gen/Cargo.toml Cargo.toml Cargo.lock
 	cargo build --release --locked --bin urfgen
 
 $(eval $(call SLICE_RULES,cells,build))
+
+# A slice drawn from its schematic is modelled again when the schematic changes
+$(CELLS:%=build/model/%/orders.txt): build/model/%/orders.txt: cdl/%.cdl
 $(eval $(call SLICE_RULES,build/gates/cells,build/gates))
 
 # Netlists with wire resistance and capacitance, as signoff simulates them; kit cells for the benches
@@ -96,14 +103,19 @@ $(KIT_EXTRACTED): build/extracted/%.spice: $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # Liberty at every corner of the specification, one ngspice thread a worker
-$(LIBS) &: $(EXTRACTED) $(CELLS:%=cells/%.toml) $(LEF) $(CHAR_SOURCES) $(LIMITS) | $(VENV)
-	$(PYTHON) char/characterise.py --cells $(CELLS) --corners $(CORNERS) --limits $(LIMITS) \
+$(LIBS) &: $(LIB_EXTRACTED) $(LIB_CELLS:%=cells/%.toml) $(LIB_CELLS:%=build/lef/%.lef) $(CHAR_SOURCES) $(LIMITS) | $(VENV)
+	$(PYTHON) char/characterise.py --cells $(LIB_CELLS) --corners $(CORNERS) --limits $(LIMITS) \
 	  --sources cells --netlists build/extracted --lef build/lef --out build/lib --work build/char --jobs $(JOBS)
 
 # Verilog models: the hand-written model with specify delays from the typical Liberty
-build/verilog/%.v: verilog/%.v $(SPECIFY_LIB) char/specify.py char/libread.py | $(VENV)
+$(LIB_CELLS:%=build/verilog/%.v): build/verilog/%.v: verilog/%.v $(SPECIFY_LIB) char/specify.py char/libread.py | $(VENV)
 	@mkdir -p build/verilog
 	$(PYTHON) char/specify.py --cell $* --liberty $(SPECIFY_LIB) --source $< --entry $(SPECIFY_ENTRY) --out $@
+
+# A slice without Liberty yet keeps its hand-written model as it is
+$(PLAIN_CELLS:%=build/verilog/%.v): build/verilog/%.v: verilog/%.v
+	@mkdir -p build/verilog
+	cp $< $@
 
 # Gate sources from the case list
 $(GATE_SOURCES) &: $(CASES) $(URFGEN)
@@ -123,7 +135,7 @@ gates: $(VENV)
 	cat build/gates/signoff.txt; last=$$(tail -n 1 build/gates/signoff.txt); \
 	case "$$last" in "SIGNOFF PARTIAL"*) ;; *) echo "make: gate sign-off ended with: $$last"; exit 1;; esac; \
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
-	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --limit $(LIMIT) \
+	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --also urf_tgmux2_1:build:cdl --limit $(LIMIT) \
 	  --out build/gates/solve.md
 	@cat build/gates/solve.md
 	@$(MAKE) --no-print-directory gate-widths
@@ -184,6 +196,12 @@ footprint: views $(VENV)
 	    --template $(TEMPLATE) || exit 1; \
 	done; echo "make: footprint took $$SECONDS s"
 
+# Metal2 of every built and committed slice LEF against the edge, reserved and pin access tracks. The gates'
+# LEF files are those that make gates left, so a gate that can't be drawn has none.
+lef-tracks: views $(VENV)
+	@SECONDS=0; $(PYTHON) checks/lef_tracks.py --template $(TEMPLATE) --sources cells --sources build/gates/cells \
+	  $(LEF) $$(ls build/gates/lef/*.lef 2>/dev/null) $(wildcard lef/*.lef) && echo "make: lef-tracks took $$SECONDS s"
+
 # OpenROAD reads every built and committed slice LEF after the kit's LEF
 lef-read: views $(VENV)
 	@SECONDS=0; $(PYTHON) checks/lef_read.py --tech $(KIT_LEF)/sg13g2_tech.lef --stdcell $(KIT_LEF)/sg13g2_stdcell.lef \
@@ -199,7 +217,7 @@ signoff: views
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi; \
 	echo "make: signoff took $$SECONDS s"
 
-test: unit models footprint lef-read signoff gates
+test: unit models footprint lef-read signoff gates lef-tracks
 
 clean:
 	rm -rf build

@@ -270,16 +270,18 @@ def solve_rows(arguments, site):
 
 
 def solve_table(rows, limit):
-    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Width work | Later work "
-             "| Work | Time | Width |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Jumpers | Width work "
+             "| Later work | Work | Time | Width |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
         tied = "" if row["tied"] is None else str(row["tied"])
         objectives = ", ".join(map(str, row["objectives"]))
+        # the second objective is the count of Metal2 jumpers
+        jumpers = str(row["objectives"][1]) if len(row["objectives"]) > 1 else ""
         lines.append(
             f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} | {objectives} "
-            f"| {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {width} |"
+            f"| {jumpers} | {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {width} |"
         )
     largest = max(rows, key=lambda row: (row["used"], row["name"]))
     lines += ["", f"The largest work is {largest['used']:.3f} units, by {largest['name']}, against the limit of "

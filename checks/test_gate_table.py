@@ -106,14 +106,14 @@ def test_answer_objectives(tmp_path):
 
 def solve_row(name, used):
     return {"name": name, "devices": 4, "constraints": 100, "order": "order_0 of 2", "tied": 2, "used": used,
-            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "objectives": [4, 498, 0], "sites": 4}
+            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "objectives": [4, 1, 498, 0], "sites": 4}
 
 
 def test_solve_table_names_the_largest_work():
     for rows in ([solve_row("gate_a", 1.5), solve_row("gate_b", 0.25)], [solve_row("gate_b", 0.25), solve_row("gate_a", 1.5)]):
         table = gt.solve_table(rows, 20.0)
         assert table.endswith("The largest work is 1.500 units, by gate_a, against the limit of 20 units.\n")
-        assert "| gate_a | 4 | 100 | order_0 of 2 | 2 | 4, 498, 0 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
+        assert "| gate_a | 4 | 100 | order_0 of 2 | 2 | 4, 1, 498, 0 | 1 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
 
 
 def test_solve_table_needs_the_limit(tmp_path, capsys):

@@ -14,10 +14,12 @@ SOURCES = [
     "gen/src/main.rs",
     "requirements.txt",
     "cells/urf_nand4_1.toml",
+    "cells/urf_tgmux2_1.toml",
     "tech/slice_template.toml",
     "tests/cases/expressions.txt",
     "solver/solve.py",
     "cdl/urf_nand4_1.cdl",
+    "cdl/urf_tgmux2_1.cdl",
     "signoff/urf_cells.toml",
     "signoff/urf_cells.limits.toml",
     "char/characterise.py",
@@ -28,17 +30,20 @@ SOURCES = [
     "char/specify.py",
     "char/libread.py",
     "verilog/urf_nand4_1.v",
+    "verilog/urf_tgmux2_1.v",
 ]
 
 # Build outputs in the order they are made
 OUTPUTS = [
     [".venv/installed", "target/release/urfgen"],
-    ["build/model/urf_nand4_1/orders.txt"],
-    ["build/model/urf_nand4_1.answer", "build/model/urf_nand4_1.solve"],
-    ["build/gds/urf_nand4_1.gds", "build/lef/urf_nand4_1.lef"],
+    ["build/model/urf_nand4_1/orders.txt", "build/model/urf_tgmux2_1/orders.txt"],
+    ["build/model/urf_nand4_1.answer", "build/model/urf_nand4_1.solve", "build/model/urf_tgmux2_1.answer",
+     "build/model/urf_tgmux2_1.solve"],
+    ["build/gds/urf_nand4_1.gds", "build/lef/urf_nand4_1.lef", "build/gds/urf_tgmux2_1.gds",
+     "build/lef/urf_tgmux2_1.lef"],
     ["build/extracted/urf_nand4_1.spice"],
     [f"build/lib/urf_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")],
-    ["build/verilog/urf_nand4_1.v"],
+    ["build/verilog/urf_nand4_1.v", "build/verilog/urf_tgmux2_1.v"],
 ]
 
 
@@ -84,3 +89,11 @@ def test_new_layout_is_extracted_and_characterised(tmp_path, removed):
     assert "urfgen draw" in commands
     assert "signoff extract" in commands
     assert "char/characterise.py" in commands
+
+
+def test_new_schematic_draws_the_leaf_again(tmp_path):
+    built_tree(tmp_path)
+    os.utime(tmp_path / "cdl/urf_tgmux2_1.cdl", (1_800_000_000, 1_800_000_000))
+    commands = dry_run(tmp_path)
+    assert "urfgen model cells/urf_tgmux2_1.toml" in commands
+    assert "urfgen model cells/urf_nand4_1.toml" not in commands

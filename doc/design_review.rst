@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model.
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers).
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - The model gets every gate order with the fewest runs, and the solver keeps the narrowest answer among them. An internal net's strap is a minimum-width wire at any height, so it can pass beside a short contact stack. Pins stay on Metal1 tracks.
      - make gates in .ci/run, where gate_oai22 passes drc, lvs, lef, original, abutment and logic with the last of its four orders; the two majority gates and gate_carry_n still have no layout and stand in signoff/pending
+   * - W1
+     - A latch of 5 sites has four interior Metal2 tracks and four pins, so a jumper lands on the edge track, where a mirrored neighbour's jumper shorts two bits.
+     - high
+     - Jumpers only on interior tracks, never on a slice edge.
+     - unit test model::tests::jumper_stays_off_the_edge_tracks and the LEF track check's edge cases (checks/test_lef_tracks.py, on a hand-written LEF and on the committed urf_tgmux2_1 LEF), run by make test in .ci/run; the latch is not built yet
+   * - W2
+     - Latch at 8 sites and leaf at 7 make a 15-site bit column and a macro over its area limit.
+     - high
+     - Latch and leaf together are held to 14 sites.
+     - urf_tgmux2_1 is 7 sites in make (README, Slices), which leaves 7 for the latch; the width check on the two slices waits for the latch; not yet run
+   * - W3
+     - A Metal3 word line dropped to a slice pin through stacked vias leaves Metal2 under Mn_d.
+     - medium
+     - Each drop is Via2, at least 0.72 um of Metal2 on the pin's track, and Via1; word and select lines on Metal3.
+     - signoff drc on urf_rf8x8 and a unit test of the tiler's drop; not yet run
+   * - W4
+     - A net split into two straps has one Metal1 area constraint for the sum, and its two straps no space constraint between them.
+     - medium
+     - Each strap meets the Metal1 area rule alone, and the two straps of one net keep the Metal1 space.
+     - unit tests model::tests::second_strap_meets_the_metal1_area_alone and two_straps_of_one_net_keep_the_metal1_space, and signoff drc on urf_tgmux2_1 in .ci/run; the latch is not built yet
+   * - W5
+     - A jumper on a track that the slice source reserves for a tree node passes every check of the slice and shorts the node once the macro is tiled.
+     - medium
+     - Our LEF track check tests every Metal2 shape against the pin tracks, the reserved tracks and the edges, and the tiler stops when a line meets an obstruction.
+     - checks/lef_tracks.py in make test, with cases that move a jumper onto a reserved track (checks/test_lef_tracks.py), and unit test model::tests::jumper_stays_off_reserved_tracks; the tiler is not built yet

@@ -10,7 +10,7 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.715 1.550 0.875 1.815 ; 
+                RECT 0.755 1.550 0.915 1.815 ; 
                 RECT 0.715 1.575 1.105 1.785 ; 
         END 
     END A 
@@ -19,7 +19,7 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.285 1.405 1.445 1.785 ; 
+                RECT 1.285 1.435 1.445 1.815 ; 
                 RECT 1.285 1.575 1.585 1.785 ; 
         END 
     END B 
@@ -28,8 +28,8 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.765 1.440 1.925 1.815 ; 
-                RECT 1.765 1.575 2.070 1.785 ; 
+                RECT 1.770 1.445 1.930 1.815 ; 
+                RECT 1.765 1.575 2.075 1.785 ; 
         END 
     END C 
     PIN D 
@@ -37,8 +37,8 @@ MACRO urf_nand4_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.485 1.575 2.645 1.835 ; 
-                RECT 2.250 1.575 2.645 1.785 ; 
+                RECT 2.285 1.545 2.445 1.815 ; 
+                RECT 2.255 1.575 2.640 1.785 ; 
         END 
     END D 
     PIN Y 
@@ -47,7 +47,7 @@ MACRO urf_nand4_1
         PORT 
             LAYER Metal1 ;
                 RECT 0.335 0.730 0.495 2.205 ; 
-                RECT 0.845 1.995 1.005 3.090 ; 
+                RECT 0.910 1.995 1.070 3.090 ; 
                 RECT 1.935 1.995 2.095 3.090 ; 
                 RECT 0.335 1.995 2.095 2.205 ; 
         END 
@@ -71,7 +71,7 @@ MACRO urf_nand4_1
     OBS 
         LAYER Metal1 ;
             RECT 0.335 2.630 0.495 3.780 ; 
-            RECT 1.365 2.630 1.525 3.780 ; 
+            RECT 1.420 2.630 1.580 3.780 ; 
             RECT 2.540 2.290 2.700 3.780 ; 
             RECT 2.540 0.000 2.700 1.230 ; 
     END 

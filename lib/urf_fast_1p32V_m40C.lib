@@ -59,7 +59,7 @@ library (urf_fast_1p32V_m40C) {
       when : "!A&!B&!C&D";
     }
     leakage_power () {
-      value : 181.492;
+      value : 181.493;
       when : "!A&!B&C&!D";
     }
     leakage_power () {
@@ -67,15 +67,15 @@ library (urf_fast_1p32V_m40C) {
       when : "!A&!B&C&D";
     }
     leakage_power () {
-      value : 179.729;
+      value : 179.73;
       when : "!A&B&!C&!D";
     }
     leakage_power () {
-      value : 242.875;
+      value : 242.876;
       when : "!A&B&!C&D";
     }
     leakage_power () {
-      value : 122.927;
+      value : 122.928;
       when : "!A&B&C&!D";
     }
     leakage_power () {
@@ -87,7 +87,7 @@ library (urf_fast_1p32V_m40C) {
       when : "A&!B&!C&!D";
     }
     leakage_power () {
-      value : 240.009;
+      value : 240.01;
       when : "A&!B&!C&D";
     }
     leakage_power () {
@@ -99,7 +99,7 @@ library (urf_fast_1p32V_m40C) {
       when : "A&!B&C&D";
     }
     leakage_power () {
-      value : 119.684;
+      value : 119.685;
       when : "A&B&!C&!D";
     }
     leakage_power () {
@@ -107,7 +107,7 @@ library (urf_fast_1p32V_m40C) {
       when : "A&B&!C&D";
     }
     leakage_power () {
-      value : 64.0612;
+      value : 64.0615;
       when : "A&B&C&!D";
     }
     leakage_power () {
@@ -136,52 +136,52 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0185411, 0.0588545, 0.0864189, 0.131878, 0.207977, 0.334794, 0.54617", \
-            "0.0356976, 0.090274, 0.117975, 0.163504, 0.239633, 0.366485, 0.577862", \
-            "0.0431719, 0.118541, 0.149372, 0.195115, 0.271329, 0.398016, 0.609347", \
-            "0.0506216, 0.157005, 0.201257, 0.257423, 0.33454, 0.461697, 0.67302", \
-            "0.05452, 0.204129, 0.268044, 0.350076, 0.454459, 0.588672, 0.80078", \
-            "0.0457654, 0.255287, 0.346644, 0.4652, 0.618235, 0.811419, 1.05413", \
-            "0.00685286, 0.297752, 0.426914, 0.595565, 0.816379, 1.09986, 1.45725" \
+            "0.0184901, 0.058795, 0.0863526, 0.131826, 0.207921, 0.334737, 0.546117", \
+            "0.0355774, 0.0902168, 0.117925, 0.163471, 0.239579, 0.36643, 0.577813", \
+            "0.0428921, 0.118489, 0.149281, 0.195058, 0.271274, 0.398056, 0.609363", \
+            "0.050566, 0.156917, 0.201214, 0.257363, 0.334464, 0.461644, 0.672964", \
+            "0.0542569, 0.203956, 0.267931, 0.350008, 0.454399, 0.588611, 0.800725", \
+            "0.0455336, 0.255072, 0.346476, 0.465076, 0.618189, 0.811364, 1.05407", \
+            "0.00629744, 0.297347, 0.426706, 0.595401, 0.816257, 1.09978, 1.45718" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0129243, 0.0704748, 0.110561, 0.177209, 0.288849, 0.474967, 0.785156", \
-            "0.0307555, 0.0752542, 0.112187, 0.1776, 0.289019, 0.47504, 0.785214", \
-            "0.0445318, 0.09228, 0.12305, 0.181986, 0.289425, 0.475541, 0.785493", \
-            "0.0660601, 0.132101, 0.160865, 0.208673, 0.302734, 0.477925, 0.786312", \
-            "0.102078, 0.195012, 0.235584, 0.288823, 0.366019, 0.513349, 0.796043", \
-            "0.161329, 0.29484, 0.351987, 0.426504, 0.524213, 0.654884, 0.887842", \
-            "0.261436, 0.454259, 0.537234, 0.643623, 0.781586, 0.962998, 1.19716" \
+            "0.0128439, 0.0703934, 0.110505, 0.177176, 0.288763, 0.474881, 0.785072", \
+            "0.0306371, 0.0751511, 0.112025, 0.177501, 0.288931, 0.474967, 0.785165", \
+            "0.0443369, 0.0923561, 0.122769, 0.181755, 0.289352, 0.475173, 0.785368", \
+            "0.066265, 0.131914, 0.160905, 0.208515, 0.3026, 0.477863, 0.786246", \
+            "0.101641, 0.195128, 0.23555, 0.288885, 0.365949, 0.513258, 0.795937", \
+            "0.161065, 0.294349, 0.35168, 0.426477, 0.523961, 0.654226, 0.888055", \
+            "0.260783, 0.454306, 0.537047, 0.643428, 0.781474, 0.96301, 1.19704" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381181, 0.162128, 0.24709, 0.387399, 0.622157, 1.01328, 1.66508", \
-            "0.0603451, 0.18502, 0.269959, 0.410387, 0.645334, 1.03663, 1.68855", \
-            "0.0761777, 0.209916, 0.294413, 0.434263, 0.668819, 1.06006, 1.71195", \
-            "0.100296, 0.261842, 0.345506, 0.484755, 0.717898, 1.10775, 1.75928", \
-            "0.138024, 0.344295, 0.446137, 0.588643, 0.820518, 1.20838, 1.85646", \
-            "0.196997, 0.462161, 0.593855, 0.776778, 1.03058, 1.41476, 2.0597", \
-            "0.295752, 0.638981, 0.806747, 1.0419, 1.37183, 1.82721, 2.4756" \
+            "0.0378951, 0.161906, 0.246867, 0.387178, 0.621934, 1.01306, 1.66486", \
+            "0.0600769, 0.184805, 0.269744, 0.410166, 0.645111, 1.03641, 1.68832", \
+            "0.0759382, 0.20971, 0.294196, 0.434037, 0.668589, 1.05983, 1.71172", \
+            "0.099912, 0.261626, 0.345289, 0.484543, 0.717672, 1.10753, 1.75906", \
+            "0.137525, 0.344015, 0.445902, 0.588436, 0.820306, 1.20816, 1.85624", \
+            "0.196371, 0.4618, 0.593546, 0.776518, 1.03037, 1.41454, 2.05947", \
+            "0.294913, 0.638524, 0.80636, 1.04156, 1.37156, 1.82698, 2.47539" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0374349, 0.201739, 0.315971, 0.504959, 0.821485, 1.34904, 2.2283", \
-            "0.0492519, 0.202129, 0.316155, 0.505116, 0.821551, 1.3491, 2.22833", \
-            "0.0615101, 0.20458, 0.316695, 0.505693, 0.821887, 1.3493, 2.22848", \
-            "0.0814002, 0.226255, 0.326168, 0.507634, 0.823247, 1.35014, 2.22884", \
-            "0.114798, 0.284874, 0.377693, 0.537586, 0.831146, 1.35315, 2.22999", \
-            "0.17095, 0.381576, 0.49205, 0.649409, 0.909776, 1.38086, 2.23614", \
-            "0.268676, 0.531883, 0.668341, 0.86692, 1.14665, 1.57004, 2.32829" \
+            "0.0371953, 0.201485, 0.315719, 0.504706, 0.821228, 1.34878, 2.22804", \
+            "0.0491182, 0.201877, 0.315921, 0.504864, 0.821286, 1.34884, 2.22807", \
+            "0.0613216, 0.204291, 0.316383, 0.505449, 0.821656, 1.34902, 2.22822", \
+            "0.0811496, 0.226053, 0.326118, 0.507394, 0.822972, 1.34988, 2.22857", \
+            "0.114578, 0.284694, 0.377508, 0.537409, 0.830871, 1.3529, 2.2297", \
+            "0.170534, 0.381373, 0.491863, 0.64924, 0.909583, 1.38071, 2.23587", \
+            "0.268283, 0.531649, 0.668136, 0.866727, 1.14647, 1.56984, 2.32808" \
           );
         }
       }
@@ -193,52 +193,52 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0203148, 0.0606993, 0.0882056, 0.133728, 0.209823, 0.336638, 0.547975", \
-            "0.0402187, 0.0921699, 0.11986, 0.16542, 0.241492, 0.368318, 0.579644", \
-            "0.0497958, 0.121058, 0.151269, 0.197024, 0.273182, 0.399958, 0.611204", \
-            "0.0605949, 0.160908, 0.204208, 0.259577, 0.336668, 0.463461, 0.67483", \
-            "0.0694684, 0.210357, 0.272855, 0.353558, 0.456908, 0.590604, 0.802312", \
-            "0.0699812, 0.265742, 0.354701, 0.471168, 0.622316, 0.814274, 1.05621", \
-            "0.0473635, 0.317427, 0.442003, 0.606875, 0.824382, 1.10511, 1.4609" \
+            "0.0202735, 0.0606595, 0.0881662, 0.133691, 0.209781, 0.336604, 0.547944", \
+            "0.0401294, 0.0921273, 0.119821, 0.165381, 0.241466, 0.368281, 0.579615", \
+            "0.0496748, 0.120984, 0.151229, 0.19696, 0.273145, 0.399922, 0.611173", \
+            "0.0604085, 0.160804, 0.204135, 0.259535, 0.336451, 0.463408, 0.674782", \
+            "0.0691184, 0.210179, 0.272759, 0.353471, 0.456889, 0.590741, 0.802213", \
+            "0.0696784, 0.26556, 0.354634, 0.470996, 0.622342, 0.814295, 1.05618", \
+            "0.0463802, 0.317166, 0.441811, 0.606708, 0.824313, 1.10502, 1.4608" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0148876, 0.0727345, 0.112975, 0.179555, 0.291137, 0.477263, 0.787456", \
-            "0.0324956, 0.0773443, 0.114272, 0.179692, 0.291361, 0.477357, 0.787497", \
-            "0.0464712, 0.0938144, 0.125058, 0.18434, 0.291646, 0.477571, 0.787676", \
-            "0.0686051, 0.133395, 0.162237, 0.209958, 0.304595, 0.479344, 0.788716", \
-            "0.104807, 0.196667, 0.237025, 0.290152, 0.367214, 0.514837, 0.799347", \
-            "0.162172, 0.295187, 0.353096, 0.428025, 0.526447, 0.656324, 0.889333", \
-            "0.255874, 0.452204, 0.53538, 0.643068, 0.782531, 0.962579, 1.20005" \
+            "0.0148439, 0.0726478, 0.112881, 0.179463, 0.29107, 0.477175, 0.787377", \
+            "0.0322722, 0.0770667, 0.114182, 0.179704, 0.291287, 0.477267, 0.787405", \
+            "0.0463694, 0.0938412, 0.124973, 0.184209, 0.291566, 0.477513, 0.787542", \
+            "0.0684219, 0.133314, 0.162184, 0.209912, 0.304401, 0.479245, 0.788699", \
+            "0.104458, 0.196575, 0.236918, 0.290094, 0.367154, 0.514206, 0.798356", \
+            "0.161484, 0.295003, 0.353022, 0.428129, 0.526503, 0.656941, 0.88936", \
+            "0.256441, 0.451988, 0.535257, 0.6429, 0.782568, 0.962504, 1.19986" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.046274, 0.16948, 0.254395, 0.394643, 0.629351, 1.02045, 1.67223", \
-            "0.065926, 0.191228, 0.276471, 0.417027, 0.651953, 1.04322, 1.69511", \
-            "0.0796649, 0.213456, 0.298713, 0.439497, 0.674452, 1.06578, 1.71774", \
-            "0.101214, 0.25874, 0.344344, 0.48489, 0.720037, 1.11153, 1.76336", \
-            "0.136606, 0.333486, 0.432985, 0.577923, 0.81234, 1.20358, 1.85512", \
-            "0.194051, 0.446226, 0.570713, 0.745683, 0.999534, 1.38936, 2.04041", \
-            "0.286907, 0.616994, 0.776685, 0.9989, 1.31292, 1.75738, 2.41654" \
+            "0.0460815, 0.169298, 0.254216, 0.394465, 0.629173, 1.02028, 1.67206", \
+            "0.0656762, 0.191043, 0.276282, 0.416839, 0.65177, 1.04303, 1.69493", \
+            "0.0793442, 0.213261, 0.298528, 0.43931, 0.674259, 1.0656, 1.71756", \
+            "0.100818, 0.258542, 0.344155, 0.484693, 0.71985, 1.11134, 1.76318", \
+            "0.136121, 0.333235, 0.432775, 0.57774, 0.812172, 1.20338, 1.85493", \
+            "0.193394, 0.445907, 0.570442, 0.745456, 0.999395, 1.38913, 2.0403", \
+            "0.286073, 0.616582, 0.776357, 0.998612, 1.31268, 1.75717, 2.41636" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0376213, 0.201728, 0.315929, 0.504976, 0.821484, 1.34904, 2.2283", \
-            "0.045516, 0.201985, 0.316099, 0.50513, 0.821536, 1.34909, 2.22834", \
-            "0.0578505, 0.204294, 0.316469, 0.505688, 0.821888, 1.34931, 2.22847", \
-            "0.0784353, 0.220454, 0.324524, 0.507022, 0.822656, 1.35015, 2.22897", \
-            "0.112024, 0.269363, 0.364626, 0.530638, 0.829839, 1.35223, 2.23086", \
-            "0.166789, 0.354654, 0.462511, 0.621219, 0.890293, 1.37617, 2.23632", \
-            "0.257282, 0.494116, 0.620647, 0.805363, 1.0846, 1.52381, 2.30982" \
+            "0.0375621, 0.201465, 0.315664, 0.504718, 0.821225, 1.34878, 2.22804", \
+            "0.0453895, 0.201737, 0.315861, 0.504878, 0.82129, 1.34882, 2.22808", \
+            "0.0576595, 0.204054, 0.316246, 0.505409, 0.821651, 1.34905, 2.22822", \
+            "0.0782471, 0.220292, 0.324308, 0.506793, 0.822393, 1.34989, 2.22872", \
+            "0.111761, 0.269209, 0.364416, 0.530427, 0.829556, 1.35184, 2.23062", \
+            "0.166668, 0.354477, 0.46231, 0.621035, 0.890662, 1.37591, 2.23617", \
+            "0.25683, 0.493955, 0.620433, 0.805265, 1.08427, 1.52371, 2.30965" \
           );
         }
       }
@@ -250,52 +250,52 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0213917, 0.062407, 0.0900795, 0.135679, 0.211872, 0.33876, 0.550155", \
-            "0.0433066, 0.0938497, 0.121648, 0.167328, 0.24348, 0.370364, 0.581764", \
-            "0.0546144, 0.123284, 0.153116, 0.19894, 0.275071, 0.402024, 0.613294", \
-            "0.0681567, 0.164491, 0.206969, 0.261742, 0.33873, 0.465445, 0.676811", \
-            "0.0817071, 0.21628, 0.277397, 0.356951, 0.459471, 0.592721, 0.804264", \
-            "0.0906833, 0.276014, 0.362471, 0.476966, 0.626772, 0.817361, 1.05838", \
-            "0.0837922, 0.337365, 0.457454, 0.618422, 0.832768, 1.1108, 1.46465" \
+            "0.021307, 0.0623312, 0.0899718, 0.135571, 0.211771, 0.338658, 0.550052", \
+            "0.0431961, 0.0937637, 0.121565, 0.167227, 0.243403, 0.37029, 0.581662", \
+            "0.0543706, 0.123161, 0.153039, 0.198821, 0.275078, 0.401915, 0.613208", \
+            "0.0677246, 0.164306, 0.206842, 0.261583, 0.338556, 0.46536, 0.676838", \
+            "0.0811149, 0.216037, 0.277138, 0.356776, 0.459302, 0.592954, 0.804171", \
+            "0.0898208, 0.275723, 0.362199, 0.476739, 0.626577, 0.817309, 1.0583", \
+            "0.0828045, 0.33683, 0.457029, 0.618088, 0.832197, 1.11058, 1.4645" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0167797, 0.074806, 0.115111, 0.181722, 0.293441, 0.479605, 0.789891", \
-            "0.0339882, 0.0790992, 0.116356, 0.182028, 0.293648, 0.479672, 0.789941", \
-            "0.0480617, 0.0951597, 0.126612, 0.186218, 0.294189, 0.479976, 0.790178", \
-            "0.0711719, 0.13427, 0.163134, 0.211861, 0.306733, 0.481563, 0.790983", \
-            "0.107016, 0.197702, 0.238323, 0.290856, 0.368727, 0.517023, 0.801246", \
-            "0.164302, 0.296369, 0.354024, 0.428719, 0.526405, 0.657641, 0.891114", \
-            "0.258973, 0.450814, 0.533671, 0.642376, 0.783021, 0.963495, 1.19895" \
+            "0.0166349, 0.0746961, 0.114983, 0.18159, 0.29331, 0.479455, 0.789755", \
+            "0.0336667, 0.0789953, 0.116163, 0.181902, 0.293487, 0.479593, 0.789805", \
+            "0.047996, 0.0951339, 0.126556, 0.1861, 0.293802, 0.479856, 0.790096", \
+            "0.0706508, 0.134425, 0.163258, 0.211932, 0.306725, 0.481542, 0.79108", \
+            "0.107102, 0.197557, 0.237853, 0.291374, 0.368565, 0.517806, 0.800692", \
+            "0.162679, 0.296135, 0.353797, 0.4291, 0.526328, 0.658393, 0.889588", \
+            "0.258489, 0.450591, 0.533536, 0.64218, 0.783063, 0.963423, 1.19879" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0512825, 0.174483, 0.259384, 0.399637, 0.634344, 1.02545, 1.67723", \
-            "0.069589, 0.19413, 0.27933, 0.419869, 0.65481, 1.04608, 1.69797", \
-            "0.0814744, 0.212582, 0.298009, 0.438704, 0.673771, 1.06513, 1.7171", \
-            "0.0992026, 0.249483, 0.33545, 0.476392, 0.711542, 1.10346, 1.7561", \
-            "0.127527, 0.310901, 0.407744, 0.553262, 0.788025, 1.17959, 1.83295", \
-            "0.175976, 0.408367, 0.523885, 0.691486, 0.942974, 1.33407, 1.98553", \
-            "0.253358, 0.558632, 0.705063, 0.909437, 1.20423, 1.63843, 2.29982" \
+            "0.0509173, 0.174103, 0.259019, 0.399267, 0.633977, 1.02508, 1.67686", \
+            "0.0691234, 0.19371, 0.278907, 0.419437, 0.654388, 1.04566, 1.69755", \
+            "0.0809306, 0.212172, 0.297584, 0.438204, 0.67334, 1.06471, 1.71668", \
+            "0.0985795, 0.249154, 0.335114, 0.475925, 0.711125, 1.10308, 1.75567", \
+            "0.126901, 0.310553, 0.407324, 0.552855, 0.787613, 1.17912, 1.83279", \
+            "0.175235, 0.407905, 0.523415, 0.69103, 0.942465, 1.33386, 1.98485", \
+            "0.252514, 0.558116, 0.704381, 0.90913, 1.2044, 1.63805, 2.29955" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.037783, 0.201712, 0.315969, 0.504976, 0.821481, 1.34903, 2.22831", \
-            "0.0424303, 0.202059, 0.31619, 0.505133, 0.821584, 1.34909, 2.22833", \
-            "0.0521463, 0.203965, 0.316962, 0.505573, 0.82184, 1.34928, 2.22843", \
-            "0.0710998, 0.216821, 0.323496, 0.507612, 0.822659, 1.35013, 2.2289", \
-            "0.107594, 0.257953, 0.356057, 0.527053, 0.830037, 1.35168, 2.23071", \
-            "0.162777, 0.333449, 0.436435, 0.601644, 0.879195, 1.37429, 2.23768", \
-            "0.254008, 0.465929, 0.581632, 0.758332, 1.04117, 1.49639, 2.30324" \
+            "0.037537, 0.201467, 0.315703, 0.504702, 0.821212, 1.34877, 2.22805", \
+            "0.042412, 0.201811, 0.315967, 0.504812, 0.821325, 1.34884, 2.22808", \
+            "0.0519782, 0.203748, 0.31667, 0.505307, 0.821666, 1.34906, 2.22821", \
+            "0.0712398, 0.216709, 0.323372, 0.507199, 0.822381, 1.34989, 2.2287", \
+            "0.107557, 0.257987, 0.355888, 0.526829, 0.829809, 1.35193, 2.22982", \
+            "0.162804, 0.333102, 0.436256, 0.601508, 0.878997, 1.37414, 2.23711", \
+            "0.254049, 0.465425, 0.581563, 0.75908, 1.04309, 1.49569, 2.304" \
           );
         }
       }
@@ -307,52 +307,52 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0215444, 0.0634029, 0.0911586, 0.136843, 0.21302, 0.339746, 0.550778", \
-            "0.0451935, 0.0949485, 0.122856, 0.168513, 0.244645, 0.371362, 0.582377", \
-            "0.0577936, 0.124783, 0.154336, 0.200181, 0.276376, 0.402996, 0.613963", \
-            "0.0736229, 0.167155, 0.208934, 0.263124, 0.339864, 0.466743, 0.677457", \
-            "0.0913721, 0.220864, 0.280969, 0.359568, 0.461349, 0.594063, 0.805196", \
-            "0.108243, 0.284957, 0.369539, 0.481909, 0.629956, 0.819423, 1.05945", \
-            "0.117305, 0.356317, 0.472274, 0.629185, 0.839323, 1.11514, 1.46694" \
+            "0.0214531, 0.0632422, 0.0910178, 0.136669, 0.212836, 0.339565, 0.550587", \
+            "0.0449156, 0.0947996, 0.122693, 0.168331, 0.244474, 0.371176, 0.582187", \
+            "0.0575136, 0.124594, 0.154172, 0.200013, 0.276089, 0.402825, 0.613771", \
+            "0.0731177, 0.166909, 0.20874, 0.262989, 0.33983, 0.466509, 0.67739", \
+            "0.0906727, 0.220476, 0.280644, 0.359298, 0.461139, 0.59388, 0.805019", \
+            "0.107083, 0.284567, 0.36892, 0.481525, 0.629739, 0.819201, 1.05915", \
+            "0.116069, 0.355472, 0.471715, 0.628474, 0.83921, 1.11478, 1.46699" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0181038, 0.0767306, 0.116931, 0.183425, 0.294978, 0.480798, 0.790492", \
-            "0.0354306, 0.0806211, 0.118038, 0.183763, 0.29518, 0.480854, 0.79052", \
-            "0.0495873, 0.0963699, 0.128166, 0.18777, 0.295949, 0.481331, 0.790728", \
-            "0.0734281, 0.135423, 0.16429, 0.213021, 0.307004, 0.483518, 0.791848", \
-            "0.109394, 0.198978, 0.238811, 0.29211, 0.369172, 0.517159, 0.80149", \
-            "0.166168, 0.296861, 0.354479, 0.429526, 0.527617, 0.658927, 0.891843", \
-            "0.261505, 0.450081, 0.532887, 0.641179, 0.780807, 0.962826, 1.20086" \
+            "0.0180196, 0.0765196, 0.116688, 0.183257, 0.294695, 0.480562, 0.790267", \
+            "0.0347776, 0.0804637, 0.117823, 0.183575, 0.29495, 0.480645, 0.790312", \
+            "0.0497865, 0.0962556, 0.127637, 0.187619, 0.295562, 0.481065, 0.790547", \
+            "0.0724699, 0.135307, 0.164174, 0.213031, 0.308136, 0.482898, 0.79098", \
+            "0.108961, 0.198878, 0.238821, 0.291968, 0.369067, 0.517029, 0.801384", \
+            "0.166907, 0.296805, 0.354348, 0.429258, 0.528364, 0.658871, 0.891704", \
+            "0.260698, 0.449613, 0.532473, 0.640795, 0.781388, 0.962601, 1.19938" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0531801, 0.176177, 0.261059, 0.401293, 0.635994, 1.02709, 1.67886", \
-            "0.0709459, 0.194848, 0.279976, 0.420462, 0.655359, 1.04661, 1.69849", \
-            "0.0818365, 0.210284, 0.29559, 0.436077, 0.671082, 1.06239, 1.71434", \
-            "0.0966955, 0.239872, 0.325993, 0.466905, 0.701902, 1.09335, 1.74524", \
-            "0.117368, 0.288048, 0.382864, 0.52852, 0.763434, 1.15531, 1.80772", \
-            "0.152996, 0.366625, 0.475313, 0.637214, 0.887503, 1.27965, 1.93141", \
-            "0.211415, 0.49017, 0.624307, 0.814244, 1.09529, 1.52246, 2.18527" \
+            "0.0526321, 0.175637, 0.260533, 0.400765, 0.635462, 1.02656, 1.67833", \
+            "0.070224, 0.194172, 0.279308, 0.419789, 0.654686, 1.04594, 1.69782", \
+            "0.0809578, 0.2096, 0.294804, 0.435413, 0.670373, 1.06168, 1.71363", \
+            "0.0957204, 0.239104, 0.325316, 0.466153, 0.701094, 1.09256, 1.74445", \
+            "0.116412, 0.287292, 0.382233, 0.527825, 0.762733, 1.15462, 1.80693", \
+            "0.152271, 0.366001, 0.474599, 0.636568, 0.886839, 1.27899, 1.93079", \
+            "0.210384, 0.489491, 0.623735, 0.813612, 1.0947, 1.52188, 2.18446" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03774, 0.201676, 0.315972, 0.504947, 0.821467, 1.34903, 2.22831", \
-            "0.0405388, 0.20211, 0.316232, 0.505106, 0.821558, 1.3491, 2.22832", \
-            "0.047428, 0.203567, 0.316973, 0.505669, 0.821794, 1.34932, 2.22848", \
-            "0.0620597, 0.213735, 0.322572, 0.507648, 0.822924, 1.3498, 2.22893", \
-            "0.0971189, 0.246211, 0.348955, 0.524735, 0.830316, 1.35305, 2.23089", \
-            "0.15571, 0.312607, 0.417718, 0.586679, 0.872522, 1.37396, 2.23604", \
-            "0.245872, 0.436195, 0.545148, 0.720686, 1.00561, 1.47755, 2.29801" \
+            "0.0375268, 0.201434, 0.315684, 0.504712, 0.821218, 1.34878, 2.22805", \
+            "0.0404053, 0.201839, 0.31598, 0.504865, 0.821284, 1.34884, 2.22807", \
+            "0.0473078, 0.203268, 0.316291, 0.505236, 0.821665, 1.34902, 2.22817", \
+            "0.0625204, 0.21376, 0.322281, 0.507585, 0.823022, 1.34962, 2.22872", \
+            "0.0970925, 0.24604, 0.348874, 0.524581, 0.829921, 1.35277, 2.23065", \
+            "0.154757, 0.311984, 0.416616, 0.586365, 0.872228, 1.37394, 2.2363", \
+            "0.245272, 0.435555, 0.545092, 0.72076, 1.00485, 1.47758, 2.29501" \
           );
         }
       }
@@ -362,26 +362,26 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00710211, 0.00745219, 0.00755086, 0.00759068, 0.0076133, 0.0076334, 0.0076404", \
-            "0.00721092, 0.00731905, 0.00732802, 0.00747508, 0.0075419, 0.0075886, 0.0076165", \
-            "0.00772721, 0.00740493, 0.0073754, 0.00729998, 0.007445, 0.0075343, 0.0075746", \
-            "0.00904391, 0.00805348, 0.00780165, 0.00755638, 0.0073464, 0.0073787, 0.007503", \
-            "0.0120388, 0.00984607, 0.00933239, 0.00881198, 0.008091, 0.0075485, 0.0070047", \
-            "0.0181919, 0.0145657, 0.0133525, 0.0121981, 0.0110542, 0.0095388, 0.0081826", \
-            "0.030913, 0.0256415, 0.023495, 0.02101, 0.018481, 0.0160869, 0.0133775" \
+            "0.00716133, 0.00751006, 0.00760761, 0.00764878, 0.0076715, 0.0076915, 0.0076985", \
+            "0.00727219, 0.00737775, 0.00738645, 0.00753218, 0.0075997, 0.0076462, 0.0076742", \
+            "0.00779719, 0.00746824, 0.00742235, 0.00735538, 0.0075031, 0.0075926, 0.0076341", \
+            "0.0091006, 0.00811522, 0.00786089, 0.00761518, 0.0074072, 0.0074364, 0.0075605", \
+            "0.0120475, 0.00990472, 0.00938803, 0.00888258, 0.0081492, 0.0076066, 0.0070622", \
+            "0.0183137, 0.0146244, 0.0134274, 0.01226, 0.0111049, 0.009584, 0.0082589", \
+            "0.0309817, 0.0257064, 0.0235556, 0.0210866, 0.0185425, 0.0161487, 0.0134364" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000324438, 0.000724217, 0.000772966, 0.000805277, 0.000826743, 0.000840502, 0.00084929", \
-            "0.000399218, 0.000520792, 0.00060187, 0.000672512, 0.000734363, 0.000779528, 0.000810325", \
-            "0.000875857, 0.000606533, 0.000621413, 0.000662139, 0.000713258, 0.000757226, 0.00079097", \
-            "0.0020377, 0.00117579, 0.00101385, 0.00091382, 0.000863993, 0.000832334, 0.000844639", \
-            "0.00473657, 0.00287254, 0.00241394, 0.00196667, 0.00161253, 0.00134315, 0.00115628", \
-            "0.0106822, 0.0072019, 0.00619692, 0.0051571, 0.00411917, 0.00322209, 0.00250111", \
-            "0.0231917, 0.0173077, 0.0153453, 0.0132655, 0.0109963, 0.00868611, 0.00663274" \
+            "0.000203866, 0.000603365, 0.000651862, 0.000684033, 0.000705384, 0.000719069, 0.000727809", \
+            "0.000283617, 0.000401328, 0.000481912, 0.000552145, 0.000613599, 0.000658474, 0.000689073", \
+            "0.000766464, 0.000488106, 0.000502426, 0.000542487, 0.000593149, 0.000636635, 0.000670032", \
+            "0.00192594, 0.00105862, 0.00089582, 0.000795077, 0.000744572, 0.000712333, 0.000724162", \
+            "0.00463018, 0.00275704, 0.00229735, 0.00184905, 0.00149407, 0.00122395, 0.00103651", \
+            "0.0105796, 0.00708843, 0.006082, 0.00504085, 0.00400196, 0.00310398, 0.00238218", \
+            "0.0230958, 0.0171976, 0.0152328, 0.0131512, 0.0108806, 0.00856927, 0.00651498" \
           );
         }
       }
@@ -391,26 +391,26 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00868168, 0.00890721, 0.0089885, 0.00903758, 0.0090591, 0.0090905, 0.0091058", \
-            "0.00875321, 0.00880032, 0.00878275, 0.00892548, 0.0089975, 0.0090347, 0.0090811", \
-            "0.00922301, 0.0089274, 0.00886312, 0.00881218, 0.0089182, 0.0089988, 0.0090355", \
-            "0.0105329, 0.00960294, 0.00931109, 0.00906578, 0.0088517, 0.0088637, 0.0089762", \
-            "0.0134303, 0.0114555, 0.0109408, 0.0103736, 0.0096147, 0.0090797, 0.0083824", \
-            "0.0194742, 0.0163127, 0.0151376, 0.0139072, 0.0127247, 0.011117, 0.0097757", \
-            "0.0318759, 0.0274822, 0.0254896, 0.0230658, 0.0204597, 0.0179164, 0.0151107" \
+            "0.00874353, 0.00897325, 0.00905161, 0.00910078, 0.0091226, 0.0091536, 0.0091689", \
+            "0.00882588, 0.0088571, 0.00884412, 0.00898778, 0.0090608, 0.0090968, 0.0091431", \
+            "0.00931947, 0.00899017, 0.00892416, 0.00887658, 0.0089799, 0.0090608, 0.0090997", \
+            "0.0105954, 0.00966293, 0.00937194, 0.00912728, 0.0089066, 0.0089253, 0.0090375", \
+            "0.0134877, 0.0115153, 0.0110011, 0.0104356, 0.0096837, 0.0091461, 0.0084434", \
+            "0.0196751, 0.0163744, 0.0151975, 0.0139797, 0.0128069, 0.0112138, 0.0098326", \
+            "0.0319578, 0.0275372, 0.0255522, 0.0231277, 0.0205204, 0.0179771, 0.0151692" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000515516, 0.000780193, 0.000810814, 0.000831996, 0.000846113, 0.000855228, 0.000861146", \
-            "0.000339725, 0.000572434, 0.000650545, 0.000718022, 0.00077038, 0.000807691, 0.000832806", \
-            "0.000529018, 0.000546865, 0.000601096, 0.000663196, 0.000721967, 0.000769265, 0.00080373", \
-            "0.00138943, 0.000857386, 0.000794615, 0.000769321, 0.000773313, 0.000789459, 0.000811169", \
-            "0.00385488, 0.00220555, 0.00184026, 0.00151742, 0.00127479, 0.00110858, 0.00100164", \
-            "0.00953288, 0.00611217, 0.0051597, 0.00420263, 0.0033262, 0.00257069, 0.0020016", \
-            "0.021575, 0.0157033, 0.0137608, 0.0116968, 0.00956893, 0.00746883, 0.00568124" \
+            "0.000392362, 0.000660021, 0.000690936, 0.000712301, 0.000726531, 0.000735715, 0.000741674", \
+            "0.000213439, 0.000450685, 0.000529398, 0.000597373, 0.000650152, 0.000687746, 0.000713042", \
+            "0.000407563, 0.000424967, 0.000479599, 0.000542148, 0.000601404, 0.000649078, 0.000683805", \
+            "0.00127304, 0.000736451, 0.000673394, 0.000648184, 0.000652461, 0.000669038, 0.000691089", \
+            "0.00374515, 0.00208676, 0.00172088, 0.00139711, 0.00115433, 0.000988226, 0.000881685", \
+            "0.00942886, 0.0059964, 0.00504212, 0.00408391, 0.00320783, 0.00245074, 0.0018816", \
+            "0.0214764, 0.0155908, 0.0136461, 0.0115803, 0.00945098, 0.00734991, 0.00556184" \
           );
         }
       }
@@ -420,26 +420,26 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010226, 0.0104153, 0.0104995, 0.0105437, 0.0105936, 0.0106335, 0.0106693", \
-            "0.0102858, 0.0103091, 0.0102933, 0.0104285, 0.0104962, 0.010556, 0.0106026", \
-            "0.0107537, 0.0104521, 0.0103671, 0.0103258, 0.0104323, 0.0105121, 0.0105583", \
-            "0.0120236, 0.0111488, 0.0108685, 0.0105857, 0.0103942, 0.0103934, 0.010514", \
-            "0.0150267, 0.0130809, 0.0125375, 0.0119599, 0.0111921, 0.0106333, 0.0099437", \
-            "0.0213651, 0.0181365, 0.0169204, 0.0156397, 0.0143835, 0.0127739, 0.0112792", \
-            "0.0343496, 0.0298262, 0.0277556, 0.0252339, 0.0224514, 0.0198268, 0.0168176" \
+            "0.0102412, 0.0104389, 0.0105076, 0.0105648, 0.0105976, 0.0106483, 0.0106823", \
+            "0.0103105, 0.0103317, 0.0103106, 0.0104372, 0.010512, 0.0105715, 0.0106186", \
+            "0.0107771, 0.0104704, 0.0103865, 0.0103392, 0.0104407, 0.0105273, 0.0105777", \
+            "0.012107, 0.0111691, 0.0108703, 0.0106037, 0.0103805, 0.0104089, 0.0105188", \
+            "0.0150636, 0.0131004, 0.0125378, 0.0119863, 0.0111991, 0.010634, 0.0100002", \
+            "0.0214803, 0.0181744, 0.0169489, 0.0156679, 0.0144053, 0.0127872, 0.0113488", \
+            "0.0342949, 0.0298517, 0.0277748, 0.0252537, 0.0225021, 0.0198439, 0.0168334" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000527108, 0.000784979, 0.00081504, 0.000835866, 0.000849743, 0.000858709, 0.000864537", \
-            "0.000291064, 0.000562289, 0.000643812, 0.000713627, 0.00076746, 0.000805827, 0.000831583", \
-            "0.000359642, 0.000485744, 0.000558593, 0.000637807, 0.000704203, 0.000758607, 0.000797295", \
-            "0.000970246, 0.000676974, 0.000664076, 0.000677184, 0.000712416, 0.000755115, 0.000794463", \
-            "0.00330117, 0.00183947, 0.00154651, 0.00130387, 0.00112321, 0.00101074, 0.000947607", \
-            "0.00921737, 0.00572505, 0.00478954, 0.00389239, 0.00307508, 0.00239574, 0.00189147", \
-            "0.0218667, 0.0158279, 0.0137543, 0.0115824, 0.00941654, 0.00736787, 0.00554137" \
+            "0.000404584, 0.000665867, 0.000696047, 0.000716885, 0.000730785, 0.000739772, 0.000745614", \
+            "0.000172438, 0.000442148, 0.000524467, 0.000594998, 0.000650364, 0.000689029, 0.000714962", \
+            "0.000243955, 0.000367721, 0.000440222, 0.000517938, 0.00058449, 0.000639326, 0.000678014", \
+            "0.000869255, 0.000564998, 0.000548786, 0.000560679, 0.000595194, 0.000637485, 0.000675978", \
+            "0.00321447, 0.0017373, 0.00143834, 0.00119215, 0.0010103, 0.000896703, 0.000831057", \
+            "0.00914024, 0.0056327, 0.00469146, 0.00378843, 0.00296581, 0.00228732, 0.00177502", \
+            "0.0217878, 0.0157411, 0.0136701, 0.0114947, 0.00932793, 0.00726491, 0.00544504" \
           );
         }
       }
@@ -449,26 +449,26 @@ library (urf_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0116297, 0.0117998, 0.0118908, 0.0119494, 0.0120011, 0.0120607, 0.0121094", \
-            "0.0117484, 0.0117308, 0.0117025, 0.0118356, 0.0119118, 0.0119659, 0.0120341", \
-            "0.0122047, 0.0119043, 0.0118104, 0.0117442, 0.0118525, 0.011938, 0.0119959", \
-            "0.0135312, 0.0126435, 0.0123215, 0.0120588, 0.0118421, 0.0118361, 0.0119572", \
-            "0.0166671, 0.0146751, 0.0140733, 0.0134646, 0.0127117, 0.0121036, 0.011392", \
-            "0.0234124, 0.0199726, 0.0186976, 0.017344, 0.0160481, 0.0143174, 0.0128452", \
-            "0.0370955, 0.0322878, 0.0300868, 0.0274182, 0.0244946, 0.0216451, 0.0185745" \
+            "0.0115756, 0.0117691, 0.0118357, 0.0118977, 0.011943, 0.0120042, 0.0120495", \
+            "0.0117093, 0.0116803, 0.0116509, 0.011783, 0.0118583, 0.0119112, 0.0119766", \
+            "0.0122133, 0.0118508, 0.0117689, 0.0116967, 0.0118006, 0.0118859, 0.0119478", \
+            "0.0134718, 0.0125996, 0.012277, 0.0120156, 0.011766, 0.0117812, 0.0119031", \
+            "0.0166231, 0.0146233, 0.0140475, 0.0134164, 0.0126607, 0.0120486, 0.0113478", \
+            "0.0233235, 0.0199446, 0.0186367, 0.0172873, 0.0159913, 0.0142849, 0.0126946", \
+            "0.0370715, 0.0322431, 0.0300579, 0.0273736, 0.0244582, 0.0215963, 0.0185906" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000512454, 0.000741171, 0.000767824, 0.000786308, 0.000798662, 0.000806668, 0.000811904", \
-            "0.000292413, 0.000541886, 0.00061432, 0.000676596, 0.000725075, 0.00075944, 0.00078252", \
-            "0.000314002, 0.000458543, 0.000527423, 0.000600124, 0.000664161, 0.000714037, 0.000749645", \
-            "0.000755323, 0.000584298, 0.000592704, 0.000621347, 0.000661078, 0.000701359, 0.000737424", \
-            "0.00288157, 0.00160598, 0.0013685, 0.00117275, 0.00103024, 0.000942165, 0.000889162", \
-            "0.00900491, 0.00547976, 0.00456418, 0.00371365, 0.00295931, 0.00232085, 0.00183535", \
-            "0.0224089, 0.0162244, 0.0140115, 0.0117236, 0.00949171, 0.00743177, 0.00565509" \
+            "0.000400996, 0.000631103, 0.000657777, 0.000676266, 0.000688613, 0.000696612, 0.000701841", \
+            "0.000182048, 0.000431562, 0.000503954, 0.000566278, 0.000614775, 0.000649143, 0.00067222", \
+            "0.00020578, 0.0003483, 0.000417303, 0.000489871, 0.000553792, 0.000603524, 0.000639033", \
+            "0.000671125, 0.000482344, 0.000486491, 0.000515054, 0.000553277, 0.000596062, 0.000631401", \
+            "0.00282435, 0.00152195, 0.00127986, 0.00107729, 0.000930203, 0.000839248, 0.000783413", \
+            "0.00898065, 0.00542237, 0.00450035, 0.00363446, 0.0028727, 0.00222813, 0.0017381", \
+            "0.0223989, 0.0161871, 0.0139682, 0.0116789, 0.00942841, 0.00736019, 0.0055743" \
           );
         }
       }
@@ -477,33 +477,33 @@ library (urf_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00335051;
-      rise_capacitance : 0.00334915;
-      fall_capacitance : 0.00335186;
+      capacitance : 0.0033355;
+      rise_capacitance : 0.00333395;
+      fall_capacitance : 0.00333705;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00322644;
-      rise_capacitance : 0.00324871;
-      fall_capacitance : 0.00320417;
+      capacitance : 0.00323088;
+      rise_capacitance : 0.00325402;
+      fall_capacitance : 0.00320773;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319333;
-      rise_capacitance : 0.00321488;
-      fall_capacitance : 0.00317178;
+      capacitance : 0.00321713;
+      rise_capacitance : 0.00323369;
+      fall_capacitance : 0.00320058;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0030201;
-      rise_capacitance : 0.00304788;
-      fall_capacitance : 0.00299233;
+      capacitance : 0.00301544;
+      rise_capacitance : 0.00304286;
+      fall_capacitance : 0.00298801;
     }
   }
 }

@@ -49,69 +49,69 @@ library (urf_slow_1p08V_125C) {
   }
   cell (urf_nand4_1) {
     area : 10.8864;
-    cell_leakage_power : 178.678;
+    cell_leakage_power : 178.687;
     leakage_power () {
-      value : 34.2105;
+      value : 34.2249;
       when : "!A&!B&!C&!D";
     }
     leakage_power () {
-      value : 38.1569;
+      value : 38.173;
       when : "!A&!B&!C&D";
     }
     leakage_power () {
-      value : 36.1226;
+      value : 36.1373;
       when : "!A&!B&C&!D";
     }
     leakage_power () {
-      value : 50.0275;
+      value : 50.0448;
       when : "!A&!B&C&D";
     }
     leakage_power () {
-      value : 34.5903;
+      value : 34.6022;
       when : "!A&B&!C&!D";
     }
     leakage_power () {
-      value : 46.7933;
+      value : 46.8076;
       when : "!A&B&!C&D";
     }
     leakage_power () {
-      value : 43.546;
+      value : 43.5563;
       when : "!A&B&C&!D";
     }
     leakage_power () {
-      value : 143.941;
+      value : 143.958;
       when : "!A&B&C&D";
     }
     leakage_power () {
-      value : 34.5704;
+      value : 34.5808;
       when : "A&!B&!C&!D";
     }
     leakage_power () {
-      value : 45.9497;
+      value : 45.9619;
       when : "A&!B&!C&D";
     }
     leakage_power () {
-      value : 42.7768;
+      value : 42.7858;
       when : "A&!B&C&!D";
     }
     leakage_power () {
-      value : 127.417;
+      value : 127.432;
       when : "A&!B&C&D";
     }
     leakage_power () {
-      value : 42.4315;
+      value : 42.4298;
       when : "A&B&!C&!D";
     }
     leakage_power () {
-      value : 121.549;
+      value : 121.551;
       when : "A&B&!C&D";
     }
     leakage_power () {
-      value : 116.828;
+      value : 116.811;
       when : "A&B&C&!D";
     }
     leakage_power () {
-      value : 1899.94;
+      value : 1899.93;
       when : "A&B&C&D";
     }
     pg_pin (VDD) {
@@ -136,52 +136,52 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.036314, 0.134458, 0.202099, 0.313844, 0.50094, 0.812705, 1.3323", \
-            "0.0688156, 0.169786, 0.237546, 0.349451, 0.536622, 0.848444, 1.36808", \
-            "0.0911868, 0.204873, 0.272941, 0.384821, 0.571994, 0.883818, 1.40347", \
-            "0.121372, 0.275735, 0.343943, 0.456101, 0.643226, 0.955005, 1.47462", \
-            "0.159198, 0.392312, 0.482268, 0.598595, 0.785757, 1.09824, 1.61755", \
-            "0.201497, 0.550261, 0.688456, 0.858944, 1.07137, 1.38324, 1.90352", \
-            "0.238519, 0.751372, 0.961834, 1.22459, 1.5496, 1.94778, 2.47555" \
+            "0.0361537, 0.134299, 0.201939, 0.313682, 0.500777, 0.812544, 1.33214", \
+            "0.0686085, 0.169624, 0.237383, 0.349286, 0.536456, 0.84828, 1.36791", \
+            "0.0909014, 0.204759, 0.272779, 0.384658, 0.571827, 0.883653, 1.40331", \
+            "0.120849, 0.275564, 0.343714, 0.455996, 0.642909, 0.954814, 1.47444", \
+            "0.157547, 0.392072, 0.48209, 0.598321, 0.785633, 1.09806, 1.61738", \
+            "0.200568, 0.549935, 0.688034, 0.858729, 1.07122, 1.38308, 1.90337", \
+            "0.236904, 0.750909, 0.961437, 1.2243, 1.54937, 1.94761, 2.47539" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0310379, 0.169464, 0.266158, 0.426119, 0.694014, 1.14059, 1.88486", \
-            "0.0421571, 0.169769, 0.266384, 0.426245, 0.694093, 1.14064, 1.88487", \
-            "0.0627993, 0.172087, 0.266879, 0.426563, 0.694327, 1.14081, 1.88499", \
-            "0.0955863, 0.193243, 0.275747, 0.428703, 0.695615, 1.14154, 1.88543", \
-            "0.148244, 0.270278, 0.331415, 0.456926, 0.702898, 1.14434, 1.88682", \
-            "0.231933, 0.417551, 0.491442, 0.592, 0.784416, 1.17142, 1.89297", \
-            "0.366184, 0.650804, 0.762924, 0.905375, 1.08655, 1.38079, 1.9779" \
+            "0.0307917, 0.169193, 0.265906, 0.425857, 0.693754, 1.14033, 1.8846", \
+            "0.0418861, 0.169506, 0.266118, 0.425989, 0.693826, 1.14037, 1.88462", \
+            "0.0621146, 0.171842, 0.266646, 0.426281, 0.694072, 1.14055, 1.88474", \
+            "0.0943231, 0.193514, 0.275105, 0.428314, 0.695056, 1.14128, 1.88518", \
+            "0.147883, 0.269917, 0.33119, 0.457389, 0.702679, 1.14406, 1.88655", \
+            "0.231014, 0.417074, 0.491794, 0.591811, 0.784026, 1.17117, 1.89271", \
+            "0.364996, 0.650439, 0.76258, 0.905107, 1.08631, 1.38055, 1.97763" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0886229, 0.382699, 0.585547, 0.920915, 1.48228, 2.41778, 3.97687", \
-            "0.110654, 0.406774, 0.61034, 0.946222, 1.50796, 2.44369, 4.00293", \
-            "0.137303, 0.432214, 0.635505, 0.971563, 1.5335, 2.4694, 4.02875", \
-            "0.17783, 0.485513, 0.688458, 1.0234, 1.58531, 2.52135, 4.08082", \
-            "0.236826, 0.596503, 0.797818, 1.13219, 1.6918, 2.62596, 4.18531", \
-            "0.3176, 0.799844, 1.02265, 1.35404, 1.91098, 2.84208, 4.39739", \
-            "0.430388, 1.08517, 1.38667, 1.79186, 2.3593, 3.28569, 4.83918" \
+            "0.0878982, 0.381996, 0.584846, 0.920214, 1.48158, 2.41708, 3.97617", \
+            "0.109962, 0.40607, 0.609636, 0.945514, 1.50724, 2.44298, 4.00222", \
+            "0.136556, 0.431517, 0.634803, 0.970856, 1.53279, 2.46868, 4.02804", \
+            "0.176834, 0.484841, 0.687768, 1.02281, 1.58459, 2.52063, 4.0801", \
+            "0.235503, 0.595835, 0.797166, 1.1315, 1.69111, 2.62525, 4.1846", \
+            "0.31595, 0.799002, 1.02196, 1.35337, 1.91027, 2.84139, 4.39668", \
+            "0.427765, 1.08401, 1.38573, 1.79111, 2.35862, 3.28501, 4.83848" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0881969, 0.469428, 0.734844, 1.17385, 1.90893, 3.13404, 5.1759", \
-            "0.0893588, 0.469523, 0.73498, 1.1739, 1.90897, 3.13407, 5.17592", \
-            "0.102307, 0.470232, 0.735384, 1.17418, 1.90912, 3.13415, 5.17597", \
-            "0.134959, 0.471114, 0.736436, 1.17509, 1.90945, 3.13436, 5.17619", \
-            "0.187561, 0.499249, 0.743884, 1.17646, 1.91197, 3.1353, 5.17686", \
-            "0.271537, 0.621178, 0.82652, 1.20922, 1.91592, 3.13992, 5.17901", \
-            "0.398843, 0.86477, 1.08656, 1.41068, 2.0202, 3.1565, 5.17991" \
+            "0.0875085, 0.468669, 0.734094, 1.17309, 1.90817, 3.13328, 5.17514", \
+            "0.088803, 0.468753, 0.734223, 1.17314, 1.90821, 3.13331, 5.17516", \
+            "0.102044, 0.469466, 0.734619, 1.17341, 1.90835, 3.13339, 5.17521", \
+            "0.134476, 0.470309, 0.735561, 1.17424, 1.9088, 3.13367, 5.17541", \
+            "0.186918, 0.498628, 0.743193, 1.17605, 1.91121, 3.1346, 5.17613", \
+            "0.270761, 0.620681, 0.825899, 1.20858, 1.91514, 3.1391, 5.17819", \
+            "0.397835, 0.864344, 1.08615, 1.41022, 2.01961, 3.15578, 5.17915" \
           );
         }
       }
@@ -193,52 +193,52 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0402204, 0.138778, 0.206493, 0.318355, 0.505501, 0.817307, 1.33689", \
-            "0.0739072, 0.174093, 0.241964, 0.353897, 0.541081, 0.852939, 1.37253", \
-            "0.099175, 0.209353, 0.277261, 0.389253, 0.576501, 0.888338, 1.40795", \
-            "0.13457, 0.280264, 0.348284, 0.460606, 0.647834, 0.95945, 1.47912", \
-            "0.17966, 0.399491, 0.487675, 0.603214, 0.790613, 1.10287, 1.62196", \
-            "0.23227, 0.56221, 0.697303, 0.865418, 1.07612, 1.38813, 1.90793", \
-            "0.283657, 0.770452, 0.976527, 1.23494, 1.55758, 1.9533, 2.48012" \
+            "0.0400124, 0.138676, 0.206381, 0.318231, 0.505365, 0.817179, 1.33678", \
+            "0.0737586, 0.173997, 0.24182, 0.353769, 0.540967, 0.852813, 1.3724", \
+            "0.0990304, 0.209209, 0.27713, 0.389164, 0.576328, 0.888208, 1.40782", \
+            "0.134198, 0.280113, 0.348154, 0.460364, 0.647667, 0.95936, 1.47898", \
+            "0.179064, 0.399362, 0.487517, 0.60313, 0.79089, 1.10274, 1.62185", \
+            "0.231417, 0.561799, 0.697, 0.865232, 1.07589, 1.38838, 1.90781", \
+            "0.28237, 0.769667, 0.975846, 1.23463, 1.55739, 1.95316, 2.47998" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0353947, 0.174043, 0.270809, 0.430895, 0.698909, 1.14556, 1.88991", \
-            "0.0443084, 0.174197, 0.270949, 0.43104, 0.699005, 1.14561, 1.88992", \
-            "0.0643008, 0.17565, 0.271868, 0.431464, 0.699229, 1.14578, 1.89004", \
-            "0.0975783, 0.196559, 0.279356, 0.433512, 0.700445, 1.1464, 1.89041", \
-            "0.151319, 0.271653, 0.334583, 0.461204, 0.706239, 1.14939, 1.89161", \
-            "0.234494, 0.418142, 0.493993, 0.594403, 0.786263, 1.17477, 1.89802", \
-            "0.364628, 0.65278, 0.766381, 0.90642, 1.08893, 1.38325, 1.98311" \
+            "0.0350593, 0.173735, 0.270524, 0.430602, 0.698623, 1.14527, 1.88962", \
+            "0.0439704, 0.174054, 0.270752, 0.43075, 0.698652, 1.14533, 1.88964", \
+            "0.0639568, 0.175352, 0.271573, 0.430973, 0.698987, 1.14551, 1.88974", \
+            "0.0971986, 0.196276, 0.279086, 0.433036, 0.700243, 1.146, 1.89014", \
+            "0.150756, 0.271577, 0.334307, 0.461115, 0.705755, 1.1491, 1.89136", \
+            "0.233839, 0.417854, 0.493708, 0.594182, 0.787143, 1.1762, 1.89774", \
+            "0.362968, 0.651545, 0.765823, 0.905981, 1.08872, 1.38297, 1.98296" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.105434, 0.398195, 0.601031, 0.936333, 1.49766, 2.43313, 3.9922", \
-            "0.130342, 0.425004, 0.628281, 0.963919, 1.52546, 2.46109, 4.02026", \
-            "0.156379, 0.45123, 0.654757, 0.990667, 1.55242, 2.48818, 4.04743", \
-            "0.198916, 0.504278, 0.708317, 1.0447, 1.6069, 2.54285, 4.10224", \
-            "0.259649, 0.611899, 0.816053, 1.15311, 1.71636, 2.65245, 4.21204", \
-            "0.343293, 0.809495, 1.03223, 1.36965, 1.93343, 2.86966, 4.42989", \
-            "0.465489, 1.10436, 1.39548, 1.79298, 2.36939, 3.30458, 4.86335" \
+            "0.104768, 0.39756, 0.600397, 0.935701, 1.49703, 2.4325, 3.99157", \
+            "0.129638, 0.42436, 0.627642, 0.963285, 1.52483, 2.46046, 4.01963", \
+            "0.155675, 0.450576, 0.654114, 0.99003, 1.55178, 2.48754, 4.0468", \
+            "0.197992, 0.503599, 0.707649, 1.04405, 1.60626, 2.54222, 4.10162", \
+            "0.258222, 0.611275, 0.815366, 1.15245, 1.71572, 2.6518, 4.2114", \
+            "0.341523, 0.80867, 1.03155, 1.36901, 1.93282, 2.86901, 4.42922", \
+            "0.463086, 1.10325, 1.39459, 1.79226, 2.36876, 3.30394, 4.86271" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0881624, 0.469412, 0.734864, 1.17386, 1.90892, 3.13404, 5.1759", \
-            "0.0890467, 0.469587, 0.734963, 1.17392, 1.90897, 3.13407, 5.17592", \
-            "0.0957157, 0.469961, 0.735391, 1.17417, 1.90913, 3.13417, 5.17596", \
-            "0.120191, 0.470767, 0.736547, 1.17468, 1.90967, 3.1345, 5.1762", \
-            "0.169212, 0.490056, 0.740593, 1.17694, 1.9117, 3.13585, 5.17706", \
-            "0.253666, 0.58332, 0.80101, 1.19841, 1.91415, 3.14037, 5.17978", \
-            "0.381303, 0.795327, 1.01536, 1.35384, 1.99221, 3.15144, 5.17987" \
+            "0.0874925, 0.468668, 0.734103, 1.1731, 1.90817, 3.13328, 5.17514", \
+            "0.0882406, 0.468819, 0.734213, 1.17316, 1.90822, 3.13331, 5.17516", \
+            "0.0949556, 0.469172, 0.734628, 1.17343, 1.90837, 3.13341, 5.17519", \
+            "0.120204, 0.46996, 0.735779, 1.17405, 1.90897, 3.13377, 5.17542", \
+            "0.168567, 0.489508, 0.739889, 1.17618, 1.91093, 3.13509, 5.17631", \
+            "0.252852, 0.582976, 0.80042, 1.19776, 1.91323, 3.13966, 5.179", \
+            "0.380387, 0.795025, 1.01492, 1.35335, 1.99172, 3.15071, 5.17912" \
           );
         }
       }
@@ -250,52 +250,52 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0429164, 0.14298, 0.211004, 0.323115, 0.510491, 0.822498, 1.34224", \
-            "0.0772232, 0.178161, 0.24626, 0.35842, 0.54584, 0.857864, 1.37765", \
-            "0.104811, 0.213452, 0.281565, 0.393804, 0.581167, 0.893241, 1.413", \
-            "0.143902, 0.284467, 0.352598, 0.465053, 0.652575, 0.964393, 1.48421", \
-            "0.195245, 0.406321, 0.492882, 0.607936, 0.795578, 1.10775, 1.62707", \
-            "0.256761, 0.573645, 0.705514, 0.871973, 1.0812, 1.39333, 1.9137", \
-            "0.322129, 0.787839, 0.990207, 1.24541, 1.56482, 1.95898, 2.48555" \
+            "0.0427094, 0.142691, 0.210703, 0.32279, 0.510162, 0.822159, 1.34192", \
+            "0.0769531, 0.177871, 0.245963, 0.358126, 0.545486, 0.857545, 1.37731", \
+            "0.10432, 0.213101, 0.281336, 0.393498, 0.580886, 0.892888, 1.41267", \
+            "0.143251, 0.284165, 0.352461, 0.464696, 0.652256, 0.964072, 1.48387", \
+            "0.194108, 0.405878, 0.492592, 0.6077, 0.795303, 1.10746, 1.62688", \
+            "0.255177, 0.572948, 0.704982, 0.871478, 1.08093, 1.39314, 1.91319", \
+            "0.319915, 0.786742, 0.989356, 1.24477, 1.56433, 1.95861, 2.48522" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0395428, 0.178228, 0.275047, 0.435244, 0.703398, 1.15023, 1.89476", \
-            "0.0463574, 0.178516, 0.275314, 0.435414, 0.7035, 1.15027, 1.89478", \
-            "0.065787, 0.179691, 0.276186, 0.435822, 0.703824, 1.15042, 1.89491", \
-            "0.0994377, 0.19926, 0.28317, 0.43747, 0.704928, 1.15105, 1.8951", \
-            "0.153341, 0.272721, 0.337034, 0.465129, 0.711336, 1.154, 1.89657", \
-            "0.236842, 0.419193, 0.494797, 0.596145, 0.790322, 1.18028, 1.90254", \
-            "0.36743, 0.653077, 0.766591, 0.907975, 1.09012, 1.38327, 1.98757" \
+            "0.0389519, 0.177813, 0.274629, 0.434851, 0.702971, 1.1498, 1.89433", \
+            "0.0462912, 0.178183, 0.274878, 0.434986, 0.703085, 1.14984, 1.89436", \
+            "0.0653528, 0.179772, 0.275776, 0.435366, 0.703401, 1.15004, 1.89444", \
+            "0.0989963, 0.198805, 0.282974, 0.43692, 0.704535, 1.15065, 1.89471", \
+            "0.152992, 0.272505, 0.336729, 0.464231, 0.710762, 1.15364, 1.89655", \
+            "0.236653, 0.418906, 0.494533, 0.595693, 0.790022, 1.1791, 1.90236", \
+            "0.364938, 0.652582, 0.766177, 0.907685, 1.08993, 1.3827, 1.98715" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.116349, 0.409134, 0.611973, 0.947277, 1.5086, 2.44407, 4.00315", \
-            "0.142688, 0.437395, 0.64068, 0.976322, 1.5379, 2.47353, 4.0327", \
-            "0.167525, 0.462311, 0.665811, 1.00167, 1.56341, 2.49917, 4.05843", \
-            "0.209102, 0.510862, 0.714614, 1.05077, 1.61285, 2.54882, 4.10822", \
-            "0.269343, 0.607272, 0.811468, 1.1481, 1.711, 2.64837, 4.20846", \
-            "0.34827, 0.782466, 1.00376, 1.34209, 1.90576, 2.8443, 4.40631", \
-            "0.456891, 1.05244, 1.32777, 1.71714, 2.29661, 3.23229, 4.79116" \
+            "0.115177, 0.407962, 0.6108, 0.946107, 1.50743, 2.4429, 4.00198", \
+            "0.141429, 0.436118, 0.639405, 0.975045, 1.53663, 2.47226, 4.03143", \
+            "0.166146, 0.460948, 0.664458, 1.00034, 1.56207, 2.49784, 4.05709", \
+            "0.207427, 0.509528, 0.713233, 1.04944, 1.61157, 2.54753, 4.10694", \
+            "0.266771, 0.605803, 0.810372, 1.14715, 1.70979, 2.64673, 4.20724", \
+            "0.345254, 0.780876, 1.00238, 1.34061, 1.9043, 2.84291, 4.40502", \
+            "0.453349, 1.05062, 1.32624, 1.71567, 2.29514, 3.23082, 4.78967" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0882318, 0.469414, 0.734861, 1.17386, 1.90893, 3.13404, 5.1759", \
-            "0.0887268, 0.46955, 0.734971, 1.17392, 1.90895, 3.13406, 5.17591", \
-            "0.0919479, 0.469934, 0.735286, 1.1742, 1.90913, 3.13417, 5.17595", \
-            "0.110537, 0.470896, 0.736195, 1.17515, 1.90973, 3.13453, 5.17616", \
-            "0.149463, 0.486308, 0.74029, 1.1769, 1.91197, 3.1354, 5.17703", \
-            "0.226969, 0.562046, 0.789118, 1.19667, 1.91485, 3.13973, 5.17908", \
-            "0.362876, 0.74461, 0.96962, 1.32597, 1.98374, 3.15268, 5.17912" \
+            "0.0875048, 0.468645, 0.734108, 1.1731, 1.90817, 3.13329, 5.17514", \
+            "0.0883261, 0.468848, 0.734169, 1.17317, 1.90821, 3.13331, 5.17516", \
+            "0.0912669, 0.469358, 0.734608, 1.17343, 1.90837, 3.1334, 5.17521", \
+            "0.110028, 0.470124, 0.735917, 1.17428, 1.90897, 3.13377, 5.17541", \
+            "0.148619, 0.485698, 0.73958, 1.17583, 1.91118, 3.13517, 5.17629", \
+            "0.226962, 0.561584, 0.788824, 1.19549, 1.9133, 3.13942, 5.17911", \
+            "0.362244, 0.745302, 0.968598, 1.32642, 1.98314, 3.15205, 5.17834" \
           );
         }
       }
@@ -307,52 +307,52 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0433462, 0.145526, 0.213931, 0.326308, 0.513844, 0.825814, 1.34528", \
-            "0.0785919, 0.180654, 0.249122, 0.361534, 0.549075, 0.861058, 1.38051", \
-            "0.107877, 0.216028, 0.28452, 0.396959, 0.584471, 0.896438, 1.41589", \
-            "0.150077, 0.287229, 0.355661, 0.468429, 0.655701, 0.967648, 1.48707", \
-            "0.206383, 0.411177, 0.496679, 0.611211, 0.79928, 1.1111, 1.63001", \
-            "0.275154, 0.581987, 0.712624, 0.877169, 1.08487, 1.39675, 1.91695", \
-            "0.352328, 0.803832, 1.00225, 1.2537, 1.57102, 1.96335, 2.48842" \
+            "0.0430775, 0.145082, 0.213421, 0.325777, 0.513273, 0.82522, 1.34466", \
+            "0.0782298, 0.18021, 0.24861, 0.361013, 0.548513, 0.86048, 1.37993", \
+            "0.107429, 0.215537, 0.284043, 0.396443, 0.583925, 0.895863, 1.41529", \
+            "0.149242, 0.286785, 0.355165, 0.467961, 0.655277, 0.967122, 1.48646", \
+            "0.205057, 0.410518, 0.496123, 0.610775, 0.798659, 1.11042, 1.6296", \
+            "0.273705, 0.581133, 0.711629, 0.876478, 1.08414, 1.39667, 1.91603", \
+            "0.349044, 0.802787, 1.00061, 1.25344, 1.57042, 1.96272, 2.48784" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0428718, 0.182106, 0.278925, 0.439045, 0.707002, 1.1535, 1.89745", \
-            "0.0491375, 0.18247, 0.279174, 0.439189, 0.707098, 1.15356, 1.89747", \
-            "0.0670517, 0.183524, 0.279957, 0.439495, 0.70726, 1.15373, 1.89758", \
-            "0.101017, 0.202159, 0.286826, 0.441113, 0.708412, 1.15436, 1.89798", \
-            "0.156265, 0.273684, 0.339174, 0.466814, 0.714593, 1.15736, 1.89908", \
-            "0.237584, 0.420827, 0.49549, 0.597539, 0.793598, 1.1826, 1.90314", \
-            "0.370058, 0.653746, 0.76686, 0.908199, 1.08973, 1.38409, 1.99101" \
+            "0.0422345, 0.181538, 0.278351, 0.43843, 0.706385, 1.15287, 1.8968", \
+            "0.0485457, 0.181846, 0.27856, 0.438489, 0.706474, 1.15291, 1.89681", \
+            "0.0667544, 0.183238, 0.279313, 0.43901, 0.706618, 1.1531, 1.89693", \
+            "0.100574, 0.201669, 0.286118, 0.440758, 0.707424, 1.15382, 1.89735", \
+            "0.15554, 0.273749, 0.338635, 0.466575, 0.714442, 1.15659, 1.89909", \
+            "0.240169, 0.420017, 0.494946, 0.596681, 0.79123, 1.18257, 1.90485", \
+            "0.368145, 0.653443, 0.766312, 0.908497, 1.09018, 1.3843, 1.99196" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.120257, 0.412804, 0.615627, 0.950916, 1.51223, 2.4477, 4.00677", \
-            "0.148506, 0.442696, 0.645899, 0.981529, 1.54305, 2.47866, 4.03781", \
-            "0.173064, 0.467476, 0.670877, 1.00663, 1.56833, 2.50405, 4.06328", \
-            "0.214285, 0.512887, 0.716517, 1.05248, 1.61439, 2.55028, 4.10963", \
-            "0.273794, 0.60008, 0.804272, 1.14086, 1.70321, 2.63939, 4.19896", \
-            "0.351538, 0.755188, 0.974847, 1.31347, 1.87697, 2.8145, 4.37629", \
-            "0.446697, 0.995139, 1.259, 1.64308, 2.22379, 3.16058, 4.71959" \
+            "0.118681, 0.41124, 0.614061, 0.949352, 1.51067, 2.44613, 4.0052", \
+            "0.146642, 0.440874, 0.644078, 0.979683, 1.54121, 2.47682, 4.03597", \
+            "0.171106, 0.465437, 0.668837, 1.0046, 1.56629, 2.50201, 4.06124", \
+            "0.211973, 0.510781, 0.714413, 1.05047, 1.61234, 2.54823, 4.10759", \
+            "0.270671, 0.597697, 0.80215, 1.13833, 1.70103, 2.63717, 4.19674", \
+            "0.347537, 0.752781, 0.972425, 1.31094, 1.87458, 2.8121, 4.37413", \
+            "0.442821, 0.9924, 1.25658, 1.64022, 2.22173, 3.15808, 4.71699" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0882587, 0.469424, 0.734853, 1.17385, 1.90893, 3.13404, 5.1759", \
-            "0.0890307, 0.469601, 0.734942, 1.1739, 1.90896, 3.13406, 5.17591", \
-            "0.0906833, 0.47, 0.73526, 1.17415, 1.90912, 3.13416, 5.17597", \
-            "0.102978, 0.470462, 0.736277, 1.1751, 1.90953, 3.1344, 5.1762", \
-            "0.131143, 0.483145, 0.739823, 1.17647, 1.91159, 3.13564, 5.177", \
-            "0.197134, 0.545639, 0.781592, 1.19486, 1.91598, 3.13943, 5.17992", \
-            "0.32803, 0.699121, 0.931847, 1.30899, 1.97895, 3.15519, 5.17969" \
+            "0.0875351, 0.46866, 0.734102, 1.1731, 1.90817, 3.13329, 5.17514", \
+            "0.0881573, 0.468837, 0.734199, 1.17315, 1.90822, 3.13331, 5.17516", \
+            "0.0900519, 0.469206, 0.73445, 1.17342, 1.90837, 3.13341, 5.17521", \
+            "0.102683, 0.46957, 0.735952, 1.17397, 1.90897, 3.13377, 5.1754", \
+            "0.131709, 0.482001, 0.73888, 1.17618, 1.91025, 3.13506, 5.1763", \
+            "0.197314, 0.545983, 0.781352, 1.19385, 1.9142, 3.13884, 5.1788", \
+            "0.330113, 0.699173, 0.933364, 1.30868, 1.97895, 3.15461, 5.17917" \
           );
         }
       }
@@ -362,26 +362,26 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00464427, 0.00483216, 0.00484629, 0.00484722, 0.0048508, 0.004844, 0.0048248", \
-            "0.00445301, 0.00474609, 0.00480174, 0.00482758, 0.0048363, 0.0048406, 0.0048347", \
-            "0.00444448, 0.00465736, 0.00472242, 0.00477765, 0.0048052, 0.0048244, 0.0048163", \
-            "0.00448318, 0.00458562, 0.00461263, 0.00462008, 0.0047347, 0.0047778, 0.0047809", \
-            "0.00478044, 0.00462852, 0.00458368, 0.00458437, 0.0045193, 0.0046555, 0.0047077", \
-            "0.00558077, 0.00495261, 0.00486327, 0.00467084, 0.0045492, 0.0044098, 0.004509", \
-            "0.00729147, 0.00598905, 0.00566343, 0.00540382, 0.0050033, 0.0046076, 0.0045865" \
+            "0.00469509, 0.00488426, 0.00489822, 0.00489951, 0.0049033, 0.0048967, 0.0048771", \
+            "0.00450618, 0.00479842, 0.0048541, 0.00487983, 0.0048884, 0.0048915, 0.0048868", \
+            "0.00449804, 0.00471106, 0.00477485, 0.00482989, 0.0048572, 0.0048765, 0.0048683", \
+            "0.00454411, 0.00463455, 0.00467209, 0.00466776, 0.004792, 0.0048236, 0.0048333", \
+            "0.00486536, 0.00468263, 0.00463613, 0.00462909, 0.0045714, 0.0047077, 0.0047599", \
+            "0.00563932, 0.0050147, 0.00491752, 0.0047237, 0.0046029, 0.0044623, 0.0045613", \
+            "0.00734659, 0.00604423, 0.00571896, 0.00545779, 0.0050571, 0.0046605, 0.0046391" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000737266, 0.000882264, 0.000897496, 0.000908836, 0.000919253, 0.000931153, 0.000947541", \
-            "0.000524689, 0.00077787, 0.00082457, 0.000860509, 0.000888496, 0.000912047, 0.000936841", \
-            "0.000484643, 0.000707267, 0.000764083, 0.000815213, 0.000855124, 0.000887536, 0.0009174", \
-            "0.00059703, 0.000663656, 0.000717356, 0.000771664, 0.000824066, 0.00086709, 0.000905314", \
-            "0.000905702, 0.000735027, 0.000736301, 0.000766481, 0.000801043, 0.000846438, 0.000888353", \
-            "0.00167352, 0.00113623, 0.00102908, 0.000952252, 0.000913313, 0.000902914, 0.000924626", \
-            "0.00339426, 0.00229045, 0.0019867, 0.00168237, 0.00143491, 0.00124466, 0.00112851" \
+            "0.000630402, 0.00077595, 0.000791137, 0.000802416, 0.000812789, 0.000824659, 0.000841029", \
+            "0.000418957, 0.000671893, 0.000718494, 0.000754296, 0.000782171, 0.000806646, 0.000830383", \
+            "0.000381764, 0.000601684, 0.000658343, 0.000709266, 0.000748986, 0.000781257, 0.000811026", \
+            "0.000494652, 0.00055842, 0.000611994, 0.000665617, 0.000718176, 0.000760961, 0.000799021", \
+            "0.000804978, 0.000630722, 0.000631599, 0.000661361, 0.000695672, 0.000740725, 0.000782343", \
+            "0.00157516, 0.00103313, 0.000925134, 0.000847815, 0.000808455, 0.000797661, 0.000819043", \
+            "0.00329929, 0.00218835, 0.00188375, 0.00157884, 0.00133078, 0.00113999, 0.00102337" \
           );
         }
       }
@@ -391,26 +391,26 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0056093, 0.00574712, 0.00576483, 0.00577396, 0.005789, 0.0057972, 0.0057911", \
-            "0.00540607, 0.00566585, 0.00571285, 0.00574315, 0.0057694, 0.005775, 0.0057829", \
-            "0.00541318, 0.00558642, 0.0056446, 0.00570232, 0.0057378, 0.0057618, 0.0057674", \
-            "0.0054531, 0.00553509, 0.00555437, 0.00557084, 0.0056745, 0.0057187, 0.0057308", \
-            "0.00572064, 0.00558778, 0.00553302, 0.0055244, 0.0054884, 0.0056074, 0.0056584", \
-            "0.00649306, 0.00595088, 0.00586277, 0.0056447, 0.0055194, 0.0053905, 0.0054808", \
-            "0.00806378, 0.00702039, 0.00671603, 0.00642744, 0.0060342, 0.005605, 0.0055801" \
+            "0.00565288, 0.0058046, 0.00581987, 0.00582965, 0.0058429, 0.0058509, 0.0058468", \
+            "0.00545791, 0.00571967, 0.00576702, 0.00579723, 0.0058222, 0.005829, 0.0058321", \
+            "0.00545687, 0.00563958, 0.00569824, 0.00575609, 0.0057921, 0.0058156, 0.0058215", \
+            "0.00550379, 0.00557899, 0.00560768, 0.00561925, 0.0057261, 0.0057719, 0.0057915", \
+            "0.0057734, 0.00564517, 0.00558618, 0.00557417, 0.0054918, 0.0056608, 0.0057118", \
+            "0.00655168, 0.00600972, 0.00591468, 0.00569762, 0.0055522, 0.005435, 0.0055339", \
+            "0.00811703, 0.00707247, 0.00676761, 0.00647891, 0.0060868, 0.0056574, 0.0056326" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000827205, 0.00090166, 0.000910256, 0.000917851, 0.000925991, 0.000936519, 0.000952138", \
-            "0.000658901, 0.000833424, 0.000864161, 0.000888582, 0.000907525, 0.00092585, 0.000946435", \
-            "0.000593773, 0.000773875, 0.00081689, 0.000852968, 0.000881951, 0.000906807, 0.000931782", \
-            "0.000590159, 0.00071917, 0.00076678, 0.000814605, 0.000856092, 0.000890442, 0.000922459", \
-            "0.000696745, 0.000704702, 0.000735444, 0.000775077, 0.000819257, 0.000861272, 0.000901353", \
-            "0.00118491, 0.00090109, 0.000860029, 0.000842138, 0.000848069, 0.000870069, 0.000900597", \
-            "0.00261011, 0.00171887, 0.00150797, 0.00131663, 0.00116781, 0.00107561, 0.00102588" \
+            "0.00071951, 0.000796434, 0.000805121, 0.000812787, 0.000820955, 0.0008315, 0.000847132", \
+            "0.000550324, 0.000727426, 0.000758482, 0.000783111, 0.00080219, 0.000820594, 0.000841226", \
+            "0.000485504, 0.000667517, 0.000710908, 0.000747289, 0.00077648, 0.00080147, 0.000826528", \
+            "0.000483267, 0.000612469, 0.000660458, 0.000708715, 0.000750409, 0.000784998, 0.000817171", \
+            "0.000590999, 0.00059802, 0.000628789, 0.000668735, 0.000713212, 0.000755546, 0.000795852", \
+            "0.00108284, 0.000794994, 0.00075376, 0.000735838, 0.000741814, 0.000764144, 0.00079488", \
+            "0.00251266, 0.00161469, 0.00140293, 0.00121094, 0.00106176, 0.000969659, 0.000920068" \
           );
         }
       }
@@ -420,26 +420,26 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00655198, 0.00668695, 0.00671238, 0.00673323, 0.0067657, 0.0067938, 0.0068041", \
-            "0.00633689, 0.00658556, 0.00663199, 0.0066758, 0.0067076, 0.0067387, 0.0067616", \
-            "0.00633118, 0.0065054, 0.0065722, 0.00663424, 0.0066757, 0.0067175, 0.0067361", \
-            "0.00637768, 0.00646927, 0.00648448, 0.00650291, 0.0066211, 0.0066789, 0.006706", \
-            "0.00664244, 0.00653558, 0.00648965, 0.00648278, 0.0063894, 0.006577, 0.0066422", \
-            "0.00741085, 0.00693377, 0.00683862, 0.006615, 0.006518, 0.0063595, 0.006476", \
-            "0.00900849, 0.00803355, 0.00773501, 0.00744962, 0.0070492, 0.0065855, 0.0066033" \
+            "0.00657049, 0.00670447, 0.00672999, 0.00675221, 0.0067814, 0.0068081, 0.0068208", \
+            "0.00635251, 0.00660412, 0.0066496, 0.00668922, 0.0067185, 0.0067511, 0.0067765", \
+            "0.00636058, 0.00652182, 0.00658975, 0.00665122, 0.0067008, 0.0067343, 0.006753", \
+            "0.00639926, 0.00648796, 0.00651391, 0.00651408, 0.0066374, 0.006694, 0.0067211", \
+            "0.00667515, 0.00655407, 0.00650763, 0.00650257, 0.0064236, 0.0065886, 0.0066541", \
+            "0.00740052, 0.00695146, 0.00685594, 0.00662249, 0.0065315, 0.0063639, 0.0064883", \
+            "0.00902927, 0.00805165, 0.00775065, 0.00746585, 0.0070659, 0.0066258, 0.0066174" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000827945, 0.000903774, 0.000912444, 0.000920102, 0.00092827, 0.000938822, 0.000954471", \
-            "0.000665503, 0.000836829, 0.000867163, 0.000891298, 0.000909837, 0.0009281, 0.000948657", \
-            "0.00059479, 0.000776752, 0.000818769, 0.000854193, 0.000883158, 0.000908, 0.000932974", \
-            "0.000577442, 0.000716458, 0.000766675, 0.000814905, 0.000854037, 0.000888887, 0.00092132", \
-            "0.000609847, 0.000674346, 0.000715148, 0.000762458, 0.000811558, 0.000857062, 0.000900456", \
-            "0.00092959, 0.000785843, 0.000776355, 0.000784289, 0.000810176, 0.000848065, 0.000889782", \
-            "0.00216852, 0.00144182, 0.00128829, 0.00115769, 0.00105697, 0.000998468, 0.00097749" \
+            "0.00072177, 0.000798904, 0.000807637, 0.000815327, 0.000823513, 0.000834074, 0.000849728", \
+            "0.000558448, 0.000732216, 0.000762656, 0.000786848, 0.000806179, 0.000824481, 0.000845058", \
+            "0.000489795, 0.000671274, 0.00071347, 0.00074905, 0.000778109, 0.000803005, 0.00082801", \
+            "0.000471728, 0.000611275, 0.000661255, 0.000709648, 0.000749292, 0.00078419, 0.000816654", \
+            "0.000508778, 0.000569613, 0.000609571, 0.000657941, 0.000708125, 0.000753249, 0.000797027", \
+            "0.000833524, 0.000684244, 0.000673769, 0.000680949, 0.000706747, 0.000742177, 0.000785595", \
+            "0.00208897, 0.00134671, 0.00119095, 0.0010582, 0.000956337, 0.000895871, 0.000874161" \
           );
         }
       }
@@ -449,26 +449,26 @@ library (urf_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0073702, 0.00752188, 0.00756254, 0.00759678, 0.0076457, 0.0076909, 0.007726", \
-            "0.0071859, 0.00741976, 0.00747504, 0.0075266, 0.0075706, 0.0076212, 0.0076547", \
-            "0.00720067, 0.00734356, 0.00741491, 0.00748527, 0.0075479, 0.0075973, 0.0076338", \
-            "0.0072578, 0.0073344, 0.00734246, 0.00735513, 0.0074881, 0.0075602, 0.0076073", \
-            "0.00752694, 0.00741093, 0.0073892, 0.00736002, 0.0072943, 0.0074703, 0.0075502", \
-            "0.0082729, 0.00786133, 0.00776931, 0.00755635, 0.0074016, 0.0072845, 0.0073905", \
-            "0.00992475, 0.00898584, 0.00870469, 0.00843145, 0.0080036, 0.0075903, 0.0075396" \
+            "0.00733408, 0.00748689, 0.00752393, 0.00756105, 0.0076066, 0.0076504, 0.007683", \
+            "0.00715277, 0.0073855, 0.00743945, 0.00748472, 0.0075279, 0.0075742, 0.007621", \
+            "0.00717578, 0.00730478, 0.00738032, 0.00745461, 0.00751, 0.0075576, 0.007592", \
+            "0.00722607, 0.00729749, 0.00730727, 0.00732721, 0.007454, 0.0075218, 0.0075617", \
+            "0.00749007, 0.0073835, 0.00734312, 0.00733084, 0.007289, 0.0074331, 0.0075009", \
+            "0.0082703, 0.00783256, 0.00773155, 0.00752088, 0.0073789, 0.0072104, 0.0073533", \
+            "0.00989619, 0.00896194, 0.0086672, 0.00837786, 0.0079603, 0.0075464, 0.0075258" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00080817, 0.000873284, 0.00088107, 0.00088814, 0.000895931, 0.00090625, 0.000921759", \
-            "0.000659321, 0.000811657, 0.000838629, 0.000859797, 0.00087773, 0.000894754, 0.000914537", \
-            "0.000599231, 0.00075772, 0.000795143, 0.000826595, 0.000852647, 0.000875517, 0.000899219", \
-            "0.000578005, 0.00070193, 0.000747529, 0.000790628, 0.000828002, 0.000860208, 0.000890716", \
-            "0.000587087, 0.000660405, 0.000697502, 0.000743203, 0.000787456, 0.000830521, 0.000870196", \
-            "0.000800817, 0.000730232, 0.000732925, 0.000749552, 0.000777357, 0.000814612, 0.000858286", \
-            "0.00183803, 0.00126375, 0.00115187, 0.0010576, 0.000986835, 0.000945814, 0.000935139" \
+            "0.000706525, 0.00077387, 0.000781687, 0.000788773, 0.000796572, 0.000806895, 0.000822407", \
+            "0.000559335, 0.000712675, 0.000739723, 0.000760303, 0.000778333, 0.000795416, 0.000815232", \
+            "0.000498365, 0.00065872, 0.000696115, 0.00072767, 0.00075378, 0.000776681, 0.0008004", \
+            "0.000480211, 0.00060333, 0.000649204, 0.000690087, 0.000727458, 0.000759678, 0.000790189", \
+            "0.000489374, 0.000561093, 0.000599452, 0.000643044, 0.000690175, 0.000730516, 0.000770113", \
+            "0.000712466, 0.000636283, 0.000637928, 0.000652326, 0.00068142, 0.000718889, 0.000760077", \
+            "0.00177586, 0.00118206, 0.00106569, 0.000966994, 0.000894292, 0.000849354, 0.000837352" \
           );
         }
       }
@@ -477,33 +477,33 @@ library (urf_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00310378;
-      rise_capacitance : 0.00310338;
-      fall_capacitance : 0.00310418;
+      capacitance : 0.0030885;
+      rise_capacitance : 0.00308819;
+      fall_capacitance : 0.00308881;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00296851;
-      rise_capacitance : 0.00298991;
-      fall_capacitance : 0.0029471;
+      capacitance : 0.00297364;
+      rise_capacitance : 0.00299503;
+      fall_capacitance : 0.00295225;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00293725;
-      rise_capacitance : 0.0029563;
-      fall_capacitance : 0.00291819;
+      capacitance : 0.00295696;
+      rise_capacitance : 0.00297184;
+      fall_capacitance : 0.00294207;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00275671;
-      rise_capacitance : 0.00277951;
-      fall_capacitance : 0.00273391;
+      capacitance : 0.00275142;
+      rise_capacitance : 0.00277485;
+      fall_capacitance : 0.00272798;
     }
   }
 }

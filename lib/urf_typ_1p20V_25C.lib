@@ -49,13 +49,13 @@ library (urf_typ_1p20V_25C) {
   }
   cell (urf_nand4_1) {
     area : 10.8864;
-    cell_leakage_power : 80.2185;
+    cell_leakage_power : 80.2188;
     leakage_power () {
-      value : 75.3753;
+      value : 75.3758;
       when : "!A&!B&!C&!D";
     }
     leakage_power () {
-      value : 81.4596;
+      value : 81.4597;
       when : "!A&!B&!C&D";
     }
     leakage_power () {
@@ -63,15 +63,15 @@ library (urf_typ_1p20V_25C) {
       when : "!A&!B&C&!D";
     }
     leakage_power () {
-      value : 88.5815;
+      value : 88.5817;
       when : "!A&!B&C&D";
     }
     leakage_power () {
-      value : 58.5605;
+      value : 58.561;
       when : "!A&B&!C&!D";
     }
     leakage_power () {
-      value : 67.4724;
+      value : 67.4726;
       when : "!A&B&!C&D";
     }
     leakage_power () {
@@ -79,31 +79,31 @@ library (urf_typ_1p20V_25C) {
       when : "!A&B&C&!D";
     }
     leakage_power () {
-      value : 108.671;
+      value : 108.672;
       when : "!A&B&C&D";
     }
     leakage_power () {
-      value : 57.4825;
+      value : 57.4827;
       when : "A&!B&!C&!D";
     }
     leakage_power () {
-      value : 64.5303;
+      value : 64.5307;
       when : "A&!B&!C&D";
     }
     leakage_power () {
-      value : 43.5922;
+      value : 43.5924;
       when : "A&!B&C&!D";
     }
     leakage_power () {
-      value : 82.7323;
+      value : 82.7327;
       when : "A&!B&C&D";
     }
     leakage_power () {
-      value : 40.7488;
+      value : 40.7493;
       when : "A&B&!C&!D";
     }
     leakage_power () {
-      value : 58.6555;
+      value : 58.6559;
       when : "A&B&!C&D";
     }
     leakage_power () {
@@ -136,52 +136,52 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0254584, 0.0885688, 0.131863, 0.203315, 0.322928, 0.522273, 0.854483", \
-            "0.0512277, 0.122136, 0.165563, 0.237147, 0.356805, 0.556205, 0.888437", \
-            "0.0654932, 0.155611, 0.199103, 0.270815, 0.390566, 0.589899, 0.922164", \
-            "0.0838037, 0.214359, 0.266317, 0.33861, 0.458592, 0.657896, 0.989947", \
-            "0.10348, 0.294384, 0.3717, 0.468587, 0.594084, 0.793804, 1.12609", \
-            "0.121128, 0.395228, 0.510355, 0.655633, 0.838143, 1.06527, 1.39801", \
-            "0.12379, 0.512434, 0.680694, 0.896025, 1.17043, 1.51153, 1.93366" \
+            "0.0253151, 0.0884757, 0.131765, 0.203218, 0.322823, 0.522167, 0.854387", \
+            "0.0510829, 0.122039, 0.165462, 0.237048, 0.356703, 0.556107, 0.888341", \
+            "0.065242, 0.155481, 0.19899, 0.270728, 0.390435, 0.589799, 0.922055", \
+            "0.0830293, 0.214224, 0.266217, 0.338518, 0.458496, 0.657798, 0.989792", \
+            "0.103161, 0.294214, 0.371622, 0.468479, 0.594009, 0.793685, 1.12587", \
+            "0.120439, 0.39489, 0.510021, 0.655504, 0.837958, 1.06526, 1.39792", \
+            "0.12338, 0.512134, 0.680361, 0.89579, 1.17044, 1.51139, 1.93357" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019603, 0.109557, 0.172192, 0.275837, 0.449506, 0.73897, 1.22149", \
-            "0.0364908, 0.110423, 0.172287, 0.276043, 0.449613, 0.739066, 1.22154", \
-            "0.0529412, 0.119671, 0.1756, 0.276826, 0.44997, 0.739382, 1.22171", \
-            "0.0795548, 0.155239, 0.199681, 0.287423, 0.452634, 0.739885, 1.22235", \
-            "0.12049, 0.231434, 0.277579, 0.346436, 0.483998, 0.749559, 1.22485", \
-            "0.188047, 0.3508, 0.41916, 0.504752, 0.620464, 0.832176, 1.25452", \
-            "0.298555, 0.537407, 0.638169, 0.765185, 0.927921, 1.13619, 1.46821" \
+            "0.0192935, 0.109393, 0.172045, 0.275673, 0.449364, 0.738845, 1.22134", \
+            "0.0362137, 0.110291, 0.172151, 0.275901, 0.449465, 0.738923, 1.2214", \
+            "0.0524282, 0.119307, 0.175546, 0.27667, 0.449649, 0.739239, 1.22156", \
+            "0.0785311, 0.155326, 0.199506, 0.287272, 0.452497, 0.739732, 1.22214", \
+            "0.120209, 0.231326, 0.277708, 0.346343, 0.483881, 0.749381, 1.22483", \
+            "0.187612, 0.351122, 0.41899, 0.504713, 0.620093, 0.834225, 1.25436", \
+            "0.297268, 0.536981, 0.637854, 0.765092, 0.927653, 1.13607, 1.46806" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0543688, 0.232478, 0.354862, 0.55719, 0.895828, 1.46007, 2.40039", \
-            "0.0787389, 0.256724, 0.379391, 0.582109, 0.921017, 1.48546, 2.42592", \
-            "0.0991955, 0.282408, 0.404935, 0.607232, 0.946166, 1.51071, 2.45124", \
-            "0.128957, 0.336184, 0.458218, 0.659826, 0.997614, 1.56173, 2.50224", \
-            "0.171649, 0.440683, 0.567543, 0.768111, 1.10483, 1.66666, 2.60524", \
-            "0.233381, 0.591239, 0.759557, 0.987633, 1.32336, 1.88212, 2.81773", \
-            "0.325404, 0.798206, 1.02502, 1.33211, 1.74768, 2.322, 3.25326" \
+            "0.0539998, 0.232112, 0.354499, 0.556826, 0.895439, 1.45968, 2.40002", \
+            "0.0783572, 0.256365, 0.379029, 0.581743, 0.92065, 1.48509, 2.42555", \
+            "0.0987151, 0.28207, 0.40458, 0.606868, 0.945798, 1.51035, 2.45087", \
+            "0.128339, 0.335844, 0.457874, 0.659471, 0.997254, 1.56136, 2.50187", \
+            "0.170934, 0.440284, 0.567203, 0.767765, 1.10447, 1.66629, 2.60488", \
+            "0.232318, 0.59069, 0.759113, 0.987274, 1.32302, 1.88178, 2.81737", \
+            "0.323805, 0.797483, 1.02442, 1.33162, 1.74729, 2.32166, 3.25291" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0533483, 0.284729, 0.446122, 0.713106, 1.16013, 1.90518, 3.14696", \
-            "0.0599651, 0.285046, 0.446267, 0.713227, 1.1602, 1.90523, 3.14698", \
-            "0.0758517, 0.285389, 0.446795, 0.713655, 1.16043, 1.90534, 3.14708", \
-            "0.101844, 0.296179, 0.448669, 0.714527, 1.16123, 1.90598, 3.1474", \
-            "0.14184, 0.348458, 0.480402, 0.724814, 1.16306, 1.90764, 3.14857", \
-            "0.206648, 0.472982, 0.602886, 0.811279, 1.20025, 1.91408, 3.15259", \
-            "0.312471, 0.661949, 0.833082, 1.06591, 1.40738, 2.02263, 3.17037" \
+            "0.0529641, 0.28432, 0.445712, 0.712705, 1.15973, 1.90478, 3.14655", \
+            "0.0597183, 0.284639, 0.445875, 0.712824, 1.1598, 1.90483, 3.14658", \
+            "0.0755944, 0.285054, 0.446329, 0.713255, 1.16004, 1.90492, 3.14668", \
+            "0.101392, 0.295753, 0.448265, 0.71417, 1.1608, 1.90557, 3.147", \
+            "0.141405, 0.348229, 0.480113, 0.724436, 1.16272, 1.90731, 3.14819", \
+            "0.206157, 0.472719, 0.602638, 0.811056, 1.1999, 1.91368, 3.15215", \
+            "0.311865, 0.661626, 0.832809, 1.06567, 1.40711, 2.02229, 3.16997" \
           );
         }
       }
@@ -193,52 +193,52 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0281295, 0.0914239, 0.134713, 0.206204, 0.325854, 0.525192, 0.857383", \
-            "0.0562339, 0.125039, 0.168497, 0.240005, 0.359726, 0.559078, 0.891294", \
-            "0.0731577, 0.158568, 0.20213, 0.273698, 0.393512, 0.592775, 0.92502", \
-            "0.0950439, 0.218643, 0.269486, 0.34161, 0.461628, 0.660807, 0.992889", \
-            "0.120916, 0.301189, 0.376752, 0.472296, 0.597293, 0.797348, 1.12943", \
-            "0.146731, 0.405956, 0.518794, 0.661572, 0.842442, 1.06838, 1.40172", \
-            "0.162879, 0.530066, 0.693845, 0.906218, 1.1778, 1.51644, 1.93725" \
+            "0.0281229, 0.0913647, 0.134625, 0.206151, 0.325777, 0.525126, 0.857319", \
+            "0.0561045, 0.124967, 0.168426, 0.239951, 0.359654, 0.55901, 0.891235", \
+            "0.0729615, 0.158506, 0.202031, 0.273634, 0.393445, 0.592712, 0.924955", \
+            "0.0947861, 0.218555, 0.269447, 0.341531, 0.461178, 0.660761, 0.992834", \
+            "0.120438, 0.301025, 0.37663, 0.472247, 0.597207, 0.797265, 1.12936", \
+            "0.145943, 0.40593, 0.518592, 0.661424, 0.842341, 1.0683, 1.40136", \
+            "0.161997, 0.529656, 0.69354, 0.905987, 1.17761, 1.51631, 1.93712" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022671, 0.112715, 0.175354, 0.27906, 0.452764, 0.742314, 1.22482", \
-            "0.03807, 0.113168, 0.175718, 0.279209, 0.45292, 0.742383, 1.22486", \
-            "0.0546562, 0.12182, 0.178504, 0.280124, 0.45335, 0.742683, 1.22504", \
-            "0.0820212, 0.156851, 0.20232, 0.29032, 0.455259, 0.743148, 1.22541", \
-            "0.123867, 0.23239, 0.279551, 0.347588, 0.485848, 0.750987, 1.22718", \
-            "0.187505, 0.352693, 0.419958, 0.506928, 0.622563, 0.834231, 1.25538", \
-            "0.295037, 0.53811, 0.638968, 0.767978, 0.929381, 1.13714, 1.46852" \
+            "0.0224116, 0.112534, 0.175154, 0.278909, 0.452636, 0.742141, 1.22467", \
+            "0.0379012, 0.113012, 0.175559, 0.2791, 0.452755, 0.742223, 1.2247", \
+            "0.0544563, 0.121631, 0.178306, 0.27996, 0.453213, 0.742514, 1.22489", \
+            "0.081635, 0.156626, 0.201626, 0.290189, 0.455208, 0.743278, 1.22535", \
+            "0.123175, 0.232774, 0.279354, 0.348116, 0.486558, 0.75185, 1.22715", \
+            "0.189119, 0.352252, 0.41974, 0.50676, 0.622384, 0.834076, 1.25651", \
+            "0.294143, 0.536959, 0.638669, 0.767872, 0.929174, 1.13728, 1.46701" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0654056, 0.242469, 0.36486, 0.567131, 0.905701, 1.46991, 2.41022", \
-            "0.0894596, 0.267559, 0.3903, 0.592877, 0.931671, 1.49604, 2.43645", \
-            "0.109673, 0.292456, 0.415425, 0.618365, 0.957287, 1.52175, 2.46224", \
-            "0.139134, 0.342998, 0.4663, 0.669394, 1.00876, 1.57336, 2.51394", \
-            "0.180083, 0.439523, 0.56838, 0.771714, 1.11142, 1.67659, 2.61739", \
-            "0.241886, 0.587497, 0.749619, 0.975744, 1.31731, 1.88227, 2.82484", \
-            "0.338642, 0.798747, 1.01553, 1.30896, 1.71424, 2.297, 3.23586" \
+            "0.0650794, 0.242156, 0.364549, 0.56682, 0.90539, 1.4696, 2.40991", \
+            "0.0891126, 0.267242, 0.389988, 0.592568, 0.931364, 1.49573, 2.43615", \
+            "0.109209, 0.292131, 0.415105, 0.61805, 0.956974, 1.52144, 2.46193", \
+            "0.138495, 0.342653, 0.465972, 0.669129, 1.00844, 1.57305, 2.51363", \
+            "0.179263, 0.439106, 0.56805, 0.771401, 1.1111, 1.67626, 2.61707", \
+            "0.240753, 0.586985, 0.74918, 0.975406, 1.31698, 1.88194, 2.8245", \
+            "0.337399, 0.79829, 1.01499, 1.30855, 1.71388, 2.2966, 3.23561" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0532996, 0.284758, 0.446143, 0.713094, 1.16012, 1.90519, 3.14696", \
-            "0.0564777, 0.285028, 0.446244, 0.713209, 1.16019, 1.90522, 3.14697", \
-            "0.0688675, 0.285552, 0.446952, 0.713457, 1.16034, 1.90538, 3.14705", \
-            "0.0926651, 0.292789, 0.44828, 0.715108, 1.16143, 1.90591, 3.14744", \
-            "0.133727, 0.333199, 0.471952, 0.721332, 1.16371, 1.90751, 3.14866", \
-            "0.198144, 0.437545, 0.572455, 0.787884, 1.18914, 1.91204, 3.15341", \
-            "0.294803, 0.60843, 0.767631, 0.99682, 1.35306, 1.99823, 3.16908" \
+            "0.0529384, 0.284358, 0.445743, 0.712689, 1.15972, 1.90478, 3.14655", \
+            "0.0561229, 0.28462, 0.445831, 0.712813, 1.15979, 1.90482, 3.14658", \
+            "0.0685776, 0.285173, 0.44655, 0.713042, 1.15995, 1.90498, 3.14665", \
+            "0.0924091, 0.292438, 0.447874, 0.714634, 1.16102, 1.90554, 3.14703", \
+            "0.133471, 0.333539, 0.471538, 0.72109, 1.1633, 1.90717, 3.14817", \
+            "0.197713, 0.437152, 0.572047, 0.787583, 1.18879, 1.91166, 3.15303", \
+            "0.296048, 0.609405, 0.767182, 0.996422, 1.35305, 1.99846, 3.1686" \
           );
         }
       }
@@ -250,52 +250,52 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0299704, 0.0941022, 0.137603, 0.209269, 0.329045, 0.528507, 0.860794", \
-            "0.059607, 0.127737, 0.17127, 0.24299, 0.362821, 0.562299, 0.894593", \
-            "0.078457, 0.16132, 0.20495, 0.276777, 0.396616, 0.596008, 0.928301", \
-            "0.103849, 0.222468, 0.272543, 0.344518, 0.4644, 0.664061, 0.996201", \
-            "0.134596, 0.307548, 0.381755, 0.475985, 0.600722, 0.800497, 1.13273", \
-            "0.167779, 0.416444, 0.526436, 0.667656, 0.847008, 1.07186, 1.40474", \
-            "0.196156, 0.546683, 0.706989, 0.916385, 1.18484, 1.52202, 1.94104" \
+            "0.0298768, 0.0939474, 0.137415, 0.209093, 0.328864, 0.528321, 0.860606", \
+            "0.0594021, 0.127606, 0.171117, 0.242811, 0.362647, 0.562105, 0.894406", \
+            "0.078228, 0.161164, 0.20475, 0.276655, 0.396436, 0.595844, 0.928133", \
+            "0.103234, 0.222298, 0.272355, 0.344461, 0.464456, 0.663876, 0.996001", \
+            "0.133752, 0.307126, 0.381371, 0.475792, 0.600328, 0.800333, 1.13257", \
+            "0.166839, 0.415819, 0.526054, 0.667444, 0.846763, 1.07178, 1.40422", \
+            "0.194896, 0.546079, 0.706403, 0.915909, 1.18441, 1.52147, 1.94084" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0252203, 0.115666, 0.178375, 0.282153, 0.455939, 0.745525, 1.22816", \
-            "0.0394294, 0.116064, 0.178635, 0.282289, 0.456045, 0.745612, 1.22822", \
-            "0.0565119, 0.124541, 0.181517, 0.283104, 0.456519, 0.745864, 1.22836", \
-            "0.0826901, 0.158026, 0.20418, 0.292579, 0.458134, 0.746738, 1.22887", \
-            "0.125587, 0.234225, 0.280571, 0.34945, 0.489483, 0.755091, 1.23102", \
-            "0.192335, 0.354748, 0.421746, 0.507483, 0.623877, 0.838333, 1.25968", \
-            "0.291874, 0.538504, 0.640224, 0.768752, 0.929978, 1.1381, 1.47234" \
+            "0.0251128, 0.115371, 0.17806, 0.281911, 0.455693, 0.74529, 1.22792", \
+            "0.0392948, 0.116179, 0.178504, 0.281962, 0.45581, 0.745377, 1.22797", \
+            "0.0558539, 0.124039, 0.181266, 0.282678, 0.456276, 0.745598, 1.22811", \
+            "0.0830584, 0.158039, 0.204067, 0.292902, 0.458647, 0.746517, 1.22866", \
+            "0.126055, 0.23417, 0.280312, 0.349343, 0.487875, 0.755156, 1.23047", \
+            "0.189897, 0.354077, 0.421115, 0.50731, 0.623726, 0.83713, 1.2599", \
+            "0.295056, 0.536972, 0.639226, 0.768502, 0.929857, 1.13919, 1.47257" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0723317, 0.249458, 0.371854, 0.574121, 0.912692, 1.4769, 2.41721", \
-            "0.0961692, 0.274207, 0.396952, 0.599515, 0.938308, 1.50267, 2.44308", \
-            "0.115526, 0.296462, 0.419377, 0.622093, 0.961025, 1.5255, 2.46599", \
-            "0.143656, 0.340663, 0.463853, 0.66688, 1.00637, 1.57134, 2.51205", \
-            "0.181283, 0.424103, 0.552935, 0.75649, 1.09662, 1.66251, 2.60419", \
-            "0.233848, 0.554147, 0.708915, 0.933113, 1.27563, 1.84159, 2.78345", \
-            "0.318715, 0.746992, 0.947417, 1.22332, 1.61892, 2.2039, 3.14281" \
+            "0.0717707, 0.248851, 0.371247, 0.573514, 0.912088, 1.4763, 2.41661", \
+            "0.0954639, 0.273519, 0.396257, 0.598831, 0.937624, 1.50199, 2.4424", \
+            "0.114675, 0.295741, 0.418645, 0.621399, 0.960322, 1.52481, 2.46529", \
+            "0.142503, 0.33992, 0.463342, 0.666402, 1.00563, 1.57054, 2.51155", \
+            "0.180002, 0.423238, 0.552285, 0.755884, 1.09611, 1.66175, 2.60358", \
+            "0.232396, 0.553416, 0.708133, 0.93228, 1.27517, 1.84029, 2.78263", \
+            "0.317094, 0.746064, 0.946722, 1.22294, 1.61816, 2.20318, 3.14242" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0530206, 0.284737, 0.446151, 0.713102, 1.16013, 1.90518, 3.14696", \
-            "0.0546613, 0.285003, 0.44632, 0.713196, 1.16018, 1.90521, 3.14697", \
-            "0.0633338, 0.285575, 0.446738, 0.713486, 1.16037, 1.90539, 3.14703", \
-            "0.0819921, 0.291269, 0.448181, 0.715098, 1.16109, 1.90594, 3.14729", \
-            "0.119386, 0.323963, 0.467895, 0.721494, 1.16352, 1.90799, 3.14831", \
-            "0.186646, 0.412138, 0.547748, 0.775497, 1.18831, 1.91229, 3.15354", \
-            "0.289308, 0.568375, 0.720495, 0.953146, 1.32352, 1.98906, 3.1708" \
+            "0.052915, 0.284352, 0.445717, 0.712705, 1.15973, 1.90478, 3.14656", \
+            "0.0544021, 0.284502, 0.445867, 0.712817, 1.15979, 1.90482, 3.14657", \
+            "0.0631022, 0.285156, 0.44657, 0.713234, 1.16003, 1.90494, 3.14667", \
+            "0.0816182, 0.290755, 0.447495, 0.714454, 1.16102, 1.90551, 3.14701", \
+            "0.119288, 0.323954, 0.46777, 0.720747, 1.16319, 1.90759, 3.14812", \
+            "0.187027, 0.412326, 0.548296, 0.775717, 1.1877, 1.91337, 3.15099", \
+            "0.28996, 0.568702, 0.720246, 0.949123, 1.32142, 1.98704, 3.16999" \
           );
         }
       }
@@ -307,52 +307,52 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0303001, 0.0957563, 0.139432, 0.211254, 0.331076, 0.530419, 0.862353", \
-            "0.0613827, 0.129413, 0.17313, 0.244987, 0.364819, 0.56416, 0.896097", \
-            "0.0819667, 0.163089, 0.206816, 0.278732, 0.398611, 0.597866, 0.929819", \
-            "0.109814, 0.225293, 0.274663, 0.34675, 0.466777, 0.665966, 0.997717", \
-            "0.144954, 0.312177, 0.385439, 0.478726, 0.602762, 0.80254, 1.13437", \
-            "0.184891, 0.424421, 0.532761, 0.672412, 0.850286, 1.07396, 1.40607", \
-            "0.224549, 0.561437, 0.718436, 0.924644, 1.1908, 1.52591, 1.94361" \
+            "0.030206, 0.0954967, 0.139164, 0.210956, 0.33076, 0.530086, 0.862013", \
+            "0.0610921, 0.129172, 0.17289, 0.244666, 0.364498, 0.563813, 0.895758", \
+            "0.0814805, 0.162843, 0.20655, 0.27844, 0.398276, 0.59753, 0.929485", \
+            "0.10911, 0.224922, 0.274396, 0.34643, 0.466488, 0.665629, 0.997369", \
+            "0.143657, 0.311656, 0.384989, 0.478365, 0.602353, 0.801867, 1.13404", \
+            "0.183515, 0.423622, 0.532169, 0.672013, 0.84993, 1.07367, 1.40574", \
+            "0.222807, 0.560767, 0.717346, 0.923968, 1.1902, 1.52542, 1.94309" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0276863, 0.1183, 0.180931, 0.284679, 0.458268, 0.747533, 1.22957", \
-            "0.040769, 0.118833, 0.181369, 0.284889, 0.458418, 0.747589, 1.22959", \
-            "0.0577871, 0.126313, 0.183898, 0.285735, 0.458789, 0.747915, 1.2298", \
-            "0.0858733, 0.159107, 0.206025, 0.295038, 0.460912, 0.749032, 1.23006", \
-            "0.127459, 0.235056, 0.281622, 0.351678, 0.490851, 0.756069, 1.23175", \
-            "0.193181, 0.354927, 0.422647, 0.508515, 0.624771, 0.838521, 1.26161", \
-            "0.296929, 0.53869, 0.640974, 0.76973, 0.932013, 1.14031, 1.47001" \
+            "0.0273936, 0.117926, 0.18063, 0.284324, 0.45791, 0.74717, 1.22921", \
+            "0.0401577, 0.118166, 0.18082, 0.284395, 0.458053, 0.747212, 1.22923", \
+            "0.0573646, 0.126092, 0.18357, 0.285381, 0.458478, 0.747543, 1.22943", \
+            "0.0853982, 0.159022, 0.205648, 0.294604, 0.460719, 0.74807, 1.22966", \
+            "0.128641, 0.234954, 0.281051, 0.350457, 0.490208, 0.756645, 1.23155", \
+            "0.192474, 0.354883, 0.422584, 0.508538, 0.624318, 0.839332, 1.2613", \
+            "0.293953, 0.53782, 0.640655, 0.768524, 0.931761, 1.14014, 1.46794" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0750754, 0.251991, 0.374362, 0.576616, 0.915178, 1.47938, 2.41969", \
-            "0.0992747, 0.276975, 0.39967, 0.602183, 0.940944, 1.50529, 2.44568", \
-            "0.118178, 0.297655, 0.420438, 0.62307, 0.961947, 1.52639, 2.46685", \
-            "0.145494, 0.336666, 0.4598, 0.662693, 1.00177, 1.56632, 2.50689", \
-            "0.181377, 0.408294, 0.537052, 0.740342, 1.07996, 1.64541, 2.58681", \
-            "0.225773, 0.519498, 0.668759, 0.890739, 1.23528, 1.80117, 2.74429", \
-            "0.293476, 0.688315, 0.873922, 1.13755, 1.52517, 2.112, 3.0523" \
+            "0.0742856, 0.251149, 0.37352, 0.575778, 0.91434, 1.47855, 2.41885", \
+            "0.098196, 0.275945, 0.398624, 0.601144, 0.939902, 1.50425, 2.44464", \
+            "0.116923, 0.296519, 0.419312, 0.621944, 0.960821, 1.52526, 2.46572", \
+            "0.14394, 0.335503, 0.458607, 0.661503, 1.00058, 1.56512, 2.5057", \
+            "0.179462, 0.406985, 0.535753, 0.73903, 1.0788, 1.64386, 2.58514", \
+            "0.223561, 0.518198, 0.667457, 0.889444, 1.23354, 1.80015, 2.74295", \
+            "0.291602, 0.686592, 0.872751, 1.13592, 1.52368, 2.11135, 3.05129" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0530784, 0.284738, 0.446118, 0.713084, 1.16012, 1.90518, 3.14695", \
-            "0.0538121, 0.28505, 0.44634, 0.713199, 1.1602, 1.90523, 3.14699", \
-            "0.0594644, 0.28557, 0.446814, 0.71348, 1.16036, 1.90538, 3.14706", \
-            "0.0731734, 0.289788, 0.448268, 0.715099, 1.16133, 1.9058, 3.14742", \
-            "0.103474, 0.316619, 0.464831, 0.720533, 1.1637, 1.90725, 3.14856", \
-            "0.167904, 0.387907, 0.530965, 0.767511, 1.18683, 1.91449, 3.15168", \
-            "0.277801, 0.525888, 0.675913, 0.916154, 1.30172, 1.98286, 3.17305" \
+            "0.0529325, 0.284344, 0.44574, 0.712682, 1.15971, 1.90478, 3.14655", \
+            "0.0535819, 0.284594, 0.445891, 0.712796, 1.15977, 1.90482, 3.14658", \
+            "0.0592612, 0.285138, 0.446431, 0.713069, 1.15996, 1.90497, 3.14665", \
+            "0.0731908, 0.289882, 0.447797, 0.714571, 1.16083, 1.90546, 3.14698", \
+            "0.103686, 0.316507, 0.464651, 0.720572, 1.16257, 1.90714, 3.14846", \
+            "0.16867, 0.388657, 0.530969, 0.766901, 1.18524, 1.91419, 3.15136", \
+            "0.277633, 0.526561, 0.676313, 0.915008, 1.30188, 1.98279, 3.17159" \
           );
         }
       }
@@ -362,26 +362,26 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00578213, 0.00608614, 0.00610965, 0.00613456, 0.0061452, 0.0061552, 0.0061557", \
-            "0.00561732, 0.00588779, 0.00599498, 0.00605114, 0.0060969, 0.0061248, 0.0061477", \
-            "0.00566026, 0.00581392, 0.00585358, 0.00595817, 0.0060338, 0.0060865, 0.006118", \
-            "0.00605416, 0.00583641, 0.00582071, 0.00581904, 0.0058068, 0.0059889, 0.0060465", \
-            "0.006966, 0.00626122, 0.00612036, 0.00589878, 0.0057886, 0.0055376, 0.0058808", \
-            "0.00906696, 0.00747484, 0.007116, 0.0067849, 0.0062644, 0.0058396, 0.0052353", \
-            "0.0135192, 0.01077, 0.00991354, 0.009075, 0.0082899, 0.0073367, 0.0063075" \
+            "0.00583963, 0.00614014, 0.00616471, 0.00619018, 0.0061955, 0.0062079, 0.0062105", \
+            "0.00567095, 0.00594282, 0.00604999, 0.00610564, 0.006151, 0.0061794, 0.0062024", \
+            "0.00572551, 0.00586619, 0.00590987, 0.00601007, 0.0060939, 0.0061411, 0.0061647", \
+            "0.00610697, 0.00589745, 0.00587691, 0.00587466, 0.0058615, 0.0060437, 0.0061003", \
+            "0.00702065, 0.00632019, 0.00617915, 0.00595511, 0.005844, 0.0055924, 0.0059352", \
+            "0.00906837, 0.00753457, 0.00717558, 0.0068329, 0.0063187, 0.0058456, 0.0052902", \
+            "0.0135614, 0.0108297, 0.00997225, 0.0091327, 0.0083276, 0.0073936, 0.0063628" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000576612, 0.000825706, 0.000850642, 0.000867312, 0.00087834, 0.000885886, 0.0008915", \
-            "0.000366264, 0.000653103, 0.000721408, 0.000779184, 0.000820993, 0.000849855, 0.000869451", \
-            "0.000464877, 0.000582123, 0.000650603, 0.000715129, 0.000772228, 0.000813602, 0.000842604", \
-            "0.000804673, 0.000634563, 0.000656004, 0.00069921, 0.000745245, 0.000793516, 0.000828467", \
-            "0.00165044, 0.00103496, 0.00092527, 0.00086109, 0.000840289, 0.000836446, 0.000851398", \
-            "0.00362262, 0.00228126, 0.00193867, 0.00162808, 0.00137867, 0.00119939, 0.00107048", \
-            "0.00794352, 0.00541292, 0.00468745, 0.00392033, 0.00315196, 0.00249395, 0.00195397" \
+            "0.000462849, 0.000712502, 0.000737362, 0.000753913, 0.000764997, 0.000772524, 0.000777948", \
+            "0.000256012, 0.000540609, 0.000608702, 0.000666238, 0.000707832, 0.000736539, 0.000756031", \
+            "0.000356493, 0.000470167, 0.000538407, 0.000602652, 0.000659356, 0.00070046, 0.000729278", \
+            "0.000697625, 0.00052355, 0.000544495, 0.000587232, 0.000632902, 0.000680795, 0.000715433", \
+            "0.00154627, 0.000924973, 0.000814648, 0.000749887, 0.000728534, 0.000724263, 0.000738845", \
+            "0.00352115, 0.00217248, 0.00182915, 0.00151783, 0.00126773, 0.00108792, 0.000958492", \
+            "0.00784733, 0.00530612, 0.00457937, 0.00381115, 0.00304205, 0.00238337, 0.00184271" \
           );
         }
       }
@@ -391,26 +391,26 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00701869, 0.00722955, 0.00725919, 0.0072811, 0.0073069, 0.0073264, 0.0073428", \
-            "0.00682696, 0.00703922, 0.00714077, 0.0072097, 0.0072475, 0.0072844, 0.0073148", \
-            "0.00690656, 0.00700429, 0.00702081, 0.0071212, 0.007198, 0.0072479, 0.0072788", \
-            "0.00720032, 0.00702731, 0.00700847, 0.0069938, 0.0070134, 0.0071621, 0.0072269", \
-            "0.00807627, 0.00748169, 0.00732581, 0.0071152, 0.0069864, 0.0067554, 0.007079", \
-            "0.0100865, 0.00875056, 0.00839401, 0.0080507, 0.0074971, 0.0070646, 0.0066586", \
-            "0.0143503, 0.0120774, 0.0112642, 0.0104185, 0.0095906, 0.0086201, 0.0073357" \
+            "0.00707385, 0.00728829, 0.00731857, 0.0073389, 0.0073609, 0.0073822, 0.0073989", \
+            "0.00688271, 0.00709637, 0.00719845, 0.0072678, 0.0073057, 0.0073425, 0.0073737", \
+            "0.00696143, 0.00706178, 0.00707686, 0.0071785, 0.0072556, 0.0073052, 0.0073364", \
+            "0.0072668, 0.00709757, 0.00707335, 0.0070602, 0.0070629, 0.007219, 0.0072851", \
+            "0.00817964, 0.00753674, 0.00738598, 0.0071754, 0.0070502, 0.0068136, 0.0071456", \
+            "0.0101464, 0.00880964, 0.0084502, 0.0081063, 0.0075545, 0.0071214, 0.0065714", \
+            "0.0144102, 0.0121431, 0.0113207, 0.0104729, 0.0096457, 0.0086761, 0.0074123" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000717927, 0.000859791, 0.000874333, 0.000884361, 0.000891254, 0.000896171, 0.000900184", \
-            "0.000492538, 0.000731827, 0.000781582, 0.000821841, 0.000850941, 0.000871064, 0.000884972", \
-            "0.000462695, 0.000650389, 0.00071102, 0.000764584, 0.000807659, 0.000839186, 0.000861255", \
-            "0.000574413, 0.000618805, 0.000665922, 0.000719831, 0.0007704, 0.000813001, 0.000845062", \
-            "0.00110433, 0.000802248, 0.000767873, 0.000762583, 0.000778308, 0.000805819, 0.000835291", \
-            "0.00275004, 0.00168389, 0.00145049, 0.0012465, 0.00109507, 0.000998564, 0.000944588", \
-            "0.00665737, 0.00431202, 0.00367822, 0.00304853, 0.00244851, 0.001948, 0.00160244" \
+            "0.000602485, 0.000747629, 0.000762375, 0.000772529, 0.000779493, 0.000784449, 0.000788485", \
+            "0.000377046, 0.000618512, 0.000668763, 0.000709306, 0.000738647, 0.000758922, 0.000772614", \
+            "0.000347101, 0.000536675, 0.000597828, 0.00065181, 0.000695239, 0.000727, 0.00074922", \
+            "0.000460541, 0.000504812, 0.000552275, 0.000606773, 0.000657611, 0.000700563, 0.00073287", \
+            "0.000995207, 0.00068788, 0.000654497, 0.000649357, 0.000665167, 0.000693022, 0.000722841", \
+            "0.00265008, 0.00157263, 0.00133807, 0.00113386, 0.000982153, 0.000885709, 0.00083186", \
+            "0.00655798, 0.00420936, 0.00356833, 0.00293753, 0.00233728, 0.00183553, 0.00149006" \
           );
         }
       }
@@ -420,26 +420,26 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0082243, 0.00841087, 0.00843856, 0.0084821, 0.0085073, 0.0085488, 0.0085817", \
-            "0.00803243, 0.00822216, 0.00831794, 0.0083768, 0.0084341, 0.0084847, 0.0085281", \
-            "0.00807368, 0.00817864, 0.00819766, 0.0083007, 0.0083866, 0.0084464, 0.0084901", \
-            "0.00840973, 0.00824734, 0.00820773, 0.0081832, 0.0082009, 0.0083671, 0.0084376", \
-            "0.00931425, 0.00870188, 0.00854808, 0.0083462, 0.0082107, 0.0079563, 0.0082974", \
-            "0.0112752, 0.0100143, 0.00962664, 0.0092976, 0.008738, 0.0083142, 0.0076868", \
-            "0.0155827, 0.0134345, 0.0125971, 0.0117586, 0.0109187, 0.0099357, 0.0088528" \
+            "0.00825306, 0.00842126, 0.00846418, 0.0084926, 0.0085308, 0.008567, 0.0085901", \
+            "0.00804834, 0.00822948, 0.00832806, 0.0083971, 0.0084537, 0.0085024, 0.0085434", \
+            "0.00811702, 0.00821096, 0.00822061, 0.0083195, 0.0084003, 0.0084644, 0.0085105", \
+            "0.00842754, 0.00827013, 0.00822332, 0.0081903, 0.008223, 0.0083829, 0.0084534", \
+            "0.00928143, 0.00872668, 0.00856123, 0.0083662, 0.0082209, 0.0079715, 0.008323", \
+            "0.011308, 0.0100315, 0.00965172, 0.0093214, 0.0087552, 0.008351, 0.0077717", \
+            "0.0156628, 0.0134625, 0.0126264, 0.0117764, 0.0109421, 0.0099059, 0.0088299" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000718262, 0.000864147, 0.000878721, 0.000888788, 0.00089571, 0.000900648, 0.000904677", \
-            "0.000495934, 0.000733737, 0.0007844, 0.000824388, 0.000853635, 0.000873858, 0.000887833", \
-            "0.00044825, 0.000645751, 0.000708259, 0.00076433, 0.000809036, 0.000841307, 0.000863833", \
-            "0.00047702, 0.000584544, 0.000642039, 0.000703387, 0.00076234, 0.000807724, 0.000842785", \
-            "0.000808631, 0.000675605, 0.000677769, 0.000700719, 0.000739649, 0.000781594, 0.000821686", \
-            "0.00224939, 0.00137321, 0.00120577, 0.00107153, 0.000971837, 0.00091818, 0.000897588", \
-            "0.00618135, 0.00385944, 0.00326813, 0.0027085, 0.0022049, 0.0017819, 0.00148683" \
+            "0.000603666, 0.000752408, 0.000767087, 0.000777197, 0.000784138, 0.000789084, 0.000793118", \
+            "0.000382379, 0.000621676, 0.000672575, 0.000712713, 0.00074205, 0.000762324, 0.000776328", \
+            "0.000334443, 0.000533339, 0.000598681, 0.00065227, 0.000696983, 0.000729315, 0.000751878", \
+            "0.000362424, 0.000474255, 0.00053026, 0.000594242, 0.00064942, 0.000697583, 0.000733345", \
+            "0.000706736, 0.000566381, 0.000568459, 0.000591818, 0.000629283, 0.000670661, 0.000710836", \
+            "0.00216108, 0.0012742, 0.00110127, 0.00096403, 0.000864725, 0.000810059, 0.000785939", \
+            "0.00610375, 0.00376748, 0.0031768, 0.00261062, 0.0021025, 0.00167547, 0.00137119" \
           );
         }
       }
@@ -449,26 +449,26 @@ library (urf_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00928619, 0.0094769, 0.00951556, 0.0095679, 0.0096233, 0.0096773, 0.0097272", \
-            "0.00915643, 0.00930699, 0.00940453, 0.0094651, 0.0095309, 0.0095919, 0.0096533", \
-            "0.00923189, 0.00929336, 0.00929701, 0.0094044, 0.0094907, 0.0095605, 0.0096196", \
-            "0.00953429, 0.00938574, 0.00934035, 0.0092977, 0.0093241, 0.0094917, 0.009576", \
-            "0.0103991, 0.00988567, 0.00970493, 0.0094767, 0.009348, 0.0091241, 0.0094543", \
-            "0.0124775, 0.0112371, 0.010871, 0.0105029, 0.0099198, 0.009482, 0.0089237", \
-            "0.0169381, 0.0147536, 0.013915, 0.0130544, 0.0122084, 0.0111525, 0.0098053" \
+            "0.0092512, 0.009441, 0.00948185, 0.0095233, 0.0095775, 0.0096305, 0.0096797", \
+            "0.0091, 0.00925994, 0.00935904, 0.0094255, 0.0094881, 0.0095397, 0.0096057", \
+            "0.0091995, 0.00926266, 0.00925622, 0.0093617, 0.0094397, 0.0095138, 0.009572", \
+            "0.00951301, 0.00933716, 0.00931089, 0.0092609, 0.0092807, 0.0094462, 0.009529", \
+            "0.0104078, 0.00985394, 0.00966588, 0.0094562, 0.0093182, 0.0090306, 0.0093965", \
+            "0.0124698, 0.0111997, 0.0108305, 0.0104735, 0.0098705, 0.0094474, 0.0088764", \
+            "0.016865, 0.0147289, 0.0138763, 0.0130022, 0.0121656, 0.0110617, 0.009963" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000699288, 0.000824584, 0.000837509, 0.000846462, 0.000852666, 0.000857159, 0.000860913", \
-            "0.000500806, 0.000709603, 0.000754338, 0.000790026, 0.000816015, 0.000834049, 0.000846614", \
-            "0.000447466, 0.00062802, 0.000684861, 0.00073479, 0.000774305, 0.000803039, 0.000823198", \
-            "0.000454876, 0.000564783, 0.000618471, 0.000677422, 0.000727989, 0.0007709, 0.000802669", \
-            "0.00066749, 0.000613001, 0.000628272, 0.000658623, 0.000699715, 0.000742541, 0.000781578", \
-            "0.00187727, 0.00118175, 0.00105841, 0.000960647, 0.000894686, 0.000859081, 0.000846468", \
-            "0.00574779, 0.0035151, 0.00297469, 0.00248166, 0.00203653, 0.00167054, 0.00138691" \
+            "0.000592837, 0.000720123, 0.000733139, 0.000742123, 0.000748343, 0.000752839, 0.000756594", \
+            "0.000394262, 0.000606329, 0.00065111, 0.000686565, 0.000712593, 0.00073065, 0.00074324", \
+            "0.00034334, 0.000523983, 0.000580704, 0.000630729, 0.000670269, 0.000699011, 0.00071917", \
+            "0.000352804, 0.000462349, 0.000516247, 0.000572705, 0.000626311, 0.000669049, 0.00070074", \
+            "0.000577064, 0.000513562, 0.000527357, 0.000557918, 0.000598009, 0.00063899, 0.000677577", \
+            "0.00181146, 0.00109502, 0.00096739, 0.000865947, 0.000796087, 0.000760369, 0.000744967", \
+            "0.00571051, 0.00345054, 0.00290304, 0.00240106, 0.00194924, 0.0015819, 0.00129105" \
           );
         }
       }
@@ -477,33 +477,33 @@ library (urf_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00322522;
-      rise_capacitance : 0.00322017;
-      fall_capacitance : 0.00323026;
+      capacitance : 0.00320992;
+      rise_capacitance : 0.00320498;
+      fall_capacitance : 0.00321486;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00309694;
-      rise_capacitance : 0.00311892;
-      fall_capacitance : 0.00307495;
+      capacitance : 0.00310206;
+      rise_capacitance : 0.00312415;
+      fall_capacitance : 0.00307997;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00307075;
-      rise_capacitance : 0.00308769;
-      fall_capacitance : 0.0030538;
+      capacitance : 0.00307518;
+      rise_capacitance : 0.00310439;
+      fall_capacitance : 0.00304597;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00289267;
-      rise_capacitance : 0.00291084;
-      fall_capacitance : 0.00287449;
+      capacitance : 0.002873;
+      rise_capacitance : 0.00290323;
+      fall_capacitance : 0.00284277;
     }
   }
 }

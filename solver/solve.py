@@ -69,7 +69,8 @@ class Model:
     comparisons, since CP-SAT works on finite domains. Anything else is refused with its line.
     """
 
-    def __init__(self, path):
+    def __init__(self, path, later_lp=False):
+        self.later_lp = later_lp
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
         self.sorts, self.declared = {}, []
@@ -277,7 +278,7 @@ class Model:
 
     # Solving
 
-    def run(self, objective, limit, seed):
+    def run(self, objective, limit, seed, later=False):
         """One CP-SAT run, minimizing `objective` (or none). Returns the status and the work used."""
         if objective is None:
             self.cp.clear_objective()
@@ -287,6 +288,13 @@ class Model:
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = seed
         solver.parameters.max_deterministic_time = limit
+        if later and self.later_lp:
+            # The jumper and pad choices of a slice model are enforced linear constraints, which CP-SAT
+            # leaves out of its LP at the default level. The wire length of the read mux leaf took over
+            # 40 units to prove without them and 0.24 with them. The width runs keep the default level,
+            # which proved gate_maj3 unsat in 8 units where the full LP ran past 20, and so do models
+            # of pure Boolean clauses, whose proofs the full LP only slows.
+            solver.parameters.linearization_level = 2
         status = solver.solve(self.cp)
         if status == cp_model.MODEL_INVALID:
             raise ModelError(f"CP-SAT refuses the model: {self.cp.validate()}")
@@ -336,7 +344,7 @@ class Model:
             left = limit - used
             if left <= 0:
                 return "limit", reached, used
-            status, work = self.run(objective, left, seed)
+            status, work = self.run(objective, left, seed, later=index not in (None, 0))
             used += work
             if status == cp_model.INFEASIBLE:
                 # Past the first objective of a run the earlier answer still meets every
@@ -422,10 +430,10 @@ def head(status, limit, used):
     return lines + [f"work_used {work_text(used)}"]
 
 
-def solve_model(path, limit, seed):
+def solve_model(path, limit, seed, later_lp=False):
     """Solve one model file. Returns the answer lines, the status, the work used and the seconds."""
     start = time.monotonic()
-    model = Model(path)
+    model = Model(path, later_lp)
     status, reached, used = model.solve(limit, seed)
     lines = head(status, limit, used)
     if status == "sat":
@@ -456,14 +464,14 @@ def candidates(folder):
     return files
 
 
-def read_model(folder, name):
+def read_model(folder, name, later_lp=False):
     try:
-        return Model(os.path.join(folder, name))
+        return Model(os.path.join(folder, name), later_lp)
     except ModelError as error:
         raise ValueError(f"{name}: {error}") from error
 
 
-def solve_orders(folder, limit, seed):
+def solve_orders(folder, limit, seed, later_lp=False):
     """Solve the listed models of a folder and keep the best answer.
 
     Every model first gets its least first objective (the width), each bounded by the least width
@@ -486,7 +494,7 @@ def solve_orders(folder, limit, seed):
     # least width of each order
     least = None
     for name in files:
-        model = read_model(folder, name)
+        model = read_model(folder, name, later_lp)
         if models and len(model.objectives) != len(next(iter(models.values())).objectives):
             raise ValueError(f"{name} has {len(model.objectives)} objectives, unlike the models before it")
         models[name] = model
@@ -539,6 +547,8 @@ def main(argv=None):
     parser.add_argument("--limit", type=float, default=20.0,
                         help="CP-SAT work limit, its deterministic time (a count of work, not seconds)")
     parser.add_argument("--seed", type=int, default=1, help="random seed for CP-SAT")
+    parser.add_argument("--later-lp", action="store_true",
+                        help="give CP-SAT's LP every enforced linear constraint in the runs after the width")
     args = parser.parse_args(argv)
 
     # CP-SAT takes an infinite limit as none at all, so we refuse it.
@@ -556,9 +566,9 @@ def main(argv=None):
 
     try:
         if os.path.isdir(args.model):
-            lines, summary, work, seconds = solve_orders(args.model, args.limit, args.seed)
+            lines, summary, work, seconds = solve_orders(args.model, args.limit, args.seed, args.later_lp)
         else:
-            lines, summary, work, seconds = solve_model(args.model, args.limit, args.seed)
+            lines, summary, work, seconds = solve_model(args.model, args.limit, args.seed, args.later_lp)
     except (OSError, ValueError) as error:
         print(f"solve: {args.model}: {error}", file=sys.stderr)
         return 1

@@ -760,3 +760,17 @@ def test_folder_with_a_garbled_model_fails(tmp_path):
     assert result.returncode == 1
     assert "order_1.smt2" in result.stderr
     assert not answer.exists()
+
+
+def test_later_lp_gives_the_same_answer(tmp_path):
+    # The full LP in the later runs changes how CP-SAT proves, never what an optimum is
+    text = guarded(1, 3, 30, ("wire",))
+    answers = []
+    for flag in ([], ["--later-lp"]):
+        base = tmp_path / ("full" if flag else "default")
+        base.mkdir()
+        result, answer = run(base, text, *flag)
+        assert result.returncode == 0, result.stderr
+        fields = read_answer(answer)
+        answers.append((fields["status"], fields["objective"]))
+    assert answers[0] == answers[1] == ("sat", {"0": "1", "1": "3"})

@@ -1,15 +1,24 @@
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-/// A slice source, cells/NAME.toml.
+/// A slice source, cells/NAME.toml: a static gate's one-line expression with its device widths, or
+/// the path of a hand-written schematic, which gives its own.
 #[derive(Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct CellSource {
     pub name: String,
-    pub expression: String,
-    pub nmos_width: f64,
-    pub pmos_width: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub expression: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub schematic: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub nmos_width: Option<f64>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub pmos_width: Option<f64>,
     pub max_sites: i64,
+    /// Metal2 tracks (0 at the left edge) kept for lines of the macro that pass over the slice
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub reserved_tracks: Vec<i64>,
 }
 
 impl CellSource {
@@ -24,8 +33,24 @@ impl CellSource {
         if self.max_sites < 1 {
             return Err("max_sites must be at least 1".into());
         }
-        if !(self.nmos_width > 0.0 && self.pmos_width > 0.0) {
-            return Err("device widths must be positive".into());
+        match (&self.expression, &self.schematic) {
+            (Some(_), None) => match (self.nmos_width, self.pmos_width) {
+                (Some(n), Some(p)) if n > 0.0 && p > 0.0 => {}
+                (Some(_), Some(_)) => return Err("device widths must be positive".into()),
+                _ => return Err("an expression needs nmos_width and pmos_width".into()),
+            },
+            (None, Some(_)) => {
+                if self.nmos_width.is_some() || self.pmos_width.is_some() {
+                    return Err("a schematic gives its own device widths; drop nmos_width and pmos_width".into());
+                }
+            }
+            (Some(_), Some(_)) => return Err("give an expression or a schematic, not both".into()),
+            (None, None) => return Err("give an expression or a schematic".into()),
+        }
+        for track in &self.reserved_tracks {
+            if *track < 1 || *track >= self.max_sites {
+                return Err(format!("reserved track {track} is not an interior track of a slice of at most {} sites", self.max_sites));
+            }
         }
         Ok(())
     }
@@ -68,10 +93,12 @@ pub fn read_cases(text: &str) -> Result<Vec<CellSource>, String> {
             fields[4].parse::<i64>().map_err(|_| at(format!("max_sites `{}` is not a whole number", fields[4])))?;
         let cell = CellSource {
             name: name.to_string(),
-            expression: fields[1].to_string(),
-            nmos_width: number(fields[2], "nmos_width")?,
-            pmos_width: number(fields[3], "pmos_width")?,
+            expression: Some(fields[1].to_string()),
+            schematic: None,
+            nmos_width: Some(number(fields[2], "nmos_width")?),
+            pmos_width: Some(number(fields[3], "pmos_width")?),
             max_sites,
+            reserved_tracks: Vec::new(),
         };
         cell.validate().map_err(at)?;
         cells.push(cell);
@@ -93,7 +120,7 @@ mod tests {
         let cells = read_cases(LIST).unwrap();
         assert_eq!(cells.len(), 2);
         assert_eq!(cells[1].name, "gate_nor2");
-        assert_eq!(cells[1].expression, "Y=~(A|B);");
+        assert_eq!(cells[1].expression.as_deref(), Some("Y=~(A|B);"));
         assert_eq!(cells[0].max_sites, 8);
     }
 

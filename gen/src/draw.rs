@@ -33,6 +33,13 @@ pub fn realise(model: &Model, values: &BTreeMap<String, i64>, template: &Templat
     let scale = |r: [i64; 4]| [r[0] * nm, r[1] * nm, r[2] * nm, r[3] * nm];
     let mut shapes = Vec::new();
     for shape in &model.shapes {
+        if let Some(when) = &shape.when {
+            match values.get(when) {
+                Some(0) => continue,
+                Some(1) => {}
+                other => return Err(format!("{}: {when} is {other:?}, not 0 or 1", model.name)),
+            }
+        }
         let rect = shape.rect.eval(values)?;
         if rect[0] >= rect[2] || rect[1] >= rect[3] {
             return Err(format!("{}: empty {} shape {:?}", model.name, shape.layer, rect));
@@ -169,18 +176,18 @@ pub fn write_lef(layout: &Layout, model: &Model, template: &Template, path: &Pat
     cell.size = Some((decimal(layout.width_nm), decimal(layout.height_nm)));
     cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
     cell.site = Some(template.site.name.clone());
-    let metal = |net: &str, rail_only: Option<bool>| -> Vec<LefGeometry> {
+    let metal = |layer: &str, net: &str, rail_only: Option<bool>| -> Vec<LefGeometry> {
         layout
             .shapes
             .iter()
-            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
+            .filter(|s| s.layer == layer && s.net.as_deref() == Some(net))
             .filter(|s| rail_only.map_or(true, |want| (s.role == Role::Rail) == want))
             .map(|s| rect(s.rect))
             .collect()
     };
     for pin in &model.pins {
         let supply = pin.name == VDD || pin.name == VSS;
-        let geometries = metal(&pin.name, if supply { Some(true) } else { None });
+        let geometries = metal("Metal1", &pin.name, if supply { Some(true) } else { None });
         if geometries.is_empty() {
             return Err(format!("{}: pin {} has no Metal1", layout.name, pin.name));
         }
@@ -195,25 +202,34 @@ pub fn write_lef(layout: &Layout, model: &Model, template: &Template, path: &Pat
             "GROUND" => LefPinUse::Ground,
             _ => LefPinUse::Signal,
         });
-        lef_pin.ports = vec![LefPort {
-            class: None,
-            layers: vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries, ..Default::default() }],
-        }];
+        let mut layers = vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries, ..Default::default() }];
+        let jumpers = if supply { Vec::new() } else { metal("Metal2", &pin.name, None) };
+        if !jumpers.is_empty() {
+            layers.push(LefLayerGeometries { layer_name: "Metal2".into(), geometries: jumpers, ..Default::default() });
+        }
+        lef_pin.ports = vec![LefPort { class: None, layers }];
         cell.pins.push(lef_pin);
     }
-    let mut blocked = metal(VDD, Some(false));
-    blocked.extend(metal(VSS, Some(false)));
+    let mut blocked = metal("Metal1", VDD, Some(false));
+    blocked.extend(metal("Metal1", VSS, Some(false)));
+    let mut jumpers = Vec::new();
     for shape in &layout.shapes {
-        if shape.layer == "Metal1" {
-            if let Some(net) = &shape.net {
-                if !model.pins.iter().any(|p| &p.name == net) {
-                    blocked.push(rect(shape.rect));
-                }
+        if let Some(net) = &shape.net {
+            if model.pins.iter().any(|p| &p.name == net) {
+                continue;
+            }
+            match shape.layer {
+                "Metal1" => blocked.push(rect(shape.rect)),
+                "Metal2" => jumpers.push(rect(shape.rect)),
+                _ => {}
             }
         }
     }
     if !blocked.is_empty() {
-        cell.obs = vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries: blocked, ..Default::default() }];
+        cell.obs.push(LefLayerGeometries { layer_name: "Metal1".into(), geometries: blocked, ..Default::default() });
+    }
+    if !jumpers.is_empty() {
+        cell.obs.push(LefLayerGeometries { layer_name: "Metal2".into(), geometries: jumpers, ..Default::default() });
     }
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));

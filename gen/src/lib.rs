@@ -6,4 +6,5 @@ pub mod front;
 pub mod geom;
 pub mod model;
 pub mod rules;
+pub mod schematic;
 pub mod template;

@@ -8,7 +8,7 @@ use urfgen::check::{self, Value};
 use urfgen::model::{self, Model};
 use urfgen::rules::Rules;
 use urfgen::template::Template;
-use urfgen::{draw, front};
+use urfgen::{draw, front, schematic};
 
 const USAGE: &str = "usage:
   urfgen sources CASES.txt --out FOLDER
@@ -41,11 +41,12 @@ fn flag<'a>(options: &'a Options, key: &str) -> Result<&'a Path, String> {
     options.flags.get(key).map(|p| p.as_path()).ok_or_else(|| format!("--{key} is missing\n{USAGE}"))
 }
 
-/// Source, template and rules of a slice, and its candidate gate orders.
+/// Source, template and rules of a slice, its device widths and its candidate gate orders.
 struct Slice {
     cell: CellSource,
     template: Template,
     rules: Rules,
+    widths: (f64, f64),
     topologies: Vec<model::Topology>,
     more: bool,
 }
@@ -54,9 +55,24 @@ fn load_slice(options: &Options) -> Result<Slice, String> {
     let cell = CellSource::load(&options.cell)?;
     let template = Template::load(flag(options, "template")?)?;
     let rules = Rules::load(&template.rules_path()?).map_err(|e| e.to_string())?;
-    let (topologies, more) =
-        front::topologies(&cell.expression, front::MAX_ORDERS).map_err(|e| format!("{}: {e}", cell.name))?;
-    Ok(Slice { cell, template, rules, topologies, more })
+    let name = &cell.name;
+    let (widths, (topologies, more)) = match (&cell.expression, &cell.schematic) {
+        (Some(line), _) => {
+            let widths = (cell.nmos_width.unwrap_or(0.0), cell.pmos_width.unwrap_or(0.0));
+            (widths, front::topologies(line, front::MAX_ORDERS).map_err(|e| format!("{name}: {e}"))?)
+        }
+        (None, Some(path)) => {
+            let text = read(Path::new(path))?;
+            let drawn = schematic::parse(&text, &template).map_err(|e| format!("{name}: {path}: {e}"))?;
+            if drawn.name != *name {
+                return Err(format!("{name}: {path} holds subcircuit {}, not {name}", drawn.name));
+            }
+            let widths = schematic::sizes(&drawn, &template).map_err(|e| format!("{name}: {path}: {e}"))?;
+            (widths, schematic::topologies(&drawn, front::MAX_ORDERS).map_err(|e| format!("{name}: {path}: {e}"))?)
+        }
+        (None, None) => return Err(format!("{name}: the slice source gives no expression or schematic")),
+    };
+    Ok(Slice { cell, template, rules, widths, topologies, more })
 }
 
 /// The model of gate order `index` of a slice.
@@ -65,7 +81,8 @@ fn build_model(slice: &Slice, index: usize) -> Result<Model, String> {
     let topology = slice.topologies.get(index).ok_or_else(|| {
         format!("{}: there is no gate order {index}; the slice has {}", cell.name, slice.topologies.len())
     })?;
-    model::build(&cell.name, topology, cell.nmos_width, cell.pmos_width, cell.max_sites, &slice.template, &slice.rules)
+    let (nmos, pmos) = slice.widths;
+    model::build_with(&cell.name, topology, nmos, pmos, cell.max_sites, &cell.reserved_tracks, &slice.template, &slice.rules)
 }
 
 fn order_file(index: usize) -> String {
@@ -119,7 +136,8 @@ fn run() -> Result<(), String> {
             }
             let mut list = format!(
                 "# Gate orders of {name} with the fewest diffusion runs, one model each, written by urfgen model.\n\
-                 # solve.py keeps the narrowest answer, then the one with the least wire and contacts, the earlier of equals.{}\n",
+                 # solve.py keeps the narrowest answer, then the one with the fewest jumpers, the least wire and the\n\
+                 # most contacts, the earlier of equals.{}\n",
                 if slice.more { format!(" The search had more; only the first {} are listed.", front::MAX_ORDERS) } else { String::new() }
             );
             let mut first = None;
@@ -177,11 +195,12 @@ fn run() -> Result<(), String> {
             let work = answer.work.as_deref().unwrap_or("not given");
             let gates: Vec<String> = slice.topologies[index].runs.iter().map(|r| r.gates.join(" ")).collect();
             println!(
-                "{name}: checked {} constraints of gate order {index} ({}); {} sites, wire length {} grid units, work used {work}",
+                "{name}: checked {} constraints of gate order {index} ({}); {} sites, {} Metal2 jumpers, wire length {} grid units, work used {work}",
                 parsed.asserts.len(),
                 gates.join(" | "),
                 objectives.first().copied().unwrap_or(0),
                 objectives.get(1).copied().unwrap_or(0),
+                objectives.get(2).copied().unwrap_or(0),
             );
         }
         other => return Err(format!("unknown command {other}\n{USAGE}")),

@@ -55,6 +55,8 @@ pub struct Shape {
     pub net: Option<String>,
     pub rect: Rect,
     pub role: Role,
+    /// A 0/1 variable; the shape is drawn only where it is 1
+    pub when: Option<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -139,7 +141,77 @@ impl Model {
     }
 
     fn shape(&mut self, layer: &'static str, net: Option<&str>, rect: Rect, role: Role) {
-        self.shapes.push(Shape { layer, net: net.map(|n| n.to_string()), rect, role });
+        self.shape_when(layer, net, rect, role, None);
+    }
+
+    fn shape_when(&mut self, layer: &'static str, net: Option<&str>, rect: Rect, role: Role, when: Option<&str>) {
+        let when = when.map(|w| w.to_string());
+        self.shapes.push(Shape { layer, net: net.map(|n| n.to_string()), rect, role, when });
+    }
+
+    /// Pins a variable of a shape that may be left out to one value while it is, so that the search
+    /// does not wander over layouts that differ only in shapes that are not drawn
+    fn idle(&mut self, name: &str, guard: &str, variable: &Lin, value: &Lin) {
+        self.assert(name, format!("(or (= {guard} 1) (= {} {}))", variable.smt(), value.smt()));
+    }
+
+    /// a <= b, unless one of the literals holds
+    fn le_unless(&mut self, name: &str, a: &Lin, b: &Lin, unless: &[String]) {
+        if unless.is_empty() {
+            return self.le(name, a, b);
+        }
+        self.assert(name, format!("(or {} (<= {} {}))", unless.join(" "), a.smt(), b.smt()));
+    }
+
+    /// [`Model::apart`] for shapes that may be left out: the literals say when one of them is.
+    fn apart_unless(&mut self, name: &str, a: &Rect, b: &Rect, space: i64, unless: &[String]) {
+        if unless.is_empty() {
+            return self.apart(name, a, b, space);
+        }
+        match self.sides(a, b, space) {
+            None => {}
+            Some(open) => {
+                let parts: Vec<String> = unless.iter().cloned().chain(open).collect();
+                self.assert(name, format!("(or {})", parts.join(" ")));
+            }
+        }
+    }
+
+    /// Two poly shapes of one net that either overlap or keep the space, so that no notch is left between them
+    fn apart_or_overlap(&mut self, name: &str, a: &Rect, b: &Rect, space: i64, unless: &[String]) {
+        let Some(open) = self.sides(a, b, space) else {
+            return;
+        };
+        let overlap = format!(
+            "(and (<= {} {}) (<= {} {}) (<= {} {}) (<= {} {}))",
+            a.x0.plus(1).smt(),
+            b.x1.smt(),
+            b.x0.plus(1).smt(),
+            a.x1.smt(),
+            a.y0.plus(1).smt(),
+            b.y1.smt(),
+            b.y0.plus(1).smt(),
+            a.y1.smt()
+        );
+        let parts: Vec<String> = unless.iter().cloned().chain(open).chain(std::iter::once(overlap)).collect();
+        self.assert(name, format!("(or {})", parts.join(" ")));
+    }
+
+    /// The sides on which two rectangles can still be `space` apart, or None where one always is
+    fn sides(&self, a: &Rect, b: &Rect, space: i64) -> Option<Vec<String>> {
+        let sides = [(&a.x1, &b.x0), (&b.x1, &a.x0), (&a.y1, &b.y0), (&b.y1, &a.y0)];
+        let mut open = Vec::new();
+        for (low, high) in sides {
+            let slack = &(high - low).plus(-space) - &Lin::constant(0);
+            if slack.terms.is_empty() {
+                if slack.constant >= 0 {
+                    return None;
+                }
+                continue;
+            }
+            open.push(format!("(<= {} {})", low.plus(space).smt(), high.smt()));
+        }
+        Some(open)
     }
 
     pub fn to_smt(&self) -> String {
@@ -195,6 +267,13 @@ struct Numbers {
     m1_area: i64,
     landing_across: i64,
     landing_along: i64,
+    gat_a: i64,
+    via: i64,
+    v1_b: i64,
+    m2_a: i64,
+    m2_b: i64,
+    m2_c1: i64,
+    m2_area: i64,
 }
 
 fn numbers(template: &Template, rules: &Rules) -> Result<Numbers, String> {
@@ -235,6 +314,15 @@ fn numbers(template: &Template, rules: &Rules) -> Result<Numbers, String> {
         m1_area: rules.area_units("M1_d").map_err(|e| e.to_string())?,
         landing_across: via + 2 * rule("V1_c1")?,
         landing_along: via + 2 * rule("V1_c")?,
+        gat_a: rule("Gat_a")?,
+        via,
+        v1_b: rule("V1_b")?,
+        m2_a: rule("Mn_a")?,
+        m2_b: rule("Mn_b")?,
+        // The rule file has no key for M2.c1 (Metal2 endcap enclosure of Via1); Vn_c1 is the Metal2
+        // endcap enclosure of Via2, which the deck gives the same 0.05 um, and DRC judges the drawn ends.
+        m2_c1: rule("Vn_c1")?,
+        m2_area: rules.area_units("Mn_d").map_err(|e| e.to_string())?,
     })
 }
 
@@ -242,6 +330,10 @@ struct Attachment {
     rect: Rect,
     /// The part that covers its own contacts, which is no wiring
     span: Lin,
+    /// The pad's 0/1 variable, where the pad may be left out
+    guard: Option<String>,
+    /// The 0/1 variable that hangs the piece on the second strap, where the net may have a jumper
+    far: Option<String>,
 }
 
 /// Metal1 of one signal net: a horizontal strap and the vertical pieces that reach it.
@@ -250,6 +342,7 @@ struct NetWiring {
     centre: Lin,
     thickness: i64,
     attachments: Vec<Attachment>,
+    jumper: Option<Jumper>,
 }
 
 pub fn build(
@@ -258,6 +351,22 @@ pub fn build(
     nmos_width_um: f64,
     pmos_width_um: f64,
     max_sites: i64,
+    template: &Template,
+    rules: &Rules,
+) -> Result<Model, String> {
+    build_with(name, topology, nmos_width_um, pmos_width_um, max_sites, &[], template, rules)
+}
+
+/// [`build`] for a slice whose source reserves Metal2 tracks (indices from the left edge) for lines
+/// that pass over it, which no jumper may take.
+#[allow(clippy::too_many_arguments)]
+pub fn build_with(
+    name: &str,
+    topology: &Topology,
+    nmos_width_um: f64,
+    pmos_width_um: f64,
+    max_sites: i64,
+    reserved: &[i64],
     template: &Template,
     rules: &Rules,
 ) -> Result<Model, String> {
@@ -293,12 +402,12 @@ pub fn build(
     m.objectives.push(("width in sites".into(), sites.clone()));
 
     // Gates and contacted columns
-    let mut gates: Vec<(String, Lin)> = Vec::new();
+    let mut gates: Vec<(String, String, Lin)> = Vec::new();
     let mut activ: Vec<(Rect, Rect)> = Vec::new();
     let mut stacks: Vec<(Side, String, Lin, Rect, String)> = Vec::new();
     let mut previous_last_gate: Option<Lin> = None;
     for (r, run) in topology.runs.iter().enumerate() {
-        if run.columns.len() != run.gates.len() + 1 || run.gates.is_empty() {
+        if run.columns.len() != run.gates.len() + 1 || run.gates.is_empty() || run.gate_nets.len() != run.gates.len() {
             return Err(format!("{name}: run {r} has {} gates and {} columns", run.gates.len(), run.columns.len()));
         }
         let gate_x: Vec<Lin> = (0..run.gates.len()).map(|i| m.var(&format!("gate_x_{r}_{i}"), 0, x_max)).collect();
@@ -371,74 +480,187 @@ pub fn build(
         m.shape("Activ", None, p_rect.clone(), Role::Plain);
         activ.push((n_rect, p_rect));
 
-        for (i, gate) in run.gates.iter().enumerate() {
-            gates.push((gate.clone(), gate_x[i].clone()));
+        for (i, (net_n, net_p)) in run.gate_nets.iter().enumerate() {
+            gates.push((net_n.clone(), net_p.clone(), gate_x[i].clone()));
         }
     }
     let gate_run: Vec<usize> =
         topology.runs.iter().enumerate().flat_map(|(r, run)| std::iter::repeat(r).take(run.gates.len())).collect();
 
-    // Gate poly and poly contacts
+    // Gate poly: a full gate, or the two halves of a split-gate column with a gap between them
     let gate_y0 = n_y0 - k.gat_c;
     let gate_y1 = p_y1 + k.gat_c;
     let pad_half = half_cont + k.cnt_d;
-    // Each poly shape with the gate that owns it, and whether it is a contact pad
-    let mut poly: Vec<(Rect, usize, bool)> = Vec::new();
-    let mut pads: Vec<(String, Lin, Lin)> = Vec::new();
-    for (g, (net, x)) in gates.iter().enumerate() {
-        let gate = Rect::new(x.plus(-half_gate), Lin::constant(gate_y0), x.plus(half_gate), Lin::constant(gate_y1));
-        m.shape("GatPoly", Some(net), gate.clone(), Role::Plain);
-        let px = m.var(&format!("pad_x_{g}"), 0, x_max);
-        let py = m.var(&format!("pad_y_{g}"), n_y1, p_y0);
-        m.le(&format!("pad_touch_{g}_left"), &px.plus(-pad_half), &x.plus(half_gate));
-        m.le(&format!("pad_touch_{g}_right"), &x.plus(-half_gate), &px.plus(pad_half));
-        m.le(&format!("pad_cont_nmos_{g}"), &Lin::constant(n_y1 + k.cnt_e + half_cont), &py);
-        m.le(&format!("pad_cont_pmos_{g}"), &py.plus(half_cont + k.cnt_e), &Lin::constant(p_y0));
-        m.le(&format!("pad_activ_nmos_{g}"), &Lin::constant(n_y1 + k.gat_d + pad_half), &py);
-        m.le(&format!("pad_activ_pmos_{g}"), &py.plus(pad_half + k.gat_d), &Lin::constant(p_y0));
+    let mut halves: Vec<Half> = Vec::new();
+    for (g, (net_n, net_p, x)) in gates.iter().enumerate() {
+        let stub = |y0: Lin, y1: Lin| Rect::new(x.plus(-half_gate), y0, x.plus(half_gate), y1);
+        if net_n == net_p {
+            let rect = stub(Lin::constant(gate_y0), Lin::constant(gate_y1));
+            halves.push(Half { gate: g, net: net_n.clone(), part: Part::Full, rect, tag: format!("{g}"), x: x.clone() });
+            continue;
+        }
+        let top = m.var(&format!("stub_top_{g}"), n_y1 + k.gat_c, p_y0 - k.gat_c - k.gat_b);
+        let bottom = m.var(&format!("stub_bottom_{g}"), n_y1 + k.gat_c + k.gat_b, p_y0 - k.gat_c);
+        m.le(&format!("stub_space_{g}"), &top.plus(k.gat_b), &bottom);
+        let lower = stub(Lin::constant(gate_y0), top);
+        let upper = stub(bottom, Lin::constant(gate_y1));
+        halves.push(Half { gate: g, net: net_n.clone(), part: Part::Lower, rect: lower, tag: format!("{g}_n"), x: x.clone() });
+        halves.push(Half { gate: g, net: net_p.clone(), part: Part::Upper, rect: upper, tag: format!("{g}_p"), x: x.clone() });
+    }
+
+    // Poly bridges through the gap between the rows, from a half to a half of the next gate on the same
+    // net. Two whole gates of one run each keep their own pad: bridging them made the wire length of
+    // three case-list gates too hard to prove within the solver's limit.
+    let mut candidates: Vec<(usize, usize)> = Vec::new();
+    for a in 0..halves.len() {
+        for b in a + 1..halves.len() {
+            let whole = halves[a].part == Part::Full && halves[b].part == Part::Full;
+            let one_run = gate_run[halves[a].gate] == gate_run[halves[b].gate];
+            if !(whole && one_run) && halves[b].gate == halves[a].gate + 1 && halves[a].net == halves[b].net {
+                candidates.push((a, b));
+            }
+        }
+    }
+    let mut pad_guard: Vec<Option<String>> = vec![None; halves.len()];
+    for &(a, b) in &candidates {
+        for h in [a, b] {
+            if pad_guard[h].is_none() {
+                let name = format!("pad_on_{}", halves[h].tag);
+                m.var(&name, 0, 1);
+                pad_guard[h] = Some(name);
+            }
+        }
+    }
+    let mut bridges: Vec<Bridge> = Vec::new();
+    for (index, &(a, b)) in candidates.iter().enumerate() {
+        let on = format!("bridge_{index}");
+        m.var(&on, 0, 1);
+        let y = m.var(&format!("bridge_y_{index}"), n_y1 + k.gat_d, p_y0 - k.gat_d - k.gat_a);
+        m.idle(&format!("bridge_{index}_idle"), &on, &y, &Lin::constant(n_y1 + k.gat_d));
+        let rect = Rect::new(halves[a].x.plus(-half_gate), y.clone(), halves[b].x.plus(half_gate), y.plus(k.gat_a));
+        for h in [a, b] {
+            match halves[h].part {
+                Part::Full => {}
+                Part::Lower => {
+                    m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &rect.y1, &halves[h].rect.y1, &[off(&on)])
+                }
+                Part::Upper => {
+                    m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &halves[h].rect.y0, &rect.y0, &[off(&on)])
+                }
+            }
+        }
+        m.shape_when("GatPoly", Some(&halves[a].net), rect.clone(), Role::Plain, Some(&on));
+        bridges.push(Bridge { halves: (a, b), on, rect });
+    }
+
+    // Every half reaches a poly contact: its own pad, or a bridge to a half that has one
+    for (h, guard) in pad_guard.iter().enumerate() {
+        if let Some(guard) = guard {
+            let mut ways = vec![format!("(= {guard} 1)")];
+            ways.extend(bridges.iter().filter(|b| b.halves.0 == h || b.halves.1 == h).map(|b| format!("(= {} 1)", b.on)));
+            m.assert(&format!("poly_reaches_pad_{}", halves[h].tag), format!("(or {})", ways.join(" ")));
+        }
+    }
+    for (index, bridge) in bridges.iter().enumerate() {
+        let (a, b) = bridge.halves;
+        if let (Some(pad_a), Some(pad_b)) = (&pad_guard[a], &pad_guard[b]) {
+            let smt = format!("(or {} (= {pad_a} 1) (= {pad_b} 1))", off(&bridge.on));
+            m.assert(&format!("bridge_{index}_pad"), smt);
+        }
+    }
+
+    // Poly contact pads in the gap, each touching its half
+    let mut poly: Vec<PolyShape> = Vec::new();
+    let mut pads: Vec<(String, Lin, Lin, Option<String>)> = Vec::new();
+    for (h, half) in halves.iter().enumerate() {
+        let tag = &half.tag;
+        let guard = pad_guard[h].clone();
+        let unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
+        let (net, x) = (&half.net, &half.x);
+        m.shape("GatPoly", Some(net), half.rect.clone(), Role::Plain);
+        let px = m.var(&format!("pad_x_{tag}"), 0, x_max);
+        let py = m.var(&format!("pad_y_{tag}"), n_y1, p_y0);
+        m.le(&format!("pad_touch_{tag}_left"), &px.plus(-pad_half), &x.plus(half_gate));
+        m.le(&format!("pad_touch_{tag}_right"), &x.plus(-half_gate), &px.plus(pad_half));
+        m.le(&format!("pad_cont_nmos_{tag}"), &Lin::constant(n_y1 + k.cnt_e + half_cont), &py);
+        m.le(&format!("pad_cont_pmos_{tag}"), &py.plus(half_cont + k.cnt_e), &Lin::constant(p_y0));
+        m.le(&format!("pad_activ_nmos_{tag}"), &Lin::constant(n_y1 + k.gat_d + pad_half), &py);
+        m.le(&format!("pad_activ_pmos_{tag}"), &py.plus(pad_half + k.gat_d), &Lin::constant(p_y0));
+        match half.part {
+            Part::Full => {}
+            Part::Lower => m.le_unless(&format!("pad_on_stub_{tag}"), &py.plus(pad_half), &half.rect.y1, &unless),
+            Part::Upper => m.le_unless(&format!("pad_on_stub_{tag}"), &half.rect.y0, &py.plus(-pad_half), &unless),
+        }
+        if let Some(guard) = &guard {
+            let lowest = n_y1 + (k.cnt_e + half_cont).max(k.gat_d + pad_half);
+            m.idle(&format!("pad_x_{tag}_idle"), guard, &px, x);
+            m.idle(&format!("pad_y_{tag}_idle"), guard, &py, &Lin::constant(lowest));
+        }
         let pad = Rect::new(px.plus(-pad_half), py.plus(-pad_half), px.plus(pad_half), py.plus(pad_half));
-        m.shape("GatPoly", Some(net), pad.clone(), Role::Plain);
+        m.shape_when("GatPoly", Some(net), pad.clone(), Role::Plain, guard.as_deref());
         let cont = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
-        m.shape("Cont", Some(net), cont, Role::Plain);
-        poly.push((gate, g, false));
-        poly.push((pad, g, true));
-        pads.push((net.clone(), px, py));
+        m.shape_when("Cont", Some(net), cont, Role::Plain, guard.as_deref());
+        poly.push(PolyShape { rect: half.rect.clone(), owner: h, pad: false, guard: None, joins: Vec::new() });
+        poly.push(PolyShape { rect: pad, owner: h, pad: true, guard: guard.clone(), joins: Vec::new() });
+        pads.push((net.clone(), px, py, guard));
+    }
+    for bridge in &bridges {
+        let joins = vec![bridge.halves.0, bridge.halves.1];
+        poly.push(PolyShape { rect: bridge.rect.clone(), owner: usize::MAX, pad: false, guard: Some(bridge.on.clone()), joins });
     }
 
     // Poly spacing, edges and the other runs' Activ
     let poly_margin = (k.gat_b + 1) / 2;
     for a in 0..poly.len() {
-        let (rect, owner, is_pad) = poly[a].clone();
-        m.le(&format!("poly_edge_{a}_left"), &Lin::constant(poly_margin), &rect.x0);
-        m.le(&format!("poly_edge_{a}_right"), &rect.x1, &width.plus(-poly_margin));
+        let shape = poly[a].clone();
+        let unless_a: Vec<String> = shape.guard.iter().map(|g| off(g)).collect();
+        m.le_unless(&format!("poly_edge_{a}_left"), &Lin::constant(poly_margin), &shape.rect.x0, &unless_a);
+        m.le_unless(&format!("poly_edge_{a}_right"), &shape.rect.x1, &width.plus(-poly_margin), &unless_a);
         for b in a + 1..poly.len() {
-            if poly[b].1 != owner {
-                m.apart(&format!("poly_space_{a}_{b}"), &rect, &poly[b].0, k.gat_b);
+            let other = &poly[b];
+            let mut unless = unless_a.clone();
+            unless.extend(other.guard.iter().map(|g| off(g)));
+            let touching = |s: &PolyShape, t: &PolyShape| s.joins.contains(&t.owner) || t.joins.contains(&s.owner);
+            let shared = shape.joins.iter().any(|h| other.joins.contains(h));
+            if (shape.owner == other.owner && shape.owner != usize::MAX) || shared {
+                continue;
             }
+            if touching(&shape, other) {
+                // A bridge meets its own halves; it may run into their pads, or keep the poly space from them
+                if shape.pad || other.pad {
+                    m.apart_or_overlap(&format!("poly_space_{a}_{b}"), &shape.rect, &other.rect, k.gat_b, &unless);
+                }
+                continue;
+            }
+            m.apart_unless(&format!("poly_space_{a}_{b}"), &shape.rect, &other.rect, k.gat_b, &unless);
         }
+        let owner_run = if shape.owner == usize::MAX { None } else { Some(gate_run[halves[shape.owner].gate]) };
         for (r, (n_rect, p_rect)) in activ.iter().enumerate() {
-            if gate_run[owner] != r || is_pad {
-                m.apart(&format!("poly_activ_{a}_{r}_n"), &rect, n_rect, k.gat_d);
-                m.apart(&format!("poly_activ_{a}_{r}_p"), &rect, p_rect, k.gat_d);
+            if owner_run != Some(r) || shape.pad {
+                m.apart_unless(&format!("poly_activ_{a}_{r}_n"), &shape.rect, n_rect, k.gat_d, &unless_a);
+                m.apart_unless(&format!("poly_activ_{a}_{r}_p"), &shape.rect, p_rect, k.gat_d, &unless_a);
             }
         }
     }
 
     // Contacts: diffusion stacks against poly and each other
-    let mut contacts: Vec<Rect> = stacks.iter().map(|s| s.3.clone()).collect();
-    for (_, px, py) in &pads {
-        contacts.push(Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont)));
+    let mut contacts: Vec<(Rect, Option<String>)> = stacks.iter().map(|s| (s.3.clone(), None)).collect();
+    for (_, px, py, guard) in &pads {
+        let rect = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
+        contacts.push((rect, guard.clone()));
     }
     for (s, stack) in stacks.iter().enumerate() {
-        for (a, (rect, _, is_pad)) in poly.iter().enumerate() {
-            if *is_pad {
-                m.apart(&format!("cont_poly_{s}_{a}"), &stack.3, rect, k.cnt_f);
+        for (a, shape) in poly.iter().enumerate() {
+            if shape.pad || shape.owner == usize::MAX {
+                let unless: Vec<String> = shape.guard.iter().map(|g| off(g)).collect();
+                m.apart_unless(&format!("cont_poly_{s}_{a}"), &stack.3, &shape.rect, k.cnt_f, &unless);
             }
         }
     }
     for a in 0..contacts.len() {
         for b in a + 1..contacts.len() {
-            m.apart(&format!("cont_space_{a}_{b}"), &contacts[a], &contacts[b], k.cnt_b);
+            let unless: Vec<String> = contacts[a].1.iter().chain(contacts[b].1.iter()).map(|g| off(g)).collect();
+            m.apart_unless(&format!("cont_space_{a}_{b}"), &contacts[a].0, &contacts[b].0, k.cnt_b, &unless);
         }
     }
     for (_, net, _, rect, count) in &stacks {
@@ -449,18 +671,19 @@ pub fn build(
     // as tall as a Via1 landing; an internal net's strap is a plain Metal1 wire at any height, so
     // that it can pass between two contact stacks of one device row.
     let mut wiring: BTreeMap<String, NetWiring> = BTreeMap::new();
+    let pin_nets: Vec<String> = topology.inputs.iter().chain(topology.outputs.iter()).cloned().collect();
     let signal_nets: BTreeSet<String> = stacks
         .iter()
         .map(|s| s.1.clone())
         .chain(pads.iter().map(|p| p.0.clone()))
-        .chain(topology.inputs.iter().cloned())
-        .chain(topology.outputs.iter().cloned())
+        .chain(pin_nets.iter().cloned())
         .filter(|n| n != VDD && n != VSS)
         .collect();
     let m1_margin = (k.m1_b + 1) / 2;
     let half_along = k.landing_along / 2;
+    let half_across = k.landing_across / 2;
     for net in &signal_nets {
-        let pin = topology.inputs.contains(net) || topology.outputs.contains(net);
+        let pin = pin_nets.contains(net);
         let (centre, half) = if pin {
             (m.var(&format!("row_{net}"), k.first_track, k.last_track).scaled(k.m1_pitch), half_along)
         } else {
@@ -472,42 +695,141 @@ pub fn build(
         let x1 = m.var(&format!("strap_x1_{net}"), 0, x_max);
         m.le(&format!("strap_width_{net}"), &x0.plus(k.m1_a), &x1);
         let strap = Rect::new(x0, centre.plus(-half), x1, centre.plus(half));
-        wiring.insert(net.clone(), NetWiring { strap, centre, thickness: 2 * half, attachments: Vec::new() });
+        wiring.insert(net.clone(), NetWiring { strap, centre, thickness: 2 * half, attachments: Vec::new(), jumper: None });
     }
+
+    // Metal2 jumpers: a net with two or more pieces may take a second strap, joined to the first by a
+    // vertical Metal2 wire on an interior track with a Via1 at each end
+    let mut reach: BTreeMap<String, usize> = BTreeMap::new();
+    for net in stacks.iter().map(|s| &s.1).chain(pads.iter().map(|p| &p.0)) {
+        *reach.entry(net.clone()).or_insert(0) += 1;
+    }
+    let via_half = k.via / 2;
+    let m2_half = k.m2_a / 2;
+    let m2_end = via_half + k.m2_c1;
+    let m2_margin = (k.m2_b + 1) / 2;
+    let m2_length = (k.m2_area + k.m2_a - 1) / k.m2_a;
+    for (net, wires) in wiring.iter_mut() {
+        if reach.get(net).copied().unwrap_or(0) < 2 {
+            continue;
+        }
+        let on = format!("jumper_{net}");
+        m.var(&on, 0, 1);
+        let track = m.var(&format!("jumper_track_{net}"), 1, (max_sites - 1).max(1));
+        m.le(&format!("jumper_inside_{net}"), &track, &sites.plus(-1));
+        let x = track.scaled(k.m2_pitch);
+        let lowest = k.rail_half + k.m1_b + half_along;
+        let centre = m.var(&format!("strap1_y_{net}"), lowest, k.height - lowest);
+        let x0 = m.var(&format!("strap1_x0_{net}"), 0, x_max);
+        let x1 = m.var(&format!("strap1_x1_{net}"), 0, x_max);
+        m.le(&format!("strap1_width_{net}"), &x0.plus(k.m1_a), &x1);
+        let strap = Rect::new(x0, centre.plus(-half_along), x1, centre.plus(half_along));
+        let unless = [off(&on)];
+        let mut landings = Vec::new();
+        for (end, (held, y)) in [(&wires.strap, &wires.centre), (&strap, &centre)].into_iter().enumerate() {
+            m.le_unless(&format!("jumper_{net}_landing_{end}_left"), &held.x0, &x.plus(-half_across), &unless);
+            m.le_unless(&format!("jumper_{net}_landing_{end}_right"), &x.plus(half_across), &held.x1, &unless);
+            landings.push(Rect::new(x.plus(-half_across), y.plus(-half_along), x.plus(half_across), y.plus(half_along)));
+        }
+        let y0 = m.var(&format!("jumper_y0_{net}"), m2_margin, k.height - m2_margin);
+        let y1 = m.var(&format!("jumper_y1_{net}"), m2_margin, k.height - m2_margin);
+        for (end, y) in [&wires.centre, &centre].into_iter().enumerate() {
+            m.le_unless(&format!("jumper_{net}_end_low_{end}"), &y0, &y.plus(-m2_end), &unless);
+            m.le_unless(&format!("jumper_{net}_end_high_{end}"), &y.plus(m2_end), &y1, &unless);
+        }
+        m.le_unless(&format!("jumper_{net}_area"), &y0.plus(m2_length), &y1, &unless);
+        let apart = format!(
+            "(or {} (<= {} {}) (<= {} {}))",
+            off(&on),
+            wires.centre.plus(k.via + k.v1_b).smt(),
+            centre.smt(),
+            centre.plus(k.via + k.v1_b).smt(),
+            wires.centre.smt()
+        );
+        m.assert(&format!("jumper_{net}_via_space"), apart);
+        let length = m.var(&format!("jumper_length_{net}"), 0, 2 * (k.height + x_max));
+        let reckoned = &(&y1 - &y0) + &(&strap.x1 - &strap.x0);
+        m.le_unless(&format!("jumper_{net}_length"), &reckoned, &length, &unless);
+        m.idle(&format!("jumper_track_{net}_idle"), &on, &track, &Lin::constant(1));
+        m.idle(&format!("strap1_y_{net}_idle"), &on, &centre, &Lin::constant(lowest));
+        m.idle(&format!("strap1_x0_{net}_idle"), &on, &strap.x0, &Lin::constant(0));
+        m.idle(&format!("strap1_x1_{net}_idle"), &on, &strap.x1, &Lin::constant(k.m1_a));
+        m.idle(&format!("jumper_y0_{net}_idle"), &on, &y0, &Lin::constant(m2_margin));
+        m.idle(&format!("jumper_y1_{net}_idle"), &on, &y1, &Lin::constant(m2_margin));
+        m.idle(&format!("jumper_length_{net}_idle"), &on, &length, &Lin::constant(0));
+        let metal2 = Rect::new(x.plus(-m2_half), y0, x.plus(m2_half), y1);
+        m.shape_when("Metal2", Some(net), metal2, Role::Plain, Some(&on));
+        for y in [&wires.centre, &centre] {
+            let via = Rect::new(x.plus(-via_half), y.plus(-via_half), x.plus(via_half), y.plus(via_half));
+            m.shape_when("Via1", Some(net), via, Role::Plain, Some(&on));
+        }
+        wires.jumper = Some(Jumper { on, track, strap, landings, length });
+    }
+
     let mut rail_strips: Vec<(String, Rect)> = Vec::new();
     let mut piece = 0;
-    let mut attach = |m: &mut Model, net: &str, x: &Lin, low: Lin, high: Lin, wiring: &mut BTreeMap<String, NetWiring>| {
+    let mut attach = |m: &mut Model,
+                      net: &str,
+                      x: &Lin,
+                      low: Lin,
+                      high: Lin,
+                      guard: Option<&str>,
+                      wiring: &mut BTreeMap<String, NetWiring>| {
         piece += 1;
-        if net == VSS {
-            rail_strips.push((net.to_string(), Rect::new(x.plus(-half_cont), Lin::constant(0), x.plus(half_cont), high)));
-            return;
-        }
-        if net == VDD {
-            rail_strips.push((net.to_string(), Rect::new(x.plus(-half_cont), low, x.plus(half_cont), Lin::constant(k.height))));
+        if net == VSS || net == VDD {
+            let rect = if net == VSS {
+                Rect::new(x.plus(-half_cont), Lin::constant(0), x.plus(half_cont), high)
+            } else {
+                Rect::new(x.plus(-half_cont), low, x.plus(half_cont), Lin::constant(k.height))
+            };
+            rail_strips.push((net.to_string(), rect));
             return;
         }
         let wires = wiring.get_mut(net).unwrap();
         let y0 = m.var(&format!("piece_y0_{piece}"), 0, k.height);
         let y1 = m.var(&format!("piece_y1_{piece}"), 0, k.height);
         m.le(&format!("piece_low_{piece}"), &y0, &low);
-        m.le(&format!("piece_strap_low_{piece}"), &y0, &wires.strap.y0);
         m.le(&format!("piece_high_{piece}"), &high, &y1);
-        m.le(&format!("piece_strap_high_{piece}"), &wires.strap.y1, &y1);
-        m.le(&format!("strap_covers_{piece}_left"), &wires.strap.x0, &x.plus(-half_cont));
-        m.le(&format!("strap_covers_{piece}_right"), &x.plus(half_cont), &wires.strap.x1);
+        if let Some(guard) = guard {
+            m.idle(&format!("piece_y0_{piece}_idle"), guard, &y0, &low);
+            m.idle(&format!("piece_y1_{piece}_idle"), guard, &y1, &high);
+        }
+        let far = wires.jumper.as_ref().map(|jumper| {
+            let far = m.var(&format!("far_{piece}"), 0, 1);
+            m.le(&format!("far_{piece}_jumper"), &far, &Lin::var(&jumper.on));
+            format!("far_{piece}")
+        });
+        let mut unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
+        if let Some(far) = &far {
+            unless.push(format!("(= {far} 1)"));
+        }
+        let strap = wires.strap.clone();
+        m.le_unless(&format!("piece_strap_low_{piece}"), &y0, &strap.y0, &unless);
+        m.le_unless(&format!("piece_strap_high_{piece}"), &strap.y1, &y1, &unless);
+        m.le_unless(&format!("strap_covers_{piece}_left"), &strap.x0, &x.plus(-half_cont), &unless);
+        m.le_unless(&format!("strap_covers_{piece}_right"), &x.plus(half_cont), &strap.x1, &unless);
+        if let (Some(far), Some(jumper)) = (&far, &wires.jumper) {
+            let mut unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
+            unless.push(format!("(= {far} 0)"));
+            let strap = &jumper.strap;
+            m.le_unless(&format!("piece_strap1_low_{piece}"), &y0, &strap.y0, &unless);
+            m.le_unless(&format!("piece_strap1_high_{piece}"), &strap.y1, &y1, &unless);
+            m.le_unless(&format!("strap1_covers_{piece}_left"), &strap.x0, &x.plus(-half_cont), &unless);
+            m.le_unless(&format!("strap1_covers_{piece}_right"), &x.plus(half_cont), &strap.x1, &unless);
+        }
         let span = &high - &low;
-        wires.attachments.push(Attachment { rect: Rect::new(x.plus(-half_cont), y0, x.plus(half_cont), y1), span });
+        let rect = Rect::new(x.plus(-half_cont), y0, x.plus(half_cont), y1);
+        wires.attachments.push(Attachment { rect, span, guard: guard.map(|g| g.to_string()), far });
     };
     for (_, net, x, rect, _) in &stacks {
-        attach(&mut m, net, x, rect.y0.plus(-k.m1_c1), rect.y1.plus(k.m1_c1), &mut wiring);
+        attach(&mut m, net, x, rect.y0.plus(-k.m1_c1), rect.y1.plus(k.m1_c1), None, &mut wiring);
     }
-    for (net, px, py) in &pads {
-        attach(&mut m, net, px, py.plus(-half_cont - k.m1_c1), py.plus(half_cont + k.m1_c1), &mut wiring);
+    for (net, px, py, guard) in &pads {
+        let (low, high) = (py.plus(-half_cont - k.m1_c1), py.plus(half_cont + k.m1_c1));
+        attach(&mut m, net, px, low, high, guard.as_deref(), &mut wiring);
     }
 
     // Pins: a Via1 landing on an interior Metal2 track, inside the strap
-    let mut pin_nets: Vec<String> = topology.inputs.clone();
-    pin_nets.extend(topology.outputs.iter().cloned());
     let mut tracks = Vec::new();
     for net in &pin_nets {
         let track = m.var(&format!("track_{net}"), 1, max_sites);
@@ -515,8 +837,8 @@ pub fn build(
         let wires = &wiring[net];
         let centre = track.scaled(k.m2_pitch);
         let (x0, x1) = (wires.strap.x0.clone(), wires.strap.x1.clone());
-        m.le(&format!("landing_{net}_left"), &x0, &centre.plus(-k.landing_across / 2));
-        m.le(&format!("landing_{net}_right"), &centre.plus(k.landing_across / 2), &x1);
+        m.le(&format!("landing_{net}_left"), &x0, &centre.plus(-half_across));
+        m.le(&format!("landing_{net}_right"), &centre.plus(half_across), &x1);
         m.labels.push(Label { net: net.clone(), x: centre, y: wires.centre.clone() });
         let direction = if topology.outputs.contains(net) { "OUTPUT" } else { "INPUT" };
         m.pins.push(PinSpec { name: net.clone(), direction, usage: "SIGNAL" });
@@ -527,8 +849,55 @@ pub fn build(
         m.assert("tracks_distinct", format!("(distinct {})", list.join(" ")));
     }
 
+    // Jumpers keep off pin access tracks, reserved tracks and each other's tracks, so that a router
+    // still reaches every pin and lines of the macro pass over the slice
+    let jumpers: Vec<(String, Jumper)> =
+        wiring.iter().filter_map(|(net, w)| w.jumper.clone().map(|j| (net.clone(), j))).collect();
+    for (a, (net, jumper)) in jumpers.iter().enumerate() {
+        let x = jumper.track.scaled(k.m2_pitch);
+        for (pin, track) in pin_nets.iter().zip(&tracks) {
+            let smt = format!("(or {} (not (= {} {})))", off(&jumper.on), jumper.track.smt(), track.smt());
+            m.assert(&format!("jumper_{net}_off_track_{pin}"), smt);
+            if pin == net {
+                continue;
+            }
+            let mut offered = vec![(wiring[pin].strap.clone(), None)];
+            if let Some(other) = &wiring[pin].jumper {
+                offered.push((other.strap.clone(), Some(other.on.clone())));
+            }
+            for (end, (strap, guard)) in offered.into_iter().enumerate() {
+                let mut smt = format!("(or {}", off(&jumper.on));
+                if let Some(guard) = guard {
+                    smt.push_str(&format!(" {}", off(&guard)));
+                }
+                smt.push_str(&format!(
+                    " (<= {} {}) (<= {} {}))",
+                    x.plus(1 - half_across).smt(),
+                    strap.x0.smt(),
+                    strap.x1.plus(1).smt(),
+                    x.plus(half_across).smt()
+                ));
+                m.assert(&format!("jumper_{net}_off_landing_{pin}_{end}"), smt);
+            }
+        }
+        for track in reserved {
+            let smt = format!("(or {} (not (= {} {})))", off(&jumper.on), jumper.track.smt(), number(*track));
+            m.assert(&format!("jumper_{net}_off_reserved_{track}"), smt);
+        }
+        for (other_net, other) in jumpers.iter().skip(a + 1) {
+            let smt = format!(
+                "(or {} {} (not (= {} {})))",
+                off(&jumper.on),
+                off(&other.on),
+                jumper.track.smt(),
+                other.track.smt()
+            );
+            m.assert(&format!("jumper_{net}_apart_{other_net}"), smt);
+        }
+    }
+
     // Metal1 boxes, their area, edges and spacing
-    let mut metal: Vec<(String, Rect)> = Vec::new();
+    let mut metal: Vec<Metal> = Vec::new();
     let rail_low = Rect::new(Lin::constant(0), Lin::constant(-k.rail_half), width.clone(), Lin::constant(k.rail_half));
     let rail_high = Rect::new(
         Lin::constant(0),
@@ -536,8 +905,8 @@ pub fn build(
         width.clone(),
         Lin::constant(k.height + k.rail_half),
     );
-    metal.push((VSS.into(), rail_low.clone()));
-    metal.push((VDD.into(), rail_high.clone()));
+    metal.push(Metal::fixed(VSS, rail_low.clone()));
+    metal.push(Metal::fixed(VDD, rail_high.clone()));
     m.shape("Metal1", Some(VSS), rail_low, Role::Rail);
     m.shape("Metal1", Some(VDD), rail_high, Role::Rail);
     m.labels.push(Label { net: VSS.into(), x: sites.scaled(k.site_width / 2), y: Lin::constant(0) });
@@ -545,7 +914,7 @@ pub fn build(
     m.pins.push(PinSpec { name: VDD.into(), direction: "INOUT", usage: "POWER" });
     m.pins.push(PinSpec { name: VSS.into(), direction: "INOUT", usage: "GROUND" });
     for (net, rect) in &rail_strips {
-        metal.push((net.clone(), rect.clone()));
+        metal.push(Metal::fixed(net, rect.clone()));
         m.shape("Metal1", Some(net), rect.clone(), Role::Plain);
     }
     let mut wire_length = Lin::constant(0);
@@ -555,30 +924,106 @@ pub fn build(
         }
         let strap_length = &wires.strap.x1 - &wires.strap.x0;
         let mut area = strap_length.scaled(wires.thickness);
+        let mut area_far = wires.jumper.as_ref().map(|j| (&j.strap.x1 - &j.strap.x0).scaled(k.landing_along));
         wire_length = &wire_length + &strap_length;
-        for piece in &wires.attachments {
+        for (index, piece) in wires.attachments.iter().enumerate() {
             let length = &piece.rect.y1 - &piece.rect.y0;
-            area = &area + &length.scaled(k.cont);
-            area = area.plus(-k.cont * wires.thickness);
+            let share = &length.scaled(k.cont).plus(-k.cont * wires.thickness);
             wire_length = &wire_length + &(&length - &piece.span);
-            metal.push((net.clone(), piece.rect.clone()));
-            m.shape("Metal1", Some(net), piece.rect.clone(), Role::Plain);
+            metal.push(Metal {
+                net: net.clone(),
+                rect: piece.rect.clone(),
+                guard: piece.guard.clone(),
+                strap: piece.far.as_ref().map(|far| Lin::var(far)),
+            });
+            m.shape_when("Metal1", Some(net), piece.rect.clone(), Role::Plain, piece.guard.as_deref());
+            if piece.guard.is_none() && piece.far.is_none() {
+                area = &area + share;
+                continue;
+            }
+            // A piece that may be left out, or that may belong to either strap, counts through a share
+            // variable that can only be what the piece gives where it stands on that strap, and nothing else
+            let most = k.height * k.cont;
+            let near = m.var(&format!("area_{net}_{index}"), 0, most);
+            let mut unless: Vec<String> = piece.guard.iter().map(|g| off(g)).collect();
+            if let Some(far) = &piece.far {
+                unless.push(format!("(= {far} 1)"));
+            }
+            m.le_unless(&format!("area_{net}_{index}_share"), &near, share, &unless);
+            if let Some(guard) = &piece.guard {
+                m.le_unless(&format!("area_{net}_{index}_no_pad"), &near, &Lin::constant(0), &[format!("(= {guard} 1)")]);
+            }
+            if let Some(far) = &piece.far {
+                m.le_unless(&format!("area_{net}_{index}_far"), &near, &Lin::constant(0), &[format!("(= {far} 0)")]);
+            }
+            area = &area + &near;
+            if let (Some(far), Some(total)) = (&piece.far, area_far.as_mut()) {
+                let share = &length.scaled(k.cont).plus(-k.cont * k.landing_along);
+                let far_share = m.var(&format!("area1_{net}_{index}"), 0, most);
+                let mut unless: Vec<String> = piece.guard.iter().map(|g| off(g)).collect();
+                unless.push(format!("(= {far} 0)"));
+                m.le_unless(&format!("area1_{net}_{index}_share"), &far_share, share, &unless);
+                m.le_unless(&format!("area1_{net}_{index}_near"), &far_share, &Lin::constant(0), &[format!("(= {far} 1)")]);
+                if let Some(guard) = &piece.guard {
+                    let gone = [format!("(= {guard} 1)")];
+                    m.le_unless(&format!("area1_{net}_{index}_no_pad"), &far_share, &Lin::constant(0), &gone);
+                }
+                *total = &*total + &far_share;
+            }
         }
         m.le(&format!("metal1_area_{net}"), &Lin::constant(k.m1_area), &area);
-        metal.push((net.clone(), wires.strap.clone()));
+        metal.push(Metal { net: net.clone(), rect: wires.strap.clone(), guard: None, strap: Some(Lin::constant(0)) });
         m.shape("Metal1", Some(net), wires.strap.clone(), Role::Plain);
-    }
-    for (a, (net, rect)) in metal.iter().enumerate() {
-        if net != VDD && net != VSS {
-            m.le(&format!("metal1_edge_{a}_left"), &Lin::constant(m1_margin), &rect.x0);
-            m.le(&format!("metal1_edge_{a}_right"), &rect.x1, &width.plus(-m1_margin));
-        }
-        for (b, (other_net, other)) in metal.iter().enumerate().skip(a + 1) {
-            if other_net != net {
-                m.apart(&format!("metal1_space_{net}_{a}_{other_net}_{b}"), rect, other, k.m1_b);
+        if let (Some(jumper), Some(total)) = (&wires.jumper, area_far) {
+            m.le_unless(&format!("metal1_area1_{net}"), &Lin::constant(k.m1_area), &total, &[off(&jumper.on)]);
+            wire_length = &wire_length + &jumper.length;
+            let guard = Some(jumper.on.clone());
+            metal.push(Metal { net: net.clone(), rect: jumper.strap.clone(), guard: guard.clone(), strap: Some(Lin::constant(1)) });
+            m.shape_when("Metal1", Some(net), jumper.strap.clone(), Role::Plain, Some(&jumper.on));
+            for (end, landing) in jumper.landings.iter().enumerate() {
+                let strap = Some(Lin::constant(end as i64));
+                metal.push(Metal { net: net.clone(), rect: landing.clone(), guard: guard.clone(), strap });
+                m.shape_when("Metal1", Some(net), landing.clone(), Role::Plain, Some(&jumper.on));
             }
         }
     }
+    let jumper_of: BTreeMap<String, String> = jumpers.iter().map(|(net, j)| (net.clone(), j.on.clone())).collect();
+    for (a, box_a) in metal.iter().enumerate() {
+        let unless_a: Vec<String> = box_a.guard.iter().map(|g| off(g)).collect();
+        let net = &box_a.net;
+        if net != VDD && net != VSS {
+            m.le_unless(&format!("metal1_edge_{a}_left"), &Lin::constant(m1_margin), &box_a.rect.x0, &unless_a);
+            m.le_unless(&format!("metal1_edge_{a}_right"), &box_a.rect.x1, &width.plus(-m1_margin), &unless_a);
+        }
+        for (b, box_b) in metal.iter().enumerate().skip(a + 1) {
+            let other_net = &box_b.net;
+            let mut unless = unless_a.clone();
+            unless.extend(box_b.guard.iter().map(|g| off(g)));
+            if other_net != net {
+                m.apart_unless(&format!("metal1_space_{net}_{a}_{other_net}_{b}"), &box_a.rect, &box_b.rect, k.m1_b, &unless);
+                continue;
+            }
+            // Two straps of one net that only the jumper joins keep the Metal1 space
+            let (Some(on), Some(strap_a), Some(strap_b)) = (jumper_of.get(net), &box_a.strap, &box_b.strap) else {
+                continue;
+            };
+            let fixed = strap_a.terms.is_empty() && strap_b.terms.is_empty();
+            if fixed && strap_a == strap_b {
+                continue;
+            }
+            unless.push(off(on));
+            if !fixed {
+                unless.push(format!("(= {} {})", strap_a.smt(), strap_b.smt()));
+            }
+            m.apart_unless(&format!("metal1_split_{net}_{a}_{b}"), &box_a.rect, &box_b.rect, k.m1_b, &unless);
+        }
+    }
+    let count: Vec<String> = jumpers.iter().map(|(_, j)| j.on.clone()).collect();
+    let mut jumpers_used = Lin::constant(0);
+    for on in &count {
+        jumpers_used = &jumpers_used + &Lin::var(on);
+    }
+    m.objectives.push(("Metal2 jumpers".into(), jumpers_used));
     m.objectives.push(("wire length".into(), wire_length));
 
     // More contacts where they fit
@@ -592,6 +1037,69 @@ pub fn build(
         return Err(format!("{name}: these constraints can never hold: {}", m.conflicts.join(", ")));
     }
     Ok(m)
+}
+
+/// The literal that relieves a constraint of a shape that exists only where `guard` is 1
+fn off(guard: &str) -> String {
+    format!("(= {guard} 0)")
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Part {
+    Full,
+    Lower,
+    Upper,
+}
+
+/// Gate poly of one net in one column: the whole gate, or one half of a split-gate column.
+struct Half {
+    gate: usize,
+    net: String,
+    part: Part,
+    rect: Rect,
+    tag: String,
+    x: Lin,
+}
+
+struct Bridge {
+    halves: (usize, usize),
+    on: String,
+    rect: Rect,
+}
+
+#[derive(Clone)]
+struct PolyShape {
+    rect: Rect,
+    /// The half that owns it, or usize::MAX for a bridge
+    owner: usize,
+    pad: bool,
+    guard: Option<String>,
+    /// Halves that a bridge joins
+    joins: Vec<usize>,
+}
+
+#[derive(Clone)]
+struct Jumper {
+    on: String,
+    track: Lin,
+    strap: Rect,
+    landings: Vec<Rect>,
+    length: Lin,
+}
+
+/// A Metal1 box for the spacing rules; `strap` is the strap of its net that it hangs on (0 or 1, or a
+/// variable), where the net may have a jumper.
+struct Metal {
+    net: String,
+    rect: Rect,
+    guard: Option<String>,
+    strap: Option<Lin>,
+}
+
+impl Metal {
+    fn fixed(net: &str, rect: Rect) -> Metal {
+        Metal { net: net.to_string(), rect, guard: None, strap: None }
+    }
 }
 
 #[cfg(test)]
@@ -642,7 +1150,7 @@ pub mod tests {
         let parsed = crate::check::parse_model(&text).unwrap();
         assert_eq!(parsed.decls.len(), model.decls.len());
         assert_eq!(parsed.asserts.len(), model.asserts.len());
-        assert_eq!(parsed.objectives.len(), 3);
+        assert_eq!(parsed.objectives.len(), 4);
     }
 
     #[test]
@@ -670,8 +1178,8 @@ pub mod tests {
         assert!(decl("row_nj1").is_none());
         let lowest = (template.rails.width / 2.0 / rules.grid).round() as i64 + rules.grid_units("M1_b").unwrap() + m1_a / 2;
         assert_eq!((low, high), (lowest, model.height - lowest));
-        let strap = model.shapes.iter().filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some("nj1")).last().unwrap();
-        assert_eq!(&strap.rect.y1 - &strap.rect.y0, Lin::constant(m1_a), "an internal strap is a minimum-width wire");
+        let strap = strap(&model, "nj1");
+        assert_eq!(&strap.y1 - &strap.y0, Lin::constant(m1_a), "an internal strap is a minimum-width wire");
     }
 
     #[test]
@@ -1001,7 +1509,7 @@ pub mod tests {
     fn objectives_order_two_layouts() {
         let (model, _, _) = nand4_model();
         let names: Vec<&str> = model.objectives.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(names, ["width in sites", "wire length", "missing diffusion contacts"]);
+        assert_eq!(names, ["width in sites", "Metal2 jumpers", "wire length", "missing diffusion contacts"]);
         let objectives = objective_values(&model);
 
         // Every contact stack as tall as its Activ allows
@@ -1014,7 +1522,8 @@ pub mod tests {
         full.insert("sites".into(), 5);
         full.insert("strap_x1_A".into(), 100);
         let best = objectives(&full);
-        assert_eq!(best[2], 0, "no contact is missing");
+        assert_eq!(best[1], 0, "no jumper");
+        assert_eq!(best[3], 0, "no contact is missing");
 
         let mut wider = full.clone();
         wider.insert("sites".into(), 6);
@@ -1022,11 +1531,157 @@ pub mod tests {
 
         let mut longer = full.clone();
         longer.insert("strap_x1_A".into(), 120);
-        assert_eq!(objectives(&longer)[1] - best[1], 20, "a strap 20 units longer");
+        assert_eq!(objectives(&longer)[2] - best[2], 20, "a strap 20 units longer");
 
         let mut fewer = full.clone();
         *fewer.get_mut("cont_count_p_0_0").unwrap() -= 1;
-        assert_eq!(objectives(&fewer)[2], 1, "one contact missing");
+        assert_eq!(objectives(&fewer)[3], 1, "one contact missing");
+    }
+
+    // The second wiring layer. Each case turns a jumper on in a written model and moves one of its
+    // variables to the limit of a rule and one grid unit past it.
+
+    fn leaf_model(reserved: &[i64]) -> Model {
+        let (template, rules) = kit();
+        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+        let text = std::fs::read_to_string(Path::new(root).join("cdl/urf_tgmux2_1.cdl")).unwrap();
+        let leaf = crate::schematic::parse(&text, &template).unwrap();
+        let (nmos, pmos) = crate::schematic::sizes(&leaf, &template).unwrap();
+        let (topologies, _) = crate::schematic::topologies(&leaf, 1).unwrap();
+        build_with("urf_tgmux2_1", &topologies[0], nmos, pmos, 7, reserved, &template, &rules).unwrap()
+    }
+
+    fn with_jumper(model: &Model, net: &str, track: i64) -> Values {
+        let mut values = lowest(model);
+        values.insert("sites".into(), 7);
+        values.insert(format!("jumper_{net}"), 1);
+        values.insert(format!("jumper_track_{net}"), track);
+        values
+    }
+
+    #[test]
+    fn jumper_keeps_off_every_pin_track() {
+        let model = leaf_model(&[]);
+        for pin in ["A0", "A1", "S", "Y"] {
+            for net in ["A0", "A1", "S", "SB", "Y"] {
+                let name = format!("jumper_{net}_off_track_{pin}");
+                let mut values = with_jumper(&model, net, 3);
+                values.insert(format!("track_{pin}"), 4);
+                assert!(holds(&model, &name, &values), "{name} with the jumper one track away");
+                values.insert(format!("track_{pin}"), 3);
+                assert!(!holds(&model, &name, &values), "{name} with the jumper on the pin's track");
+                values.insert(format!("jumper_{net}"), 0);
+                assert!(holds(&model, &name, &values), "{name} with no jumper");
+            }
+        }
+    }
+
+    #[test]
+    fn jumper_keeps_off_another_pins_landing() {
+        let model = leaf_model(&[]);
+        let (template, rules) = kit();
+        let landing = (rules.grid_units("V1_a").unwrap() + 2 * rules.grid_units("V1_c1").unwrap()) / 2;
+        let x = 3 * pitch(&template, &rules);
+        let name = "jumper_SB_off_landing_A0_0";
+        let mut values = with_jumper(&model, "SB", 3);
+
+        // A0's strap ending one grid unit short of a whole landing on track 3, from either side
+        values.insert("strap_x0_A0".into(), x - landing + 1);
+        values.insert("strap_x1_A0".into(), x + 200);
+        assert!(holds(&model, name, &values));
+        values.insert("strap_x0_A0".into(), x - landing);
+        assert!(!holds(&model, name, &values));
+        values.insert("strap_x0_A0".into(), x - 200);
+        values.insert("strap_x1_A0".into(), x + landing - 1);
+        assert!(holds(&model, name, &values));
+        values.insert("strap_x1_A0".into(), x + landing);
+        assert!(!holds(&model, name, &values));
+    }
+
+    #[test]
+    fn jumper_stays_off_the_edge_tracks() {
+        let model = leaf_model(&[]);
+        for track in 0..=7 {
+            let values = with_jumper(&model, "Y", track);
+            let legal = holds(&model, "range_jumper_track_Y", &values) && holds(&model, "jumper_inside_Y", &values);
+            assert_eq!(legal, (1..7).contains(&track), "jumper on track {track} of a 7-site slice");
+        }
+    }
+
+    #[test]
+    fn jumper_stays_off_reserved_tracks() {
+        let model = leaf_model(&[2, 5]);
+        for track in 1..7 {
+            let values = with_jumper(&model, "SB", track);
+            let clear = ["jumper_SB_off_reserved_2", "jumper_SB_off_reserved_5"].iter().all(|n| holds(&model, n, &values));
+            assert_eq!(clear, track != 2 && track != 5, "jumper on track {track}");
+        }
+        let mut off = with_jumper(&model, "SB", 2);
+        off.insert("jumper_SB".into(), 0);
+        assert!(holds(&model, "jumper_SB_off_reserved_2", &off));
+        assert!(!leaf_model(&[]).asserts.iter().any(|(name, _)| name.contains("reserved")));
+    }
+
+    #[test]
+    fn two_jumpers_never_share_a_track() {
+        // Tracks one pitch apart leave pitch - Mn_a of Metal2 space, which is more than Mn_b, so one
+        // track is the only way for two jumpers to come closer than the Metal2 space.
+        let model = leaf_model(&[]);
+        let (template, rules) = kit();
+        let m2 = |key: &str| rules.grid_units(key).unwrap();
+        assert!(pitch(&template, &rules) - m2("Mn_a") >= m2("Mn_b"));
+        let mut values = with_jumper(&model, "SB", 3);
+        values.insert("jumper_Y".into(), 1);
+        values.insert("jumper_track_Y".into(), 4);
+        assert!(holds(&model, "jumper_SB_apart_Y", &values));
+        values.insert("jumper_track_Y".into(), 3);
+        assert!(!holds(&model, "jumper_SB_apart_Y", &values));
+        values.insert("jumper_Y".into(), 0);
+        assert!(holds(&model, "jumper_SB_apart_Y", &values));
+    }
+
+    #[test]
+    fn jumper_vias_keep_the_via1_space() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let values = with_jumper(&model, "SB", 3);
+        let via = rules.grid_units("V1_a").unwrap();
+        let gap = &(&Lin::var("strap1_y_SB") - &Lin::var("strap_y_SB")).plus(-via);
+        at_the_rule(&model, "jumper_SB_via_space", &values, gap, "strap1_y_SB", rules.grid_units("V1_b").unwrap());
+    }
+
+    #[test]
+    fn second_strap_meets_the_metal1_area_alone() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let mut values = with_jumper(&model, "SB", 3);
+        let tall = rules.grid_units("V1_a").unwrap() + 2 * rules.grid_units("V1_c").unwrap();
+        let least = (rules.area_units("M1_d").unwrap() + tall - 1) / tall;
+        values.insert("strap1_x0_SB".into(), 100);
+        values.insert("strap1_x1_SB".into(), 100 + least);
+        assert!(holds(&model, "metal1_area1_SB", &values), "{least} grid units long");
+        values.insert("strap1_x1_SB".into(), 100 + least - 1);
+        assert!(!holds(&model, "metal1_area1_SB", &values), "one grid unit shorter");
+        values.insert("jumper_SB".into(), 0);
+        assert!(holds(&model, "metal1_area1_SB", &values), "no jumper, no second strap");
+    }
+
+    #[test]
+    fn two_straps_of_one_net_keep_the_metal1_space() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let mut values = with_jumper(&model, "SB", 3);
+        for name in ["strap_x0_SB", "strap1_x0_SB"] {
+            values.insert(name.into(), 100);
+        }
+        for name in ["strap_x1_SB", "strap1_x1_SB"] {
+            values.insert(name.into(), 300);
+        }
+        let lower = strap(&model, "SB").clone();
+        let upper = shape(&model, "Metal1", Some("SB"), |s| s.rect.x0 == Lin::var("strap1_x0_SB")).clone();
+        let gap = &upper.y0 - &lower.y1;
+        let name = constraint(&model, "metal1_split_SB_", &["strap_y_SB", "strap1_y_SB", "strap_x0_SB", "strap1_x0_SB"]);
+        at_the_rule(&model, &name, &values, &gap, "strap1_y_SB", rules.grid_units("M1_b").unwrap());
     }
 
     #[test]
@@ -1388,7 +2043,7 @@ pub mod tests {
     fn wire_length_leaves_out_the_metal1_over_contacts() {
         let (model, _, rules) = nand4_model();
         let m1_c1 = rules.grid_units("M1_c1").unwrap();
-        assert_eq!(model.objectives[1].0, "wire length");
+        assert_eq!(model.objectives[2].0, "wire length");
         let objectives = objective_values(&model);
 
         // Straps of 100 to 140 grid units, and pieces that only cover their contacts
@@ -1397,19 +2052,19 @@ pub mod tests {
             values.insert(format!("strap_x1_{net}"), length);
         }
         cover_contacts(&model, &mut values, m1_c1);
-        assert_eq!(objectives(&values)[1], 600, "the straps are all the wire");
+        assert_eq!(objectives(&values)[2], 600, "the straps are all the wire");
 
         // A taller NMOS stack under Y costs no wire, so more contacts are never traded for wire
         let mut taller = values.clone();
         taller.insert("cont_count_n_0_0".into(), highest(&model, "cont_count_n_0_0"));
         cover_contacts(&model, &mut taller, m1_c1);
         let (short, tall) = (objectives(&values), objectives(&taller));
-        assert!(tall[2] < short[2]);
-        assert_eq!(tall[1], short[1], "wire length of a taller stack");
+        assert!(tall[3] < short[3]);
+        assert_eq!(tall[2], short[2], "wire length of a taller stack");
 
         // Metal1 past the contact cover is wire
         let wire = piece(&model, "Y", &stack(&model, "cont_count_n_0_0").x0);
         *taller.get_mut(&variable(&wire.y1)).unwrap() += 84;
-        assert_eq!(objectives(&taller)[1], 684);
+        assert_eq!(objectives(&taller)[2], 684);
     }
 }

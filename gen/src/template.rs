@@ -85,7 +85,7 @@ impl Template {
 
     pub fn parse(text: &str) -> Result<Template, String> {
         let template: Template = toml::from_str(text).map_err(|e| e.to_string())?;
-        for layer in ["Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text", "pSD", "NWell", "prBoundary"] {
+        for layer in ["Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text", "Via1", "Metal2", "pSD", "NWell", "prBoundary"] {
             if !template.layers.contains_key(layer) {
                 return Err(format!("layer {layer} is missing"));
             }

@@ -26,6 +26,6 @@ fn every_gate_has_its_schematic_and_model() {
         assert!(schematic.contains(&format!(".SUBCKT {} ", cell.name)), "{}", cell.name);
         let model = read(&format!("tests/cases/gates/{}.v", cell.name));
         assert!(model.contains(&format!("module {} (", cell.name)), "{}", cell.name);
-        assert!(model.contains(&cell.expression), "{}: the model's first line names another expression", cell.name);
+        assert!(model.contains(cell.expression.as_deref().unwrap()), "{}: the model's first line names another expression", cell.name);
     }
 }

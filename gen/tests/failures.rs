@@ -426,3 +426,125 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
         assert_eq!(lef.matches(&format!("PIN {pin} \n")).count(), 1, "pin {pin}");
     }
 }
+
+// The second wiring layer
+
+/// A slice source naming a schematic, in a folder of its own
+fn write_schematic_cell(dir: &Path, name: &str, schematic: &Path, max_sites: i64) -> PathBuf {
+    let path = dir.join("case.toml");
+    let text = format!("name = \"{name}\"\nschematic = \"{}\"\nmax_sites = {max_sites}\n", schematic.display());
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+#[test]
+fn leaf_needs_the_second_wiring_layer() {
+    // Every model of the leaf, with one more assertion that turns off every jumper and poly bridge
+    let dir = folder("leaf_one_layer");
+    let cell = write_schematic_cell(&dir, "urf_tgmux2_1", &root().join("cdl/urf_tgmux2_1.cdl"), 7);
+    passes(&model(&dir, &cell, &template()));
+    let mut changed = 0;
+    for entry in std::fs::read_dir(models(&dir)).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().and_then(|e| e.to_str()) != Some("smt2") {
+            continue;
+        }
+        let text = std::fs::read_to_string(&path).unwrap();
+        let switches: Vec<&str> = text
+            .lines()
+            .filter_map(|line| line.strip_prefix("(declare-const ")?.strip_suffix(" Int)"))
+            .filter(|name| {
+                let net = name.strip_prefix("jumper_").filter(|rest| !rest.contains('_'));
+                let bridge = name.strip_prefix("bridge_").filter(|rest| rest.bytes().all(|b| b.is_ascii_digit()));
+                net.is_some() || bridge.is_some()
+            })
+            .collect();
+        assert!(switches.iter().any(|s| s.starts_with("jumper_")), "{}: no jumper", path.display());
+        let forbid = format!("(assert (! (= (+ {} 0) 0) :named no_second_layer))\n(check-sat)", switches.join(" "));
+        std::fs::write(&path, text.replacen("(check-sat)", &forbid, 1)).unwrap();
+        changed += 1;
+    }
+    assert!(changed > 1, "the leaf has {changed} models");
+    let answer = dir.join("case.answer");
+    passes(&solve(&models(&dir), &answer, "20"));
+    let text = std::fs::read_to_string(&answer).unwrap();
+    assert!(text.starts_with("status unsat\n"), "{}", &text[..80.min(text.len())]);
+}
+
+const PASS_INVERTER: &str = "\
+* a pass pair on S and SB, and the inverter that makes SB
+.SUBCKT pass_inv A S Y VDD VSS
+*.PININFO A:I S:I Y:O VDD:B VSS:B
+MN0 Y S A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y SB A VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN1 SB S VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 SB S VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+";
+
+#[test]
+fn narrower_pairing_is_kept_in_either_listing() {
+    use urfgen::model::{build, Topology};
+    use urfgen::rules::Rules;
+    use urfgen::schematic;
+    use urfgen::template::Template;
+
+    let template = Template::load(&template()).unwrap();
+    let rules = Rules::load(&template.rules_path().unwrap()).unwrap();
+    let drawn = schematic::parse(PASS_INVERTER, &template).unwrap();
+    let (nmos, pmos) = schematic::sizes(&drawn, &template).unwrap();
+    let (topologies, _) = schematic::topologies(&drawn, 64).unwrap();
+
+    // The pairing that makes the pass pair a transmission gate puts its NMOS (between A and Y) in the
+    // split column; the other pairs that NMOS with the inverter's PMOS on S
+    let split_nmos = |topology: &Topology| -> Vec<String> {
+        let mut found = Vec::new();
+        for run in &topology.runs {
+            for (index, (net_n, net_p)) in run.gate_nets.iter().enumerate() {
+                if net_n != net_p {
+                    found.push(format!("{}-{}", run.columns[index].net_n, run.columns[index + 1].net_n));
+                }
+            }
+        }
+        found
+    };
+    let gate_pair = |topology: &&Topology| split_nmos(topology).iter().any(|d| d == "A-Y" || d == "Y-A");
+    let (transmission, other): (Vec<&Topology>, Vec<&Topology>) = topologies.iter().partition(gate_pair);
+    assert!(!transmission.is_empty() && !other.is_empty(), "both pairings are listed");
+
+    let dir = folder("two_pairings");
+    let width = |topology: &Topology, name: &str| -> (String, i64) {
+        let text = build("pass_inv", topology, nmos, pmos, 8, &template, &rules).unwrap().to_smt();
+        let path = dir.join(format!("{name}.smt2"));
+        std::fs::write(&path, &text).unwrap();
+        let answer = dir.join(format!("{name}.answer"));
+        passes(&solve(&path, &answer, "20"));
+        (text, objectives_of(&std::fs::read_to_string(answer).unwrap())[0])
+    };
+
+    // The transmission-gate pairing's first order, and the first order of the other pairing that
+    // solves to another width
+    let (first_text, first_width) = width(transmission[0], "transmission");
+    let (second_text, second_width) = other
+        .iter()
+        .enumerate()
+        .map(|(index, topology)| width(topology, &format!("other_{index}")))
+        .find(|(_, sites)| *sites != first_width)
+        .expect("an order of the other pairing at another width");
+    let narrower = if first_width < second_width { &first_text } else { &second_text };
+
+    for (listing, texts) in [("listed_one_way", [&first_text, &second_text]), ("listed_other_way", [&second_text, &first_text])] {
+        let folder = dir.join(listing);
+        std::fs::create_dir_all(&folder).unwrap();
+        for (index, text) in texts.iter().enumerate() {
+            std::fs::write(folder.join(format!("order_{index}.smt2")), text).unwrap();
+        }
+        std::fs::write(folder.join("orders.txt"), "order_0.smt2\norder_1.smt2\n").unwrap();
+        let answer = dir.join(format!("{listing}.answer"));
+        passes(&solve(&folder, &answer, "20"));
+        let text = std::fs::read_to_string(&answer).unwrap();
+        let kept = texts.iter().position(|t| *t == narrower).unwrap();
+        assert!(text.contains(&format!("\nmodel order_{kept}.smt2\n")), "{listing}: {}", &text[..120.min(text.len())]);
+        assert_eq!(objectives_of(&text)[0], first_width.min(second_width), "{listing}");
+    }
+}

@@ -107,3 +107,36 @@ Until commit f06d536, solve.py ran z3 on each order in turn and minimized the ob
 So the width was never the hard part. It took at most 3 million units and 2 s in every order. The cost lay in the later objectives. The wire length came down one step per check, in 500 to 1,200 checks, and the contacts ended with a proof that no better count exists at that wire length. That proof is a large unsat search over the disjunctive spacing rules, and there z3's arithmetic slowed to between 0.016 and 0.5 million units a second, against 2 to 5 million elsewhere. The Makefile's limit of 500 million units would have been hours at those rates, so it bounded nothing in practice. Which orders reached the later objectives hung on their place in the list, and so on the names of the inputs, because the old search took the first sat order at full depth. For gate_ab_cb_d that order was easy, and for gate_a_bc_bd it was order_8. solve.py of f06d536 on the whole folder of gate_a_bc_bd was stopped after 25 minutes without an answer, and on gate_ab_cb_d it answered in 26 s with 65 million units.
 
 The encoding is not what is weak. CP-SAT, which adds a linear relaxation to clause learning, proves the same three optima on the same models in under 1 work unit each. Where both solvers finished, they gave the same values (orders 8, 13, 25 and 29 in the table), and every gate of the case list has the width that z3 gave it. The runner still gets every model, answers only what the model writer's SMT-LIB2 holds, and `urfgen draw` checks every answer against the model as written.
+
+## Solves with the second wiring layer
+
+The models gained split-gate columns, poly bridges and Metal2 jumpers, and the objectives became width, jumpers, wire length and contacts. The table below is the solve table of a `make` and `make gates` on the working tree of this change, with up to five gates solving at once on the 8-core machine, so its seconds are those of a loaded machine. Every gate that was drawn before keeps its width and its wire length, and gate_ab_ad_cd went from 9 sites to 7 with one jumper. The three carry gates are still unsat (signoff/pending gives their cores).
+
+| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Jumpers | Width work | Later work | Work | Time | Width |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gate_nand2 | 4 | 327 | order_0 of 2 | 2 | 4, 0, 498, 0 | 0 | 0.005 | 0.034 | 0.039 | 1.14 s | 4 sites |
+| gate_nor2 | 4 | 327 | order_0 of 2 | 2 | 4, 0, 498, 0 | 0 | 0.005 | 0.032 | 0.037 | 1.20 s | 4 sites |
+| gate_aoi21 | 6 | 659 | order_1 of 2 | 2 | 5, 0, 818, 3 | 0 | 0.025 | 0.074 | 0.099 | 3.29 s | 5 sites |
+| gate_nand3 | 6 | 472 | order_1 of 2 | 2 | 5, 0, 716, 1 | 0 | 0.009 | 0.065 | 0.073 | 1.70 s | 5 sites |
+| gate_nor3 | 6 | 472 | order_0 of 2 | 2 | 5, 0, 692, 1 | 0 | 0.011 | 0.018 | 0.029 | 1.21 s | 5 sites |
+| gate_oai21 | 6 | 659 | order_1 of 2 | 2 | 5, 0, 832, 2 | 0 | 0.020 | 0.035 | 0.055 | 2.83 s | 5 sites |
+| urf_tgmux2_1 | 6 | 1384 | order_3 of 16 | 3 | 7, 2, 2556, 9 | 2 | 0.413 | 0.803 | 1.215 | 28.14 s | 7 sites |
+| gate_andor | 8 | 1163 | order_18 of 28 | 28 | 7, 0, 1191, 2 | 0 | 1.127 | 0.189 | 1.316 | 41.70 s | 7 sites |
+| gate_oai22 | 8 | 1077 | order_3 of 4 | 1 | 6, 0, 1337, 5 | 0 | 0.132 | 0.404 | 0.535 | 8.96 s | 6 sites |
+| urf_nand4_1 | 8 | 611 | order_0 of 2 | 2 | 6, 0, 915, 2 | 0 | 0.012 | 0.093 | 0.105 | 1.28 s | 6 sites |
+| gate_a221oi | 10 | 1438 | order_20 of 32 | 32 | 8, 0, 1526, 8 | 0 | 1.495 | 1.900 | 3.394 | 77.91 s | 8 sites |
+| gate_ab_ad_cd | 10 | 1403 | order_0 of 3 | 3 | 7, 1, 1671, 5 | 1 | 0.183 | 0.606 | 0.788 | 13.06 s | 7 sites |
+| gate_carry_n | 10 | 1858 | none of 3 |  |  |  | 0.608 | 0.000 | 0.608 | 9.84 s | unsat |
+| gate_o221ai | 10 | 1462 | order_8 of 32 | 31 | 8, 0, 1748, 4 | 0 | 1.509 | 3.326 | 4.836 | 109.86 s | 8 sites |
+| gate_a222oi | 12 | 1696 | order_28 of 32 | 32 | 9, 0, 1911, 5 | 0 | 2.125 | 0.849 | 2.975 | 75.78 s | 9 sites |
+| gate_a_bc_bd | 12 | 2129 | order_29 of 32 | 24 | 9, 0, 2133, 5 | 0 | 3.308 | 7.901 | 11.209 | 233.54 s | 9 sites |
+| gate_ab_cb_d | 12 | 2105 | order_13 of 16 | 6 | 9, 0, 2366, 10 | 0 | 1.366 | 1.238 | 2.605 | 57.44 s | 9 sites |
+| gate_maj3_pos | 12 | 1956 | none of 4 |  |  |  | 0.688 | 0.000 | 0.688 | 13.28 s | unsat |
+| gate_o222ai | 12 | 1696 | order_16 of 32 | 23 | 9, 0, 1935, 5 | 0 | 2.365 | 6.429 | 8.793 | 151.08 s | 9 sites |
+| gate_maj3 | 14 | 3130 | none of 32 |  |  |  | 8.067 | 0.000 | 8.067 | 159.28 s | unsat |
+
+The largest work is 11.209 units, by gate_a_bc_bd, against the limit of 20 units.
+
+Two settings keep these solves within the limit. With the jumper and pad choices the wire length is hard to prove: urf_tgmux2_1's best order ran past 40 units without a proof, because CP-SAT leaves enforced linear constraints out of its LP at its default level. With `--later-lp` the runs after the width use the full LP, and the same proof took 0.24 units. The width runs keep the default level, because the full LP there took gate_maj3 past the limit (20 units at its eleventh order) where the default proves all 32 orders unsat in 8 units. Then the variables of a shape that is not drawn (a jumper, a second strap, a pad or a bridge that is off) are held at one value, so the search does not wander over layouts that differ only in shapes that are left out. Without that, urf_tgmux2_1 took 6.8 units and 68 s at the default LP level. gate_maj3 takes 159 s alone, the longest single solve of `make gates`, and the leaf 24 to 43 s depending on the load.
+
+The leaf is 7 sites, so the latch can have 7 of the bit column's 14.
