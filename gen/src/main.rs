@@ -85,6 +85,23 @@ fn build_model(slice: &Slice, index: usize) -> Result<Model, String> {
     model::build_with(&cell.name, topology, nmos, pmos, cell.max_sites, &cell.reserved_tracks, &slice.template, &slice.rules)
 }
 
+/// A run as orders.txt lists it: each diffusion column's net (NMOS/PMOS where they differ) between
+/// the gate columns, so that orders of one gate sequence but another pairing or run start differ
+fn listing(run: &model::RunSpec) -> String {
+    let mut words = Vec::new();
+    for (index, column) in run.columns.iter().enumerate() {
+        if column.net_n == column.net_p {
+            words.push(column.net_n.clone());
+        } else {
+            words.push(format!("{}/{}", column.net_n, column.net_p));
+        }
+        if let Some(gate) = run.gates.get(index) {
+            words.push(format!("[{gate}]"));
+        }
+    }
+    words.join(" ")
+}
+
 fn order_file(index: usize) -> String {
     format!("order_{index}.smt2")
 }
@@ -144,7 +161,7 @@ fn run() -> Result<(), String> {
             for (index, topology) in slice.topologies.iter().enumerate() {
                 let model = build_model(&slice, index)?;
                 write(&folder.join(order_file(index)), &model.to_smt())?;
-                let runs: Vec<String> = topology.runs.iter().map(|r| r.gates.join(" ")).collect();
+                let runs: Vec<String> = topology.runs.iter().map(listing).collect();
                 writeln!(list, "{}  {}", order_file(index), runs.join(" | ")).unwrap();
                 first.get_or_insert((model.decls.len(), model.asserts.len()));
             }

@@ -35,7 +35,7 @@ fn python() -> PathBuf {
 
 fn solve_command(model: &Path, answer: &Path, limit: &str) -> Command {
     let mut command = Command::new(python());
-    command.arg(root().join("solver/solve.py")).args([model, answer]).args(["--limit", limit, "--seed", "1"]);
+    command.arg(root().join("solver/solve.py")).args([model, answer]).args(["--limit", limit, "--seed", "1", "--later-lp"]);
     command
 }
 

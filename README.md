@@ -83,20 +83,20 @@ The generator is also tried on the gates of tests/cases/expressions.txt, which a
 | gate_oai21 | `Y=~(A&(B\|C));` | 5 sites | passes |
 | gate_aoi21 | `Y=~((A&B)\|C);` | 5 sites | passes |
 | gate_oai22 | `Y=~((A\|B)&(C\|D));` | 6 sites | passes, with the last of its four orders, the narrowest |
-| gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` (D used twice) | 9 sites | passes |
+| gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` (D used twice) | 7 sites | passes, with one Metal2 jumper |
 | gate_a_bc_bd | `Y=A\|B&C\|B&D;` (B used twice, output inverter) | 9 sites | passes |
 | gate_ab_cb_d | `Y=A&B\|C&B\|D;` (the same function, inputs renamed) | 9 sites | passes |
 | gate_o221ai | `Y=~((A\|B)&(C\|D)&E);` | 8 sites | passes |
 | gate_a221oi | `Y=~((A&B)\|(C&D)\|E);` (the function of sg13g2_a221oi_1) | 8 sites | passes |
 | gate_a222oi | `Y=~((A&B)\|(C&D)\|(E&F));` | 9 sites | passes |
-| gate_o222ai | `Y=~((A\|B)&(C\|D)&(E\|F));` | 9 sites | passes, with 14.5 of the 20 work units |
+| gate_o222ai | `Y=~((A\|B)&(C\|D)&(E\|F));` | 9 sites | passes |
 | gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | none | unsat in all 3 orders, listed in signoff/pending |
 | gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders, listed |
 | gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` (carry) | none | unsat in the first 32 orders, listed |
 
-The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout have every net wired in Metal1 alone, as one strap with vertical pieces. For the first order of each, the spacing constraints in the unsat core that solver/core.py prints are all Metal1 spaces between the output (the stage net Co_n in gate_maj3), an internal net and a VSS strip, which are wires that would have to cross. The model has no second wiring layer yet.
+The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout are unsat with the second wiring layer too. Their nets must cross, and a net that crosses needs a jumper on a track where no other pin's strap holds a Via1 landing, which these gates do not leave. In a study run whose model left that one rule out, gate_carry_n solved at 8 sites with two jumpers, but the rule is what keeps every pin reachable, so it stays (signoff/pending).
 
-doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI, A221OI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (9 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take, and gate_o221ai (8 against 14), gate_a222oi (9 against 13) and gate_o222ai (9 against 19) than the two to four that they take. signoff's logic check ran gate_o222ai on a sample of its input vectors, as it notes in its output.
+doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI, A221OI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (7 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take, and gate_o221ai (8 against 14), gate_a222oi (9 against 13) and gate_o222ai (9 against 19) than the two to four that they take. signoff's logic check ran gate_o222ai on a sample of its input vectors, as it notes in its output.
 
 ## Planted fault
 
@@ -153,6 +153,8 @@ The third draw took 20 one-line changes at random (seed 29, each folder weighted
 Around these lines the tests now cover each area whole. The model writer's tests take every rule group on each side that it constrains (left and right, NMOS and PMOS rows, above and below) to the rule value and one grid unit under it, and the answer checker must accept the first and refuse the second. The expression reader is given every reserved name and every name like the output in each case spelling, and the names just past them, which it must take. solve.py is given scaled and constant comparisons of each kind at and past their edge, a minus of one to four terms, a limit just at and just under a folder's work, and a model whose last objective CP-SAT can't prove at the limit, in each phase. The characteriser's and the datasheet's picks over side states and pins are tried with unequal values in both orders, each datasheet figure is compared with the Liberty entry that it comes from, rise and fall apart, and the bench must refuse inf, -inf and NaN in each of its 32 figures. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
 
 ### Known misses
+
+- Six patches no longer apply, because the lines that they change were rewritten for the second wiring layer: model_438, model_564, model_landing_right_minus1, model_piece_top_from_1 and model_wire_length_counts_span in the model writer, and solve_objective_limit_not_shared in solve.py. They still apply to aa58593, where they were replayed, and have not been redrawn for the new code.
 
 - The model reader takes a name that begins with `@` or `.`, which SMT-LIB 2.6 keeps for the solver (check.rs, solver_symbols_are_no_names, ignored). The model writer never writes such a name.
 - Some sides of the rule groups can't be brought to the rule value by any values inside the variables' declared ranges, so no test takes them there: the y sides of the gate-to-pad poly space, a pad below the NMOS Activ or above the PMOS Activ, a pad below an NMOS or above a PMOS contact stack, the NMOS and PMOS stacks of one column (at least 116 grid units apart), and a rail against a pin strap (tracks 2 to 7 leave at least 103 units). The x sides of the contact-to-pad space and of the pad-to-Activ and gate-to-other-run poly spaces reach their value only in layouts that other rules refuse.
