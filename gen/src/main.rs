@@ -210,7 +210,7 @@ fn run() -> Result<(), String> {
             draw::write_gds(&layout, &slice.template, flag(&options, "gds")?)?;
             draw::write_lef(&layout, &model, &slice.template, flag(&options, "lef")?)?;
             let work = answer.work.as_deref().unwrap_or("not given");
-            let gates: Vec<String> = slice.topologies[index].runs.iter().map(|r| r.gates.join(" ")).collect();
+            let gates: Vec<String> = slice.topologies[index].runs.iter().map(listing).collect();
             println!(
                 "{name}: checked {} constraints of gate order {index} ({}); {} sites, {} Metal2 jumpers, wire length {} grid units, work used {work}",
                 parsed.asserts.len(),
