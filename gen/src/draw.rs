@@ -268,7 +268,46 @@ pub fn mend_macro_line(text: &str, name: &str) -> Result<String, String> {
 
 #[cfg(test)]
 mod tests {
-    use super::mend_macro_line;
+    use super::{mend_macro_line, realise};
+    use crate::geom::{Lin, Rect};
+    use crate::model::{Model, Role, Shape};
+    use crate::template::Template;
+    use std::collections::BTreeMap;
+    use std::path::Path;
+
+    /// A slice of one site holding one Metal2 jumper that the variable `on` switches
+    fn switched() -> (Model, Template) {
+        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+        let template = Template::load(&Path::new(root).join("tech/slice_template.toml")).unwrap();
+        let mut model = Model::default();
+        model.name = "switched".into();
+        model.width = Lin::constant(96);
+        model.height = 756;
+        model.grid_um = 0.005;
+        model.contact = 32;
+        let rect = Rect::fixed(38, 100, 58, 300);
+        model.shapes.push(Shape { layer: "Metal2", net: Some("Y".into()), rect, role: Role::Plain, when: Some("on".into()) });
+        (model, template)
+    }
+
+    #[test]
+    fn switched_shape_is_drawn_only_where_on() {
+        let (model, template) = switched();
+        let metal2 = |on: i64| {
+            let values = BTreeMap::from([("on".to_string(), on)]);
+            realise(&model, &values, &template).unwrap().shapes.iter().filter(|s| s.layer == "Metal2").count()
+        };
+        assert_eq!(metal2(1), 1);
+        assert_eq!(metal2(0), 0);
+    }
+
+    #[test]
+    fn switch_other_than_0_or_1_or_missing_stops() {
+        let (model, template) = switched();
+        let error = realise(&model, &BTreeMap::from([("on".to_string(), 2)]), &template).err().unwrap();
+        assert!(error.contains("on is Some(2)"), "{error}");
+        assert!(realise(&model, &BTreeMap::new(), &template).is_err());
+    }
 
     #[test]
     fn semicolon_after_macro_name_is_dropped() {
