@@ -7,7 +7,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 | Command | What it does |
 |---|---|
 | `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds, build/lef/NAME.lef, the extracted netlists in build/extracted, Liberty at the three corners in build/lib and the Verilog models in build/verilog |
-| `make test` | runs the unit tests, the characteriser's and the benches' tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, and then the gates of the case list (`make gates`) |
+| `make test` | runs the unit tests, the characteriser's and the benches' tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, then the gates of the case list (`make gates`) and last our LEF track check on every slice LEF (`make lef-tracks`) |
 | `make gates` | builds every gate of tests/cases/expressions.txt, signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates |
 | `make datasheet` | writes build/datasheets/NAME.md and a picture of the layout for every slice that has a datasheet |
 | `make copy` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the gates' width table into doc/gate_widths.md and the datasheets into doc/datasheets, which are committed |
@@ -32,7 +32,7 @@ For each such order (a mirror image counts as the same order, and at most 32 are
 
 Nets that must cross get a second wiring layer. A net with two or more pieces may take a second Metal1 strap, joined to its first by a vertical Metal2 jumper with a Via1 at each end, and each piece hangs on one of the two straps. Each strap meets the Metal1 area rule alone, and the two straps of a net keep the Metal1 space from each other. A jumper sits on an interior Metal2 track, never on a track on which another pin's strap holds a Via1 landing, never on a pin's own access track, never on a track that the slice source lists in `reserved_tracks` (tracks that lines of the macro need over the slice), and never on another jumper's track. The LEF gives a jumper as Metal2 OBS on an internal net and as part of the PIN on a pin net. A split-gate column has its poly cut between the rows, with a contact on each half, and a poly bridge may join a half to a half of the next gate on the same net through the gap between the rows, so that one poly contact serves both. Two whole gates of one run keep their own contacts, because bridging them made three gates of the case list too hard to prove within the limit. checks/lef_tracks.py then reads every slice LEF and fails when a Metal2 shape comes within the Metal2 space of an edge track, a reserved track or another pin's access track, which the kit's DRC of a single slice can't see.
 
-solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed (with `--later-lp`, which the Makefile passes, CP-SAT's LP gets every enforced linear constraint in the runs after the width, because the jumper choices made the wire length of urf_tgmux2_1 far too slow to prove without them), under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It first finds the least width of every order, and each order after the first is solved only for a width no greater than the least found so far, so an order that can't reach it ends in a short proof. Only the orders at the least width of all then go on to the later objectives, one after another. Each of them is solved only for values (wire, then contacts) strictly below the best found so far, so the last order that beats its bound is the best, and of equal ones the earlier is kept. The answer names its model. The `solve` line that `make` prints gives the work of both phases apart, and both count against the one limit. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed (with `--later-lp`, which the Makefile passes, CP-SAT's LP gets every enforced linear constraint in the runs after the width, because the jumper choices made the wire length of urf_tgmux2_1 far too slow to prove without them), under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It first finds the least width of every order, and each order after the first is solved only for a width no greater than the least found so far, so an order that can't reach it ends in a short proof. Only the orders at the least width of all then go on to the later objectives, one after another. Each of them is solved only for values (jumpers, then wire, then contacts) strictly below the best found so far, so the last order that beats its bound is the best, and of equal ones the earlier is kept. The answer names its model. The `solve` line that `make` prints gives the work of both phases apart, and both count against the one limit. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
 
 Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the work limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
 

@@ -1,43 +1,40 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 7 minutes on 8 cores and 11 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 11 minutes on 8 cores and 19 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from two clean-clone runs on 2026-12-20, of commit 18893ff with all 8 cores and of acb48af, which adds only the objective values to the gates' solve table, under `taskset -c 0,1`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 631f09a, the last one before the bounded order search and the four gates of five and six inputs.
-
-The machine ran the stages that did not change more slowly than in the run of 631f09a. The characterisation of urf_nand4_1, the same code and the same Liberty, took 22 s on 8 workers against 13 s then, and the tests of benches/ took 47 s against 22 s.
+The stage times below come from two clean-clone runs on 2026-12-20 of commit a5c2ab0, which adds the second wiring layer and the read mux leaf, one with all 8 cores and one under `taskset -c 0,1`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 18893ff, before the second wiring layer.
 
 ## Stages
 
 | Stage | 8 cores | 2 cores | before | What runs |
 |---|---|---|---|---|
-| install | 0 s | 1 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 27 s | 36 s | 18 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 1 s | 2 s | 1 s | `cargo fetch --locked` |
-| make | 51 s | 175 s | 34 s | builds urfgen and makes urf_nand4_1, its extracted netlist, its Liberty at three corners (22 s and 70 s) and its Verilog model |
-| unit | 35 s | 43 s | 16 s | cargo test (with the end-to-end failure tests) and the pytest suites of solver/ (89 tests) and checks/ |
-| models | 62 s | 44 s | 29 s | the extraction of two kit cells, the tests of char/ (14 s and 12 s) and of benches/ (47 s and 32 s, most of it the bench through `signoff sim` and eight plain transients) |
+| install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
+| venv | 42 s | 40 s | 27 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 2 s | 2 s | 1 s | `cargo fetch --locked` |
+| make | 88 s | 223 s | 51 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 16 models solve in 26 s), the NAND4's extracted netlist, its Liberty at three corners (24 s on 8 workers) and the Verilog models |
+| unit | 73 s | 106 s | 35 s | cargo test (107 unit tests, and 17 end-to-end tests in 23 s), and the pytest suites of solver/ (150 tests, 23 s) and checks/ (128 tests) |
+| models | 68 s | 67 s | 62 s | the extraction of two kit cells, the tests of char/ (176 tests, 18 s) and of benches/ (49 s) |
 | footprint | 0 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 1 s | 1 s | 0 s | OpenROAD reads every slice LEF |
-| signoff | 59 s | 85 s | 32 s | the whole sign-off of urf_cells, with the fault replay, liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
-| gates | 164 s | 275 s | 40 s | builds the eighteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| make test | 326 s | 452 s | 120 s | the six stages above |
-| whole run | 405 s | 666 s | 173 s | |
+| lef-read | 1 s | 2 s | 1 s | OpenROAD reads every slice LEF |
+| signoff | 82 s | 121 s | 59 s | the whole sign-off of urf_cells, now with urf_tgmux2_1, with the fault replay (45 s), liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
+| gates | 318 s | 563 s | 164 s | builds the eighteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| lef-tracks | 0 s | 0 s | | checks/lef_tracks.py on every built and committed slice LEF |
+| make test | 547 s | 863 s | 326 s | the seven stages above |
+| whole run | 679 s | 1128 s | 405 s | |
 
-The tests written for the second and third mutant draws came after these runs. In the 8-core clean-clone run of 676c99c, which took 413 s in all, unit took 43 s, with 149 tests in solver/, and models 66 s, with 176 tests in char/.
+The gates stage grew most. With the jumper variables every gate model is about twice as large, and the longest solves were gate_a_bc_bd (245 s on 8 cores and 205 s on 2), gate_maj3 (186 s and 119 s, all 32 orders unsat) and gate_o222ai (185 s and 114 s), with as many gates solving at once as there are cores. In the sign-off of the eighteen gates abutment took 54 s and logic 41 s. An earlier 8-core run of 90bc8a5, the same code but for two drawing tests, took 557 s in all, with 238 s for the gates, so the stage varies by about a minute from run to run.
 
-The gates stage grew most. Its longest solve is gate_o222ai (95 s on 8 cores and 80 s on 2), and in the sign-off of the eighteen gates on 8 cores abutment took 45 s and logic 32 s.
-
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Within it, in the 8-core run, the longest checks were faults (30 s), spec (27 s, cmp_nand4 at three corners), abutment (18 s) and drc (13 s). signoff runs its checks side by side, so the stage takes about as long as faults. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it.
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it, which still finds Gat.b.
 
 ## Characterisation
 
-char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 22 s on 8 workers and 70 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
+char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 24 s on 8 workers and 76 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
 
-signoff's own arcs check of the three corners took 10 s in the 8-core run and 45 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 27 s and 46 s.
+signoff's own arcs check of the three corners took 15 s in the 8-core run and 60 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 34 s and 69 s.
 
 ## Solver
 
-Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1, in two phases. The width phase finds the least width of every order, each order after the first being solved only for a width no greater than the least found so far. The later phase takes only the orders at the least width of all through the wire length and then the contacts, each solved only for values strictly below the best found so far, compared wire first. So an order that can't beat the best ends in a short unsat proof instead of being taken to its own optimum, and of equal orders the earlier is kept. One work limit covers both phases of all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate. CP-SAT stops a little past the limit that it is given, by 3% on the vertex-cover model of the tests of solver/ (2.059 units at a limit of 2.0), so a slice can use slightly more than 20 units.
+Every slice and gate gets one model for each gate order with the fewest diffusion runs, at most 32. solver/solve.py reads them into OR-Tools CP-SAT with one search thread and seed 1, in two phases. The width phase finds the least width of every order, each order after the first being solved only for a width no greater than the least found so far. The later phase takes only the orders at the least width of all through the later objectives (since the second wiring layer the Metal2 jumpers, then the wire length, then the contacts), each solved only for values strictly below the best found so far, compared in that order. So an order that can't beat the best ends in a short unsat proof instead of being taken to its own optimum, and of equal orders the earlier is kept. One work limit covers both phases of all the models of a slice: 20 units of CP-SAT's deterministic time (the Makefile's LIMIT). The deterministic time is CP-SAT's own count of the work done, so it does not depend on the load of the machine, and a run that reaches it stops with status limit and fails the gate. CP-SAT stops a little past the limit that it is given, by 3% on the vertex-cover model of the tests of solver/ (2.059 units at a limit of 2.0), so a slice can use slightly more than 20 units.
 
 `make` prints the solve line of each slice, and `make gates` prints those of the gates and the table below (checks/gate_table.py), taken from the 2-core clean-clone run of acb48af and sorted by device count. The work of every solve in the 8-core run of 18893ff was the same, and the seconds are those of the 2-core run, with up to two gates solving at once. Constraints are those of the model taken, or of the first one where all are unsat. "Orders at its width" counts the orders that went on to the later phase, and the objectives are width in sites, wire length in grid units and contacts left out.
 
