@@ -121,18 +121,9 @@ impl Model {
     /// whatever the variables are makes the constraint moot, and one that can
     /// never hold is left out.
     fn apart(&mut self, name: &str, a: &Rect, b: &Rect, space: i64) {
-        let sides = [(&a.x1, &b.x0), (&b.x1, &a.x0), (&a.y1, &b.y0), (&b.y1, &a.y0)];
-        let mut open = Vec::new();
-        for (low, high) in sides {
-            let slack = &(high - low).plus(-space) - &Lin::constant(0);
-            if slack.terms.is_empty() {
-                if slack.constant >= 0 {
-                    return;
-                }
-                continue;
-            }
-            open.push(format!("(<= {} {})", low.plus(space).smt(), high.smt()));
-        }
+        let Some(mut open) = self.sides(a, b, space) else {
+            return;
+        };
         match open.len() {
             0 => self.conflicts.push(name.to_string()),
             1 => self.assert(name, open.pop().unwrap()),
