@@ -336,6 +336,23 @@ struct NetWiring {
     jumper: Option<Jumper>,
 }
 
+/// A diffusion contact stack: its row, net, column centre, rectangle and the variable that counts it
+struct Stack {
+    side: Side,
+    net: String,
+    x: Lin,
+    rect: Rect,
+    count: String,
+}
+
+/// A poly contact pad: its net, centre and the 0/1 variable where it may be left out
+struct Pad {
+    net: String,
+    x: Lin,
+    y: Lin,
+    guard: Option<String>,
+}
+
 pub fn build(
     name: &str,
     topology: &Topology,
@@ -364,419 +381,552 @@ pub fn build_with(
     let k = numbers(template, rules)?;
     let wn = grid(nmos_width_um, rules.grid, "nmos_width")?;
     let wp = grid(pmos_width_um, rules.grid, "pmos_width")?;
-    let mut m =
-        Model { name: name.to_string(), height: k.height, grid_um: rules.grid, contact: k.cont, ..Default::default() };
+    let mut slice = Slice::new(name, k, wn, wp, max_sites, rules.grid)?;
+    slice.diffusion(topology)?;
+    slice.gate_poly();
+    slice.poly_rules();
+    slice.contacts();
+    slice.straps(topology);
+    slice.jumpers();
+    slice.pieces();
+    slice.pins(topology);
+    slice.jumper_tracks(reserved);
+    slice.metal1()?;
+    slice.objectives();
+    slice.finish()
+}
 
-    // Device rows
-    let n_y0 = k.nmos_bottom;
-    let n_y1 = k.nmos_bottom + wn;
-    let p_y0 = k.pmos_top - wp;
-    let p_y1 = k.pmos_top;
-    if n_y1 >= p_y0 {
-        return Err(format!("{name}: NMOS and PMOS Activ overlap at these widths"));
+/// The slice as its model is written: the numbers, the shapes made so far and the model itself. Each
+/// rule group below adds its variables, constraints and shapes in turn.
+struct Slice<'a> {
+    name: &'a str,
+    k: Numbers,
+    m: Model,
+    max_sites: i64,
+    x_max: i64,
+    sites: Lin,
+    width: Lin,
+    n_y0: i64,
+    n_y1: i64,
+    p_y0: i64,
+    p_y1: i64,
+    half_cont: i64,
+    half_gate: i64,
+    contact_pitch: i64,
+    max_n: i64,
+    max_p: i64,
+    gates: Vec<(String, String, Lin)>,
+    gate_run: Vec<usize>,
+    activ: Vec<(Rect, Rect)>,
+    stacks: Vec<Stack>,
+    halves: Vec<Half>,
+    pad_guard: Vec<Option<String>>,
+    bridges: Vec<Bridge>,
+    poly: Vec<PolyShape>,
+    pads: Vec<Pad>,
+    pin_nets: Vec<String>,
+    wiring: BTreeMap<String, NetWiring>,
+    rail_strips: Vec<(String, Rect)>,
+    piece: usize,
+    tracks: Vec<Lin>,
+    jumpers: Vec<(String, Jumper)>,
+    metal: Vec<Metal>,
+    wire_length: Lin,
+}
+
+impl<'a> Slice<'a> {
+    // Device rows and width
+    fn new(name: &'a str, k: Numbers, wn: i64, wp: i64, max_sites: i64, grid_um: f64) -> Result<Slice<'a>, String> {
+        let mut m = Model { name: name.to_string(), height: k.height, grid_um, contact: k.cont, ..Default::default() };
+        let n_y0 = k.nmos_bottom;
+        let n_y1 = k.nmos_bottom + wn;
+        let p_y0 = k.pmos_top - wp;
+        let p_y1 = k.pmos_top;
+        if n_y1 >= p_y0 {
+            return Err(format!("{name}: NMOS and PMOS Activ overlap at these widths"));
+        }
+        let half_cont = k.cont / 2;
+        let half_gate = k.length / 2;
+        let contact_pitch = k.cont + k.cnt_b;
+        let stack_room = |width: i64| (width - 2 * k.cnt_c - k.cont).div_euclid(contact_pitch) + 1;
+        let max_n = stack_room(wn);
+        let max_p = stack_room(wp);
+        if max_n < 1 || max_p < 1 {
+            return Err(format!("{name}: a device is too narrow for one contact"));
+        }
+
+        let sites = m.var("sites", 1, max_sites);
+        let width = sites.scaled(k.site_width);
+        m.width = width.clone();
+        let x_max = max_sites * k.site_width;
+        m.objectives.push(("width in sites".into(), sites.clone()));
+        Ok(Slice {
+            name,
+            k,
+            m,
+            max_sites,
+            x_max,
+            sites,
+            width,
+            n_y0,
+            n_y1,
+            p_y0,
+            p_y1,
+            half_cont,
+            half_gate,
+            contact_pitch,
+            max_n,
+            max_p,
+            gates: Vec::new(),
+            gate_run: Vec::new(),
+            activ: Vec::new(),
+            stacks: Vec::new(),
+            halves: Vec::new(),
+            pad_guard: Vec::new(),
+            bridges: Vec::new(),
+            poly: Vec::new(),
+            pads: Vec::new(),
+            pin_nets: Vec::new(),
+            wiring: BTreeMap::new(),
+            rail_strips: Vec::new(),
+            piece: 0,
+            tracks: Vec::new(),
+            jumpers: Vec::new(),
+            metal: Vec::new(),
+            wire_length: Lin::constant(0),
+        })
     }
-    let half_cont = k.cont / 2;
-    let half_gate = k.length / 2;
-    let contact_pitch = k.cont + k.cnt_b;
-    let stack_room = |width: i64| (width - 2 * k.cnt_c - k.cont).div_euclid(contact_pitch) + 1;
-    let max_n = stack_room(wn);
-    let max_p = stack_room(wp);
-    if max_n < 1 || max_p < 1 {
-        return Err(format!("{name}: a device is too narrow for one contact"));
-    }
 
-    // Width
-    let sites = m.var("sites", 1, max_sites);
-    let width = sites.scaled(k.site_width);
-    m.width = width.clone();
-    let x_max = max_sites * k.site_width;
-    m.objectives.push(("width in sites".into(), sites.clone()));
+    /// Gates, contacted columns and the Activ of every run
+    fn diffusion(&mut self, topology: &Topology) -> Result<(), String> {
+        let (name, k, x_max) = (self.name, &self.k, self.x_max);
+        let (half_cont, half_gate) = (self.half_cont, self.half_gate);
+        let m = &mut self.m;
+        let mut previous_last_gate: Option<Lin> = None;
+        for (r, run) in topology.runs.iter().enumerate() {
+            if run.columns.len() != run.gates.len() + 1 || run.gates.is_empty() || run.gate_nets.len() != run.gates.len() {
+                return Err(format!("{name}: run {r} has {} gates and {} columns", run.gates.len(), run.columns.len()));
+            }
+            let gate_x: Vec<Lin> = (0..run.gates.len()).map(|i| m.var(&format!("gate_x_{r}_{i}"), 0, x_max)).collect();
+            for i in 1..gate_x.len() {
+                let pitch = if run.columns[i].contact_n || run.columns[i].contact_p {
+                    k.length + 2 * k.cnt_f + k.cont
+                } else {
+                    k.length + k.gat_b
+                };
+                m.le(&format!("pitch_{r}_{i}"), &gate_x[i - 1].plus(pitch), &gate_x[i]);
+            }
+            if let Some(last) = &previous_last_gate {
+                m.le(&format!("order_run_{r}"), &last.plus(k.length), &gate_x[0]);
+            }
+            previous_last_gate = gate_x.last().cloned();
 
-    // Gates and contacted columns
-    let mut gates: Vec<(String, String, Lin)> = Vec::new();
-    let mut activ: Vec<(Rect, Rect)> = Vec::new();
-    let mut stacks: Vec<(Side, String, Lin, Rect, String)> = Vec::new();
-    let mut previous_last_gate: Option<Lin> = None;
-    for (r, run) in topology.runs.iter().enumerate() {
-        if run.columns.len() != run.gates.len() + 1 || run.gates.is_empty() || run.gate_nets.len() != run.gates.len() {
-            return Err(format!("{name}: run {r} has {} gates and {} columns", run.gates.len(), run.columns.len()));
-        }
-        let gate_x: Vec<Lin> = (0..run.gates.len()).map(|i| m.var(&format!("gate_x_{r}_{i}"), 0, x_max)).collect();
-        for i in 1..gate_x.len() {
-            let pitch = if run.columns[i].contact_n || run.columns[i].contact_p {
-                k.length + 2 * k.cnt_f + k.cont
-            } else {
-                k.length + k.gat_b
-            };
-            m.le(&format!("pitch_{r}_{i}"), &gate_x[i - 1].plus(pitch), &gate_x[i]);
-        }
-        if let Some(last) = &previous_last_gate {
-            m.le(&format!("order_run_{r}"), &last.plus(k.length), &gate_x[0]);
-        }
-        previous_last_gate = gate_x.last().cloned();
-
-        let mut column_x: Vec<Option<Lin>> = Vec::new();
-        for (j, column) in run.columns.iter().enumerate() {
-            let end = j == 0 || j == run.gates.len();
-            if end && !(column.contact_n && column.contact_p) {
-                return Err(format!("{name}: run {r} ends on an uncontacted column"));
-            }
-            if !(column.contact_n || column.contact_p) {
-                column_x.push(None);
-                continue;
-            }
-            let x = m.var(&format!("column_x_{r}_{j}"), 0, x_max);
-            if j > 0 {
-                m.le(&format!("cont_gate_{r}_{j}_left"), &gate_x[j - 1].plus(half_gate + k.cnt_f + half_cont), &x);
-            }
-            if j < run.gates.len() {
-                m.le(&format!("cont_gate_{r}_{j}_right"), &x.plus(half_cont + k.cnt_f + half_gate), &gate_x[j]);
-            }
-            for (side, contacted, net, y0, y1, most) in [
-                (Side::N, column.contact_n, &column.net_n, n_y0, n_y1, max_n),
-                (Side::P, column.contact_p, &column.net_p, p_y0, p_y1, max_p),
-            ] {
-                if !contacted {
+            let mut column_x: Vec<Option<Lin>> = Vec::new();
+            for (j, column) in run.columns.iter().enumerate() {
+                let end = j == 0 || j == run.gates.len();
+                if end && !(column.contact_n && column.contact_p) {
+                    return Err(format!("{name}: run {r} ends on an uncontacted column"));
+                }
+                if !(column.contact_n || column.contact_p) {
+                    column_x.push(None);
                     continue;
                 }
-                let tag = format!("{}_{r}_{j}", if side == Side::N { "n" } else { "p" });
-                let bottom = m.var(&format!("cont_y_{tag}"), y0 + k.cnt_c, y1 - k.cnt_c - k.cont);
-                let count = m.var(&format!("cont_count_{tag}"), 1, most);
-                let top = &(&bottom + &count.scaled(contact_pitch)).plus(k.cont - contact_pitch);
-                m.le(&format!("cont_in_activ_{tag}"), top, &Lin::constant(y1 - k.cnt_c));
-                let rect = Rect::new(x.plus(-half_cont), bottom.clone(), x.plus(half_cont), top.clone());
-                stacks.push((side, net.clone(), x.clone(), rect, format!("cont_count_{tag}")));
+                let x = m.var(&format!("column_x_{r}_{j}"), 0, x_max);
+                if j > 0 {
+                    m.le(&format!("cont_gate_{r}_{j}_left"), &gate_x[j - 1].plus(half_gate + k.cnt_f + half_cont), &x);
+                }
+                if j < run.gates.len() {
+                    m.le(&format!("cont_gate_{r}_{j}_right"), &x.plus(half_cont + k.cnt_f + half_gate), &gate_x[j]);
+                }
+                for (side, contacted, net, y0, y1, most) in [
+                    (Side::N, column.contact_n, &column.net_n, self.n_y0, self.n_y1, self.max_n),
+                    (Side::P, column.contact_p, &column.net_p, self.p_y0, self.p_y1, self.max_p),
+                ] {
+                    if !contacted {
+                        continue;
+                    }
+                    let tag = format!("{}_{r}_{j}", if side == Side::N { "n" } else { "p" });
+                    let bottom = m.var(&format!("cont_y_{tag}"), y0 + k.cnt_c, y1 - k.cnt_c - k.cont);
+                    let count = m.var(&format!("cont_count_{tag}"), 1, most);
+                    let top = &(&bottom + &count.scaled(self.contact_pitch)).plus(k.cont - self.contact_pitch);
+                    m.le(&format!("cont_in_activ_{tag}"), top, &Lin::constant(y1 - k.cnt_c));
+                    let rect = Rect::new(x.plus(-half_cont), bottom.clone(), x.plus(half_cont), top.clone());
+                    self.stacks.push(Stack { side, net: net.clone(), x: x.clone(), rect, count: format!("cont_count_{tag}") });
+                }
+                column_x.push(Some(x));
             }
-            column_x.push(Some(x));
-        }
 
-        // Activ of the run
-        let first = column_x[0].clone().unwrap();
-        let last = column_x[run.gates.len()].clone().unwrap();
-        let x0 = first.plus(-half_cont - k.cnt_c);
-        let x1 = last.plus(half_cont + k.cnt_c);
-        m.le(&format!("act_ext_{r}_left"), &x0, &gate_x[0].plus(-half_gate - k.act_c));
-        m.le(&format!("act_ext_{r}_right"), &gate_x[run.gates.len() - 1].plus(half_gate + k.act_c), &x1);
-        m.le(&format!("act_edge_{r}_left"), &Lin::constant(k.act_margin), &x0);
-        m.le(&format!("act_edge_{r}_right"), &x1, &width.plus(-k.act_margin));
-        if let Some((previous, _)) = activ.last() {
-            // Diffusion break before this run, as wide as the solver makes it
-            let previous_x1 = previous.x1.clone();
-            let gap = m.var(&format!("break_{r}"), k.act_b, x_max);
-            m.assert(&format!("break_{r}_width"), format!("(= {} {})", (&x0 - &previous_x1).smt(), gap.smt()));
-        }
-        let n_rect = Rect::new(x0.clone(), Lin::constant(n_y0), x1.clone(), Lin::constant(n_y1));
-        let p_rect = Rect::new(x0, Lin::constant(p_y0), x1, Lin::constant(p_y1));
-        m.shape("Activ", None, n_rect.clone(), Role::Plain);
-        m.shape("Activ", None, p_rect.clone(), Role::Plain);
-        activ.push((n_rect, p_rect));
+            // Activ of the run
+            let first = column_x[0].clone().unwrap();
+            let last = column_x[run.gates.len()].clone().unwrap();
+            let x0 = first.plus(-half_cont - k.cnt_c);
+            let x1 = last.plus(half_cont + k.cnt_c);
+            m.le(&format!("act_ext_{r}_left"), &x0, &gate_x[0].plus(-half_gate - k.act_c));
+            m.le(&format!("act_ext_{r}_right"), &gate_x[run.gates.len() - 1].plus(half_gate + k.act_c), &x1);
+            m.le(&format!("act_edge_{r}_left"), &Lin::constant(k.act_margin), &x0);
+            m.le(&format!("act_edge_{r}_right"), &x1, &self.width.plus(-k.act_margin));
+            if let Some((previous, _)) = self.activ.last() {
+                // Diffusion break before this run, as wide as the solver makes it
+                let previous_x1 = previous.x1.clone();
+                let gap = m.var(&format!("break_{r}"), k.act_b, x_max);
+                m.assert(&format!("break_{r}_width"), format!("(= {} {})", (&x0 - &previous_x1).smt(), gap.smt()));
+            }
+            let n_rect = Rect::new(x0.clone(), Lin::constant(self.n_y0), x1.clone(), Lin::constant(self.n_y1));
+            let p_rect = Rect::new(x0, Lin::constant(self.p_y0), x1, Lin::constant(self.p_y1));
+            m.shape("Activ", None, n_rect.clone(), Role::Plain);
+            m.shape("Activ", None, p_rect.clone(), Role::Plain);
+            self.activ.push((n_rect, p_rect));
 
-        for (i, (net_n, net_p)) in run.gate_nets.iter().enumerate() {
-            gates.push((net_n.clone(), net_p.clone(), gate_x[i].clone()));
-        }
-    }
-    let gate_run: Vec<usize> =
-        topology.runs.iter().enumerate().flat_map(|(r, run)| std::iter::repeat(r).take(run.gates.len())).collect();
-
-    // Gate poly: a full gate, or the two halves of a split-gate column with a gap between them
-    let gate_y0 = n_y0 - k.gat_c;
-    let gate_y1 = p_y1 + k.gat_c;
-    let pad_half = half_cont + k.cnt_d;
-    let mut halves: Vec<Half> = Vec::new();
-    for (g, (net_n, net_p, x)) in gates.iter().enumerate() {
-        let stub = |y0: Lin, y1: Lin| Rect::new(x.plus(-half_gate), y0, x.plus(half_gate), y1);
-        if net_n == net_p {
-            let rect = stub(Lin::constant(gate_y0), Lin::constant(gate_y1));
-            halves.push(Half { gate: g, net: net_n.clone(), part: Part::Full, rect, tag: format!("{g}"), x: x.clone() });
-            continue;
-        }
-        let top = m.var(&format!("stub_top_{g}"), n_y1 + k.gat_c, p_y0 - k.gat_c - k.gat_b);
-        let bottom = m.var(&format!("stub_bottom_{g}"), n_y1 + k.gat_c + k.gat_b, p_y0 - k.gat_c);
-        m.le(&format!("stub_space_{g}"), &top.plus(k.gat_b), &bottom);
-        let lower = stub(Lin::constant(gate_y0), top);
-        let upper = stub(bottom, Lin::constant(gate_y1));
-        halves.push(Half { gate: g, net: net_n.clone(), part: Part::Lower, rect: lower, tag: format!("{g}_n"), x: x.clone() });
-        halves.push(Half { gate: g, net: net_p.clone(), part: Part::Upper, rect: upper, tag: format!("{g}_p"), x: x.clone() });
-    }
-
-    // Poly bridges through the gap between the rows, from a half to a half of the next gate on the same
-    // net. Two whole gates of one run each keep their own pad: bridging them made the wire length of
-    // three case-list gates too hard to prove within the solver's limit.
-    let mut candidates: Vec<(usize, usize)> = Vec::new();
-    for a in 0..halves.len() {
-        for b in a + 1..halves.len() {
-            let whole = halves[a].part == Part::Full && halves[b].part == Part::Full;
-            let one_run = gate_run[halves[a].gate] == gate_run[halves[b].gate];
-            if !(whole && one_run) && halves[b].gate == halves[a].gate + 1 && halves[a].net == halves[b].net {
-                candidates.push((a, b));
+            for (i, (net_n, net_p)) in run.gate_nets.iter().enumerate() {
+                self.gates.push((net_n.clone(), net_p.clone(), gate_x[i].clone()));
             }
         }
+        self.gate_run =
+            topology.runs.iter().enumerate().flat_map(|(r, run)| std::iter::repeat(r).take(run.gates.len())).collect();
+        Ok(())
     }
-    let mut pad_guard: Vec<Option<String>> = vec![None; halves.len()];
-    for &(a, b) in &candidates {
-        for h in [a, b] {
-            if pad_guard[h].is_none() {
-                let name = format!("pad_on_{}", halves[h].tag);
-                m.var(&name, 0, 1);
-                pad_guard[h] = Some(name);
+
+    /// Gate poly, bridges between the rows and the poly contact pads
+    fn gate_poly(&mut self) {
+        let (k, x_max) = (&self.k, self.x_max);
+        let (n_y1, p_y0) = (self.n_y1, self.p_y0);
+        let (half_cont, half_gate) = (self.half_cont, self.half_gate);
+        let m = &mut self.m;
+
+        // Gate poly: a full gate, or the two halves of a split-gate column with a gap between them
+        let gate_y0 = self.n_y0 - k.gat_c;
+        let gate_y1 = self.p_y1 + k.gat_c;
+        let pad_half = half_cont + k.cnt_d;
+        let halves = &mut self.halves;
+        for (g, (net_n, net_p, x)) in self.gates.iter().enumerate() {
+            let stub = |y0: Lin, y1: Lin| Rect::new(x.plus(-half_gate), y0, x.plus(half_gate), y1);
+            if net_n == net_p {
+                let rect = stub(Lin::constant(gate_y0), Lin::constant(gate_y1));
+                halves.push(Half { gate: g, net: net_n.clone(), part: Part::Full, rect, tag: format!("{g}"), x: x.clone() });
+                continue;
+            }
+            let top = m.var(&format!("stub_top_{g}"), n_y1 + k.gat_c, p_y0 - k.gat_c - k.gat_b);
+            let bottom = m.var(&format!("stub_bottom_{g}"), n_y1 + k.gat_c + k.gat_b, p_y0 - k.gat_c);
+            m.le(&format!("stub_space_{g}"), &top.plus(k.gat_b), &bottom);
+            let lower = stub(Lin::constant(gate_y0), top);
+            let upper = stub(bottom, Lin::constant(gate_y1));
+            halves.push(Half { gate: g, net: net_n.clone(), part: Part::Lower, rect: lower, tag: format!("{g}_n"), x: x.clone() });
+            halves.push(Half { gate: g, net: net_p.clone(), part: Part::Upper, rect: upper, tag: format!("{g}_p"), x: x.clone() });
+        }
+
+        // Poly bridges through the gap between the rows, from a half to a half of the next gate on the same
+        // net. Two whole gates of one run each keep their own pad: bridging them made the wire length of
+        // three case-list gates too hard to prove within the solver's limit.
+        let mut candidates: Vec<(usize, usize)> = Vec::new();
+        for a in 0..halves.len() {
+            for b in a + 1..halves.len() {
+                let whole = halves[a].part == Part::Full && halves[b].part == Part::Full;
+                let one_run = self.gate_run[halves[a].gate] == self.gate_run[halves[b].gate];
+                if !(whole && one_run) && halves[b].gate == halves[a].gate + 1 && halves[a].net == halves[b].net {
+                    candidates.push((a, b));
+                }
             }
         }
-    }
-    let mut bridges: Vec<Bridge> = Vec::new();
-    for (index, &(a, b)) in candidates.iter().enumerate() {
-        let on = format!("bridge_{index}");
-        m.var(&on, 0, 1);
-        let y = m.var(&format!("bridge_y_{index}"), n_y1 + k.gat_d, p_y0 - k.gat_d - k.gat_a);
-        m.idle(&format!("bridge_{index}_idle"), &on, &y, &Lin::constant(n_y1 + k.gat_d));
-        let rect = Rect::new(halves[a].x.plus(-half_gate), y.clone(), halves[b].x.plus(half_gate), y.plus(k.gat_a));
-        for h in [a, b] {
-            match halves[h].part {
+        let pad_guard = &mut self.pad_guard;
+        *pad_guard = vec![None; halves.len()];
+        for &(a, b) in &candidates {
+            for h in [a, b] {
+                if pad_guard[h].is_none() {
+                    let name = format!("pad_on_{}", halves[h].tag);
+                    m.var(&name, 0, 1);
+                    pad_guard[h] = Some(name);
+                }
+            }
+        }
+        for (index, &(a, b)) in candidates.iter().enumerate() {
+            let on = format!("bridge_{index}");
+            m.var(&on, 0, 1);
+            let y = m.var(&format!("bridge_y_{index}"), n_y1 + k.gat_d, p_y0 - k.gat_d - k.gat_a);
+            m.idle(&format!("bridge_{index}_idle"), &on, &y, &Lin::constant(n_y1 + k.gat_d));
+            let rect = Rect::new(halves[a].x.plus(-half_gate), y.clone(), halves[b].x.plus(half_gate), y.plus(k.gat_a));
+            for h in [a, b] {
+                match halves[h].part {
+                    Part::Full => {}
+                    Part::Lower => {
+                        m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &rect.y1, &halves[h].rect.y1, &[off(&on)])
+                    }
+                    Part::Upper => {
+                        m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &halves[h].rect.y0, &rect.y0, &[off(&on)])
+                    }
+                }
+            }
+            m.shape_when("GatPoly", Some(&halves[a].net), rect.clone(), Role::Plain, Some(&on));
+            self.bridges.push(Bridge { halves: (a, b), on, rect });
+        }
+
+        // Every half reaches a poly contact: its own pad, or a bridge to a half that has one
+        for (h, guard) in pad_guard.iter().enumerate() {
+            if let Some(guard) = guard {
+                let mut ways = vec![format!("(= {guard} 1)")];
+                ways.extend(
+                    self.bridges.iter().filter(|b| b.halves.0 == h || b.halves.1 == h).map(|b| format!("(= {} 1)", b.on)),
+                );
+                m.assert(&format!("poly_reaches_pad_{}", halves[h].tag), format!("(or {})", ways.join(" ")));
+            }
+        }
+        for (index, bridge) in self.bridges.iter().enumerate() {
+            let (a, b) = bridge.halves;
+            if let (Some(pad_a), Some(pad_b)) = (&pad_guard[a], &pad_guard[b]) {
+                let smt = format!("(or {} (= {pad_a} 1) (= {pad_b} 1))", off(&bridge.on));
+                m.assert(&format!("bridge_{index}_pad"), smt);
+            }
+        }
+
+        // Poly contact pads in the gap, each touching its half
+        for (h, half) in halves.iter().enumerate() {
+            let tag = &half.tag;
+            let guard = pad_guard[h].clone();
+            let unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
+            let (net, x) = (&half.net, &half.x);
+            m.shape("GatPoly", Some(net), half.rect.clone(), Role::Plain);
+            let px = m.var(&format!("pad_x_{tag}"), 0, x_max);
+            let py = m.var(&format!("pad_y_{tag}"), n_y1, p_y0);
+            m.le(&format!("pad_touch_{tag}_left"), &px.plus(-pad_half), &x.plus(half_gate));
+            m.le(&format!("pad_touch_{tag}_right"), &x.plus(-half_gate), &px.plus(pad_half));
+            m.le(&format!("pad_cont_nmos_{tag}"), &Lin::constant(n_y1 + k.cnt_e + half_cont), &py);
+            m.le(&format!("pad_cont_pmos_{tag}"), &py.plus(half_cont + k.cnt_e), &Lin::constant(p_y0));
+            m.le(&format!("pad_activ_nmos_{tag}"), &Lin::constant(n_y1 + k.gat_d + pad_half), &py);
+            m.le(&format!("pad_activ_pmos_{tag}"), &py.plus(pad_half + k.gat_d), &Lin::constant(p_y0));
+            match half.part {
                 Part::Full => {}
-                Part::Lower => {
-                    m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &rect.y1, &halves[h].rect.y1, &[off(&on)])
+                Part::Lower => m.le_unless(&format!("pad_on_stub_{tag}"), &py.plus(pad_half), &half.rect.y1, &unless),
+                Part::Upper => m.le_unless(&format!("pad_on_stub_{tag}"), &half.rect.y0, &py.plus(-pad_half), &unless),
+            }
+            if let Some(guard) = &guard {
+                let lowest = n_y1 + (k.cnt_e + half_cont).max(k.gat_d + pad_half);
+                m.idle(&format!("pad_x_{tag}_idle"), guard, &px, x);
+                m.idle(&format!("pad_y_{tag}_idle"), guard, &py, &Lin::constant(lowest));
+            }
+            let pad = Rect::new(px.plus(-pad_half), py.plus(-pad_half), px.plus(pad_half), py.plus(pad_half));
+            m.shape_when("GatPoly", Some(net), pad.clone(), Role::Plain, guard.as_deref());
+            let cont = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
+            m.shape_when("Cont", Some(net), cont, Role::Plain, guard.as_deref());
+            self.poly.push(PolyShape { rect: half.rect.clone(), owner: h, pad: false, guard: None, joins: Vec::new() });
+            self.poly.push(PolyShape { rect: pad, owner: h, pad: true, guard: guard.clone(), joins: Vec::new() });
+            self.pads.push(Pad { net: net.clone(), x: px, y: py, guard });
+        }
+        for bridge in &self.bridges {
+            let joins = vec![bridge.halves.0, bridge.halves.1];
+            let rect = bridge.rect.clone();
+            self.poly.push(PolyShape { rect, owner: usize::MAX, pad: false, guard: Some(bridge.on.clone()), joins });
+        }
+    }
+
+    /// Poly spacing, edges and the other runs' Activ
+    fn poly_rules(&mut self) {
+        let k = &self.k;
+        let m = &mut self.m;
+        let poly = &self.poly;
+        let poly_margin = (k.gat_b + 1) / 2;
+        for a in 0..poly.len() {
+            let shape = &poly[a];
+            let unless_a: Vec<String> = shape.guard.iter().map(|g| off(g)).collect();
+            m.le_unless(&format!("poly_edge_{a}_left"), &Lin::constant(poly_margin), &shape.rect.x0, &unless_a);
+            m.le_unless(&format!("poly_edge_{a}_right"), &shape.rect.x1, &self.width.plus(-poly_margin), &unless_a);
+            for b in a + 1..poly.len() {
+                let other = &poly[b];
+                let mut unless = unless_a.clone();
+                unless.extend(other.guard.iter().map(|g| off(g)));
+                let touching = |s: &PolyShape, t: &PolyShape| s.joins.contains(&t.owner) || t.joins.contains(&s.owner);
+                let shared = shape.joins.iter().any(|h| other.joins.contains(h));
+                if (shape.owner == other.owner && shape.owner != usize::MAX) || shared {
+                    continue;
                 }
-                Part::Upper => {
-                    m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &halves[h].rect.y0, &rect.y0, &[off(&on)])
+                if touching(shape, other) {
+                    // A bridge meets its own halves; it may run into their pads, or keep the poly space from them
+                    if shape.pad || other.pad {
+                        m.apart_or_overlap(&format!("poly_space_{a}_{b}"), &shape.rect, &other.rect, k.gat_b, &unless);
+                    }
+                    continue;
+                }
+                m.apart_unless(&format!("poly_space_{a}_{b}"), &shape.rect, &other.rect, k.gat_b, &unless);
+            }
+            let owner_run = if shape.owner == usize::MAX { None } else { Some(self.gate_run[self.halves[shape.owner].gate]) };
+            for (r, (n_rect, p_rect)) in self.activ.iter().enumerate() {
+                if owner_run != Some(r) || shape.pad {
+                    m.apart_unless(&format!("poly_activ_{a}_{r}_n"), &shape.rect, n_rect, k.gat_d, &unless_a);
+                    m.apart_unless(&format!("poly_activ_{a}_{r}_p"), &shape.rect, p_rect, k.gat_d, &unless_a);
                 }
             }
         }
-        m.shape_when("GatPoly", Some(&halves[a].net), rect.clone(), Role::Plain, Some(&on));
-        bridges.push(Bridge { halves: (a, b), on, rect });
     }
 
-    // Every half reaches a poly contact: its own pad, or a bridge to a half that has one
-    for (h, guard) in pad_guard.iter().enumerate() {
-        if let Some(guard) = guard {
-            let mut ways = vec![format!("(= {guard} 1)")];
-            ways.extend(bridges.iter().filter(|b| b.halves.0 == h || b.halves.1 == h).map(|b| format!("(= {} 1)", b.on)));
-            m.assert(&format!("poly_reaches_pad_{}", halves[h].tag), format!("(or {})", ways.join(" ")));
+    /// Contacts: diffusion stacks against poly and each other
+    fn contacts(&mut self) {
+        let (k, half_cont) = (&self.k, self.half_cont);
+        let m = &mut self.m;
+        let mut contacts: Vec<(Rect, Option<String>)> = self.stacks.iter().map(|s| (s.rect.clone(), None)).collect();
+        for pad in &self.pads {
+            let (px, py) = (&pad.x, &pad.y);
+            let rect = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
+            contacts.push((rect, pad.guard.clone()));
         }
-    }
-    for (index, bridge) in bridges.iter().enumerate() {
-        let (a, b) = bridge.halves;
-        if let (Some(pad_a), Some(pad_b)) = (&pad_guard[a], &pad_guard[b]) {
-            let smt = format!("(or {} (= {pad_a} 1) (= {pad_b} 1))", off(&bridge.on));
-            m.assert(&format!("bridge_{index}_pad"), smt);
+        for (s, stack) in self.stacks.iter().enumerate() {
+            for (a, shape) in self.poly.iter().enumerate() {
+                if shape.pad || shape.owner == usize::MAX {
+                    let unless: Vec<String> = shape.guard.iter().map(|g| off(g)).collect();
+                    m.apart_unless(&format!("cont_poly_{s}_{a}"), &stack.rect, &shape.rect, k.cnt_f, &unless);
+                }
+            }
+        }
+        for a in 0..contacts.len() {
+            for b in a + 1..contacts.len() {
+                let unless: Vec<String> = contacts[a].1.iter().chain(contacts[b].1.iter()).map(|g| off(g)).collect();
+                m.apart_unless(&format!("cont_space_{a}_{b}"), &contacts[a].0, &contacts[b].0, k.cnt_b, &unless);
+            }
+        }
+        for stack in &self.stacks {
+            let role = Role::ContactStack { count: stack.count.clone(), pitch: self.contact_pitch };
+            m.shape("Cont", Some(&stack.net), stack.rect.clone(), role);
         }
     }
 
-    // Poly contact pads in the gap, each touching its half
-    let mut poly: Vec<PolyShape> = Vec::new();
-    let mut pads: Vec<(String, Lin, Lin, Option<String>)> = Vec::new();
-    for (h, half) in halves.iter().enumerate() {
-        let tag = &half.tag;
-        let guard = pad_guard[h].clone();
-        let unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
-        let (net, x) = (&half.net, &half.x);
-        m.shape("GatPoly", Some(net), half.rect.clone(), Role::Plain);
-        let px = m.var(&format!("pad_x_{tag}"), 0, x_max);
-        let py = m.var(&format!("pad_y_{tag}"), n_y1, p_y0);
-        m.le(&format!("pad_touch_{tag}_left"), &px.plus(-pad_half), &x.plus(half_gate));
-        m.le(&format!("pad_touch_{tag}_right"), &x.plus(-half_gate), &px.plus(pad_half));
-        m.le(&format!("pad_cont_nmos_{tag}"), &Lin::constant(n_y1 + k.cnt_e + half_cont), &py);
-        m.le(&format!("pad_cont_pmos_{tag}"), &py.plus(half_cont + k.cnt_e), &Lin::constant(p_y0));
-        m.le(&format!("pad_activ_nmos_{tag}"), &Lin::constant(n_y1 + k.gat_d + pad_half), &py);
-        m.le(&format!("pad_activ_pmos_{tag}"), &py.plus(pad_half + k.gat_d), &Lin::constant(p_y0));
-        match half.part {
-            Part::Full => {}
-            Part::Lower => m.le_unless(&format!("pad_on_stub_{tag}"), &py.plus(pad_half), &half.rect.y1, &unless),
-            Part::Upper => m.le_unless(&format!("pad_on_stub_{tag}"), &half.rect.y0, &py.plus(-pad_half), &unless),
+    /// Signal nets: a strap and the pieces that reach it. A pin's strap lies on a Metal1 track and is
+    /// as tall as a Via1 landing; an internal net's strap is a plain Metal1 wire at any height, so
+    /// that it can pass between two contact stacks of one device row.
+    fn straps(&mut self, topology: &Topology) {
+        let (k, x_max) = (&self.k, self.x_max);
+        let m = &mut self.m;
+        self.pin_nets = topology.inputs.iter().chain(topology.outputs.iter()).cloned().collect();
+        let signal_nets: BTreeSet<String> = self
+            .stacks
+            .iter()
+            .map(|s| s.net.clone())
+            .chain(self.pads.iter().map(|p| p.net.clone()))
+            .chain(self.pin_nets.iter().cloned())
+            .filter(|n| n != VDD && n != VSS)
+            .collect();
+        let half_along = k.landing_along / 2;
+        for net in &signal_nets {
+            let pin = self.pin_nets.contains(net);
+            let (centre, half) = if pin {
+                (m.var(&format!("row_{net}"), k.first_track, k.last_track).scaled(k.m1_pitch), half_along)
+            } else {
+                let half = (k.m1_a + 1) / 2;
+                let lowest = k.rail_half + k.m1_b + half;
+                (m.var(&format!("strap_y_{net}"), lowest, k.height - lowest), half)
+            };
+            let x0 = m.var(&format!("strap_x0_{net}"), 0, x_max);
+            let x1 = m.var(&format!("strap_x1_{net}"), 0, x_max);
+            m.le(&format!("strap_width_{net}"), &x0.plus(k.m1_a), &x1);
+            let strap = Rect::new(x0, centre.plus(-half), x1, centre.plus(half));
+            let wires = NetWiring { strap, centre, thickness: 2 * half, attachments: Vec::new(), jumper: None };
+            self.wiring.insert(net.clone(), wires);
         }
-        if let Some(guard) = &guard {
-            let lowest = n_y1 + (k.cnt_e + half_cont).max(k.gat_d + pad_half);
-            m.idle(&format!("pad_x_{tag}_idle"), guard, &px, x);
-            m.idle(&format!("pad_y_{tag}_idle"), guard, &py, &Lin::constant(lowest));
-        }
-        let pad = Rect::new(px.plus(-pad_half), py.plus(-pad_half), px.plus(pad_half), py.plus(pad_half));
-        m.shape_when("GatPoly", Some(net), pad.clone(), Role::Plain, guard.as_deref());
-        let cont = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
-        m.shape_when("Cont", Some(net), cont, Role::Plain, guard.as_deref());
-        poly.push(PolyShape { rect: half.rect.clone(), owner: h, pad: false, guard: None, joins: Vec::new() });
-        poly.push(PolyShape { rect: pad, owner: h, pad: true, guard: guard.clone(), joins: Vec::new() });
-        pads.push((net.clone(), px, py, guard));
-    }
-    for bridge in &bridges {
-        let joins = vec![bridge.halves.0, bridge.halves.1];
-        poly.push(PolyShape { rect: bridge.rect.clone(), owner: usize::MAX, pad: false, guard: Some(bridge.on.clone()), joins });
     }
 
-    // Poly spacing, edges and the other runs' Activ
-    let poly_margin = (k.gat_b + 1) / 2;
-    for a in 0..poly.len() {
-        let shape = poly[a].clone();
-        let unless_a: Vec<String> = shape.guard.iter().map(|g| off(g)).collect();
-        m.le_unless(&format!("poly_edge_{a}_left"), &Lin::constant(poly_margin), &shape.rect.x0, &unless_a);
-        m.le_unless(&format!("poly_edge_{a}_right"), &shape.rect.x1, &width.plus(-poly_margin), &unless_a);
-        for b in a + 1..poly.len() {
-            let other = &poly[b];
-            let mut unless = unless_a.clone();
-            unless.extend(other.guard.iter().map(|g| off(g)));
-            let touching = |s: &PolyShape, t: &PolyShape| s.joins.contains(&t.owner) || t.joins.contains(&s.owner);
-            let shared = shape.joins.iter().any(|h| other.joins.contains(h));
-            if (shape.owner == other.owner && shape.owner != usize::MAX) || shared {
+    /// Metal2 jumpers: a net with two or more pieces may take a second strap, joined to the first by a
+    /// vertical Metal2 wire on an interior track with a Via1 at each end
+    fn jumpers(&mut self) {
+        let (k, x_max, max_sites) = (&self.k, self.x_max, self.max_sites);
+        let m = &mut self.m;
+        let mut reach: BTreeMap<String, usize> = BTreeMap::new();
+        for net in self.stacks.iter().map(|s| &s.net).chain(self.pads.iter().map(|p| &p.net)) {
+            *reach.entry(net.clone()).or_insert(0) += 1;
+        }
+        let half_along = k.landing_along / 2;
+        let half_across = k.landing_across / 2;
+        let via_half = k.via / 2;
+        let m2_half = k.m2_a / 2;
+        let m2_end = via_half + k.m2_c1;
+        let m2_margin = (k.m2_b + 1) / 2;
+        let m2_length = (k.m2_area + k.m2_a - 1) / k.m2_a;
+        for (net, wires) in self.wiring.iter_mut() {
+            if reach.get(net).copied().unwrap_or(0) < 2 {
                 continue;
             }
-            if touching(&shape, other) {
-                // A bridge meets its own halves; it may run into their pads, or keep the poly space from them
-                if shape.pad || other.pad {
-                    m.apart_or_overlap(&format!("poly_space_{a}_{b}"), &shape.rect, &other.rect, k.gat_b, &unless);
-                }
-                continue;
+            let on = format!("jumper_{net}");
+            m.var(&on, 0, 1);
+            let track = m.var(&format!("jumper_track_{net}"), 1, (max_sites - 1).max(1));
+            m.le(&format!("jumper_inside_{net}"), &track, &self.sites.plus(-1));
+            let x = track.scaled(k.m2_pitch);
+            let lowest = k.rail_half + k.m1_b + half_along;
+            let centre = m.var(&format!("strap1_y_{net}"), lowest, k.height - lowest);
+            let x0 = m.var(&format!("strap1_x0_{net}"), 0, x_max);
+            let x1 = m.var(&format!("strap1_x1_{net}"), 0, x_max);
+            m.le(&format!("strap1_width_{net}"), &x0.plus(k.m1_a), &x1);
+            let strap = Rect::new(x0, centre.plus(-half_along), x1, centre.plus(half_along));
+            let unless = [off(&on)];
+            let mut landings = Vec::new();
+            for (end, (held, y)) in [(&wires.strap, &wires.centre), (&strap, &centre)].into_iter().enumerate() {
+                m.le_unless(&format!("jumper_{net}_landing_{end}_left"), &held.x0, &x.plus(-half_across), &unless);
+                m.le_unless(&format!("jumper_{net}_landing_{end}_right"), &x.plus(half_across), &held.x1, &unless);
+                landings.push(Rect::new(x.plus(-half_across), y.plus(-half_along), x.plus(half_across), y.plus(half_along)));
             }
-            m.apart_unless(&format!("poly_space_{a}_{b}"), &shape.rect, &other.rect, k.gat_b, &unless);
-        }
-        let owner_run = if shape.owner == usize::MAX { None } else { Some(gate_run[halves[shape.owner].gate]) };
-        for (r, (n_rect, p_rect)) in activ.iter().enumerate() {
-            if owner_run != Some(r) || shape.pad {
-                m.apart_unless(&format!("poly_activ_{a}_{r}_n"), &shape.rect, n_rect, k.gat_d, &unless_a);
-                m.apart_unless(&format!("poly_activ_{a}_{r}_p"), &shape.rect, p_rect, k.gat_d, &unless_a);
+            let y0 = m.var(&format!("jumper_y0_{net}"), m2_margin, k.height - m2_margin);
+            let y1 = m.var(&format!("jumper_y1_{net}"), m2_margin, k.height - m2_margin);
+            for (end, y) in [&wires.centre, &centre].into_iter().enumerate() {
+                m.le_unless(&format!("jumper_{net}_end_low_{end}"), &y0, &y.plus(-m2_end), &unless);
+                m.le_unless(&format!("jumper_{net}_end_high_{end}"), &y.plus(m2_end), &y1, &unless);
             }
-        }
-    }
-
-    // Contacts: diffusion stacks against poly and each other
-    let mut contacts: Vec<(Rect, Option<String>)> = stacks.iter().map(|s| (s.3.clone(), None)).collect();
-    for (_, px, py, guard) in &pads {
-        let rect = Rect::new(px.plus(-half_cont), py.plus(-half_cont), px.plus(half_cont), py.plus(half_cont));
-        contacts.push((rect, guard.clone()));
-    }
-    for (s, stack) in stacks.iter().enumerate() {
-        for (a, shape) in poly.iter().enumerate() {
-            if shape.pad || shape.owner == usize::MAX {
-                let unless: Vec<String> = shape.guard.iter().map(|g| off(g)).collect();
-                m.apart_unless(&format!("cont_poly_{s}_{a}"), &stack.3, &shape.rect, k.cnt_f, &unless);
+            m.le_unless(&format!("jumper_{net}_area"), &y0.plus(m2_length), &y1, &unless);
+            let apart = format!(
+                "(or {} (<= {} {}) (<= {} {}))",
+                off(&on),
+                wires.centre.plus(k.via + k.v1_b).smt(),
+                centre.smt(),
+                centre.plus(k.via + k.v1_b).smt(),
+                wires.centre.smt()
+            );
+            m.assert(&format!("jumper_{net}_via_space"), apart);
+            let length = m.var(&format!("jumper_length_{net}"), 0, 2 * (k.height + x_max));
+            let reckoned = &(&y1 - &y0) + &(&strap.x1 - &strap.x0);
+            m.le_unless(&format!("jumper_{net}_length"), &reckoned, &length, &unless);
+            m.idle(&format!("jumper_track_{net}_idle"), &on, &track, &Lin::constant(1));
+            m.idle(&format!("strap1_y_{net}_idle"), &on, &centre, &Lin::constant(lowest));
+            m.idle(&format!("strap1_x0_{net}_idle"), &on, &strap.x0, &Lin::constant(0));
+            m.idle(&format!("strap1_x1_{net}_idle"), &on, &strap.x1, &Lin::constant(k.m1_a));
+            m.idle(&format!("jumper_y0_{net}_idle"), &on, &y0, &Lin::constant(m2_margin));
+            m.idle(&format!("jumper_y1_{net}_idle"), &on, &y1, &Lin::constant(m2_margin));
+            m.idle(&format!("jumper_length_{net}_idle"), &on, &length, &Lin::constant(0));
+            let metal2 = Rect::new(x.plus(-m2_half), y0, x.plus(m2_half), y1);
+            m.shape_when("Metal2", Some(net), metal2, Role::Plain, Some(&on));
+            for y in [&wires.centre, &centre] {
+                let via = Rect::new(x.plus(-via_half), y.plus(-via_half), x.plus(via_half), y.plus(via_half));
+                m.shape_when("Via1", Some(net), via, Role::Plain, Some(&on));
             }
+            wires.jumper = Some(Jumper { on, track, strap, landings, length });
         }
-    }
-    for a in 0..contacts.len() {
-        for b in a + 1..contacts.len() {
-            let unless: Vec<String> = contacts[a].1.iter().chain(contacts[b].1.iter()).map(|g| off(g)).collect();
-            m.apart_unless(&format!("cont_space_{a}_{b}"), &contacts[a].0, &contacts[b].0, k.cnt_b, &unless);
-        }
-    }
-    for (_, net, _, rect, count) in &stacks {
-        m.shape("Cont", Some(net), rect.clone(), Role::ContactStack { count: count.clone(), pitch: contact_pitch });
     }
 
-    // Signal nets: a strap and the pieces that reach it. A pin's strap lies on a Metal1 track and is
-    // as tall as a Via1 landing; an internal net's strap is a plain Metal1 wire at any height, so
-    // that it can pass between two contact stacks of one device row.
-    let mut wiring: BTreeMap<String, NetWiring> = BTreeMap::new();
-    let pin_nets: Vec<String> = topology.inputs.iter().chain(topology.outputs.iter()).cloned().collect();
-    let signal_nets: BTreeSet<String> = stacks
-        .iter()
-        .map(|s| s.1.clone())
-        .chain(pads.iter().map(|p| p.0.clone()))
-        .chain(pin_nets.iter().cloned())
-        .filter(|n| n != VDD && n != VSS)
-        .collect();
-    let m1_margin = (k.m1_b + 1) / 2;
-    let half_along = k.landing_along / 2;
-    let half_across = k.landing_across / 2;
-    for net in &signal_nets {
-        let pin = pin_nets.contains(net);
-        let (centre, half) = if pin {
-            (m.var(&format!("row_{net}"), k.first_track, k.last_track).scaled(k.m1_pitch), half_along)
-        } else {
-            let half = (k.m1_a + 1) / 2;
-            let lowest = k.rail_half + k.m1_b + half;
-            (m.var(&format!("strap_y_{net}"), lowest, k.height - lowest), half)
-        };
-        let x0 = m.var(&format!("strap_x0_{net}"), 0, x_max);
-        let x1 = m.var(&format!("strap_x1_{net}"), 0, x_max);
-        m.le(&format!("strap_width_{net}"), &x0.plus(k.m1_a), &x1);
-        let strap = Rect::new(x0, centre.plus(-half), x1, centre.plus(half));
-        wiring.insert(net.clone(), NetWiring { strap, centre, thickness: 2 * half, attachments: Vec::new(), jumper: None });
+    /// Metal1 pieces from every diffusion stack and poly contact to its net's strap, or to a rail
+    fn pieces(&mut self) {
+        let (m1_c1, half_cont) = (self.k.m1_c1, self.half_cont);
+        let stacks: Vec<(String, Lin, Lin, Lin)> =
+            self.stacks.iter().map(|s| (s.net.clone(), s.x.clone(), s.rect.y0.plus(-m1_c1), s.rect.y1.plus(m1_c1))).collect();
+        for (net, x, low, high) in stacks {
+            self.attach(&net, &x, low, high, None);
+        }
+        let pads: Vec<(String, Lin, Lin, Lin, Option<String>)> = self
+            .pads
+            .iter()
+            .map(|p| (p.net.clone(), p.x.clone(), p.y.plus(-half_cont - m1_c1), p.y.plus(half_cont + m1_c1), p.guard.clone()))
+            .collect();
+        for (net, x, low, high, guard) in pads {
+            self.attach(&net, &x, low, high, guard.as_deref());
+        }
     }
 
-    // Metal2 jumpers: a net with two or more pieces may take a second strap, joined to the first by a
-    // vertical Metal2 wire on an interior track with a Via1 at each end
-    let mut reach: BTreeMap<String, usize> = BTreeMap::new();
-    for net in stacks.iter().map(|s| &s.1).chain(pads.iter().map(|p| &p.0)) {
-        *reach.entry(net.clone()).or_insert(0) += 1;
-    }
-    let via_half = k.via / 2;
-    let m2_half = k.m2_a / 2;
-    let m2_end = via_half + k.m2_c1;
-    let m2_margin = (k.m2_b + 1) / 2;
-    let m2_length = (k.m2_area + k.m2_a - 1) / k.m2_a;
-    for (net, wires) in wiring.iter_mut() {
-        if reach.get(net).copied().unwrap_or(0) < 2 {
-            continue;
-        }
-        let on = format!("jumper_{net}");
-        m.var(&on, 0, 1);
-        let track = m.var(&format!("jumper_track_{net}"), 1, (max_sites - 1).max(1));
-        m.le(&format!("jumper_inside_{net}"), &track, &sites.plus(-1));
-        let x = track.scaled(k.m2_pitch);
-        let lowest = k.rail_half + k.m1_b + half_along;
-        let centre = m.var(&format!("strap1_y_{net}"), lowest, k.height - lowest);
-        let x0 = m.var(&format!("strap1_x0_{net}"), 0, x_max);
-        let x1 = m.var(&format!("strap1_x1_{net}"), 0, x_max);
-        m.le(&format!("strap1_width_{net}"), &x0.plus(k.m1_a), &x1);
-        let strap = Rect::new(x0, centre.plus(-half_along), x1, centre.plus(half_along));
-        let unless = [off(&on)];
-        let mut landings = Vec::new();
-        for (end, (held, y)) in [(&wires.strap, &wires.centre), (&strap, &centre)].into_iter().enumerate() {
-            m.le_unless(&format!("jumper_{net}_landing_{end}_left"), &held.x0, &x.plus(-half_across), &unless);
-            m.le_unless(&format!("jumper_{net}_landing_{end}_right"), &x.plus(half_across), &held.x1, &unless);
-            landings.push(Rect::new(x.plus(-half_across), y.plus(-half_along), x.plus(half_across), y.plus(half_along)));
-        }
-        let y0 = m.var(&format!("jumper_y0_{net}"), m2_margin, k.height - m2_margin);
-        let y1 = m.var(&format!("jumper_y1_{net}"), m2_margin, k.height - m2_margin);
-        for (end, y) in [&wires.centre, &centre].into_iter().enumerate() {
-            m.le_unless(&format!("jumper_{net}_end_low_{end}"), &y0, &y.plus(-m2_end), &unless);
-            m.le_unless(&format!("jumper_{net}_end_high_{end}"), &y.plus(m2_end), &y1, &unless);
-        }
-        m.le_unless(&format!("jumper_{net}_area"), &y0.plus(m2_length), &y1, &unless);
-        let apart = format!(
-            "(or {} (<= {} {}) (<= {} {}))",
-            off(&on),
-            wires.centre.plus(k.via + k.v1_b).smt(),
-            centre.smt(),
-            centre.plus(k.via + k.v1_b).smt(),
-            wires.centre.smt()
-        );
-        m.assert(&format!("jumper_{net}_via_space"), apart);
-        let length = m.var(&format!("jumper_length_{net}"), 0, 2 * (k.height + x_max));
-        let reckoned = &(&y1 - &y0) + &(&strap.x1 - &strap.x0);
-        m.le_unless(&format!("jumper_{net}_length"), &reckoned, &length, &unless);
-        m.idle(&format!("jumper_track_{net}_idle"), &on, &track, &Lin::constant(1));
-        m.idle(&format!("strap1_y_{net}_idle"), &on, &centre, &Lin::constant(lowest));
-        m.idle(&format!("strap1_x0_{net}_idle"), &on, &strap.x0, &Lin::constant(0));
-        m.idle(&format!("strap1_x1_{net}_idle"), &on, &strap.x1, &Lin::constant(k.m1_a));
-        m.idle(&format!("jumper_y0_{net}_idle"), &on, &y0, &Lin::constant(m2_margin));
-        m.idle(&format!("jumper_y1_{net}_idle"), &on, &y1, &Lin::constant(m2_margin));
-        m.idle(&format!("jumper_length_{net}_idle"), &on, &length, &Lin::constant(0));
-        let metal2 = Rect::new(x.plus(-m2_half), y0, x.plus(m2_half), y1);
-        m.shape_when("Metal2", Some(net), metal2, Role::Plain, Some(&on));
-        for y in [&wires.centre, &centre] {
-            let via = Rect::new(x.plus(-via_half), y.plus(-via_half), x.plus(via_half), y.plus(via_half));
-            m.shape_when("Via1", Some(net), via, Role::Plain, Some(&on));
-        }
-        wires.jumper = Some(Jumper { on, track, strap, landings, length });
-    }
-
-    let mut rail_strips: Vec<(String, Rect)> = Vec::new();
-    let mut piece = 0;
-    let mut attach = |m: &mut Model,
-                      net: &str,
-                      x: &Lin,
-                      low: Lin,
-                      high: Lin,
-                      guard: Option<&str>,
-                      wiring: &mut BTreeMap<String, NetWiring>| {
-        piece += 1;
+    fn attach(&mut self, net: &str, x: &Lin, low: Lin, high: Lin, guard: Option<&str>) {
+        let (k, half_cont) = (&self.k, self.half_cont);
+        let m = &mut self.m;
+        self.piece += 1;
+        let piece = self.piece;
         if net == VSS || net == VDD {
             let rect = if net == VSS {
                 Rect::new(x.plus(-half_cont), Lin::constant(0), x.plus(half_cont), high)
             } else {
                 Rect::new(x.plus(-half_cont), low, x.plus(half_cont), Lin::constant(k.height))
             };
-            rail_strips.push((net.to_string(), rect));
+            self.rail_strips.push((net.to_string(), rect));
             return;
         }
-        let wires = wiring.get_mut(net).unwrap();
+        let wires = self.wiring.get_mut(net).unwrap();
         let y0 = m.var(&format!("piece_y0_{piece}"), 0, k.height);
         let y1 = m.var(&format!("piece_y1_{piece}"), 0, k.height);
         m.le(&format!("piece_low_{piece}"), &y0, &low);
@@ -811,223 +961,255 @@ pub fn build_with(
         let span = &high - &low;
         let rect = Rect::new(x.plus(-half_cont), y0, x.plus(half_cont), y1);
         wires.attachments.push(Attachment { rect, span, guard: guard.map(|g| g.to_string()), far });
-    };
-    for (_, net, x, rect, _) in &stacks {
-        attach(&mut m, net, x, rect.y0.plus(-k.m1_c1), rect.y1.plus(k.m1_c1), None, &mut wiring);
-    }
-    for (net, px, py, guard) in &pads {
-        let (low, high) = (py.plus(-half_cont - k.m1_c1), py.plus(half_cont + k.m1_c1));
-        attach(&mut m, net, px, low, high, guard.as_deref(), &mut wiring);
     }
 
-    // Pins: a Via1 landing on an interior Metal2 track, inside the strap
-    let mut tracks = Vec::new();
-    for net in &pin_nets {
-        let track = m.var(&format!("track_{net}"), 1, max_sites);
-        m.le(&format!("track_inside_{net}"), &track, &sites.plus(-1));
-        let wires = &wiring[net];
-        let centre = track.scaled(k.m2_pitch);
-        let (x0, x1) = (wires.strap.x0.clone(), wires.strap.x1.clone());
-        m.le(&format!("landing_{net}_left"), &x0, &centre.plus(-half_across));
-        m.le(&format!("landing_{net}_right"), &centre.plus(half_across), &x1);
-        m.labels.push(Label { net: net.clone(), x: centre, y: wires.centre.clone() });
-        let direction = if topology.outputs.contains(net) { "OUTPUT" } else { "INPUT" };
-        m.pins.push(PinSpec { name: net.clone(), direction, usage: "SIGNAL" });
-        tracks.push(track);
-    }
-    if tracks.len() > 1 {
-        let list: Vec<String> = tracks.iter().map(|t| t.smt()).collect();
-        m.assert("tracks_distinct", format!("(distinct {})", list.join(" ")));
+    /// Pins: a Via1 landing on an interior Metal2 track, inside the strap
+    fn pins(&mut self, topology: &Topology) {
+        let k = &self.k;
+        let m = &mut self.m;
+        let half_across = k.landing_across / 2;
+        for net in &self.pin_nets {
+            let track = m.var(&format!("track_{net}"), 1, self.max_sites);
+            m.le(&format!("track_inside_{net}"), &track, &self.sites.plus(-1));
+            let wires = &self.wiring[net];
+            let centre = track.scaled(k.m2_pitch);
+            let (x0, x1) = (wires.strap.x0.clone(), wires.strap.x1.clone());
+            m.le(&format!("landing_{net}_left"), &x0, &centre.plus(-half_across));
+            m.le(&format!("landing_{net}_right"), &centre.plus(half_across), &x1);
+            m.labels.push(Label { net: net.clone(), x: centre, y: wires.centre.clone() });
+            let direction = if topology.outputs.contains(net) { "OUTPUT" } else { "INPUT" };
+            m.pins.push(PinSpec { name: net.clone(), direction, usage: "SIGNAL" });
+            self.tracks.push(track);
+        }
+        if self.tracks.len() > 1 {
+            let list: Vec<String> = self.tracks.iter().map(|t| t.smt()).collect();
+            m.assert("tracks_distinct", format!("(distinct {})", list.join(" ")));
+        }
     }
 
-    // Jumpers keep off pin access tracks, reserved tracks and each other's tracks, so that a router
-    // still reaches every pin and lines of the macro pass over the slice
-    let jumpers: Vec<(String, Jumper)> =
-        wiring.iter().filter_map(|(net, w)| w.jumper.clone().map(|j| (net.clone(), j))).collect();
-    for (a, (net, jumper)) in jumpers.iter().enumerate() {
-        let x = jumper.track.scaled(k.m2_pitch);
-        for (pin, track) in pin_nets.iter().zip(&tracks) {
-            let smt = format!("(or {} (not (= {} {})))", off(&jumper.on), jumper.track.smt(), track.smt());
-            m.assert(&format!("jumper_{net}_off_track_{pin}"), smt);
-            if pin == net {
-                continue;
-            }
-            let mut offered = vec![(wiring[pin].strap.clone(), None)];
-            if let Some(other) = &wiring[pin].jumper {
-                offered.push((other.strap.clone(), Some(other.on.clone())));
-            }
-            for (end, (strap, guard)) in offered.into_iter().enumerate() {
-                let mut smt = format!("(or {}", off(&jumper.on));
-                if let Some(guard) = guard {
-                    smt.push_str(&format!(" {}", off(&guard)));
+    /// Jumpers keep off pin access tracks, reserved tracks and each other's tracks, so that a router
+    /// still reaches every pin and lines of the macro pass over the slice
+    fn jumper_tracks(&mut self, reserved: &[i64]) {
+        let k = &self.k;
+        let m = &mut self.m;
+        let wiring = &self.wiring;
+        let half_across = k.landing_across / 2;
+        self.jumpers = wiring.iter().filter_map(|(net, w)| w.jumper.clone().map(|j| (net.clone(), j))).collect();
+        let jumpers = &self.jumpers;
+        for (a, (net, jumper)) in jumpers.iter().enumerate() {
+            let x = jumper.track.scaled(k.m2_pitch);
+            for (pin, track) in self.pin_nets.iter().zip(&self.tracks) {
+                let smt = format!("(or {} (not (= {} {})))", off(&jumper.on), jumper.track.smt(), track.smt());
+                m.assert(&format!("jumper_{net}_off_track_{pin}"), smt);
+                if pin == net {
+                    continue;
                 }
-                smt.push_str(&format!(
-                    " (<= {} {}) (<= {} {}))",
-                    x.plus(1 - half_across).smt(),
-                    strap.x0.smt(),
-                    strap.x1.plus(1).smt(),
-                    x.plus(half_across).smt()
-                ));
-                m.assert(&format!("jumper_{net}_off_landing_{pin}_{end}"), smt);
+                let mut offered = vec![(wiring[pin].strap.clone(), None)];
+                if let Some(other) = &wiring[pin].jumper {
+                    offered.push((other.strap.clone(), Some(other.on.clone())));
+                }
+                for (end, (strap, guard)) in offered.into_iter().enumerate() {
+                    let mut smt = format!("(or {}", off(&jumper.on));
+                    if let Some(guard) = guard {
+                        smt.push_str(&format!(" {}", off(&guard)));
+                    }
+                    smt.push_str(&format!(
+                        " (<= {} {}) (<= {} {}))",
+                        x.plus(1 - half_across).smt(),
+                        strap.x0.smt(),
+                        strap.x1.plus(1).smt(),
+                        x.plus(half_across).smt()
+                    ));
+                    m.assert(&format!("jumper_{net}_off_landing_{pin}_{end}"), smt);
+                }
             }
-        }
-        for track in reserved {
-            let smt = format!("(or {} (not (= {} {})))", off(&jumper.on), jumper.track.smt(), number(*track));
-            m.assert(&format!("jumper_{net}_off_reserved_{track}"), smt);
-        }
-        for (other_net, other) in jumpers.iter().skip(a + 1) {
-            let smt = format!(
-                "(or {} {} (not (= {} {})))",
-                off(&jumper.on),
-                off(&other.on),
-                jumper.track.smt(),
-                other.track.smt()
-            );
-            m.assert(&format!("jumper_{net}_apart_{other_net}"), smt);
+            for track in reserved {
+                let smt = format!("(or {} (not (= {} {})))", off(&jumper.on), jumper.track.smt(), number(*track));
+                m.assert(&format!("jumper_{net}_off_reserved_{track}"), smt);
+            }
+            for (other_net, other) in jumpers.iter().skip(a + 1) {
+                let smt = format!(
+                    "(or {} {} (not (= {} {})))",
+                    off(&jumper.on),
+                    off(&other.on),
+                    jumper.track.smt(),
+                    other.track.smt()
+                );
+                m.assert(&format!("jumper_{net}_apart_{other_net}"), smt);
+            }
         }
     }
 
-    // Metal1 boxes, their area, edges and spacing
-    let mut metal: Vec<Metal> = Vec::new();
-    let rail_low = Rect::new(Lin::constant(0), Lin::constant(-k.rail_half), width.clone(), Lin::constant(k.rail_half));
-    let rail_high = Rect::new(
-        Lin::constant(0),
-        Lin::constant(k.height - k.rail_half),
-        width.clone(),
-        Lin::constant(k.height + k.rail_half),
-    );
-    metal.push(Metal::fixed(VSS, rail_low.clone()));
-    metal.push(Metal::fixed(VDD, rail_high.clone()));
-    m.shape("Metal1", Some(VSS), rail_low, Role::Rail);
-    m.shape("Metal1", Some(VDD), rail_high, Role::Rail);
-    m.labels.push(Label { net: VSS.into(), x: sites.scaled(k.site_width / 2), y: Lin::constant(0) });
-    m.labels.push(Label { net: VDD.into(), x: sites.scaled(k.site_width / 2), y: Lin::constant(k.height) });
-    m.pins.push(PinSpec { name: VDD.into(), direction: "INOUT", usage: "POWER" });
-    m.pins.push(PinSpec { name: VSS.into(), direction: "INOUT", usage: "GROUND" });
-    for (net, rect) in &rail_strips {
-        metal.push(Metal::fixed(net, rect.clone()));
-        m.shape("Metal1", Some(net), rect.clone(), Role::Plain);
+    /// Metal1 boxes, their area, edges and spacing
+    fn metal1(&mut self) -> Result<(), String> {
+        self.metal1_boxes()?;
+        self.metal1_spacing();
+        Ok(())
     }
-    let mut wire_length = Lin::constant(0);
-    for (net, wires) in &wiring {
-        if wires.attachments.is_empty() {
-            return Err(format!("{name}: net {net} reaches no device"));
+
+    /// Rails, rail strips, pieces, straps and landings, with the area of every strap and its pieces
+    fn metal1_boxes(&mut self) -> Result<(), String> {
+        let (name, k) = (self.name, &self.k);
+        let m = &mut self.m;
+        let metal = &mut self.metal;
+        let rail_low =
+            Rect::new(Lin::constant(0), Lin::constant(-k.rail_half), self.width.clone(), Lin::constant(k.rail_half));
+        let rail_high = Rect::new(
+            Lin::constant(0),
+            Lin::constant(k.height - k.rail_half),
+            self.width.clone(),
+            Lin::constant(k.height + k.rail_half),
+        );
+        metal.push(Metal::fixed(VSS, rail_low.clone()));
+        metal.push(Metal::fixed(VDD, rail_high.clone()));
+        m.shape("Metal1", Some(VSS), rail_low, Role::Rail);
+        m.shape("Metal1", Some(VDD), rail_high, Role::Rail);
+        m.labels.push(Label { net: VSS.into(), x: self.sites.scaled(k.site_width / 2), y: Lin::constant(0) });
+        m.labels.push(Label { net: VDD.into(), x: self.sites.scaled(k.site_width / 2), y: Lin::constant(k.height) });
+        m.pins.push(PinSpec { name: VDD.into(), direction: "INOUT", usage: "POWER" });
+        m.pins.push(PinSpec { name: VSS.into(), direction: "INOUT", usage: "GROUND" });
+        for (net, rect) in &self.rail_strips {
+            metal.push(Metal::fixed(net, rect.clone()));
+            m.shape("Metal1", Some(net), rect.clone(), Role::Plain);
         }
-        let strap_length = &wires.strap.x1 - &wires.strap.x0;
-        let mut area = strap_length.scaled(wires.thickness);
-        let mut area_far = wires.jumper.as_ref().map(|j| (&j.strap.x1 - &j.strap.x0).scaled(k.landing_along));
-        wire_length = &wire_length + &strap_length;
-        for (index, piece) in wires.attachments.iter().enumerate() {
-            let length = &piece.rect.y1 - &piece.rect.y0;
-            let share = &length.scaled(k.cont).plus(-k.cont * wires.thickness);
-            wire_length = &wire_length + &(&length - &piece.span);
-            metal.push(Metal {
-                net: net.clone(),
-                rect: piece.rect.clone(),
-                guard: piece.guard.clone(),
-                strap: piece.far.as_ref().map(|far| Lin::var(far)),
-            });
-            m.shape_when("Metal1", Some(net), piece.rect.clone(), Role::Plain, piece.guard.as_deref());
-            if piece.guard.is_none() && piece.far.is_none() {
-                area = &area + share;
-                continue;
+        let wire_length = &mut self.wire_length;
+        for (net, wires) in &self.wiring {
+            if wires.attachments.is_empty() {
+                return Err(format!("{name}: net {net} reaches no device"));
             }
-            // A piece that may be left out, or that may belong to either strap, counts through a share
-            // variable that can only be what the piece gives where it stands on that strap, and nothing else
-            let most = k.height * k.cont;
-            let near = m.var(&format!("area_{net}_{index}"), 0, most);
-            let mut unless: Vec<String> = piece.guard.iter().map(|g| off(g)).collect();
-            if let Some(far) = &piece.far {
-                unless.push(format!("(= {far} 1)"));
-            }
-            m.le_unless(&format!("area_{net}_{index}_share"), &near, share, &unless);
-            if let Some(guard) = &piece.guard {
-                m.le_unless(&format!("area_{net}_{index}_no_pad"), &near, &Lin::constant(0), &[format!("(= {guard} 1)")]);
-            }
-            if let Some(far) = &piece.far {
-                m.le_unless(&format!("area_{net}_{index}_far"), &near, &Lin::constant(0), &[format!("(= {far} 0)")]);
-            }
-            area = &area + &near;
-            if let (Some(far), Some(total)) = (&piece.far, area_far.as_mut()) {
-                let share = &length.scaled(k.cont).plus(-k.cont * k.landing_along);
-                let far_share = m.var(&format!("area1_{net}_{index}"), 0, most);
+            let strap_length = &wires.strap.x1 - &wires.strap.x0;
+            let mut area = strap_length.scaled(wires.thickness);
+            let mut area_far = wires.jumper.as_ref().map(|j| (&j.strap.x1 - &j.strap.x0).scaled(k.landing_along));
+            *wire_length = &*wire_length + &strap_length;
+            for (index, piece) in wires.attachments.iter().enumerate() {
+                let length = &piece.rect.y1 - &piece.rect.y0;
+                let share = &length.scaled(k.cont).plus(-k.cont * wires.thickness);
+                *wire_length = &*wire_length + &(&length - &piece.span);
+                metal.push(Metal {
+                    net: net.clone(),
+                    rect: piece.rect.clone(),
+                    guard: piece.guard.clone(),
+                    strap: piece.far.as_ref().map(|far| Lin::var(far)),
+                });
+                m.shape_when("Metal1", Some(net), piece.rect.clone(), Role::Plain, piece.guard.as_deref());
+                if piece.guard.is_none() && piece.far.is_none() {
+                    area = &area + share;
+                    continue;
+                }
+                // A piece that may be left out, or that may belong to either strap, counts through a share
+                // variable that can only be what the piece gives where it stands on that strap, and nothing else
+                let most = k.height * k.cont;
+                let near = m.var(&format!("area_{net}_{index}"), 0, most);
                 let mut unless: Vec<String> = piece.guard.iter().map(|g| off(g)).collect();
-                unless.push(format!("(= {far} 0)"));
-                m.le_unless(&format!("area1_{net}_{index}_share"), &far_share, share, &unless);
-                m.le_unless(&format!("area1_{net}_{index}_near"), &far_share, &Lin::constant(0), &[format!("(= {far} 1)")]);
-                if let Some(guard) = &piece.guard {
-                    let gone = [format!("(= {guard} 1)")];
-                    m.le_unless(&format!("area1_{net}_{index}_no_pad"), &far_share, &Lin::constant(0), &gone);
+                if let Some(far) = &piece.far {
+                    unless.push(format!("(= {far} 1)"));
                 }
-                *total = &*total + &far_share;
+                m.le_unless(&format!("area_{net}_{index}_share"), &near, share, &unless);
+                if let Some(guard) = &piece.guard {
+                    m.le_unless(&format!("area_{net}_{index}_no_pad"), &near, &Lin::constant(0), &[format!("(= {guard} 1)")]);
+                }
+                if let Some(far) = &piece.far {
+                    m.le_unless(&format!("area_{net}_{index}_far"), &near, &Lin::constant(0), &[format!("(= {far} 0)")]);
+                }
+                area = &area + &near;
+                if let (Some(far), Some(total)) = (&piece.far, area_far.as_mut()) {
+                    let share = &length.scaled(k.cont).plus(-k.cont * k.landing_along);
+                    let far_share = m.var(&format!("area1_{net}_{index}"), 0, most);
+                    let mut unless: Vec<String> = piece.guard.iter().map(|g| off(g)).collect();
+                    unless.push(format!("(= {far} 0)"));
+                    m.le_unless(&format!("area1_{net}_{index}_share"), &far_share, share, &unless);
+                    m.le_unless(&format!("area1_{net}_{index}_near"), &far_share, &Lin::constant(0), &[format!("(= {far} 1)")]);
+                    if let Some(guard) = &piece.guard {
+                        let gone = [format!("(= {guard} 1)")];
+                        m.le_unless(&format!("area1_{net}_{index}_no_pad"), &far_share, &Lin::constant(0), &gone);
+                    }
+                    *total = &*total + &far_share;
+                }
+            }
+            m.le(&format!("metal1_area_{net}"), &Lin::constant(k.m1_area), &area);
+            metal.push(Metal { net: net.clone(), rect: wires.strap.clone(), guard: None, strap: Some(Lin::constant(0)) });
+            m.shape("Metal1", Some(net), wires.strap.clone(), Role::Plain);
+            if let (Some(jumper), Some(total)) = (&wires.jumper, area_far) {
+                m.le_unless(&format!("metal1_area1_{net}"), &Lin::constant(k.m1_area), &total, &[off(&jumper.on)]);
+                *wire_length = &*wire_length + &jumper.length;
+                let guard = Some(jumper.on.clone());
+                let strap = Some(Lin::constant(1));
+                metal.push(Metal { net: net.clone(), rect: jumper.strap.clone(), guard: guard.clone(), strap });
+                m.shape_when("Metal1", Some(net), jumper.strap.clone(), Role::Plain, Some(&jumper.on));
+                for (end, landing) in jumper.landings.iter().enumerate() {
+                    let strap = Some(Lin::constant(end as i64));
+                    metal.push(Metal { net: net.clone(), rect: landing.clone(), guard: guard.clone(), strap });
+                    m.shape_when("Metal1", Some(net), landing.clone(), Role::Plain, Some(&jumper.on));
+                }
             }
         }
-        m.le(&format!("metal1_area_{net}"), &Lin::constant(k.m1_area), &area);
-        metal.push(Metal { net: net.clone(), rect: wires.strap.clone(), guard: None, strap: Some(Lin::constant(0)) });
-        m.shape("Metal1", Some(net), wires.strap.clone(), Role::Plain);
-        if let (Some(jumper), Some(total)) = (&wires.jumper, area_far) {
-            m.le_unless(&format!("metal1_area1_{net}"), &Lin::constant(k.m1_area), &total, &[off(&jumper.on)]);
-            wire_length = &wire_length + &jumper.length;
-            let guard = Some(jumper.on.clone());
-            metal.push(Metal { net: net.clone(), rect: jumper.strap.clone(), guard: guard.clone(), strap: Some(Lin::constant(1)) });
-            m.shape_when("Metal1", Some(net), jumper.strap.clone(), Role::Plain, Some(&jumper.on));
-            for (end, landing) in jumper.landings.iter().enumerate() {
-                let strap = Some(Lin::constant(end as i64));
-                metal.push(Metal { net: net.clone(), rect: landing.clone(), guard: guard.clone(), strap });
-                m.shape_when("Metal1", Some(net), landing.clone(), Role::Plain, Some(&jumper.on));
-            }
-        }
+        Ok(())
     }
-    let jumper_of: BTreeMap<String, String> = jumpers.iter().map(|(net, j)| (net.clone(), j.on.clone())).collect();
-    for (a, box_a) in metal.iter().enumerate() {
-        let unless_a: Vec<String> = box_a.guard.iter().map(|g| off(g)).collect();
-        let net = &box_a.net;
-        if net != VDD && net != VSS {
-            m.le_unless(&format!("metal1_edge_{a}_left"), &Lin::constant(m1_margin), &box_a.rect.x0, &unless_a);
-            m.le_unless(&format!("metal1_edge_{a}_right"), &box_a.rect.x1, &width.plus(-m1_margin), &unless_a);
-        }
-        for (b, box_b) in metal.iter().enumerate().skip(a + 1) {
-            let other_net = &box_b.net;
-            let mut unless = unless_a.clone();
-            unless.extend(box_b.guard.iter().map(|g| off(g)));
-            if other_net != net {
-                m.apart_unless(&format!("metal1_space_{net}_{a}_{other_net}_{b}"), &box_a.rect, &box_b.rect, k.m1_b, &unless);
-                continue;
-            }
-            // Two straps of one net that only the jumper joins keep the Metal1 space
-            let (Some(on), Some(strap_a), Some(strap_b)) = (jumper_of.get(net), &box_a.strap, &box_b.strap) else {
-                continue;
-            };
-            let fixed = strap_a.terms.is_empty() && strap_b.terms.is_empty();
-            if fixed && strap_a == strap_b {
-                continue;
-            }
-            unless.push(off(on));
-            if !fixed {
-                unless.push(format!("(= {} {})", strap_a.smt(), strap_b.smt()));
-            }
-            m.apart_unless(&format!("metal1_split_{net}_{a}_{b}"), &box_a.rect, &box_b.rect, k.m1_b, &unless);
-        }
-    }
-    let count: Vec<String> = jumpers.iter().map(|(_, j)| j.on.clone()).collect();
-    let mut jumpers_used = Lin::constant(0);
-    for on in &count {
-        jumpers_used = &jumpers_used + &Lin::var(on);
-    }
-    m.objectives.push(("Metal2 jumpers".into(), jumpers_used));
-    m.objectives.push(("wire length".into(), wire_length));
 
-    // More contacts where they fit
-    let mut missing = Lin::constant(0);
-    for (side, _, _, _, count) in &stacks {
-        let most = if *side == Side::N { max_n } else { max_p };
-        missing = &missing + &(&Lin::constant(most) - &Lin::var(count));
+    /// Metal1 edges and the space between every two boxes
+    fn metal1_spacing(&mut self) {
+        let k = &self.k;
+        let m = &mut self.m;
+        let metal = &self.metal;
+        let m1_margin = (k.m1_b + 1) / 2;
+        let jumper_of: BTreeMap<String, String> = self.jumpers.iter().map(|(net, j)| (net.clone(), j.on.clone())).collect();
+        for (a, box_a) in metal.iter().enumerate() {
+            let unless_a: Vec<String> = box_a.guard.iter().map(|g| off(g)).collect();
+            let net = &box_a.net;
+            if net != VDD && net != VSS {
+                m.le_unless(&format!("metal1_edge_{a}_left"), &Lin::constant(m1_margin), &box_a.rect.x0, &unless_a);
+                m.le_unless(&format!("metal1_edge_{a}_right"), &box_a.rect.x1, &self.width.plus(-m1_margin), &unless_a);
+            }
+            for (b, box_b) in metal.iter().enumerate().skip(a + 1) {
+                let other_net = &box_b.net;
+                let mut unless = unless_a.clone();
+                unless.extend(box_b.guard.iter().map(|g| off(g)));
+                if other_net != net {
+                    m.apart_unless(&format!("metal1_space_{net}_{a}_{other_net}_{b}"), &box_a.rect, &box_b.rect, k.m1_b, &unless);
+                    continue;
+                }
+                // Two straps of one net that only the jumper joins keep the Metal1 space
+                let (Some(on), Some(strap_a), Some(strap_b)) = (jumper_of.get(net), &box_a.strap, &box_b.strap) else {
+                    continue;
+                };
+                let fixed = strap_a.terms.is_empty() && strap_b.terms.is_empty();
+                if fixed && strap_a == strap_b {
+                    continue;
+                }
+                unless.push(off(on));
+                if !fixed {
+                    unless.push(format!("(= {} {})", strap_a.smt(), strap_b.smt()));
+                }
+                m.apart_unless(&format!("metal1_split_{net}_{a}_{b}"), &box_a.rect, &box_b.rect, k.m1_b, &unless);
+            }
+        }
     }
-    m.objectives.push(("missing diffusion contacts".into(), missing));
-    if !m.conflicts.is_empty() {
-        return Err(format!("{name}: these constraints can never hold: {}", m.conflicts.join(", ")));
+
+    /// Width, then jumpers, then wire length, then the diffusion contacts left out
+    fn objectives(&mut self) {
+        let m = &mut self.m;
+        let mut jumpers_used = Lin::constant(0);
+        for (_, jumper) in &self.jumpers {
+            jumpers_used = &jumpers_used + &Lin::var(&jumper.on);
+        }
+        m.objectives.push(("Metal2 jumpers".into(), jumpers_used));
+        m.objectives.push(("wire length".into(), self.wire_length.clone()));
+
+        // More contacts where they fit
+        let mut missing = Lin::constant(0);
+        for stack in &self.stacks {
+            let most = if stack.side == Side::N { self.max_n } else { self.max_p };
+            missing = &missing + &(&Lin::constant(most) - &Lin::var(&stack.count));
+        }
+        m.objectives.push(("missing diffusion contacts".into(), missing));
     }
-    Ok(m)
+
+    fn finish(self) -> Result<Model, String> {
+        if !self.m.conflicts.is_empty() {
+            return Err(format!("{}: these constraints can never hold: {}", self.name, self.m.conflicts.join(", ")));
+        }
+        Ok(self.m)
+    }
 }
 
 /// The literal that relieves a constraint of a shape that exists only where `guard` is 1
