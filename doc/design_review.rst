@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers).
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - Our LEF track check tests every Metal2 shape against the pin tracks, the reserved tracks and the edges, and the tiler stops when a line meets an obstruction.
      - checks/lef_tracks.py in make test, with cases that move a jumper onto a reserved track (checks/test_lef_tracks.py), and unit test model::tests::jumper_stays_off_reserved_tracks; the tiler is not built yet
+   * - R1
+     - At 0.42/0.42 um an internal strap ran 1.18 um (in urf_tgmux2_1, 1.83 um) beside the 0.44 um VSS rail, 0.19 um from it, and failed M1.e. The model held only M1.b between a strap and a rail.
+     - medium
+     - The model keeps M1_e between every strap and both rails wherever the strap is longer than M1_e_cr. The rails are the only Metal1 as wide as M1_e_w (doc/rules.md).
+     - unit tests model::tests::strap_keeps_m1_e_beside_both_rails (the same gate at 0.42/0.42 um) and second_strap_keeps_m1_e_beside_both_rails, and signoff drc on the width sweep of make gates in .ci/run
+   * - R2
+     - In a latch at 0.50/0.64 um a Via1 landing and a poly contact's Metal1 of one net stood 0.105 um apart on one strap, both out of it above and below, and left two notches that failed M1.b.
+     - medium
+     - Two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side.
+     - unit tests model::tests::pieces_on_one_strap_leave_no_notch and landing_and_piece_on_an_internal_strap_leave_no_notch, and signoff drc on the latch cases of the width sweep in .ci/run

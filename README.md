@@ -28,7 +28,7 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 A pass-gate or storage slice names its hand-written schematic instead, as `schematic = "cdl/urf_tgmux2_1.cdl"` with no device widths. gen/src/schematic.rs reads the subcircuit with the kit's device names (sg13_lv_nmos, sg13_lv_pmos), its w, l, ng and m, and the port directions of its `*.PININFO` line. The template draws one NMOS row and one PMOS row, so every NMOS must have one width and every PMOS another, with l = 0.13 um, ng = 1 and m = 1. Every NMOS is paired with a PMOS into a gate column, on a shared gate net or as a split-gate column whose halves take different nets (the S and SB of a transmission gate). Every pairing is ordered along Euler paths as an expression is, and the orders with the fewest runs over all pairings go on to the solver. A schematic that can't be read, an unknown device model, a device name given twice, a missing `.ENDS`, a device that the template can't draw, a net that touches one terminal only, or device counts that can't be paired stops the build with the line, device or net named.
 
-For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
+For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. gen/src/model.rs writes them one rule group at a time (diffusion, gate poly, poly spacing, contacts, straps, jumpers, pieces, pins, jumper tracks, Metal1), and doc/rules.md lists every Metal1, Via1 and Metal2 rule of the kit's deck with the group that holds it, or the reason why a slice can't meet it. Two rules bind only at device widths other than 0.74/1.12 um. A strap longer than M1_e_cr (1.0 um) keeps M1_e (0.22 um) from both rails, which are the only Metal1 lines as wide as M1_e_w (M1.e), and two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side, so that no notch is left between them (M1.b). The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
 
 Nets that must cross get a second wiring layer. A net with two or more pieces may take a second Metal1 strap, joined to its first by a vertical Metal2 jumper with a Via1 at each end, and each piece hangs on one of the two straps. Each strap meets the Metal1 area rule alone, and the two straps of a net keep the Metal1 space from each other. A jumper sits on an interior Metal2 track, never on a track on which another pin's strap holds a Via1 landing, never on a pin's own access track, never on a track that the slice source lists in `reserved_tracks` (tracks that lines of the macro need over the slice), and never on another jumper's track. The LEF gives a jumper as Metal2 OBS on an internal net and as part of the PIN on a pin net. A split-gate column has its poly cut between the rows, with a contact on each half, and a poly bridge may join a half to a half of the next gate on the same net through the gap between the rows, so that one poly contact serves both. Two whole gates of one run keep their own contacts, because bridging them made three gates of the case list too hard to prove within the limit. checks/lef_tracks.py then reads every slice LEF and fails when a Metal2 shape comes within the Metal2 space of an edge track, a reserved track or another pin's access track, which the kit's DRC of a single slice can't see.
 
@@ -108,7 +108,7 @@ tests/cases/mutants holds 61 small changes of the product code. Each patch begin
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 
-All 61 were replayed on clean clones, the first 16 in alphabetical order on 79881df and the other 45 on aa58593, which adds one test of char/ and three patches. For a patch of gen/, solver/ or checks/ the replay ran cargo test and the pytest suites of solver/ and checks/ each whole, which is what `make unit` runs, and for one of char/ or benches/ the suite of that folder. Each of the 59 made its suite fail, and the two equivalent ones passed every test. Every mutant of gen/ but the equivalent two failed in cargo test, every mutant of solve.py in the suite of solver/, and solve_459 in both, where cargo test holds the end-to-end test of a solve that reaches the work limit (gen/tests/failures.rs).
+All 61 were replayed on clean clones, the first 16 in alphabetical order on 79881df and the other 45 on aa58593, which adds one test of char/ and three patches. When build_with was split into one function a rule group, ten patches of the model writer were redrawn as the same one-line changes of the new code (model_306, model_438, model_511, model_564, model_585, model_act_edge_right_no_margin, model_cont_gate_left_minus1, model_landing_right_minus1, model_piece_top_from_1 and model_wire_length_counts_span) and replayed with cargo test on a clean clone of f0c8c64. The nine that are not equivalent failed there, each in the unit test that README names for it or in the rule group's own test, and model_piece_top_from_1 passed cargo test and the suites of solver/ and checks/. For a patch of gen/, solver/ or checks/ the replay ran cargo test and the pytest suites of solver/ and checks/ each whole, which is what `make unit` runs, and for one of char/ or benches/ the suite of that folder. Each of the 59 made its suite fail, and the two equivalent ones passed every test. Every mutant of gen/ but the equivalent two failed in cargo test, every mutant of solve.py in the suite of solver/, and solve_459 in both, where cargo test holds the end-to-end test of a solve that reaches the work limit (gen/tests/failures.rs).
 
 The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. model_piece_top_from_1 declares the top of a Metal1 piece from 1 instead of 0, but piece_strap_high already holds that top at or above its strap's top, which lies well above 0.
 
@@ -154,7 +154,7 @@ Around these lines the tests now cover each area whole. The model writer's tests
 
 ### Known misses
 
-- Six patches no longer apply, because the lines that they change were rewritten for the second wiring layer: model_438, model_564, model_landing_right_minus1, model_piece_top_from_1 and model_wire_length_counts_span in the model writer, and solve_objective_limit_not_shared in solve.py. They still apply to aa58593, where they were replayed, and have not been redrawn for the new code.
+- solve_objective_limit_not_shared no longer applies, because the lines that it changes in solve.py were rewritten for the second wiring layer. It still applies to aa58593, where it was replayed, and has not been redrawn for the new code.
 
 - The model reader takes a name that begins with `@` or `.`, which SMT-LIB 2.6 keeps for the solver (check.rs, solver_symbols_are_no_names, ignored). The model writer never writes such a name.
 - Some sides of the rule groups can't be brought to the rule value by any values inside the variables' declared ranges, so no test takes them there: the y sides of the gate-to-pad poly space, a pad below the NMOS Activ or above the PMOS Activ, a pad below an NMOS or above a PMOS contact stack, the NMOS and PMOS stacks of one column (at least 116 grid units apart), and a rail against a pin strap (tracks 2 to 7 leave at least 103 units). The x sides of the contact-to-pad space and of the pad-to-Activ and gate-to-other-run poly spaces reach their value only in layouts that other rules refuse.
