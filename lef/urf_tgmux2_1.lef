@@ -20,7 +20,7 @@ MACRO urf_tgmux2_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.820 2.835 0.980 3.095 ; 
+                RECT 0.820 2.805 0.980 3.065 ; 
                 RECT 1.840 0.730 2.000 1.330 ; 
                 RECT 0.820 2.835 2.545 3.045 ; 
                 RECT 1.775 1.120 2.065 1.330 ; 
@@ -35,8 +35,8 @@ MACRO urf_tgmux2_1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.690 1.565 2.850 1.830 ; 
-                RECT 2.690 1.575 3.080 1.785 ; 
+                RECT 2.725 1.510 2.885 1.785 ; 
+                RECT 2.725 1.575 3.105 1.785 ; 
         END 
     END S 
     PIN Y 
@@ -45,7 +45,7 @@ MACRO urf_tgmux2_1
         PORT 
             LAYER Metal1 ;
                 RECT 1.330 0.630 1.490 1.230 ; 
-                RECT 1.330 2.385 1.490 2.645 ; 
+                RECT 1.330 2.395 1.490 2.655 ; 
                 RECT 0.335 2.415 1.490 2.625 ; 
                 RECT 0.815 0.680 1.490 0.890 ; 
                 RECT 0.815 2.415 1.105 2.625 ; 
@@ -72,8 +72,8 @@ MACRO urf_tgmux2_1
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 2.860 2.290 3.020 3.780 ; 
-            RECT 2.860 0.000 3.020 1.230 ; 
+            RECT 3.020 2.290 3.180 3.780 ; 
+            RECT 3.020 0.000 3.180 1.230 ; 
             RECT 2.350 0.730 2.510 1.670 ; 
             RECT 2.350 1.510 2.510 2.410 ; 
             RECT 1.190 1.510 1.350 1.770 ; 
