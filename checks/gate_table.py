@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tables of the case-list gates: width against the kit's cells, and solver cost."""
+"""Tables of the gates: the case list's widths against the kit's cells, and the solver cost of every gate."""
 
 import argparse
 import json
@@ -155,6 +155,18 @@ def built_sites(built, name, site):
     return None
 
 
+def solve_width(built, name, solved, site):
+    """Width column of the solve table: the drawn sites, or why there is no layout."""
+    lef = os.path.join(built, "lef", f"{name}.lef")
+    if solved["status"] == "sat":
+        return f"{built_sites(built, name, site)} sites" if os.path.exists(lef) else "not drawn"
+    if os.path.exists(lef):
+        raise TableError(f"{lef}: a layout, while the solve line of {name} says {solved['status']}")
+    if solved["status"] == "unsat":
+        return "unsat"
+    return f"{solved['status']} at {solved['at'][:-5]}"
+
+
 def kit_mapping(verilog, top, liberty, runner="yosys"):
     """Cell counts of the gate's Verilog mapped by Yosys (abc) onto the kit's Liberty."""
     with tempfile.TemporaryDirectory() as folder:
@@ -264,7 +276,7 @@ def solve_rows(arguments, site):
             "later_work": float(solved["later"]),
             "seconds": float(solved["seconds"]),
             "objectives": answer_objectives(os.path.join(folder, "model", f"{name}.answer"), solved),
-            "sites": built_sites(folder, name, site),
+            "width": solve_width(folder, name, solved, site),
         })
     return by_devices(rows)
 
@@ -274,14 +286,13 @@ def solve_table(rows, limit):
              "| Later work | Work | Time | Width |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        width = "unsat" if row["sites"] is None else f"{row['sites']} sites"
         tied = "" if row["tied"] is None else str(row["tied"])
         objectives = ", ".join(map(str, row["objectives"]))
         # the second objective is the count of Metal2 jumpers
         jumpers = str(row["objectives"][1]) if len(row["objectives"]) > 1 else ""
         lines.append(
             f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} | {objectives} "
-            f"| {jumpers} | {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {width} |"
+            f"| {jumpers} | {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {row['width']} |"
         )
     largest = max(rows, key=lambda row: (row["used"], row["name"]))
     lines += ["", f"The largest work is {largest['used']:.3f} units, by {largest['name']}, against the limit of "

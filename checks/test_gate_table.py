@@ -106,7 +106,7 @@ def test_answer_objectives(tmp_path):
 
 def solve_row(name, used):
     return {"name": name, "devices": 4, "constraints": 100, "order": "order_0 of 2", "tied": 2, "used": used,
-            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "objectives": [4, 1, 498, 0], "sites": 4}
+            "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "objectives": [4, 1, 498, 0], "width": "4 sites"}
 
 
 def test_solve_table_names_the_largest_work():
@@ -141,6 +141,21 @@ def test_missing_layout_needs_an_unsat_answer(tmp_path):
     assert gt.built_sites(str(tmp_path), "gate_b", SITE) == 7
     with pytest.raises(gt.TableError):
         gt.built_sites(str(tmp_path), "gate_c", SITE)
+
+
+def test_solve_width_gives_the_sites_or_the_reason(tmp_path):
+    (tmp_path / "lef").mkdir()
+    sat, unsat, limit = (gt.solve_line(write(tmp_path / f"{name}.solve", text))
+                         for name, text in (("sat", SAT), ("unsat", UNSAT), ("limit", LIMIT)))
+    assert gt.solve_width(str(tmp_path), "gate_a", sat, SITE) == "not drawn"
+    assert gt.solve_width(str(tmp_path), "gate_a", unsat, SITE) == "unsat"
+    assert gt.solve_width(str(tmp_path), "gate_a", limit, SITE) == "limit at order_2"
+    write(tmp_path / "lef/gate_a.lef", "MACRO gate_a\n  SIZE 3.360 BY 3.780 ;\nEND gate_a\n")
+    assert gt.solve_width(str(tmp_path), "gate_a", sat, SITE) == "7 sites"
+    # a layout left from an earlier solve
+    for solved in (unsat, limit):
+        with pytest.raises(gt.TableError, match="a layout, while the solve line"):
+            gt.solve_width(str(tmp_path), "gate_a", solved, SITE)
 
 
 def test_rows_sort_by_devices_then_name_from_either_order():
