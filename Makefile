@@ -73,6 +73,8 @@ views: $(GDS) $(LEF) $(LIBS) $(VERILOG)
 # Model, answer and drawing of one slice: $(1) holds the sources, $(2) is the build folder.
 # The model folder holds one model for each gate order with the fewest runs, listed in orders.txt;
 # solve.py keeps the narrowest answer (then the least wire), and the answer names its model.
+# The old views are removed before drawing, because .DELETE_ON_ERROR keeps a target that a failed
+# recipe left unchanged, and signoff would judge the old layout of a slice that no longer solves.
 define SLICE_RULES
 $(2)/model/%/orders.txt: $(1)/%.toml $(TEMPLATE) $(URFGEN)
 	$(URFGEN) model $$< --template $(TEMPLATE) --out $(2)/model/$$*
@@ -82,6 +84,7 @@ $(2)/model/%.answer $(2)/model/%.solve &: $(2)/model/%/orders.txt solver/solve.p
 	  | tee $(2)/model/$$*.solve
 
 $(2)/gds/%.gds $(2)/lef/%.lef &: $(1)/%.toml $(2)/model/%/orders.txt $(2)/model/%.answer
+	rm -f $(2)/gds/$$*.gds $(2)/lef/$$*.lef
 	$(URFGEN) draw $$< --template $(TEMPLATE) --model $(2)/model/$$* \
 	  --answer $(2)/model/$$*.answer --gds $(2)/gds/$$*.gds --lef $(2)/lef/$$*.lef
 endef
