@@ -128,9 +128,10 @@ gate-views: $(GATE_VIEWS)
 
 # The case list's gates, signed off in part, built side by side with one solver thread each. A gate
 # that can't be drawn is left missing, so that signoff fails its items and signoff/pending must name it.
+# The solve table lists the library's slices too, so they are drawn with the gates.
 gates: $(VENV)
 	@mkdir -p build/gates && date +%s > build/gates/start
-	-$(MAKE) -k -j $(JOBS) gate-views
+	-$(MAKE) -k -j $(JOBS) gate-views $(LEF)
 	@for gate in $(GATES); do cat build/gates/model/$$gate.solve 2>/dev/null || echo "make: $$gate has no answer"; done
 	$(PYTHON) checks/lef_read.py --tech $(KIT_LEF)/sg13g2_tech.lef --stdcell $(KIT_LEF)/sg13g2_stdcell.lef \
 	  $$(ls build/gates/lef/*.lef)
