@@ -10,14 +10,20 @@ TEMPLATE   := tech/slice_template.toml
 LIMITS     := signoff/urf_cells.limits.toml
 CONFIG     := signoff/urf_cells.toml
 CASES      := tests/cases/expressions.txt
-GATES      := $(shell awk '!/^ *\#/ && NF {print $$1}' $(CASES))
+CASE_GATES := $(shell awk '!/^ *\#/ && NF {print $$1}' $(CASES))
+# Width sweep: case-list gates and our own schematics at other device widths
+SWEEP      := tests/cases/sweep.txt
+SWEEP_GATES := $(shell awk '!/^ *\#/ && NF {print $$1}' $(SWEEP))
+SWEEP_DRAWN := $(shell awk '!/^ *\#/ && NF && $$2 ~ /\.cdl$$/ {print $$1}' $(SWEEP))
+SWEEP_BASES := $(sort $(shell awk '!/^ *\#/ && NF {print $$2}' $(SWEEP)))
+GATES      := $(CASE_GATES) $(SWEEP_GATES)
 GATES_CONFIG := signoff/urf_gates.toml
 GATE_CHECKS  := drc,lvs,lef,original,abutment,logic
 PYTHON     ?= .venv/bin/python
 VENV       := .venv/installed
 KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
 KIT_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-GATE_TABLE := --gates $(GATES) --sources build/gates/cells --built build/gates --schematics tests/cases/gates \
+GATE_TABLE := --gates $(CASE_GATES) --sources build/gates/cells --built build/gates --schematics tests/cases/gates \
               --template $(TEMPLATE)
 URFGEN     := target/release/urfgen
 LIMIT      ?= 20
@@ -38,7 +44,13 @@ LIB_EXTRACTED := $(LIB_CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS  := $(CORNERS:%=build/lib/urf_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-GATE_SOURCES := $(GATES:%=build/gates/cells/%.toml)
+GATE_SOURCES := $(CASE_GATES:%=build/gates/cells/%.toml)
+SWEEP_FILES  := $(SWEEP_GATES:%=build/gates/cells/%.toml) $(SWEEP_GATES:%=build/gates/cdl/%.cdl) \
+                $(SWEEP_GATES:%=build/gates/verilog/%.v)
+# The CDL and Verilog of every base: a gate's in tests/cases/gates, a schematic's beside it or in verilog/
+SWEEP_INPUTS := $(wildcard $(foreach base,$(SWEEP_BASES),$(if $(filter %.cdl,$(base)),\
+                  $(base) $(base:.cdl=.v) $(dir $(base))../verilog/$(notdir $(base:.cdl=.v)),\
+                  tests/cases/gates/$(base).cdl tests/cases/gates/$(base).v)))
 GATE_VIEWS   := $(GATES:%=build/gates/gds/%.gds) $(GATES:%=build/gates/lef/%.lef)
 
 # rustup finds its toolchains through RUSTUP_HOME or HOME. With an empty HOME we take the
@@ -124,12 +136,20 @@ $(PLAIN_CELLS:%=build/verilog/%.v): build/verilog/%.v: verilog/%.v
 $(GATE_SOURCES) &: $(CASES) $(URFGEN)
 	$(URFGEN) sources $(CASES) --out build/gates/cells
 
-gate-views: $(GATE_VIEWS)
+# Sources, schematics and models of the sweep. sweep.py writes only the files whose text changes, so
+# an edited base remakes its own cases alone.
+$(SWEEP_FILES) &: $(SWEEP) $(CASES) checks/sweep.py $(SWEEP_INPUTS) | $(VENV)
+	$(PYTHON) checks/sweep.py $(SWEEP) --cases $(CASES) --gates tests/cases/gates --out build/gates
 
-# The case list's gates, signed off in part, built side by side with one solver thread each. A gate
-# that can't be drawn is left missing, so that signoff fails its items and signoff/pending must name it.
+# A sweep case drawn from a schematic is modelled again when its CDL changes
+$(SWEEP_DRAWN:%=build/gates/model/%/orders.txt): build/gates/model/%/orders.txt: build/gates/cdl/%.cdl
+
+gate-views: $(GATE_VIEWS) $(SWEEP_FILES)
+
+# The case list's gates and the sweep, signed off in part, built side by side with one solver thread each.
+# A gate that can't be drawn is left missing, so that signoff fails its items and signoff/pending must name it.
 # The solve table lists the library's slices too, so they are drawn with the gates.
-gates: $(VENV)
+gates: $(VENV) $(SWEEP_FILES)
 	@mkdir -p build/gates && date +%s > build/gates/start
 	-$(MAKE) -k -j $(JOBS) gate-views $(LEF)
 	@for gate in $(GATES); do cat build/gates/model/$$gate.solve 2>/dev/null || echo "make: $$gate has no answer"; done
@@ -139,8 +159,8 @@ gates: $(VENV)
 	cat build/gates/signoff.txt; last=$$(tail -n 1 build/gates/signoff.txt); \
 	case "$$last" in "SIGNOFF PARTIAL"*) ;; *) echo "make: gate sign-off ended with: $$last"; exit 1;; esac; \
 	if [ $$status -ne 0 ]; then echo "make: signoff exited $$status"; exit 1; fi
-	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --also urf_tgmux2_1:build:cdl --limit $(LIMIT) \
-	  --out build/gates/solve.md
+	$(PYTHON) checks/gate_table.py solve $(GATE_TABLE) --also urf_nand4_1:build:cdl --also urf_tgmux2_1:build:cdl \
+	  $(foreach case,$(SWEEP_GATES),--also $(case):build/gates:build/gates/cdl) --limit $(LIMIT) --out build/gates/solve.md
 	@cat build/gates/solve.md
 	@$(MAKE) --no-print-directory gate-widths
 	@echo "make: gates took $$(( $$(date +%s) - $$(cat build/gates/start) )) s"

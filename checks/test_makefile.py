@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-MAKEFILE = Path(__file__).resolve().parent.parent / "Makefile"
+ROOT = Path(__file__).resolve().parent.parent
+MAKEFILE = ROOT / "Makefile"
 
 SOURCES = [
     "Cargo.toml",
@@ -58,11 +59,11 @@ def built_tree(root):
         stamp += 100
 
 
-def dry_run(root):
+def dry_run(root, *targets):
     # Drop the flags of an enclosing make, which runs this suite in make unit
     env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     env["PDK_ROOT"] = str(root / "pdk")
-    result = subprocess.run(["make", "-n", "-f", str(MAKEFILE), "views"], cwd=root, env=env,
+    result = subprocess.run(["make", "-n", "-f", str(MAKEFILE), *(targets or ["views"])], cwd=root, env=env,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
@@ -97,3 +98,30 @@ def test_new_schematic_draws_the_leaf_again(tmp_path):
     commands = dry_run(tmp_path)
     assert "urfgen model cells/urf_tgmux2_1.toml" in commands
     assert "urfgen model cells/urf_nand4_1.toml" not in commands
+
+
+def test_new_sweep_schematic_models_its_case_again(tmp_path):
+    built_tree(tmp_path)
+    stamp = 1_700_001_000
+    sweep = (ROOT / "tests/cases/sweep.txt").read_text()
+    cases = [line.split()[0] for line in sweep.splitlines() if line.split() and not line.startswith("#")]
+    assert "latch_042_042" in cases and "gate_oai21_042_042" in cases
+    inputs = [tmp_path / "tests/cases/sweep.txt", tmp_path / "checks/sweep.py"]
+    files = [tmp_path / f"build/gates/{folder}/{case}.{suffix}" for case in cases
+             for folder, suffix in (("cells", "toml"), ("cdl", "cdl"), ("verilog", "v"))]
+    models = [tmp_path / f"build/gates/model/{case}/orders.txt" for case in ("latch_042_042", "gate_oai21_042_042")]
+    answers = [tmp_path / f"build/gates/model/{case}.{suffix}" for case in ("latch_042_042", "gate_oai21_042_042")
+               for suffix in ("answer", "solve")]
+    for group in (inputs, files, models, answers):
+        for path in group:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(sweep if path == inputs[0] else "")
+            os.utime(path, (stamp, stamp))
+        stamp += 100
+    for case in ("latch_042_042", "gate_oai21_042_042"):
+        os.utime(tmp_path / f"build/gates/cdl/{case}.cdl", (stamp, stamp))
+
+    commands = dry_run(tmp_path, "build/gates/model/latch_042_042.answer", "build/gates/model/gate_oai21_042_042.answer")
+    assert "urfgen model build/gates/cells/latch_042_042.toml" in commands
+    assert "urfgen model build/gates/cells/gate_oai21_042_042.toml" not in commands
+    assert "checks/sweep.py" not in commands
