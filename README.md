@@ -8,7 +8,7 @@ usable-regfile is a latch-array register file for IHP SG13G2, built from our own
 |---|---|
 | `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds, build/lef/NAME.lef, the extracted netlists in build/extracted, Liberty at the three corners in build/lib and the Verilog models in build/verilog |
 | `make test` | runs the unit tests, the characteriser's and the benches' tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, then the gates of the case list (`make gates`) and last our LEF track check on every slice LEF (`make lef-tracks`) |
-| `make gates` | builds every gate of tests/cases/expressions.txt, signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates |
+| `make gates` | builds every gate of tests/cases/expressions.txt and every case of the width sweep (tests/cases/sweep.txt), signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates of the case list |
 | `make datasheet` | writes build/datasheets/NAME.md and a picture of the layout for every slice that has a datasheet |
 | `make copy` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the gates' width table into doc/gate_widths.md and the datasheets into doc/datasheets, which are committed |
 
@@ -98,6 +98,51 @@ The sizes and results are those of `make gates` in the clean-clone CI run that d
 
 doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI, A221OI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (7 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take, and gate_o221ai (8 against 14), gate_a222oi (9 against 13) and gate_o222ai (9 against 19) than the two to four that they take. signoff's logic check ran gate_o222ai on a sample of its input vectors, as it notes in its output.
 
+## Width sweep
+
+The model writer is being repaired for device widths other than 0.74 and 1.12 um, so `make gates` also builds a width sweep. Each line of tests/cases/sweep.txt names a case, its base, its NMOS and PMOS widths in um and its max_sites:
+
+    gate_oai21_050_064    gate_oai21                        0.50     0.64     8
+    latch_060_084         tests/cases/schematics/latch.cdl  0.60     0.84     10
+
+The base is either a gate of the case list or a CDL schematic with one subcircuit. checks/sweep.py writes three files for every case into build/gates. The slice source cells/NAME.toml holds a gate's expression at the case's widths, or names the schematic copy cdl/NAME.cdl. That copy is the base's CDL (tests/cases/gates/GATE.cdl for a gate) with the subcircuit renamed and every NMOS and PMOS w set to the case's widths, and it serves both urfgen and LVS. The Verilog model verilog/NAME.v is the base's model with its module renamed. A schematic's model is the .v of the same name beside it, or in verilog/ for a schematic in cdl/ (verilog/urf_tgmux2_1.v for cdl/urf_tgmux2_1.cdl). sweep.py rewrites only the files whose text changes, so an edited base remakes only its own cases, and a case drawn from a schematic is modelled again when its copy changes. It stops with the line or file named on a garbled line, a wrong field count, a width that is not a positive number, an unknown gate, a missing CDL or Verilog, a CDL with no subcircuit or with two, a device of a model other than sg13_lv_nmos and sg13_lv_pmos, and a name that is given twice or that is a gate's name.
+
+The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
+
+| Port | Direction | Use |
+|---|---|---|
+| D | input | data to write |
+| WL | input | write enable, high to write |
+| WLB | input | complement of WL |
+| QN | output | the stored bit, inverted |
+| VDD, VSS | supply | |
+
+signoff/urf_gates.toml gives every case its own schematic and Verilog in a [[cell]] entry. signoff's logic check runs on the latch from its behavioural model. Without a Liberty function it walks random input vectors, here with `legal = "WL ^ WLB"` so that WL and WLB switch together, and judges QN wherever the Verilog model gives a level, which is from the first write on. In a trial run, a model that wrote on WL low failed 16 of its 48 steps at both corners.
+
+These are the results of `make gates JOBS=3` with the current model. Work is in CP-SAT's units as in the solve table.
+
+| Case | NMOS / PMOS | Size | Jumpers | Work | Result |
+|---|---|---|---|---|---|
+| gate_oai21_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.257 | passes |
+| gate_oai21_050_064 | 0.50 / 0.64 um | 5 sites | 0 | 0.299 | passes |
+| gate_oai21_060_084 | 0.60 / 0.84 um | 5 sites | 0 | 0.166 | passes |
+| gate_nand3_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.068 | passes |
+| gate_nand3_050_064 | 0.50 / 0.64 um | 5 sites | 0 | 0.048 | passes |
+| gate_nand3_060_084 | 0.60 / 0.84 um | 5 sites | 0 | 0.071 | passes |
+| gate_a221oi_042_042 | 0.42 / 0.42 um | 9 sites | 2 | 5.206 | passes |
+| gate_a221oi_050_064 | 0.50 / 0.64 um | 8 sites | 0 | 2.627 | passes |
+| gate_a221oi_060_084 | 0.60 / 0.84 um | 8 sites | 0 | 2.881 | passes |
+| tgmux2_042_042 | 0.42 / 0.42 um | 7 sites | 0 | 0.774 | fails drc and abutment on M1.e, listed |
+| tgmux2_050_064 | 0.50 / 0.64 um | 7 sites | 0 | 1.927 | passes |
+| tgmux2_060_084 | 0.60 / 0.84 um | 7 sites | 2 | 1.326 | passes |
+| latch_042_042 | 0.42 / 0.42 um | 6 sites | 1 | 0.836 | passes |
+| latch_050_064 | 0.50 / 0.64 um | 6 sites | 1 | 0.899 | fails drc and abutment on M1.b, listed |
+| latch_060_084 | 0.60 / 0.84 um | 7 sites | 1 | 0.785 | passes |
+
+Two cases fail, and signoff/pending gives their reasons. In tgmux2_042_042 the strap of SB runs 1.83 um along the VSS rail at 0.19 um, where M1.e asks 0.22 um, because the model keeps straps only M1.b from the rails. In latch_050_064 the Metal1 of a poly contact and a jumper's Via1 landing, both on S, leave a notch of 0.105 um in S's strap. At 0.74/1.12 um, which is no case of the sweep, both gate orders of the latch are unsat, at max_sites 10 and 16 alike, and the unsat core of the first (26 named constraints) is made of the poly pads of its two split columns, their spaces to the contacts above and below, a poly bridge and two poly spaces.
+
+The solve table of `make gates` lists every case with its work, and doc/gate_widths.md keeps to the gates of the case list.
+
 ## Planted fault
 
 signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of the project, remakes urf_nand4_1 alone and runs the sign-off there. The patch leaves out of the model the GatPoly space from each poly contact pad to the next gate. The checker still accepts the answer, because it evaluates the model as written, and the solver shortens the wire length from 915 to 901 grid units by moving pads closer to their neighbours. The kit's DRC must then report Gat.b, which it does at three places.
@@ -176,8 +221,8 @@ Around these lines the tests now cover each area whole. The model writer's tests
 | char/ | the characteriser, the Liberty reader, the specify generator and the datasheet generator, with their tests |
 | benches/ | ngspice decks for specification rows, their post scripts and tests |
 | lib/ | committed Liberty, one file a corner |
-| checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD) and the gate table, with their tests |
-| tests/cases | the gate case list, its schematics and Verilog models, the mutants of the unit tests, and the Liberty and Verilog inputs of the tests in char/ |
+| checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD), the gate table and the sweep generator, with their tests |
+| tests/cases | the gate case list, its schematics and Verilog models, the width sweep with the latch's schematic and model, the mutants of the unit tests, and the Liberty and Verilog inputs of the tests in char/ |
 | tests/faults | planted-fault patches for signoff's faults check |
 | signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
 | doc/ | the datasheets, the design review table, the time budget and the gates' width table |
