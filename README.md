@@ -117,7 +117,7 @@ The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our l
 | QN | output | the stored bit, inverted |
 | VDD, VSS | supply | |
 
-signoff/urf_gates.toml gives every case its own schematic and Verilog in a [[cell]] entry. signoff's logic check runs on the latch from its behavioural model. Without a Liberty function it walks random input vectors, here with `legal = "WL ^ WLB"` so that WL and WLB switch together, and judges QN wherever the Verilog model gives a level, which is from the first write on. In a trial run, a model that wrote on WL low failed 16 of its 48 steps at both corners.
+signoff/urf_gates.toml gives every case its own schematic and Verilog in a [[cell]] entry. signoff's logic check runs on the latch from its behavioural model. Without a Liberty function it walks random input vectors, here with `legal = "WL ^ WLB"` so that WL and WLB switch together, and judges QN after the first quarter of the walk wherever the Verilog model gives a level, which it does from the first write on. In a trial run, a model that wrote on WL low failed 16 of its 48 steps at both corners.
 
 These are the results of `make gates JOBS=3` with the current model. Work is in CP-SAT's units as in the solve table.
 
