@@ -100,7 +100,7 @@ doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps 
 
 ## Width sweep
 
-The model writer is being repaired for device widths other than 0.74 and 1.12 um, so `make gates` also builds a width sweep. Each line of tests/cases/sweep.txt names a case, its base, its NMOS and PMOS widths in um and its max_sites:
+The latch, the driver and the tap need device widths other than 0.74/1.12 um, and two rules of the kit's deck (M1.e beside the rails and a Metal1 notch of one net) bind only there, so `make gates` also builds a width sweep. Each line of tests/cases/sweep.txt names a case, its base, its NMOS and PMOS widths in um and its max_sites:
 
     gate_oai21_050_064    gate_oai21                        0.50     0.64     8
     latch_060_084         tests/cases/schematics/latch.cdl  0.60     0.84     10
@@ -119,27 +119,27 @@ The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our l
 
 signoff/urf_gates.toml gives every case its own schematic and Verilog in a [[cell]] entry. signoff's logic check runs on the latch from its behavioural model. Without a Liberty function it walks random input vectors, here with `legal = "WL ^ WLB"` so that WL and WLB switch together, and judges QN after the first quarter of the walk wherever the Verilog model gives a level, which it does from the first write on. In a trial run, a model that wrote on WL low failed 16 of its 48 steps at both corners.
 
-These are the results of `make gates JOBS=3` with the current model. Work is in CP-SAT's units as in the solve table.
+These are the results of `make gates JOBS=6` on ba6c1bc. Work is in CP-SAT's units as in the solve table, and every case passes drc, lvs, lef, original, abutment and logic.
 
-| Case | NMOS / PMOS | Size | Jumpers | Work | Result |
-|---|---|---|---|---|---|
-| gate_oai21_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.257 | passes |
-| gate_oai21_050_064 | 0.50 / 0.64 um | 5 sites | 0 | 0.299 | passes |
-| gate_oai21_060_084 | 0.60 / 0.84 um | 5 sites | 0 | 0.166 | passes |
-| gate_nand3_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.068 | passes |
-| gate_nand3_050_064 | 0.50 / 0.64 um | 5 sites | 0 | 0.048 | passes |
-| gate_nand3_060_084 | 0.60 / 0.84 um | 5 sites | 0 | 0.071 | passes |
-| gate_a221oi_042_042 | 0.42 / 0.42 um | 9 sites | 2 | 5.206 | passes |
-| gate_a221oi_050_064 | 0.50 / 0.64 um | 8 sites | 0 | 2.627 | passes |
-| gate_a221oi_060_084 | 0.60 / 0.84 um | 8 sites | 0 | 2.881 | passes |
-| tgmux2_042_042 | 0.42 / 0.42 um | 7 sites | 0 | 0.774 | fails drc and abutment on M1.e, listed |
-| tgmux2_050_064 | 0.50 / 0.64 um | 7 sites | 0 | 1.927 | passes |
-| tgmux2_060_084 | 0.60 / 0.84 um | 7 sites | 2 | 1.326 | passes |
-| latch_042_042 | 0.42 / 0.42 um | 6 sites | 1 | 0.836 | passes |
-| latch_050_064 | 0.50 / 0.64 um | 6 sites | 1 | 0.899 | fails drc and abutment on M1.b, listed |
-| latch_060_084 | 0.60 / 0.84 um | 7 sites | 1 | 0.785 | passes |
+| Case | NMOS / PMOS | Size | Jumpers | Work |
+|---|---|---|---|---|
+| gate_oai21_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.255 |
+| gate_oai21_050_064 | 0.50 / 0.64 um | 5 sites | 0 | 0.298 |
+| gate_oai21_060_084 | 0.60 / 0.84 um | 5 sites | 0 | 0.165 |
+| gate_nand3_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.069 |
+| gate_nand3_050_064 | 0.50 / 0.64 um | 5 sites | 0 | 0.049 |
+| gate_nand3_060_084 | 0.60 / 0.84 um | 5 sites | 0 | 0.073 |
+| gate_a221oi_042_042 | 0.42 / 0.42 um | 9 sites | 2 | 6.412 |
+| gate_a221oi_050_064 | 0.50 / 0.64 um | 8 sites | 0 | 3.253 |
+| gate_a221oi_060_084 | 0.60 / 0.84 um | 8 sites | 0 | 4.378 |
+| tgmux2_042_042 | 0.42 / 0.42 um | 8 sites | 2 | 5.786 |
+| tgmux2_050_064 | 0.50 / 0.64 um | 7 sites | 0 | 2.283 |
+| tgmux2_060_084 | 0.60 / 0.84 um | 7 sites | 2 | 1.369 |
+| latch_042_042 | 0.42 / 0.42 um | 6 sites | 1 | 0.898 |
+| latch_050_064 | 0.50 / 0.64 um | 6 sites | 1 | 0.726 |
+| latch_060_084 | 0.60 / 0.84 um | 7 sites | 1 | 1.007 |
 
-Two cases fail, and signoff/pending gives their reasons. In tgmux2_042_042 the strap of SB runs 1.83 um along the VSS rail at 0.19 um, where M1.e asks 0.22 um, because the model keeps straps only M1.b from the rails. In latch_050_064 the Metal1 of a poly contact and a jumper's Via1 landing, both on S, leave a notch of 0.105 um in S's strap. At 0.74/1.12 um, which is no case of the sweep, both gate orders of the latch are unsat, at max_sites 10 and 16 alike, and the unsat core of the first (26 named constraints) is made of the poly pads of its two split columns, their spaces to the contacts above and below, a poly bridge and two poly spaces.
+With the model of 2d51fc7, before it held M1.e and the notch, the same sweep drew tgmux2_042_042 at 7 sites with its SB strap 1.83 um along the VSS rail at 0.19 um, and latch_050_064 with a notch of 0.105 um between a poly contact's Metal1 and a jumper's Via1 landing on S's strap, and both failed drc and abutment. tgmux2_042_042 now takes 8 sites. The model keeps M1_e between a rail and the whole length of a strap, although DRC measures the run of each straight edge, so a strap whose lower edge a piece breaks into runs under 1.0 um would be legal closer to the rail. At 0.74/1.12 um, which is no case of the sweep, both gate orders of the latch are unsat, at max_sites 10 and 16 alike, and the unsat core of the first (26 named constraints) is made of the poly pads of its two split columns, their spaces to the contacts above and below, a poly bridge and two poly spaces.
 
 The solve table of `make gates` lists every case with its work, and doc/gate_widths.md keeps to the gates of the case list.
 
