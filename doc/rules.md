@@ -84,4 +84,4 @@ For a cell, signoff's drc check runs the main deck without PRECHECK_DRC and the 
 
 No rule of the deck reads the Metal1 or Metal2 text purposes, so the labels that we put on Metal1:text are not checked by DRC.
 
-When the kit's runner takes urf_nand4_1 or urf_tgmux2_1 alone with its defaults (main, extra and density decks), the only rules that it reports are global densities, M1.j and M2.j among them. These are the chip's, as the rows above say.
+The densities and antenna results above come from the kit's own runner, run on urf_nand4_1 and urf_tgmux2_1 as `make` draws them at 48265f4, with its main, extra, density and antenna decks. On both slices it reported only global densities (M1.j to M5.j, TM1.c, TM2.c and GFil.g), which are the chip's, as the rows above say, and no antenna rule.
