@@ -1231,8 +1231,8 @@ impl<'a> Slice<'a> {
         if 2 * k.rail_half < k.m1_e_width {
             return Ok(());
         }
-        let rails: Vec<(usize, &Metal)> = self.metal.iter().enumerate().filter(|(_, b)| b.net == VDD || b.net == VSS).take(2).collect();
-        for (a, rail) in rails {
+        // The rails are the first two Metal1 boxes
+        for (a, rail) in self.metal.iter().enumerate().take(2) {
             let below = rail.net == VSS;
             for (b, other) in self.metal.iter().enumerate() {
                 if other.net == rail.net {
@@ -1240,7 +1240,7 @@ impl<'a> Slice<'a> {
                 }
                 let run = &other.rect.x1 - &other.rect.x0;
                 let (gap_low, gap_high) = if below { (&rail.rect.y1, &other.rect.y0) } else { (&other.rect.y1, &rail.rect.y0) };
-                let slack = &(gap_high - gap_low).plus(-k.m1_e) - &Lin::constant(0);
+                let slack = (gap_high - gap_low).plus(-k.m1_e);
                 if m.bounds(&run).1 <= k.m1_e_run || m.bounds(&slack).0 >= 0 {
                     continue;
                 }

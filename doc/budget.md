@@ -137,3 +137,63 @@ The largest work is 11.209 units, by gate_a_bc_bd, against the limit of 20 units
 Two settings keep these solves within the limit. With the jumper and pad choices the wire length is hard to prove: urf_tgmux2_1's best order ran past 40 units without a proof, because CP-SAT leaves enforced linear constraints out of its LP at its default level. With `--later-lp` the runs after the width use the full LP, and the same proof took 0.24 units. The width runs keep the default level, because the full LP there took gate_maj3 past the limit (20 units at its eleventh order) where the default proves all 32 orders unsat in 8 units. Then the variables of a shape that is not drawn (a jumper, a second strap, a pad or a bridge that is off) are held at one value, so the search does not wander over layouts that differ only in shapes that are left out. Without that, urf_tgmux2_1 took 6.8 units and 68 s at the default LP level. gate_maj3 takes 159 s alone, the longest single solve of `make gates`, and the leaf 24 to 43 s depending on the load.
 
 The leaf is 7 sites, so the latch can have 7 of the bit column's 14.
+
+## Solves with M1.e, the notch and the width sweep
+
+The model now also keeps M1.e between every strap and both rails, and no Metal1 notch between two pieces or landings of one net on one strap (doc/rules.md). `make gates` builds the width sweep of tests/cases/sweep.txt beside the case list, fifteen cases of three gates, the read mux leaf and our latch at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um. The table below is the solve table of the 8-core clean-clone run of 48265f4, with up to eight cells solving at once. Every gate of the case list and both slices keep their widths and objective values, and every case of the sweep is drawn and passes drc, lvs, lef, original, abutment and logic.
+
+| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Jumpers | Width work | Later work | Work | Time | Width |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gate_nand2 | 4 | 333 | order_0 of 2 | 2 | 4, 0, 498, 0 | 0 | 0.005 | 0.023 | 0.028 | 0.82 s | 4 sites |
+| gate_nor2 | 4 | 333 | order_0 of 2 | 2 | 4, 0, 498, 0 | 0 | 0.005 | 0.020 | 0.025 | 0.85 s | 4 sites |
+| gate_aoi21 | 6 | 677 | order_1 of 2 | 2 | 5, 0, 818, 3 | 0 | 0.023 | 0.251 | 0.274 | 4.07 s | 5 sites |
+| gate_nand3 | 6 | 486 | order_1 of 2 | 2 | 5, 0, 716, 1 | 0 | 0.010 | 0.066 | 0.075 | 1.68 s | 5 sites |
+| gate_nand3_042_042 | 6 | 486 | order_1 of 2 | 2 | 5, 0, 971, 0 | 0 | 0.008 | 0.061 | 0.069 | 1.44 s | 5 sites |
+| gate_nand3_050_064 | 6 | 486 | order_1 of 2 | 2 | 5, 0, 867, 1 | 0 | 0.009 | 0.040 | 0.049 | 1.42 s | 5 sites |
+| gate_nand3_060_084 | 6 | 486 | order_1 of 2 | 2 | 5, 0, 767, 1 | 0 | 0.010 | 0.063 | 0.073 | 1.91 s | 5 sites |
+| gate_nor3 | 6 | 486 | order_0 of 2 | 2 | 5, 0, 692, 1 | 0 | 0.012 | 0.018 | 0.030 | 1.30 s | 5 sites |
+| gate_oai21 | 6 | 677 | order_1 of 2 | 2 | 5, 0, 832, 2 | 0 | 0.020 | 0.033 | 0.054 | 2.17 s | 5 sites |
+| gate_oai21_042_042 | 6 | 677 | order_1 of 2 | 2 | 5, 0, 1105, 0 | 0 | 0.018 | 0.236 | 0.255 | 4.68 s | 5 sites |
+| gate_oai21_050_064 | 6 | 677 | order_1 of 2 | 2 | 5, 0, 1013, 0 | 0 | 0.020 | 0.277 | 0.298 | 5.33 s | 5 sites |
+| gate_oai21_060_084 | 6 | 677 | order_1 of 2 | 2 | 5, 0, 913, 0 | 0 | 0.021 | 0.145 | 0.165 | 2.73 s | 5 sites |
+| tgmux2_042_042 | 6 | 1779 | order_8 of 16 | 8 | 8, 2, 2756, 0 | 2 | 0.672 | 5.114 | 5.786 | 69.77 s | 8 sites |
+| tgmux2_050_064 | 6 | 1779 | order_11 of 16 | 8 | 7, 0, 2616, 2 | 0 | 0.867 | 1.416 | 2.283 | 45.87 s | 7 sites |
+| tgmux2_060_084 | 6 | 1430 | order_2 of 16 | 2 | 7, 2, 2910, 2 | 2 | 0.908 | 0.461 | 1.369 | 36.44 s | 7 sites |
+| urf_tgmux2_1 | 6 | 1430 | order_3 of 16 | 3 | 7, 2, 2556, 9 | 2 | 0.421 | 0.679 | 1.100 | 33.63 s | 7 sites |
+| gate_andor | 8 | 1203 | order_18 of 28 | 28 | 7, 0, 1191, 2 | 0 | 1.090 | 0.239 | 1.329 | 41.60 s | 7 sites |
+| gate_oai22 | 8 | 1107 | order_3 of 4 | 1 | 6, 0, 1337, 5 | 0 | 0.150 | 0.166 | 0.316 | 5.90 s | 6 sites |
+| latch_042_042 | 8 | 1652 | order_0 of 2 | 1 | 6, 1, 2206, 0 | 1 | 0.092 | 0.806 | 0.898 | 12.50 s | 6 sites |
+| latch_050_064 | 8 | 1652 | order_0 of 2 | 1 | 6, 1, 2071, 1 | 1 | 0.088 | 0.638 | 0.726 | 10.93 s | 6 sites |
+| latch_060_084 | 8 | 1652 | order_0 of 2 | 1 | 7, 1, 2161, 1 | 1 | 0.125 | 0.882 | 1.007 | 12.28 s | 7 sites |
+| urf_nand4_1 | 8 | 625 | order_0 of 2 | 2 | 6, 0, 915, 2 | 0 | 0.012 | 0.092 | 0.105 | 2.14 s | 6 sites |
+| gate_a221oi | 10 | 1476 | order_20 of 32 | 32 | 8, 0, 1526, 8 | 0 | 2.116 | 1.393 | 3.509 | 54.56 s | 8 sites |
+| gate_a221oi_042_042 | 10 | 1476 | order_20 of 32 | 4 | 9, 2, 2479, 0 | 2 | 1.888 | 4.524 | 6.412 | 95.22 s | 9 sites |
+| gate_a221oi_050_064 | 10 | 1476 | order_19 of 32 | 29 | 8, 0, 1814, 3 | 0 | 2.014 | 1.239 | 3.253 | 71.62 s | 8 sites |
+| gate_a221oi_060_084 | 10 | 1476 | order_19 of 32 | 29 | 8, 0, 1734, 3 | 0 | 1.969 | 2.410 | 4.378 | 82.56 s | 8 sites |
+| gate_ab_ad_cd | 10 | 1439 | order_0 of 3 | 3 | 7, 1, 1671, 5 | 1 | 0.207 | 1.016 | 1.223 | 18.84 s | 7 sites |
+| gate_carry_n | 10 | 1912 | none of 3 |  |  |  | 0.598 | 0.000 | 0.598 | 9.22 s | unsat |
+| gate_o221ai | 10 | 1510 | order_8 of 32 | 31 | 8, 0, 1748, 4 | 0 | 2.436 | 4.230 | 6.666 | 92.78 s | 8 sites |
+| gate_a222oi | 12 | 1744 | order_28 of 32 | 32 | 9, 0, 1911, 5 | 0 | 2.749 | 1.045 | 3.794 | 59.88 s | 9 sites |
+| gate_a_bc_bd | 12 | 2211 | order_29 of 32 | 24 | 9, 0, 2133, 5 | 0 | 3.591 | 10.565 | 14.156 | 223.20 s | 9 sites |
+| gate_ab_cb_d | 12 | 2177 | order_13 of 16 | 5 | 9, 0, 2366, 10 | 0 | 1.553 | 1.088 | 2.641 | 35.92 s | 9 sites |
+| gate_maj3_pos | 12 | 2022 | none of 4 |  |  |  | 0.631 | 0.000 | 0.631 | 10.97 s | unsat |
+| gate_o222ai | 12 | 1744 | order_16 of 32 | 23 | 9, 0, 1935, 5 | 0 | 2.985 | 5.280 | 8.265 | 106.35 s | 9 sites |
+| gate_maj3 | 14 | 3236 | none of 32 |  |  |  | 8.771 | 0.000 | 8.771 | 124.68 s | unsat |
+
+The largest work is 14.156 units, by gate_a_bc_bd, against the limit of 20 units.
+
+The new constraints cost little where nothing presses against them. Each model grew by 3 to 5% (gate_a_bc_bd from 2129 constraints to 2211, gate_maj3 from 3130 to 3236), and the work of the case list moved as below, the figures before being those of solve.py on the models of 2d51fc7, the same ones as in the table above.
+
+| Cell | Work at 2d51fc7 | Work now |
+|---|---|---|
+| urf_tgmux2_1 | 1.215 | 1.100 |
+| gate_ab_ad_cd | 0.788 | 1.223 |
+| gate_a221oi | 3.394 | 3.509 |
+| gate_a222oi | 2.975 | 3.794 |
+| gate_o221ai | 4.836 | 6.666 |
+| gate_o222ai | 8.793 | 8.265 |
+| gate_maj3 | 8.067 | 8.771 |
+| gate_a_bc_bd | 11.209 | 14.156 |
+
+gate_a_bc_bd now uses 71% of the limit and is the gate to watch. In the sweep the narrowest devices cost most, because their pin straps must share the gap between the rows: gate_a221oi at 0.42/0.42 um takes 9 sites and two jumpers (6.4 units, 95 s) against 8 sites at the wider pairs, and the leaf at 0.42/0.42 um takes 8 sites and two jumpers (5.8 units). The sweep adds 455 s of single-thread solving to the 795 s of the case list in `make gates`, spread over the cores, and the stage took 359 s on 8 cores against 318 s at a5c2ab0.
+
