@@ -1,36 +1,36 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 11 minutes on 8 cores and 19 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 12 minutes on 8 cores and 25 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from two clean-clone runs on 2026-12-20 of commit a5c2ab0, which adds the second wiring layer and the read mux leaf, one with all 8 cores and one under `taskset -c 0,1`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 18893ff, before the second wiring layer.
+The stage times below come from two clean-clone runs on 2026-12-21, of commit 48265f4 with all 8 cores and of e567be3 (the same code, with a line of doc/rules.md changed) under `taskset -c 0,1`. Both hold the model's M1.e and notch rules and the width sweep of `make gates`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of a5c2ab0, before the sweep and the new rules.
 
 ## Stages
 
 | Stage | 8 cores | 2 cores | before | What runs |
 |---|---|---|---|---|
 | install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 42 s | 40 s | 27 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 2 s | 2 s | 1 s | `cargo fetch --locked` |
-| make | 88 s | 223 s | 51 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 16 models solve in 26 s), the NAND4's extracted netlist, its Liberty at three corners (24 s on 8 workers) and the Verilog models |
-| unit | 73 s | 106 s | 35 s | cargo test (107 unit tests, and 17 end-to-end tests in 23 s), and the pytest suites of solver/ (150 tests, 23 s) and checks/ (128 tests) |
-| models | 68 s | 67 s | 62 s | the extraction of two kit cells, the tests of char/ (176 tests, 18 s) and of benches/ (49 s) |
-| footprint | 0 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 1 s | 2 s | 1 s | OpenROAD reads every slice LEF |
-| signoff | 82 s | 121 s | 59 s | the whole sign-off of urf_cells, now with urf_tgmux2_1, with the fault replay (45 s), liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
-| gates | 318 s | 563 s | 164 s | builds the eighteen gates side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| lef-tracks | 0 s | 0 s | | checks/lef_tracks.py on every built and committed slice LEF |
-| make test | 547 s | 863 s | 326 s | the seven stages above |
-| whole run | 679 s | 1128 s | 405 s | |
+| venv | 40 s | 39 s | 42 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 2 s | 2 s | 2 s | `cargo fetch --locked` |
+| make | 109 s | 241 s | 88 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 16 models solve in 34 s), the NAND4's extracted netlist, its Liberty at three corners and the Verilog models |
+| unit | 81 s | 115 s | 73 s | cargo test (112 unit tests, and 17 end-to-end tests in 23 s), and the pytest suites of solver/ (150 tests, 25 s) and checks/ (148 tests) |
+| models | 67 s | 65 s | 68 s | the extraction of two kit cells, the tests of char/ (176 tests, 17 s) and of benches/ (49 s) |
+| footprint | 1 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 1 s | 1 s | 1 s | OpenROAD reads every slice LEF |
+| signoff | 72 s | 134 s | 82 s | the whole sign-off of urf_cells with the fault replay (38 s on 8 cores), liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
+| gates | 359 s | 924 s | 318 s | builds the eighteen gates and the fifteen cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| lef-tracks | 0 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
+| make test | 585 s | 1244 s | 547 s | the seven stages above |
+| whole run | 736 s | 1526 s | 679 s | |
 
-The gates stage grew most. With the jumper variables every gate model is about twice as large, and the longest solves were gate_a_bc_bd (245 s on 8 cores and 205 s on 2), gate_maj3 (186 s and 119 s, all 32 orders unsat) and gate_o222ai (185 s and 114 s), with as many gates solving at once as there are cores. In the sign-off of the eighteen gates abutment took 54 s and logic 41 s. An earlier 8-core run of 90bc8a5, the same code but for two drawing tests, took 557 s in all, with 238 s for the gates, so the stage varies by about a minute from run to run.
+The gates stage grew most, and most on 2 cores, where the 1,250 s of single-thread solving of 33 cells (455 s of it the sweep's) share two cores. The longest solves were gate_a_bc_bd (223 s on 8 cores and 251 s on 2), gate_maj3 (125 s and 167 s, all 32 orders unsat) and gate_o222ai (106 s and 115 s). In the sign-off of the 33 cells abutment took 55 s on 8 cores and 73 s on 2, and logic 50 s and 176 s. A third clean-clone run, of b86e982 under `taskset -c 2-7` (6 cores) while the 2-core run went on beside it, ended with exit 0 after 795 s.
 
 The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it, which still finds Gat.b.
 
 ## Characterisation
 
-char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 24 s on 8 workers and 76 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
+char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 29 s on 8 workers and 84 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
 
-signoff's own arcs check of the three corners took 15 s in the 8-core run and 60 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 34 s and 69 s.
+signoff's own arcs check of the three corners took 13 s in the 8-core run and 68 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 32 s and 78 s.
 
 ## Solver
 
