@@ -126,6 +126,21 @@ def test_solve_table_needs_the_limit(tmp_path, capsys):
     assert not out.exists()
 
 
+def test_solve_table_takes_a_fractional_limit(tmp_path, capsys):
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "model" / "gate_a").mkdir(parents=True)
+    write(tmp_path / "gate_a.toml", 'name = "gate_a"\nexpression = "Y=~A;"\n')
+    write(tmp_path / "gate_a.cdl", "MN0 Y A VSS VSS sg13_lv_nmos\nMP0 Y A VDD VDD sg13_lv_pmos\n")
+    write(tmp_path / "model/gate_a.solve", UNSAT)
+    write(tmp_path / "model/gate_a/order_0.smt2", "(assert true)\n")
+    out = tmp_path / "solve.md"
+    template = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech", "slice_template.toml")
+    code = gt.main(["solve", "--gates", "gate_a", "--sources", str(tmp_path), "--built", str(tmp_path),
+                    "--schematics", str(tmp_path), "--template", template, "--limit", "2.5", "--out", str(out)])
+    assert code == 0, capsys.readouterr().err
+    assert out.read_text().endswith("against the limit of 2.5 units.\n")
+
+
 def test_missing_layout_needs_an_unsat_answer(tmp_path):
     (tmp_path / "lef").mkdir()
     (tmp_path / "model").mkdir()

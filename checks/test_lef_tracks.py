@@ -257,6 +257,12 @@ def test_width_off_the_metal2_pitch_fails(tmp_path, capsys):
     assert faults(capsys, lef) == ["urf_demo_1: width 2.885 um is no whole number of Metal2 pitches"]
 
 
+def test_zero_width_fails(tmp_path, capsys):
+    lef = demo(tmp_path, "SIZE 2.880 BY 3.780", "SIZE 0 BY 3.78")
+    assert check(lef) == 1
+    assert faults(capsys, lef) == ["urf_demo_1: width 0.000 um is no whole number of Metal2 pitches"]
+
+
 def test_no_macro_fails(tmp_path, capsys):
     lef = tmp_path / "urf_demo_1.lef"
     lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")

@@ -268,9 +268,9 @@ pub fn mend_macro_line(text: &str, name: &str) -> Result<String, String> {
 
 #[cfg(test)]
 mod tests {
-    use super::{mend_macro_line, realise};
+    use super::{mend_macro_line, realise, write_lef};
     use crate::geom::{Lin, Rect};
-    use crate::model::{Model, Role, Shape};
+    use crate::model::{Model, PinSpec, Role, Shape};
     use crate::template::Template;
     use std::collections::BTreeMap;
     use std::path::Path;
@@ -307,6 +307,23 @@ mod tests {
         let error = realise(&model, &BTreeMap::from([("on".to_string(), 2)]), &template).err().unwrap();
         assert!(error.contains("on is Some(2)"), "{error}");
         assert!(realise(&model, &BTreeMap::new(), &template).is_err());
+    }
+
+    #[test]
+    fn pin_metal_stays_out_of_the_obstructions() {
+        let (mut model, template) = switched();
+        model.pins.push(PinSpec { name: "Y".into(), direction: "OUTPUT", usage: "SIGNAL" });
+        for (net, rect) in [("Y", Rect::fixed(30, 100, 66, 300)), ("n1", Rect::fixed(30, 400, 66, 500))] {
+            model.shapes.push(Shape { layer: "Metal1", net: Some(net.into()), rect, role: Role::Plain, when: None });
+        }
+        let layout = realise(&model, &BTreeMap::from([("on".to_string(), 1)]), &template).unwrap();
+        let path = std::env::temp_dir().join(format!("urfgen_obstructions_{}.lef", std::process::id()));
+        write_lef(&layout, &model, &template, &path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        let obstructions = &text[text.find("OBS").expect("n1 is an obstruction")..];
+        assert_eq!(obstructions.matches("RECT").count(), 1, "{obstructions}");
+        assert!(obstructions.contains("0.150 2.000 0.330 2.500"), "{obstructions}");
     }
 
     #[test]

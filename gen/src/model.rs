@@ -1979,6 +1979,63 @@ pub mod tests {
         at_the_rule(&model, &name, &values, &gap, "strap1_y_SB", rules.grid_units("M1_b").unwrap());
     }
 
+    #[test]
+    fn split_column_halves_take_the_nets_of_their_rows() {
+        // The leaf's transmission-gate order A0 [SB/S] Y [S/SB] A1
+        let (template, rules) = kit();
+        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
+        let text = std::fs::read_to_string(Path::new(root).join("cdl/urf_tgmux2_1.cdl")).unwrap();
+        let leaf = crate::schematic::parse(&text, &template).unwrap();
+        let (nmos, pmos) = crate::schematic::sizes(&leaf, &template).unwrap();
+        let (topologies, _) = crate::schematic::topologies(&leaf, 100_000).unwrap();
+        let split = topologies.iter().find(|t| t.runs.iter().any(|r| r.gates.iter().any(|g| g.contains('/')))).unwrap();
+        let model = build("urf_tgmux2_1", split, nmos, pmos, 7, &template, &rules).unwrap();
+        let net_of = |pick: &dyn Fn(&Rect) -> bool| {
+            let found: Vec<&Shape> = model.shapes.iter().filter(|s| s.layer == "GatPoly" && pick(&s.rect)).collect();
+            assert_eq!(found.len(), 1);
+            found[0].net.clone().unwrap()
+        };
+        let mut nets = Vec::new();
+        for (name, _, _) in &model.decls {
+            let Some(gate) = name.strip_prefix("stub_top_") else {
+                continue;
+            };
+            let pad = |half: &str| net_of(&|r: &Rect| r.x0.terms.contains_key(&format!("pad_x_{gate}_{half}")));
+            let lower = net_of(&|r: &Rect| r.y1 == Lin::var(name));
+            let upper = net_of(&|r: &Rect| r.y0 == Lin::var(&format!("stub_bottom_{gate}")));
+            nets.push([lower, pad("n"), upper, pad("p")]);
+        }
+        assert_eq!(nets, [["SB", "SB", "S", "S"], ["S", "S", "SB", "SB"]]);
+    }
+
+    #[test]
+    fn piece_on_the_second_strap_adds_nothing_to_the_first() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let mut values = with_jumper(&model, "A1", 3);
+        let strap = strap(&model, "A1").clone();
+        let thick = (&strap.y1 - &strap.y0).constant;
+        let least = (rules.area_units("M1_d").unwrap() + thick - 1) / thick;
+        values.insert("strap_x0_A1".into(), 100);
+        values.insert("strap_x1_A1".into(), 100 + least - 1);
+
+        // Every A1 piece as tall as the slice, and on the second strap
+        let pieces: Vec<String> = model
+            .shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some("A1"))
+            .filter_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
+            .collect();
+        assert_eq!(pieces.len(), 2);
+        for piece in &pieces {
+            values.insert(format!("piece_y1_{piece}"), model.height);
+            values.insert(format!("far_{piece}"), 1);
+        }
+        assert!(!holds(&model, "metal1_area_A1", &values), "a strap one grid unit short");
+        values.insert("strap_x1_A1".into(), 100 + least);
+        assert!(holds(&model, "metal1_area_A1", &values), "{least} grid units long");
+    }
+
     /// The kit's rules with one value changed
     fn rules_with(key: &str, value: f64) -> Rules {
         let (template, _) = kit();
