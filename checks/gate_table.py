@@ -90,10 +90,12 @@ def devices(cdl_path):
 
 
 SOLVE = re.compile(
-    r"^solve (?P<model>\S+): (?:sat with (?P<file>order_\d+\.smt2), the best of"
-    r"|(?P<undecided>limit|unknown) at (?P<at>order_\d+\.smt2) of|(?P<unsat>unsat) in all)"
-    r" (?P<listed>\d+) models(?: \((?P<tied>\d+) at its width\))?, work used (?P<used>\d+\.\d+)"
-    r" \(width (?P<width>\d+\.\d+), later (?P<later>\d+\.\d+)\), (?P<seconds>[0-9.]+) s$"
+    r"^solve (?P<model>\S+): (?:sat with (?P<file>order_\d+\.smt2) \((?P<runs>\d+) runs?\), the best of"
+    r" (?P<listed>\d+) models \((?P<tied>\d+) at its width\)"
+    r"|(?P<undecided>limit|unknown) at (?P<at>order_\d+\.smt2) \((?P<at_runs>\d+) runs?\) of (?P<at_listed>\d+) models"
+    r"|(?P<unsat>unsat) in all (?P<unsat_listed>\d+) models of (?P<counts>\d+(?:, \d+)*(?: and \d+)?) runs?)"
+    r"(?: after (?P<skipped>\d+) unsat models? of fewer runs)?(?:, (?P<refused>\d+) orders? refused before the solver)?"
+    r", work used (?P<used>\d+\.\d+) \(width (?P<width>\d+\.\d+), later (?P<later>\d+\.\d+)\), (?P<seconds>[0-9.]+) s$"
 )
 
 
@@ -103,13 +105,16 @@ def solve_line(path):
     if len(lines) != 1:
         raise TableError(f"{path}: expected one solve line, found {len(lines)}")
     match = SOLVE.match(lines[0])
-    if not match or (match["file"] is None) != (match["tied"] is None):
+    if not match or (match["unsat"] and match["skipped"]):
         raise TableError(f"{path}: cannot read '{lines[0]}'")
     # each figure is rounded to 1e-6 on its own
     if abs(float(match["width"]) + float(match["later"]) - float(match["used"])) > 2.5e-6:
         raise TableError(f"{path}: the work of the two phases does not add up to the work used in '{lines[0]}'")
     fields = match.groupdict()
     fields["status"] = "sat" if fields["file"] else fields["undecided"] or fields["unsat"]
+    fields["listed"] = fields["listed"] or fields["at_listed"] or fields["unsat_listed"]
+    fields["runs"] = fields["runs"] or fields["at_runs"] or fields["counts"]
+    fields["refused"] = int(fields["refused"] or 0)
     return fields
 
 
@@ -163,7 +168,7 @@ def solve_width(built, name, solved, site):
     if os.path.exists(lef):
         raise TableError(f"{lef}: a layout, while the solve line of {name} says {solved['status']}")
     if solved["status"] == "unsat":
-        return "unsat"
+        return "refused" if solved["listed"] == "0" else "unsat"
     return f"{solved['status']} at {solved['at'][:-5]}"
 
 
@@ -265,11 +270,15 @@ def solve_rows(arguments, site):
     for name, folder, schematics in named:
         solved = solve_line(os.path.join(folder, "model", f"{name}.solve"))
         model = os.path.join(folder, "model", name, solved["file"] or "order_0.smt2")
+        if not solved["file"] and solved["listed"] == "0":
+            model = None
         rows.append({
             "name": name,
             "devices": devices(os.path.join(schematics, f"{name}.cdl")),
-            "constraints": constraints(model),
+            "constraints": constraints(model) if model else 0,
             "order": f"{solved['file'][:-5] if solved['file'] else 'none'} of {solved['listed']}",
+            "runs": solved["runs"] or "",
+            "refused": solved["refused"],
             "tied": int(solved["tied"]) if solved["tied"] else None,
             "used": float(solved["used"]),
             "width_work": float(solved["width"]),
@@ -282,16 +291,17 @@ def solve_rows(arguments, site):
 
 
 def solve_table(rows, limit):
-    lines = ["| Cell | Devices | Constraints | Order taken | Orders at its width | Objectives | Jumpers | Width work "
-             "| Later work | Work | Time | Width |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | Devices | Constraints | Order taken | Runs | Refused | Orders at its width | Objectives | Jumpers "
+             "| Width work | Later work | Work | Time | Width |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         tied = "" if row["tied"] is None else str(row["tied"])
         objectives = ", ".join(map(str, row["objectives"]))
         # the second objective is the count of Metal2 jumpers
         jumpers = str(row["objectives"][1]) if len(row["objectives"]) > 1 else ""
         lines.append(
-            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {tied} | {objectives} "
+            f"| {row['name']} | {row['devices']} | {row['constraints']} | {row['order']} | {row['runs']} | {row['refused']} "
+            f"| {tied} | {objectives} "
             f"| {jumpers} | {row['width_work']:.3f} | {row['later_work']:.3f} | {row['used']:.3f} | {row['seconds']:.2f} s | {row['width']} |"
         )
     largest = max(rows, key=lambda row: (row["used"], row["name"]))

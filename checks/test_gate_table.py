@@ -10,11 +10,11 @@ KIT_LEF = os.path.join(KIT, "lef/sg13g2_stdcell.lef")
 KIT_LIB = os.path.join(KIT, "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 SITE = 0.48
 
-SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2, the best of 4 models (1 at its width), " \
+SAT = "solve build/gates/model/gate_oai22: sat with order_3.smt2 (1 run), the best of 4 models (1 at its width), " \
       "work used 0.089581 (width 0.007846, later 0.081735), 3.33 s\n"
-UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models, work used 0.045843 (width 0.045843, later 0.000000), " \
+UNSAT = "solve build/gates/model/gate_maj3: unsat in all 32 models of 2 runs, work used 0.045843 (width 0.045843, later 0.000000), " \
         "25.95 s\n"
-LIMIT = "solve build/gates/model/gate_maj3: limit at order_2.smt2 of 32 models, work used 20.000131 " \
+LIMIT = "solve build/gates/model/gate_maj3: limit at order_2.smt2 (2 runs) of 32 models, work used 20.000131 " \
         "(width 3.000000, later 17.000131), 93.10 s\n"
 
 
@@ -60,17 +60,31 @@ def test_stat_report():
             gt.stat_cells(bad, "gate")
 
 
+# The latch at 0.74/1.12 um: every order of the fewest runs refused, and the tristate with no model at all
+SAT_LATER = "solve build/gates/model/latch_074_112: sat with order_0.smt2 (2 runs), the best of 4 models (2 at its width) " \
+            "after 3 unsat models of fewer runs, 30 orders refused before the solver, " \
+            "work used 0.551691 (width 0.328378, later 0.223313), 10.86 s\n"
+REFUSED = "solve build/gates/model/tristate_074_112: unsat in all 0 models of 1 and 2 runs, 34 orders refused before the " \
+          "solver, work used 0.000000 (width 0.000000, later 0.000000), 0.00 s\n"
+
+
 def test_solve_lines(tmp_path):
     sat = gt.solve_line(write(tmp_path / "a.solve", SAT))
     assert (sat["status"], sat["file"], sat["listed"], sat["tied"], sat["used"]) == ("sat", "order_3.smt2", "4", "1", "0.089581")
-    assert (sat["width"], sat["later"]) == ("0.007846", "0.081735")
+    assert (sat["width"], sat["later"], sat["runs"], sat["refused"]) == ("0.007846", "0.081735", "1", 0)
     unsat = gt.solve_line(write(tmp_path / "b.solve", UNSAT))
-    assert (unsat["status"], unsat["file"], unsat["seconds"]) == ("unsat", None, "25.95")
+    assert (unsat["status"], unsat["file"], unsat["seconds"], unsat["listed"]) == ("unsat", None, "25.95", "32")
     undecided = gt.solve_line(write(tmp_path / "c.solve", LIMIT))
-    assert (undecided["status"], undecided["file"], undecided["at"]) == ("limit", None, "order_2.smt2")
+    assert (undecided["status"], undecided["file"], undecided["at"], undecided["runs"]) == ("limit", None, "order_2.smt2", "2")
+    later = gt.solve_line(write(tmp_path / "d.solve", SAT_LATER))
+    assert (later["file"], later["runs"], later["skipped"], later["refused"]) == ("order_0.smt2", "2", "3", 30)
+    refused = gt.solve_line(write(tmp_path / "e.solve", REFUSED))
+    assert (refused["status"], refused["listed"], refused["runs"], refused["refused"]) == ("unsat", "0", "1 and 2", 34)
     for name, text in (("garbled", SAT.replace("work used", "work")), ("two", SAT + UNSAT), ("empty", ""),
                        ("untied", SAT.replace(" (1 at its width)", "")),
-                       ("tied_unsat", UNSAT.replace("models,", "models (2 at its width),")),
+                       ("no_runs", SAT.replace(" (1 run)", "")),
+                       ("unsat_after", UNSAT.replace("2 runs,", "2 runs after 3 unsat models of fewer runs,")),
+                       ("tied_unsat", UNSAT.replace("runs,", "runs (2 at its width),")),
                        ("whole_work", SAT.replace("0.089581", "89581")),
                        ("no_phases", SAT.replace(" (width 0.007846, later 0.081735)", "")),
                        ("phases_short", SAT.replace("later 0.081735", "later 0.081732")),
@@ -105,7 +119,7 @@ def test_answer_objectives(tmp_path):
 
 
 def solve_row(name, used):
-    return {"name": name, "devices": 4, "constraints": 100, "order": "order_0 of 2", "tied": 2, "used": used,
+    return {"name": name, "devices": 4, "constraints": 100, "order": "order_0 of 2", "runs": "1", "refused": 3, "tied": 2, "used": used,
             "width_work": used / 4, "later_work": used - used / 4, "seconds": 1.0, "objectives": [4, 1, 498, 0], "width": "4 sites"}
 
 
@@ -113,7 +127,7 @@ def test_solve_table_names_the_largest_work():
     for rows in ([solve_row("gate_a", 1.5), solve_row("gate_b", 0.25)], [solve_row("gate_b", 0.25), solve_row("gate_a", 1.5)]):
         table = gt.solve_table(rows, 20.0)
         assert table.endswith("The largest work is 1.500 units, by gate_a, against the limit of 20 units.\n")
-        assert "| gate_a | 4 | 100 | order_0 of 2 | 2 | 4, 1, 498, 0 | 1 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
+        assert "| gate_a | 4 | 100 | order_0 of 2 | 1 | 3 | 2 | 4, 1, 498, 0 | 1 | 0.375 | 1.125 | 1.500 | 1.00 s | 4 sites |" in table
 
 
 def test_solve_table_needs_the_limit(tmp_path, capsys):
@@ -165,6 +179,8 @@ def test_solve_width_gives_the_sites_or_the_reason(tmp_path):
     assert gt.solve_width(str(tmp_path), "gate_a", sat, SITE) == "not drawn"
     assert gt.solve_width(str(tmp_path), "gate_a", unsat, SITE) == "unsat"
     assert gt.solve_width(str(tmp_path), "gate_a", limit, SITE) == "limit at order_2"
+    refused = gt.solve_line(write(tmp_path / "refused.solve", REFUSED))
+    assert gt.solve_width(str(tmp_path), "gate_a", refused, SITE) == "refused"
     write(tmp_path / "lef/gate_a.lef", "MACRO gate_a\n  SIZE 3.360 BY 3.780 ;\nEND gate_a\n")
     assert gt.solve_width(str(tmp_path), "gate_a", sat, SITE) == "7 sites"
     # a layout left from an earlier solve
@@ -222,3 +238,19 @@ def test_yosys_version_is_named_or_fails(tmp_path):
     for runner in (str(tmp_path / "no_yosys"), "false"):
         with pytest.raises(gt.TableError, match="Yosys"):
             gt.yosys_version(runner)
+
+
+def test_solve_row_of_a_case_with_every_order_refused(tmp_path):
+    # the tristate at 0.74/1.12 um has no model at all, so no constraint count either
+    write(tmp_path / "gate_a.toml", 'name = "gate_a"\nexpression = "Y=~A;"\n')
+    for folder in ("model", "lef", "cdl"):
+        (tmp_path / folder).mkdir()
+    write(tmp_path / "model/gate_a.solve", REFUSED)
+    write(tmp_path / "gate_a.cdl", "MN0 Y A VSS VSS sg13_lv_nmos\nMP0 Y A VDD VDD sg13_lv_pmos\n")
+    write(tmp_path / "cdl/tristate.cdl", "\n".join(f"M{index} x" for index in range(4)) + "\n")
+    write(tmp_path / "model/tristate.solve", REFUSED)
+    arguments = gt.argparse.Namespace(sources=str(tmp_path), gates=["gate_a"], built=str(tmp_path),
+                                      schematics=str(tmp_path), also=[f"tristate:{tmp_path}:{tmp_path / 'cdl'}"])
+    rows = {row["name"]: row for row in gt.solve_rows(arguments, SITE)}
+    assert (rows["tristate"]["constraints"], rows["tristate"]["refused"], rows["tristate"]["width"]) == (0, 34, "refused")
+    assert rows["tristate"]["runs"] == "1 and 2"

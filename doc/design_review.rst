@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC.
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,13 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - Two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side.
      - unit tests model::tests::pieces_on_one_strap_leave_no_notch and landing_and_piece_on_an_internal_strap_leave_no_notch, and signoff drc on the latch cases of the width sweep in .ci/run
+   * - R3
+     - The plan's latch at 0.74/1.12 um had no layout, because the generator kept only the gate orders with the fewest diffusion runs, and each of them holds split columns that can't be drawn at that width. An order with one more run (whole gates, a break in both rows) draws it at 7 sites.
+     - high
+     - Where every order with the fewest runs is unsat or refused, solve.py goes on to the orders with one run more, within the same work limit and the same 32 models, and the solve line names the run count of its answer.
+     - unit tests test_next_run_count_only_where_the_fewest_are_unsat and test_a_limit_in_the_fewest_runs_stops_the_run (solver/test_solve.py), expr::tests::orders_with_one_run_more_hold_exactly_that_many and latch_at_full_width_goes_on_to_two_runs (gen/tests/failures.rs), and signoff drc and lvs on latch_074_112 of the width sweep in .ci/run
+   * - R4
+     - A split column whose halves can't bridge to a neighbour needs two poly pads stacked between the rows (0.92 um), and at 0.74/1.12 um the rows leave 0.78 um. The solver said only unsat, and its unsat core was the sole explanation.
+     - medium
+     - urfgen model refuses such an order before the solver, from the model's own vertical rules for stubs, pads and bridges at every choice of bridges, and names the columns and the height that they lack.
+     - unit tests model::tests::split_column_without_room_for_two_pads_is_refused, bridge_to_a_neighbour_leaves_one_pad_on_either_side and latch_of_one_run_has_no_room_at_full_width, tristate_at_full_width_ends_naming_its_split_column (gen/tests/failures.rs), and the tristate cases of the width sweep in .ci/run (refused at 0.74/1.12 um, drawn and signed off at 0.74/0.98 um, where the room is exactly enough)

@@ -443,25 +443,47 @@ def solve_model(path, limit, seed, later_lp=False):
 
 
 def candidates(folder):
-    """Model files that orders.txt lists in a model folder, in its order."""
+    """Models that orders.txt lists in a model folder, each as (file, run count), in its order, and the
+    orders that it lists as refused before the solver, each as (run count, reason)."""
     listing = os.path.join(folder, "orders.txt")
     if not os.path.isfile(listing):
         raise ValueError(f"{listing} not found")
-    files = []
+    files, refused = [], []
     with open(listing, encoding="utf-8") as handle:
         for number, line in enumerate(handle, 1):
-            fields = line.split("#", 1)[0].split()
+            entry, _, note = line.partition("#")
+            fields = entry.split()
             if not fields:
                 continue
             name = fields[0]
+            if len(fields) < 3 or fields[1] != "runs" or not re.fullmatch(r"[1-9][0-9]*", fields[2]):
+                raise ValueError(f"{listing} line {number}: {name} has no run count ('runs N')")
+            runs = int(fields[2])
+            if name == "refused":
+                if not note.strip():
+                    raise ValueError(f"{listing} line {number}: a refused order without its reason")
+                refused.append((runs, note.strip()))
+                continue
             if os.path.basename(name) != name or not name.endswith(".smt2"):
                 raise ValueError(f"{listing} line {number}: {name} is not a model file of this folder")
             if not os.path.isfile(os.path.join(folder, name)):
                 raise ValueError(f"{listing} line {number}: {name} not found")
-            files.append(name)
-    if not files:
+            files.append((name, runs))
+    if not files and not refused:
         raise ValueError(f"{listing} lists no model")
-    return files
+    return files, refused
+
+
+def runs_text(runs):
+    return f"{runs} run" + ("" if runs == 1 else "s")
+
+
+def counts_text(counts):
+    """Run counts as a phrase: '1 run', '1 and 2 runs'."""
+    counts = sorted(set(counts))
+    if len(counts) == 1:
+        return runs_text(counts[0])
+    return ", ".join(map(str, counts[:-1])) + f" and {counts[-1]} runs"
 
 
 def read_model(folder, name, later_lp=False):
@@ -474,24 +496,51 @@ def read_model(folder, name, later_lp=False):
 def solve_orders(folder, limit, seed, later_lp=False):
     """Solve the listed models of a folder and keep the best answer.
 
-    Every model first gets its least first objective (the width), each bounded by the least width
-    found so far, so an order that can't reach it ends in a short proof. Only the models at the
-    least width are then taken through the later objectives, each bounded strictly by the best
-    values found so far, compared in objective order. The last model that beats its bound is kept,
-    so of equal ones the earlier stays. A model that reaches the work limit stops the run with
-    status limit, since it might have been the best. The work limit covers all the models together.
-    The answer names the model that it solves.
+    The models are taken one run count at a time, the fewest first, and the next run count only
+    where every model of the one before is unsat. Within a run count, every model first gets its
+    least first objective (the width), each bounded by the least width found so far, so an order
+    that can't reach it ends in a short proof. Only the models at the least width are then taken
+    through the later objectives, each bounded strictly by the best values found so far, compared in
+    objective order. The last model that beats its bound is kept, so of equal ones the earlier
+    stays. A model that reaches the work limit stops the run with status limit, since it might have
+    been the best. The work limit covers all the models together. The answer names the model that it
+    solves.
     """
     start = time.monotonic()
-    files = candidates(folder)
+    files, refused = candidates(folder)
     used = [0.0, 0.0]
-    models, widths = {}, {}
+    unsat = 0
+    refusals = f", {len(refused)} order{'' if len(refused) == 1 else 's'} refused before the solver" if refused else ""
+
+    for runs in sorted({count for _, count in files}):
+        group = [name for name, count in files if count == runs]
+        result = solve_group(folder, group, runs, limit, seed, later_lp, used)
+        if result is None:
+            unsat += len(group)
+            continue
+        lines, summary = result
+        if unsat:
+            summary += f" after {unsat} unsat model{'' if unsat == 1 else 's'} of fewer runs"
+        return lines, summary + refusals, phases(used), time.monotonic() - start
+
+    counts = [count for _, count in files] + [count for count, _ in refused]
+    summary = f"unsat in all {len(files)} models of {counts_text(counts)}{refusals}"
+    lines = head("unsat", limit, sum(used))
+    if refused:
+        lines.insert(1, f"reason {len(refused)} order{'' if len(refused) == 1 else 's'} refused before the solver, "
+                        f"the first because its {refused[0][1]}")
+    return lines, summary, phases(used), time.monotonic() - start
+
+
+def solve_group(folder, files, runs, limit, seed, later_lp, used):
+    """The answer lines and summary of the best model of one run count, or None where all are unsat.
+    `used` gathers the work of both phases."""
 
     def stop(status, name):
-        return head(status, limit, sum(used)), f"{status} at {name} of {len(files)} models", phases(used), \
-            time.monotonic() - start
+        return head(status, limit, sum(used)), f"{status} at {name} ({runs_text(runs)}) of {len(files)} models"
 
     # least width of each order
+    models, widths = {}, {}
     least = None
     for name in files:
         model = read_model(folder, name, later_lp)
@@ -511,8 +560,7 @@ def solve_orders(folder, limit, seed, later_lp=False):
         widths[name] = least = reached[0]
 
     if not widths:
-        return head("unsat", limit, sum(used)), f"unsat in all {len(files)} models", phases(used), \
-            time.monotonic() - start
+        return None
 
     # later objectives of the narrowest orders, each against the best so far
     chosen, best = None, None
@@ -536,8 +584,7 @@ def solve_orders(folder, limit, seed, later_lp=False):
     lines += [f"objective {index} {value}" for index, value in enumerate(values)]
     lines += models[chosen].answer()
     narrowest = sum(1 for width in widths.values() if width == least)
-    summary = f"sat with {chosen}, the best of {len(files)} models ({narrowest} at its width)"
-    return lines, summary, phases(used), time.monotonic() - start
+    return lines, f"sat with {chosen} ({runs_text(runs)}), the best of {len(files)} models ({narrowest} at its width)"
 
 
 def main(argv=None):

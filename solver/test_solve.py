@@ -343,7 +343,7 @@ def folder(tmp_path, models, listing=None):
     for name, text in models.items():
         (path / name).write_text(text)
     if listing is None:
-        listing = "# candidates\n" + "".join(f"{name}  gates\n" for name in models)
+        listing = "# candidates\n" + "".join(f"{name}  runs 1  gates\n" for name in models)
     (path / "orders.txt").write_text(listing)
     return path
 
@@ -391,7 +391,7 @@ def test_folder_keeps_the_narrowest_model(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": UNSAT_PLACED, "order_1.smt2": placed(5, 3), "order_2.smt2": placed(4, 9)})
     result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
-    assert "sat with order_2.smt2, the best of 3 models (1 at its width)" in result.stdout
+    assert "sat with order_2.smt2 (1 run), the best of 3 models (1 at its width)" in result.stdout
     fields = read_answer(answer)
     assert fields["status"] == "sat"
     assert fields["model"] == "order_2.smt2"
@@ -405,7 +405,7 @@ def test_width_just_below_equal_and_above_the_best(tmp_path, step):
     for first, second in (("a.smt2", "b.smt2"), ("b.smt2", "a.smt2")):
         base = tmp_path / f"{step}_{first}"
         base.mkdir()
-        path = folder(base, {"a.smt2": placed(6, 20), "b.smt2": placed(6 + step, 10)}, f"{first}\n{second}\n")
+        path = folder(base, {"a.smt2": placed(6, 20), "b.smt2": placed(6 + step, 10)}, f"{first}  runs 1\n{second}  runs 1\n")
         result, answer = run_folder(base, path)
         assert result.returncode == 0, result.stderr
         fields = read_answer(answer)
@@ -420,7 +420,7 @@ def test_equal_models_keep_the_earlier(tmp_path):
     for first, second in (("a.smt2", "c.smt2"), ("c.smt2", "a.smt2")):
         base = tmp_path / first
         base.mkdir()
-        path = folder(base, {"a.smt2": placed(6, 20), "c.smt2": placed(6, 20)}, f"{first}\n{second}\n")
+        path = folder(base, {"a.smt2": placed(6, 20), "c.smt2": placed(6, 20)}, f"{first}  runs 1\n{second}  runs 1\n")
         result, answer = run_folder(base, path)
         assert result.returncode == 0, result.stderr
         assert read_answer(answer)["model"] == first
@@ -442,7 +442,7 @@ def both_ways(tmp_path, models):
     for listing in ((first, second), (second, first)):
         base = tmp_path / listing[0]
         base.mkdir()
-        result, answer = run_folder(base, folder(base, models, "".join(f"{name}\n" for name in listing)))
+        result, answer = run_folder(base, folder(base, models, "".join(f"{name}  runs 1\n" for name in listing)))
         assert result.returncode == 0, result.stderr
         yield listing[0], result, read_answer(answer)
 
@@ -467,7 +467,7 @@ def test_folder_all_unsat(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": UNSAT_MODEL})
     result, answer = run_folder(tmp_path, path)
     assert result.returncode == 0, result.stderr
-    assert "unsat in all 2 models" in result.stdout
+    assert "unsat in all 2 models of 1 run" in result.stdout
     assert status_without_values(answer) == "unsat"
 
 
@@ -475,7 +475,7 @@ def test_folder_stops_at_an_undecided_model(tmp_path):
     path = folder(tmp_path, {"order_0.smt2": random_clauses(200), "order_1.smt2": LEX_MODEL})
     result, answer = run_folder(tmp_path, path, "--limit", "0.5")
     assert result.returncode == 0, result.stderr
-    assert "limit at order_0.smt2 of 2 models" in result.stdout
+    assert "limit at order_0.smt2 (1 run) of 2 models" in result.stdout
     assert status_without_values(answer) == "limit"
 
 
@@ -484,7 +484,7 @@ def test_folder_stops_at_an_undecided_model_after_a_sat_one(tmp_path):
     models = {"order_0.smt2": placed(6, 20), "order_1.smt2": random_clauses(200, objectives=True), "order_2.smt2": placed(4, 20)}
     result, answer = run_folder(tmp_path, folder(tmp_path, models), "--limit", "0.5")
     assert result.returncode == 0, result.stderr
-    assert "limit at order_1.smt2 of 3 models" in result.stdout
+    assert "limit at order_1.smt2 (1 run) of 3 models" in result.stdout
     assert status_without_values(answer) == "limit"
 
 
@@ -499,10 +499,10 @@ def test_folder_limit_covers_the_models_together(tmp_path):
     alone = work_alone(tmp_path, random_clauses(170))
     assert alone > 0.01
     models = {"order_0.smt2": UNSAT_MODEL, "order_1.smt2": random_clauses(170), "order_2.smt2": random_clauses(170)}
-    listing = "order_1.smt2\norder_2.smt2\n"
+    listing = "order_1.smt2  runs 1\norder_2.smt2  runs 1\n"
     result, answer = run_folder(tmp_path, folder(tmp_path, models, listing), "--limit", f"{1.5 * alone:.6f}")
     assert result.returncode == 0, result.stderr
-    assert "limit at order_2.smt2 of 2 models" in result.stdout
+    assert "limit at order_2.smt2 (1 run) of 2 models" in result.stdout
     assert status_without_values(answer) == "limit"
 
 
@@ -644,7 +644,7 @@ def test_both_phases_count_against_one_limit(tmp_path):
     assert limit < width + later
     result, answer = run_folder(tmp_path, path, "--limit", f"{limit:.6f}")
     assert result.returncode == 0, result.stderr
-    assert "limit at order_0.smt2 of 1 models" in result.stdout
+    assert "limit at order_0.smt2 (1 run) of 1 models" in result.stdout
     assert status_without_values(answer) == "limit"
 
 
@@ -670,7 +670,7 @@ def test_folder_limit_just_at_and_past_its_work(tmp_path, first):
         assert result.returncode == 0, result.stderr
         assert read_answer(answer)["status"] == status, step
         if status == "limit":
-            assert "limit at b.smt2 of 2 models" in result.stdout
+            assert "limit at b.smt2 (1 run) of 2 models" in result.stdout
 
 
 SITES = "(set-logic QF_LIA)\n(declare-const sites Int)\n(assert (<= 1 sites 20))\n(minimize sites)\n"
@@ -706,7 +706,7 @@ def test_a_feasible_answer_at_the_limit_is_no_optimum(tmp_path, where):
         result, answer = run(tmp_path, text, "--limit", "0.05")
     else:
         result, answer = run_folder(tmp_path, folder(tmp_path, {"order_0.smt2": text}), "--limit", "0.05")
-        assert "limit at order_0.smt2 of 1 models" in result.stdout
+        assert "limit at order_0.smt2 (1 run) of 1 models" in result.stdout
     assert result.returncode == 0, result.stderr
     assert status_without_values(answer) == "limit"
     assert read_answer(answer)["objective"] == {}
@@ -736,9 +736,13 @@ def test_folder_listing_faults_fail(tmp_path):
     cases = {
         "no_listing": None,
         "empty": "# nothing\n",
-        "absent_file": "order_0.smt2\norder_9.smt2\n",
-        "outside": "../order_0.smt2\n",
-        "not_a_model": "orders.txt\n",
+        "absent_file": "order_0.smt2  runs 1\norder_9.smt2  runs 1\n",
+        "outside": "../order_0.smt2  runs 1\n",
+        "not_a_model": "orders.txt  runs 1\n",
+        "no_run_count": "order_0.smt2  A B\n",
+        "run_count_zero": "order_0.smt2  runs 0\n",
+        "run_count_garbled": "order_0.smt2  runs two\n",
+        "refused_without_reason": "order_0.smt2  runs 1\nrefused  runs 1  A [B/C] Y\n",
     }
     for name, listing in cases.items():
         base = tmp_path / name
@@ -774,3 +778,66 @@ def test_later_lp_gives_the_same_answer(tmp_path):
         fields = read_answer(answer)
         answers.append((fields["status"], fields["objective"]))
     assert answers[0] == answers[1] == ("sat", {"0": "1", "1": "3"})
+
+
+# Run counts
+
+def listed(entries):
+    """orders.txt text of (file, run count) entries; a file of None is an order refused before the solver."""
+    return "".join(f"{name}  runs {runs}  A [B] Y\n" if name else f"refused  runs {runs}  A [B/C] Y  # no room\n"
+                   for name, runs in entries)
+
+
+def test_next_run_count_only_where_the_fewest_are_unsat(tmp_path):
+    # one run unsat: the answer has two runs, whichever count is listed first
+    models = {"order_0.smt2": UNSAT_PLACED, "order_1.smt2": UNSAT_PLACED, "order_2.smt2": placed(4, 9)}
+    for name, entries in (("fewest_first", [("order_0.smt2", 1), ("order_1.smt2", 1), ("order_2.smt2", 2)]),
+                          ("fewest_last", [("order_2.smt2", 2), ("order_0.smt2", 1), ("order_1.smt2", 1)])):
+        base = tmp_path / name
+        base.mkdir()
+        result, answer = run_folder(base, folder(base, models, listed(entries)))
+        assert result.returncode == 0, result.stderr
+        assert "sat with order_2.smt2 (2 runs), the best of 1 models (1 at its width) after 2 unsat models of fewer runs," \
+            in result.stdout, name
+        assert read_answer(answer)["model"] == "order_2.smt2"
+
+    # one run sat though wider: the narrower order of two runs is never solved
+    models = {"order_0.smt2": placed(6, 20), "order_1.smt2": placed(4, 9)}
+    for name, entries in (("wide_first", [("order_0.smt2", 1), ("order_1.smt2", 2)]),
+                          ("wide_last", [("order_1.smt2", 2), ("order_0.smt2", 1)])):
+        base = tmp_path / name
+        base.mkdir()
+        result, answer = run_folder(base, folder(base, models, listed(entries)))
+        assert result.returncode == 0, result.stderr
+        assert "sat with order_0.smt2 (1 run), the best of 1 models" in result.stdout, name
+        assert "fewer runs" not in result.stdout
+        assert read_answer(answer)["objective"] == {"0": "6", "1": "20"}
+
+
+def test_a_limit_in_the_fewest_runs_stops_the_run(tmp_path):
+    models = {"order_0.smt2": random_clauses(200), "order_1.smt2": placed(4, 9)}
+    result, answer = run_folder(tmp_path, folder(tmp_path, models, listed([("order_0.smt2", 1), ("order_1.smt2", 2)])),
+                                "--limit", "0.5")
+    assert result.returncode == 0, result.stderr
+    assert "limit at order_0.smt2 (1 run) of 1 models" in result.stdout
+    assert status_without_values(answer) == "limit"
+
+
+def test_refused_orders_are_counted_and_named(tmp_path):
+    base = tmp_path / "some"
+    base.mkdir()
+    entries = [(None, 1), ("order_0.smt2", 2), (None, 2)]
+    result, answer = run_folder(base, folder(base, {"order_0.smt2": placed(4, 9)}, listed(entries)))
+    assert result.returncode == 0, result.stderr
+    assert "sat with order_0.smt2 (2 runs), the best of 1 models (1 at its width), 2 orders refused before the solver," \
+        in result.stdout
+    assert "reason" not in read_answer(answer)
+
+    base = tmp_path / "all"
+    base.mkdir()
+    result, answer = run_folder(base, folder(base, {}, listed([(None, 1), (None, 2)])))
+    assert result.returncode == 0, result.stderr
+    assert "unsat in all 0 models of 1 and 2 runs, 2 orders refused before the solver," in result.stdout
+    fields = read_answer(answer)
+    assert fields["status"] == "unsat"
+    assert fields["reason"] == "2 orders refused before the solver, the first because its no room"

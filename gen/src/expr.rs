@@ -1106,18 +1106,47 @@ pub fn mirrored(layout: &Layout) -> Layout {
 /// At most `cap` layouts are listed (`more` says whether others were left out); past `limit`
 /// search states the result is [`ExprError::SearchLimit`].
 pub fn fewest_run_orders(net: &Network, limit: usize, cap: usize) -> Result<Orders, ExprError> {
+    let runs = fewest_runs(net, limit)?;
+    orders_with_runs(net, runs, limit, cap)
+}
+
+/// The fewest diffusion runs of any order of the network.
+pub fn fewest_runs(net: &Network, limit: usize) -> Result<usize, ExprError> {
     let pb = Problem::new(net)?;
     if pb.columns == 0 {
-        return Ok(Orders { layouts: vec![Layout { runs: Vec::new() }], more: false });
+        return Ok(0);
+    }
+    let mut s = Search { pb: &pb, memo: HashMap::new(), seq_memo: HashMap::new(), evaluated: 0, limit };
+    Ok(s.best(&State { n_used: 0, p_used: 0, ends: None })? as usize)
+}
+
+/// Every realisation with exactly `runs` runs, listed as [`fewest_run_orders`] lists those of the
+/// fewest. With more runs than the fewest, a break may fall where the run could have gone on, there
+/// is no first order from [`order`], and reaching `limit` ends the list with `more` set. None exist
+/// below the fewest or past one run a column.
+pub fn orders_with_runs(net: &Network, runs: usize, limit: usize, cap: usize) -> Result<Orders, ExprError> {
+    let pb = Problem::new(net)?;
+    if pb.columns == 0 {
+        let layouts = if runs == 0 { vec![Layout { runs: Vec::new() }] } else { Vec::new() };
+        return Ok(Orders { layouts, more: false });
     }
     let mut s = Search { pb: &pb, memo: HashMap::new(), seq_memo: HashMap::new(), evaluated: 0, limit };
     let start = State { n_used: 0, p_used: 0, ends: None };
-    let rmin = s.best(&start)?;
-    // The order that `order` picks comes first; the walk adds the others.
-    let first = order_with_limit(net, limit)?;
-    let mut found = Orders { layouts: vec![first], more: false };
-    let mut walk = Walk { pb: &pb, rmin, cap: cap.max(1), runs: Vec::new(), found: &mut found };
-    walk.step(&mut s, &start, 0)?;
+    let fewest = s.best(&start)? as usize;
+    let mut found = Orders { layouts: Vec::new(), more: false };
+    if runs < fewest || runs > pb.columns {
+        return Ok(found);
+    }
+    if runs == fewest {
+        found.layouts.push(order_with_limit(net, limit)?);
+    }
+    let mut walk = Walk { pb: &pb, target: runs as u8, cap: cap.max(1), runs: Vec::new(), found: &mut found };
+    match walk.step(&mut s, &start, 0, 0) {
+        Ok(_) => {}
+        // Past the fewest runs the list is a fallback, so the search bound ends it as the cap does
+        Err(ExprError::SearchLimit { .. }) if runs > fewest => found.more = true,
+        Err(error) => return Err(error),
+    }
     for layout in &found.layouts {
         validate_layout(net, layout)?;
     }
@@ -1126,17 +1155,21 @@ pub fn fewest_run_orders(net: &Network, limit: usize, cap: usize) -> Result<Orde
 
 struct Walk<'a> {
     pb: &'a Problem,
-    rmin: u8,
+    target: u8,
     cap: usize,
     runs: Vec<Run>,
     found: &'a mut Orders,
 }
 
 impl Walk<'_> {
-    /// Depth-first over the moves that can still finish in `rmin` runs; false once the cap is hit.
-    fn step(&mut self, s: &mut Search, state: &State, used: u8) -> Result<bool, ExprError> {
+    /// Depth-first over the moves that can still finish in exactly `target` runs; false once the cap
+    /// is hit. `placed` counts the columns laid so far.
+    fn step(&mut self, s: &mut Search, state: &State, used: u8, placed: usize) -> Result<bool, ExprError> {
         let pb = self.pb;
         if state.n_used == pb.n_full && state.p_used == pb.p_full {
+            if used != self.target {
+                return Ok(true);
+            }
             let layout = Layout { runs: self.runs.clone() };
             let mirror = mirrored(&layout);
             if self.found.layouts.iter().any(|l| *l == mirror || *l == layout) {
@@ -1152,7 +1185,10 @@ impl Walk<'_> {
         for g in 0..pb.gates.len() {
             for m in pb.moves(g, state) {
                 let after = pb.after(state, &m);
-                if used + m.brk as u8 + s.best(&after)? > self.rmin {
+                let runs = used + m.brk as u8;
+                // every column still to come could start a run of its own
+                let left = (pb.columns - placed - 1) as u8;
+                if runs + s.best(&after)? > self.target || runs + left < self.target {
                     continue;
                 }
                 s.tick()?;
@@ -1167,7 +1203,7 @@ impl Walk<'_> {
                 run.gates.push(pb.gates[g].clone());
                 run.n_nodes.push(pb.n_names[m.end.0 as usize].clone());
                 run.p_nodes.push(pb.p_names[m.end.1 as usize].clone());
-                let go_on = self.step(s, &after, used + m.brk as u8)?;
+                let go_on = self.step(s, &after, runs, placed + 1)?;
                 let run = self.runs.last_mut().unwrap();
                 run.gates.pop();
                 run.n_nodes.pop();
@@ -1771,6 +1807,31 @@ mod tests {
         let exact = fewest_run_orders(&net, DEFAULT_SEARCH_LIMIT, count).unwrap();
         assert_eq!((exact.layouts.len(), exact.more), (count, false));
         assert_eq!(fewest_run_orders(&net, 2, 1000), Err(ExprError::SearchLimit { limit: 2 }));
+    }
+
+    #[test]
+    fn orders_with_one_run_more_hold_exactly_that_many() {
+        let net = networks(&parse("Y=~(A&B);").unwrap());
+        assert_eq!(fewest_runs(&net, DEFAULT_SEARCH_LIMIT), Ok(1));
+        let fewest = orders_with_runs(&net, 1, DEFAULT_SEARCH_LIMIT, 1000).unwrap();
+        assert_eq!(fewest, fewest_run_orders(&net, DEFAULT_SEARCH_LIMIT, 1000).unwrap());
+        let more = orders_with_runs(&net, 2, DEFAULT_SEARCH_LIMIT, 1000).unwrap();
+        assert_eq!((more.layouts.len(), more.more), (16, false));
+        for (i, a) in more.layouts.iter().enumerate() {
+            validate_layout(&net, a).unwrap();
+            assert_eq!(a.runs.len(), 2);
+            for b in &more.layouts[i + 1..] {
+                assert!(a != b && mirrored(a) != *b, "{a:?} twice");
+            }
+        }
+        // none below the fewest or past one run a column
+        for runs in [0, 3] {
+            assert_eq!(orders_with_runs(&net, runs, DEFAULT_SEARCH_LIMIT, 1000).unwrap().layouts, []);
+        }
+        // past the fewest the search bound ends the list instead of failing
+        let cut = orders_with_runs(&net, 2, 12, 1000).unwrap();
+        assert!(cut.more && cut.layouts.len() < 16, "{}", cut.layouts.len());
+        assert_eq!(orders_with_runs(&net, 1, 2, 1000), Err(ExprError::SearchLimit { limit: 2 }));
     }
 
     #[test]

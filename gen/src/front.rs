@@ -8,14 +8,27 @@ pub const MAX_ORDERS: usize = 32;
 /// fewest diffusion runs, up to `cap`, the one that [`expr::order`] picks first. The flag says
 /// whether orders were left out by the cap.
 pub fn topologies(line: &str, cap: usize) -> Result<(Vec<Topology>, bool), String> {
+    let network = network(line)?;
+    let runs = expr::fewest_runs(&network, expr::DEFAULT_SEARCH_LIMIT).map_err(|e| e.to_string())?;
+    orders(&network, runs, cap)
+}
+
+/// Gate orders of a one-line expression with exactly `runs` diffusion runs, up to `cap`.
+pub fn topologies_with_runs(line: &str, runs: usize, cap: usize) -> Result<(Vec<Topology>, bool), String> {
+    orders(&network(line)?, runs, cap)
+}
+
+fn network(line: &str) -> Result<Network, String> {
     let expression = expr::parse(line).map_err(|e| e.to_string())?;
-    let network = expr::networks(&expression);
-    let orders =
-        expr::fewest_run_orders(&network, expr::DEFAULT_SEARCH_LIMIT, cap).map_err(|e| e.to_string())?;
+    Ok(expr::networks(&expression))
+}
+
+fn orders(network: &Network, runs: usize, cap: usize) -> Result<(Vec<Topology>, bool), String> {
+    let orders = expr::orders_with_runs(network, runs, expr::DEFAULT_SEARCH_LIMIT, cap).map_err(|e| e.to_string())?;
     let mut out = Vec::new();
     for layout in &orders.layouts {
-        expr::validate_layout(&network, layout).map_err(|e| e.to_string())?;
-        out.push(from_layout(&network, layout));
+        expr::validate_layout(network, layout).map_err(|e| e.to_string())?;
+        out.push(from_layout(network, layout));
     }
     Ok((out, orders.more))
 }

@@ -16,7 +16,7 @@ const USAGE: &str = "usage:
   urfgen draw CELL.toml --template T.toml --model FOLDER --answer ANSWER --gds OUT.gds --lef OUT.lef
 
 A model folder holds orders.txt and one model, order_K.smt2, for each gate order with the fewest
-diffusion runs; the answer names the one that it solves.";
+diffusion runs and with one run more, at most 32; the answer names the one that it solves.";
 
 struct Options {
     command: String,
@@ -41,48 +41,108 @@ fn flag<'a>(options: &'a Options, key: &str) -> Result<&'a Path, String> {
     options.flags.get(key).map(|p| p.as_path()).ok_or_else(|| format!("--{key} is missing\n{USAGE}"))
 }
 
-/// Source, template and rules of a slice, its device widths and its candidate gate orders.
+/// A gate order as the model folder lists it, with the reason why it can never be drawn where one
+/// was found before the solver
+struct Order {
+    runs: usize,
+    topology: model::Topology,
+    refused: Option<String>,
+}
+
+/// Source, template and rules of a slice, its device widths and its candidate gate orders: those with
+/// the fewest diffusion runs, then those with one run more, up to MAX_ORDERS models in all.
 struct Slice {
     cell: CellSource,
     template: Template,
     rules: Rules,
     widths: (f64, f64),
-    topologies: Vec<model::Topology>,
+    orders: Vec<Order>,
+    fewest: usize,
     more: bool,
+}
+
+enum Network {
+    Expression(String),
+    Schematic(schematic::Schematic),
+}
+
+impl Network {
+    /// Orders with the given run count, or with the fewest
+    fn orders(&self, runs: Option<usize>) -> Result<(Vec<model::Topology>, bool), String> {
+        let cap = front::MAX_ORDERS;
+        match (self, runs) {
+            (Network::Expression(line), None) => front::topologies(line, cap),
+            (Network::Expression(line), Some(runs)) => front::topologies_with_runs(line, runs, cap),
+            (Network::Schematic(drawn), None) => schematic::topologies(drawn, cap),
+            (Network::Schematic(drawn), Some(runs)) => schematic::topologies_with_runs(drawn, runs, cap),
+        }
+    }
 }
 
 fn load_slice(options: &Options) -> Result<Slice, String> {
     let cell = CellSource::load(&options.cell)?;
     let template = Template::load(flag(options, "template")?)?;
     let rules = Rules::load(&template.rules_path()?).map_err(|e| e.to_string())?;
-    let name = &cell.name;
-    let (widths, (topologies, more)) = match (&cell.expression, &cell.schematic) {
+    let name = cell.name.clone();
+    let (widths, network, place) = match (&cell.expression, &cell.schematic) {
         (Some(line), _) => {
             let widths = (cell.nmos_width.unwrap_or(0.0), cell.pmos_width.unwrap_or(0.0));
-            (widths, front::topologies(line, front::MAX_ORDERS).map_err(|e| format!("{name}: {e}"))?)
+            (widths, Network::Expression(line.clone()), name.clone())
         }
         (None, Some(path)) => {
             let text = read(Path::new(path))?;
             let drawn = schematic::parse(&text, &template).map_err(|e| format!("{name}: {path}: {e}"))?;
-            if drawn.name != *name {
+            if drawn.name != name {
                 return Err(format!("{name}: {path} holds subcircuit {}, not {name}", drawn.name));
             }
             let widths = schematic::sizes(&drawn, &template).map_err(|e| format!("{name}: {path}: {e}"))?;
-            (widths, schematic::topologies(&drawn, front::MAX_ORDERS).map_err(|e| format!("{name}: {path}: {e}"))?)
+            (widths, Network::Schematic(drawn), format!("{name}: {path}"))
         }
         (None, None) => return Err(format!("{name}: the slice source gives no expression or schematic")),
     };
-    Ok(Slice { cell, template, rules, widths, topologies, more })
+
+    // The fewest runs first, then one run more while the cap has room
+    let (first, mut more) = network.orders(None).map_err(|e| format!("{place}: {e}"))?;
+    let fewest = first.first().map_or(0, |topology| topology.runs.len());
+    let mut orders = Vec::new();
+    let mut models = 0;
+    let mut take = |topologies: Vec<model::Topology>, orders: &mut Vec<Order>| -> Result<bool, String> {
+        for topology in topologies {
+            if models == front::MAX_ORDERS {
+                return Ok(true);
+            }
+            let refused = model::pad_room(&name, &topology, widths.0, widths.1, &template, &rules)?;
+            models += refused.is_none() as usize;
+            orders.push(Order { runs: topology.runs.len(), topology, refused });
+        }
+        Ok(false)
+    };
+    more |= take(first, &mut orders)?;
+    if !more {
+        let (next, left_out) = network.orders(Some(fewest + 1)).map_err(|e| format!("{place}: {e}"))?;
+        more |= take(next, &mut orders)? | left_out;
+    }
+    Ok(Slice { cell, template, rules, widths, orders, fewest, more })
+}
+
+/// The orders that have a model, in the order of their files order_0.smt2, order_1.smt2 and on
+fn modelled(slice: &Slice) -> Vec<&Order> {
+    slice.orders.iter().filter(|order| order.refused.is_none()).collect()
 }
 
 /// The model of gate order `index` of a slice.
 fn build_model(slice: &Slice, index: usize) -> Result<Model, String> {
     let cell = &slice.cell;
-    let topology = slice.topologies.get(index).ok_or_else(|| {
-        format!("{}: there is no gate order {index}; the slice has {}", cell.name, slice.topologies.len())
+    let orders = modelled(slice);
+    let order = orders.get(index).ok_or_else(|| {
+        format!("{}: there is no gate order {index}; the slice has {} with a model", cell.name, orders.len())
     })?;
     let (nmos, pmos) = slice.widths;
-    model::build_with(&cell.name, topology, nmos, pmos, cell.max_sites, &cell.reserved_tracks, &slice.template, &slice.rules)
+    model::build_with(&cell.name, &order.topology, nmos, pmos, cell.max_sites, &cell.reserved_tracks, &slice.template, &slice.rules)
+}
+
+fn runs_text(runs: usize) -> String {
+    format!("{runs} run{}", if runs == 1 { "" } else { "s" })
 }
 
 /// A run as orders.txt lists it: each diffusion column's net (NMOS/PMOS where they differ) between
@@ -152,25 +212,50 @@ fn run() -> Result<(), String> {
                 }
             }
             let mut list = format!(
-                "# Gate orders of {name} with the fewest diffusion runs, one model each, written by urfgen model.\n\
-                 # solve.py keeps the narrowest answer, then the one with the fewest jumpers, the least wire and the\n\
-                 # most contacts, the earlier of equals.{}\n",
-                if slice.more { format!(" The search had more; only the first {} are listed.", front::MAX_ORDERS) } else { String::new() }
+                "# Gate orders of {name}, one model each, written by urfgen model: those with the fewest diffusion\n\
+                 # runs, {}, then those with one run more. solve.py takes one run count at a time, the fewest first,\n\
+                 # and goes on to the next only where every model of the first is unsat. Of one run count it keeps\n\
+                 # the narrowest answer, then the one with the fewest jumpers, the least wire and the most contacts,\n\
+                 # the earlier of equals. An order refused before the solver has no model, and its line gives why.{}\n",
+                runs_text(slice.fewest),
+                if slice.more { format!("\n# The search had more; only the first {} models are listed.", front::MAX_ORDERS) } else { String::new() }
             );
+            let mut index = 0;
             let mut first = None;
-            for (index, topology) in slice.topologies.iter().enumerate() {
+            let mut refused = 0;
+            for order in &slice.orders {
+                let runs: Vec<String> = order.topology.runs.iter().map(listing).collect();
+                let runs = runs.join(" | ");
+                if let Some(reason) = &order.refused {
+                    writeln!(list, "refused  runs {}  {runs}  # {reason}", order.runs).unwrap();
+                    if refused == 0 {
+                        println!("{name}: order {runs} refused before the solver, because its {reason}");
+                    }
+                    refused += 1;
+                    continue;
+                }
                 let model = build_model(&slice, index)?;
                 write(&folder.join(order_file(index)), &model.to_smt())?;
-                let runs: Vec<String> = topology.runs.iter().map(listing).collect();
-                writeln!(list, "{}  {}", order_file(index), runs.join(" | ")).unwrap();
+                writeln!(list, "{}  runs {}  {runs}", order_file(index), order.runs).unwrap();
                 first.get_or_insert((model.decls.len(), model.asserts.len()));
+                index += 1;
             }
             write(&folder.join("orders.txt"), &list)?;
-            let (variables, constraints) = first.unwrap_or((0, 0));
+            let counts: Vec<String> = [slice.fewest, slice.fewest + 1]
+                .iter()
+                .map(|&runs| {
+                    let all = slice.orders.iter().filter(|order| order.runs == runs);
+                    let models = all.clone().filter(|order| order.refused.is_none()).count();
+                    format!("{models} of {} orders with {}", all.count(), runs_text(runs))
+                })
+                .collect();
+            let first = match first {
+                Some((variables, constraints)) => format!("the first model has {variables} variables and {constraints} constraints"),
+                None => "there is no model to solve".to_string(),
+            };
             println!(
-                "{name}: {} gate orders with the fewest runs ({}){}; the first model has {variables} variables and {constraints} constraints",
-                slice.topologies.len(),
-                slice.topologies[0].runs.len(),
+                "{name}: models of {}{}, {refused} orders refused before the solver (orders.txt gives why); {first}",
+                counts.join(" and "),
                 if slice.more { ", and the search had more" } else { "" },
             );
         }
@@ -210,11 +295,13 @@ fn run() -> Result<(), String> {
             draw::write_gds(&layout, &slice.template, flag(&options, "gds")?)?;
             draw::write_lef(&layout, &model, &slice.template, flag(&options, "lef")?)?;
             let work = answer.work.as_deref().unwrap_or("not given");
-            let gates: Vec<String> = slice.topologies[index].runs.iter().map(listing).collect();
+            let order = modelled(&slice)[index];
+            let gates: Vec<String> = order.topology.runs.iter().map(listing).collect();
             println!(
-                "{name}: checked {} constraints of gate order {index} ({}); {} sites, {} Metal2 jumpers, wire length {} grid units, work used {work}",
+                "{name}: checked {} constraints of gate order {index} ({}, {}); {} sites, {} Metal2 jumpers, wire length {} grid units, work used {work}",
                 parsed.asserts.len(),
                 gates.join(" | "),
+                runs_text(order.runs),
                 objectives.first().copied().unwrap_or(0),
                 objectives.get(1).copied().unwrap_or(0),
                 objectives.get(2).copied().unwrap_or(0),

@@ -426,6 +426,27 @@ pub fn build_with(
     slice.finish()
 }
 
+/// Whether the split-gate columns of a gate order have room between the rows for their poly. The
+/// model's own vertical rules for stubs, pads and bridges are taken at every choice of bridges, and
+/// where even the best choice needs more height than the rows leave, the order can never be drawn.
+/// The answer then names the columns on the tallest stack and the height that they lack.
+pub fn pad_room(
+    name: &str,
+    topology: &Topology,
+    nmos_width_um: f64,
+    pmos_width_um: f64,
+    template: &Template,
+    rules: &Rules,
+) -> Result<Option<String>, String> {
+    let k = numbers(template, rules)?;
+    let wn = grid(nmos_width_um, rules.grid, "nmos_width")?;
+    let wp = grid(pmos_width_um, rules.grid, "pmos_width")?;
+    let mut slice = Slice::new(name, k, wn, wp, 1, rules.grid)?;
+    slice.diffusion(topology)?;
+    slice.gate_poly();
+    Ok(slice.pad_room())
+}
+
 /// The slice as its model is written: the numbers, the shapes made so far and the model itself. Each
 /// rule group below adds its variables, constraints and shapes in turn.
 struct Slice<'a> {
@@ -1322,6 +1343,149 @@ impl<'a> Slice<'a> {
             missing = &missing + &(&Lin::constant(most) - &Lin::var(&stack.count));
         }
         m.objectives.push(("missing diffusion contacts".into(), missing));
+    }
+
+    /// See [`pad_room`]: None where the split columns fit between the rows
+    fn pad_room(&self) -> Option<String> {
+        let split: Vec<usize> = (0..self.gates.len()).filter(|&g| self.gates[g].0 != self.gates[g].1).collect();
+        if split.is_empty() {
+            return None;
+        }
+        let touches_split = |bridge: &Bridge| {
+            let (a, b) = bridge.halves;
+            self.halves[a].part != Part::Full || self.halves[b].part != Part::Full
+        };
+        let bridges: Vec<&Bridge> = self.bridges.iter().filter(|bridge| touches_split(bridge)).collect();
+
+        // Each bridge off, or on with the pad at its first or its second half
+        let mut best: Option<(i64, Vec<usize>)> = None;
+        for choice in 0..3usize.pow(bridges.len() as u32) {
+            let states: Vec<usize> = (0..bridges.len()).map(|i| choice / 3usize.pow(i as u32) % 3).collect();
+            if let Some((need, gates)) = self.poly_stack(&split, &bridges, &states) {
+                if best.as_ref().map_or(true, |(least, _)| need < *least) {
+                    best = Some((need, gates));
+                }
+            }
+        }
+        let (need, gates) = best?;
+        let gap = self.p_y0 - self.n_y1;
+        if need <= gap {
+            return None;
+        }
+
+        let um = |units: i64| format!("{:.3} um", units as f64 * self.m.grid_um);
+        let columns: Vec<String> = gates
+            .iter()
+            .map(|&g| {
+                let run = self.gate_run[g];
+                let first = self.gate_run.iter().position(|&r| r == run).unwrap_or(0);
+                format!("{}/{} (run {}, gate {})", self.gates[g].0, self.gates[g].1, run + 1, g - first + 1)
+            })
+            .collect();
+        let (what, have) = if columns.len() == 1 { ("split column", "has") } else { ("split columns", "have") };
+        Some(format!(
+            "{what} {} {have} no room for the poly between the rows: the stubs, pads and bridges need {}, the rows leave {}, {} short",
+            columns.join(" and "),
+            um(need),
+            um(gap),
+            um(need - gap)
+        ))
+    }
+
+    /// Height from the NMOS row's top to the PMOS row's bottom that the split columns' stubs, pads
+    /// and bridges need at one choice of bridges, with the columns on the tallest stack; None where
+    /// the choice can never hold (two bridges that cross).
+    fn poly_stack(&self, split: &[usize], bridges: &[&Bridge], states: &[usize]) -> Option<(i64, Vec<usize>)> {
+        let k = &self.k;
+        let pad_half = self.half_cont + k.cnt_d;
+        let pad_clear = (k.cnt_e + self.half_cont).max(k.gat_d + pad_half);
+        const NMOS: usize = 0;
+        const PMOS: usize = 1;
+
+        // Nodes: the two rows, then the stub ends of each split column, bridges and pads
+        let mut owner: Vec<Option<usize>> = vec![None, None];
+        let mut edges: Vec<(usize, usize, i64)> = Vec::new();
+        let mut stub = BTreeMap::new();
+        for &g in split {
+            let (top, bottom) = (owner.len(), owner.len() + 1);
+            owner.extend([Some(g), Some(g)]);
+            stub.insert(g, (top, bottom));
+            edges.extend([
+                (NMOS, top, k.gat_c),
+                (top, PMOS, k.gat_c + k.gat_b),
+                (NMOS, bottom, k.gat_c + k.gat_b),
+                (bottom, PMOS, k.gat_c),
+                (top, bottom, k.gat_b),
+            ]);
+        }
+        let mut bridged = vec![false; self.halves.len()];
+        let mut padded = vec![false; self.halves.len()];
+        for (bridge, &state) in bridges.iter().zip(states) {
+            if state == 0 {
+                continue;
+            }
+            let (a, b) = bridge.halves;
+            bridged[a] = true;
+            bridged[b] = true;
+            padded[if state == 1 { a } else { b }] = true;
+            let y = owner.len();
+            owner.push(None);
+            edges.extend([(NMOS, y, k.gat_d), (y, PMOS, k.gat_d + k.gat_a)]);
+            for h in [a, b] {
+                let half = &self.halves[h];
+                match half.part {
+                    Part::Full => {}
+                    Part::Lower => edges.push((y, stub[&half.gate].0, k.gat_a)),
+                    Part::Upper => edges.push((stub[&half.gate].1, y, 0)),
+                }
+            }
+        }
+        for (h, half) in self.halves.iter().enumerate() {
+            let has_pad = self.pad_guard[h].is_none() || !bridged[h] || padded[h];
+            if half.part == Part::Full || !has_pad {
+                continue;
+            }
+            let pad = owner.len();
+            owner.push(Some(half.gate));
+            edges.extend([(NMOS, pad, pad_clear), (pad, PMOS, pad_clear)]);
+            match half.part {
+                Part::Lower => edges.push((pad, stub[&half.gate].0, pad_half)),
+                _ => edges.push((stub[&half.gate].1, pad, pad_half)),
+            }
+        }
+
+        // Longest path from the NMOS row, Bellman-Ford; a rise in the last round is a cycle
+        let mut height: Vec<Option<i64>> = vec![None; owner.len()];
+        let mut from = vec![usize::MAX; owner.len()];
+        height[NMOS] = Some(0);
+        for round in 0..owner.len() {
+            let mut rose = false;
+            for &(u, v, w) in &edges {
+                if let Some(base) = height[u] {
+                    if height[v].map_or(true, |h| base + w > h) {
+                        height[v] = Some(base + w);
+                        from[v] = u;
+                        rose = true;
+                    }
+                }
+            }
+            if !rose {
+                break;
+            }
+            if round + 1 == owner.len() {
+                return None;
+            }
+        }
+        let need = height[PMOS].unwrap_or(i64::MIN);
+        let mut gates = BTreeSet::new();
+        let mut node = PMOS;
+        while node != NMOS {
+            if let Some(g) = owner[node] {
+                gates.insert(g);
+            }
+            node = from[node];
+        }
+        Some((need, gates.into_iter().collect()))
     }
 
     fn finish(self) -> Result<Model, String> {
@@ -2596,5 +2760,112 @@ pub mod tests {
         let wire = piece(&model, "Y", &stack(&model, "cont_count_n_0_0").x0);
         *taller.get_mut(&variable(&wire.y1)).unwrap() += 84;
         assert_eq!(objectives(&taller)[2], 684);
+    }
+
+    // Room for the poly of split columns
+
+    const TRISTATE: &str = include_str!("../../tests/cases/schematics/tristate.cdl");
+    const LATCH: &str = include_str!("../../tests/cases/schematics/latch.cdl");
+    const PASS_INVERTER: &str = "\
+.SUBCKT pass_inv A S Y VDD VSS
+*.PININFO A:I S:I Y:O VDD:B VSS:B
+MN0 Y S A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y SB A VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN1 SB S VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1 SB S VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+";
+
+    fn fewest_orders(text: &str) -> Vec<Topology> {
+        let (template, _) = kit();
+        let drawn = crate::schematic::parse(text, &template).unwrap();
+        crate::schematic::topologies(&drawn, 100).unwrap().0
+    }
+
+    fn room(topology: &Topology, nmos: f64, pmos: f64) -> Option<String> {
+        let (template, rules) = kit();
+        pad_room("case", topology, nmos, pmos, &template, &rules).unwrap()
+    }
+
+    fn mirror(topology: &Topology) -> Topology {
+        let runs = topology
+            .runs
+            .iter()
+            .rev()
+            .map(|run| RunSpec {
+                gates: run.gates.iter().rev().cloned().collect(),
+                gate_nets: run.gate_nets.iter().rev().cloned().collect(),
+                columns: run.columns.iter().rev().cloned().collect(),
+            })
+            .collect();
+        Topology { runs, ..topology.clone() }
+    }
+
+    #[test]
+    fn split_column_without_room_for_two_pads_is_refused() {
+        // Two pads stacked on the E/EB column: 2 x (Cnt_e + Cnt_a / 2) + 2 x (Cnt_a / 2 + Cnt_d) + Gat_b
+        // = 0.92 um between the NMOS top and the PMOS bottom
+        let order = &fewest_orders(TRISTATE)[0];
+        assert_eq!(order.runs[0].gates, ["A", "E/EB"]);
+        assert_eq!(
+            room(order, 0.74, 1.12).as_deref(),
+            Some(
+                "split column E/EB (run 1, gate 2) has no room for the poly between the rows: the stubs, pads and bridges \
+                 need 0.920 um, the rows leave 0.780 um, 0.140 um short"
+            )
+        );
+
+        // just tall enough, then one grid step short from either row
+        assert_eq!(room(order, 0.74, 0.98), None);
+        for (nmos, pmos) in [(0.74, 0.985), (0.745, 0.98)] {
+            let refused = room(order, nmos, pmos).unwrap();
+            assert!(refused.ends_with("need 0.920 um, the rows leave 0.915 um, 0.005 um short"), "{refused}");
+        }
+        for order in fewest_orders(TRISTATE) {
+            assert!(room(&order, 0.74, 1.12).is_some(), "{:?}", order.runs[0].gates);
+        }
+    }
+
+    #[test]
+    fn bridge_to_a_neighbour_leaves_one_pad_on_either_side() {
+        // The S half of S/SB bridges to the inverter's whole S gate, so only SB needs a pad in the
+        // column: Gat_d + Gat_a + Gat_b + pad + Cnt_e + Cnt_a / 2 = 0.75 um
+        let beside = |topology: &Topology| {
+            let gates: Vec<&String> = topology.runs.iter().flat_map(|run| run.gates.iter()).collect();
+            gates.windows(2).position(|pair| {
+                (pair[0] == "S/SB" && pair[1] == "S") || (pair[0] == "S" && pair[1] == "S/SB")
+            })
+        };
+        let order = fewest_orders(PASS_INVERTER).into_iter().find(|topology| beside(topology).is_some()).unwrap();
+        let flipped = mirror(&order);
+        let gates = |topology: &Topology| -> Vec<String> { topology.runs.iter().flat_map(|run| run.gates.clone()).collect() };
+        assert_ne!(gates(&order), gates(&flipped));
+        for topology in [&order, &flipped] {
+            assert_eq!(room(topology, 0.74, 1.12), None, "{:?}", gates(topology));
+            assert_eq!(room(topology, 0.74, 1.15), None, "{:?}", gates(topology));
+            let refused = room(topology, 0.74, 1.155).unwrap();
+            assert!(refused.starts_with("split column S/SB"), "{refused}");
+            assert!(refused.ends_with("need 0.750 um, the rows leave 0.745 um, 0.005 um short"), "{refused}");
+        }
+    }
+
+    #[test]
+    fn latch_of_one_run_has_no_room_at_full_width() {
+        // The crossing bridges of WL and WLB can't both be drawn, so one column keeps two pads
+        let orders = fewest_orders(LATCH);
+        assert!(orders.iter().all(|order| order.runs.len() == 1));
+        for order in &orders {
+            let refused = room(order, 0.74, 1.12).unwrap();
+            assert!(refused.ends_with("need 0.920 um, the rows leave 0.780 um, 0.140 um short"), "{refused}");
+            assert_eq!(room(order, 0.60, 0.84), None);
+        }
+    }
+
+    #[test]
+    fn orders_without_split_columns_always_have_room() {
+        let (template, rules) = kit();
+        let nand4 = crate::front::topology("Y=~(A&B&C&D);").unwrap();
+        assert_eq!(pad_room("nand4", &nand4, 1.20, 1.30, &template, &rules).unwrap(), None);
+        assert!(pad_room("nand4", &nand4, 1.40, 1.40, &template, &rules).unwrap_err().contains("overlap"));
     }
 }

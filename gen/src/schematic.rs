@@ -2,7 +2,7 @@
 
 use std::collections::HashMap;
 
-use crate::expr::{self, Device, Kind, Layout, Network, Run, VDD, VSS};
+use crate::expr::{self, Device, ExprError, Kind, Layout, Network, Run, VDD, VSS};
 use crate::model::{Column, RunSpec, Topology};
 use crate::template::Template;
 
@@ -653,10 +653,20 @@ fn topology(schematic: &Schematic, layout: &Layout) -> Topology {
 /// columns, the orders with the fewest runs over all pairings, by pairing, then order, up to `cap`.
 /// The flag says whether orders or pairings were left out.
 pub fn topologies(schematic: &Schematic, cap: usize) -> Result<(Vec<Topology>, bool), String> {
-    topologies_within(schematic, cap, MAX_PAIRINGS)
+    topologies_within(schematic, None, cap, MAX_PAIRINGS)
 }
 
-fn topologies_within(schematic: &Schematic, cap: usize, pairing_limit: usize) -> Result<(Vec<Topology>, bool), String> {
+/// The orders of every pairing with exactly `runs` runs, by pairing, then order, up to `cap`.
+pub fn topologies_with_runs(schematic: &Schematic, runs: usize, cap: usize) -> Result<(Vec<Topology>, bool), String> {
+    topologies_within(schematic, Some(runs), cap, MAX_PAIRINGS)
+}
+
+fn topologies_within(
+    schematic: &Schematic,
+    runs: Option<usize>,
+    cap: usize,
+    pairing_limit: usize,
+) -> Result<(Vec<Topology>, bool), String> {
     connections(schematic)?;
     for device in &schematic.devices {
         if let Some(net) = device.nets().into_iter().find(|net| net.contains('/')) {
@@ -669,30 +679,34 @@ fn topologies_within(schematic: &Schematic, cap: usize, pairing_limit: usize) ->
 
     let cap = cap.max(1);
     let (pairings, mut more) = pairings(schematic, pairing_limit);
-    let mut candidates: Vec<(usize, usize, usize, Topology)> = Vec::new();
-    let mut cut: Vec<(usize, bool)> = Vec::new();
-    for (pairing, labels) in pairings.iter().enumerate() {
-        let network = network(schematic, labels);
-        let orders = expr::fewest_run_orders(&network, expr::DEFAULT_SEARCH_LIMIT, cap)
-            .map_err(|e| format!("{} pairing {pairing}: {e}", schematic.name))?;
-        let runs = orders.layouts.first().map_or(0, |layout| layout.runs.len());
-        cut.push((runs, orders.more));
-        for (order, layout) in orders.layouts.iter().enumerate() {
-            expr::validate_layout(&network, layout).map_err(|e| format!("{} pairing {pairing}: {e}", schematic.name))?;
-            candidates.push((layout.runs.len(), pairing, order, topology(schematic, layout)));
+    let networks: Vec<Network> = pairings.iter().map(|labels| network(schematic, labels)).collect();
+    let failed = |pairing: usize, error: ExprError| format!("{} pairing {pairing}: {error}", schematic.name);
+
+    // Without a run count, the fewest over all pairings
+    let runs = match runs {
+        Some(runs) => runs,
+        None => {
+            let mut fewest = usize::MAX;
+            for (pairing, network) in networks.iter().enumerate() {
+                fewest = fewest.min(expr::fewest_runs(network, expr::DEFAULT_SEARCH_LIMIT).map_err(|e| failed(pairing, e))?);
+            }
+            fewest
+        }
+    };
+
+    let mut found: Vec<Topology> = Vec::new();
+    for (pairing, network) in networks.iter().enumerate() {
+        let orders = expr::orders_with_runs(network, runs, expr::DEFAULT_SEARCH_LIMIT, cap).map_err(|e| failed(pairing, e))?;
+        more |= orders.more;
+        for layout in &orders.layouts {
+            expr::validate_layout(network, layout).map_err(|e| failed(pairing, e))?;
+            if found.len() == cap {
+                return Ok((found, true));
+            }
+            found.push(topology(schematic, layout));
         }
     }
-
-    // Only the fewest runs over all pairings go on, as on the expression path
-    let fewest = candidates.iter().map(|(runs, _, _, _)| *runs).min().unwrap_or(0);
-    candidates.retain(|(runs, _, _, _)| *runs == fewest);
-    more |= cut.iter().any(|(runs, left_out)| *runs == fewest && *left_out);
-    candidates.sort_by_key(|(runs, pairing, order, _)| (*runs, *pairing, *order));
-    if candidates.len() > cap {
-        candidates.truncate(cap);
-        more = true;
-    }
-    Ok((candidates.into_iter().map(|(_, _, _, topology)| topology).collect(), more))
+    Ok((found, more))
 }
 
 #[cfg(test)]
@@ -959,9 +973,9 @@ MP2 Z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
         assert_eq!((pairings_found.len(), more), (5, false));
         let (pairings_found, more) = pairings(&leaf, 4);
         assert_eq!((pairings_found.len(), more), (4, true));
-        let (_, more) = topologies_within(&leaf, 100_000, 4).unwrap();
+        let (_, more) = topologies_within(&leaf, None, 100_000, 4).unwrap();
         assert!(more);
-        let (within, more) = topologies_within(&leaf, 100_000, 5).unwrap();
+        let (within, more) = topologies_within(&leaf, None, 100_000, 5).unwrap();
         assert!(!more);
         assert_eq!(within.len(), count);
     }

@@ -355,15 +355,23 @@ fn stale_model_stops() {
 
 #[test]
 fn a_second_model_leaves_no_stale_candidates() {
-    // A gate with four orders, then one with two, written to the same folder
+    // A gate with 32 models, then one with fewer, written to the same folder
     let dir = folder("rewrite");
     passes(&model(&dir, &write_cell(&dir, "Y=~((A|B)&(C|D));", 10), &template()));
-    assert!(models(&dir).join("order_3.smt2").exists());
-    passes(&model(&dir, &write_cell(&dir, GOOD, 6), &template()));
+    assert!(models(&dir).join("order_31.smt2").exists());
+    passes(&model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template()));
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
-    let listed: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
-    assert_eq!(listed.len(), 2, "{listing}");
-    assert!(!models(&dir).join("order_2.smt2").exists() && !models(&dir).join("order_3.smt2").exists());
+    let mut listed: Vec<String> =
+        listing.lines().filter(|line| line.starts_with("order_")).map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
+    let mut files: Vec<String> = std::fs::read_dir(models(&dir))
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .filter(|file| file.ends_with(".smt2"))
+        .collect();
+    listed.sort();
+    files.sort();
+    assert_eq!(files, listed, "{listing}");
+    assert!(listed.len() < 32, "{listing}");
 }
 
 #[test]
@@ -387,7 +395,7 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
     let cell = write_cell(&dir, "Y=~(A&B|A&C);", 8);
     passes(&model(&dir, &cell, &template()));
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
-    let orders: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
+    let orders: Vec<&str> = listing.lines().filter(|line| line.contains("  runs 1  ")).collect();
     assert_eq!(orders.len(), 4, "{listing}");
     assert!(orders.iter().all(|line| line.matches('A').count() == 2), "{listing}");
 
@@ -418,8 +426,8 @@ fn repeated_input_is_parsed_solved_checked_and_drawn() {
     assert!(text.contains(&format!("\nmodel order_{expected}.smt2\n")), "objectives {objectives:?}: {}", &text[..200.min(text.len())]);
     let output = draw(&dir, &cell, &answer);
     passes(&output);
-    let sequence = orders[expected].split_whitespace().skip(1).collect::<Vec<_>>().join(" ");
-    let named = format!("gate order {expected} ({sequence})");
+    let sequence = orders[expected].split_whitespace().skip(3).collect::<Vec<_>>().join(" ");
+    let named = format!("gate order {expected} ({sequence}, 1 run)");
     assert!(String::from_utf8_lossy(&output.stdout).contains(&named), "{named}");
     let lef = std::fs::read_to_string(dir.join("case.lef")).unwrap();
     for pin in ["A", "B", "C", "Y"] {
@@ -539,7 +547,7 @@ fn narrower_pairing_is_kept_in_either_listing() {
         for (index, text) in texts.iter().enumerate() {
             std::fs::write(folder.join(format!("order_{index}.smt2")), text).unwrap();
         }
-        std::fs::write(folder.join("orders.txt"), "order_0.smt2\norder_1.smt2\n").unwrap();
+        std::fs::write(folder.join("orders.txt"), "order_0.smt2  runs 1\norder_1.smt2  runs 1\n").unwrap();
         let answer = dir.join(format!("{listing}.answer"));
         passes(&solve(&folder, &answer, "20"));
         let text = std::fs::read_to_string(&answer).unwrap();
@@ -547,4 +555,51 @@ fn narrower_pairing_is_kept_in_either_listing() {
         assert!(text.contains(&format!("\nmodel order_{kept}.smt2\n")), "{listing}: {}", &text[..120.min(text.len())]);
         assert_eq!(objectives_of(&text)[0], first_width.min(second_width), "{listing}");
     }
+}
+
+// Run counts and room for the poly
+
+#[test]
+fn orders_list_their_runs_apart() {
+    let dir = folder("runs_listed");
+    passes(&model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template()));
+    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    let lines: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
+    assert_eq!(lines[0], "order_0.smt2  runs 1  Y/VDD [A] n1/Y [B] VSS/VDD", "{listing}");
+    assert_eq!(lines[2], "order_2.smt2  runs 2  Y/VDD [A] n1/Y | VSS/VDD [B] n1/Y", "{listing}");
+    assert_eq!(lines.len(), 18, "{listing}");
+}
+
+#[test]
+fn tristate_at_full_width_ends_naming_its_split_column() {
+    let dir = folder("tristate_refused");
+    let text = std::fs::read_to_string(root().join("tests/cases/schematics/tristate.cdl")).unwrap();
+    let cdl = dir.join("tristate.cdl");
+    std::fs::write(&cdl, text).unwrap();
+    let cell = write_schematic_cell(&dir, "tristate", &cdl, 8);
+    let output = model(&dir, &cell, &template());
+    passes(&output);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(printed.contains("split column E/EB (run 1, gate 2) has no room"), "{printed}");
+    assert!(printed.contains("there is no model to solve"), "{printed}");
+    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    assert!(listing.lines().filter(|line| !line.starts_with('#')).all(|line| line.starts_with("refused  runs ")), "{listing}");
+
+    let answer = dir.join("case.answer");
+    passes(&solve(&models(&dir), &answer, "20"));
+    fails(&draw(&dir, &cell, &answer), &["tristate", "unsat", "refused before the solver", "split column E/EB", "0.140 um short"]);
+    assert!(!dir.join("case.gds").exists());
+}
+
+#[test]
+fn latch_at_full_width_goes_on_to_two_runs() {
+    let dir = folder("latch_two_runs");
+    let cell = write_schematic_cell(&dir, "latch", &root().join("tests/cases/schematics/latch.cdl"), 10);
+    passes(&model(&dir, &cell, &template()));
+    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    let lines: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
+    assert!(lines[..2].iter().all(|line| line.starts_with("refused  runs 1  ")), "{listing}");
+    assert!(lines[2].starts_with("order_0.smt2  runs 2  "), "{listing}");
+    // its first model has whole gates only
+    assert!(!lines[2].split_whitespace().any(|word| word.starts_with('[') && word.contains('/')), "{listing}");
 }

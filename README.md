@@ -28,11 +28,13 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 A pass-gate or storage slice names its hand-written schematic instead, as `schematic = "cdl/urf_tgmux2_1.cdl"` with no device widths. gen/src/schematic.rs reads the subcircuit with the kit's device names (sg13_lv_nmos, sg13_lv_pmos), its w, l, ng and m, and the port directions of its `*.PININFO` line. The template draws one NMOS row and one PMOS row, so every NMOS must have one width and every PMOS another, with l = 0.13 um, ng = 1 and m = 1. Every NMOS is paired with a PMOS into a gate column, on a shared gate net or as a split-gate column whose halves take different nets (the S and SB of a transmission gate). Every pairing is ordered along Euler paths as an expression is, and the orders with the fewest runs over all pairings go on to the solver. A schematic that can't be read, an unknown device model, a device name given twice, a missing `.ENDS`, a device that the template can't draw, a net that touches one terminal only, or device counts that can't be paired stops the build with the line, device or net named.
 
-For each such order (a mirror image counts as the same order, and at most 32 are kept) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists them in build/model/NAME/orders.txt. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. gen/src/model.rs writes them one rule group at a time (diffusion, gate poly, poly spacing, contacts, straps, jumpers, pieces, pins, jumper tracks, Metal1), and doc/rules.md lists every Metal1, Via1 and Metal2 rule of the kit's deck with the group that holds it, or the reason why a slice can't meet it. Two rules bind only at device widths other than 0.74/1.12 um. A strap longer than M1_e_cr (1.0 um) keeps M1_e (0.22 um) from both rails, which are the only Metal1 lines as wide as M1_e_w (M1.e), and two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side, so that no notch is left between them (M1.b). The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
+`urfgen model` also lists the orders with one run more (for a schematic, those of every pairing). A break may then fall where the run could go on, and a pairing that needs one more run, such as the latch's with whole gates only, joins in. For each order (a mirror image counts as the same order, and at most 32 models are kept, the fewest runs first) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists it with its run count in build/model/NAME/orders.txt, for example `order_2.smt2  runs 2  Y/VDD [A] n1/Y | VSS/VDD [B] n1/Y`, with ` | ` between runs.
+
+A split-gate column needs its poly contacts between the rows, and an order whose split columns can't fit there is refused before the solver and listed as `refused` with the reason. The check takes the model's own vertical rules for stubs, pads and bridges at every choice of bridges and finds the tallest stack from the NMOS row's top to the PMOS row's bottom. A split column whose halves can't bridge to a neighbour needs two pads stacked, 0.92 um, and at 0.74/1.12 um the rows leave 0.78 um, so urfgen names the column and the 0.14 um that it lacks. With one half bridged to a neighbour's gate the column needs 0.75 um. The check only leaves out orders that the solver would prove unsat, and at 0.74/0.98 um, where the rows leave exactly 0.92 um, our tristate inverter is drawn from the order that it passes. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. gen/src/model.rs writes them one rule group at a time (diffusion, gate poly, poly spacing, contacts, straps, jumpers, pieces, pins, jumper tracks, Metal1), and doc/rules.md lists every Metal1, Via1 and Metal2 rule of the kit's deck with the group that holds it, or the reason why a slice can't meet it. Two rules bind only at device widths other than 0.74/1.12 um. A strap longer than M1_e_cr (1.0 um) keeps M1_e (0.22 um) from both rails, which are the only Metal1 lines as wide as M1_e_w (M1.e), and two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side, so that no notch is left between them (M1.b). The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
 
 Nets that must cross get a second wiring layer. A net with two or more pieces may take a second Metal1 strap, joined to its first by a vertical Metal2 jumper with a Via1 at each end, and each piece hangs on one of the two straps. Each strap meets the Metal1 area rule alone, and the two straps of a net keep the Metal1 space from each other. A jumper sits on an interior Metal2 track, never on a track on which another pin's strap holds a Via1 landing, never on a pin's own access track, never on a track that the slice source lists in `reserved_tracks` (tracks that lines of the macro need over the slice), and never on another jumper's track. The LEF gives a jumper as Metal2 OBS on an internal net and as part of the PIN on a pin net. A split-gate column has its poly cut between the rows, with a contact on each half, and a poly bridge may join a half to a half of the next gate on the same net through the gap between the rows, so that one poly contact serves both. Two whole gates of one run keep their own contacts, because bridging them made three gates of the case list too hard to prove within the limit. checks/lef_tracks.py then reads every slice LEF and fails when a Metal2 shape comes within the Metal2 space of an edge track, a reserved track or another pin's access track, which the kit's DRC of a single slice can't see.
 
-solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed (with `--later-lp`, which the Makefile passes, CP-SAT's LP gets every enforced linear constraint in the runs after the width, because the jumper choices made the wire length of urf_tgmux2_1 far too slow to prove without them), under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It first finds the least width of every order, and each order after the first is solved only for a width no greater than the least found so far, so an order that can't reach it ends in a short proof. Only the orders at the least width of all then go on to the later objectives, one after another. Each of them is solved only for values (jumpers, then wire, then contacts) strictly below the best found so far, so the last order that beats its bound is the best, and of equal ones the earlier is kept. The answer names its model. The `solve` line that `make` prints gives the work of both phases apart, and both count against the one limit. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
+solver/solve.py reads the listed models into OR-Tools CP-SAT, one search thread and a fixed seed (with `--later-lp`, which the Makefile passes, CP-SAT's LP gets every enforced linear constraint in the runs after the width, because the jumper choices made the wire length of urf_tgmux2_1 far too slow to prove without them), under one work limit for all of them (CP-SAT's deterministic time, a count of work rather than seconds). It takes the models of one run count at a time, the fewest first, and goes on to the next run count only where every model of the first is unsat (a model that reaches the limit stops the run instead). Within a run count it first finds the least width of every order, and each order after the first is solved only for a width no greater than the least found so far, so an order that can't reach it ends in a short proof. Only the orders at the least width of all then go on to the later objectives, one after another. Each of them is solved only for values (jumpers, then wire, then contacts) strictly below the best found so far, so the last order that beats its bound is the best, and of equal ones the earlier is kept. The answer names its model. The `solve` line that `make` prints names the run count of the answer, the unsat models of fewer runs and the orders refused before the solver, and gives the work of both phases apart, which count against the one limit. A model that reaches the limit stops the run, since it might have been the best. solve.py reads only the part of SMT-LIB2 that the model writer uses and refuses anything else with its line. When every order is unsat, `solver/core.py MODEL` prints the names of the constraints in an unsat core of one of them, with z3. doc/budget.md tells why the runner moved from z3 to CP-SAT and how long the limit can take. `urfgen draw` then checks the answer against every constraint of the model that it names, as written, independently of the solver, and only a checked answer is drawn into GDS (gds21) and LEF (lef21). Every pin is a Metal1 shape that holds a Via1 landing on an interior Metal2 track and a free Metal1 track.
 
 Every bad input stops urfgen with exit 1 and a message that names the slice and the fault: an expression outside the syntax (with its column), an input spelt two ways (`a` and `A`), a missing or garbled slice source, template or rule file, a rule key that the file lacks, a stale or missing model, and an answer that is unsat, unknown, over the work limit, missing a value, out of a variable's range, unreadable, or that names no model of the folder. gen/tests/failures.rs runs the binary on each of these, on a good gate, and on `Y=~(A&B|A&C);` from its expression to the drawn layout.
 

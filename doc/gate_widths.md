@@ -14,7 +14,7 @@
 | gate_oai22 | `Y=~((A\|B)&(C\|D));` | 8 | 6 sites | sg13g2_o21ai_1 + sg13g2_or2_1 | 10 sites |
 | gate_a221oi | `Y=~((A&B)\|(C&D)\|E);` | 10 | 8 sites | sg13g2_a221oi_1 | 8 sites |
 | gate_ab_ad_cd | `Y=~(A&(B\|D)\|C&D);` | 10 | 7 sites | sg13g2_a22oi_1 + sg13g2_or2_1 | 11 sites |
-| gate_carry_n | `F=~(A&B\|C&(A\|B));` | 10 | no layout | sg13g2_a21o_1 + sg13g2_o21ai_1 | 12 sites |
+| gate_carry_n | `F=~(A&B\|C&(A\|B));` | 10 | 8 sites | sg13g2_a21o_1 + sg13g2_o21ai_1 | 12 sites |
 | gate_o221ai | `Y=~((A\|B)&(C\|D)&E);` | 10 | 8 sites | sg13g2_nor2_1 + sg13g2_o21ai_1 + sg13g2_or2_1 | 14 sites |
 | gate_a222oi | `Y=~((A&B)\|(C&D)\|(E&F));` | 12 | 9 sites | sg13g2_a221oi_1 + sg13g2_and2_1 | 13 sites |
 | gate_a_bc_bd | `Y=A\|B&C\|B&D;` | 12 | 9 sites | sg13g2_nand2b_1 + sg13g2_o21ai_1 | 10 sites |
