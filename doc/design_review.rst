@@ -91,7 +91,7 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - gate_oai22 had no layout. The plan gives the model one gate order and puts every internal net on a Metal1 track, and in that order (A B D C) the output's NMOS contact lies between two contacts of the NMOS junction net, whose strap spans them. With every net on a track, no other order was sat either.
      - medium
      - The model gets every gate order with the fewest runs, and the solver keeps the narrowest answer among them. An internal net's strap is a minimum-width wire at any height, so it can pass beside a short contact stack. Pins stay on Metal1 tracks.
-     - make gates in .ci/run, where gate_oai22 passes drc, lvs, lef, original, abutment and logic with the last of its four orders; the two majority gates and gate_carry_n still have no layout and stand in signoff/pending
+     - make gates in .ci/run, where gate_oai22 passes drc, lvs, lef, original, abutment and logic with the last of its four orders; the two majority gates still have no layout and stand in signoff/pending, and gate_carry_n is drawn from an order of two runs (row R3)
    * - W1
      - A latch of 5 sites has four interior Metal2 tracks and four pins, so a jumper lands on the edge track, where a mirrored neighbour's jumper shorts two bits.
      - high

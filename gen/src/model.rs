@@ -2000,13 +2000,19 @@ pub mod tests {
     // The second wiring layer. Each case turns a jumper on in a written model and moves one of its
     // variables to the limit of a rule and one grid unit past it.
 
-    fn leaf_model(reserved: &[i64]) -> Model {
-        let (template, rules) = kit();
+    /// The leaf's first `cap` orders with the fewest runs and its device widths
+    fn leaf_orders(cap: usize) -> (Vec<Topology>, f64, f64) {
+        let (template, _) = kit();
         let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
         let text = std::fs::read_to_string(Path::new(root).join("cdl/urf_tgmux2_1.cdl")).unwrap();
         let leaf = crate::schematic::parse(&text, &template).unwrap();
         let (nmos, pmos) = crate::schematic::sizes(&leaf, &template).unwrap();
-        let (topologies, _) = crate::schematic::topologies(&leaf, 1).unwrap();
+        (crate::schematic::topologies(&leaf, cap).unwrap().0, nmos, pmos)
+    }
+
+    fn leaf_model(reserved: &[i64]) -> Model {
+        let (template, rules) = kit();
+        let (topologies, nmos, pmos) = leaf_orders(1);
         build_with("urf_tgmux2_1", &topologies[0], nmos, pmos, 7, reserved, &template, &rules).unwrap()
     }
 
@@ -2147,11 +2153,7 @@ pub mod tests {
     fn split_column_halves_take_the_nets_of_their_rows() {
         // The leaf's transmission-gate order A0 [SB/S] Y [S/SB] A1
         let (template, rules) = kit();
-        let root = concat!(env!("CARGO_MANIFEST_DIR"), "/..");
-        let text = std::fs::read_to_string(Path::new(root).join("cdl/urf_tgmux2_1.cdl")).unwrap();
-        let leaf = crate::schematic::parse(&text, &template).unwrap();
-        let (nmos, pmos) = crate::schematic::sizes(&leaf, &template).unwrap();
-        let (topologies, _) = crate::schematic::topologies(&leaf, 100_000).unwrap();
+        let (topologies, nmos, pmos) = leaf_orders(100_000);
         let split = topologies.iter().find(|t| t.runs.iter().any(|r| r.gates.iter().any(|g| g.contains('/')))).unwrap();
         let model = build("urf_tgmux2_1", split, nmos, pmos, 7, &template, &rules).unwrap();
         let net_of = |pick: &dyn Fn(&Rect) -> bool| {
@@ -2766,15 +2768,7 @@ pub mod tests {
 
     const TRISTATE: &str = include_str!("../../tests/cases/schematics/tristate.cdl");
     const LATCH: &str = include_str!("../../tests/cases/schematics/latch.cdl");
-    const PASS_INVERTER: &str = "\
-.SUBCKT pass_inv A S Y VDD VSS
-*.PININFO A:I S:I Y:O VDD:B VSS:B
-MN0 Y S A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP0 Y SB A VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MN1 SB S VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP1 SB S VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-.ENDS
-";
+    const PASS_INVERTER: &str = include_str!("../../tests/cases/schematics/pass_inv.cdl");
 
     fn fewest_orders(text: &str) -> Vec<Topology> {
         let (template, _) = kit();

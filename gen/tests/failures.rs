@@ -479,16 +479,7 @@ fn leaf_needs_the_second_wiring_layer() {
     assert!(text.starts_with("status unsat\n"), "{}", &text[..80.min(text.len())]);
 }
 
-const PASS_INVERTER: &str = "\
-* a pass pair on S and SB, and the inverter that makes SB
-.SUBCKT pass_inv A S Y VDD VSS
-*.PININFO A:I S:I Y:O VDD:B VSS:B
-MN0 Y S A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP0 Y SB A VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MN1 SB S VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP1 SB S VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-.ENDS
-";
+const PASS_INVERTER: &str = include_str!("../../tests/cases/schematics/pass_inv.cdl");
 
 #[test]
 fn narrower_pairing_is_kept_in_either_listing() {

@@ -28,9 +28,9 @@ A static slice is given as a one-line expression in cells/NAME.toml, for example
 
 A pass-gate or storage slice names its hand-written schematic instead, as `schematic = "cdl/urf_tgmux2_1.cdl"` with no device widths. gen/src/schematic.rs reads the subcircuit with the kit's device names (sg13_lv_nmos, sg13_lv_pmos), its w, l, ng and m, and the port directions of its `*.PININFO` line. The template draws one NMOS row and one PMOS row, so every NMOS must have one width and every PMOS another, with l = 0.13 um, ng = 1 and m = 1. Every NMOS is paired with a PMOS into a gate column, on a shared gate net or as a split-gate column whose halves take different nets (the S and SB of a transmission gate). Every pairing is ordered along Euler paths as an expression is, and the orders with the fewest runs over all pairings go on to the solver. A schematic that can't be read, an unknown device model, a device name given twice, a missing `.ENDS`, a device that the template can't draw, a net that touches one terminal only, or device counts that can't be paired stops the build with the line, device or net named.
 
-`urfgen model` also lists the orders with one run more (for a schematic, those of every pairing). A break may then fall where the run could go on, and a pairing that needs one more run, such as the latch's with whole gates only, joins in. For each order (a mirror image counts as the same order, and at most 32 models are kept, the fewest runs first) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists it with its run count in build/model/NAME/orders.txt, for example `order_2.smt2  runs 2  Y/VDD [A] n1/Y | VSS/VDD [B] n1/Y`, with ` | ` between runs.
+`urfgen model` also lists the orders with one run more (for a schematic, those of every pairing). A break may then fall where the run could go on, and a pairing that needs one more run, such as the latch's with whole gates only, joins in. For each order (a mirror image counts as the same order, and at most 32 models are kept, the fewest runs first) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists it with its run count in build/model/NAME/orders.txt, for example `order_2.smt2  runs 2  Y/VDD [A] n1/Y | VSS/VDD [B] n1/Y`, with ` | ` between runs. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. gen/src/model.rs writes them one rule group at a time (diffusion, gate poly, poly spacing, contacts, straps, jumpers, pieces, pins, jumper tracks, Metal1), and doc/rules.md lists every Metal1, Via1 and Metal2 rule of the kit's deck with the group that holds it, or the reason why a slice can't meet it. Two rules bind only at device widths other than 0.74/1.12 um. A strap longer than M1_e_cr (1.0 um) keeps M1_e (0.22 um) from both rails, which are the only Metal1 lines as wide as M1_e_w (M1.e), and two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side, so that no notch is left between them (M1.b). The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
 
-A split-gate column needs its poly contacts between the rows, and an order whose split columns can't fit there is refused before the solver and listed as `refused` with the reason. The check takes the model's own vertical rules for stubs, pads and bridges at every choice of bridges and finds the tallest stack from the NMOS row's top to the PMOS row's bottom. A split column whose halves can't bridge to a neighbour needs two pads stacked, 0.92 um, and at 0.74/1.12 um the rows leave 0.78 um, so urfgen names the column and the 0.14 um that it lacks. With one half bridged to a neighbour's gate the column needs 0.75 um. The check only leaves out orders that the solver would prove unsat, and at 0.74/0.98 um, where the rows leave exactly 0.92 um, our tristate inverter is drawn from the order that it passes. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. gen/src/model.rs writes them one rule group at a time (diffusion, gate poly, poly spacing, contacts, straps, jumpers, pieces, pins, jumper tracks, Metal1), and doc/rules.md lists every Metal1, Via1 and Metal2 rule of the kit's deck with the group that holds it, or the reason why a slice can't meet it. Two rules bind only at device widths other than 0.74/1.12 um. A strap longer than M1_e_cr (1.0 um) keeps M1_e (0.22 um) from both rails, which are the only Metal1 lines as wide as M1_e_w (M1.e), and two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side, so that no notch is left between them (M1.b). The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
+A split-gate column needs its poly contacts between the rows, and an order whose split columns can't fit there is refused before the solver and listed as `refused` with the reason. The check takes the model's own vertical rules for stubs, pads and bridges at every choice of bridges and finds the tallest stack from the NMOS row's top to the PMOS row's bottom. A split column whose halves can't bridge to a neighbour needs two pads stacked, 0.92 um, and at 0.74/1.12 um the rows leave 0.78 um, so urfgen names the column and the 0.14 um that it lacks. With one half bridged to a neighbour's gate the column needs 0.75 um. The check uses only constraints that the model itself holds, so an order that it refuses has no answer, and at 0.74/0.98 um, where the rows leave exactly 0.92 um, our tristate inverter is drawn from the order that it passes.
 
 Nets that must cross get a second wiring layer. A net with two or more pieces may take a second Metal1 strap, joined to its first by a vertical Metal2 jumper with a Via1 at each end, and each piece hangs on one of the two straps. Each strap meets the Metal1 area rule alone, and the two straps of a net keep the Metal1 space from each other. A jumper sits on an interior Metal2 track, never on a track on which another pin's strap holds a Via1 landing, never on a pin's own access track, never on a track that the slice source lists in `reserved_tracks` (tracks that lines of the macro need over the slice), and never on another jumper's track. The LEF gives a jumper as Metal2 OBS on an internal net and as part of the PIN on a pin net. A split-gate column has its poly cut between the rows, with a contact on each half, and a poly bridge may join a half to a half of the next gate on the same net through the gap between the rows, so that one poly contact serves both. Two whole gates of one run keep their own contacts, because bridging them made three gates of the case list too hard to prove within the limit. checks/lef_tracks.py then reads every slice LEF and fails when a Metal2 shape comes within the Metal2 space of an edge track, a reserved track or another pin's access track, which the kit's DRC of a single slice can't see.
 
@@ -92,11 +92,11 @@ The generator is also tried on the gates of tests/cases/expressions.txt, which a
 | gate_a221oi | `Y=~((A&B)\|(C&D)\|E);` (the function of sg13g2_a221oi_1) | 8 sites | passes |
 | gate_a222oi | `Y=~((A&B)\|(C&D)\|(E&F));` | 9 sites | passes |
 | gate_o222ai | `Y=~((A\|B)&(C\|D)&(E\|F));` | 9 sites | passes |
-| gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | none | unsat in all 3 orders, listed in signoff/pending |
-| gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders, listed |
-| gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` (carry) | none | unsat in the first 32 orders, listed |
+| gate_carry_n | `F=~(A&B\|C&(A\|B));` (Exercise 6.3) | 8 sites | passes, with one Metal2 jumper, from an order of two runs, after its 3 orders of one run were unsat |
+| gate_maj3_pos | `Y=~((A\|B)&(B\|C)&(C\|A));` | none | unsat in all 4 orders of one run and the first 28 of two, listed in signoff/pending |
+| gate_maj3 | `Co=(A&B)\|(B&C)\|(C&A);` (carry) | none | unsat in the first 32 orders of its fewest runs (two), listed |
 
-The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The three gates without a layout are unsat with the second wiring layer too. Their nets must cross, and a net that crosses needs a jumper on a track where no other pin's strap holds a Via1 landing, which these gates do not leave. In a study run whose model left that one rule out, gate_carry_n solved at 8 sites with two jumpers, but the rule is what keeps every pin reachable, so it stays (signoff/pending).
+The sizes and results are those of `make gates` in the clean-clone CI run that doc/budget.md names. AB+AD+CD, the function of gate_ab_ad_cd, can't be written with each input once. The two gates without a layout are unsat with the second wiring layer too. Their nets must cross, and a net that crosses needs a jumper on a track where no other pin's strap holds a Via1 landing, which these gates do not leave. The rule is what keeps every pin reachable, so it stays (signoff/pending). gate_carry_n met the same rule in its three orders of one run, and a diffusion break gives it the room. gate_maj3 has 32 or more orders of its fewest runs, so the cap of 32 models leaves no room for orders of one run more.
 
 doc/gate_widths.md gives each gate's width beside the kit cells that Yosys maps its Verilog to. checks/gate_table.py writes it, and `make gates` fails when the committed table differs from the one that the gates just built give, so it is the table of every CI run, such as the one that doc/budget.md names. Where the kit has a cell of the same function (NAND2, NOR2, NAND3, NOR3, A21OI, O21AI, A221OI) the widths are equal. gate_andor (7 sites against 8), gate_oai22 (6 against 10), gate_ab_ad_cd (7 against 11), gate_a_bc_bd and gate_ab_cb_d (9 against 10) are narrower than the two kit cells that they take, and gate_o221ai (8 against 14), gate_a222oi (9 against 13) and gate_o222ai (9 against 19) than the two to four that they take. signoff's logic check ran gate_o222ai on a sample of its input vectors, as it notes in its output.
 
@@ -109,7 +109,7 @@ The latch, the driver and the tap need device widths other than 0.74/1.12 um, an
 
 The base is either a gate of the case list or a CDL schematic with one subcircuit. checks/sweep.py writes three files for every case into build/gates. The slice source cells/NAME.toml holds a gate's expression at the case's widths, or names the schematic copy cdl/NAME.cdl. That copy is the base's CDL (tests/cases/gates/GATE.cdl for a gate) with the subcircuit renamed and every NMOS and PMOS w set to the case's widths, and it serves both urfgen and LVS. The Verilog model verilog/NAME.v is the base's model with its module renamed. A schematic's model is the .v of the same name beside it, or in verilog/ for a schematic in cdl/ (verilog/urf_tgmux2_1.v for cdl/urf_tgmux2_1.cdl). sweep.py rewrites only the files whose text changes, so an edited base remakes only its own cases, and a case drawn from a schematic is modelled again when its copy changes. It stops with the line or file named on a garbled line, a wrong field count, a width that is not a positive number, an unknown gate, a missing CDL or Verilog, a CDL with no subcircuit or with two, a device of a model other than sg13_lv_nmos and sg13_lv_pmos, and a name that is given twice or that is a gate's name.
 
-The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
+The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um, and our latch and a tristate inverter (tests/cases/schematics/tristate.cdl) at 0.74/1.12 um, where split columns have no room for two poly pads. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -121,7 +121,7 @@ The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our l
 
 signoff/urf_gates.toml gives every case its own schematic and Verilog in a [[cell]] entry. signoff's logic check runs on the latch from its behavioural model. Without a Liberty function it walks random input vectors, here with `legal = "WL ^ WLB"` so that WL and WLB switch together, and judges QN after the first quarter of the walk wherever the Verilog model gives a level, which it does from the first write on. In a trial run, a model that wrote on WL low failed 16 of its 48 steps at both corners.
 
-These are the results of `make gates JOBS=6` on ba6c1bc. Work is in CP-SAT's units as in the solve table, and every case passes drc, lvs, lef, original, abutment and logic.
+These are the results of `make gates JOBS=6` on ba6c1bc, and for the last four cases those of the 8-core clean-clone CI run of d5a17be. Work is in CP-SAT's units as in the solve table, and every case but tristate_074_112 passes drc, lvs, lef, original, abutment and logic.
 
 | Case | NMOS / PMOS | Size | Jumpers | Work |
 |---|---|---|---|---|
@@ -140,8 +140,22 @@ These are the results of `make gates JOBS=6` on ba6c1bc. Work is in CP-SAT's uni
 | latch_042_042 | 0.42 / 0.42 um | 6 sites | 1 | 0.898 |
 | latch_050_064 | 0.50 / 0.64 um | 6 sites | 1 | 0.726 |
 | latch_060_084 | 0.60 / 0.84 um | 7 sites | 1 | 1.007 |
+| latch_074_112 | 0.74 / 1.12 um | 7 sites, two runs | 1 | 0.552 |
+| tristate_074_112 | 0.74 / 1.12 um | none, every order refused | | 0 |
+| tristate_074_098 | 0.74 / 0.98 um | 5 sites | 0 | 0.060 |
+| tristate_042_042 | 0.42 / 0.42 um | 5 sites | 0 | 0.365 |
 
-With the model of 2d51fc7, before it held M1.e and the notch, the same sweep drew tgmux2_042_042 at 7 sites with its SB strap 1.83 um along the VSS rail at 0.19 um, and latch_050_064 with a notch of 0.105 um between a poly contact's Metal1 and a jumper's Via1 landing on S's strap, and both failed drc and abutment. tgmux2_042_042 now takes 8 sites. The model keeps M1_e between a rail and the whole length of a strap, although DRC measures the run of each straight edge, so a strap whose lower edge a piece breaks into runs under 1.0 um would be legal closer to the rail. At 0.74/1.12 um, which is no case of the sweep, both gate orders of the latch are unsat, at max_sites 10 and 16 alike, and the unsat core of the first (26 named constraints) is made of the poly pads of its two split columns, their spaces to the contacts above and below, a poly bridge and two poly spaces.
+With the model of 2d51fc7, before it held M1.e and the notch, the same sweep drew tgmux2_042_042 at 7 sites with its SB strap 1.83 um along the VSS rail at 0.19 um, and latch_050_064 with a notch of 0.105 um between a poly contact's Metal1 and a jumper's Via1 landing on S's strap, and both failed drc and abutment. tgmux2_042_042 now takes 8 sites. The model keeps M1_e between a rail and the whole length of a strap, although DRC measures the run of each straight edge, so a strap whose lower edge a piece breaks into runs under 1.0 um would be legal closer to the rail. At 0.74/1.12 um both orders of one run of the latch hold split columns whose WL and WLB halves could only bridge crosswise, so one column keeps two pads, and urfgen refuses them before the solver (0.92 um needed, 0.78 um left). Of its orders with two runs, the four with whole gates only are modelled, and the latch is drawn at 7 sites with one jumper, as doc/budget.md notes. The tristate inverter keeps A at the rails and its enable devices next to Y:
+
+| Port | Direction | Use |
+|---|---|---|
+| A | input | data |
+| E | input | enable, high to drive Y |
+| EB | input | complement of E |
+| Y | output | ~A while E is high, floating while E is low |
+| VDD, VSS | supply | |
+
+Its E/EB column has no neighbour on either net, so every order needs two pads in that column, and at 0.74/1.12 um all 34 orders are refused, which signoff/pending lists for tristate_074_112. At 0.74/0.98 um the rows leave exactly the 0.92 um that the pads need, and the case is drawn and passes, which ties the refusal to the kit's DRC at its limit. signoff's logic check runs the tristate with `legal = "E ^ EB"` and judges Y only where the model gives a level.
 
 The solve table of `make gates` lists every case with its work, and doc/gate_widths.md keeps to the gates of the case list.
 
@@ -151,11 +165,11 @@ signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of t
 
 ## Mutants of the unit tests
 
-tests/cases/mutants holds 61 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
+tests/cases/mutants holds 67 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 
-All 61 were replayed on clean clones, the first 16 in alphabetical order on 79881df and the other 45 on aa58593, which adds one test of char/ and three patches. When build_with was split into one function a rule group, ten patches of the model writer were redrawn as the same one-line changes of the new code (model_306, model_438, model_511, model_564, model_585, model_act_edge_right_no_margin, model_cont_gate_left_minus1, model_landing_right_minus1, model_piece_top_from_1 and model_wire_length_counts_span) and replayed with cargo test on a clean clone of f0c8c64. The nine that are not equivalent failed there, each in the unit test that README names for it or in the rule group's own test, and model_piece_top_from_1 passed cargo test and the suites of solver/ and checks/. For a patch of gen/, solver/ or checks/ the replay ran cargo test and the pytest suites of solver/ and checks/ each whole, which is what `make unit` runs, and for one of char/ or benches/ the suite of that folder. Each of the 59 made its suite fail, and the two equivalent ones passed every test. Every mutant of gen/ but the equivalent two failed in cargo test, every mutant of solve.py in the suite of solver/, and solve_459 in both, where cargo test holds the end-to-end test of a solve that reaches the work limit (gen/tests/failures.rs).
+The first 61 were replayed on clean clones, the first 16 in alphabetical order on 79881df and the other 45 on aa58593, which adds one test of char/ and three patches. When build_with was split into one function a rule group, ten patches of the model writer were redrawn as the same one-line changes of the new code (model_306, model_438, model_511, model_564, model_585, model_act_edge_right_no_margin, model_cont_gate_left_minus1, model_landing_right_minus1, model_piece_top_from_1 and model_wire_length_counts_span) and replayed with cargo test on a clean clone of f0c8c64. The nine that are not equivalent failed there, each in the unit test that README names for it or in the rule group's own test, and model_piece_top_from_1 passed cargo test and the suites of solver/ and checks/. For a patch of gen/, solver/ or checks/ the replay ran cargo test and the pytest suites of solver/ and checks/ each whole, which is what `make unit` runs, and for one of char/ or benches/ the suite of that folder. Each of the 59 made its suite fail, and the two equivalent ones passed every test. Every mutant of gen/ but the equivalent two failed in cargo test, every mutant of solve.py in the suite of solver/, and solve_459 in both, where cargo test holds the end-to-end test of a solve that reaches the work limit (gen/tests/failures.rs).
 
 The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every entry that the order search keeps for one state has used the same number of runs, so the dedup keeps the same set whichever run count it prefers. model_piece_top_from_1 declares the top of a Metal1 piece from 1 instead of 0, but piece_strap_high already holds that top at or above its strap's top, which lies well above 0.
 
@@ -167,6 +181,7 @@ The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every 
 | the 8 of characterise, measure and ngspice that carry a line number | the characteriser's draw | the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check |
 | the 22 in the table below | the second draw, on 80c7c21 | the model writer, the readers, solve.py, the characteriser, the Liberty writer and reader, the datasheet and the bench |
 | libread_twice_wrong_line, model_piece_top_from_1, characterise_exit_1_after_success | the survivors of a third draw of 20, on 2a32ad2 | the line of a repeated index, a variable's lower end, the characteriser's exit status |
+| model_split_halves_exchanged, model_far_piece_in_first_strap, draw_pin_metal_in_obs, main_runs_listed_as_columns, lef_tracks_zero_width, gate_table_integer_limit | the survivors of a draw of 24 on lines added since 80c7c21 | the nets of a split column's halves, a far piece in the first strap's area, pin metal in the OBS, the run boundaries of orders.txt, a LEF of width 0, a fractional solve limit |
 
 The second draw's 22 passed every unit test when they were drawn. Each now fails a test written for the reason that it matters:
 
@@ -198,6 +213,17 @@ The second draw's 22 passed every unit test when they were drawn. Each now fails
 The third draw took 20 one-line changes at random (seed 29, each folder weighted by its lines of code) over gen/, solver/, char/ and benches/, on lines that no patch here changes, and ran the suite of each change's folder on 2a32ad2. 17 were caught. Of the three that passed, model_piece_top_from_1 is equivalent. libread_twice_wrong_line is caught by test_index_given_twice_fails, written for the second draw, and characterise_exit_1_after_success by test_main_exits_0_after_writing_every_corner, written for it. A replay of all 20 on aa58593 caught 19, and only the equivalent one passed. The other 17 are not kept as patches.
 
 Around these lines the tests now cover each area whole. The model writer's tests take every rule group on each side that it constrains (left and right, NMOS and PMOS rows, above and below) to the rule value and one grid unit under it, and the answer checker must accept the first and refuse the second. The expression reader is given every reserved name and every name like the output in each case spelling, and the names just past them, which it must take. solve.py is given scaled and constant comparisons of each kind at and past their edge, a minus of one to four terms, a limit just at and just under a folder's work, and a model whose last objective CP-SAT can't prove at the limit, in each phase. The characteriser's and the datasheet's picks over side states and pins are tried with unequal values in both orders, each datasheet figure is compared with the Liberty entry that it comes from, rise and fall apart, and the bench must refuse inf, -inf and NaN in each of its 32 figures. The gate-order tests compare every realisation with a depth-first walk over all device choices and run starts, written apart from the search.
+
+The draw of 24 one-line changes (seed 31, weighted by changed lines) on lines added since 80c7c21 left six that passed every test, and none of them is equivalent. Each is now a patch, replayed on a clean clone of d5a17be with cargo test (`--no-fail-fast`) and the suite of checks/, and each fails in its own test:
+
+| Mutant | Test that fails on it |
+|---|---|
+| model_split_halves_exchanged | split_column_halves_take_the_nets_of_their_rows, and the refusal tests of the tristate, whose column reads EB/E |
+| model_far_piece_in_first_strap | piece_on_the_second_strap_adds_nothing_to_the_first |
+| draw_pin_metal_in_obs | pin_metal_stays_out_of_the_obstructions |
+| main_runs_listed_as_columns | orders_list_their_runs_apart (gen/tests/failures.rs) |
+| lef_tracks_zero_width | test_zero_width_fails |
+| gate_table_integer_limit | test_solve_table_takes_a_fractional_limit |
 
 ### Known misses
 

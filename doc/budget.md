@@ -197,3 +197,54 @@ The new constraints cost little where nothing presses against them. Each model g
 
 gate_a_bc_bd now uses 71% of the limit and is the gate to watch. In the sweep the narrowest devices cost most, because their pin straps must share the gap between the rows: gate_a221oi at 0.42/0.42 um takes 9 sites and two jumpers (6.4 units, 95 s) against 8 sites at the wider pairs, and the leaf at 0.42/0.42 um takes 8 sites and two jumpers (5.8 units). The sweep adds 455 s of single-thread solving to the 795 s of the case list in `make gates`, spread over the cores, and the stage took 359 s on 8 cores against 318 s at a5c2ab0.
 
+
+
+## Solves with orders of one run more
+
+urfgen now lists the orders with one run more behind those with the fewest, within the same 32 models, and refuses an order before the solver where its split columns have no room for their poly between the rows. solve.py takes one run count at a time and goes on only where every model of the fewest runs is unsat. The table below is the solve table of the 8-core clean-clone run of d5a17be. The columns Runs and Refused give the run count of the answer and the orders refused before the solver.
+
+| Cell | Devices | Constraints | Order taken | Runs | Refused | Orders at its width | Objectives | Jumpers | Width work | Later work | Work | Time | Width |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gate_nand2 | 4 | 333 | order_0 of 2 | 1 | 0 | 2 | 4, 0, 498, 0 | 0 | 0.005 | 0.023 | 0.028 | 0.87 s | 4 sites |
+| gate_nor2 | 4 | 333 | order_0 of 2 | 1 | 0 | 2 | 4, 0, 498, 0 | 0 | 0.005 | 0.020 | 0.025 | 1.64 s | 4 sites |
+| tristate_042_042 | 4 | 395 | order_0 of 2 | 1 | 0 | 2 | 5, 0, 705, 0 | 0 | 0.009 | 0.356 | 0.365 | 6.09 s | 5 sites |
+| tristate_074_098 | 4 | 395 | order_0 of 2 | 1 | 0 | 2 | 5, 0, 534, 0 | 0 | 0.013 | 0.047 | 0.060 | 1.68 s | 5 sites |
+| tristate_074_112 | 4 | 0 | none of 0 | 1 and 2 | 34 |  |  |  | 0.000 | 0.000 | 0.000 | 0.00 s | refused |
+| gate_aoi21 | 6 | 677 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 818, 3 | 0 | 0.023 | 0.251 | 0.274 | 7.82 s | 5 sites |
+| gate_nand3 | 6 | 486 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 716, 1 | 0 | 0.010 | 0.066 | 0.075 | 2.58 s | 5 sites |
+| gate_nand3_042_042 | 6 | 486 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 971, 0 | 0 | 0.008 | 0.061 | 0.069 | 2.24 s | 5 sites |
+| gate_nand3_050_064 | 6 | 486 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 867, 1 | 0 | 0.009 | 0.040 | 0.049 | 2.25 s | 5 sites |
+| gate_nand3_060_084 | 6 | 486 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 767, 1 | 0 | 0.010 | 0.063 | 0.073 | 2.62 s | 5 sites |
+| gate_nor3 | 6 | 486 | order_0 of 2 | 1 | 0 | 2 | 5, 0, 692, 1 | 0 | 0.012 | 0.018 | 0.030 | 2.18 s | 5 sites |
+| gate_oai21 | 6 | 677 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 832, 2 | 0 | 0.020 | 0.033 | 0.054 | 4.01 s | 5 sites |
+| gate_oai21_042_042 | 6 | 677 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 1105, 0 | 0 | 0.018 | 0.236 | 0.255 | 4.71 s | 5 sites |
+| gate_oai21_050_064 | 6 | 677 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 1013, 0 | 0 | 0.020 | 0.277 | 0.298 | 5.78 s | 5 sites |
+| gate_oai21_060_084 | 6 | 677 | order_1 of 2 | 1 | 0 | 2 | 5, 0, 913, 0 | 0 | 0.021 | 0.145 | 0.165 | 3.70 s | 5 sites |
+| tgmux2_042_042 | 6 | 1779 | order_8 of 16 | 2 | 0 | 8 | 8, 2, 2756, 0 | 2 | 0.672 | 5.114 | 5.786 | 103.62 s | 8 sites |
+| tgmux2_050_064 | 6 | 1779 | order_11 of 16 | 2 | 0 | 8 | 7, 0, 2616, 2 | 0 | 0.867 | 1.416 | 2.283 | 64.27 s | 7 sites |
+| tgmux2_060_084 | 6 | 1430 | order_2 of 16 | 2 | 0 | 2 | 7, 2, 2910, 2 | 2 | 0.908 | 0.461 | 1.369 | 48.11 s | 7 sites |
+| urf_tgmux2_1 | 6 | 1430 | order_3 of 8 | 2 | 8 | 3 | 7, 2, 2556, 9 | 2 | 0.421 | 0.679 | 1.100 | 20.23 s | 7 sites |
+| gate_andor | 8 | 1203 | order_18 of 28 | 2 | 0 | 28 | 7, 0, 1191, 2 | 0 | 1.090 | 0.239 | 1.329 | 58.08 s | 7 sites |
+| gate_oai22 | 8 | 1107 | order_3 of 4 | 1 | 0 | 1 | 6, 0, 1337, 5 | 0 | 0.150 | 0.166 | 0.316 | 9.93 s | 6 sites |
+| latch_042_042 | 8 | 1652 | order_0 of 2 | 1 | 0 | 1 | 6, 1, 2206, 0 | 1 | 0.092 | 0.806 | 0.898 | 15.04 s | 6 sites |
+| latch_050_064 | 8 | 1652 | order_0 of 2 | 1 | 0 | 1 | 6, 1, 2071, 1 | 1 | 0.088 | 0.638 | 0.726 | 13.87 s | 6 sites |
+| latch_060_084 | 8 | 1652 | order_0 of 2 | 1 | 0 | 1 | 7, 1, 2161, 1 | 1 | 0.125 | 0.882 | 1.007 | 16.39 s | 7 sites |
+| latch_074_112 | 8 | 1744 | order_0 of 4 | 2 | 30 | 2 | 7, 1, 2525, 11 | 1 | 0.328 | 0.223 | 0.552 | 12.73 s | 7 sites |
+| urf_nand4_1 | 8 | 625 | order_0 of 2 | 1 | 0 | 2 | 6, 0, 915, 2 | 0 | 0.012 | 0.092 | 0.105 | 1.83 s | 6 sites |
+| gate_a221oi | 10 | 1476 | order_20 of 32 | 2 | 0 | 32 | 8, 0, 1526, 8 | 0 | 2.116 | 1.393 | 3.509 | 93.34 s | 8 sites |
+| gate_a221oi_042_042 | 10 | 1476 | order_20 of 32 | 2 | 0 | 4 | 9, 2, 2479, 0 | 2 | 1.888 | 4.524 | 6.412 | 140.01 s | 9 sites |
+| gate_a221oi_050_064 | 10 | 1476 | order_19 of 32 | 2 | 0 | 29 | 8, 0, 1814, 3 | 0 | 2.014 | 1.239 | 3.253 | 97.93 s | 8 sites |
+| gate_a221oi_060_084 | 10 | 1476 | order_19 of 32 | 2 | 0 | 29 | 8, 0, 1734, 3 | 0 | 1.969 | 2.410 | 4.378 | 114.84 s | 8 sites |
+| gate_ab_ad_cd | 10 | 1439 | order_0 of 3 | 1 | 0 | 3 | 7, 1, 1671, 5 | 1 | 0.207 | 1.016 | 1.223 | 25.77 s | 7 sites |
+| gate_carry_n | 10 | 1796 | order_3 of 29 | 2 | 0 | 2 | 8, 1, 2366, 10 | 1 | 2.842 | 0.590 | 3.432 | 113.40 s | 8 sites |
+| gate_o221ai | 10 | 1510 | order_8 of 32 | 2 | 0 | 31 | 8, 0, 1748, 4 | 0 | 2.436 | 4.230 | 6.666 | 151.79 s | 8 sites |
+| gate_a222oi | 12 | 1744 | order_28 of 32 | 2 | 0 | 32 | 9, 0, 1911, 5 | 0 | 2.749 | 1.045 | 3.794 | 96.93 s | 9 sites |
+| gate_a_bc_bd | 12 | 2211 | order_29 of 32 | 2 | 0 | 24 | 9, 0, 2133, 5 | 0 | 3.591 | 10.565 | 14.156 | 311.69 s | 9 sites |
+| gate_ab_cb_d | 12 | 2177 | order_13 of 16 | 2 | 0 | 5 | 9, 0, 2366, 10 | 0 | 1.553 | 1.088 | 2.641 | 71.24 s | 9 sites |
+| gate_maj3_pos | 12 | 2022 | none of 32 | 1 and 2 | 0 |  |  |  | 3.639 | 0.000 | 3.639 | 121.08 s | unsat |
+| gate_o222ai | 12 | 1744 | order_16 of 32 | 2 | 0 | 23 | 9, 0, 1935, 5 | 0 | 2.985 | 5.280 | 8.265 | 130.40 s | 9 sites |
+| gate_maj3 | 14 | 3236 | none of 32 | 2 | 0 |  |  |  | 8.771 | 0.000 | 8.771 | 200.37 s | unsat |
+
+The largest work is 14.156 units, by gate_a_bc_bd, against the limit of 20 units.
+
+Every cell that solved before keeps its order, width and objective values, and the leaf's 8 orders with split columns are refused (0.92 um needed, 0.78 um left), so its width phase reads 8 models instead of 16. Three results changed. gate_carry_n, whose 3 orders of one run are unsat, is drawn at 8 sites with one jumper from an order of two runs, and passes every check of urf_gates. Its solve took 113 s and 3.4 units, against 9 s to prove the one-run orders unsat before. gate_maj3_pos now also proves its first 28 orders of two runs unsat (3.6 units against 0.6). gate_maj3 is unchanged, because its 32 or more orders of two runs fill the cap. Of the four new cases of the sweep, latch_074_112 refuses 30 orders and is drawn from the first of its four modelled orders of two runs in 0.55 units, and tristate_074_112 has every order refused and no model. The gates stage took 501 s in this run, against 359 s at 48265f4, and the whole run 853 s.
