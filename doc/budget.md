@@ -1,28 +1,28 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 12 minutes on 8 cores and 25 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 14 minutes on 8 cores and 28 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from two clean-clone runs on 2026-12-21, of commit 48265f4 with all 8 cores and of e567be3 (the same code, with a line of doc/rules.md changed) under `taskset -c 0,1`. Both hold the model's M1.e and notch rules and the width sweep of `make gates`. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of a5c2ab0, before the sweep and the new rules.
+The stage times below come from clean-clone runs on 2026-12-21, of commit d5a17be with all 8 cores and of 25e9d2f (the same code, with the documents and one test input moved) under `taskset -c 0,1`. Both list the orders with one run more, refuse orders whose split columns have no room for their poly, and hold the four new cases of the width sweep. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 48265f4, with the first width sweep and without the orders of one run more.
 
 ## Stages
 
 | Stage | 8 cores | 2 cores | before | What runs |
 |---|---|---|---|---|
 | install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 40 s | 39 s | 42 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 2 s | 2 s | 2 s | `cargo fetch --locked` |
-| make | 109 s | 241 s | 88 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 16 models solve in 34 s), the NAND4's extracted netlist, its Liberty at three corners and the Verilog models |
-| unit | 81 s | 115 s | 73 s | cargo test (112 unit tests, and 17 end-to-end tests in 23 s), and the pytest suites of solver/ (150 tests, 25 s) and checks/ (148 tests) |
-| models | 67 s | 65 s | 68 s | the extraction of two kit cells, the tests of char/ (176 tests, 17 s) and of benches/ (49 s) |
-| footprint | 1 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 1 s | 1 s | 1 s | OpenROAD reads every slice LEF |
-| signoff | 72 s | 134 s | 82 s | the whole sign-off of urf_cells with the fault replay (38 s on 8 cores), liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
-| gates | 359 s | 924 s | 318 s | builds the eighteen gates and the fifteen cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| venv | 38 s | 40 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 1 s | 1 s | 2 s | `cargo fetch --locked` |
+| make | 96 s | 229 s | 109 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 8 models of two runs solve in 20 s), the NAND4's extracted netlist, its Liberty at three corners and the Verilog models |
+| unit | 75 s | 119 s | 81 s | cargo test (120 unit tests, and 20 end-to-end tests in 24 s), and the pytest suites of solver/ (153 tests, 22 s) and checks/ (151 tests) |
+| models | 59 s | 66 s | 67 s | the extraction of two kit cells, the tests of char/ (176 tests, 14 s) and of benches/ (44 s) |
+| footprint | 0 s | 0 s | 1 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 1 s | 2 s | 1 s | OpenROAD reads every slice LEF |
+| signoff | 77 s | 153 s | 72 s | the whole sign-off of urf_cells with the fault replay, liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
+| gates | 501 s | 1032 s | 359 s | builds the eighteen gates and the nineteen cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
 | lef-tracks | 0 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
-| make test | 585 s | 1244 s | 547 s | the seven stages above |
-| whole run | 736 s | 1526 s | 679 s | |
+| make test | 718 s | 1376 s | 585 s | the seven stages above |
+| whole run | 853 s | 1646 s | 736 s | |
 
-The gates stage grew most, and most on 2 cores, where the 1,250 s of single-thread solving of 33 cells (455 s of it the sweep's) share two cores. The longest solves were gate_a_bc_bd (223 s on 8 cores and 251 s on 2), gate_maj3 (125 s and 167 s, all 32 orders unsat) and gate_o222ai (106 s and 115 s). In the sign-off of the 33 cells abutment took 55 s on 8 cores and 73 s on 2, and logic 50 s and 176 s. A third clean-clone run, of b86e982 under `taskset -c 2-7` (6 cores) while the 2-core run went on beside it, ended with exit 0 after 795 s.
+The gates stage grew most. gate_carry_n now solves 29 models of two runs (113 s on 8 cores, 71 s on 2) where it proved 3 of one run unsat in 9 s, and gate_maj3_pos proves 28 more models unsat (121 s and 76 s). The longest solves were gate_a_bc_bd (312 s on 8 cores and 263 s on 2), gate_maj3 (200 s and 160 s) and gate_o222ai (130 s and 132 s), and single solves ran slower on 8 cores, where eight of them share the machine. A third clean-clone run, of 25e9d2f under `taskset -c 2-7` (6 cores) beside the 2-core run, ended with exit 0 after 843 s, with 470 s in the gates stage.
 
 The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it, which still finds Gat.b.
 
