@@ -136,4 +136,4 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - A split column whose halves can't bridge to a neighbour needs two poly pads stacked between the rows (0.92 um), and at 0.74/1.12 um the rows leave 0.78 um. The solver said only unsat, and its unsat core was the sole explanation.
      - medium
      - urfgen model refuses such an order before the solver, from the model's own vertical rules for stubs, pads and bridges at every choice of bridges, and names the columns and the height that they lack.
-     - unit tests model::tests::split_column_without_room_for_two_pads_is_refused, bridge_to_a_neighbour_leaves_one_pad_on_either_side and latch_of_one_run_has_no_room_at_full_width, tristate_at_full_width_ends_naming_its_split_column (gen/tests/failures.rs), and the tristate cases of the width sweep in .ci/run (refused at 0.74/1.12 um, drawn and signed off at 0.74/0.98 um, where the room is exactly enough)
+     - unit tests model::tests::split_column_without_room_for_two_pads_is_refused, bridge_to_a_neighbour_leaves_one_pad_on_either_side, latch_of_one_run_has_no_room_at_full_width and room_is_judged_up_to_ten_bridges, tristate_at_full_width_ends_naming_its_split_column (gen/tests/failures.rs), and the tristate cases of the width sweep in .ci/run (refused at 0.74/1.12 um, drawn and signed off at 0.74/0.98 um, where the room is exactly enough)

@@ -426,6 +426,9 @@ pub fn build_with(
     slice.finish()
 }
 
+/// Bridges beside split columns up to which [`pad_room`] tries every choice (3 to the power of this)
+pub const MOST_ROOM_BRIDGES: usize = 10;
+
 /// Whether the split-gate columns of a gate order have room between the rows for their poly. The
 /// model's own vertical rules for stubs, pads and bridges are taken at every choice of bridges, and
 /// where even the best choice needs more height than the rows leave, the order can never be drawn.
@@ -1356,6 +1359,10 @@ impl<'a> Slice<'a> {
             self.halves[a].part != Part::Full || self.halves[b].part != Part::Full
         };
         let bridges: Vec<&Bridge> = self.bridges.iter().filter(|bridge| touches_split(bridge)).collect();
+        if bridges.len() > MOST_ROOM_BRIDGES {
+            // Too many choices to try each, so the solver alone judges the order
+            return None;
+        }
 
         // Each bridge off, or on with the pad at its first or its second half
         let mut best: Option<(i64, Vec<usize>)> = None;
@@ -2853,6 +2860,25 @@ pub mod tests {
             assert!(refused.ends_with("need 0.920 um, the rows leave 0.780 um, 0.140 um short"), "{refused}");
             assert_eq!(room(order, 0.60, 0.84), None);
         }
+    }
+
+    #[test]
+    fn room_is_judged_up_to_ten_bridges() {
+        // A run of transmission gates, S/SB and SB/S in turn: each pair of neighbours has two
+        // crossing bridges, so 6 columns give 10 and 7 give 12
+        let chain = |count: usize| {
+            let gate_nets: Vec<(String, String)> = (0..count)
+                .map(|i| if i % 2 == 0 { ("S".into(), "SB".into()) } else { ("SB".into(), "S".into()) })
+                .collect();
+            let gates = gate_nets.iter().map(|(n, p)| format!("{n}/{p}")).collect();
+            let columns = (0..=count)
+                .map(|i| Column { net_n: format!("n{i}"), net_p: format!("n{i}"), contact_n: true, contact_p: true })
+                .collect();
+            Topology { runs: vec![RunSpec { gates, gate_nets, columns }], inputs: vec!["S".into(), "SB".into()], outputs: vec![] }
+        };
+        let refused = room(&chain(6), 0.74, 1.12).unwrap();
+        assert!(refused.ends_with("need 0.920 um, the rows leave 0.780 um, 0.140 um short"), "{refused}");
+        assert_eq!(room(&chain(7), 0.74, 1.12), None);
     }
 
     #[test]
