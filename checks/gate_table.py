@@ -269,9 +269,8 @@ def solve_rows(arguments, site):
     named += also(arguments.also)
     for name, folder, schematics in named:
         solved = solve_line(os.path.join(folder, "model", f"{name}.solve"))
-        model = os.path.join(folder, "model", name, solved["file"] or "order_0.smt2")
-        if not solved["file"] and solved["listed"] == "0":
-            model = None
+        # a case whose every order was refused has no model
+        model = None if solved["listed"] == "0" else os.path.join(folder, "model", name, solved["file"] or "order_0.smt2")
         rows.append({
             "name": name,
             "devices": devices(os.path.join(schematics, f"{name}.cdl")),

@@ -375,6 +375,31 @@ struct Stack {
     count: String,
 }
 
+/// A vertical rule of the gate poly, a <= b unless its guard is 0, and the gate whose poly it holds
+struct Height {
+    a: Lin,
+    b: Lin,
+    guard: Option<String>,
+    gate: usize,
+}
+
+/// a <= b unless `guard` is 0, written to the model and kept for the pad-room check
+fn height(m: &mut Model, heights: &mut Vec<Height>, name: &str, a: Lin, b: Lin, guard: Option<&str>, gate: usize) {
+    let unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
+    m.le_unless(name, &a, &b, &unless);
+    heights.push(Height { a, b, guard: guard.map(str::to_string), gate });
+}
+
+/// The one variable of an expression that is a variable plus a constant (None inside for a
+/// constant); None for any other expression
+fn lone_variable(lin: &Lin) -> Option<Option<&str>> {
+    match lin.terms.iter().collect::<Vec<_>>()[..] {
+        [] => Some(None),
+        [(name, 1)] => Some(Some(name.as_str())),
+        _ => None,
+    }
+}
+
 /// A poly contact pad: its net, centre and the 0/1 variable where it may be left out
 struct Pad {
     net: String,
@@ -475,6 +500,7 @@ struct Slice<'a> {
     stacks: Vec<Stack>,
     halves: Vec<Half>,
     pad_guard: Vec<Option<String>>,
+    heights: Vec<Height>,
     bridges: Vec<Bridge>,
     poly: Vec<PolyShape>,
     pads: Vec<Pad>,
@@ -537,6 +563,7 @@ impl<'a> Slice<'a> {
             stacks: Vec::new(),
             halves: Vec::new(),
             pad_guard: Vec::new(),
+            heights: Vec::new(),
             bridges: Vec::new(),
             poly: Vec::new(),
             pads: Vec::new(),
@@ -652,6 +679,7 @@ impl<'a> Slice<'a> {
         let gate_y1 = self.p_y1 + k.gat_c;
         let pad_half = half_cont + k.cnt_d;
         let halves = &mut self.halves;
+        let heights = &mut self.heights;
         for (g, (net_n, net_p, x)) in self.gates.iter().enumerate() {
             let stub = |y0: Lin, y1: Lin| Rect::new(x.plus(-half_gate), y0, x.plus(half_gate), y1);
             if net_n == net_p {
@@ -661,7 +689,7 @@ impl<'a> Slice<'a> {
             }
             let top = m.var(&format!("stub_top_{g}"), n_y1 + k.gat_c, p_y0 - k.gat_c - k.gat_b);
             let bottom = m.var(&format!("stub_bottom_{g}"), n_y1 + k.gat_c + k.gat_b, p_y0 - k.gat_c);
-            m.le(&format!("stub_space_{g}"), &top.plus(k.gat_b), &bottom);
+            height(m, heights, &format!("stub_space_{g}"), top.plus(k.gat_b), bottom.clone(), None, g);
             let lower = stub(Lin::constant(gate_y0), top);
             let upper = stub(bottom, Lin::constant(gate_y1));
             halves.push(Half { gate: g, net: net_n.clone(), part: Part::Lower, rect: lower, tag: format!("{g}_n"), x: x.clone() });
@@ -699,14 +727,11 @@ impl<'a> Slice<'a> {
             m.idle(&format!("bridge_{index}_idle"), &on, &y, &Lin::constant(n_y1 + k.gat_d));
             let rect = Rect::new(halves[a].x.plus(-half_gate), y.clone(), halves[b].x.plus(half_gate), y.plus(k.gat_a));
             for h in [a, b] {
+                let (name, gate) = (format!("bridge_{index}_reach_{}", halves[h].tag), halves[h].gate);
                 match halves[h].part {
                     Part::Full => {}
-                    Part::Lower => {
-                        m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &rect.y1, &halves[h].rect.y1, &[off(&on)])
-                    }
-                    Part::Upper => {
-                        m.le_unless(&format!("bridge_{index}_reach_{}", halves[h].tag), &halves[h].rect.y0, &rect.y0, &[off(&on)])
-                    }
+                    Part::Lower => height(m, heights, &name, rect.y1.clone(), halves[h].rect.y1.clone(), Some(&on), gate),
+                    Part::Upper => height(m, heights, &name, halves[h].rect.y0.clone(), rect.y0.clone(), Some(&on), gate),
                 }
             }
             m.shape_when("GatPoly", Some(&halves[a].net), rect.clone(), Role::Plain, Some(&on));
@@ -735,21 +760,22 @@ impl<'a> Slice<'a> {
         for (h, half) in halves.iter().enumerate() {
             let tag = &half.tag;
             let guard = pad_guard[h].clone();
-            let unless: Vec<String> = guard.iter().map(|g| off(g)).collect();
-            let (net, x) = (&half.net, &half.x);
+            let (net, x, gate) = (&half.net, &half.x, half.gate);
             m.shape("GatPoly", Some(net), half.rect.clone(), Role::Plain);
             let px = m.var(&format!("pad_x_{tag}"), 0, x_max);
             let py = m.var(&format!("pad_y_{tag}"), n_y1, p_y0);
             m.le(&format!("pad_touch_{tag}_left"), &px.plus(-pad_half), &x.plus(half_gate));
             m.le(&format!("pad_touch_{tag}_right"), &x.plus(-half_gate), &px.plus(pad_half));
-            m.le(&format!("pad_cont_nmos_{tag}"), &Lin::constant(n_y1 + k.cnt_e + half_cont), &py);
-            m.le(&format!("pad_cont_pmos_{tag}"), &py.plus(half_cont + k.cnt_e), &Lin::constant(p_y0));
-            m.le(&format!("pad_activ_nmos_{tag}"), &Lin::constant(n_y1 + k.gat_d + pad_half), &py);
-            m.le(&format!("pad_activ_pmos_{tag}"), &py.plus(pad_half + k.gat_d), &Lin::constant(p_y0));
+            let heights = &mut self.heights;
+            height(m, heights, &format!("pad_cont_nmos_{tag}"), Lin::constant(n_y1 + k.cnt_e + half_cont), py.clone(), None, gate);
+            height(m, heights, &format!("pad_cont_pmos_{tag}"), py.plus(half_cont + k.cnt_e), Lin::constant(p_y0), None, gate);
+            height(m, heights, &format!("pad_activ_nmos_{tag}"), Lin::constant(n_y1 + k.gat_d + pad_half), py.clone(), None, gate);
+            height(m, heights, &format!("pad_activ_pmos_{tag}"), py.plus(pad_half + k.gat_d), Lin::constant(p_y0), None, gate);
+            let on_stub = format!("pad_on_stub_{tag}");
             match half.part {
                 Part::Full => {}
-                Part::Lower => m.le_unless(&format!("pad_on_stub_{tag}"), &py.plus(pad_half), &half.rect.y1, &unless),
-                Part::Upper => m.le_unless(&format!("pad_on_stub_{tag}"), &half.rect.y0, &py.plus(-pad_half), &unless),
+                Part::Lower => height(m, heights, &on_stub, py.plus(pad_half), half.rect.y1.clone(), guard.as_deref(), gate),
+                Part::Upper => height(m, heights, &on_stub, half.rect.y0.clone(), py.plus(-pad_half), guard.as_deref(), gate),
             }
             if let Some(guard) = &guard {
                 let lowest = n_y1 + (k.cnt_e + half_cont).max(k.gat_d + pad_half);
@@ -1350,8 +1376,7 @@ impl<'a> Slice<'a> {
 
     /// See [`pad_room`]: None where the split columns fit between the rows
     fn pad_room(&self) -> Option<String> {
-        let split: Vec<usize> = (0..self.gates.len()).filter(|&g| self.gates[g].0 != self.gates[g].1).collect();
-        if split.is_empty() {
+        if self.gates.iter().all(|(net_n, net_p, _)| net_n == net_p) {
             return None;
         }
         let touches_split = |bridge: &Bridge| {
@@ -1368,7 +1393,7 @@ impl<'a> Slice<'a> {
         let mut best: Option<(i64, Vec<usize>)> = None;
         for choice in 0..3usize.pow(bridges.len() as u32) {
             let states: Vec<usize> = (0..bridges.len()).map(|i| choice / 3usize.pow(i as u32) % 3).collect();
-            if let Some((need, gates)) = self.poly_stack(&split, &bridges, &states) {
+            if let Some((need, gates)) = self.poly_stack(&bridges, &states) {
                 if best.as_ref().map_or(true, |(least, _)| need < *least) {
                     best = Some((need, gates));
                 }
@@ -1399,79 +1424,72 @@ impl<'a> Slice<'a> {
         ))
     }
 
-    /// Height from the NMOS row's top to the PMOS row's bottom that the split columns' stubs, pads
-    /// and bridges need at one choice of bridges, with the columns on the tallest stack; None where
-    /// the choice can never hold (two bridges that cross).
-    fn poly_stack(&self, split: &[usize], bridges: &[&Bridge], states: &[usize]) -> Option<(i64, Vec<usize>)> {
-        let k = &self.k;
-        let pad_half = self.half_cont + k.cnt_d;
-        let pad_clear = (k.cnt_e + self.half_cont).max(k.gat_d + pad_half);
-        const NMOS: usize = 0;
-        const PMOS: usize = 1;
-
-        // Nodes: the two rows, then the stub ends of each split column, bridges and pads
-        let mut owner: Vec<Option<usize>> = vec![None, None];
-        let mut edges: Vec<(usize, usize, i64)> = Vec::new();
-        let mut stub = BTreeMap::new();
-        for &g in split {
-            let (top, bottom) = (owner.len(), owner.len() + 1);
-            owner.extend([Some(g), Some(g)]);
-            stub.insert(g, (top, bottom));
-            edges.extend([
-                (NMOS, top, k.gat_c),
-                (top, PMOS, k.gat_c + k.gat_b),
-                (NMOS, bottom, k.gat_c + k.gat_b),
-                (bottom, PMOS, k.gat_c),
-                (top, bottom, k.gat_b),
-            ]);
-        }
+    /// Height from the NMOS row's top to the PMOS row's bottom that the gate poly needs at one choice
+    /// of bridges, with the gates on the tallest stack; None where the choice can never hold (two
+    /// bridges that cross). The stack is the longest path through the vertical rules that gate_poly
+    /// wrote, each variable held to its declared range, with a node for the fixed coordinates.
+    fn poly_stack(&self, bridges: &[&Bridge], states: &[usize]) -> Option<(i64, Vec<usize>)> {
+        // Guards at this choice: a half keeps its pad unless a bridge serves it from the other end
+        let mut on: BTreeMap<&str, bool> = BTreeMap::new();
         let mut bridged = vec![false; self.halves.len()];
         let mut padded = vec![false; self.halves.len()];
+        for bridge in &self.bridges {
+            on.insert(&bridge.on, false);
+        }
         for (bridge, &state) in bridges.iter().zip(states) {
             if state == 0 {
                 continue;
             }
             let (a, b) = bridge.halves;
+            on.insert(&bridge.on, true);
             bridged[a] = true;
             bridged[b] = true;
             padded[if state == 1 { a } else { b }] = true;
-            let y = owner.len();
-            owner.push(None);
-            edges.extend([(NMOS, y, k.gat_d), (y, PMOS, k.gat_d + k.gat_a)]);
-            for h in [a, b] {
-                let half = &self.halves[h];
-                match half.part {
-                    Part::Full => {}
-                    Part::Lower => edges.push((y, stub[&half.gate].0, k.gat_a)),
-                    Part::Upper => edges.push((stub[&half.gate].1, y, 0)),
-                }
-            }
         }
-        for (h, half) in self.halves.iter().enumerate() {
-            let has_pad = self.pad_guard[h].is_none() || !bridged[h] || padded[h];
-            if half.part == Part::Full || !has_pad {
-                continue;
-            }
-            let pad = owner.len();
-            owner.push(Some(half.gate));
-            edges.extend([(NMOS, pad, pad_clear), (pad, PMOS, pad_clear)]);
-            match half.part {
-                Part::Lower => edges.push((pad, stub[&half.gate].0, pad_half)),
-                _ => edges.push((stub[&half.gate].1, pad, pad_half)),
+        for (h, guard) in self.pad_guard.iter().enumerate() {
+            if let Some(guard) = guard {
+                on.insert(guard, !bridged[h] || padded[h]);
             }
         }
 
-        // Longest path from the NMOS row, Bellman-Ford; a rise in the last round is a cycle
-        let mut height: Vec<Option<i64>> = vec![None; owner.len()];
-        let mut from = vec![usize::MAX; owner.len()];
-        height[NMOS] = Some(0);
-        for round in 0..owner.len() {
+        // Nodes: the fixed coordinates as a source and a sink, then one a variable
+        const SOURCE: usize = 0;
+        const SINK: usize = 1;
+        let mut nodes: BTreeMap<&str, usize> = BTreeMap::new();
+        let mut edges: Vec<(usize, usize, i64, Option<usize>)> = Vec::new();
+        for rule in &self.heights {
+            if rule.guard.as_deref().is_some_and(|guard| !on[guard]) {
+                continue;
+            }
+            let (Some(a), Some(b)) = (lone_variable(&rule.a), lone_variable(&rule.b)) else {
+                continue;
+            };
+            let mut ends = [SOURCE, SINK];
+            for (end, name) in ends.iter_mut().zip([a, b]) {
+                if let Some(name) = name {
+                    let next = nodes.len() + 2;
+                    *end = *nodes.entry(name).or_insert(next);
+                }
+            }
+            edges.push((ends[0], ends[1], rule.a.constant - rule.b.constant, Some(rule.gate)));
+        }
+        for (name, &node) in &nodes {
+            let (lo, hi) = self.m.ranges[*name];
+            edges.extend([(SOURCE, node, lo, None), (node, SINK, -hi, None)]);
+        }
+
+        // Longest path, Bellman-Ford; a rise in the last round is a cycle
+        let count = nodes.len() + 2;
+        let mut longest: Vec<Option<i64>> = vec![None; count];
+        let mut from: Vec<Option<(usize, Option<usize>)>> = vec![None; count];
+        longest[SOURCE] = Some(0);
+        for round in 0..count {
             let mut rose = false;
-            for &(u, v, w) in &edges {
-                if let Some(base) = height[u] {
-                    if height[v].map_or(true, |h| base + w > h) {
-                        height[v] = Some(base + w);
-                        from[v] = u;
+            for &(u, v, w, gate) in &edges {
+                if let Some(base) = longest[u] {
+                    if longest[v].map_or(true, |h| base + w > h) {
+                        longest[v] = Some(base + w);
+                        from[v] = Some((u, gate));
                         rose = true;
                     }
                 }
@@ -1479,20 +1497,20 @@ impl<'a> Slice<'a> {
             if !rose {
                 break;
             }
-            if round + 1 == owner.len() {
+            if round + 1 == count {
                 return None;
             }
         }
-        let need = height[PMOS].unwrap_or(i64::MIN);
+
+        // The fixed coordinates are the rows' edges, so the path's length is what the rows lack
+        let lack = longest[SINK]?;
         let mut gates = BTreeSet::new();
-        let mut node = PMOS;
-        while node != NMOS {
-            if let Some(g) = owner[node] {
-                gates.insert(g);
-            }
-            node = from[node];
+        let mut node = SINK;
+        while let Some((previous, gate)) = from[node] {
+            gates.extend(gate);
+            node = previous;
         }
-        Some((need, gates.into_iter().collect()))
+        Some((self.p_y0 - self.n_y1 + lack, gates.into_iter().collect()))
     }
 
     fn finish(self) -> Result<Model, String> {

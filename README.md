@@ -30,7 +30,7 @@ A pass-gate or storage slice names its hand-written schematic instead, as `schem
 
 `urfgen model` also lists the orders with one run more (for a schematic, those of every pairing). A break may then fall where the run could go on, and a pairing that needs one more run, such as the latch's with whole gates only, joins in. For each order (a mirror image counts as the same order, and at most 32 models are kept, the fewest runs first) `urfgen model` writes a placement model in SMT-LIB2 to build/model/NAME/order_K.smt2 and lists it with its run count in build/model/NAME/orders.txt, for example `order_2.smt2  runs 2  Y/VDD [A] n1/Y | VSS/VDD [B] n1/Y`, with ` | ` between runs. The model's variables are the gate and contact columns, the poly contacts, the strap height of every net and the Metal2 track of every pin. A pin's strap lies on a Metal1 track and is as tall as a Via1 landing. An internal net's strap is a minimum-width Metal1 wire at any height, so it can pass between a short contact stack and the next contact of the same device row. Its constraints are the kit's rules, read by key from sg13g2_tech_default.json, and the fixed numbers of tech/slice_template.toml. gen/src/model.rs writes them one rule group at a time (diffusion, gate poly, poly spacing, contacts, straps, jumpers, pieces, pins, jumper tracks, Metal1), and doc/rules.md lists every Metal1, Via1 and Metal2 rule of the kit's deck with the group that holds it, or the reason why a slice can't meet it. Two rules bind only at device widths other than 0.74/1.12 um. A strap longer than M1_e_cr (1.0 um) keeps M1_e (0.22 um) from both rails, which are the only Metal1 lines as wide as M1_e_w (M1.e), and two pieces or landings of one net on one strap either join or keep M1_b apart wherever both stand out of the strap on the same side, so that no notch is left between them (M1.b). The objectives are the width in sites, then the number of Metal2 jumpers, then the wire length, then the diffusion contacts left out.
 
-A split-gate column needs its poly contacts between the rows, and an order whose split columns can't fit there is refused before the solver and listed as `refused` with the reason. The check takes the model's own vertical rules for stubs, pads and bridges at every choice of bridges and finds the tallest stack from the NMOS row's top to the PMOS row's bottom. A split column whose halves can't bridge to a neighbour needs two pads stacked, 0.92 um, and at 0.74/1.12 um the rows leave 0.78 um, so urfgen names the column and the 0.14 um that it lacks. With one half bridged to a neighbour's gate the column needs 0.75 um. The check uses only constraints that the model itself holds, so an order that it refuses has no answer. It tries every choice of up to 10 bridges beside split columns (3 to the power of 10), and an order with more is left to the solver alone. At 0.74/0.98 um, where the rows leave exactly 0.92 um, our tristate inverter is drawn from the order that it passes.
+A split-gate column needs its poly contacts between the rows, and an order whose split columns can't fit there is refused before the solver and listed as `refused` with the reason. The check takes the vertical rules for stubs, pads and bridges that the model writer records as it writes them, at every choice of bridges, and finds the tallest stack from the NMOS row's top to the PMOS row's bottom. A split column whose halves can't bridge to a neighbour needs two pads stacked, 0.92 um, and at 0.74/1.12 um the rows leave 0.78 um, so urfgen names the column and the 0.14 um that it lacks. With one half bridged to a neighbour's gate the column needs 0.75 um. The check uses only constraints that the model itself holds, so an order that it refuses has no answer. It tries every choice of up to 10 bridges beside split columns (3 to the power of 10), and an order with more is left to the solver alone. At 0.74/0.98 um, where the rows leave exactly 0.92 um, our tristate inverter is drawn from the order that it passes.
 
 Nets that must cross get a second wiring layer. A net with two or more pieces may take a second Metal1 strap, joined to its first by a vertical Metal2 jumper with a Via1 at each end, and each piece hangs on one of the two straps. Each strap meets the Metal1 area rule alone, and the two straps of a net keep the Metal1 space from each other. A jumper sits on an interior Metal2 track, never on a track on which another pin's strap holds a Via1 landing, never on a pin's own access track, never on a track that the slice source lists in `reserved_tracks` (tracks that lines of the macro need over the slice), and never on another jumper's track. The LEF gives a jumper as Metal2 OBS on an internal net and as part of the PIN on a pin net. A split-gate column has its poly cut between the rows, with a contact on each half, and a poly bridge may join a half to a half of the next gate on the same net through the gap between the rows, so that one poly contact serves both. Two whole gates of one run keep their own contacts, because bridging them made three gates of the case list too hard to prove within the limit. checks/lef_tracks.py then reads every slice LEF and fails when a Metal2 shape comes within the Metal2 space of an edge track, a reserved track or another pin's access track, which the kit's DRC of a single slice can't see.
 
