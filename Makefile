@@ -31,7 +31,7 @@ JOBS       ?= $(shell nproc)
 SEED       ?= 1
 
 CORNERS    := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-KIT_CELLS  := sg13g2_nand4_1 sg13g2_inv_1
+KIT_CELLS  := sg13g2_nand4_1 sg13g2_inv_1 sg13g2_mux2_1
 # The specify delays are the typical tables' entry at the second slew and the second load
 SPECIFY_LIB   := build/lib/urf_typ_1p20V_25C.lib
 SPECIFY_ENTRY := 2,2
