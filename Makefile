@@ -2,8 +2,8 @@
 SHELL      := bash
 .SHELLFLAGS := -o pipefail -c
 CELLS      := urf_nand4_1 urf_tgmux2_1
-# Slices that char/ characterises; the read mux leaf's Liberty and specify delays come later
-LIB_CELLS  := urf_nand4_1
+# Slices that char/ characterises, and so with specify delays in their Verilog models
+LIB_CELLS  := urf_nand4_1 urf_tgmux2_1
 PLAIN_CELLS := $(filter-out $(LIB_CELLS),$(CELLS))
 AREA_ROWS  := urf_nand4_1:nand4_area
 TEMPLATE   := tech/slice_template.toml
@@ -128,9 +128,11 @@ $(LIB_CELLS:%=build/verilog/%.v): build/verilog/%.v: verilog/%.v $(SPECIFY_LIB) 
 	$(PYTHON) char/specify.py --cell $* --liberty $(SPECIFY_LIB) --source $< --entry $(SPECIFY_ENTRY) --out $@
 
 # A slice without Liberty yet keeps its hand-written model as it is
+ifneq ($(PLAIN_CELLS),)
 $(PLAIN_CELLS:%=build/verilog/%.v): build/verilog/%.v: verilog/%.v
 	@mkdir -p build/verilog
 	cp $< $@
+endif
 
 # Gate sources from the case list
 $(GATE_SOURCES) &: $(CASES) $(URFGEN)
@@ -173,24 +175,52 @@ gate-widths: $(VENV)
 	  { echo "make: doc/gate_widths.md is not what the gates give; make copy updates it"; exit 1; }
 
 # Datasheets: our Liberty beside the kit cell simulated through the same decks, and the bench figures
-DATASHEET_CELLS := urf_nand4_1
+DATASHEET_CELLS := urf_nand4_1 urf_tgmux2_1
 KIT_urf_nand4_1 := sg13g2_nand4_1
 BENCH_urf_nand4_1 := cmp_nand4
+ROWS_urf_nand4_1 := nand4_delay nand4_energy
 ABOUT_urf_nand4_1 := word decoder of the register file, a four-input NAND whose input A, next to the output, \
   takes the write enable
+BENCH_ABOUT_urf_nand4_1 := Bench cmp_nand4 drives both cells from an sg13g2_inv_1 into four sg13g2_inv_1 inputs, \
+  over every input and both edges.
+MAXCAP_urf_nand4_1 := It is the largest load of the Liberty tables.
+KIT_urf_tgmux2_1 := sg13g2_mux2_1
+BENCH_urf_tgmux2_1 := cmp_tgmux
+ROWS_urf_tgmux2_1 := tgmux_delay
+# The kit's mux has an output buffer and ours has none, so the bench runs again at the tables' largest load
+LARGE_urf_tgmux2_1 := 300f
+ABOUT_urf_tgmux2_1 := read mux leaf of the register file, two transmission gates and a select inverter with no \
+  output buffer, so that Y is driven through the selected input by that input's own driver
+BENCH_ABOUT_urf_tgmux2_1 := Bench cmp_tgmux drives each switching input of both cells from its own sg13g2_inv_1 \
+  into 10 fF, over every data and select edge, and gives the worst delay of ours over the worst of the kit's. \
+  It runs again with 300 fF, the largest load of our tables.
+MAXCAP_urf_tgmux2_1 := Y passes the current of the selected input's driver, and in the register file a leaf that \
+  turns on shares its load with the latch behind it. Until the latch and its disturb bench exist, the limit is the \
+  largest load of the Liberty tables. It will become the latch's disturb limit over the two unbuffered leaf levels.
+NOTE_urf_tgmux2_1 := The tables come from an ideal ramp on the input pin. A real driver adds delay, because the \
+  leaf passes the driver's resistance through to Y. The design review puts the tables about 25% optimistic behind \
+  a minimum inverter into 10 fF at the slow corner (row 8 of its table). We have not measured this ourselves yet, \
+  since the tgpath bench, which compares summed slice arcs with a whole-path simulation, is not built. Bench \
+  cmp_tgmux below includes the driver.
 
 datasheet: $(DATASHEET_CELLS:%=build/datasheets/%.md)
 
 build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef $(KIT_EXTRACTED) char/datasheet.py $(CHAR_SOURCES) \
-                       char/libread.py | $(VENV)
+                       char/libread.py $(LIMITS) | $(VENV)
 	@mkdir -p build/datasheets
 	signoff sim $(CONFIG) $(BENCH_$*) > build/datasheets/$(BENCH_$*).txt 2>&1 || \
 	  { cat build/datasheets/$(BENCH_$*).txt; exit 1; }
+	$(if $(LARGE_$*),signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*) \
+	  --out build/signoff/urf_cells.sim.$(BENCH_$*).large > build/datasheets/$(BENCH_$*).large.txt 2>&1 || \
+	  { cat build/datasheets/$(BENCH_$*).large.txt; exit 1; })
 	$(PYTHON) char/datasheet.py --cell $* --kit $(KIT_$*) --about "$(ABOUT_$*)" --corners $(CORNERS) \
 	  --limits $(LIMITS) --lef build/lef/$*.lef --gds build/gds/$*.gds --kit-liberty $(KIT_LIB) \
 	  --kit-netlist build/extracted/$(KIT_$*).spice --bench-values build/signoff/urf_cells.sim.$(BENCH_$*)/spec/values.csv \
-	  --bench-command "signoff sim $(CONFIG) $(BENCH_$*)" --entry $(SPECIFY_ENTRY) --jobs $(JOBS) \
-	  --work build/datasheets/work --out $@
+	  --bench-command "signoff sim $(CONFIG) $(BENCH_$*)" --bench-rows $(ROWS_$*) --bench-about "$(BENCH_ABOUT_$*)" \
+	  $(if $(LARGE_$*),--large-values build/signoff/urf_cells.sim.$(BENCH_$*).large/spec/values.csv \
+	    --large-load "$(LARGE_$*:f=) fF" --large-command "signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*)") \
+	  --max-capacitance-reason "$(MAXCAP_$*)" --note "$(NOTE_$*)" \
+	  --entry $(SPECIFY_ENTRY) --jobs $(JOBS) --work build/datasheets/work --out $@
 
 # Committed copies of the small views and of the gates' width table
 copy: $(LEF) $(LIBS) $(VERILOG)

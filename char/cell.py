@@ -144,6 +144,11 @@ def read_source(path):
         raise CellError(f"{path}: {error}") from error
     name = source.get("name")
     expression = source.get("expression")
+    if expression is None and "schematic" in source:
+        # a slice drawn from its schematic states its logic as function
+        expression = source.get("function")
+        if not isinstance(name, str) or not isinstance(expression, str):
+            raise CellError(f"{path}: a slice source drawn from a schematic needs a name and a function")
     if not isinstance(name, str) or not isinstance(expression, str):
         raise CellError(f"{path}: a slice source needs a name and an expression")
     output, tree = parse_expression(expression, path)

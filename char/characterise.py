@@ -18,10 +18,9 @@ from ngspice import Pool, RunError
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
-# Pin capacitance is taken from the arc runs at this grid point
-CAPACITANCE_POINT = (1, 1)
-
-WHEN_SHARE = 0.05
+# Pin capacitance is taken from the arc runs at this grid point. At the smallest load, because a data
+# input of a transmission gate also charges the load that it passes to.
+CAPACITANCE_POINT = (1, 0)
 
 EDGES = ("rise", "fall")
 
@@ -115,40 +114,62 @@ def slowest(states):
     return tables
 
 
-def moved(state, default, share=WHEN_SHARE):
-    """True where the state's delay differs from the default arc's by more than the share."""
-    for edge in EDGES:
-        for state_row, default_row in zip(state.tables[f"cell_{edge}"], default[f"cell_{edge}"]):
-            for value, reference in zip(state_row, default_row):
-                if abs(value - reference) > share * reference:
-                    return True
-    return False
+def conditions(states):
+    """The side states of one arc as (literals, states): those of one sense that fill a cube of the
+    other pins share the cube's condition, and any other state stands alone."""
+    found = []
+    for sense in dict.fromkeys(state.sense for state in states):
+        group = [state for state in states if state.sense == sense]
+        side = group[0].side
+        fixed = tuple((pin, value) for index, (pin, value) in enumerate(side)
+                      if all(state.side[index][1] == value for state in group))
+        if len(group) == 2 ** (len(side) - len(fixed)):
+            found.append((fixed, group))
+        else:
+            found += [(state.side, [state]) for state in group]
+    return found
 
 
 def arcs_of(pin, output, states):
+    """One arc where the pin moves the output under one condition, with that condition as its when
+    where it leaves another input free (the selected data input of a mux). Under several conditions,
+    as on a mux select, the slowest over all of them comes first without when, then one arc for each."""
+    groups = conditions(states)
+    if len(groups) == 1:
+        fixed, group = groups[0]
+        free = len(fixed) < len(group[0].side)
+        when = condition(fixed) if free and fixed else ""
+        return [Arc(pin, output, group[0].sense, slowest(group), when, sdf_condition(fixed) if when else "")]
     senses = {state.sense for state in states}
     sense = senses.pop() if len(senses) == 1 else "non_unate"
-    default = slowest(states)
-    arcs = [Arc(pin, output, sense, default)]
-    # Where one state moves the delay, every state gets its own arc, so that a known state finds its own
-    if len(states) > 1 and any(moved(state, default) for state in states):
-        for state in states:
-            arcs.append(Arc(pin, output, state.sense, state.tables, condition(state.side),
-                            sdf_condition(state.side)))
+    arcs = [Arc(pin, output, sense, slowest(states))]
+    for fixed, group in groups:
+        arcs.append(Arc(pin, output, group[0].sense, slowest(group), condition(fixed), sdf_condition(fixed)))
     return arcs
 
 
+def supply_charges_load(energies, loads, vdd):
+    """True where the supply's energy on a rising output grows with the load as the load's CV2 does. Through
+    a transmission gate an input's own driver charges the load, and the supply gives next to nothing."""
+    if len(loads) > 1:
+        return (energies[-1] - energies[0]) / ((loads[-1] - loads[0]) * vdd * vdd) > 0.5
+    return energies[0] > 0.5 * loads[0] * vdd * vdd
+
+
 def state_tables(rows, vdd, loads):
-    """Tables of one side state from its rows of runs (one row a slew), in ns and pJ."""
+    """Tables of one side state from its rows of runs (one row a slew), in ns and pJ. The load's CV2 is
+    taken from a rising output's energy where the supply charges the load."""
     tables = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                     "rise_power", "fall_power")}
     for job, values in rows:
         line = {name: [] for name in tables}
-        for index, load in enumerate(loads):
-            for edge_name in ("first", "second"):
-                input_rises = edge_name == "first"
-                output_rises = input_rises == job.output_rises_with_input
-                edge = "rise" if output_rises else "fall"
+        for edge_name in ("first", "second"):
+            input_rises = edge_name == "first"
+            output_rises = input_rises == job.output_rises_with_input
+            edge = "rise" if output_rises else "fall"
+            energies = [values[f"energy_{edge_name}_{index}"] * 1e12 for index in range(len(loads))]
+            charged = output_rises and supply_charges_load(energies, loads, vdd)
+            for index, load in enumerate(loads):
                 key = f"{edge_name}_{index}"
                 if values[f"settled_{key}"] > SETTLED:
                     raise CharError(f"{job.what()}, load {load} pF: output not settled at the end of the "
@@ -156,12 +177,9 @@ def state_tables(rows, vdd, loads):
                 delay, slew = values[f"delay_{key}"], values[f"slew_{key}"]
                 if delay <= 0 or slew <= 0:
                     raise CharError(f"{job.what()}, load {load} pF: delay {delay} or slew {slew} not positive")
-                energy = values[f"energy_{key}"] * 1e12
-                if output_rises:
-                    energy -= load * vdd * vdd
                 line[f"cell_{edge}"].append(delay * 1e9)
                 line[f"{edge}_transition"].append(slew * 1e9)
-                line[f"{edge}_power"].append(energy)
+                line[f"{edge}_power"].append(energies[index] - (load * vdd * vdd if charged else 0.0))
         for name in tables:
             tables[name].append(line[name])
     return tables

@@ -7,7 +7,7 @@ import pytest
 import characterise as characterise_command
 from cell import Cell, CellError, load_cell, netlist_ports, parse_expression, read_source
 from characterise import (CAPACITANCE_POINT, LOADS, SLEWS, Arc, CellResult, CharError, StateFigures, arcs_of,
-                          characterise, read_corners, side_states, slowest)
+                          characterise, read_corners, side_states, slowest, state_tables)
 from measure import SETTLED, ArcRow, Corner, Leakage
 from ngspice import Pool, RunError, header, parse_measures, run_deck
 
@@ -67,16 +67,58 @@ def test_slowest_state_is_taken_per_point_in_either_order(order):
     assert tables["fall_power"][1][1] == 401
 
 
-@pytest.mark.parametrize("share, arcs", [(0.049, 1), (0.051, 3)])
-def test_when_arcs_past_five_percent(share, arcs):
-    slow = figures((("B", 0),), rise=[[1.0, 1.0], [1.0, 1.0]], fall=[[1.0, 1.0], [1.0, 1.0]])
-    fast = figures((("B", 1),), rise=[[1.0, 1.0], [1.0, 1.0 - share]], fall=[[1.0, 1.0], [1.0, 1.0]])
-    found = arcs_of("A", "Y", [slow, fast])
-    assert len(found) == arcs
-    assert found[0].when == ""
-    if arcs == 3:
-        assert [arc.when for arc in found[1:]] == ["!B", "B"]
-        assert found[2].tables["cell_rise"][1][1] == pytest.approx(1.0 - share)
+def mux_states(delays, senses=None):
+    """StateFigures of one mux arc, a state for each (side, delay of every entry)."""
+    found = []
+    for index, (side, delay) in enumerate(delays):
+        table = [[delay, delay], [delay, delay]]
+        sense = senses[index] if senses else "positive_unate"
+        state = figures(side, rise=table, fall=[[1.0, 1.0], [1.0, 1.0]], sense=sense)
+        state.tables["rise_transition"] = [[20 + index] * 2] * 2
+        found.append(state)
+    return found
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_mux_data_arc_takes_its_select_state_and_the_slower_data_state(slower):
+    delays = [1.0, 1.0]
+    delays[slower] = 1.5
+    states = mux_states([((("S", 0), ("A1", 0)), delays[0]), ((("S", 0), ("A1", 1)), delays[1])])
+    found = arcs_of("A0", "Y", states)
+    assert [(arc.when, arc.sdf_cond, arc.sense) for arc in found] == [("!S", "S == 1'b0", "positive_unate")]
+    assert found[0].tables["cell_rise"][1][1] == 1.5
+    assert found[0].tables["rise_transition"][0][0] == 20 + slower
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_mux_select_arcs_for_each_data_state_and_the_slower_without_when(slower):
+    delays = [1.0, 1.0]
+    delays[slower] = 1.5
+    states = mux_states([((("A0", 0), ("A1", 1)), delays[0]), ((("A0", 1), ("A1", 0)), delays[1])],
+                        senses=["positive_unate", "negative_unate"])
+    found = arcs_of("S", "Y", states)
+    assert [(arc.when, arc.sense) for arc in found] == [("", "non_unate"), ("!A0&A1", "positive_unate"),
+                                                         ("A0&!A1", "negative_unate")]
+    assert found[0].tables["cell_rise"][0][0] == 1.5
+    assert [arc.tables["cell_rise"][0][0] for arc in found[1:]] == delays
+    assert found[2].sdf_cond == "A0 == 1'b1 && A1 == 1'b0"
+
+
+def test_arc_whose_state_fixes_every_other_pin_has_no_when():
+    state = figures((("B", 1), ("C", 1), ("D", 1)), rise=[[1.0, 1.0], [1.0, 1.0]], fall=[[1.0, 1.0], [1.0, 1.0]])
+    found = arcs_of("A", "Y", [state])
+    assert [(arc.when, arc.sense) for arc in found] == [("", "negative_unate")]
+
+
+def test_states_of_one_sense_that_fill_no_cube_get_an_arc_each():
+    # Y = ~(A & (B | C)): A moves Y when B or C is high
+    sides = [(("B", 0), ("C", 1)), (("B", 1), ("C", 0)), (("B", 1), ("C", 1))]
+    states = [figures(side, rise=[[1.0, 1.0], [1.0, 1.0 + index]], fall=[[1.0, 1.0], [1.0, 1.0]])
+              for index, side in enumerate(sides)]
+    found = arcs_of("A", "Y", states)
+    assert [arc.when for arc in found] == ["", "!B&C", "B&!C", "B&C"]
+    assert found[0].tables["cell_rise"][1][1] == 3.0
+    assert all(arc.sense == "negative_unate" for arc in found)
 
 
 def test_no_state_fails():
@@ -148,12 +190,12 @@ def test_pin_capacitance_is_the_largest_over_outputs(larger):
 
 
 def test_pin_capacitance_is_taken_at_the_documented_point():
-    # README gives input slew 96.6 ps and load 23.4 fF; every other point of the grid gives twice the charge
+    # README gives input slew 96.6 ps and load 1 fF; every other point of the grid gives twice the charge
     i, j = CAPACITANCE_POINT
-    assert (SLEWS[i], LOADS[j]) == (0.0966, 0.0234)
+    assert (SLEWS[i], LOADS[j]) == (0.0966, 0.001)
 
     def charge(job, index):
-        if (job.slew_ns, job.loads_pf[index]) == (0.0966, 0.0234):
+        if (job.slew_ns, job.loads_pf[index]) == (0.0966, 0.001):
             return 2.5, 3.5
         return 5.0, 7.0
     cell = made_up("case_nand2", "Y=~(A&B);")
@@ -162,6 +204,40 @@ def test_pin_capacitance_is_taken_at_the_documented_point():
         rise, fall = result.capacitance[pin]
         assert rise == pytest.approx(0.0025, rel=1e-9)
         assert fall == pytest.approx(0.0035, rel=1e-9)
+
+
+# The load's CV2 in the energy of a rising output
+
+def energy_row(energies, rises=True):
+    """One row of runs whose first edge moves the output up (or down) with the given supply energies in pJ."""
+    job = ArcRow("case", "nokit.spice", (), TYPICAL, "A", "Y", (), rises, 0.1, tuple(LOADS[:len(energies)]))
+    values = {}
+    for index, energy in enumerate(energies):
+        for edge in ("first", "second"):
+            values.update({f"delay_{edge}_{index}": 1e-10, f"slew_{edge}_{index}": 1e-10,
+                           f"settled_{edge}_{index}": 0.0, f"energy_{edge}_{index}": energy * 1e-12})
+    return job, values
+
+
+@pytest.mark.parametrize("share, charged", [(0.49, False), (0.51, True)])
+def test_load_cv2_is_taken_off_only_where_the_supply_charges_the_load(share, charged):
+    # The supply's energy grows by share times the load's CV2: a gate output near 1, a pass-gate output near 0
+    square = TYPICAL.vdd ** 2
+    energies = [0.005 + share * load * square for load in LOADS]
+    job, values = energy_row(energies)
+    tables = state_tables([(job, values)], TYPICAL.vdd, LOADS)
+    taken = [load * square if charged else 0.0 for load in LOADS]
+    assert tables["rise_power"][0] == pytest.approx([energy - cv2 for energy, cv2 in zip(energies, taken)])
+    assert tables["fall_power"][0] == pytest.approx(energies)
+
+
+@pytest.mark.parametrize("energy, charged", [(0.49 * 0.0234 * 1.44, False), (0.51 * 0.0234 * 1.44, True)])
+def test_single_load_compares_the_energy_with_half_the_load_cv2(energy, charged):
+    job, values = energy_row([energy], rises=False)
+    tables = state_tables([(job, values)], TYPICAL.vdd, (0.0234,))
+    # The output falls on the first edge and rises on the second
+    assert tables["rise_power"][0][0] == pytest.approx(energy - (0.0234 * 1.44 if charged else 0.0))
+    assert tables["fall_power"][0][0] == pytest.approx(energy)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.0, 1.0), (1.0, -1e-6)])
@@ -189,6 +265,20 @@ def test_corner_missing_from_limits_fails():
 def test_expression_garbled_fails():
     with pytest.raises(CellError):
         parse_expression("Y=~(A&B;")
+
+
+def test_leaf_source_gives_its_function():
+    cell = read_source(ROOT / "cells" / "urf_tgmux2_1.toml")
+    assert cell.inputs == ["A0", "S", "A1"]
+    assert cell.function("Y") == "A0&!S|A1&S"
+    assert [cell.evaluate("Y", {"A0": 1, "A1": 0, "S": select}) for select in (0, 1)] == [1, 0]
+
+
+def test_schematic_source_without_function_fails(tmp_path):
+    source = tmp_path / "leaf.toml"
+    source.write_text('name = "leaf"\nschematic = "cdl/leaf.cdl"\nmax_sites = 7\n')
+    with pytest.raises(CellError, match="drawn from a schematic needs a name and a function"):
+        read_source(source)
 
 
 def test_netlist_without_the_cell_fails(tmp_path):

@@ -6,7 +6,8 @@ import pytest
 
 from cell import Cell, parse_expression
 from characterise import Arc, CellResult
-from datasheet import SheetError, bench_figures, kit_cell, our_figures, simulated_figures, summary
+from datasheet import (SheetError, bench_figures, kit_cell, max_capacitance, our_figures, simulated_figures, spec_rows,
+                       spreads, state_arcs, summary)
 from liberty import library_text
 from libread import parse, read
 from measure import Corner
@@ -90,6 +91,67 @@ def test_missing_figure_fails():
         summary({"fall": [], "rise": [(0.1, "A")]}, {"fall": [], "rise": [0.1]}, [0.004], [0.003], 80.0)
 
 
+def mux_result(slower):
+    """A mux whose data arcs each carry their select state, and whose select has two data states; the input
+    named by slower is the slower data input."""
+    output, tree = parse_expression("Y=A0&~S|A1&S;")
+    cell = Cell("case_mux", tree.pins(), {output: tree}, area=12.7)
+    fast, slow = made_up_tables(0.10, 0.12, 0.2, 0.2, 0.001, 0.001), made_up_tables(0.14, 0.13, 0.2, 0.2, 0.003, 0.003)
+    tables = {"A0": slow if slower == "A0" else fast, "A1": slow if slower == "A1" else fast}
+    arcs = [Arc("A0", "Y", "positive_unate", tables["A0"], "!S", "S == 1'b0"),
+            Arc("A1", "Y", "positive_unate", tables["A1"], "S", "S == 1'b1"),
+            Arc("S", "Y", "non_unate", made_up_tables(0.20, 0.18, 0.1, 0.1, 0.005, 0.005)),
+            Arc("S", "Y", "positive_unate", made_up_tables(0.20, 0.15, 0.1, 0.1, 0.009, 0.009), "!A0&A1", ""),
+            Arc("S", "Y", "negative_unate", made_up_tables(0.16, 0.18, 0.1, 0.1, 0.009, 0.009), "A0&!A1", "")]
+    capacitance = {pin: (0.005, 0.006) for pin in cell.inputs}
+    return CellResult(cell, arcs, capacitance, [("!A0&!S&!A1", 10.0)], 10.0)
+
+
+@pytest.mark.parametrize("slower", ["A0", "A1"])
+def test_data_arcs_with_only_a_when_count_and_select_states_do_not(slower):
+    text = library_text("case_typ", CORNERS[0], [mux_result(slower)], (0.01, 0.1), (0.001, 0.01), 0.1)
+    figures = our_figures(parse(text), "case_mux", (2, 1))
+    # S's arc without when is the slowest; its state arcs are left out of the worst and of the mean energy
+    assert figures["delay_rise"] == (pytest.approx(200.0), "S")
+    assert figures["delay_fall"] == (pytest.approx(180.0), "S")
+    # Mean of A0, A1 and S without when: (2 + 6 + 10) / 3 fJ
+    assert figures["energy"] == pytest.approx(6.0)
+    result = mux_result(slower)
+    for arc in result.arcs:
+        arc.tables = {name: [row[:1] for row in values[1:]] for name, values in arc.tables.items()}
+    assert simulated_figures(result)["energy"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("slower", ["A0", "A1"])
+def test_state_spread_takes_the_slower_state_over_the_faster_in_either_order(slower):
+    text = library_text("case_typ", CORNERS[0], [mux_result(slower)], (0.01, 0.1), (0.001, 0.01), 0.1)
+    arcs = state_arcs(parse(text), "case_mux", (2, 1))
+    assert [(pin, when) for pin, when, _, _ in arcs] == [("A0", "!S"), ("A1", "S"), ("S", "!A0&A1"), ("S", "A0&!A1")]
+    data, select = spreads(arcs)
+    assert data[0] == "A0 (!S) against A1 (S)"
+    assert data[1] == (pytest.approx(40.0), pytest.approx(0.4))
+    assert data[2] == (pytest.approx(10.0), pytest.approx(0.13 / 0.12 - 1))
+    assert select[0] == "S (!A0&A1) against S (A0&!A1)"
+    assert select[1] == (pytest.approx(40.0), pytest.approx(0.25))
+    assert select[2] == (pytest.approx(30.0), pytest.approx(0.2))
+
+
+def test_max_capacitance_is_read_and_its_absence_fails():
+    text = library_text("case_typ", CORNERS[0], [mux_result("A0")], (0.01, 0.1), (0.001, 0.01), 0.1)
+    assert max_capacitance(parse(text), "case_mux", "Y") == pytest.approx(0.01)
+    with pytest.raises(SheetError, match="no max_capacitance"):
+        max_capacitance(parse(re.sub(r"^ +max_capacitance : 0.01;\n", "", text, flags=re.M)), "case_mux", "Y")
+
+
+def test_spec_row_bound_is_read_and_a_missing_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "tgmux_delay"\nfigure = "cmp_tgmux.delay_ratio"\nmax = 1.25\n'
+                      'about = "data to output"\n')
+    assert spec_rows(limits, ["tgmux_delay"]) == {"tgmux_delay": (1.25, "data to output")}
+    with pytest.raises(SheetError, match="no row latch_delay"):
+        spec_rows(limits, ["latch_delay"])
+
+
 def values_file(tmp_path, rows):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},,layout\n"
@@ -100,7 +162,7 @@ def values_file(tmp_path, rows):
 def test_bench_figures_read_per_corner(tmp_path):
     path = values_file(tmp_path, [("nand4_delay", "typ_1p20V_25C", 0.99), ("nand4_energy", "typ_1p20V_25C", 0.98),
                                   ("nand4_delay", "slow_1p08V_125C", 1.01), ("nand4_energy", "slow_1p08V_125C", 0.97)])
-    found = bench_figures(path, CORNERS)
+    found = bench_figures(path, CORNERS, ["nand4_delay", "nand4_energy"])
     assert found[("nand4_delay", "slow_1p08V_125C")] == 1.01
     assert found[("nand4_energy", "typ_1p20V_25C")] == 0.98
 
@@ -108,13 +170,13 @@ def test_bench_figures_read_per_corner(tmp_path):
 def test_bench_corner_missing_fails(tmp_path):
     path = values_file(tmp_path, [("nand4_delay", "typ_1p20V_25C", 0.99), ("nand4_energy", "typ_1p20V_25C", 0.98)])
     with pytest.raises(SheetError, match="slow_1p08V_125C"):
-        bench_figures(path, CORNERS)
+        bench_figures(path, CORNERS, ["nand4_delay", "nand4_energy"])
 
 
 def test_bench_value_garbled_fails(tmp_path):
     path = values_file(tmp_path, [("nand4_delay", "typ_1p20V_25C", "n/a")])
     with pytest.raises(SheetError, match="unreadable"):
-        bench_figures(path, CORNERS)
+        bench_figures(path, CORNERS, ["nand4_delay"])
 
 
 def test_kit_function_becomes_our_expression(tmp_path):
