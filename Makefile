@@ -193,7 +193,8 @@ ABOUT_urf_tgmux2_1 := read mux leaf of the register file, two transmission gates
   output buffer, so that Y is driven through the selected input by that input's own driver
 BENCH_ABOUT_urf_tgmux2_1 := Bench cmp_tgmux drives each switching input of both cells from its own sg13g2_inv_1 \
   into 10 fF, over every data and select edge, and gives the worst delay of ours over the worst of the kit's. \
-  It runs again with 300 fF, the largest load of our tables.
+  It runs again with 300 fF, the largest load of our tables. The kit's mux buffers its output, while ours passes \
+  the current of its input's driver, so ours falls behind as the load grows, and the row holds at 10 fF only.
 MAXCAP_urf_tgmux2_1 := Y passes the current of the selected input's driver, and in the register file a leaf that \
   turns on shares its load with the latch behind it. Until the latch and its disturb bench exist, the limit is the \
   largest load of the Liberty tables. It will become the latch's disturb limit over the two unbuffered leaf levels.
@@ -210,15 +211,17 @@ build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef $(KIT_EXTRACTED) 
 	@mkdir -p build/datasheets
 	signoff sim $(CONFIG) $(BENCH_$*) > build/datasheets/$(BENCH_$*).txt 2>&1 || \
 	  { cat build/datasheets/$(BENCH_$*).txt; exit 1; }
+	@# At the larger load the row may be missed, which signoff sim reports with exit 1; datasheet.py then
+	@# fails on any figure that the run did not leave
 	$(if $(LARGE_$*),signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*) \
-	  --out build/signoff/urf_cells.sim.$(BENCH_$*).large > build/datasheets/$(BENCH_$*).large.txt 2>&1 || \
-	  { cat build/datasheets/$(BENCH_$*).large.txt; exit 1; })
+	  --out build/signoff/urf_cells.sim.$(BENCH_$*).large > build/datasheets/$(BENCH_$*).large.txt 2>&1; \
+	  status=$$?; if [ $$status -gt 1 ]; then cat build/datasheets/$(BENCH_$*).large.txt; exit 1; fi)
 	$(PYTHON) char/datasheet.py --cell $* --kit $(KIT_$*) --about "$(ABOUT_$*)" --corners $(CORNERS) \
 	  --limits $(LIMITS) --lef build/lef/$*.lef --gds build/gds/$*.gds --kit-liberty $(KIT_LIB) \
 	  --kit-netlist build/extracted/$(KIT_$*).spice --bench-values build/signoff/urf_cells.sim.$(BENCH_$*)/spec/values.csv \
 	  --bench-command "signoff sim $(CONFIG) $(BENCH_$*)" --bench-rows $(ROWS_$*) --bench-about "$(BENCH_ABOUT_$*)" \
 	  $(if $(LARGE_$*),--large-values build/signoff/urf_cells.sim.$(BENCH_$*).large/spec/values.csv \
-	    --large-load "$(LARGE_$*:f=) fF" --large-command "signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*)") \
+	    --large-load "$(LARGE_$*:f=) fF" --large-at cload=$(LARGE_$*) --large-command "signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*)") \
 	  --max-capacitance-reason "$(MAXCAP_$*)" --note "$(NOTE_$*)" \
 	  --entry $(SPECIFY_ENTRY) --jobs $(JOBS) --work build/datasheets/work --out $@
 

@@ -3,8 +3,9 @@ cmp_tgmux: urf_tgmux2_1 beside sg13g2_mux2_1, delay of every data and select arc
 * driver from one 60 ps ramp and its own supplies (VDUT_*, VDRV_*), and the output drives cload.
 * Arcs are named by the cell, the switching pin and its edge, and the level of the data inputs
 * that are held. benches/cmp_tgmux.py turns the 24 delays into delay_ratio.
-* Our cell has no output buffer, so cload is charged by the pin's driver through the transmission
-* gate. Part of that time passes before the pin reaches 50% and is left out of our delay.
+* Delays run from the drivers' common input at 50% to the output at 50%. Our cell has no output
+* buffer, so cload is charged by the pin's driver through the transmission gate, and much of that
+* time passes before the pin itself reaches 50%. Timing from the pin would leave it out of ours.
 
 .param up=1
 .param cload=10f
@@ -102,35 +103,35 @@ set num_threads=1
 * VIN rises: the pin falls
 tran 1p 6n
 let vh = 0.5*v(hi)[0]
-meas tran urf_a0_fall_a1_low_delay trig v(pin_ua0l) val=$&vh fall=1 targ v(y_ua0l) val=$&vh fall=1
-meas tran urf_a0_fall_a1_high_delay trig v(pin_ua0h) val=$&vh fall=1 targ v(y_ua0h) val=$&vh fall=1
-meas tran urf_a1_fall_a0_low_delay trig v(pin_ua1l) val=$&vh fall=1 targ v(y_ua1l) val=$&vh fall=1
-meas tran urf_a1_fall_a0_high_delay trig v(pin_ua1h) val=$&vh fall=1 targ v(y_ua1h) val=$&vh fall=1
-meas tran urf_s_fall_a0_low_a1_high_delay trig v(pin_us01) val=$&vh fall=1 targ v(y_us01) val=$&vh fall=1
-meas tran urf_s_fall_a0_high_a1_low_delay trig v(pin_us10) val=$&vh fall=1 targ v(y_us10) val=$&vh rise=1
-meas tran kit_a0_fall_a1_low_delay trig v(pin_ka0l) val=$&vh fall=1 targ v(y_ka0l) val=$&vh fall=1
-meas tran kit_a0_fall_a1_high_delay trig v(pin_ka0h) val=$&vh fall=1 targ v(y_ka0h) val=$&vh fall=1
-meas tran kit_a1_fall_a0_low_delay trig v(pin_ka1l) val=$&vh fall=1 targ v(y_ka1l) val=$&vh fall=1
-meas tran kit_a1_fall_a0_high_delay trig v(pin_ka1h) val=$&vh fall=1 targ v(y_ka1h) val=$&vh fall=1
-meas tran kit_s_fall_a0_low_a1_high_delay trig v(pin_ks01) val=$&vh fall=1 targ v(y_ks01) val=$&vh fall=1
-meas tran kit_s_fall_a0_high_a1_low_delay trig v(pin_ks10) val=$&vh fall=1 targ v(y_ks10) val=$&vh rise=1
+meas tran urf_a0_fall_a1_low_delay trig v(in) val=$&vh rise=1 targ v(y_ua0l) val=$&vh fall=1
+meas tran urf_a0_fall_a1_high_delay trig v(in) val=$&vh rise=1 targ v(y_ua0h) val=$&vh fall=1
+meas tran urf_a1_fall_a0_low_delay trig v(in) val=$&vh rise=1 targ v(y_ua1l) val=$&vh fall=1
+meas tran urf_a1_fall_a0_high_delay trig v(in) val=$&vh rise=1 targ v(y_ua1h) val=$&vh fall=1
+meas tran urf_s_fall_a0_low_a1_high_delay trig v(in) val=$&vh rise=1 targ v(y_us01) val=$&vh fall=1
+meas tran urf_s_fall_a0_high_a1_low_delay trig v(in) val=$&vh rise=1 targ v(y_us10) val=$&vh rise=1
+meas tran kit_a0_fall_a1_low_delay trig v(in) val=$&vh rise=1 targ v(y_ka0l) val=$&vh fall=1
+meas tran kit_a0_fall_a1_high_delay trig v(in) val=$&vh rise=1 targ v(y_ka0h) val=$&vh fall=1
+meas tran kit_a1_fall_a0_low_delay trig v(in) val=$&vh rise=1 targ v(y_ka1l) val=$&vh fall=1
+meas tran kit_a1_fall_a0_high_delay trig v(in) val=$&vh rise=1 targ v(y_ka1h) val=$&vh fall=1
+meas tran kit_s_fall_a0_low_a1_high_delay trig v(in) val=$&vh rise=1 targ v(y_ks01) val=$&vh fall=1
+meas tran kit_s_fall_a0_high_a1_low_delay trig v(in) val=$&vh rise=1 targ v(y_ks10) val=$&vh rise=1
 
 * VIN falls: the pin rises
 alterparam up=0
 reset
 tran 1p 6n
 let vh = 0.5*v(hi)[0]
-meas tran urf_a0_rise_a1_low_delay trig v(pin_ua0l) val=$&vh rise=1 targ v(y_ua0l) val=$&vh rise=1
-meas tran urf_a0_rise_a1_high_delay trig v(pin_ua0h) val=$&vh rise=1 targ v(y_ua0h) val=$&vh rise=1
-meas tran urf_a1_rise_a0_low_delay trig v(pin_ua1l) val=$&vh rise=1 targ v(y_ua1l) val=$&vh rise=1
-meas tran urf_a1_rise_a0_high_delay trig v(pin_ua1h) val=$&vh rise=1 targ v(y_ua1h) val=$&vh rise=1
-meas tran urf_s_rise_a0_low_a1_high_delay trig v(pin_us01) val=$&vh rise=1 targ v(y_us01) val=$&vh rise=1
-meas tran urf_s_rise_a0_high_a1_low_delay trig v(pin_us10) val=$&vh rise=1 targ v(y_us10) val=$&vh fall=1
-meas tran kit_a0_rise_a1_low_delay trig v(pin_ka0l) val=$&vh rise=1 targ v(y_ka0l) val=$&vh rise=1
-meas tran kit_a0_rise_a1_high_delay trig v(pin_ka0h) val=$&vh rise=1 targ v(y_ka0h) val=$&vh rise=1
-meas tran kit_a1_rise_a0_low_delay trig v(pin_ka1l) val=$&vh rise=1 targ v(y_ka1l) val=$&vh rise=1
-meas tran kit_a1_rise_a0_high_delay trig v(pin_ka1h) val=$&vh rise=1 targ v(y_ka1h) val=$&vh rise=1
-meas tran kit_s_rise_a0_low_a1_high_delay trig v(pin_ks01) val=$&vh rise=1 targ v(y_ks01) val=$&vh rise=1
-meas tran kit_s_rise_a0_high_a1_low_delay trig v(pin_ks10) val=$&vh rise=1 targ v(y_ks10) val=$&vh fall=1
+meas tran urf_a0_rise_a1_low_delay trig v(in) val=$&vh fall=1 targ v(y_ua0l) val=$&vh rise=1
+meas tran urf_a0_rise_a1_high_delay trig v(in) val=$&vh fall=1 targ v(y_ua0h) val=$&vh rise=1
+meas tran urf_a1_rise_a0_low_delay trig v(in) val=$&vh fall=1 targ v(y_ua1l) val=$&vh rise=1
+meas tran urf_a1_rise_a0_high_delay trig v(in) val=$&vh fall=1 targ v(y_ua1h) val=$&vh rise=1
+meas tran urf_s_rise_a0_low_a1_high_delay trig v(in) val=$&vh fall=1 targ v(y_us01) val=$&vh rise=1
+meas tran urf_s_rise_a0_high_a1_low_delay trig v(in) val=$&vh fall=1 targ v(y_us10) val=$&vh fall=1
+meas tran kit_a0_rise_a1_low_delay trig v(in) val=$&vh fall=1 targ v(y_ka0l) val=$&vh rise=1
+meas tran kit_a0_rise_a1_high_delay trig v(in) val=$&vh fall=1 targ v(y_ka0h) val=$&vh rise=1
+meas tran kit_a1_rise_a0_low_delay trig v(in) val=$&vh fall=1 targ v(y_ka1l) val=$&vh rise=1
+meas tran kit_a1_rise_a0_high_delay trig v(in) val=$&vh fall=1 targ v(y_ka1h) val=$&vh rise=1
+meas tran kit_s_rise_a0_low_a1_high_delay trig v(in) val=$&vh fall=1 targ v(y_ks01) val=$&vh rise=1
+meas tran kit_s_rise_a0_high_a1_low_delay trig v(in) val=$&vh fall=1 targ v(y_ks10) val=$&vh fall=1
 .endc
 .end

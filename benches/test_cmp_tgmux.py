@@ -88,7 +88,7 @@ def faulty(kind):
     if kind == "missing":
         return text.replace(line + "\n", ""), ["missing", name]
     if kind == "failed_measure":
-        said = (f" meas tran {name} trig v(pin_ks10) val=0.6 fall=1 targ v(y_ks10) "
+        said = (f" meas tran {name} trig v(in) val=0.6 rise=1 targ v(y_ks10) "
                 "val=0.6 rise=1 failed!")
         return text.replace(line, said), ["missing", name, "failed!"]
     if kind == "garbled_number":
@@ -171,7 +171,7 @@ def own_arc(folder, ngspice, pdk, pin, held, ties, edge):
     """One plain transient of both cells for one arc; returns {'urf'|'kit': delay}.
 
     Each cell has its own inv_1 driver, fed by one pulse of 60 ps at 200 ps, on the switching
-    pin, the other inputs on the rails and 10 fF on the output. Delay: pin at 50% to the
+    pin, the other inputs on the rails and 10 fF on the output. Delay: the pulse at 50% to the
     output's last crossing of 50%.
     """
     # The pin falls when the driver's input rises. The output follows the pin, except when
@@ -195,7 +195,7 @@ def own_arc(folder, ngspice, pdk, pin, held, ties, edge):
                  f"xd{cell} in_{cell} s_in sd{cell} 0 sg13g2_inv_1",
                  dut,
                  f"cl{cell} y_{cell} 0 {CLOAD}",
-                 f".meas tran d_{cell} trig v(in_{cell}) val={half} {edge}=1 "
+                 f".meas tran d_{cell} trig v(s_in) val={half} {other[edge]}=1 "
                  f"targ v(y_{cell}) val={half} {y_edge}=last"]
     deck += [".tran 1p 2.2n", ".control", "set num_threads=1", ".endc", ".end"]
     name = f"arc_{pin}_{edge}_{held}.sp"

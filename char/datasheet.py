@@ -110,7 +110,9 @@ def spec_rows(limits_path, names):
     return found
 
 
-def bench_figures(values_path, corners, rows):
+def bench_figures(values_path, corners, rows, at=""):
+    """Each row's value at each corner, from signoff's values.csv; a run with --at names its setting after the
+    corner."""
     try:
         with open(values_path, newline="", encoding="utf-8") as handle:
             lines = list(csv.DictReader(handle))
@@ -122,11 +124,14 @@ def bench_figures(values_path, corners, rows):
             found[(line["row"], line["where"])] = float(line["value"])
         except (KeyError, TypeError, ValueError) as error:
             raise SheetError(f"{values_path}: unreadable row {line}") from error
+    picked = {}
     for corner in corners:
+        where = f"{corner.name} {at}" if at else corner.name
         for name in rows:
-            if (name, corner.name) not in found:
-                raise SheetError(f"{values_path}: no {name} at {corner.name}")
-    return found
+            if (name, where) not in found:
+                raise SheetError(f"{values_path}: no {name} at {where}")
+            picked[(name, corner.name)] = found[(name, where)]
+    return picked
 
 
 def state_arcs(library, name, entry):
@@ -204,8 +209,8 @@ def write_sheet(args):
     area = lef_area(args.lef, args.cell)
     entry = tuple(int(value) for value in args.entry.split(","))
     bounds = spec_rows(args.limits, args.bench_rows)
-    if args.large_values and not (args.large_load and args.large_command):
-        raise SheetError("--large-values needs --large-load and --large-command")
+    if args.large_values and not (args.large_load and args.large_at and args.large_command):
+        raise SheetError("--large-values needs --large-load, --large-at and --large-command")
 
     kit_library = read(args.kit_liberty)
     kit = kit_cell(kit_library, args.kit, args.kit_netlist)
@@ -225,7 +230,7 @@ def write_sheet(args):
                                   loads=(load,), capacitance_point=(0, 0))[0]
         rows[corner.name] = (corner, ours, simulated_figures(kit_result))
     bench = bench_figures(args.bench_values, corners, args.bench_rows)
-    large = bench_figures(args.large_values, corners, args.bench_rows) if args.large_values else None
+    large = bench_figures(args.large_values, corners, args.bench_rows, args.large_at) if args.large_values else None
     limits = {corner.name: max_capacitance(libraries[corner.name], args.cell, output) for corner in corners}
 
     picture = Path(args.out).with_suffix(".png")
@@ -294,8 +299,9 @@ def write_sheet(args):
                              f"{fall[0]:.1f} ps ({fall[1]:.0%}) |")
                 label = ""
 
-    lines += ["", "## Beside the kit cell in a circuit", "", args.bench_about,
-              " ".join(f"The specification bounds {name} at {bound:.2f}." for name, (bound, _) in bounds.items()), ""]
+    lines += ["", "## Beside the kit cell in a circuit", "",
+              " ".join([args.bench_about] + [f"The specification bounds {name} at {bound:.2f}."
+                                             for name, (bound, _) in bounds.items()]), ""]
     heading = ["Corner"] + [f"{name} ({about})" if about else name for name, (_, about) in bounds.items()]
     if large:
         heading += [f"{name} at {args.large_load}" for name in args.bench_rows]
@@ -334,6 +340,7 @@ def main(argv=None):
     parser.add_argument("--bench-about", required=True, help="what the bench does, a sentence or two")
     parser.add_argument("--large-values", help="the bench's values.csv at a larger load")
     parser.add_argument("--large-load", default="", help="that load, as the page names it")
+    parser.add_argument("--large-at", default="", help="the setting that values.csv names after the corner")
     parser.add_argument("--large-command", default="")
     parser.add_argument("--max-capacitance-reason", required=True, help="why the output's max_capacitance is what it is")
     parser.add_argument("--note", default="", help="a paragraph on the timing tables")

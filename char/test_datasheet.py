@@ -167,6 +167,16 @@ def test_bench_figures_read_per_corner(tmp_path):
     assert found[("nand4_energy", "typ_1p20V_25C")] == 0.98
 
 
+def test_bench_figures_of_a_run_at_another_load(tmp_path):
+    path = values_file(tmp_path, [("tgmux_delay", "typ_1p20V_25C cload=300f", 1.36),
+                                  ("tgmux_delay", "slow_1p08V_125C cload=300f", 1.39),
+                                  ("tgmux_delay", "slow_1p08V_125C", 0.45)])
+    found = bench_figures(path, CORNERS, ["tgmux_delay"], "cload=300f")
+    assert found == {("tgmux_delay", "typ_1p20V_25C"): 1.36, ("tgmux_delay", "slow_1p08V_125C"): 1.39}
+    with pytest.raises(SheetError, match="no tgmux_delay at typ_1p20V_25C$"):
+        bench_figures(path, CORNERS, ["tgmux_delay"])
+
+
 def test_bench_corner_missing_fails(tmp_path):
     path = values_file(tmp_path, [("nand4_delay", "typ_1p20V_25C", 0.99), ("nand4_energy", "typ_1p20V_25C", 0.98)])
     with pytest.raises(SheetError, match="slow_1p08V_125C"):
@@ -189,64 +199,110 @@ def test_kit_function_becomes_our_expression(tmp_path):
     assert cell.ports == ["Y", "A", "B", "C", "D", "VDD", "VSS"]
 
 
-# The committed page against the committed Liberty
+# The committed pages against the committed Liberty
 
-PAGE = ROOT / "doc" / "datasheets" / "urf_nand4_1.md"
+PAGES = {"urf_nand4_1": ["A", "B", "C", "D"], "urf_tgmux2_1": ["A0", "S", "A1"]}
+CORNER_NAMES = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
 PAGE_FIGURES = {"delay to Y falling": "delay_fall", "delay to Y rising": "delay_rise", "Y fall slew": "slew_fall",
                 "Y rise slew": "slew_rise", "energy, rise and fall": "energy",
                 "largest input capacitance": "capacitance", "leakage": "leakage"}
 
 
-def page_rows():
+def page(cell):
+    return (ROOT / "doc" / "datasheets" / f"{cell}.md").read_text()
+
+
+def page_rows(cell):
     rows, corner = {}, None
-    for line in PAGE.read_text().splitlines():
+    for line in page(cell).splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) == 4 and cells[1] in PAGE_FIGURES:
             corner = cells[0] or corner
-            value = re.fullmatch(r"(\d+\.\d+) (?:ps|fJ|fF|pW)(?: \(([A-D])\))?", cells[2])
+            value = re.fullmatch(r"(\d+\.\d+) (?:ps|fJ|fF|pW)(?: \((\w+)\))?", cells[2])
             assert value, line
             digits = len(value.group(1).split(".")[1])
             rows[corner, PAGE_FIGURES[cells[1]]] = (float(value.group(1)), value.group(2), digits)
     return rows
 
 
-def liberty_figures(corner):
-    """Entry (2,2) of every table without when, read straight from the Liberty, in ps, fJ and fF."""
+def liberty_figures(name, corner):
+    """Entry (2,2) of every table, read straight from the Liberty, in ps, fJ and fF. An input's arcs
+    without when count, or all of its arcs where each has a when."""
     library = read(ROOT / "lib" / f"urf_{corner}.lib")
-    cell = library.cell("urf_nand4_1")
+    cell = library.cell(name)
     output = cell.pin("Y")
+
+    def counted(groups):
+        pins = {group.related_pin for group in groups}
+        plain = {group.related_pin for group in groups if not group.when}
+        return [group for group in groups if not group.when or group.related_pin not in plain] if pins else []
+
+    timings = counted(output.timing)
     figures = {}
     for edge in ("rise", "fall"):
-        delays = [(timing.tables[f"cell_{edge}"].entry(2, 2) * 1000, timing.related_pin)
-                  for timing in output.timing if not timing.when]
+        delays = [(timing.tables[f"cell_{edge}"].entry(2, 2) * 1000, timing.related_pin) for timing in timings]
         figures[f"delay_{edge}"] = max(delays)
         figures[f"slew_{edge}"] = (max(timing.tables[f"{edge}_transition"].entry(2, 2) * 1000
-                                       for timing in output.timing if not timing.when), None)
+                                       for timing in timings), None)
     energies = [(power.rise_power.entry(2, 2) + power.fall_power.entry(2, 2)) * 1000
-                for power in output.internal_power if not power.when]
-    assert len(energies) == 4
-    figures["energy"] = (sum(energies) / 4, None)
-    figures["capacitance"] = (max(cell.pin(pin).capacitance * 1000 for pin in "ABCD"), None)
+                for power in counted(output.internal_power)]
+    assert len(energies) == len(PAGES[name])
+    figures["energy"] = (sum(energies) / len(energies), None)
+    figures["capacitance"] = (max(cell.pin(pin).capacitance * 1000 for pin in PAGES[name]), None)
     figures["leakage"] = (cell.group.number("cell_leakage_power"), None)
     return figures, output.timing[0].cell_rise
 
 
-@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
-def test_committed_page_figures_are_the_liberty_entries(corner):
-    rows = page_rows()
-    figures, table = liberty_figures(corner)
+@pytest.mark.parametrize("name", sorted(PAGES))
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_page_figures_are_the_liberty_entries(name, corner):
+    rows = page_rows(name)
+    figures, table = liberty_figures(name, corner)
     assert {key for row_corner, key in rows if row_corner == corner} == set(figures)
     for key, (value, pin) in figures.items():
         shown, shown_pin, digits = rows[corner, key]
         assert shown == pytest.approx(value, abs=0.51 * 10 ** -digits), key
         assert shown_pin == pin, key
-    assert f"at {table.index_1[1] * 1000:.1f} ps input slew and {table.index_2[1] * 1000:.1f} fF load" \
-        in PAGE.read_text()
+    assert f"at {table.index_1[1] * 1000:.1f} ps input slew and {table.index_2[1] * 1000:.1f} fF load" in page(name)
 
 
-def test_committed_page_pin_capacitance_is_the_liberty_entry():
-    cell = read(ROOT / "lib" / "urf_typ_1p20V_25C.lib").cell("urf_nand4_1")
-    shown = dict(re.findall(r"^\| ([A-D]) \| input \| \| (\d+\.\d\d) fF \|$", PAGE.read_text(), re.M))
-    assert set(shown) == set("ABCD")
+@pytest.mark.parametrize("name", sorted(PAGES))
+def test_committed_page_pin_capacitance_is_the_liberty_entry(name):
+    cell = read(ROOT / "lib" / "urf_typ_1p20V_25C.lib").cell(name)
+    shown = dict(re.findall(r"^\| (\w+) \| input \| \| (\d+\.\d\d) fF \|$", page(name), re.M))
+    assert set(shown) == set(PAGES[name])
     for pin, text in shown.items():
         assert float(text) == pytest.approx(cell.pin(pin).capacitance * 1000, abs=0.0051), pin
+
+
+@pytest.mark.parametrize("name", sorted(PAGES))
+def test_committed_page_states_the_max_capacitance_of_every_liberty(name):
+    stated = re.findall(r"^Y may drive at most (\d+(?:\.\d+)?) fF \(its max_capacitance at every corner\)",
+                        page(name), re.M)
+    assert len(stated) == 1
+    for corner in CORNER_NAMES:
+        output = read(ROOT / "lib" / f"urf_{corner}.lib").cell(name).pin("Y")
+        value = output.group.number("max_capacitance")
+        assert value is not None, corner
+        assert float(stated[0]) == pytest.approx(value * 1000)
+        # until the latch's disturb limit is known, the limit is the largest load of the tables
+        assert value == max(output.timing[0].cell_rise.index_2)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_leaf_page_state_arcs_are_the_liberty_entries(corner):
+    rows, current = [], None
+    for line in page("urf_tgmux2_1").splitlines():
+        found = re.fullmatch(r"\| (\S*) \| (\w+) \| `([^`]+)` \| (\d+\.\d) ps \| (\d+\.\d) ps \|", line)
+        if found:
+            current = found.group(1) or current
+            if current == corner:
+                rows.append((found.group(2), found.group(3), float(found.group(4)), float(found.group(5))))
+    output = read(ROOT / "lib" / f"urf_{corner}.lib").cell("urf_tgmux2_1").pin("Y")
+    expected = [(timing.related_pin, timing.when, timing.cell_rise.entry(2, 2) * 1000,
+                 timing.cell_fall.entry(2, 2) * 1000) for timing in output.timing if timing.when]
+    assert [(pin, when) for pin, when, _, _ in rows] == [("A0", "!S"), ("S", "!A0&A1"), ("S", "A0&!A1"), ("A1", "S")]
+    assert [(pin, when) for pin, when, _, _ in expected] == [(pin, when) for pin, when, _, _ in rows]
+    for (_, _, rise, fall), (_, _, want_rise, want_fall) in zip(rows, expected):
+        assert rise == pytest.approx(want_rise, abs=0.051)
+        assert fall == pytest.approx(want_fall, abs=0.051)

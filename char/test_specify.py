@@ -378,3 +378,13 @@ def test_when_model_simulates(tmp_path):
     assert printed.splitlines()[:4] == ["low rise 0.112", "low fall 0.094", "high fall 0.095", "high rise 0.113"]
     # Yosys's own Verilog reader has no ifnone, so slang reads this one
     tool("yosys", "-q", "-p", f"read_slang {out}")
+
+
+def test_committed_leaf_model_reads(tmp_path):
+    source = ROOT / "verilog" / "urf_tgmux2_1.v"
+    text = source.read_text()
+    conditions = re.findall(r"^\s*(if \([^)]*\)|ifnone) \((\w+) => Y\)", text, re.M)
+    assert conditions == [("if (~S)", "A0"), ("if (~A0 & A1)", "S"), ("if (A0 & ~A1)", "S"), ("ifnone", "S"),
+                          ("if (S)", "A1")]
+    tool("iverilog", "-gspecify", "-o", str(tmp_path / "leaf.vvp"), str(source))
+    tool("yosys", "-q", "-p", f"read_slang {source}")

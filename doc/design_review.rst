@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs.
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs. Rows L1 and L2 come from the first Liberty of the read mux leaf, which signoff's arcs check compared with ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - The leaf's Liberty from a ramp is about 25% optimistic behind a minimum inverter.
      - medium
      - The datasheet states the driver dependence and a max_capacitance; paths are timed on the whole netlist.
-     - the tgpath bench; not yet run
+     - the tgpath bench; not yet run. doc/datasheets/urf_tgmux2_1.md states both, and bench cmp_tgmux times the leaf from its driver's input
    * - 9
      - A 30 fF tree node at the opposite level flips a latch with a narrow forward inverter.
      - medium
@@ -137,3 +137,13 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - urfgen model refuses such an order before the solver, from the model's own vertical rules for stubs, pads and bridges at every choice of bridges, and names the columns and the height that they lack.
      - unit tests model::tests::split_column_without_room_for_two_pads_is_refused, bridge_to_a_neighbour_leaves_one_pad_on_either_side, latch_of_one_run_has_no_room_at_full_width and room_is_judged_up_to_ten_bridges, tristate_at_full_width_ends_naming_its_split_column (gen/tests/failures.rs), and the tristate cases of the width sweep in .ci/run (refused at 0.74/1.12 um, drawn and signed off at 0.74/0.98 um, where the room is exactly enough)
+   * - L1
+     - The leaf's data inputs had a pin capacitance of 28 fF against the 2 to 6 fF that signoff measures, because the characteriser took the charge through the input source at 23.4 fF of load, and a data input of a transmission gate charges the load that it passes to.
+     - medium
+     - Pin capacitance is taken at the smallest load of the tables (1 fF), for every slice.
+     - unit test test_pin_capacitance_is_taken_at_the_documented_point (char/test_characterise.py) and signoff arcs on urf_tgmux2_1 at three corners in .ci/run
+   * - L2
+     - The leaf's rising-output energy came out as -432 fJ at 300 fF, because the load's CV2 was taken off although the selected input's own source charges the load and the supply gives next to nothing. signoff's arcs check passed that item, so it could not have caught this.
+     - medium
+     - The load's CV2 is taken off only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads.
+     - unit tests test_load_cv2_is_taken_off_only_where_the_supply_charges_the_load and test_single_load_compares_the_energy_with_half_the_load_cv2 (char/test_characterise.py), and the committed Liberty's energies of urf_tgmux2_1

@@ -1,6 +1,6 @@
 # usable-regfile
 
-usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The first slice, the word decoder urf_nand4_1, is drawn and characterised. It passes signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt checks and its delay and energy rows against sg13g2_nand4_1. It is not signed off yet, because the routed block and the other slices' specification rows are still open. The other slices and the macro are listed in signoff/pending until they are built.
+usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The word decoder urf_nand4_1 and the read mux leaf urf_tgmux2_1 are drawn and characterised. Both pass signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt checks, and the decoder meets its delay and energy rows against sg13g2_nand4_1. Neither is signed off yet, because the routed block and the other slices' specification rows are still open. The other slices and the macro are listed in signoff/pending until they are built.
 
 ## Commands
 
@@ -47,7 +47,7 @@ The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference h
 | urf_nand4_1 | word decoder, `Y=~(A&B&C&D);`, A next to the output | 6 sites, 2.88 x 3.78 um | sg13g2_nand4_1 (6 sites) |
 | urf_tgmux2_1 | read mux leaf, Y = S ? A1 : A0, two transmission gates and the select inverter from cdl/urf_tgmux2_1.cdl | 7 sites, 3.36 x 3.78 um, two Metal2 jumpers | sg13g2_mux2_1 (10 sites) |
 
-The size is the one that `make` gives (solve.py with seed 1). The leaf's 7 sites leave 7 of the bit column's 14 for the latch. The leaf has no Liberty yet, so its liberty and arcs items stand in signoff/pending, and its Verilog model has no specify block. A word's write enable should drive A, the input next to the output.
+The size is the one that `make` gives (solve.py with seed 1). The leaf's 7 sites leave 7 of the bit column's 14 for the latch. A slice drawn from its schematic gives its logic to the characteriser as `function`, in the expression form (`function = "Y=A0&~S|A1&S;"`), which urfgen does not read. A word's write enable should drive A, the input next to the output. doc/datasheets has a page for each slice.
 
 ## Characterisation
 
@@ -58,18 +58,22 @@ The tables are 7 by 7 on the grid of the kit's single-drive cells, input slews f
 | Table or figure | How it is measured |
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition | per arc and output edge, at the side state with the largest delay at each grid point |
-| `when` arcs | one for every side state, beside the arc without `when`, wherever one state moves the delay by more than 5% at some grid point |
-| rise_power, fall_power | energy from VDD over the edge, less leakage and, for a rising output, the load's CV2 |
-| pin capacitance | charge through the input source over the swing, at input slew 96.6 ps and load 23.4 fF, rise and fall apart, the largest over the pin's arcs |
+| `when` arcs | see below |
+| rise_power, fall_power | energy from VDD over the edge, less leakage and, for a rising output that the supply charges, the load's CV2 |
+| pin capacitance | charge through the input source over the swing, at input slew 96.6 ps and load 1 fF, rise and fall apart, the largest over the pin's arcs |
 | leakage | power from VDD and from every input held high, for every input state, and their mean |
 
-The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that urf_nand4_1 takes at three corners.
+The side states of an arc are grouped into conditions. The states of one sense that fill a cube of the other inputs share that cube's condition (for the leaf's A0, every state with S low, so `!S`), and any other state stands alone. An input with one condition gets one arc, with that condition as its `when` where it leaves another input free, as on the leaf's A0 and A1. Where the condition fixes every other input, as on every input of the NAND4, the function already says it and the arc has no `when`. An input with several conditions gets the slowest of them as an arc without `when` and one arc for each, as the leaf's S has for A0 = 0, A1 = 1 (positive) and the reverse (negative), and as sg13g2_mux2_1 has for its S.
+
+The supply charges the load of a gate's rising output, but through a transmission gate the load is charged by the selected input's own driver or source. So the load's CV2 is taken off a rising output's energy only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads (with one load, where it is more than half the load's CV2). For the same reason the pin capacitance is taken at the smallest load, since a data input of the leaf charges whatever its output drives. The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that urf_nand4_1 takes at three corners.
 
 The Verilog model verilog/NAME.v is written by hand up to its specify block. char/specify.py writes that block from the typical Liberty, each path as cell_rise and cell_fall at entry (2,2), input slew 96.6 ps and load 23.4 fF, and the block says so. `make` builds the model into build/verilog, `make copy` puts it back into verilog/, and a [[rebuilt]] pair fails a stale copy, as it does for lib/ and lef/.
 
-Bench cmp_nand4 (benches/cmp_nand4.sp) drives urf_nand4_1 and sg13g2_nand4_1, both extracted, each from its own sg13g2_inv_1 into four sg13g2_inv_1 inputs, over every input and both edges. benches/cmp_nand4.py prints delay_ratio, the worst delay of ours over the kit's worst, and energy_ratio, the mean energy of ours over the kit's, for rows nand4_delay and nand4_energy. char/datasheet.py writes doc/datasheets/NAME.md from the Liberty, the same decks run on the kit cell at the same point and the bench's figures.
+Bench cmp_nand4 (benches/cmp_nand4.sp) drives urf_nand4_1 and sg13g2_nand4_1, both extracted, each from its own sg13g2_inv_1 into four sg13g2_inv_1 inputs, over every input and both edges. benches/cmp_nand4.py prints delay_ratio, the worst delay of ours over the kit's worst, and energy_ratio, the mean energy of ours over the kit's, for rows nand4_delay and nand4_energy. char/datasheet.py writes doc/datasheets/NAME.md from the Liberty, the same decks run on the kit cell at the same point and the bench's figures. A page also gives the output's max_capacitance with its reason, and, for a cell with `when` arcs, each of them at every corner with the spread between its states.
 
-`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there.
+Bench cmp_tgmux (benches/cmp_tgmux.sp) drives urf_tgmux2_1 and sg13g2_mux2_1, both extracted, each switching input from its own sg13g2_inv_1 into 10 fF, over every data and select edge: A0 with S low and A1 at either level, A1 with S high and A0 at either level, and S with A0 = 0, A1 = 1 and the reverse, each rising and falling. Its delays run from the drivers' common input to the output, both at 50%. Our leaf has no output buffer, so the driver charges the load through the transmission gate, and much of that time passes before the pin itself reaches 50%. Timed from the pin, ours would leave it out. benches/cmp_tgmux.py prints delay_ratio, the worst of our 12 delays over the worst of the kit's 12, for row tgmux_delay. `make datasheet` runs the bench again with `--at cload=300f`, the largest load of our tables, for the leaf's page.
+
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty.
 
 ## Gates of the case list
 
@@ -159,13 +163,17 @@ Its E/EB column has no neighbour on either net, so every order needs two pads in
 
 The solve table of `make gates` lists every case with its work, and doc/gate_widths.md keeps to the gates of the case list.
 
-## Planted fault
+## Planted faults
 
-signoff's faults check applies tests/faults/dropped_spacing.patch to a copy of the project, remakes urf_nand4_1 alone and runs the sign-off there. The patch leaves out of the model the GatPoly space from each poly contact pad to the next gate. The checker still accepts the answer, because it evaluates the model as written, and the solver shortens the wire length from 915 to 901 grid units by moving pads closer to their neighbours. The kit's DRC must then report Gat.b, which it does at three places.
+signoff's faults check applies each patch of tests/faults to a copy of the project, remakes the one slice that it touches and runs the sign-off there.
+
+tests/faults/mux_select_swap.patch exchanges S and A0 on every device of cdl/urf_tgmux2_1.cdl, which is both the leaf's schematic and its layout source. The leaf is drawn again from it (8 orders are refused, and it solves in about 25 s), LVS still matches, and its transistors give Y = A0 ? A1 : S against the Verilog model's S ? A1 : A0. The logic check must fail the leaf, and it does at the first corner, at step 1 of 30.
+
+tests/faults/dropped_spacing.patch leaves out of the model the GatPoly space from each poly contact pad to the next gate. The checker still accepts the answer, because it evaluates the model as written, and the solver shortens the wire length from 915 to 901 grid units by moving pads closer to their neighbours. The kit's DRC must then report Gat.b, which it does at three places.
 
 ## Mutants of the unit tests
 
-tests/cases/mutants holds 67 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
+tests/cases/mutants holds 69 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 
@@ -178,10 +186,13 @@ The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every 
 | Patches | Source | What they change |
 |---|---|---|
 | the 28 of model, check, expr, solve, footprint and lef_read that carry a line number | the first draw and its repair | the model writer, the answer checker, the gate-order search, solve.py, footprint.py and lef_read.py |
-| the 8 of characterise, measure and ngspice that carry a line number | the characteriser's draw | the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the 5% bound of the `when` arcs, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check |
+| the 7 of characterise, measure and ngspice that carry a line number | the characteriser's draw | the output edge of each input edge, the slowest side state, the load's CV2 in the energy, the pin capacitance over the swing, the ramp's length, the inputs in the leakage and the failed-measure check |
 | the 22 in the table below | the second draw, on 80c7c21 | the model writer, the readers, solve.py, the characteriser, the Liberty writer and reader, the datasheet and the bench |
 | libread_twice_wrong_line, model_piece_top_from_1, characterise_exit_1_after_success | the survivors of a third draw of 20, on 2a32ad2 | the line of a repeated index, a variable's lower end, the characteriser's exit status |
 | model_split_halves_exchanged, model_far_piece_in_first_strap, draw_pin_metal_in_obs, main_runs_listed_as_columns, lef_tracks_zero_width, gate_table_integer_limit | the survivors of a draw of 24 on lines added since 80c7c21 | the nets of a split column's halves, a far piece in the first strap's area, pin metal in the OBS, the run boundaries of orders.txt, a LEF of width 0, a fractional solve limit |
+| char_when_on_every_fixed_state, char_supply_slope_half_taken, datasheet_state_arcs_in_worst | written with the leaf's characterisation | a `when` on an arc whose one state fixes every other input, a quarter of the load's CV2 taken as the supply charging it, the state arcs of an input that has an arc without `when` counted in the datasheet's figures |
+
+When the leaf was characterised, characterise_150, characterise_161, char_cap_point_next_load, datasheet_energy_rise_twice and solve_objective_limit_not_shared were drawn again as the same one-line changes of their moved lines, and each fails its folder's suite on 77fba18. characterise_123, which raised the 5% bound of the old `when` arcs, went with that bound.
 
 The second draw's 22 passed every unit test when they were drawn. Each now fails a test written for the reason that it matters:
 
