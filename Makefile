@@ -182,7 +182,8 @@ ROWS_urf_nand4_1 := nand4_delay nand4_energy
 ABOUT_urf_nand4_1 := word decoder of the register file, a four-input NAND whose input A, next to the output, \
   takes the write enable
 BENCH_ABOUT_urf_nand4_1 := Bench cmp_nand4 drives both cells from an sg13g2_inv_1 into four sg13g2_inv_1 inputs, \
-  over every input and both edges.
+  over every input and both edges, and gives the worst delay (nand4_delay) and the mean energy (nand4_energy) of ours \
+  over the kit's.
 MAXCAP_urf_nand4_1 := It is the largest load of the Liberty tables.
 KIT_urf_tgmux2_1 := sg13g2_mux2_1
 BENCH_urf_tgmux2_1 := cmp_tgmux
@@ -192,9 +193,10 @@ LARGE_urf_tgmux2_1 := 300f
 ABOUT_urf_tgmux2_1 := read mux leaf of the register file, two transmission gates and a select inverter with no \
   output buffer, so that Y is driven through the selected input by that input's own driver
 BENCH_ABOUT_urf_tgmux2_1 := Bench cmp_tgmux drives each switching input of both cells from its own sg13g2_inv_1 \
-  into 10 fF, over every data and select edge, and gives the worst delay of ours over the worst of the kit's. \
+  into 10 fF, over every data and select edge, and gives the worst delay of ours over the worst of the kit's \
+  (tgmux_delay). \
   It runs again with 300 fF, the largest load of our tables. The kit's mux buffers its output, while ours passes \
-  the current of its input's driver, so ours falls behind as the load grows, and the row holds at 10 fF only.
+  the current of its input's driver, so ours falls behind as the load grows. The row is set at 10 fF.
 MAXCAP_urf_tgmux2_1 := Y passes the current of the selected input's driver, and in the register file a leaf that \
   turns on shares its load with the latch behind it. Until the latch and its disturb bench exist, the limit is the \
   largest load of the Liberty tables. It will become the latch's disturb limit over the two unbuffered leaf levels.

@@ -300,9 +300,9 @@ def write_sheet(args):
                 label = ""
 
     lines += ["", "## Beside the kit cell in a circuit", "",
-              " ".join([args.bench_about] + [f"The specification bounds {name} at {bound:.2f}."
-                                             for name, (bound, _) in bounds.items()]), ""]
-    heading = ["Corner"] + [f"{name} ({about})" if about else name for name, (_, about) in bounds.items()]
+              f"{args.bench_about} The specification bounds "
+              + " and ".join(f"{name} at {bound:.2f}" for name, (bound, _) in bounds.items()) + ".", ""]
+    heading = ["Corner"] + list(bounds)
     if large:
         heading += [f"{name} at {args.large_load}" for name in args.bench_rows]
     lines += ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
