@@ -42,7 +42,7 @@ OUTPUTS = [
      "build/model/urf_tgmux2_1.solve"],
     ["build/gds/urf_nand4_1.gds", "build/lef/urf_nand4_1.lef", "build/gds/urf_tgmux2_1.gds",
      "build/lef/urf_tgmux2_1.lef"],
-    ["build/extracted/urf_nand4_1.spice"],
+    ["build/extracted/urf_nand4_1.spice", "build/extracted/urf_tgmux2_1.spice"],
     [f"build/lib/urf_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")],
     ["build/verilog/urf_nand4_1.v", "build/verilog/urf_tgmux2_1.v"],
 ]
@@ -98,6 +98,9 @@ def test_new_schematic_draws_the_leaf_again(tmp_path):
     commands = dry_run(tmp_path)
     assert "urfgen model cells/urf_tgmux2_1.toml" in commands
     assert "urfgen model cells/urf_nand4_1.toml" not in commands
+    # the leaf has Liberty, so a new layout is characterised again
+    assert "signoff extract signoff/urf_cells.toml urf_tgmux2_1" in commands
+    assert "char/characterise.py" in commands
 
 
 def test_new_sweep_schematic_models_its_case_again(tmp_path):
