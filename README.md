@@ -192,7 +192,7 @@ The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every 
 | model_split_halves_exchanged, model_far_piece_in_first_strap, draw_pin_metal_in_obs, main_runs_listed_as_columns, lef_tracks_zero_width, gate_table_integer_limit | the survivors of a draw of 24 on lines added since 80c7c21 | the nets of a split column's halves, a far piece in the first strap's area, pin metal in the OBS, the run boundaries of orders.txt, a LEF of width 0, a fractional solve limit |
 | char_when_on_every_fixed_state, char_supply_slope_half_taken, datasheet_state_arcs_in_worst | written with the leaf's characterisation | a `when` on an arc whose one state fixes every other input, a quarter of the load's CV2 taken as the supply charging it, the state arcs of an input that has an arc without `when` counted in the datasheet's figures |
 
-When the leaf was characterised, characterise_150, characterise_161, char_cap_point_next_load, datasheet_energy_rise_twice and solve_objective_limit_not_shared were drawn again as the same one-line changes of their moved lines, and each fails its folder's suite on 77fba18. characterise_123, which raised the 5% bound of the old `when` arcs, went with that bound.
+When the leaf was characterised, characterise_150, characterise_161, char_cap_point_next_load, datasheet_energy_rise_twice and solve_objective_limit_not_shared were drawn again as the same one-line changes of their moved lines, and each fails its folder's suite on 80f78b0, as do the three written with the leaf's characterisation. characterise_123, which raised the 5% bound of the old `when` arcs, went with that bound.
 
 The second draw's 22 passed every unit test when they were drawn. Each now fails a test written for the reason that it matters:
 
