@@ -71,7 +71,7 @@ The Verilog model verilog/NAME.v is written by hand up to its specify block. cha
 
 Bench cmp_nand4 (benches/cmp_nand4.sp) drives urf_nand4_1 and sg13g2_nand4_1, both extracted, each from its own sg13g2_inv_1 into four sg13g2_inv_1 inputs, over every input and both edges. benches/cmp_nand4.py prints delay_ratio, the worst delay of ours over the kit's worst, and energy_ratio, the mean energy of ours over the kit's, for rows nand4_delay and nand4_energy. char/datasheet.py writes doc/datasheets/NAME.md from the Liberty, the same decks run on the kit cell at the same point and the bench's figures. A page also gives the output's max_capacitance with its reason, and, for a cell with `when` arcs, each of them at every corner with the spread between its states.
 
-Bench cmp_tgmux (benches/cmp_tgmux.sp) drives urf_tgmux2_1 and sg13g2_mux2_1, both extracted, each switching input from its own sg13g2_inv_1 into 10 fF, over every data and select edge: A0 with S low and A1 at either level, A1 with S high and A0 at either level, and S with A0 = 0, A1 = 1 and the reverse, each rising and falling. Its delays run from the drivers' common input to the output, both at 50%. Our leaf has no output buffer, so the driver charges the load through the transmission gate, and much of that time passes before the pin itself reaches 50%. Timed from the pin, ours would leave it out. benches/cmp_tgmux.py prints delay_ratio, the worst of our 12 delays over the worst of the kit's 12, for row tgmux_delay. `make datasheet` runs the bench again with `--at cload=300f`, the largest load of our tables, for the leaf's page.
+Bench cmp_tgmux (benches/cmp_tgmux.sp) drives urf_tgmux2_1 and sg13g2_mux2_1, both extracted, each switching input from its own sg13g2_inv_1 into 10 fF, over every data and select edge: A0 with S low and A1 at either level, A1 with S high and A0 at either level, and S with A0 = 0, A1 = 1 and the reverse, each rising and falling. Its delays run from the drivers' common input to the output, both at 50%. Our leaf has no output buffer, so the driver charges the load through the transmission gate, and much of that time passes before the pin itself reaches 50%. Timed from the pin, ours would leave it out. benches/cmp_tgmux.py prints delay_ratio, the worst of our 12 delays over the worst of the kit's 12, for row tgmux_delay. `make datasheet` runs the bench again with `--at cload=300f`, the largest load of our tables, for the leaf's page. Both post scripts read the deck's figures with benches/runlog.py, which fails the run on a figure that is missing, printed twice, not a finite number or not positive, so that no ratio is printed from it.
 
 `make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty.
 
@@ -192,7 +192,7 @@ The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every 
 | model_split_halves_exchanged, model_far_piece_in_first_strap, draw_pin_metal_in_obs, main_runs_listed_as_columns, lef_tracks_zero_width, gate_table_integer_limit | the survivors of a draw of 24 on lines added since 80c7c21 | the nets of a split column's halves, a far piece in the first strap's area, pin metal in the OBS, the run boundaries of orders.txt, a LEF of width 0, a fractional solve limit |
 | char_when_on_every_fixed_state, char_supply_slope_half_taken, datasheet_state_arcs_in_worst | written with the leaf's characterisation | a `when` on an arc whose one state fixes every other input, a quarter of the load's CV2 taken as the supply charging it, the state arcs of an input that has an arc without `when` counted in the datasheet's figures |
 
-When the leaf was characterised, characterise_150, characterise_161, char_cap_point_next_load, datasheet_energy_rise_twice and solve_objective_limit_not_shared were drawn again as the same one-line changes of their moved lines, and each fails its folder's suite on 80f78b0, as do the three written with the leaf's characterisation. characterise_123, which raised the 5% bound of the old `when` arcs, went with that bound.
+When the leaf was characterised, characterise_150, characterise_161, char_cap_point_next_load, datasheet_energy_rise_twice and solve_objective_limit_not_shared were drawn again as the same one-line changes of their moved lines, and each fails its folder's suite on 80f78b0, as do the three written with the leaf's characterisation. bench_inf_accepted moved with the bench reader into benches/runlog.py and fails six tests of benches/ there. characterise_123, which raised the 5% bound of the old `when` arcs, went with that bound.
 
 The second draw's 22 passed every unit test when they were drawn. Each now fails a test written for the reason that it matters:
 
