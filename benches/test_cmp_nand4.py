@@ -1,4 +1,3 @@
-import csv
 import os
 import re
 import shutil
@@ -7,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import benchrun
 import cmp_nand4
 
 HERE = Path(__file__).resolve().parent
@@ -172,8 +172,7 @@ def test_no_signoff_dir_fails(tmp_path):
 
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
-CONFIG = "signoff/urf_cells.toml"   # signoff sim writes to build/signoff/urf_cells.sim.cmp_nand4
-EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED = benchrun.EXTRACTED
 NETLISTS = ("sg13g2_inv_1.spice", "urf_nand4_1.spice", "sg13g2_nand4_1.spice")
 ARC_TOL = 0.01      # each of the 32 arc values
 RATIO_TOL = 0.002   # the two ratios, which lie within 1% of 1: an inverted one is off by more
@@ -228,41 +227,16 @@ def own_arc(folder, ngspice, pdk, pin, edge):
 
 
 def test_bench_matches_own_transient(tmp_path):
-    ngspice = shutil.which("ngspice")
-    signoff = shutil.which("signoff")
-    pdk = os.environ.get("PDK_ROOT", "")
-    assert ngspice, "ngspice is not on PATH"
-    assert signoff, "signoff is not on PATH"
-    assert pdk and Path(pdk, "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib").is_file(), \
-        f"no kit models under PDK_ROOT={pdk!r}"
-    for name in NETLISTS:
-        assert (EXTRACTED / name).is_file(), \
-            f"{EXTRACTED / name} is missing: signoff extract signoff/urf_cells.toml " \
-            "urf_nand4_1 sg13g2_nand4_1 sg13g2_inv_1"
-
-    # The bench, as signoff runs it, from a folder emptied first so that no old figure counts.
-    out = ROOT / "build" / "signoff" / "urf_cells.sim.cmp_nand4"
-    shutil.rmtree(out, ignore_errors=True)
-    sim = subprocess.run([signoff, "sim", CONFIG, "cmp_nand4", "--corner", CORNER],
-                         cwd=ROOT, capture_output=True, text=True)
-    # signoff sim exits 1 also when a row is missed; the comparison needs the figures only.
-    run = out / "spec" / "cmp_nand4" / CORNER
-    assert (run / "run.log").is_file(), f"signoff sim left no run.log:\n{sim.stdout}{sim.stderr}"
+    ngspice, pdk = benchrun.tools(NETLISTS)
+    text, judged = benchrun.run("cmp_nand4", CORNER, ["nand4_delay", "nand4_energy"])
     bench = {}
     for cell, pin, edge, kind, value in re.findall(
-            r"^(urf|kit)_([abcd])_(rise|fall)_(delay|energy)\s*=\s*(\S+)",
-            (run / "run.log").read_text(), re.M):
+            r"^(urf|kit)_([abcd])_(rise|fall)_(delay|energy)\s*=\s*(\S+)", text, re.M):
         assert (cell, pin, edge, kind) not in bench
         bench[cell, pin, edge, kind] = float(value)
-    with open(out / "spec" / "values.csv", newline="") as handle:
-        judged = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)
-                  if row["where"] == CORNER}
-    assert {"nand4_delay", "nand4_energy"} <= set(judged), f"{judged}\n{sim.stdout}{sim.stderr}"
 
     # Our own transient: one ngspice run per arc, one after another.
-    (tmp_path / ".spiceinit").write_text(
-        "set ng_nomodcheck\n"
-        f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\n")
+    benchrun.spiceinit(tmp_path, pdk)
     own = {}
     for pin in PINS:
         for edge in EDGES:
