@@ -65,7 +65,7 @@ The tables are 7 by 7 on the grid of the kit's single-drive cells, input slews f
 
 The side states of an arc are grouped into conditions. The states of one sense that fill a cube of the other inputs share that cube's condition (for the leaf's A0, every state with S low, so `!S`), and any other state stands alone. An input with one condition gets one arc, with that condition as its `when` where it leaves another input free, as on the leaf's A0 and A1. Where the condition fixes every other input, as on every input of the NAND4, the function already says it and the arc has no `when`. An input with several conditions gets the slowest of them as an arc without `when` and one arc for each, as the leaf's S has for A0 = 0, A1 = 1 (positive) and the reverse (negative), and as sg13g2_mux2_1 has for its S.
 
-The supply charges the load of a gate's rising output, but through a transmission gate the load is charged by the selected input's own driver or source. So the load's CV2 is taken off a rising output's energy only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads (with one load, where it is more than half the load's CV2). For the same reason the pin capacitance is taken at the smallest load, since a data input of the leaf charges whatever its output drives. The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that urf_nand4_1 takes at three corners.
+The supply charges the load of a gate's rising output, but through a transmission gate the load is charged by the selected input's own driver or source. So the load's CV2 is taken off a rising output's energy only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads (with one load, where it is more than half the load's CV2). For the same reason the pin capacitance is taken at the smallest load, since a data input of the leaf charges whatever its output drives. The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that both slices take at three corners.
 
 The Verilog model verilog/NAME.v is written by hand up to its specify block. char/specify.py writes that block from the typical Liberty, each path as cell_rise and cell_fall at entry (2,2), input slew 96.6 ps and load 23.4 fF, and the block says so. `make` builds the model into build/verilog, `make copy` puts it back into verilog/, and a [[rebuilt]] pair fails a stale copy, as it does for lib/ and lef/.
 

@@ -1,36 +1,36 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 14 minutes on 8 cores and 28 on 2, so most of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 16 minutes on 8 cores, and the last 2-core run took 28, so most of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from clean-clone runs on 2026-12-21, of commit d5a17be with all 8 cores and of 25e9d2f (the same code, with the documents and one test input moved) under `taskset -c 0,1`. Both list the orders with one run more, refuse orders whose split columns have no room for their poly, and hold the four new cases of the width sweep. Each run cloned the repository into an empty folder with a read-only copy of the shared files beside it, and ran `HOME=$(mktemp -d) CI=true bash .ci/run`. Both ended with exit 0 and SIGNOFF OPEN. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 48265f4, with the first width sweep and without the orders of one run more.
+The stage times below come from a clean-clone run on 2026-12-21 of commit 5bab7c6 with all 8 cores, in which the read mux leaf is characterised and bench cmp_tgmux runs. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 947 s. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of d5a17be, before the leaf had Liberty, and "2 cores" the run of 25e9d2f under `taskset -c 0,1`, which differs from d5a17be only in documents and one moved test input.
 
 ## Stages
 
-| Stage | 8 cores | 2 cores | before | What runs |
+| Stage | 8 cores | before | 2 cores | What runs |
 |---|---|---|---|---|
 | install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 38 s | 40 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 1 s | 1 s | 2 s | `cargo fetch --locked` |
-| make | 96 s | 229 s | 109 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 8 models of two runs solve in 20 s), the NAND4's extracted netlist, its Liberty at three corners and the Verilog models |
-| unit | 75 s | 119 s | 81 s | cargo test (120 unit tests, and 20 end-to-end tests in 24 s), and the pytest suites of solver/ (153 tests, 22 s) and checks/ (151 tests) |
-| models | 59 s | 66 s | 67 s | the extraction of two kit cells, the tests of char/ (176 tests, 14 s) and of benches/ (44 s) |
-| footprint | 0 s | 0 s | 1 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 1 s | 2 s | 1 s | OpenROAD reads every slice LEF |
-| signoff | 77 s | 153 s | 72 s | the whole sign-off of urf_cells with the fault replay, liberty, arcs, rebuilt and bench cmp_nand4 at three corners |
-| gates | 501 s | 1032 s | 359 s | builds the eighteen gates and the nineteen cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| venv | 35 s | 38 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 2 s | 1 s | 1 s | `cargo fetch --locked` |
+| make | 117 s | 96 s | 229 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 8 models of two runs solve in 19 s), the extracted netlists of both, their Liberty at three corners (51 s) and the Verilog models |
+| unit | 82 s | 75 s | 119 s | cargo test (122 unit tests, and 20 end-to-end tests in 23 s), and the pytest suites of solver/ (153 tests, 22 s) and checks/ (151 tests) |
+| models | 128 s | 59 s | 66 s | the extraction of three kit cells, the tests of char/ (203 tests, 20 s) and of benches/ (41 tests, 107 s) |
+| footprint | 0 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 1 s | 1 s | 2 s | OpenROAD reads every slice LEF |
+| signoff | 105 s | 77 s | 153 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of both slices, and benches cmp_nand4 and cmp_tgmux at three corners |
+| gates | 470 s | 501 s | 1032 s | builds the eighteen gates and the nineteen cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
 | lef-tracks | 0 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
-| make test | 718 s | 1376 s | 585 s | the seven stages above |
-| whole run | 853 s | 1646 s | 736 s | |
+| make test | 786 s | 718 s | 1376 s | the seven stages above |
+| whole run | 947 s | 853 s | 1646 s | |
 
-The gates stage grew most. gate_carry_n now solves 29 models of two runs (113 s on 8 cores, 71 s on 2) where it proved 3 of one run unsat in 9 s, and gate_maj3_pos proves 28 more models unsat (121 s and 76 s). The longest solves were gate_a_bc_bd (312 s on 8 cores and 263 s on 2), gate_maj3 (200 s and 160 s) and gate_o222ai (130 s and 132 s), and single solves ran slower on 8 cores, where eight of them share the machine. A third clean-clone run, of 25e9d2f under `taskset -c 2-7` (6 cores) beside the 2-core run, ended with exit 0 after 843 s, with 470 s in the gates stage.
+The models stage grew most. The tests of benches/ now run cmp_tgmux through `signoff sim` and twelve plain transients of their own beside those of cmp_nand4. The gates took slightly less than before, with the same models and answers, because single solves share the machine differently from run to run. A clean-clone run of d249f3e, which differs from 5bab7c6 in the benches' shared reader and the README, ended with exit 0 after 971 s.
 
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. The fault replay applies tests/faults/dropped_spacing.patch to a copy, rebuilds urfgen there and remakes urf_nand4_1 alone, then runs drc on it, which still finds Gat.b.
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Each fault replay applies its patch to a copy, rebuilds urfgen there and remakes one slice alone. tests/faults/dropped_spacing.patch remakes urf_nand4_1, on which drc still finds Gat.b, and tests/faults/mux_select_swap.patch remakes urf_tgmux2_1, which logic fails. Both took 48 s together.
 
 ## Characterisation
 
-char/characterise.py runs 29 ngspice runs a corner for urf_nand4_1: 28 of arcs (four arcs at seven slews, each over the seven loads, both edges) and one of leakage (sixteen operating points). In the CI runs above the three corners took 29 s on 8 workers and 84 s on 2, and the Liberty of both equalled lib/ (the rebuilt check passed in both). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
+char/characterise.py runs 72 ngspice runs a corner: 28 of arcs and one of leakage for urf_nand4_1 (four arcs at seven slews, each over the seven loads, both edges, and sixteen operating points), and 42 of arcs and one of leakage for urf_tgmux2_1 (six side states at seven slews, and eight operating points). In the run of 5bab7c6 the three corners took 51 s on 8 workers, against 29 s for urf_nand4_1 alone in the run of d5a17be, and the Liberty of both slices equalled lib/ (the rebuilt check passed). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
 
-signoff's own arcs check of the three corners took 13 s in the 8-core run and 68 s in the 2-core run, and its spec check, which runs cmp_nand4 at the three corners, 32 s and 78 s.
+signoff's own arcs check of both slices at the three corners took 25 s in the 8-core run, and its spec check, which runs cmp_nand4 and cmp_tgmux at the three corners, 55 s.
 
 ## Solver
 
