@@ -45,3 +45,22 @@ def spiceinit(folder, pdk):
     (folder / ".spiceinit").write_text(
         "set ng_nomodcheck\n"
         f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\n")
+
+
+def run_post(post, folder, text=None, env_dir=True):
+    """Run a post script on folder/run.log (written from text) as signoff runs it; return (rc, figures,
+    stderr)."""
+    if text is not None:
+        (folder / "run.log").write_text(text)
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    if env_dir:
+        env["SIGNOFF_DIR"] = str(folder)
+    python3 = shutil.which("python3")
+    assert python3, "python3 (which signoff runs the post with) is not on PATH"
+    done = subprocess.run([python3, str(post)], cwd=ROOT, env=env, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        assert name not in figures, f"post printed {name} twice"
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr

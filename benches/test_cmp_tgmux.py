@@ -1,6 +1,4 @@
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -37,21 +35,7 @@ def log_text(delays):
 
 
 def run_post(folder, text=None, env_dir=True):
-    """Run the post script on folder/run.log (written from text); return (rc, figures, stderr)."""
-    if text is not None:
-        (folder / "run.log").write_text(text)
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    if env_dir:
-        env["SIGNOFF_DIR"] = str(folder)
-    python3 = shutil.which("python3")
-    assert python3, "python3 (which signoff runs the post with) is not on PATH"
-    done = subprocess.run([python3, str(POST)], cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        assert name not in figures, f"post printed {name} twice"
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return benchrun.run_post(POST, folder, text, env_dir)
 
 
 def arcs(value):
