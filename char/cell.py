@@ -143,14 +143,12 @@ def read_source(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CellError(f"{path}: {error}") from error
     name = source.get("name")
-    expression = source.get("expression")
-    if expression is None and "schematic" in source:
-        # a slice drawn from its schematic states its logic as function
-        expression = source.get("function")
-        if not isinstance(name, str) or not isinstance(expression, str):
-            raise CellError(f"{path}: a slice source drawn from a schematic needs a name and a function")
+    # a slice drawn from its schematic states its logic as function
+    drawn = "schematic" in source and "expression" not in source
+    expression = source.get("function" if drawn else "expression")
     if not isinstance(name, str) or not isinstance(expression, str):
-        raise CellError(f"{path}: a slice source needs a name and an expression")
+        needs = "drawn from a schematic needs a name and a function" if drawn else "needs a name and an expression"
+        raise CellError(f"{path}: a slice source {needs}")
     output, tree = parse_expression(expression, path)
     inputs = tree.pins()
     if output in inputs:
