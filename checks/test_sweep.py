@@ -177,6 +177,19 @@ def test_missing_cdl_or_verilog(project, capsys):
     fails(capsys, "a  gate_nand2  0.42  0.84  6\n", "gates/gate_nand2.cdl not found")
 
 
+def test_folder_in_place_of_a_file_is_not_found(project, capsys):
+    (project / "gates/gate_nand2.cdl").unlink()
+    (project / "gates/gate_nand2.cdl").mkdir()
+    fails(capsys, "a  gate_nand2  0.42  0.84  6\n", "sweep.txt line 1: gates/gate_nand2.cdl not found")
+    (project / "cdl/folder.cdl").mkdir()
+    fails(capsys, "a  cdl/folder.cdl  0.42  0.84  6\n", "sweep.txt line 1: schematic cdl/folder.cdl not found")
+
+    # A folder where the model would be leaves the schematic without one
+    (project / "verilog/mux.v").unlink()
+    (project / "verilog/mux.v").mkdir()
+    fails(capsys, "a  cdl/mux.cdl  0.42  0.84  6\n", "cdl/mux.cdl: no Verilog model")
+
+
 def test_two_models_of_one_schematic(project, capsys):
     (project / "cdl/mux.v").write_text(MUX_V)
     fails(capsys, "a  cdl/mux.cdl  0.42  0.84  6\n", "two Verilog models")

@@ -2259,6 +2259,110 @@ pub mod tests {
         assert!(error.contains("too narrow"), "{error}");
     }
 
+    #[test]
+    fn strap_as_thick_as_a_wide_line_stops_the_build() {
+        // A pin strap is as tall as a Via1 landing, 0.21 um
+        let (template, rules) = kit();
+        let um = |key: &str| rules.um(key).unwrap();
+        let landing = um("V1_a") + 2.0 * um("V1_c");
+        let build_with = |rules: &Rules| build("urf_nand4_1", &nand4(), 0.74, 1.12, 6, &template, rules);
+        let error = build_with(&rules_with("M1_e_w", landing)).unwrap_err();
+        assert!(error.contains("a strap 42 grid units thick is a wide line"), "{error}");
+        assert!(build_with(&rules_with("M1_e_w", landing + rules.grid)).is_ok(), "every strap one grid unit thinner");
+    }
+
+    #[test]
+    fn contact_stack_spans_its_contacts_and_the_spaces_between() {
+        let (model, _, rules) = nand4_model();
+        let rule = |key: &str| rules.grid_units(key).unwrap();
+        let count = "cont_count_p_0_0";
+        let rect = stack(&model, count);
+        let most = highest(&model, count);
+        assert!(most >= 3, "{most} contacts fit the PMOS");
+        let mut values = lowest(&model);
+        for contacts in 1..=most {
+            values.insert(count.into(), contacts);
+            let [_, y0, _, y1] = rect.eval(&values).unwrap();
+            assert_eq!(y1 - y0, contacts * rule("Cnt_a") + (contacts - 1) * rule("Cnt_b"), "{contacts} contacts");
+        }
+    }
+
+    #[test]
+    fn jumper_metal2_meets_the_area_at_its_least_length() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let width = rules.grid_units("Mn_a").unwrap();
+        let square = rules.grid * rules.grid;
+        let limit = rules.um("Mn_d").unwrap();
+        let least = (1..).find(|&length| (length * width) as f64 * square >= limit - 1e-9).unwrap();
+        for net in ["SB", "A1"] {
+            let values = with_jumper(&model, net, 3);
+            let gap = &Lin::var(&format!("jumper_y1_{net}")) - &Lin::var(&format!("jumper_y0_{net}"));
+            at_the_rule(&model, &format!("jumper_{net}_area"), &values, &gap, &format!("jumper_y1_{net}"), least);
+        }
+    }
+
+    /// The Metal1 pieces of a net, by their number in the model, in the order of its attachments
+    fn pieces_of(model: &Model, net: &str) -> Vec<String> {
+        model
+            .shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
+            .filter_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
+            .collect()
+    }
+
+    #[test]
+    fn area_shares_take_a_piece_as_tall_as_the_slice() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let cont = rules.grid_units("Cnt_a").unwrap();
+        let landing = rules.grid_units("V1_a").unwrap() + 2 * rules.grid_units("V1_c").unwrap();
+        let thick = {
+            let strap = strap(&model, "A1");
+            (&strap.y1 - &strap.y0).constant
+        };
+        let mut values = with_jumper(&model, "A1", 3);
+        let pieces = pieces_of(&model, "A1");
+        assert_eq!(pieces.len(), 2);
+        for (index, piece) in pieces.iter().enumerate() {
+            values.insert(format!("piece_y0_{piece}"), 0);
+            values.insert(format!("piece_y1_{piece}"), model.height);
+            for (far, share, strap_thickness) in [(0, format!("area_A1_{index}"), thick), (1, format!("area1_A1_{index}"), landing)] {
+                values.insert(format!("far_{piece}"), far);
+                let whole = model.height * cont - cont * strap_thickness;
+                values.insert(share.clone(), whole);
+                assert!(holds(&model, &format!("{share}_share"), &values), "{share} at {whole}");
+                assert!(holds(&model, &format!("range_{share}"), &values), "{share} at {whole}");
+                values.insert(share.clone(), whole + 1);
+                assert!(!holds(&model, &format!("{share}_share"), &values), "{share} at {}", whole + 1);
+                values.insert(share, 0);
+            }
+        }
+    }
+
+    #[test]
+    fn piece_left_out_with_its_pad_adds_nothing_to_either_strap() {
+        let model = leaf_model(&[]);
+        let mut found = 0;
+        for (name, smt) in &model.asserts {
+            let Some(share) = name.strip_suffix("_no_pad") else {
+                continue;
+            };
+            let guard = smt.split(['(', ')', ' ']).find(|word| word.starts_with("pad_on_")).unwrap();
+            let net = share.trim_start_matches("area1_").trim_start_matches("area_");
+            let net = &net[..net.rfind('_').unwrap()];
+            let mut values = with_jumper(&model, net, 3);
+            for (pad, area, legal) in [(0, 0, true), (0, 1, false), (1, 1, true)] {
+                values.insert(guard.into(), pad);
+                values.insert(share.into(), area);
+                assert_eq!(holds(&model, name, &values), legal, "{name} with {guard} = {pad} and {share} = {area}");
+            }
+            found += 1;
+        }
+        assert!(found >= 4, "{found} shares of pieces on pads");
+    }
+
     /// The least margin from a slice edge that keeps `space` between the shapes of two abutting slices
     fn half_space(space: i64) -> i64 {
         (0..).find(|margin| 2 * margin >= space).unwrap()

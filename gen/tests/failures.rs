@@ -44,9 +44,13 @@ fn solve(model: &Path, answer: &Path, limit: &str) -> Output {
 }
 
 fn write_cell(dir: &Path, expression: &str, max_sites: i64) -> PathBuf {
+    write_sized_cell(dir, expression, "0.74", "1.12", max_sites)
+}
+
+fn write_sized_cell(dir: &Path, expression: &str, nmos: &str, pmos: &str, max_sites: i64) -> PathBuf {
     let path = dir.join("case.toml");
     let text = format!(
-        "name = \"case_gate\"\nexpression = \"{expression}\"\nnmos_width = 0.74\npmos_width = 1.12\nmax_sites = {max_sites}\n"
+        "name = \"case_gate\"\nexpression = \"{expression}\"\nnmos_width = {nmos}\npmos_width = {pmos}\nmax_sites = {max_sites}\n"
     );
     std::fs::write(&path, text).unwrap();
     path
@@ -190,6 +194,14 @@ fn bad_slice_sources_fail() {
     std::fs::write(&cell, "name = \"case_gate\"\nexpression = \"Y=~(A|B);\"\n").unwrap();
     fails(&model(&dir, &cell, &template()), &["missing field"]);
     fails(&model(&dir, &write_cell(&dir, GOOD, 0), &template()), &["max_sites must be at least 1"]);
+
+    // 1.00 and 1.64 um fill the rows from nmos_bottom to pmos_top, so the two Activ meet
+    let devices = urfgen::template::Template::load(&template()).unwrap().devices;
+    assert!((devices.pmos_top - devices.nmos_bottom - 2.64).abs() < 1e-9);
+    let meeting = write_sized_cell(&dir, "Y=~(A&B);", "1.00", "1.64", 6);
+    fails(&model(&dir, &meeting, &template()), &["case_gate", "NMOS and PMOS Activ overlap"]);
+    let apart = write_sized_cell(&dir, "Y=~(A&B);", "1.00", "1.635", 6);
+    passes(&model(&dir, &apart, &template()));
 }
 
 /// A copy of the project's template whose rule file is the one given
@@ -359,8 +371,13 @@ fn a_second_model_leaves_no_stale_candidates() {
     let dir = folder("rewrite");
     passes(&model(&dir, &write_cell(&dir, "Y=~((A|B)&(C|D));", 10), &template()));
     assert!(models(&dir).join("order_31.smt2").exists());
-    passes(&model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template()));
+    let output = model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template());
+    passes(&output);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(printed.contains("case_gate: models of 2 of 2 orders with 1 run and 16 of 16 orders with 2 runs, 0 orders refused"), "{printed}");
+    assert!(!printed.contains("the search had more"), "{printed}");
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    assert!(!listing.contains("The search had more"), "{listing}");
     let mut listed: Vec<String> =
         listing.lines().filter(|line| line.starts_with("order_")).map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
     let mut files: Vec<String> = std::fs::read_dir(models(&dir))
@@ -586,8 +603,14 @@ fn tristate_at_full_width_ends_naming_its_split_column() {
 fn latch_at_full_width_goes_on_to_two_runs() {
     let dir = folder("latch_two_runs");
     let cell = write_schematic_cell(&dir, "latch", &root().join("tests/cases/schematics/latch.cdl"), 10);
-    passes(&model(&dir, &cell, &template()));
+    let output = model(&dir, &cell, &template());
+    passes(&output);
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+
+    // The walk over orders of two runs stops at its bound, so orders.txt and the summary say there are more
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(printed.contains("orders with 2 runs, and the search had more"), "{printed}");
+    assert!(listing.contains("\n# The search had more; only the first 32 models are listed.\n"), "{listing}");
     let lines: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
     assert!(lines[..2].iter().all(|line| line.starts_with("refused  runs 1  ")), "{listing}");
     assert!(lines[2].starts_with("order_0.smt2  runs 2  "), "{listing}");
