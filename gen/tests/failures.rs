@@ -371,13 +371,8 @@ fn a_second_model_leaves_no_stale_candidates() {
     let dir = folder("rewrite");
     passes(&model(&dir, &write_cell(&dir, "Y=~((A|B)&(C|D));", 10), &template()));
     assert!(models(&dir).join("order_31.smt2").exists());
-    let output = model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template());
-    passes(&output);
-    let printed = String::from_utf8_lossy(&output.stdout);
-    assert!(printed.contains("case_gate: models of 2 of 2 orders with 1 run and 16 of 16 orders with 2 runs, 0 orders refused"), "{printed}");
-    assert!(!printed.contains("the search had more"), "{printed}");
+    passes(&model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template()));
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
-    assert!(!listing.contains("The search had more"), "{listing}");
     let mut listed: Vec<String> =
         listing.lines().filter(|line| line.starts_with("order_")).map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
     let mut files: Vec<String> = std::fs::read_dir(models(&dir))
@@ -570,8 +565,13 @@ fn narrower_pairing_is_kept_in_either_listing() {
 #[test]
 fn orders_list_their_runs_apart() {
     let dir = folder("runs_listed");
-    passes(&model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template()));
+    let output = model(&dir, &write_cell(&dir, "Y=~(A&B);", 6), &template());
+    passes(&output);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(printed.contains("case_gate: models of 2 of 2 orders with 1 run and 16 of 16 orders with 2 runs, 0 orders refused"), "{printed}");
+    assert!(!printed.contains("the search had more"), "{printed}");
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    assert!(!listing.contains("The search had more"), "{listing}");
     let lines: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
     assert_eq!(lines[0], "order_0.smt2  runs 1  Y/VDD [A] n1/Y [B] VSS/VDD", "{listing}");
     assert_eq!(lines[2], "order_2.smt2  runs 2  Y/VDD [A] n1/Y | VSS/VDD [B] n1/Y", "{listing}");
