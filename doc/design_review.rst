@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs. Rows L1 and L2 come from the first Liberty of the read mux leaf, which signoff's arcs check compared with ngspice.
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs, and row R5 from gate_oai22 at the narrower widths of the storage bit study. Rows L1 and L2 come from the first Liberty of the read mux leaf, which signoff's arcs check compared with ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - urfgen model refuses such an order before the solver, from the model's own vertical rules for stubs, pads and bridges at every choice of bridges, and names the columns and the height that they lack.
      - unit tests model::tests::split_column_without_room_for_two_pads_is_refused, bridge_to_a_neighbour_leaves_one_pad_on_either_side, latch_of_one_run_has_no_room_at_full_width and room_is_judged_up_to_ten_bridges, tristate_at_full_width_ends_naming_its_split_column (gen/tests/failures.rs), and the tristate cases of the width sweep in .ci/run (refused at 0.74/1.12 um, drawn and signed off at 0.74/0.98 um, where the room is exactly enough)
+   * - R5
+     - gate_oai22 at 0.46/0.58 um took 7 sites and one jumper where it takes 6 at 0.74/1.12 um. An internal net must pass the output inside one device row, which needs a PMOS of 1.08 um (or the same in the NMOS row), so every order of one run needs a jumper, and at 6 sites the five pins hold every interior Metal2 track, which a jumper may not take. No rule of the kit's deck binds: with only the rule that keeps Y's jumper off Y's own access track left out, every order of one run solves at 6 sites.
+     - low
+     - None yet. The plan keeps jumpers off every pin access track, and a pin's own jumper is part of its LEF pin. Whether a router can use such a pin is a question for the slice block's pin access check, so the case stays at 7 sites.
+     - gate_oai22_046_058 of the width sweep, drawn at 7 sites and signed off for drc, lvs, lef, original, abutment and logic in make gates in .ci/run; the cores and the 6-site solve without that rule come from solver/core.py on its models (README, Width sweep)
    * - L1
      - The leaf's data inputs had a pin capacitance of 28 fF against the 2 to 6 fF that signoff measures, because the characteriser took the charge through the input source at 23.4 fF of load, and a data input of a transmission gate charges the load that it passes to.
      - medium

@@ -113,7 +113,7 @@ The latch, the driver and the tap need device widths other than 0.74/1.12 um, an
 
 The base is either a gate of the case list or a CDL schematic with one subcircuit. checks/sweep.py writes three files for every case into build/gates. The slice source cells/NAME.toml holds a gate's expression at the case's widths, or names the schematic copy cdl/NAME.cdl. That copy is the base's CDL (tests/cases/gates/GATE.cdl for a gate) with the subcircuit renamed and every NMOS and PMOS w set to the case's widths, and it serves both urfgen and LVS. The Verilog model verilog/NAME.v is the base's model with its module renamed. A schematic's model is the .v of the same name beside it, or in verilog/ for a schematic in cdl/ (verilog/urf_tgmux2_1.v for cdl/urf_tgmux2_1.cdl). sweep.py rewrites only the files whose text changes, so an edited base remakes only its own cases, and a case drawn from a schematic is modelled again when its copy changes. It stops with the line or file named on a garbled line, a wrong field count, a width that is not a positive number, an unknown gate, a missing CDL or Verilog, a CDL with no subcircuit or with two, a device of a model other than sg13_lv_nmos and sg13_lv_pmos, and a name that is given twice or that is a gate's name.
 
-The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um, and our latch and a tristate inverter (tests/cases/schematics/tristate.cdl) at 0.74/1.12 um, where split columns have no room for two poly pads. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
+The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um, gate_oai22 at 0.46/0.58 um, the widths that the storage bit study of shared/measurements.md points to, and our latch and a tristate inverter (tests/cases/schematics/tristate.cdl) at 0.74/1.12 um, where split columns have no room for two poly pads. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -125,7 +125,7 @@ The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our l
 
 signoff/urf_gates.toml gives every case its own schematic and Verilog in a [[cell]] entry. signoff's logic check runs on the latch from its behavioural model. Without a Liberty function it walks random input vectors, here with `legal = "WL ^ WLB"` so that WL and WLB switch together, and judges QN after the first quarter of the walk wherever the Verilog model gives a level, which it does from the first write on. In a trial run, a model that wrote on WL low failed 16 of its 48 steps at both corners.
 
-These are the results of `make gates JOBS=6` on ba6c1bc, and for the last four cases those of the 8-core clean-clone CI run of d5a17be. Work is in CP-SAT's units as in the solve table, and every case but tristate_074_112 passes drc, lvs, lef, original, abutment and logic.
+These are the results of `make gates JOBS=6` on ba6c1bc, for the last four cases those of the 8-core clean-clone CI run of d5a17be, and for gate_oai22_046_058 those of `make gates JOBS=3` on the files of e1323d3, which added it. Work is in CP-SAT's units as in the solve table, and every case but tristate_074_112 passes drc, lvs, lef, original, abutment and logic.
 
 | Case | NMOS / PMOS | Size | Jumpers | Work |
 |---|---|---|---|---|
@@ -138,6 +138,7 @@ These are the results of `make gates JOBS=6` on ba6c1bc, and for the last four c
 | gate_a221oi_042_042 | 0.42 / 0.42 um | 9 sites | 2 | 6.412 |
 | gate_a221oi_050_064 | 0.50 / 0.64 um | 8 sites | 0 | 3.253 |
 | gate_a221oi_060_084 | 0.60 / 0.84 um | 8 sites | 0 | 4.378 |
+| gate_oai22_046_058 | 0.46 / 0.58 um | 7 sites | 1 | 0.764 |
 | tgmux2_042_042 | 0.42 / 0.42 um | 8 sites | 2 | 5.786 |
 | tgmux2_050_064 | 0.50 / 0.64 um | 7 sites | 0 | 2.283 |
 | tgmux2_060_084 | 0.60 / 0.84 um | 7 sites | 2 | 1.369 |
@@ -160,6 +161,10 @@ With the model of 2d51fc7, before it held M1.e and the notch, the same sweep dre
 | VDD, VSS | supply | |
 
 Its E/EB column has no neighbour on either net, so every order needs two pads in that column, and at 0.74/1.12 um all 34 orders are refused, which signoff/pending lists for tristate_074_112. At 0.74/0.98 um the rows leave exactly the 0.92 um that the pads need, and the case is drawn and passes, which ties the refusal to the kit's DRC at its limit. signoff's logic check runs the tristate with `legal = "E ^ EB"` and judges Y only where the model gives a level.
+
+gate_oai22 takes 6 sites and no jumper at 0.74/1.12 um (order_3, five diffusion contacts left out), but at 0.46/0.58 um it takes 7 sites and one jumper, on Y (order_0). In each of its four orders of one run an internal net has to pass the output inside a device row. In order_3, `VSS/p2 [C] nj1/VDD [A] Y/p1 [B] nj1/Y [D] VSS/p2`, the strap of p2 joins PMOS contacts in the first and last columns and must run between Y's PMOS contact and the VDD contact. Two contacts with their Activ and Metal1 enclosures and a minimum strap with its space on both sides need a PMOS of 2 x (0.07 + 0.16 + 0.05) + 0.18 + 0.16 + 0.18 = 1.08 um, and the model of order_3 with jumpers off at 6 sites is unsat at 1.07 um and sat at 1.08 um. Orders 0 and 2 meet the same wall with nj1 in the NMOS row and order 1 with p1 in the PMOS row, so at these widths every order of one run needs a jumper. At 6 sites the five pins hold all five interior Metal2 tracks, and the model keeps every jumper off every pin's access track, its own pin's included, so Y's jumper has no track. The 28 orders of two runs can't fit 6 sites at all, because two Activ runs with the Act.b break need more than 2.88 um, and solver/core.py gives each of them a core of 11 diffusion constraints with the width bounded at 6 sites.
+
+It is our own pin access rule that sets this width, not a rule of the kit's deck. With the width bounded at 6 sites and only `jumper_Y_off_track_Y` left out, all four orders of one run are sat, while leaving out every M1.e and notch constraint instead changes nothing (solver/core.py on the models of e1323d3). Such a layout would put Y's jumper on Y's only access track. The LEF gives a pin's jumper as part of the pin, so a router might land on it, but the plan keeps jumpers off every access track, and only the pin access check of the slice block can show whether OpenROAD uses such a pin. No layout at 6 sites has been drawn or checked, so the case stays at 7 sites, and row R5 of doc/design_review.rst keeps the question open.
 
 The solve table of `make gates` lists every case with its work, and doc/gate_widths.md keeps to the gates of the case list.
 
