@@ -347,4 +347,61 @@ mod tests {
         assert!(mend_macro_line("MACRO urf_nand3_1 ;\n", "urf_nand4_1").is_err());
         assert!(mend_macro_line("MACRO urf_nand4_1 ;\nMACRO urf_nand4_1 ;\n", "urf_nand4_1").is_err());
     }
+
+    #[test]
+    fn shape_of_no_width_stops_the_drawing() {
+        let (mut model, template) = switched();
+        let on = BTreeMap::from([("on".to_string(), 1)]);
+        model.shapes[0].rect = Rect::fixed(38, 100, 39, 300);
+        assert!(realise(&model, &on, &template).is_ok());
+        model.shapes[0].rect = Rect::fixed(38, 100, 38, 300);
+        let error = realise(&model, &on, &template).err().unwrap();
+        assert!(error.contains("empty Metal2 shape"), "{error}");
+    }
+
+    #[test]
+    fn contact_stack_draws_its_count_at_its_pitch() {
+        let (mut model, template) = switched();
+        let role = Role::ContactStack { count: "count".into(), pitch: 68 };
+        let rect = Rect::fixed(30, 100, 62, 132);
+        model.shapes.push(Shape { layer: "Cont", net: Some("Y".into()), rect, role, when: None });
+        let values = BTreeMap::from([("on".to_string(), 0), ("count".to_string(), 3)]);
+        let layout = realise(&model, &values, &template).unwrap();
+        let drawn: Vec<[i64; 4]> =
+            layout.shapes.iter().filter(|s| s.layer == "Cont" && s.net.as_deref() == Some("Y")).map(|s| s.rect).collect();
+        assert_eq!(drawn, [[150, 500, 310, 660], [150, 840, 310, 1000], [150, 1180, 310, 1340]]);
+    }
+
+    #[test]
+    fn tie_contact_may_end_on_the_slice_edge() {
+        // A tie contact centred 0.40 um into a slice of one 0.48 um site ends on its right edge
+        let (model, mut template) = switched();
+        let values = BTreeMap::from([("on".to_string(), 0)]);
+        let ties = |template: &Template| {
+            let layout = realise(&model, &values, template).unwrap();
+            layout.shapes.iter().filter(|s| s.layer == "Cont" && s.net.as_deref() == Some("VSS")).count()
+        };
+        template.ties.contact_offset = 0.40;
+        assert_eq!(ties(&template), 1);
+        template.ties.contact_offset = 0.405;
+        assert_eq!(ties(&template), 0);
+    }
+
+    #[test]
+    fn lef_size_is_the_slice_and_supply_strips_are_obstructions() {
+        let (mut model, template) = switched();
+        model.pins.push(PinSpec { name: "VDD".into(), direction: "INOUT", usage: "POWER" });
+        for (rect, role) in [(Rect::fixed(0, 734, 96, 778), Role::Rail), (Rect::fixed(30, 600, 62, 756), Role::Plain)] {
+            model.shapes.push(Shape { layer: "Metal1", net: Some("VDD".into()), rect, role, when: None });
+        }
+        let layout = realise(&model, &BTreeMap::from([("on".to_string(), 0)]), &template).unwrap();
+        let path = std::env::temp_dir().join(format!("urfgen_supply_{}.lef", std::process::id()));
+        write_lef(&layout, &model, &template, &path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        assert!(text.contains("SIZE 0.480 BY 3.780 ;"), "{text}");
+        let obstructions = &text[text.find("OBS").expect("the VDD strip is an obstruction")..];
+        assert_eq!(obstructions.matches("RECT").count(), 1, "{obstructions}");
+        assert!(obstructions.contains("0.150 3.000 0.310 3.780"), "{obstructions}");
+    }
 }

@@ -3010,4 +3010,185 @@ pub mod tests {
         assert_eq!(pad_room("nand4", &nand4, 1.20, 1.30, &template, &rules).unwrap(), None);
         assert!(pad_room("nand4", &nand4, 1.40, 1.40, &template, &rules).unwrap_err().contains("overlap"));
     }
+
+    // Limits that only a solved slice, another rule value or another input shows
+
+    fn leaf_model_with(rules: &Rules) -> Model {
+        let (template, _) = kit();
+        let (topologies, nmos, pmos) = leaf_orders(1);
+        build_with("urf_tgmux2_1", &topologies[0], nmos, pmos, 7, &[], &template, rules).unwrap()
+    }
+
+    #[test]
+    fn edge_margins_round_half_of_an_odd_space_up() {
+        // Act_b at 0.225 um makes its half, 23 grid units, the larger Activ margin
+        let (template, _) = kit();
+        let nand4_with = |key: &str, value: f64| {
+            let rules = rules_with(key, value);
+            let margin = half_space(rules.grid_units(key).unwrap());
+            (build("urf_nand4_1", &nand4(), 0.74, 1.12, 6, &template, &rules).unwrap(), margin)
+        };
+        let (model, margin) = nand4_with("Act_b", 0.225);
+        at_the_rule(&model, "act_edge_0_left", &lowest(&model), &activ(&model, 0).x0, "column_x_0_0", margin);
+        let (model, margin) = nand4_with("Gat_b", 0.185);
+        at_the_rule(&model, "poly_edge_0_left", &lowest(&model), &poly(&model, "A", false).x0, "gate_x_0_0", margin);
+        let (model, margin) = nand4_with("M1_b", 0.185);
+        let name = constraint(&model, "metal1_edge_", &["strap_x0_A"]);
+        at_the_rule(&model, &name, &lowest(&model), &strap(&model, "A").x0, "strap_x0_A", margin);
+
+        // The jumper's Metal2 from the bottom edge, at the kit's even Mn_b and at an odd one
+        for value in [0.21, 0.215] {
+            let rules = rules_with("Mn_b", value);
+            let model = leaf_model_with(&rules);
+            let metal2 = shape(&model, "Metal2", Some("SB"), |_| true);
+            let margin = half_space(rules.grid_units("Mn_b").unwrap());
+            at_the_rule(&model, "range_jumper_y0_SB", &with_jumper(&model, "SB", 3), &metal2.y0, "jumper_y0_SB", margin);
+        }
+    }
+
+    #[test]
+    fn run_ending_on_a_half_contacted_column_stops_the_build() {
+        let (template, rules) = kit();
+        let inverter = |contact_p: bool| Topology {
+            runs: vec![RunSpec {
+                gates: vec!["A".into()],
+                gate_nets: vec![("A".into(), "A".into())],
+                columns: vec![
+                    Column { net_n: "VSS".into(), net_p: "VDD".into(), contact_n: true, contact_p: true },
+                    Column { net_n: "Y".into(), net_p: "Y".into(), contact_n: true, contact_p },
+                ],
+            }],
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+        };
+        assert!(build("inverter", &inverter(true), 0.74, 1.12, 4, &template, &rules).is_ok());
+        let error = build("inverter", &inverter(false), 0.74, 1.12, 4, &template, &rules).unwrap_err();
+        assert!(error.contains("ends on an uncontacted column"), "{error}");
+    }
+
+    #[test]
+    fn bridge_from_a_pmos_half_keeps_gat_d_under_the_pmos_row() {
+        // The S half of SB/S is on the PMOS side here, so its bridge to the whole S gate sits on top of
+        // the stack: SB's pad, Gat_b, then the bridge and Gat_d, 0.75 um in all
+        let column = |net: &str| Column { net_n: net.into(), net_p: net.into(), contact_n: true, contact_p: true };
+        let order = Topology {
+            runs: vec![RunSpec {
+                gates: vec!["SB/S".into(), "S".into()],
+                gate_nets: vec![("SB".into(), "S".into()), ("S".into(), "S".into())],
+                columns: vec![column("A"), column("Y"), column("VSS")],
+            }],
+            inputs: vec!["A".into(), "S".into(), "SB".into()],
+            outputs: vec!["Y".into()],
+        };
+        assert_eq!(room(&order, 0.74, 1.15), None);
+        let refused = room(&order, 0.74, 1.155).unwrap();
+        assert!(refused.ends_with("need 0.750 um, the rows leave 0.745 um, 0.005 um short"), "{refused}");
+    }
+
+    #[test]
+    fn left_out_pad_rests_where_both_row_rules_hold() {
+        // Cnt_e or Gat_d one grid unit over the kit's value decides the lowest pad alone
+        for (key, value) in [("Cnt_e", 0.145), ("Gat_d", 0.075)] {
+            let model = leaf_model_with(&rules_with(key, value));
+            let mut values = lowest(&model);
+            assert_eq!(values["pad_on_2"], 0);
+            let legal = |values: &Values| ["pad_cont_nmos_2", "pad_activ_nmos_2"].iter().all(|name| holds(&model, name, values));
+            while !legal(&values) {
+                *values.get_mut("pad_y_2").unwrap() += 1;
+            }
+            assert!(holds(&model, "pad_y_2_idle", &values), "{key}: the pad at its lowest legal height");
+            *values.get_mut("pad_y_2").unwrap() += 1;
+            assert!(!holds(&model, "pad_y_2_idle", &values), "{key}: one grid unit higher");
+        }
+    }
+
+    #[test]
+    fn jumper_metal2_passes_its_vias_by_the_endcap_rule() {
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let endcap = rules.grid_units("Vn_c1").unwrap();
+        let values = with_jumper(&model, "SB", 3);
+        let metal2 = shape(&model, "Metal2", Some("SB"), |_| true);
+        let via = |centre: &str| shape(&model, "Via1", Some("SB"), |s| s.rect.y0.terms.contains_key(centre));
+        let below = &via("strap_y_SB").y0 - &metal2.y0;
+        at_the_rule(&model, "jumper_SB_end_low_0", &values, &below, "jumper_y0_SB", endcap);
+        let above = &metal2.y1 - &via("strap1_y_SB").y1;
+        at_the_rule(&model, "jumper_SB_end_high_1", &values, &above, "jumper_y1_SB", endcap);
+    }
+
+    #[test]
+    fn two_pins_never_share_a_track() {
+        let (template, rules) = kit();
+        let topology = crate::front::topology("Y=~A;").unwrap();
+        let model = build("inverter", &topology, 0.74, 1.12, 4, &template, &rules).unwrap();
+        let mut values = lowest(&model);
+        values.insert("track_A".into(), 2);
+        values.insert("track_Y".into(), 3);
+        assert!(holds(&model, "tracks_distinct", &values));
+        values.insert("track_Y".into(), 2);
+        assert!(!holds(&model, "tracks_distinct", &values));
+    }
+
+    /// The piece number of the first Metal1 piece of a net
+    fn first_piece(model: &Model, net: &str) -> String {
+        model
+            .shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
+            .find_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
+            .unwrap()
+    }
+
+    #[test]
+    fn piece_on_the_second_strap_counts_past_a_landing_height() {
+        // SB's own strap is M1_a thick and its second strap a Via1 landing tall
+        let model = leaf_model(&[]);
+        let (_, rules) = kit();
+        let cont = rules.grid_units("Cnt_a").unwrap();
+        let tall = rules.grid_units("V1_a").unwrap() + 2 * rules.grid_units("V1_c").unwrap();
+        let piece = first_piece(&model, "SB");
+        let mut values = with_jumper(&model, "SB", 3);
+        values.insert(format!("far_{piece}"), 1);
+        values.insert(format!("piece_y0_{piece}"), 100);
+        values.insert(format!("piece_y1_{piece}"), 300);
+        let share = cont * (200 - tall);
+        for (area, legal) in [(share, true), (share + 1, false)] {
+            values.insert("area1_SB_0".into(), area);
+            assert_eq!(holds(&model, "area1_SB_0_share", &values), legal, "{area} square grid units");
+        }
+    }
+
+    #[test]
+    fn pad_piece_adds_area_only_to_the_strap_it_hangs_on() {
+        let model = leaf_model(&[]);
+        let piece = first_piece(&model, "S");
+        let bottom = Lin::var(&format!("piece_y0_{piece}"));
+        let guard = model.shapes.iter().find(|s| s.rect.y0 == bottom).unwrap().when.clone().unwrap();
+        let far = format!("far_{piece}");
+        let nothing = |name: &str, area: &str, switches: [(&str, i64); 2]| {
+            let mut values = with_jumper(&model, "S", 3);
+            for (switch, value) in switches {
+                values.insert(switch.into(), value);
+            }
+            values.insert(area.into(), 0);
+            assert!(holds(&model, name, &values), "{name} with no area");
+            values.insert(area.into(), 1);
+            assert!(!holds(&model, name, &values), "{name} with one square grid unit");
+        };
+        nothing("area_S_0_no_pad", "area_S_0", [(guard.as_str(), 0), (far.as_str(), 0)]);
+        nothing("area_S_0_far", "area_S_0", [(guard.as_str(), 1), (far.as_str(), 1)]);
+        nothing("area1_S_0_near", "area1_S_0", [(guard.as_str(), 1), (far.as_str(), 0)]);
+    }
+
+    #[test]
+    fn rails_exactly_m1_e_w_wide_are_wide_lines() {
+        let (template, _) = kit();
+        let topology = crate::front::topology("Y=~((A|B)&C);").unwrap();
+        let wide = |width: f64| {
+            let model = build("oai", &topology, 0.42, 0.42, 6, &template, &rules_with("M1_e_w", width)).unwrap();
+            model.asserts.iter().any(|(name, _)| name.starts_with("metal1_wide_"))
+        };
+        assert!(wide(template.rails.width));
+        assert!(!wide(template.rails.width + 0.005));
+    }
 }

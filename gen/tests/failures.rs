@@ -617,3 +617,37 @@ fn latch_at_full_width_goes_on_to_two_runs() {
     // its first model has whole gates only
     assert!(!lines[2].split_whitespace().any(|word| word.starts_with('[') && word.contains('/')), "{listing}");
 }
+
+#[test]
+fn model_summary_and_listing_count_the_orders_of_each_run_count() {
+    // The latch at full width has both one-run orders refused, and only 4 of the 32 two-run orders
+    // listed have room
+    let dir = folder("latch_summary");
+    let cell = write_schematic_cell(&dir, "latch", &root().join("tests/cases/schematics/latch.cdl"), 10);
+    let output = model(&dir, &cell, &template());
+    passes(&output);
+    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
+    let listed = |start: &str, runs: usize| {
+        listing.lines().filter(|line| line.starts_with(start) && line.contains(&format!("  runs {runs}  "))).count()
+    };
+    assert_eq!([listed("refused", 1), listed("order_", 1), listed("refused", 2), listed("order_", 2)], [2, 0, 28, 4]);
+    assert!(listing.contains("\n# runs, 1 run, then those with one run more."), "{listing}");
+    assert!(listing.contains("\n# The search had more; only the first 32 models are listed.\n"), "{listing}");
+
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert_eq!(printed.matches("refused before the solver, because").count(), 1, "{printed}");
+    let summary = "latch: models of 0 of 2 orders with 1 run and 4 of 32 orders with 2 runs, and the search had more, \
+                   30 orders refused before the solver (orders.txt gives why)";
+    assert!(printed.contains(summary), "{printed}");
+}
+
+#[test]
+fn draw_summary_gives_the_objectives_of_the_answer() {
+    let (_, text) = solved();
+    let (dir, cell, answer) = with_answer("summary", text);
+    let output = draw(&dir, &cell, &answer);
+    passes(&output);
+    let objectives = objectives_of(text);
+    let expected = format!("{} sites, {} Metal2 jumpers, wire length {} grid units", objectives[0], objectives[1], objectives[2]);
+    assert!(String::from_utf8_lossy(&output.stdout).contains(&expected), "{expected}");
+}
