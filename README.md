@@ -113,7 +113,7 @@ The latch, the driver and the tap need device widths other than 0.74/1.12 um, an
 
 The base is either a gate of the case list or a CDL schematic with one subcircuit. checks/sweep.py writes three files for every case into build/gates. The slice source cells/NAME.toml holds a gate's expression at the case's widths, or names the schematic copy cdl/NAME.cdl. That copy is the base's CDL (tests/cases/gates/GATE.cdl for a gate) with the subcircuit renamed and every NMOS and PMOS w set to the case's widths, and it serves both urfgen and LVS. The Verilog model verilog/NAME.v is the base's model with its module renamed. A schematic's model is the .v of the same name beside it, or in verilog/ for a schematic in cdl/ (verilog/urf_tgmux2_1.v for cdl/urf_tgmux2_1.cdl). sweep.py rewrites only the files whose text changes, so an edited base remakes only its own cases, and a case drawn from a schematic is modelled again when its copy changes. It stops with the line or file named on a garbled line, a wrong field count, a width that is not a positive number, an unknown gate, a missing CDL or Verilog, a CDL with no subcircuit or with two, a device of a model other than sg13_lv_nmos and sg13_lv_pmos, and a name that is given twice or that is a gate's name.
 
-The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um, gate_oai22 at 0.46/0.58 um, the widths that the storage bit study of shared/measurements.md points to, and our latch and a tristate inverter (tests/cases/schematics/tristate.cdl) at 0.74/1.12 um, where split columns have no room for two poly pads. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
+The sweep takes gate_oai21, gate_nand3, gate_a221oi, the read mux leaf and our latch, each at 0.42/0.42, 0.50/0.64 and 0.60/0.84 um, gate_oai22 at 0.46/0.58 um, the widths at which a storage bit was drawn in 6 sites before our latch (Measurements that the plan rests on, section A storage bit after layout), and our latch and a tristate inverter (tests/cases/schematics/tristate.cdl) at 0.74/1.12 um, where split columns have no room for two poly pads. The latch (tests/cases/schematics/latch.cdl, written at 0.74/1.12 um like the leaf) stores its bit on node S. A transmission gate writes D to S while WL is high, and a clocked inverter feeds QN back to S while WL is low. The feedback's clock devices sit next to S (NMOS S to n1 on WLB, then n1 to VSS on QN, and PMOS S to p1 on WL, then p1 to VDD on QN), and an inverter drives QN from S.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -162,9 +162,9 @@ With the model of 2d51fc7, before it held M1.e and the notch, the same sweep dre
 
 Its E/EB column has no neighbour on either net, so every order needs two pads in that column, and at 0.74/1.12 um all 34 orders are refused, which signoff/pending lists for tristate_074_112. At 0.74/0.98 um the rows leave exactly the 0.92 um that the pads need, and the case is drawn and passes, which ties the refusal to the kit's DRC at its limit. signoff's logic check runs the tristate with `legal = "E ^ EB"` and judges Y only where the model gives a level.
 
-gate_oai22 takes 6 sites and no jumper at 0.74/1.12 um (order_3, five diffusion contacts left out), but at 0.46/0.58 um it takes 7 sites and one jumper, on Y (order_0). In each of its four orders of one run an internal net has to pass the output inside a device row. In order_3, `VSS/p2 [C] nj1/VDD [A] Y/p1 [B] nj1/Y [D] VSS/p2`, the strap of p2 joins PMOS contacts in the first and last columns and must run between Y's PMOS contact and the VDD contact. Two contacts with their Activ and Metal1 enclosures and a minimum strap with its space on both sides need a PMOS of 2 x (0.07 + 0.16 + 0.05) + 0.18 + 0.16 + 0.18 = 1.08 um, and the model of order_3 with jumpers off at 6 sites is unsat at 1.07 um and sat at 1.08 um. Orders 0 and 2 meet the same wall with nj1 in the NMOS row and order 1 with p1 in the PMOS row, so at these widths every order of one run needs a jumper. At 6 sites the five pins hold all five interior Metal2 tracks, and the model keeps every jumper off every pin's access track, its own pin's included, so Y's jumper has no track. The 28 orders of two runs can't fit 6 sites at all, because two Activ runs with the Act.b break need more than 2.88 um, and solver/core.py gives each of them a core of 11 diffusion constraints with the width bounded at 6 sites.
+gate_oai22 takes 6 sites and no jumper at 0.74/1.12 um (order_3, five diffusion contacts left out), but at 0.46/0.58 um it takes 7 sites and one jumper, on Y (order_0). In each of its four orders of one run an internal net has to pass the output inside a device row. In order_3, `VSS/p2 [C] nj1/VDD [A] Y/p1 [B] nj1/Y [D] VSS/p2`, the strap of p2 joins PMOS contacts in the first and last columns and must run between Y's PMOS contact and the VDD contact. Two contacts with their Activ and Metal1 enclosures and a minimum strap with its space on both sides need a PMOS of 2 x (0.07 + 0.16 + 0.05) + 0.18 + 0.16 + 0.18 = 1.08 um, and the model of order_3 with its jumpers off and its width bounded at 6 sites is unsat at 0.46/1.07 um and sat at 0.46/1.08 um (urfgen model and solver/core.py of 48d34fa). Orders 0 and 2 meet the same wall with nj1 in the NMOS row and order 1 with p1 in the PMOS row, so at these widths every order of one run needs a jumper. At 6 sites the five pins hold all five interior Metal2 tracks, and the model keeps every jumper off every pin's access track, its own pin's included, so Y's jumper has no track. The 28 orders of two runs can't fit 6 sites at all, because two Activ runs with the Act.b break need more than 2.88 um, and solver/core.py gives each of them a core of 11 diffusion constraints with the width bounded at 6 sites.
 
-It is our own pin access rule that sets this width, not a rule of the kit's deck. With the width bounded at 6 sites and only `jumper_Y_off_track_Y` left out, all four orders of one run are sat, while leaving out every M1.e and notch constraint instead changes nothing (solver/core.py on the models of e1323d3). Such a layout would put Y's jumper on Y's only access track. The LEF gives a pin's jumper as part of the pin, so a router might land on it, but the plan keeps jumpers off every access track, and only the pin access check of the slice block can show whether OpenROAD uses such a pin. No layout at 6 sites has been drawn or checked, so the case stays at 7 sites, and row R5 of doc/design_review.rst keeps the question open.
+It is our own pin access rule that sets this width, not a rule of the kit's deck. With the width bounded at 6 sites and only `jumper_Y_off_track_Y` left out, all four orders of one run are sat, while leaving out every M1.e and notch constraint instead changes nothing (solver/core.py on the models that make gates wrote from e1323d3). Such a layout would put Y's jumper on Y's only access track. The LEF gives a pin's jumper as part of the pin, so a router might land on it, but the plan keeps jumpers off every access track, and only the pin access check of the slice block can show whether OpenROAD uses such a pin. No layout at 6 sites has been drawn or checked, so the case stays at 7 sites, and row R5 of doc/design_review.rst keeps the question open.
 
 The solve table of `make gates` lists every case with its work, and doc/gate_widths.md keeps to the gates of the case list.
 
@@ -178,7 +178,7 @@ tests/faults/dropped_spacing.patch leaves out of the model the GatPoly space fro
 
 ## Mutants of the unit tests
 
-tests/cases/mutants holds 69 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
+tests/cases/mutants holds 105 small changes of the product code. Each patch begins by saying that it is a deliberate test bug and what it changes. The tests of the folder that a patch changes must fail on it: `make unit` for gen/, solver/ and checks/, and the pytest suites of char/ and benches/, which simulate the extracted netlists of a `make` (`make models` runs them). Two patches are equivalent and pass every test. A mutant is replayed on a clean checkout like this:
 
     git apply tests/cases/mutants/model_438.patch && make unit; git apply -R tests/cases/mutants/model_438.patch
 
@@ -196,6 +196,8 @@ The equivalent two are expr_1036 and model_piece_top_from_1. In expr_1036 every 
 | libread_twice_wrong_line, model_piece_top_from_1, characterise_exit_1_after_success | the survivors of a third draw of 20, on 2a32ad2 | the line of a repeated index, a variable's lower end, the characteriser's exit status |
 | model_split_halves_exchanged, model_far_piece_in_first_strap, draw_pin_metal_in_obs, main_runs_listed_as_columns, lef_tracks_zero_width, gate_table_integer_limit | the survivors of a draw of 24 on lines added since 80c7c21 | the nets of a split column's halves, a far piece in the first strap's area, pin metal in the OBS, the run boundaries of orders.txt, a LEF of width 0, a fractional solve limit |
 | char_when_on_every_fixed_state, char_supply_slope_half_taken, datasheet_state_arcs_in_worst | written with the leaf's characterisation | a `when` on an arc whose one state fixes every other input, a quarter of the load's CV2 taken as the supply charging it, the state arcs of an input that has an arc without `when` counted in the datasheet's figures |
+| the nine in the first table below | the survivors of a fourth draw of 24 on lines added since 2d51fc7 | orders.txt and the summary, a contact stack's height, an area share's range, a strap as thick as M1_e_w, the rows' overlap guard, a jumper's least length, a folder in place of a sweep file |
+| the 27 in the second table below | a probe of 40 changes on lines of the same kinds in model.rs, main.rs and draw.rs | edge margins of odd spaces, guards that stop the build, idle values, area shares, the jumper's endcaps, orders.txt's header, the summaries, and the drawing's shapes and LEF |
 
 When the leaf was characterised, characterise_150, characterise_161, char_cap_point_next_load, datasheet_energy_rise_twice and solve_objective_limit_not_shared were drawn again as the same one-line changes of their moved lines, and each fails its folder's suite on 80f78b0, as do the three written with the leaf's characterisation. bench_inf_accepted moved with the bench reader into benches/runlog.py and fails six tests of benches/ there. characterise_123, which raised the 5% bound of the old `when` arcs, went with that bound.
 
@@ -241,10 +243,52 @@ The draw of 24 one-line changes (seed 31, weighted by changed lines) on lines ad
 | lef_tracks_zero_width | test_zero_width_fails |
 | gate_table_integer_limit | test_solve_table_takes_a_fractional_limit |
 
+A fourth draw put 24 one-line changes on the lines added since 2d51fc7 (the Metal1 rules at other widths, the orders past the fewest runs and the leaf's views) and ran the suite of each change's folder on a clean clone of d8e1580. 14 were caught, one is equivalent, and the nine below passed. They sat where only a solved slice shows a number (a contact stack's height, an area share's range, a jumper's least length), at a rule value equal to a strap's thickness, at the rows' overlap guard, and in orders.txt and the summary line, which no test read. Each is now a patch, and each fails its folder's suite in its own test:
+
+| Mutant | What it changes | Test that fails on it |
+|---|---|---|
+| main_left_out_dropped | orders.txt and the summary leave out that the search for orders of one run more stopped at its bound | latch_at_full_width_goes_on_to_two_runs (gen/tests/failures.rs) |
+| main_run_count_at_most | the summary counts orders of fewer runs with those of one run more | orders_list_their_runs_apart (gen/tests/failures.rs) |
+| model_stack_top_sign | a contact stack ends Cnt_b past its last contact, plus Cnt_b for each contact after the first | contact_stack_spans_its_contacts_and_the_spaces_between |
+| model_share_bound_sum | an area share is capped at the slice height plus a contact width | area_shares_take_a_piece_as_tall_as_the_slice |
+| model_far_no_pad_bound_1 | a piece left out with its pad may credit one unit to the second strap's area | piece_left_out_with_its_pad_adds_nothing_to_either_strap |
+| model_wide_strap_strictly | a strap exactly M1_e_w thick is not a wide line | strap_as_thick_as_a_wide_line_stops_the_build |
+| model_rows_meet_allowed | NMOS and PMOS Activ that meet are not refused | bad_slice_sources_fail (gen/tests/failures.rs, 1.00/1.64 um refused, 1.00/1.635 um modelled) |
+| model_jumper_length_floor_plus_one | a jumper must be one grid unit longer than Mn_d needs where Mn_d over Mn_a divides exactly | jumper_metal2_meets_the_area_at_its_least_length |
+| sweep_folder_as_gate_file | a folder in place of a gate's CDL or Verilog counts as found | test_folder_in_place_of_a_file_is_not_found (checks/test_sweep.py) |
+
+Lines of the same kinds were then probed with 40 more one-line changes on d8e1580, each run alone through cargo test: variable ranges and their rounding, comparisons with a rule value, the 0 or 1 of a guard, the header of orders.txt and the summary lines, and the numbers of the GDS and LEF writer. Seven were caught by the tests that were there. One of them, `round + 1 == count` made `round == count` in the pad-room search, is caught only because two tests never end, so cargo test has to be stopped from outside. Six are listed under Known misses as equivalent or nearly so. The other 27 passed, and each now fails a new test:
+
+| Mutant | What it changes | Test that fails on it |
+|---|---|---|
+| model_act_margin_half_rounded_down, model_poly_margin_rounded_down, model_metal1_margin_rounded_down, model_metal2_margin_rounded_down | half of an odd Act_b, Gat_b, M1_b or Mn_b from the slice edge is rounded down | edge_margins_round_half_of_an_odd_space_up (each rule 0.005 um over the kit's value) |
+| model_jumper_bottom_one_under_margin | a jumper's Metal2 may start one grid unit under half of Mn_b from the bottom edge | edge_margins_round_half_of_an_odd_space_up |
+| model_run_end_half_contacted | a run may end on a column contacted in one row only | run_ending_on_a_half_contacted_column_stops_the_build |
+| model_bridge_top_without_gat_a | a bridge from a PMOS half may reach Gat_a higher, so pad room passes 0.13 um too easily | bridge_from_a_pmos_half_keeps_gat_d_under_the_pmos_row |
+| model_idle_pad_at_the_lower_limit | a left-out pad rests at the lower of its two row limits, where the other rule breaks | left_out_pad_rests_where_both_row_rules_hold |
+| model_jumper_end_short_of_via | a jumper's Metal2 may stop inside its Via1 | jumper_metal2_passes_its_vias_by_the_endcap_rule |
+| model_two_pins_one_track | a slice with two pins may put both on one track | two_pins_never_share_a_track |
+| model_far_share_past_strap_thickness | a piece on the second strap counts from the first strap's thickness | piece_on_the_second_strap_counts_past_a_landing_height |
+| model_area_no_pad_while_drawn, model_area_far_while_near, model_area1_near_while_far | a piece left out, or on the other strap, credits area | pad_piece_adds_area_only_to_the_strap_it_hangs_on |
+| model_m1_e_left_out_at_rail_width | rails exactly M1_e_w wide are not wide lines | rails_exactly_m1_e_w_wide_are_wide_lines |
+| main_more_note_inverted, main_header_one_run_more, main_two_refusals_printed, main_summary_two_runs_more, main_summary_refused_as_models, main_summary_more_inverted | orders.txt's header and note and urfgen model's summary | model_summary_and_listing_count_the_orders_of_each_run_count (gen/tests/failures.rs) |
+| main_draw_summary_wire_as_jumpers | urfgen draw prints the wire length as the jumper count | draw_summary_gives_the_objectives_of_the_answer (gen/tests/failures.rs) |
+| draw_empty_shape_drawn | a shape of no width is drawn | shape_of_no_width_stops_the_drawing |
+| draw_stack_lowest_contact_dropped | a stack of n contacts draws n - 1 | contact_stack_draws_its_count_at_its_pitch |
+| draw_tie_on_the_edge_dropped | a tie contact that ends exactly on the slice edge is left out | tie_contact_may_end_on_the_slice_edge |
+| draw_lef_size_swapped, draw_obs_vdd_rail_for_strips | the LEF SIZE gives height by width, and the VDD rail goes into the OBS with its strips | lef_size_is_the_slice_and_supply_strips_are_obstructions |
+
+All 36 patches of this draw and the probe were replayed on three clean clones of 48d34fa, one patch at a time, with cargo test (`--no-fail-fast`) and the pytest suites of solver/ and checks/ whole, as `make unit` runs them. Every one made its suite fail, each in the test that the tables name (the summary's changes also in other tests of orders.txt), and the clean tree passed in each clone.
+
 ### Known misses
 
-- solve_objective_limit_not_shared no longer applies, because the lines that it changes in solve.py were rewritten for the second wiring layer. It still applies to aa58593, where it was replayed, and has not been redrawn for the new code.
+- Six changes of the probe above are not kept as patches. Four of them are equivalent:
+  - the top of a contact stack's range (`cont_y`) loses `- cont`, which cont_in_activ already holds
+  - M1.e's run test `<=` becomes `<`, which only touches a line whose longest run is exactly M1_e_cr, and the new constraint of such a line holds by its ranges
+  - the cap check `models == MAX_ORDERS` becomes `>=`, and models never passes the cap
+  - a signal pin's geometry is drawn with `Some(false)` in place of `None`, and only the rails have the rail role.
 
+  The plural `have` of the pad-room message, made `has`, is never printed, because the best choice of bridges never puts two split columns on one stack. We argued this and did not test it. The range of `jumper_length` halved to `height + x_max` changes no answer of the solver, since the wire length takes the least length, but a hand-made answer with a longer jumper is accepted only without the change. No test pins a bound that is slack on purpose.
 - The model reader takes a name that begins with `@` or `.`, which SMT-LIB 2.6 keeps for the solver (check.rs, solver_symbols_are_no_names, ignored). The model writer never writes such a name.
 - Some sides of the rule groups can't be brought to the rule value by any values inside the variables' declared ranges, so no test takes them there: the y sides of the gate-to-pad poly space, a pad below the NMOS Activ or above the PMOS Activ, a pad below an NMOS or above a PMOS contact stack, the NMOS and PMOS stacks of one column (at least 116 grid units apart), and a rail against a pin strap (tracks 2 to 7 leave at least 103 units). The x sides of the contact-to-pad space and of the pad-to-Activ and gate-to-other-run poly spaces reach their value only in layouts that other rules refuse.
 - With this kit, pad_cont_nmos and pad_activ_nmos come to the same inequality, and so do their PMOS pair, so the solver alone would not notice the loss of one of them. The tests check each named constraint apart.
