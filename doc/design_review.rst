@@ -156,4 +156,4 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - A fourth draw of 24 one-line changes on the lines added since 2d51fc7 left nine that every test passed, and a probe of 40 more on lines of the same kinds left 27. They sat where only a solved slice shows a number (a contact stack's height, an area share's range, a jumper's least length, a left-out pad's rest), at rule values equal to a strap's thickness or a rail's width or odd in grid units, at guards that stop the build, and in orders.txt, the summaries and the LEF, which no test read. One of them made every contact stack too tall, so urf_tgmux2_1 was unsat and only make noticed.
      - medium
      - A test for each at the value where the change shows and one grid unit past it, and a patch for each in tests/cases/mutants that fails its folder's suite.
-     - the 24 unit tests that README names in its two tables of this draw and probe (gen/src/model.rs, gen/src/draw.rs, gen/tests/failures.rs and checks/test_sweep.py), run by make unit in .ci/run, and the replay of the 36 patches on clean clones that README gives
+     - the 23 unit tests that README names in its two tables of this draw and probe (gen/src/model.rs, gen/src/draw.rs, gen/tests/failures.rs and checks/test_sweep.py), run by make unit in .ci/run, and the replay of the 36 patches on clean clones that README gives

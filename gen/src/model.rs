@@ -2199,6 +2199,16 @@ pub mod tests {
         assert_eq!(nets, [["SB", "SB", "S", "S"], ["S", "S", "SB", "SB"]]);
     }
 
+    /// The Metal1 pieces of a net, by their number in the model, in the order of its attachments
+    fn pieces_of(model: &Model, net: &str) -> Vec<String> {
+        model
+            .shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
+            .filter_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
+            .collect()
+    }
+
     #[test]
     fn piece_on_the_second_strap_adds_nothing_to_the_first() {
         let model = leaf_model(&[]);
@@ -2211,12 +2221,7 @@ pub mod tests {
         values.insert("strap_x1_A1".into(), 100 + least - 1);
 
         // Every A1 piece as tall as the slice, and on the second strap
-        let pieces: Vec<String> = model
-            .shapes
-            .iter()
-            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some("A1"))
-            .filter_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
-            .collect();
+        let pieces = pieces_of(&model, "A1");
         assert_eq!(pieces.len(), 2);
         for piece in &pieces {
             values.insert(format!("piece_y1_{piece}"), model.height);
@@ -2300,16 +2305,6 @@ pub mod tests {
             let gap = &Lin::var(&format!("jumper_y1_{net}")) - &Lin::var(&format!("jumper_y0_{net}"));
             at_the_rule(&model, &format!("jumper_{net}_area"), &values, &gap, &format!("jumper_y1_{net}"), least);
         }
-    }
-
-    /// The Metal1 pieces of a net, by their number in the model, in the order of its attachments
-    fn pieces_of(model: &Model, net: &str) -> Vec<String> {
-        model
-            .shapes
-            .iter()
-            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
-            .filter_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
-            .collect()
     }
 
     #[test]
@@ -3129,16 +3124,6 @@ pub mod tests {
         assert!(!holds(&model, "tracks_distinct", &values));
     }
 
-    /// The piece number of the first Metal1 piece of a net
-    fn first_piece(model: &Model, net: &str) -> String {
-        model
-            .shapes
-            .iter()
-            .filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net))
-            .find_map(|s| s.rect.y0.terms.keys().find_map(|v| v.strip_prefix("piece_y0_")).map(String::from))
-            .unwrap()
-    }
-
     #[test]
     fn piece_on_the_second_strap_counts_past_a_landing_height() {
         // SB's own strap is M1_a thick and its second strap a Via1 landing tall
@@ -3146,7 +3131,7 @@ pub mod tests {
         let (_, rules) = kit();
         let cont = rules.grid_units("Cnt_a").unwrap();
         let tall = rules.grid_units("V1_a").unwrap() + 2 * rules.grid_units("V1_c").unwrap();
-        let piece = first_piece(&model, "SB");
+        let piece = pieces_of(&model, "SB").remove(0);
         let mut values = with_jumper(&model, "SB", 3);
         values.insert(format!("far_{piece}"), 1);
         values.insert(format!("piece_y0_{piece}"), 100);
@@ -3161,7 +3146,7 @@ pub mod tests {
     #[test]
     fn pad_piece_adds_area_only_to_the_strap_it_hangs_on() {
         let model = leaf_model(&[]);
-        let piece = first_piece(&model, "S");
+        let piece = pieces_of(&model, "S").remove(0);
         let bottom = Lin::var(&format!("piece_y0_{piece}"));
         let guard = model.shapes.iter().find(|s| s.rect.y0 == bottom).unwrap().when.clone().unwrap();
         let far = format!("far_{piece}");

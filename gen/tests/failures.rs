@@ -601,32 +601,19 @@ fn tristate_at_full_width_ends_naming_its_split_column() {
 
 #[test]
 fn latch_at_full_width_goes_on_to_two_runs() {
+    // Both one-run orders are refused, and of the 32 two-run orders listed only 4 have room. The walk
+    // over two-run orders stops at its bound, so orders.txt and the summary say that there are more.
     let dir = folder("latch_two_runs");
     let cell = write_schematic_cell(&dir, "latch", &root().join("tests/cases/schematics/latch.cdl"), 10);
     let output = model(&dir, &cell, &template());
     passes(&output);
     let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
-
-    // The walk over orders of two runs stops at its bound, so orders.txt and the summary say there are more
-    let printed = String::from_utf8_lossy(&output.stdout);
-    assert!(printed.contains("orders with 2 runs, and the search had more"), "{printed}");
-    assert!(listing.contains("\n# The search had more; only the first 32 models are listed.\n"), "{listing}");
     let lines: Vec<&str> = listing.lines().filter(|line| !line.starts_with('#')).collect();
     assert!(lines[..2].iter().all(|line| line.starts_with("refused  runs 1  ")), "{listing}");
     assert!(lines[2].starts_with("order_0.smt2  runs 2  "), "{listing}");
     // its first model has whole gates only
     assert!(!lines[2].split_whitespace().any(|word| word.starts_with('[') && word.contains('/')), "{listing}");
-}
 
-#[test]
-fn model_summary_and_listing_count_the_orders_of_each_run_count() {
-    // The latch at full width has both one-run orders refused, and only 4 of the 32 two-run orders
-    // listed have room
-    let dir = folder("latch_summary");
-    let cell = write_schematic_cell(&dir, "latch", &root().join("tests/cases/schematics/latch.cdl"), 10);
-    let output = model(&dir, &cell, &template());
-    passes(&output);
-    let listing = std::fs::read_to_string(models(&dir).join("orders.txt")).unwrap();
     let listed = |start: &str, runs: usize| {
         listing.lines().filter(|line| line.starts_with(start) && line.contains(&format!("  runs {runs}  "))).count()
     };

@@ -271,7 +271,7 @@ Lines of the same kinds were then probed with 40 more one-line changes on d8e158
 | model_far_share_past_strap_thickness | a piece on the second strap counts from the first strap's thickness | piece_on_the_second_strap_counts_past_a_landing_height |
 | model_area_no_pad_while_drawn, model_area_far_while_near, model_area1_near_while_far | a piece left out, or on the other strap, credits area | pad_piece_adds_area_only_to_the_strap_it_hangs_on |
 | model_m1_e_left_out_at_rail_width | rails exactly M1_e_w wide are not wide lines | rails_exactly_m1_e_w_wide_are_wide_lines |
-| main_more_note_inverted, main_header_one_run_more, main_two_refusals_printed, main_summary_two_runs_more, main_summary_refused_as_models, main_summary_more_inverted | orders.txt's header and note and urfgen model's summary | model_summary_and_listing_count_the_orders_of_each_run_count (gen/tests/failures.rs) |
+| main_more_note_inverted, main_header_one_run_more, main_two_refusals_printed, main_summary_two_runs_more, main_summary_refused_as_models, main_summary_more_inverted | orders.txt's header and note and urfgen model's summary | latch_at_full_width_goes_on_to_two_runs (gen/tests/failures.rs) |
 | main_draw_summary_wire_as_jumpers | urfgen draw prints the wire length as the jumper count | draw_summary_gives_the_objectives_of_the_answer (gen/tests/failures.rs) |
 | draw_empty_shape_drawn | a shape of no width is drawn | shape_of_no_width_stops_the_drawing |
 | draw_stack_lowest_contact_dropped | a stack of n contacts draws n - 1 | contact_stack_draws_its_count_at_its_pitch |
