@@ -1,28 +1,28 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 16 minutes on 8 cores, and the last 2-core run took 28, so most of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 17 minutes on 8 cores, and the last 2-core run took 28, so most of the budget is still free for the other slices, the benches and the blocks.
 
-The stage times below come from a clean-clone run on 2026-12-21 of commit 5bab7c6 with all 8 cores, in which the read mux leaf is characterised and bench cmp_tgmux runs. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 947 s. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of d5a17be, before the leaf had Liberty, and "2 cores" the run of 25e9d2f under `taskset -c 0,1`, which differs from d5a17be only in documents and one moved test input.
+The stage times below come from a clean-clone run on 2026-12-21 of commit aed4888 with all 8 cores, which adds gate_oai22_046_058 to the width sweep and the unit tests of the fourth mutant draw. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 1001 s. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 5bab7c6, and "2 cores" the run of 25e9d2f under `taskset -c 0,1`, which had neither the leaf's Liberty nor the new tests and case.
 
 ## Stages
 
 | Stage | 8 cores | before | 2 cores | What runs |
 |---|---|---|---|---|
 | install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 35 s | 38 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 2 s | 1 s | 1 s | `cargo fetch --locked` |
-| make | 117 s | 96 s | 229 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1 (the leaf's 8 models of two runs solve in 19 s), the extracted netlists of both, their Liberty at three corners (51 s) and the Verilog models |
-| unit | 82 s | 75 s | 119 s | cargo test (122 unit tests, and 20 end-to-end tests in 23 s), and the pytest suites of solver/ (153 tests, 22 s) and checks/ (151 tests) |
-| models | 128 s | 59 s | 66 s | the extraction of three kit cells, the tests of char/ (203 tests, 20 s) and of benches/ (41 tests, 107 s) |
-| footprint | 0 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 1 s | 1 s | 2 s | OpenROAD reads every slice LEF |
-| signoff | 105 s | 77 s | 153 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of both slices, and benches cmp_nand4 and cmp_tgmux at three corners |
-| gates | 470 s | 501 s | 1032 s | builds the eighteen gates and the nineteen cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| lef-tracks | 0 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
-| make test | 786 s | 718 s | 1376 s | the seven stages above |
-| whole run | 947 s | 853 s | 1646 s | |
+| venv | 42 s | 35 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 2 s | 2 s | 1 s | `cargo fetch --locked` |
+| make | 125 s | 117 s | 229 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1, the extracted netlists of both, their Liberty at three corners and the Verilog models |
+| unit | 92 s | 82 s | 119 s | cargo test (140 unit tests, and 22 end-to-end tests in 29 s), and the pytest suites of solver/ (153 tests, 26 s) and checks/ (152 tests) |
+| models | 141 s | 128 s | 66 s | the extraction of three kit cells, the tests of char/ (203 tests, 18 s) and of benches/ (41 tests, 122 s) |
+| footprint | 1 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
+| lef-read | 2 s | 1 s | 2 s | OpenROAD reads every slice LEF |
+| signoff | 120 s | 105 s | 153 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of both slices, and benches cmp_nand4 and cmp_tgmux at three corners |
+| gates | 469 s | 470 s | 1032 s | builds the eighteen gates and the twenty cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| lef-tracks | 1 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
+| make test | 832 s | 786 s | 1376 s | the seven stages above |
+| whole run | 1001 s | 947 s | 1646 s | |
 
-The models stage grew most. The tests of benches/ now run cmp_tgmux through `signoff sim` and twelve plain transients of their own beside those of cmp_nand4. The gates took slightly less than before, with the same models and answers, because single solves share the machine differently from run to run. A clean-clone run of d249f3e, which differs from 5bab7c6 in the benches' shared reader and the README, ended with exit 0 after 971 s.
+gate_oai22_046_058 solves in about 11 s of one core (work 0.764) and changed the gates stage by less than the spread between runs. The other stages took 5 to 15 s more than at 5bab7c6, and the unit stage runs 20 more tests of urfgen. A clean-clone run of 8dad807, which had the new case and the tests of the nine survivors but not those of the probe, ended with exit 0 after 1073 s while three other jobs shared the machine.
 
 The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Each fault replay applies its patch to a copy, rebuilds urfgen there and remakes one slice alone. tests/faults/dropped_spacing.patch remakes urf_nand4_1, on which drc still finds Gat.b, and tests/faults/mux_select_swap.patch remakes urf_tgmux2_1, which logic fails. Both took 48 s together.
 
