@@ -278,7 +278,7 @@ Lines of the same kinds were then probed with 40 more one-line changes on d8e158
 | draw_tie_on_the_edge_dropped | a tie contact that ends exactly on the slice edge is left out | tie_contact_may_end_on_the_slice_edge |
 | draw_lef_size_swapped, draw_obs_vdd_rail_for_strips | the LEF SIZE gives height by width, and the VDD rail goes into the OBS with its strips | lef_size_is_the_slice_and_supply_strips_are_obstructions |
 
-All 36 patches of this draw and the probe were replayed on three clean clones of 48d34fa, one patch at a time, with cargo test (`--no-fail-fast`) and the pytest suites of solver/ and checks/ whole, as `make unit` runs them. Every one made its suite fail, each in the test that the tables name (the summary's changes also in other tests of orders.txt), and the clean tree passed in each clone. In df77a36 the latch's counts joined latch_at_full_width_goes_on_to_two_runs and the tests of model.rs share one helper that finds a net's pieces, so the thirteen patches whose tests moved (the eight of main.rs, the four of area shares and model_far_piece_in_first_strap) were replayed again the same way on clean clones of df77a36, and each failed its suite.
+All 36 patches of this draw and the probe were replayed on three clean clones of 48d34fa, one patch at a time, with cargo test (`--no-fail-fast`) and the pytest suites of solver/ and checks/ whole, as `make unit` runs them. Every one made its suite fail, each in the test that the tables name (the summary's changes also in other tests of orders.txt), and the clean tree passed in each clone. In df77a36 the latch's counts joined latch_at_full_width_goes_on_to_two_runs and the tests of model.rs share one helper that finds a net's pieces, so the thirteen patches whose tests moved (the eight on orders.txt and the summary of urfgen model, the four on area shares and model_far_piece_in_first_strap) were replayed again the same way on clean clones of df77a36, and each failed its suite.
 
 ### Known misses
 
