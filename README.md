@@ -249,7 +249,7 @@ A fourth draw put 24 one-line changes on the lines added since 2d51fc7 (the Meta
 |---|---|---|
 | main_left_out_dropped | orders.txt and the summary leave out that the search for orders of one run more stopped at its bound | latch_at_full_width_goes_on_to_two_runs (gen/tests/failures.rs) |
 | main_run_count_at_most | the summary counts orders of fewer runs with those of one run more | orders_list_their_runs_apart (gen/tests/failures.rs) |
-| model_stack_top_sign | a contact stack ends Cnt_b past its last contact, plus Cnt_b for each contact after the first | contact_stack_spans_its_contacts_and_the_spaces_between |
+| model_stack_top_sign | a contact stack ends two Cnt_b past its last contact | contact_stack_spans_its_contacts_and_the_spaces_between |
 | model_share_bound_sum | an area share is capped at the slice height plus a contact width | area_shares_take_a_piece_as_tall_as_the_slice |
 | model_far_no_pad_bound_1 | a piece left out with its pad may credit one unit to the second strap's area | piece_left_out_with_its_pad_adds_nothing_to_either_strap |
 | model_wide_strap_strictly | a strap exactly M1_e_w thick is not a wide line | strap_as_thick_as_a_wide_line_stops_the_build |
