@@ -1,7 +1,7 @@
 # usable-regfile: slices for IHP SG13G2
 SHELL      := bash
 .SHELLFLAGS := -o pipefail -c
-CELLS      := urf_nand4_1 urf_tgmux2_1
+CELLS      := urf_nand4_1 urf_tgmux2_1 urf_latch_1
 # Slices that char/ characterises, and so with specify delays in their Verilog models
 LIB_CELLS  := urf_nand4_1 urf_tgmux2_1
 PLAIN_CELLS := $(filter-out $(LIB_CELLS),$(CELLS))

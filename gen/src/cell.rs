@@ -15,6 +15,10 @@ pub struct CellSource {
     /// reads; the drawing takes the devices from the schematic and never reads it
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub function: Option<String>,
+    /// A storage slice's enable and the enable's complement, with `function` giving the output while
+    /// the latch is open; read by the characteriser only
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub latch: Option<Latch>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub nmos_width: Option<f64>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -23,6 +27,14 @@ pub struct CellSource {
     /// Metal2 tracks (0 at the left edge) kept for lines of the macro that pass over the slice
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub reserved_tracks: Vec<i64>,
+}
+
+#[derive(Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Latch {
+    pub enable: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub complement: Option<String>,
 }
 
 impl CellSource {
@@ -38,6 +50,9 @@ impl CellSource {
             return Err("max_sites must be at least 1".into());
         }
         match (&self.expression, &self.schematic) {
+            (Some(_), None) if self.latch.is_some() => {
+                return Err("a latch is drawn from its schematic; give latch only with a schematic".into())
+            }
             (Some(_), None) if self.function.is_some() => {
                 return Err("an expression is its own function; give function only with a schematic".into())
             }
@@ -47,6 +62,9 @@ impl CellSource {
                 _ => return Err("an expression needs nmos_width and pmos_width".into()),
             },
             (None, Some(_)) => {
+                if self.latch.is_some() && self.function.is_none() {
+                    return Err("a latch needs the function that it has while open".into());
+                }
                 if self.nmos_width.is_some() || self.pmos_width.is_some() {
                     return Err("a schematic gives its own device widths; drop nmos_width and pmos_width".into());
                 }
@@ -103,6 +121,7 @@ pub fn read_cases(text: &str) -> Result<Vec<CellSource>, String> {
             expression: Some(fields[1].to_string()),
             schematic: None,
             function: None,
+            latch: None,
             nmos_width: Some(number(fields[2], "nmos_width")?),
             pmos_width: Some(number(fields[3], "pmos_width")?),
             max_sites,
@@ -148,6 +167,20 @@ mod tests {
         let error = read("name = \"g\"\nexpression = \"Y=~A;\"\nfunction = \"Y=~A;\"\nnmos_width = 0.74\npmos_width = 1.12\nmax_sites = 4\n")
             .unwrap_err();
         assert!(error.contains("give function only with a schematic"), "{error}");
+    }
+
+    #[test]
+    fn latch_goes_with_a_schematic_and_its_function() {
+        let read = |text: &str| toml::from_str::<CellSource>(text).map_err(|e| e.to_string()).and_then(|c| c.validate());
+        let latch = "latch = { enable = \"WL\", complement = \"WLB\" }\nmax_sites = 6\n";
+        assert!(read(&format!("name = \"l\"\nschematic = \"cdl/l.cdl\"\nfunction = \"QN=~D;\"\n{latch}")).is_ok());
+        let error = read(&format!("name = \"l\"\nschematic = \"cdl/l.cdl\"\n{latch}")).unwrap_err();
+        assert!(error.contains("needs the function that it has while open"), "{error}");
+        let error = read(&format!("name = \"g\"\nexpression = \"Y=~A;\"\nnmos_width = 0.74\npmos_width = 1.12\n{latch}")).unwrap_err();
+        assert!(error.contains("give latch only with a schematic"), "{error}");
+        let error = read("name = \"l\"\nschematic = \"cdl/l.cdl\"\nfunction = \"QN=~D;\"\nlatch = { enable = \"WL\", clock = \"CK\" }\nmax_sites = 6\n")
+            .unwrap_err();
+        assert!(error.contains("unknown field `clock`"), "{error}");
     }
 
     #[test]
