@@ -3,7 +3,7 @@ SHELL      := bash
 .SHELLFLAGS := -o pipefail -c
 CELLS      := urf_nand4_1 urf_tgmux2_1 urf_latch_1
 # Slices that char/ characterises, and so with specify delays in their Verilog models
-LIB_CELLS  := urf_nand4_1 urf_tgmux2_1
+LIB_CELLS  := urf_nand4_1 urf_tgmux2_1 urf_latch_1
 PLAIN_CELLS := $(filter-out $(LIB_CELLS),$(CELLS))
 AREA_ROWS  := urf_nand4_1:nand4_area
 TEMPLATE   := tech/slice_template.toml
@@ -35,7 +35,7 @@ KIT_CELLS  := sg13g2_nand4_1 sg13g2_inv_1 sg13g2_mux2_1
 # The specify delays are the typical tables' entry at the second slew and the second load
 SPECIFY_LIB   := build/lib/urf_typ_1p20V_25C.lib
 SPECIFY_ENTRY := 2,2
-CHAR_SOURCES  := char/characterise.py char/cell.py char/measure.py char/ngspice.py char/liberty.py
+CHAR_SOURCES  := char/characterise.py char/cell.py char/measure.py char/ngspice.py char/liberty.py char/latch.py
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEF   := $(CELLS:%=build/lef/%.lef)

@@ -117,6 +117,16 @@ def parse_expression(text, where="expression"):
     return Parser(text, where).assignment()
 
 
+@dataclass(frozen=True)
+class Latch:
+    """A latch slice: the enable opens it, and the output then follows the function of the data."""
+    data: str
+    enable: str
+    complement: str
+    inverting: bool
+    stored: str
+
+
 @dataclass
 class Cell:
     name: str
@@ -124,6 +134,7 @@ class Cell:
     outputs: dict
     ports: list = field(default_factory=list)
     area: float = 0.0
+    latch: Latch = None
 
     def states(self):
         for values in product((0, 1), repeat=len(self.inputs)):
@@ -133,6 +144,8 @@ class Cell:
         return self.outputs[output].value(state)
 
     def function(self, output):
+        if self.latch:
+            return "IQN" if self.latch.inverting else "IQ"
         return self.outputs[output].liberty()
 
 
@@ -156,7 +169,35 @@ def read_source(path):
     for pin in inputs + [output]:
         if pin.upper() in SUPPLIES:
             raise CellError(f"{path}: pin {pin} is a supply name")
-    return Cell(name=name, inputs=inputs, outputs={output: tree})
+    latch = read_latch(source.get("latch"), path, inputs, output, tree)
+    if latch:
+        inputs = inputs + [pin for pin in (latch.enable, latch.complement) if pin]
+    return Cell(name=name, inputs=inputs, outputs={output: tree}, latch=latch)
+
+
+def read_latch(table, path, inputs, output, tree):
+    """The latch key of a source: its enable, the enable's complement and the stored node of the schematic.
+    The function gives the output while the latch is open, and must be the data or its inverse."""
+    if table is None:
+        return None
+    if not isinstance(table, dict) or not isinstance(table.get("enable"), str) or \
+            not isinstance(table.get("stored"), str) or not isinstance(table.get("complement", ""), str) or \
+            set(table) - {"enable", "complement", "stored"}:
+        raise CellError(f"{path}: latch must be a table of the enable, its complement and the stored node")
+    if len(inputs) != 1:
+        raise CellError(f"{path}: a latch's function must read exactly one data pin, not {len(inputs)}")
+    data = inputs[0]
+    states = [tree.value({data: value}) for value in (0, 1)]
+    if states[0] == states[1]:
+        raise CellError(f"{path}: a latch's output must follow its data pin {data}")
+    enable, complement = table["enable"], table.get("complement", "")
+    names = [data, output, enable] + ([complement] if complement else [])
+    for pin in (enable, complement):
+        if pin and pin.upper() in SUPPLIES:
+            raise CellError(f"{path}: pin {pin} is a supply name")
+    if len(set(names)) != len(names):
+        raise CellError(f"{path}: latch pins {' '.join(names)} must all differ")
+    return Latch(data, enable, complement, inverting=states[1] == 0, stored=table["stored"])
 
 
 def netlist_ports(path, name):

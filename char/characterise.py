@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cell import CellError, load_cell
+from latch import (CONSTRAINT_SLEWS, Bench, EnableRow, LatchPins, SearchError, Trial, leakage_states, search)
 from liberty import library_text
 from measure import SETTLED, ArcRow, Corner, Leakage
 from ngspice import Pool, RunError
@@ -46,6 +47,7 @@ class Arc:
     tables: dict
     when: str = ""
     sdf_cond: str = ""
+    kind: str = "combinational"
 
 
 @dataclass
@@ -55,6 +57,9 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     mean_leakage: float = 0.0
+    # a latch's setup and hold tables (by timing type, then data edge) and its enable's pulse widths, in ns
+    constraints: dict = field(default_factory=dict)
+    pulse_width: list = field(default_factory=list)
 
 
 def read_corners(limits_path, names):
@@ -185,7 +190,10 @@ def state_tables(rows, vdd, loads):
     return tables
 
 
-def characterise(cells, corner, pool, slews=SLEWS, loads=LOADS, capacitance_point=CAPACITANCE_POINT):
+def characterise(cells, corner, pool, slews=SLEWS, loads=LOADS, capacitance_point=CAPACITANCE_POINT,
+                 constraint_slews=CONSTRAINT_SLEWS):
+    latches = [(cell, netlist) for cell, netlist in cells if cell.latch]
+    cells = [(cell, netlist) for cell, netlist in cells if not cell.latch]
     jobs, plan = [], []
     for cell, netlist in cells:
         for output in cell.outputs:
@@ -237,7 +245,80 @@ def characterise(cells, corner, pool, slews=SLEWS, loads=LOADS, capacitance_poin
         if missing:
             raise CharError(f"{cell.name} at {corner.name}: no arc from {', '.join(missing)}")
         results.append(result)
+    for cell, netlist in latches:
+        results.append(characterise_latch(cell, netlist, corner, pool, slews, loads, capacitance_point,
+                                          constraint_slews))
     return results
+
+
+def characterise_latch(cell, netlist, corner, pool, slews, loads, capacitance_point, constraint_slews):
+    """The data arc while open, the enable arc, setup and hold against the closing enable, the enable's
+    pulse width and the leakage of every stored state."""
+    latch = cell.latch
+    output = next(iter(cell.outputs))
+    pins = LatchPins(latch.data, latch.enable, latch.complement, output, latch.inverting)
+    bench = Bench(cell.name, str(netlist), tuple(cell.ports), corner, pins)
+    where = f"{cell.name} at {corner.name}"
+    result = CellResult(cell)
+
+    # data arc while open, enable arc, leakage
+    open_side = ((latch.enable, 1),) + (((latch.complement, 0),) if latch.complement else ())
+    data_rows = [ArcRow(cell.name, str(netlist), tuple(cell.ports), corner, latch.data, output, open_side,
+                        not latch.inverting, slew, tuple(loads)) for slew in slews]
+    enable_rows = [EnableRow(bench, slew, tuple(loads)) for slew in slews]
+    leaks = leakage_states(bench, latch.stored.lower())
+    values = pool.map(data_rows + enable_rows + leaks)
+    data_values = values[:len(slews)]
+    enable_values = values[len(slews):2 * len(slews)]
+    leak_values = values[2 * len(slews):]
+
+    sense = "positive_unate" if not latch.inverting else "negative_unate"
+    data_tables = state_tables(list(zip(data_rows, data_values)), corner.vdd, loads)
+    result.arcs.append(Arc(latch.data, output, sense, data_tables))
+    enable_tables = state_tables(list(zip(enable_rows, enable_values)), corner.vdd, loads)
+    result.arcs.append(Arc(latch.enable, output, "non_unate", enable_tables, kind="rising_edge"))
+
+    i, j = capacitance_point
+    point = data_values[i]
+    result.capacitance[latch.data] = (point[f"charge_first_{j}"] / corner.vdd * 1e12,
+                                      -point[f"charge_second_{j}"] / corner.vdd * 1e12)
+    point = enable_values[i]
+    result.capacitance[latch.enable] = (point[f"charge_first_{j}"] / corner.vdd * 1e12,
+                                        -point[f"shut_{j}"] / corner.vdd * 1e12)
+    if latch.complement:
+        result.capacitance[latch.complement] = (point[f"shutback_{j}"] / corner.vdd * 1e12,
+                                                -point[f"back_first_{j}"] / corner.vdd * 1e12)
+    for pin, (rise, fall) in result.capacitance.items():
+        if rise <= 0 or fall <= 0:
+            raise CharError(f"{where}: pin {pin} capacitance {rise}, {fall} pF not positive")
+
+    for job, value in zip(leaks, leak_values):
+        if abs(value["stored"] - job.stored) > 0.1:
+            raise CharError(f"{job.what()}: the operating point holds {value['stored']:.3f} of the supply")
+        leakage = value["leakage"] * 1e12
+        if leakage <= 0:
+            raise CharError(f"{job.what()}: leakage {leakage} pW")
+        result.leakage.append((job.when(), leakage))
+    result.mean_leakage = sum(value for _, value in result.leakage) / len(result.leakage)
+
+    # setup and hold against the closing enable, the enable's shortest pulse
+    trials = [Trial(bench, kind, edge, data_slew, enable_slew, 0.0)
+              for kind in ("setup", "hold") for edge in ("rise", "fall")
+              for data_slew in constraint_slews for enable_slew in constraint_slews]
+    trials += [Trial(bench, "pulse", edge, constraint_slews[0], enable_slew, 0.0)
+               for edge in ("rise", "fall") for enable_slew in constraint_slews]
+    try:
+        found = dict(zip(trials, search(trials, pool)))
+    except SearchError as error:
+        raise CharError(str(error)) from error
+    for kind in ("setup", "hold"):
+        result.constraints[f"{kind}_falling"] = {
+            edge: [[found[Trial(bench, kind, edge, data_slew, enable_slew, 0.0)] for enable_slew in constraint_slews]
+                   for data_slew in constraint_slews]
+            for edge in ("rise", "fall")}
+    result.pulse_width = [max(found[Trial(bench, "pulse", edge, constraint_slews[0], enable_slew, 0.0)]
+                              for edge in ("rise", "fall")) for enable_slew in constraint_slews]
+    return result
 
 
 def main(argv=None):
@@ -267,7 +348,7 @@ def main(argv=None):
             pool.label = f"char {corner.name}"
             results = characterise(cells, corner, pool)
             name = f"urf_{corner.name}"
-            text = library_text(name, corner, results, SLEWS, LOADS, SLEWS[-1])
+            text = library_text(name, corner, results, SLEWS, LOADS, SLEWS[-1], CONSTRAINT_SLEWS)
             (Path(args.out) / f"{name}.lib").write_text(text)
             print(f"char: wrote {args.out}/{name}.lib", flush=True)
     except (CellError, CharError, RunError) as error:

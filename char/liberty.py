@@ -27,7 +27,7 @@ def table(name, template, index_1, index_2, values, depth):
     return lines
 
 
-def header(name, corner, slews, loads, max_transition):
+def header(name, corner, slews, loads, max_transition, constraint_slews=None):
     percent = {"input_threshold_pct": DELAY_AT, "output_threshold_pct": DELAY_AT,
                "slew_lower_threshold_pct": SLEW_LOW, "slew_upper_threshold_pct": SLEW_HIGH}
     lines = [f"library ({name}) {{",
@@ -75,10 +75,47 @@ def header(name, corner, slews, loads, max_transition):
               f"{INDENT * 2}index_1 ({row(slews)});",
               f"{INDENT * 2}index_2 ({row(loads)});",
               f"{INDENT}}}"]
+    if constraint_slews:
+        lines += [f"{INDENT}lu_table_template (constraint_4x4) {{",
+                  f"{INDENT * 2}variable_1 : constrained_pin_transition;",
+                  f"{INDENT * 2}variable_2 : related_pin_transition;",
+                  f"{INDENT * 2}index_1 ({row(constraint_slews)});",
+                  f"{INDENT * 2}index_2 ({row(constraint_slews)});",
+                  f"{INDENT}}}",
+                  f"{INDENT}lu_table_template (width_4) {{",
+                  f"{INDENT * 2}variable_1 : related_pin_transition;",
+                  f"{INDENT * 2}index_1 ({row(constraint_slews)});",
+                  f"{INDENT}}}"]
     return lines
 
 
-def cell_group(result, slews, loads):
+def constraint_groups(result, pin, constraint_slews, pad):
+    """Setup and hold of a latch's data pin against its enable, and the enable's pulse width."""
+    latch = result.cell.latch
+    lines = []
+    if pin == latch.data:
+        for kind, tables in result.constraints.items():
+            lines += [f"{pad}{INDENT}timing () {{",
+                      f'{pad}{INDENT * 2}related_pin : "{latch.enable}";',
+                      f"{pad}{INDENT * 2}timing_type : {kind};"]
+            for edge in ("rise", "fall"):
+                lines += table(f"{edge}_constraint", "constraint_4x4", constraint_slews, constraint_slews,
+                               tables[edge], 4)
+            lines.append(f"{pad}{INDENT}}}")
+    if pin == latch.enable:
+        pad2 = pad + INDENT * 2
+        lines += [f"{pad}{INDENT}timing () {{",
+                  f'{pad2}related_pin : "{latch.enable}";',
+                  f"{pad2}timing_type : min_pulse_width;",
+                  f"{pad2}rise_constraint (width_4) {{",
+                  f"{pad2}{INDENT}index_1 ({row(constraint_slews)});",
+                  f"{pad2}{INDENT}values ({row(result.pulse_width)});",
+                  f"{pad2}}}",
+                  f"{pad}{INDENT}}}"]
+    return lines
+
+
+def cell_group(result, slews, loads, constraint_slews=None):
     pad = INDENT * 2
     cell = result.cell
     lines = [f"{INDENT}cell ({cell.name}) {{",
@@ -97,6 +134,11 @@ def cell_group(result, slews, loads):
               f"{pad}{INDENT}pg_type : primary_ground;",
               f"{pad}{INDENT}voltage_name : VSS;",
               f"{pad}}}"]
+    if cell.latch:
+        lines += [f"{pad}latch (IQ,IQN) {{",
+                  f'{pad}{INDENT}data_in : "{cell.latch.data}";',
+                  f'{pad}{INDENT}enable : "{cell.latch.enable}";',
+                  f"{pad}}}"]
     for output in cell.outputs:
         lines += [f"{pad}pin ({output}) {{",
                   f"{pad}{INDENT}direction : output;",
@@ -112,7 +154,7 @@ def cell_group(result, slews, loads):
                 lines.append(f'{pad}{INDENT * 2}when : "{arc.when}";')
                 lines.append(f'{pad}{INDENT * 2}sdf_cond : "{arc.sdf_cond}";')
             lines.append(f"{pad}{INDENT * 2}timing_sense : {arc.sense};")
-            lines.append(f"{pad}{INDENT * 2}timing_type : combinational;")
+            lines.append(f"{pad}{INDENT * 2}timing_type : {arc.kind};")
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table(name, "delay_7x7", slews, loads, arc.tables[name], 4)
             lines.append(f"{pad}{INDENT}}}")
@@ -128,20 +170,25 @@ def cell_group(result, slews, loads):
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
         lines += [f"{pad}pin ({pin}) {{",
-                  f"{pad}{INDENT}direction : input;",
-                  f"{pad}{INDENT}related_power_pin : VDD;",
+                  f"{pad}{INDENT}direction : input;"]
+        if cell.latch and pin == cell.latch.enable:
+            lines.append(f"{pad}{INDENT}clock : true;")
+        lines += [f"{pad}{INDENT}related_power_pin : VDD;",
                   f"{pad}{INDENT}related_ground_pin : VSS;",
                   f"{pad}{INDENT}capacitance : {number((rise + fall) / 2)};",
                   f"{pad}{INDENT}rise_capacitance : {number(rise)};",
-                  f"{pad}{INDENT}fall_capacitance : {number(fall)};",
-                  f"{pad}}}"]
+                  f"{pad}{INDENT}fall_capacitance : {number(fall)};"]
+        if cell.latch:
+            lines += constraint_groups(result, pin, constraint_slews, pad)
+        lines.append(f"{pad}}}")
     lines.append(f"{INDENT}}}")
     return lines
 
 
-def library_text(name, corner, results, slews, loads, max_transition):
-    lines = header(name, corner, slews, loads, max_transition)
+def library_text(name, corner, results, slews, loads, max_transition, constraint_slews=None):
+    latches = any(result.cell.latch for result in results)
+    lines = header(name, corner, slews, loads, max_transition, constraint_slews if latches else None)
     for result in results:
-        lines += cell_group(result, slews, loads)
+        lines += cell_group(result, slews, loads, constraint_slews)
     lines.append("}")
     return "\n".join(lines) + "\n"

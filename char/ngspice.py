@@ -49,13 +49,18 @@ def header(process, vdd, temp, seed=1):
             f".param vdd={vdd}\n")
 
 
-def parse_measures(text, wanted, what):
+def parse_measures(text, wanted, what, optional=()):
+    """The wanted figures of a run, and those of optional that it gave: a search expects some measures to
+    fail, and a failure that names one of them is no error."""
     values = {}
+    expected = re.compile(r"\b(?:" + "|".join(map(re.escape, optional)) + r")\b", re.I) if optional else None
     for line in text.splitlines():
         if FAILED.match(line):
+            if expected and expected.search(line):
+                continue
             raise RunError(f"{what}: ngspice says: {line.strip()}")
         match = MEASURE.match(line)
-        if match and match.group(1).lower() in wanted:
+        if match and match.group(1).lower() in list(wanted) + list(optional):
             name = match.group(1).lower()
             if name in values:
                 raise RunError(f"{what}: measure {name} printed twice")
@@ -66,7 +71,7 @@ def parse_measures(text, wanted, what):
     return values
 
 
-def run_deck(folder, deck, wanted, what):
+def run_deck(folder, deck, wanted, what, optional=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -78,7 +83,8 @@ def run_deck(folder, deck, wanted, what):
     (folder / "run.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"{what}: ngspice exited {result.returncode}, see {folder}/run.out")
-    return parse_measures(result.stdout + "\n" + result.stderr, [name.lower() for name in wanted], what)
+    return parse_measures(result.stdout + "\n" + result.stderr, [name.lower() for name in wanted], what,
+                          [name.lower() for name in optional])
 
 
 class Pool:
@@ -97,7 +103,8 @@ class Pool:
     def _run(self, job):
         folder = self.folders.get()
         try:
-            return run_deck(folder, job.deck(), job.wanted(), job.what())
+            optional = job.optional() if hasattr(job, "optional") else ()
+            return run_deck(folder, job.deck(), job.wanted(), job.what(), optional)
         finally:
             self.folders.put(folder)
 

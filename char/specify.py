@@ -191,6 +191,10 @@ def read_module(lines, source, cell):
 
 # Paths
 
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CHECKS = {"setup_falling": ("setup", "negedge"), "setup_rising": ("setup", "posedge"),
+          "hold_falling": ("hold", "negedge"), "hold_rising": ("hold", "posedge")}
+
 def cell_paths(cell, ports):
     """(input, output, when, timing) of every arc of every output, in Liberty order."""
     paths = []
@@ -201,8 +205,8 @@ def cell_paths(cell, ports):
             raise SpecifyError(f"cell {cell.name}: output {pin.name} is not an output of the module")
         for timing in pin.timing:
             arc = f"cell {cell.name}: arc {timing.related_pin} to {pin.name}"
-            if timing.timing_type not in (None, "combinational"):
-                raise SpecifyError(f"{arc} is {timing.timing_type}, and only combinational arcs are written")
+            if timing.timing_type not in (None, "combinational") + tuple(EDGES):
+                raise SpecifyError(f"{arc} is {timing.timing_type}, and only combinational and edge arcs are written")
             if not timing.related_pins:
                 raise SpecifyError(f"{arc} has no related_pin")
             if timing.cell_rise is None or timing.cell_fall is None:
@@ -261,6 +265,11 @@ def specify_lines(library, cell_name, ports, entry, liberty_name):
         if len(set(conditions)) != len(conditions):
             raise SpecifyError(f"cell {cell_name}: two arcs from {related} to {output} with the same when")
         path = f"({related} => {output})"
+        edge = {EDGES.get(timing.timing_type) for _, timing in arcs} - {None}
+        if edge:
+            if len(edge) > 1 or len(arcs) > 1:
+                raise SpecifyError(f"cell {cell_name}: arc {related} to {output} is on an edge with other arcs")
+            path = f"({edge.pop()} {related} => ({output} : {latch_data(cell, related, output)}))"
         for when, timing in arcs:
             if when:
                 try:
@@ -276,12 +285,86 @@ def specify_lines(library, cell_name, ports, entry, liberty_name):
             fall = delay(timing.cell_fall, entry, time_scale)
             body.append(f"{prefix}{path} = ({rise}, {fall});")
 
+    checks, note = timing_checks(cell, ports, slew, time_scale)
+    body += checks
     return ([f'{INDENT}// The lines up to "{END_LINE}" are {BEGIN_MARK} {liberty_name} and must not be edited.',
              f"{INDENT}// Each path is (cell_rise, cell_fall) at entry ({row},{column}) of its tables, "
-             f"input slew {slew:g} ns and load {load:g} pF.",
-             f"{INDENT}specify"]
+             f"input slew {slew:g} ns and load {load:g} pF."]
+            + ([f"{INDENT}// {note}"] if note else [])
+            + [f"{INDENT}specify"]
             + [f"{INDENT * 2}{line}" for line in body]
             + [f"{INDENT}endspecify", f"{INDENT}{END_LINE}"])
+
+
+def latch_data(cell, related, output):
+    """The data pin behind an edge arc, from the cell's latch group."""
+    latches = cell.group.subgroups("latch")
+    data = latches[0].get("data_in") if len(latches) == 1 else None
+    if not data:
+        raise SpecifyError(f"cell {cell.name}: arc {related} to {output} is on an edge, and the cell has no "
+                           f"latch with data_in")
+    return data.strip('"')
+
+
+def nearest(points, value):
+    return min(range(len(points)), key=lambda position: abs(points[position] - value)) + 1
+
+
+def constraint(table, entry, scale, what, least=None):
+    if table is None:
+        raise SpecifyError(f"{what} has no table")
+    try:
+        value = table.entry(*entry) * scale
+    except libread.LibertyError as error:
+        raise SpecifyError(str(error)) from error
+    if least is not None and value <= least:
+        raise SpecifyError(f"{table.where}: entry {entry} is {value:g} ns, not above {least:g}")
+    return f"{value:.3f}"
+
+
+def timing_checks(cell, ports, slew, scale):
+    """$setuphold of every setup and hold pair and $width of every pulse width, each at the grid point whose
+    slews lie nearest the paths' input slew, and a line that names that point."""
+    lines = []
+    points = set()
+    for pin in cell.pins.values():
+        pairs = {}
+        for timing in pin.timing:
+            if timing.timing_type == "min_pulse_width":
+                table = timing.tables.get("rise_constraint")
+                what = f"cell {cell.name}: pulse width of {pin.name}"
+                if table is None or not table.index_1:
+                    raise SpecifyError(f"{what} has no rise_constraint table")
+                position = nearest(table.index_1, slew)
+                points.add(table.index_1[position - 1])
+                lines.append(f"$width (posedge {pin.name}, {constraint(table, (position,), scale, what, 0.0)});")
+                continue
+            if timing.timing_type not in CHECKS:
+                continue
+            kind, edge = CHECKS[timing.timing_type]
+            if ports.get(pin.name) not in ("input", "inout"):
+                raise SpecifyError(f"cell {cell.name}: {kind} of {pin.name}, which the module declares no input")
+            pairs.setdefault((timing.related_pin, edge), {})[kind] = timing
+        for (related, edge), kinds in pairs.items():
+            missing = {"setup", "hold"} - set(kinds)
+            if missing:
+                raise SpecifyError(f"cell {cell.name}: {pin.name} against {related} has no {missing.pop()}")
+            for data_edge, table_name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+                values = []
+                for kind in ("setup", "hold"):
+                    table = kinds[kind].tables.get(table_name)
+                    what = f"cell {cell.name}: {kind} {table_name} of {pin.name}"
+                    if table is None or not table.index_2:
+                        raise SpecifyError(f"{what} is not a table of two slews")
+                    entry = (nearest(table.index_1, slew), nearest(table.index_2, slew))
+                    points.add(table.index_1[entry[0] - 1])
+                    values.append(constraint(table, entry, scale, what))
+                lines.append(f"$setuphold ({edge} {related}, {data_edge} {pin.name}, {values[0]}, {values[1]});")
+    note = ""
+    if points:
+        note = ("Each timing check is its table's entry at slew " + " and ".join(f"{point:g}" for point in sorted(points))
+                + " ns, the grid point nearest that slew.")
+    return lines, note
 
 
 def generate(source_text, source, library, cell_name, entry, liberty_name):

@@ -264,9 +264,71 @@ def test_missing_source_fails(tmp_path, capsys):
     fails(capsys, tmp_path, "nokit.v", source=tmp_path / "nokit.v")
 
 
-def test_sequential_arc_fails(tmp_path, capsys):
+def test_edge_arc_of_a_cell_without_a_latch_fails(tmp_path, capsys):
     liberty = replaced(tmp_path, SMALL, "edge.lib", "timing_type : combinational;", "timing_type : rising_edge;")
-    fails(capsys, tmp_path, "arc A to Y is rising_edge, and only combinational arcs are written", liberty=liberty)
+    fails(capsys, tmp_path, "arc A to Y is on an edge, and the cell has no latch with data_in", liberty=liberty)
+
+
+def test_arc_of_another_type_fails(tmp_path, capsys):
+    liberty = replaced(tmp_path, SMALL, "clear.lib", "timing_type : combinational;", "timing_type : clear;")
+    fails(capsys, tmp_path, "arc A to Y is clear, and only combinational and edge arcs are written", liberty=liberty)
+
+
+# Latch
+
+LATCH_LIB = CASES / "small_latch.lib"
+LATCH = CASES / "case_latch.v"
+
+
+def latch_block(tmp_path, entry="1,1", liberty=LATCH_LIB):
+    out = tmp_path / "case_latch.v"
+    assert run("case_latch", LATCH, out, entry, liberty) == 0
+    return out.read_text()
+
+
+def test_latch_block_has_its_edge_path_and_timing_checks(tmp_path):
+    text = latch_block(tmp_path)
+    assert paths(text) == [
+        "(D => QN) = (0.101, 0.111);",
+        "(posedge WL => (QN : D)) = (0.121, 0.131);",
+        "$setuphold (negedge WL, posedge D, 0.051, -0.021);",
+        "$setuphold (negedge WL, negedge D, 0.041, -0.031);",
+        "$width (posedge WL, 0.061);",
+    ]
+    assert "  // Each timing check is its table's entry at slew 0.02 ns, the grid point nearest that slew.\n" in text
+
+
+@pytest.mark.parametrize("entry, point, setup", [("2,2", "0.08", "0.055"), ("1,1", "0.02", "0.051")])
+def test_timing_checks_take_the_grid_point_nearest_the_paths_slew(tmp_path, entry, point, setup):
+    # the paths' slews are 0.02 and 0.1 ns, nearest the constraint points 0.02 and 0.08
+    text = latch_block(tmp_path, entry)
+    assert f"$setuphold (negedge WL, posedge D, {setup}," in text
+    assert f"entry at slew {point} ns" in text
+
+
+def test_setup_without_its_hold_fails(tmp_path, capsys):
+    liberty = replaced(tmp_path, LATCH_LIB, "nohold.lib", "timing_type : hold_falling;", "timing_type : hold_rising;")
+    fails(capsys, tmp_path, "D against WL has no hold", cell="case_latch", source=LATCH, entry="1,1",
+          liberty=liberty)
+
+
+def test_pulse_width_of_zero_fails(tmp_path, capsys):
+    liberty = replaced(tmp_path, LATCH_LIB, "zero.lib", '"0.061, 0.062, 0.063"', '"0, 0.062, 0.063"')
+    fails(capsys, tmp_path, "not above 0", cell="case_latch", source=LATCH, entry="1,1", liberty=liberty)
+
+
+def test_edge_arc_without_the_latch_data_fails(tmp_path, capsys):
+    liberty = replaced(tmp_path, LATCH_LIB, "nodata.lib", 'data_in : "D";', "")
+    fails(capsys, tmp_path, "no latch with data_in", cell="case_latch", source=LATCH, entry="1,1", liberty=liberty)
+
+
+def test_setup_table_of_one_slew_fails(tmp_path, capsys):
+    liberty = replaced(tmp_path, LATCH_LIB, "onedim.lib", "rise_constraint (constraint_3x3) {\n          values (\"0.051",
+                       "rise_constraint (width_3) {\n          values (\"0.051")
+    liberty.write_text(liberty.read_text().replace('"0.051, 0.052, 0.053", "0.054, 0.055, 0.056", "0.057, 0.058, 0.059"',
+                                                   '"0.051, 0.052, 0.053"'))
+    fails(capsys, tmp_path, "setup rise_constraint of D is not a table of two slews", cell="case_latch",
+          source=LATCH, entry="1,1", liberty=liberty)
 
 
 def test_missing_cell_fall_fails(tmp_path, capsys):
