@@ -33,6 +33,8 @@ pub struct CellSource {
 #[serde(deny_unknown_fields)]
 pub struct Latch {
     pub enable: String,
+    /// the schematic's stored node, which the characteriser sets for the leakage of each stored value
+    pub stored: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub complement: Option<String>,
 }
@@ -172,13 +174,13 @@ mod tests {
     #[test]
     fn latch_goes_with_a_schematic_and_its_function() {
         let read = |text: &str| toml::from_str::<CellSource>(text).map_err(|e| e.to_string()).and_then(|c| c.validate());
-        let latch = "latch = { enable = \"WL\", complement = \"WLB\" }\nmax_sites = 6\n";
+        let latch = "latch = { enable = \"WL\", complement = \"WLB\", stored = \"S\" }\nmax_sites = 6\n";
         assert!(read(&format!("name = \"l\"\nschematic = \"cdl/l.cdl\"\nfunction = \"QN=~D;\"\n{latch}")).is_ok());
         let error = read(&format!("name = \"l\"\nschematic = \"cdl/l.cdl\"\n{latch}")).unwrap_err();
         assert!(error.contains("needs the function that it has while open"), "{error}");
         let error = read(&format!("name = \"g\"\nexpression = \"Y=~A;\"\nnmos_width = 0.74\npmos_width = 1.12\n{latch}")).unwrap_err();
         assert!(error.contains("give latch only with a schematic"), "{error}");
-        let error = read("name = \"l\"\nschematic = \"cdl/l.cdl\"\nfunction = \"QN=~D;\"\nlatch = { enable = \"WL\", clock = \"CK\" }\nmax_sites = 6\n")
+        let error = read("name = \"l\"\nschematic = \"cdl/l.cdl\"\nfunction = \"QN=~D;\"\nlatch = { enable = \"WL\", stored = \"S\", clock = \"CK\" }\nmax_sites = 6\n")
             .unwrap_err();
         assert!(error.contains("unknown field `clock`"), "{error}");
     }
