@@ -73,7 +73,9 @@ Bench cmp_nand4 (benches/cmp_nand4.sp) drives urf_nand4_1 and sg13g2_nand4_1, bo
 
 Bench cmp_tgmux (benches/cmp_tgmux.sp) drives urf_tgmux2_1 and sg13g2_mux2_1, both extracted, each switching input from its own sg13g2_inv_1 into 10 fF, over every data and select edge: A0 with S low and A1 at either level, A1 with S high and A0 at either level, and S with A0 = 0, A1 = 1 and the reverse, each rising and falling. Its delays run from the drivers' common input to the output, both at 50%. Our leaf has no output buffer, so the driver charges the load through the transmission gate, and much of that time passes before the pin itself reaches 50%. Timed from the pin, ours would leave it out. benches/cmp_tgmux.py prints delay_ratio, the worst of our 12 delays over the worst of the kit's 12, for row tgmux_delay. `make datasheet` runs the bench again with `--at cload=300f`, the largest load of our tables, for the leaf's page. Both post scripts read the deck's figures with benches/runlog.py, which fails the run on a figure that is missing, printed twice, not a finite number or not positive, so that no ratio is printed from it.
 
-`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty.
+Bench disturb (benches/disturb.sp) writes a level into the extracted urf_latch_1, closes it and then turns on an extracted urf_tgmux2_1 whose output rests at the opposite level on a capacitor cnode, the select rising in 60 ps. A trial holds when QN ends within 10% of its own rail and flips when it ends within 10% of the other one, and a trial that ends in between fails the run. The deck tries the floor (1 fF) and the ceiling (3,000 fF) and then bisects ten times on a log scale, to within 0.8%, for QN high and for QN low. All trials stay inside one ngspice run, so that a mismatch sample keeps its devices through the search. A latch that flips at the floor prints no figure for that state, which fails the run, and one that holds at the ceiling prints the ceiling. benches/disturb.py prints the lesser of the two states as max_load_ff for rows latch_disturb and latch_disturb_mismatch. QN high is the weaker state, because the forward PMOS then fights the leaf's NMOS.
+
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
 
 ## Gates of the case list
 
