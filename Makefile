@@ -6,6 +6,8 @@ CELLS      := urf_nand4_1 urf_tgmux2_1 urf_latch_1
 LIB_CELLS  := urf_nand4_1 urf_tgmux2_1 urf_latch_1
 PLAIN_CELLS := $(filter-out $(LIB_CELLS),$(CELLS))
 AREA_ROWS  := urf_nand4_1:nand4_area
+# The slices of one bit column of the macro
+COLUMN     := urf_latch_1 urf_tgmux2_1
 TEMPLATE   := tech/slice_template.toml
 LIMITS     := signoff/urf_cells.limits.toml
 CONFIG     := signoff/urf_cells.toml
@@ -247,13 +249,16 @@ models: views $(KIT_EXTRACTED) $(VENV)
 	@SECONDS=0; set -x; (cd char && ../$(PYTHON) -m pytest -q) && (cd benches && ../$(PYTHON) -m pytest -q); \
 	status=$$?; { set +x; } 2>/dev/null; echo "make: models took $$SECONDS s"; exit $$status
 
-# Stands in for signoff's area rows, which measure the bounding box of every layer (see signoff/pending)
+# Stands in for signoff's area rows, which measure the bounding box of every layer (see signoff/pending),
+# and holds the latch and the leaf to the macro's bit column
 footprint: views $(VENV)
 	@SECONDS=0; for pair in $(AREA_ROWS); do \
 	  cell=$${pair%%:*}; row=$${pair#*:}; \
 	  $(PYTHON) checks/footprint.py $(LIMITS) $$row --lef build/lef/$$cell.lef --gds build/gds/$$cell.gds \
 	    --template $(TEMPLATE) || exit 1; \
-	done; echo "make: footprint took $$SECONDS s"
+	done; \
+	$(PYTHON) checks/column.py $(COLUMN:%=build/lef/%.lef) --template $(TEMPLATE) || exit 1; \
+	echo "make: footprint took $$SECONDS s"
 
 # Metal2 of every built and committed slice LEF against the edge, reserved and pin access tracks. The gates'
 # LEF files are those that make gates left, so a gate that can't be drawn has none.

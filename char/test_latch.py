@@ -234,19 +234,20 @@ def test_setup_and_hold_pass_at_the_found_value_and_fail_30_percent_short(tmp_pa
                         kind, ["across"])
 
     # setup: D rises before WL falls, so QN must end low, with its fall no later than 1% past that of an early D
-    early = run("setup", 1.0)
+    early = run("setup", 0.5)
     at_value = run("setup", found_setup)
     short = run("setup", found_setup * 0.7)
     delay = lambda result, offset: result["across"] * 1e9 - (1.0 - offset)
     assert at_value["last"] < 0.06
-    assert delay(at_value, found_setup) <= delay(early, 1.0) * 1.01
-    assert short["last"] > 1.14 or "across" not in short or delay(short, found_setup * 0.7) > delay(early, 1.0) * 1.01
+    assert delay(at_value, found_setup) <= delay(early, 0.5) * 1.01
+    # 30% short, the old value stays
+    assert short["last"] > 1.14
 
-    # hold: the latch keeps its 1 (QN low) when D leaves at the found value, and not 30% short of it
+    # hold: the latch keeps its 1 (QN low) when D leaves at the found value, and loses it 30% short of it
     at_value = run("hold", found_hold)
     short = run("hold", found_hold - 0.3 * abs(found_hold))
     assert at_value["last"] < 0.06 and at_value["top"] < 0.12
-    assert short["last"] > 0.06 or short["top"] >= 0.12
+    assert short["last"] > 1.14
 
 
 @needs_netlist

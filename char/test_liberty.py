@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from cell import Cell, parse_expression
+from cell import Cell, Latch, parse_expression
 from characterise import Arc, CellResult
 from liberty import library_text
 from libread import parse, read
@@ -39,3 +39,40 @@ def test_committed_liberty_pin_capacitance_is_the_mean(corner):
     for pin in inputs:
         assert pin.rise_capacitance != pin.fall_capacitance
         assert pin.capacitance == pytest.approx((pin.rise_capacitance + pin.fall_capacitance) / 2, rel=1e-5)
+
+
+def latch_library(latch=True):
+    output, tree = parse_expression("QN=~D;")
+    pins = Latch("D", "WL", "WLB", True, "S") if latch else None
+    cell = Cell("case_latch", ["D", "WL", "WLB"] if latch else ["D"], {output: tree}, area=10.0, latch=pins)
+    tables = {name: [[0.1, 0.2], [0.3, 0.4]] for name in NAMES}
+    arcs = [Arc("D", "QN", "negative_unate", tables)]
+    if latch:
+        arcs.append(Arc("WL", "QN", "non_unate", tables, kind="rising_edge"))
+    capacitance = {pin: (0.002, 0.003) for pin in cell.inputs}
+    result = CellResult(cell, arcs, capacitance, [("!D&!WL&WLB&QN", 5.0)], 5.0)
+    if latch:
+        result.constraints = {"setup_falling": {"rise": [[0.05, 0.06], [0.07, 0.08]], "fall": [[0.04, 0.05], [0.06, 0.07]]},
+                              "hold_falling": {"rise": [[-0.02, -0.03], [-0.04, -0.05]], "fall": [[-0.01, -0.02], [-0.03, -0.04]]}}
+        result.pulse_width = [0.06, 0.3]
+    return library_text("case_typ", TYPICAL, [result], (0.01, 0.1), (0.001, 0.01), 0.1, (0.02, 0.5))
+
+
+def test_latch_reads_back_with_its_groups():
+    text = latch_library()
+    cell = parse(text).cell("case_latch")
+    assert cell.group.subgroups("latch")[0].get("enable").strip('"') == "WL"
+    assert cell.pin("QN").function.strip('"') == "IQN"
+    assert [timing.timing_type for timing in cell.pin("QN").timing] == ["combinational", "rising_edge"]
+    kinds = {timing.timing_type: timing for timing in cell.pin("D").timing}
+    assert kinds["hold_falling"].tables["rise_constraint"].entry(2, 1) == -0.04
+    assert kinds["setup_falling"].tables["fall_constraint"].entry(1, 2) == 0.05
+    width = cell.pin("WL").timing[0]
+    assert width.timing_type == "min_pulse_width" and width.tables["rise_constraint"].entry(2) == 0.3
+    assert cell.pin("WL").group.get("clock") == "true"
+    assert "clock" not in cell.pin("WLB").group.attributes and not cell.pin("WLB").timing
+
+
+def test_constraint_templates_only_in_a_library_with_a_latch():
+    assert "lu_table_template (constraint_4x4)" in latch_library()
+    assert "lu_table_template (constraint_4x4)" not in latch_library(latch=False)

@@ -16,11 +16,13 @@ SOURCES = [
     "requirements.txt",
     "cells/urf_nand4_1.toml",
     "cells/urf_tgmux2_1.toml",
+    "cells/urf_latch_1.toml",
     "tech/slice_template.toml",
     "tests/cases/expressions.txt",
     "solver/solve.py",
     "cdl/urf_nand4_1.cdl",
     "cdl/urf_tgmux2_1.cdl",
+    "cdl/urf_latch_1.cdl",
     "signoff/urf_cells.toml",
     "signoff/urf_cells.limits.toml",
     "char/characterise.py",
@@ -28,23 +30,25 @@ SOURCES = [
     "char/measure.py",
     "char/ngspice.py",
     "char/liberty.py",
+    "char/latch.py",
     "char/specify.py",
     "char/libread.py",
     "verilog/urf_nand4_1.v",
     "verilog/urf_tgmux2_1.v",
+    "verilog/urf_latch_1.v",
 ]
 
 # Build outputs in the order they are made
 OUTPUTS = [
     [".venv/installed", "target/release/urfgen"],
-    ["build/model/urf_nand4_1/orders.txt", "build/model/urf_tgmux2_1/orders.txt"],
+    ["build/model/urf_nand4_1/orders.txt", "build/model/urf_tgmux2_1/orders.txt", "build/model/urf_latch_1/orders.txt"],
     ["build/model/urf_nand4_1.answer", "build/model/urf_nand4_1.solve", "build/model/urf_tgmux2_1.answer",
-     "build/model/urf_tgmux2_1.solve"],
+     "build/model/urf_tgmux2_1.solve", "build/model/urf_latch_1.answer", "build/model/urf_latch_1.solve"],
     ["build/gds/urf_nand4_1.gds", "build/lef/urf_nand4_1.lef", "build/gds/urf_tgmux2_1.gds",
-     "build/lef/urf_tgmux2_1.lef"],
-    ["build/extracted/urf_nand4_1.spice", "build/extracted/urf_tgmux2_1.spice"],
+     "build/lef/urf_tgmux2_1.lef", "build/gds/urf_latch_1.gds", "build/lef/urf_latch_1.lef"],
+    ["build/extracted/urf_nand4_1.spice", "build/extracted/urf_tgmux2_1.spice", "build/extracted/urf_latch_1.spice"],
     [f"build/lib/urf_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")],
-    ["build/verilog/urf_nand4_1.v", "build/verilog/urf_tgmux2_1.v"],
+    ["build/verilog/urf_nand4_1.v", "build/verilog/urf_tgmux2_1.v", "build/verilog/urf_latch_1.v"],
 ]
 
 

@@ -56,7 +56,7 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - A 30 fF tree node at the opposite level flips a latch with a narrow forward inverter.
      - medium
      - The forward inverter holds against twice the largest tree node, measured by the disturb bench.
-     - spec row latch_disturb; not yet run
+     - spec rows latch_disturb and latch_disturb_mismatch, run by bench disturb in signoff in .ci/run. urf_latch_1 holds 44.0, 53.9 and 41.7 fF at the three corners and 38.5 fF in the weakest of 30 mismatch samples (signoff sim on 38e5b90), twice the 8-word macro's largest tree node and more. Release 0.3's 50 to 60 fF is not met and stands in signoff/pending
    * - 10
      - Active-low predecoded lines at 16 words would write seven wrong words.
      - low
@@ -96,12 +96,12 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - A latch of 5 sites has four interior Metal2 tracks and four pins, so a jumper lands on the edge track, where a mirrored neighbour's jumper shorts two bits.
      - high
      - Jumpers only on interior tracks, never on a slice edge.
-     - unit test model::tests::jumper_stays_off_the_edge_tracks and the LEF track check's edge cases (checks/test_lef_tracks.py, on a hand-written LEF and on the committed urf_tgmux2_1 LEF), run by make test in .ci/run; the latch is not built yet
+     - unit test model::tests::jumper_stays_off_the_edge_tracks and the LEF track check's edge cases (checks/test_lef_tracks.py, on a hand-written LEF and on the committed urf_tgmux2_1 LEF), and checks/lef_tracks.py on the committed urf_latch_1 LEF, run by make test in .ci/run
    * - W2
      - Latch at 8 sites and leaf at 7 make a 15-site bit column and a macro over its area limit.
      - high
      - Latch and leaf together are held to 14 sites.
-     - urf_tgmux2_1 is 7 sites in make (README, Slices), which leaves 7 for the latch; the width check on the two slices waits for the latch; not yet run
+     - checks/column.py in make footprint, which holds urf_latch_1 (6 sites) and urf_tgmux2_1 (7 sites) to the template's 14-site column, with its cases at and just past the column in checks/test_column.py, run by make test in .ci/run
    * - W3
      - A Metal3 word line dropped to a slice pin through stacked vias leaves Metal2 under Mn_d.
      - medium
@@ -111,7 +111,7 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - A net split into two straps has one Metal1 area constraint for the sum, and its two straps no space constraint between them.
      - medium
      - Each strap meets the Metal1 area rule alone, and the two straps of one net keep the Metal1 space.
-     - unit tests model::tests::second_strap_meets_the_metal1_area_alone and two_straps_of_one_net_keep_the_metal1_space, and signoff drc on urf_tgmux2_1 in .ci/run; the latch is not built yet
+     - unit tests model::tests::second_strap_meets_the_metal1_area_alone and two_straps_of_one_net_keep_the_metal1_space, and signoff drc on urf_tgmux2_1 and urf_latch_1 (one jumper) in .ci/run
    * - W5
      - A jumper on a track that the slice source reserves for a tree node passes every check of the slice and shorts the node once the macro is tiled.
      - medium

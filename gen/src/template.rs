@@ -16,6 +16,14 @@ pub struct Template {
     pub devices: Devices,
     pub pins: Pins,
     pub layers: BTreeMap<String, [i16; 2]>,
+    /// the bit column of the macro, which the column check and the tiler read
+    pub column: Column,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Column {
+    pub sites: i64,
 }
 
 #[derive(Debug, Deserialize)]

@@ -1,13 +1,13 @@
 # usable-regfile
 
-usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The word decoder urf_nand4_1 and the read mux leaf urf_tgmux2_1 are drawn and characterised. Both pass signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt checks, and the decoder meets its delay and energy rows against sg13g2_nand4_1. Neither is signed off yet, because the routed block and the other slices' specification rows are still open. The other slices and the macro are listed in signoff/pending until they are built.
+usable-regfile is a latch-array register file for IHP SG13G2, built from our own leaf slices. Each slice is a legal standard cell on the kit's CoreSite rows, so a block designer can place the slices directly, and the 8 x 8 macro with one write and one read port is tiled from them. The word decoder urf_nand4_1, the read mux leaf urf_tgmux2_1 and the storage bit urf_latch_1 are drawn and characterised. All three pass signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt checks. The decoder meets its delay and energy rows against sg13g2_nand4_1, and the latch meets its area row and its read-disturb rows at every corner and under mismatch. None is signed off yet, because the routed block and the other slices' specification rows are still open. The other slices and the macro are listed in signoff/pending until they are built.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | makes the venv .venv where needed, then builds the library from source: build/gds/NAME.gds, build/lef/NAME.lef, the extracted netlists in build/extracted, Liberty at the three corners in build/lib and the Verilog models in build/verilog |
-| `make test` | runs the unit tests, the characteriser's and the benches' tests, the footprint check, the LEF read by OpenROAD, the whole sign-off of the library, then the gates of the case list (`make gates`) and last our LEF track check on every slice LEF (`make lef-tracks`) |
+| `make test` | runs the unit tests, the characteriser's and the benches' tests, the footprint and bit-column checks, the LEF read by OpenROAD, the whole sign-off of the library, then the gates of the case list (`make gates`) and last our LEF track check on every slice LEF (`make lef-tracks`) |
 | `make gates` | builds every gate of tests/cases/expressions.txt and every case of the width sweep (tests/cases/sweep.txt), signs them off for drc, lvs, lef, original, abutment and logic (signoff/urf_gates.toml), prints their solve table and compares doc/gate_widths.md with the built gates of the case list |
 | `make datasheet` | writes build/datasheets/NAME.md and a picture of the layout for every slice that has a datasheet |
 | `make copy` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the gates' width table into doc/gate_widths.md and the datasheets into doc/datasheets, which are committed |
@@ -46,8 +46,19 @@ The LEF comes from lef21 0.2.0, which writes `MACRO NAME ;`. The LEF reference h
 |---|---|---|---|
 | urf_nand4_1 | word decoder, `Y=~(A&B&C&D);`, A next to the output | 6 sites, 2.88 x 3.78 um | sg13g2_nand4_1 (6 sites) |
 | urf_tgmux2_1 | read mux leaf, Y = S ? A1 : A0, two transmission gates and the select inverter from cdl/urf_tgmux2_1.cdl | 7 sites, 3.36 x 3.78 um, two Metal2 jumpers | sg13g2_mux2_1 (10 sites) |
+| urf_latch_1 | storage bit, QN = ~D while WL is high and held while WL is low, from cdl/urf_latch_1.cdl | 6 sites, 2.88 x 3.78 um, one Metal2 jumper | sg13g2_dlhq_1 (17 sites) |
 
-The size is the one that `make` gives (solve.py with seed 1). The leaf's 7 sites leave 7 of the bit column's 14 for the latch. A slice drawn from its schematic gives its logic to the characteriser as `function`, in the expression form (`function = "Y=A0&~S|A1&S;"`), which urfgen does not read. A word's write enable should drive A, the input next to the output. doc/datasheets has a page for each slice.
+The size is the one that `make` gives (solve.py with seed 1). The leaf's 7 sites leave 7 of the bit column's 14 for the latch, which takes 6, so a bit column is 13 sites. checks/column.py holds the two drawn slices to the column of tech/slice_template.toml (`[column] sites = 14`) in `make footprint`. A slice drawn from its schematic gives its logic to the characteriser as `function`, in the expression form (`function = "Y=A0&~S|A1&S;"`), which urfgen does not read. A latch gives the function that it has while open (`function = "QN=~D;"`) and a `latch` key with its enable, the enable's complement and the schematic's stored node (`latch = { enable = "WL", complement = "WLB", stored = "S" }`).
+
+The latch has a transmission gate from D to the stored node S on WL and WLB, a clocked feedback inverter whose clock devices sit next to S, and the forward inverter from S to QN. It has no clock inverter of its own, because WL and WLB come from the word-line driver as a complementary pair, and signoff's logic check drives them so (`legal = "WL ^ WLB"`). Every NMOS is 0.46 um and every PMOS 0.58 um, so the forward inverter is as narrow as the template's single widths allow while the latch still holds twice the 8-word macro's largest tree node. At these widths the solver draws it in 6 sites from an order of one run, while at 0.74/1.12 um it takes 7 sites and two runs (Width sweep below). The forward inverter's size was set from the disturb bench below, run on schematics of three widths before layout (the kit's default pre_layout, the leaf from its own schematic):
+
+| Latch NMOS / PMOS | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| 0.42 / 0.42 um | 28.0 fF | 32.9 fF | 26.5 fF |
+| 0.46 / 0.58 um | 46.1 fF | 56.5 fF | 44.0 fF |
+| 0.74 / 1.12 um | 240 fF | 366 fF | 222 fF |
+
+These are max_load_ff, the weaker stored state (QN high) in every case. At 0.42/0.42 um the weakest corner is within 33% of the 20 fF row, which mismatch would eat into. Drawn and extracted, the 0.46/0.58 um latch holds 44.0, 53.9 and 41.7 fF at the three corners and 38.5 fF in the weakest of 30 mismatch samples at typ_1p20V_25C (mean 45.6 fF), with `signoff sim signoff/urf_cells.toml disturb` on 38e5b90. That is enough for the 8-word macro, but at 32 words a tree node of 25 to 30 fF needs 50 to 60 fF, so release 0.3 needs a wider forward inverter (signoff/pending). A word's write enable should drive A, the input next to the output. doc/datasheets has a page for each slice.
 
 ## Characterisation
 
@@ -65,7 +76,24 @@ The tables are 7 by 7 on the grid of the kit's single-drive cells, input slews f
 
 The side states of an arc are grouped into conditions. The states of one sense that fill a cube of the other inputs share that cube's condition (for the leaf's A0, every state with S low, so `!S`), and any other state stands alone. An input with one condition gets one arc, with that condition as its `when` where it leaves another input free, as on the leaf's A0 and A1. Where the condition fixes every other input, as on every input of the NAND4, the function already says it and the arc has no `when`. An input with several conditions gets the slowest of them as an arc without `when` and one arc for each, as the leaf's S has for A0 = 0, A1 = 1 (positive) and the reverse (negative), and as sg13g2_mux2_1 has for its S.
 
-The supply charges the load of a gate's rising output, but through a transmission gate the load is charged by the selected input's own driver or source. So the load's CV2 is taken off a rising output's energy only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads (with one load, where it is more than half the load's CV2). For the same reason the pin capacitance is taken at the smallest load, since a data input of the leaf charges whatever its output drives. The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that both slices take at three corners.
+The supply charges the load of a gate's rising output, but through a transmission gate the load is charged by the selected input's own driver or source. So the load's CV2 is taken off a rising output's energy only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads (with one load, where it is more than half the load's CV2). For the same reason the pin capacitance is taken at the smallest load, since a data input of the leaf charges whatever its output drives. The side inputs sit on sources of their own, so their charge is not counted in the energy. Every run is one ngspice thread with seed 1 in its worker's folder under build/char, and the workers are as many as the cores (JOBS). A failed run, a failed or missing measure, a delay that is not positive or an output that does not settle stops the characterisation with the cell, the corner and the arc, and nothing is written. doc/budget.md gives the time that the three slices take at three corners.
+
+### Latches
+
+A slice with a `latch` key is a latch with enable WL and data D in its Liberty (`latch (IQ,IQN)`, QN's function `IQN`). char/latch.py measures it on the same extracted netlist, with WLB driven as the mirror image of every WL edge.
+
+| Table or figure | How it is measured |
+|---|---|
+| D to QN | the 7 by 7 tables of a combinational arc, measured with WL high, as above |
+| WL to QN (`rising_edge`) | WL opens the latch on a D that differs from the stored value, first with D low, then with D high, each over the seven loads |
+| setup_falling, hold_falling of D | 4 by 4 tables on the kit's constraint grid (18.6 ps to 2.51 ns for both D and WL), for D rising and D falling, each point a bisection |
+| min_pulse_width of WL | the shortest WL pulse that writes, the wider of writing 0 and writing 1, at the four WL slews with a D slew of 18.6 ps |
+| pin capacitance | D from its open arc, WL and WLB from the charge of their sources as WL rises and falls |
+| leakage | one operating point for each state of D and WL and, while WL is low, each stored value, with a nodeset on S that picks the state; the run fails if S does not hold the value |
+
+Delays and offsets run from 50% to 50%. The setup is the least time that D may switch before WL falls so that the latch stores the new value and its D to QN delay is pushed out by less than 1% of the delay with D early. The hold is the least time after WL falls at which D may switch with the stored value kept and QN moving by less than 10% of the supply. The pulse width is the shortest pulse, from WL rising to WL falling, that writes the new value with its WL to QN delay pushed out by less than 1%. A pulse shorter than its ramp is drawn as a triangle with the same 50% points. Each search starts from a bracket that must fail at one end (D wholly on the wrong side of WL's edge, or no pulse) and work at the other (D wholly on the right side, with 1.5 ns to settle, or a long pulse), halves it round by round with one ngspice run per point on the pool of workers, and stops within 0.2 ps. A bracket that does not fail low and work high, or a search still open after 24 rounds, stops the characterisation with the arc named. The output carries 1 fF while a constraint is searched.
+
+Since WL drives the transmission gate directly, D must arrive before WL starts to fall for its delay not to be pushed out, so the setup grows with WL's slew to about half of its ramp (2.08 ns at a WL slew of 2.51 ns at typ_1p20V_25C, against 52 ps at 18.6 ps). Inside the macro WL comes from urf_wldrv_4 with sharp edges. The holds are negative except with a slow D against a fast WL (up to 74 ps at a D slew of 2.51 ns and a WL slew of 18.6 ps at fast_1p32V_m40C). signoff's arcs check takes one point of each table at every corner and, in its run on 1f2b380, found the latch working at the table's value and disturbed 30% short of it at every point that it took.
 
 The Verilog model verilog/NAME.v is written by hand up to its specify block. char/specify.py writes that block from the typical Liberty, each path as cell_rise and cell_fall at entry (2,2), input slew 96.6 ps and load 23.4 fF, and the block says so. `make` builds the model into build/verilog, `make copy` puts it back into verilog/, and a [[rebuilt]] pair fails a stale copy, as it does for lib/ and lef/.
 
@@ -75,7 +103,7 @@ Bench cmp_tgmux (benches/cmp_tgmux.sp) drives urf_tgmux2_1 and sg13g2_mux2_1, bo
 
 Bench disturb (benches/disturb.sp) writes a level into the extracted urf_latch_1, closes it and then turns on an extracted urf_tgmux2_1 whose output rests at the opposite level on a capacitor cnode, the select rising in 60 ps. A trial holds when QN ends within 10% of its own rail and flips when it ends within 10% of the other one, and a trial that ends in between fails the run. The deck tries the floor (1 fF) and the ceiling (3,000 fF) and then bisects ten times on a log scale, to within 0.8%, for QN high and for QN low. All trials stay inside one ngspice run, so that a mismatch sample keeps its devices through the search. A latch that flips at the floor prints no figure for that state, which fails the run, and one that holds at the ceiling prints the ceiling. benches/disturb.py prints the lesser of the two states as max_load_ff for rows latch_disturb and latch_disturb_mismatch. QN high is the weaker state, because the forward PMOS then fights the leaf's NMOS.
 
-`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one (hold), and 30% short of it, where it must not. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
 
 ## Gates of the case list
 
@@ -311,7 +339,7 @@ All 36 patches of this draw and the probe were replayed on three clean clones of
 | char/ | the characteriser, the Liberty reader, the specify generator and the datasheet generator, with their tests |
 | benches/ | ngspice decks for specification rows, their post scripts and tests |
 | lib/ | committed Liberty, one file a corner |
-| checks/ | our own checks where signoff can't serve (footprint, LEF read by OpenROAD), the gate table and the sweep generator, with their tests |
+| checks/ | our own checks where signoff can't serve (footprint, bit column, LEF read by OpenROAD), the gate table and the sweep generator, with their tests |
 | tests/cases | the gate case list, its schematics and Verilog models, the width sweep with the latch's schematic and model, the mutants of the unit tests, and the Liberty and Verilog inputs of the tests in char/ |
 | tests/faults | planted-fault patches for signoff's faults check |
 | signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
