@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from cell import CellError, load_cell, read_source
+from cell import CellError, read_source
 from characterise import LOADS, CharError, characterise_latch
-from latch import (GLITCH, PUSH_OUT, RESOLUTION, Bench, EnableRow, LatchPins, SearchError, StoredLeakage, Trial,
+from latch import (GLITCH, PUSH_OUT, RESOLUTION, Bench, LatchPins, SearchError, StoredLeakage, Trial,
                    brackets, judge, leakage_states, search)
 from measure import Corner
-from ngspice import Pool, parse_measures, run_deck, RunError, header
+from ngspice import Pool, RunError, header, parse_measures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "urf_latch_1.spice"
@@ -193,7 +193,9 @@ def test_garbled_latch_source_fails(tmp_path, latch, function, message):
 
 # Against ngspice
 
-needs_netlist = pytest.mark.skipif(not NETLIST.is_file(), reason="run make first: no extracted urf_latch_1")
+def extracted():
+    assert NETLIST.is_file(), f"{NETLIST} is missing: make build/extracted/urf_latch_1.spice"
+    return NETLIST
 
 
 def plain_deck(kind, offset):
@@ -222,8 +224,8 @@ def plain_deck(kind, offset):
         ".endc", ".end"]) + "\n"
 
 
-@needs_netlist
 def test_setup_and_hold_pass_at_the_found_value_and_fail_30_percent_short(tmp_path):
+    extracted()
     pool = Pool(2, tmp_path / "search")
     setup = Trial(bench(), "setup", "rise", 0.0186, 0.0186, 0.0)
     hold = Trial(bench(), "hold", "rise", 0.0186, 0.0186, 0.0)
@@ -250,8 +252,8 @@ def test_setup_and_hold_pass_at_the_found_value_and_fail_30_percent_short(tmp_pa
     assert short["last"] > 1.14
 
 
-@needs_netlist
 def test_trial_deck_fails_on_an_unexpected_measure_failure(tmp_path):
+    extracted()
     trial = Trial(bench(), "hold", "rise", 0.0186, 0.0186, 0.05)
     deck = trial.deck().replace("meas tran final find v(qn)", "meas tran final find v(nowhere)")
     with pytest.raises(RunError):
