@@ -20,11 +20,10 @@ GLITCH = 0.1
 RESOLUTION = 0.0002
 SEARCH_STEPS = 24
 
-# Every edge that a deck makes besides the one under test
-SETUP_EDGE_NS = 0.031
+# Slew of every edge but the one under test, the first edge's time and the settling time after the last, in ns
+SIDE_SLEW_NS = 0.031
 FIRST_NS = 0.1
 SETTLE_NS = 1.5
-TAIL_NS = 2.0
 
 
 class SearchError(Exception):
@@ -141,11 +140,11 @@ class Trial:
         if self.kind == "pulse":
             # stores the opposite value, then a pulse writes the new one
             close = FIRST_NS + enable_ramp / 2
-            data_at = close + enable_ramp / 2 + ramp(SETUP_EDGE_NS) / 2 + 0.2
-            open_at = data_at + ramp(SETUP_EDGE_NS) / 2 + 0.2 + enable_ramp / 2
+            data_at = close + enable_ramp / 2 + ramp(SIDE_SLEW_NS) / 2 + 0.2
+            open_at = data_at + ramp(SIDE_SLEW_NS) / 2 + 0.2 + enable_ramp / 2
             enable = edges(1, [close], enable_ramp)
             enable += [point for point in pulse(0, open_at, self.offset, enable_ramp)[1:]]
-            data = edges(1 - new, [data_at], ramp(SETUP_EDGE_NS))
+            data = edges(1 - new, [data_at], ramp(SIDE_SLEW_NS))
             end = open_at + max(self.offset, 0) + enable_ramp / 2 + SETTLE_NS
             return {pins.data: data, **self.bench.enable_sources(enable)}, open_at, end
         # setup: the latch is open with the old value and the data moves before the enable closes;
@@ -310,7 +309,7 @@ class EnableRow:
 
     def times(self):
         """Closing, data and opening times of both cycles and the end, each as (ns, multiples of wait)."""
-        enable_ramp, data_ramp = ramp(self.slew_ns), ramp(SETUP_EDGE_NS)
+        enable_ramp, data_ramp = ramp(self.slew_ns), ramp(SIDE_SLEW_NS)
         cycles = []
         close = (FIRST_NS + enable_ramp / 2, 0)
         for _ in range(2):
@@ -324,7 +323,7 @@ class EnableRow:
     def deck(self):
         pins = self.bench.pins
         vdd = self.bench.corner.vdd
-        enable_ramp, data_ramp = ramp(self.slew_ns), ramp(SETUP_EDGE_NS)
+        enable_ramp, data_ramp = ramp(self.slew_ns), ramp(SIDE_SLEW_NS)
         out = node(pins.output)
         half, low, high = DELAY_AT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
         cycles, end = self.times()
