@@ -87,7 +87,7 @@ A slice with a `latch` key is a latch with enable WL and data D in its Liberty (
 | D to QN | the 7 by 7 tables of a combinational arc, measured with WL high, as above |
 | WL to QN (`rising_edge`) | WL opens the latch on a D that differs from the stored value, first with D low, then with D high, each over the seven loads |
 | setup_falling, hold_falling of D | 4 by 4 tables on the kit's constraint grid (18.6 ps to 2.51 ns for both D and WL), for D rising and D falling, each point a bisection |
-| min_pulse_width of WL | the shortest WL pulse that writes, the wider of writing 0 and writing 1, at the four WL slews, D having switched 0.4 ns before the pulse |
+| min_pulse_width of WL | the shortest WL pulse that writes, the wider of writing 0 and writing 1, at the four WL slews, with D switched 0.2 ns before the pulse starts to rise |
 | pin capacitance | D from its open arc, WL and WLB from the charge of their sources as WL rises and falls |
 | leakage | one operating point for each state of D and WL and, while WL is low, each stored value, with a nodeset on S that picks the state; the run fails if S does not hold the value |
 
