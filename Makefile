@@ -33,7 +33,7 @@ JOBS       ?= $(shell nproc)
 SEED       ?= 1
 
 CORNERS    := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-KIT_CELLS  := sg13g2_nand4_1 sg13g2_inv_1 sg13g2_mux2_1
+KIT_CELLS  := sg13g2_nand4_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_dlhq_1
 # The specify delays are the typical tables' entry at the second slew and the second load
 SPECIFY_LIB   := build/lib/urf_typ_1p20V_25C.lib
 SPECIFY_ENTRY := 2,2
@@ -177,7 +177,7 @@ gate-widths: $(VENV)
 	  { echo "make: doc/gate_widths.md is not what the gates give; make copy updates it"; exit 1; }
 
 # Datasheets: our Liberty beside the kit cell simulated through the same decks, and the bench figures
-DATASHEET_CELLS := urf_nand4_1 urf_tgmux2_1
+DATASHEET_CELLS := urf_nand4_1 urf_tgmux2_1 urf_latch_1
 KIT_urf_nand4_1 := sg13g2_nand4_1
 BENCH_urf_nand4_1 := cmp_nand4
 ROWS_urf_nand4_1 := nand4_delay nand4_energy
@@ -208,26 +208,61 @@ NOTE_urf_tgmux2_1 := The tables come from an ideal ramp on the input pin. A real
   since the tgpath bench, which compares summed slice arcs with a whole-path simulation, is not built. Bench \
   cmp_tgmux below includes the driver.
 
+KIT_urf_latch_1 := sg13g2_dlhq_1
+# The storage node of the kit latch's netlist, which the Liberty does not name; the leakage decks set it
+KIT_STORED_urf_latch_1 := qint
+BENCH_urf_latch_1 := disturb
+ROWS_urf_latch_1 := latch_disturb latch_disturb_mismatch
+BENCH_TITLE_urf_latch_1 := Read disturb
+ABOUT_urf_latch_1 := storage bit of the register file. A transmission gate writes D to the stored node S while WL \
+  is high and WLB low, a clocked inverter feeds QN back to S while WL is low, and the forward inverter drives QN \
+  from S. Every NMOS is 0.46 um and every PMOS 0.58 um wide. The latch has no clock inverter of its own, because \
+  WL and WLB come as a complementary pair from the word-line driver
+BENCH_ABOUT_urf_latch_1 := Bench disturb writes a level into the latch, closes it and then turns on an \
+  urf_tgmux2_1 whose output rests at the opposite level on a capacitor, and bisects on that capacitor for the \
+  largest that QN holds against, with QN high and with QN low. It gives the lesser of the two (latch_disturb), \
+  and the same with mismatch (latch_disturb_mismatch). The search stops at 3,000 fF, so that figure means \
+  3,000 fF or more.
+MAXCAP_urf_latch_1 := It is the largest load of the Liberty tables. The setup and pulse width below hold only for \
+  a lightly loaded QN, and a node that a leaf joins to QN at the opposite level must stay within the read disturb \
+  figures at the end of this page.
+NOTE_urf_latch_1 := Our D reaches the stored node through the transmission gate, so D's driver charges S and the \
+  forward inverter's gates. That charge shows in D's capacitance and not in the energy. The kit cell takes D into \
+  an inverter of its own, whose energy is counted.
+CONSTRAINT_NOTE_urf_latch_1 := The hold rows are named after the Liberty tables that hold them, because the hold \
+  search of char/latch.py moves D away from the stored value. Its rise search writes 1 and then lets D fall, and the \
+  characteriser puts that figure into rise_constraint, so our hold_falling tables have D's edges the other way \
+  round. The kit's own Liberty gives its hold of D rising (about -95 ps at typ, entry (1,1)) close to the kit \
+  column's fall_constraint row.
+SLEW_NOTE_urf_latch_1 := WL and WLB drive the write transmission gate directly, so the gate closes only when WL is \
+  close to VSS and WLB close to VDD, near the end of their ramps. A straight ramp takes 1/0.6 of its 20% to 80% \
+  slew, so the gate stays open for about 0.8 slews after WL has passed 50%, and the setup grows by about as much. \
+  The latch relies on the sharp edges of the word-line driver and must not be driven from a slow WL.
+
 datasheet: $(DATASHEET_CELLS:%=build/datasheets/%.md)
 
-build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef $(KIT_EXTRACTED) char/datasheet.py $(CHAR_SOURCES) \
-                       char/libread.py $(LIMITS) | $(VENV)
+build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef build/extracted/%.spice $(KIT_EXTRACTED) \
+                       char/datasheet.py $(CHAR_SOURCES) char/libread.py $(LIMITS) | $(VENV)
 	@mkdir -p build/datasheets
-	signoff sim $(CONFIG) $(BENCH_$*) > build/datasheets/$(BENCH_$*).txt 2>&1 || \
+	signoff sim $(CONFIG) $(BENCH_$*) -j $(JOBS) > build/datasheets/$(BENCH_$*).txt 2>&1 || \
 	  { cat build/datasheets/$(BENCH_$*).txt; exit 1; }
 	@# At the larger load the row may be missed, which signoff sim reports with exit 1; datasheet.py then
 	@# fails on any figure that the run did not leave
-	$(if $(LARGE_$*),signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*) \
+	$(if $(LARGE_$*),signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*) -j $(JOBS) \
 	  --out build/signoff/urf_cells.sim.$(BENCH_$*).large > build/datasheets/$(BENCH_$*).large.txt 2>&1; \
 	  status=$$?; if [ $$status -gt 1 ]; then cat build/datasheets/$(BENCH_$*).large.txt; exit 1; fi)
 	$(PYTHON) char/datasheet.py --cell $* --kit $(KIT_$*) --about "$(ABOUT_$*)" --corners $(CORNERS) \
 	  --limits $(LIMITS) --lef build/lef/$*.lef --gds build/gds/$*.gds --kit-liberty $(KIT_LIB) \
-	  --kit-netlist build/extracted/$(KIT_$*).spice --bench-values build/signoff/urf_cells.sim.$(BENCH_$*)/spec/values.csv \
+	  --netlist build/extracted/$*.spice --kit-netlist build/extracted/$(KIT_$*).spice \
+	  $(if $(KIT_STORED_$*),--kit-stored $(KIT_STORED_$*)) --bench-values build/signoff/urf_cells.sim.$(BENCH_$*)/spec/values.csv \
 	  --bench-command "signoff sim $(CONFIG) $(BENCH_$*)" --bench-rows $(ROWS_$*) --bench-about "$(BENCH_ABOUT_$*)" \
+	  $(if $(BENCH_TITLE_$*),--bench-title "$(BENCH_TITLE_$*)") \
 	  $(if $(LARGE_$*),--large-values build/signoff/urf_cells.sim.$(BENCH_$*).large/spec/values.csv \
 	    --large-load "$(LARGE_$*:f=) fF" --large-at cload=$(LARGE_$*) --large-command "signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*)") \
 	  --max-capacitance-reason "$(MAXCAP_$*)" --note "$(NOTE_$*)" \
-	  --entry $(SPECIFY_ENTRY) --jobs $(JOBS) --work build/datasheets/work --out $@
+	  $(if $(CONSTRAINT_NOTE_$*),--constraint-note "$(CONSTRAINT_NOTE_$*)") \
+	  $(if $(SLEW_NOTE_$*),--slew-note "$(SLEW_NOTE_$*)") \
+	  --entry $(SPECIFY_ENTRY) --jobs $(JOBS) --work build/datasheets/work/$* --out $@
 
 # Committed copies of the small views and of the gates' width table
 copy: $(LEF) $(LIBS) $(VERILOG)

@@ -251,13 +251,18 @@ def characterise(cells, corner, pool, slews=SLEWS, loads=LOADS, capacitance_poin
     return results
 
 
+def latch_bench(cell, netlist, corner):
+    latch = cell.latch
+    pins = LatchPins(latch.data, latch.enable, latch.complement, next(iter(cell.outputs)), latch.inverting)
+    return Bench(cell.name, str(netlist), tuple(cell.ports), corner, pins)
+
+
 def characterise_latch(cell, netlist, corner, pool, slews, loads, capacitance_point, constraint_slews):
     """The data arc while open, the enable arc, setup and hold against the closing enable, the enable's
     pulse width and the leakage of every stored state."""
     latch = cell.latch
     output = next(iter(cell.outputs))
-    pins = LatchPins(latch.data, latch.enable, latch.complement, output, latch.inverting)
-    bench = Bench(cell.name, str(netlist), tuple(cell.ports), corner, pins)
+    bench = latch_bench(cell, netlist, corner)
     where = f"{cell.name} at {corner.name}"
     result = CellResult(cell)
 

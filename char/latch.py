@@ -120,14 +120,17 @@ class Trial:
     data_slew: float
     enable_slew: float
     offset: float
+    load_pf: float = CONSTRAINT_LOAD
 
     def what(self):
         pins = self.bench.pins
+        load = "" if self.load_pf == CONSTRAINT_LOAD else f", load {self.load_pf} pF"
         if self.kind == "pulse":
             return (f"{self.bench.cell} at {self.bench.corner.name}, pulse width of {pins.enable} writing "
-                    f"{1 if self.edge == 'rise' else 0}, {pins.enable} slew {self.enable_slew} ns")
+                    f"{1 if self.edge == 'rise' else 0}, {pins.enable} slew {self.enable_slew} ns{load}")
         return (f"{self.bench.cell} at {self.bench.corner.name}, {self.kind} of {pins.data} {self.edge} against "
-                f"{pins.enable} falling, slews {pins.data} {self.data_slew} ns, {pins.enable} {self.enable_slew} ns")
+                f"{pins.enable} falling, slews {pins.data} {self.data_slew} ns, {pins.enable} {self.enable_slew} ns"
+                f"{load}")
 
     def written(self):
         return 1 if self.edge == "rise" else 0
@@ -170,7 +173,7 @@ class Trial:
         sources, event, end = self.timeline()
         out = node(pins.output)
         expected = pins.output_level(self.written())
-        lines = self.bench.top(self.what(), sources, CONSTRAINT_LOAD)
+        lines = self.bench.top(self.what(), sources, self.load_pf)
         lines += [".control", "set num_threads=1",
                   f"tran 1p {end:.6f}n 0 {min(0.05, max(0.002, ramp(min(self.data_slew, self.enable_slew)) / 10)):.6f}n",
                   f"meas tran final find v({out}) at={end - 0.001:.6f}n",
@@ -239,8 +242,8 @@ def brackets(trial):
 
 def search(trials, pool, steps=SEARCH_STEPS):
     """Least offset at which each trial works, by bisection run round by round over the pool. The high end
-    of each bracket also gives the reference delay. A bracket that does not fail low and work high, or a
-    search still open after its steps, stops with the trial named."""
+    of each bracket also gives the reference delay. A bracket that does not fail low (or a settling time
+    lower) and work high, or a search still open after its steps, stops with the trial named."""
     searches = []
     ends = []
     for trial in trials:
@@ -248,6 +251,7 @@ def search(trials, pool, steps=SEARCH_STEPS):
         searches.append(Search(trial, low, high))
         ends += [replace(trial, offset=high), replace(trial, offset=low)]
     values = pool.map(ends)
+    wider = []
     for index, item in enumerate(searches):
         works, delay = judge(ends[2 * index], values[2 * index], None)
         if not works:
@@ -255,6 +259,15 @@ def search(trials, pool, steps=SEARCH_STEPS):
         item.reference = delay
         works, _ = judge(ends[2 * index + 1], values[2 * index + 1], item.reference)
         if works:
+            wider.append(item)
+
+    # A latch with a clock buffer of its own (the kit's) can hold or set up with the data's edge well before
+    # the enable's, so a low end that works is tried once more a settling time further out
+    for item in wider:
+        item.low -= SETTLE_NS
+    lows = [replace(item.trial, offset=item.low) for item in wider]
+    for item, low, value in zip(wider, lows, pool.map(lows) if lows else []):
+        if judge(low, value, item.reference)[0]:
             raise SearchError(f"{item.name()}: works even at {item.low * 1e3:.1f} ps")
     while True:
         open_searches = [item for item in searches if not item.done()]

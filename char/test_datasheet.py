@@ -1,16 +1,19 @@
+import argparse
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from cell import Cell, parse_expression
+from cell import Cell, Latch, parse_expression, read_source
 from characterise import Arc, CellResult
-from datasheet import (SheetError, bench_figures, kit_cell, max_capacitance, our_figures, simulated_figures, spec_rows,
-                       spreads, state_arcs, summary)
+from datasheet import (SheetError, SpecRow, bench_figures, bench_lines, kit_cell, latch_summary, loaded_constraints,
+                       max_capacitance, nearest, our_figures, our_latch_figures, sample_figures, setup_row,
+                       simulated_figures, simulated_latch_figures, spec_rows, spreads, state_arcs, summary)
 from liberty import library_text
 from libread import parse, read
 from measure import Corner
+from test_latch import Threshold
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" \
@@ -147,9 +150,21 @@ def test_spec_row_bound_is_read_and_a_missing_row_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "tgmux_delay"\nfigure = "cmp_tgmux.delay_ratio"\nmax = 1.25\n'
                       'about = "data to output"\n')
-    assert spec_rows(limits, ["tgmux_delay"]) == {"tgmux_delay": (1.25, "data to output")}
+    assert spec_rows(limits, ["tgmux_delay"]) == {"tgmux_delay": SpecRow("tgmux_delay", "max", 1.25, "", "data to output")}
     with pytest.raises(SheetError, match="no row latch_delay"):
         spec_rows(limits, ["latch_delay"])
+
+
+def test_spec_row_with_a_min_and_samples_is_read_and_one_with_both_bounds_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "latch_disturb_mismatch"\nfigure = "disturb.max_load_ff"\nmin = 20\n'
+                      'unit = "fF"\nsamples = 30\n\n[[spec]]\nname = "both"\nfigure = "disturb.max_load_ff"\n'
+                      'min = 20\nmax = 3000\n')
+    row = spec_rows(limits, ["latch_disturb_mismatch"])["latch_disturb_mismatch"]
+    assert (row.side, row.bound, row.unit, row.samples) == ("min", 20.0, "fF", 30)
+    assert row.phrase() == "latch_disturb_mismatch at 20 fF or more"
+    with pytest.raises(SheetError, match="no row both with one max or one min"):
+        spec_rows(limits, ["both"])
 
 
 def values_file(tmp_path, rows):
@@ -306,3 +321,239 @@ def test_committed_leaf_page_state_arcs_are_the_liberty_entries(corner):
     for (_, _, rise, fall), (_, _, want_rise, want_fall) in zip(rows, expected):
         assert rise == pytest.approx(want_rise, abs=0.051)
         assert fall == pytest.approx(want_fall, abs=0.051)
+
+
+# The latch page
+
+CASES = ROOT / "tests" / "cases" / "char"
+GRID = (0.0186, 0.51636, 1.263, 2.5074)
+CORNERS_3 = CORNERS + [Corner("fast_1p32V_m40C", "ff", 1.32, -40.0)]
+
+
+def test_nearest_grid_point_takes_the_first_of_two_as_near():
+    assert nearest(GRID, 0.0966) == 1
+    assert nearest(GRID, 1.0) == 3
+    assert nearest((0.125, 0.375), 0.25) == 1
+
+
+def latch_arcs(data_slew, enable_slew):
+    arcs = {"data": {"delay_rise": 0.21, "delay_fall": 0.17, "slew_rise": data_slew, "slew_fall": 0.12, "energy": 0.004},
+            "enable": {"delay_rise": 0.2, "delay_fall": 0.18, "slew_rise": enable_slew, "slew_fall": 0.11,
+                       "energy": 0.003}}
+    constraints = {"setup_rise": 0.05, "setup_fall": 0.045, "hold_rise": -0.028, "hold_fall": -0.03, "pulse": 0.058}
+    return arcs, constraints
+
+
+@pytest.mark.parametrize("data_slew, enable_slew", [(0.15, 0.14), (0.14, 0.15)])
+def test_latch_slew_is_the_worse_of_both_arcs_in_either_order(data_slew, enable_slew):
+    arcs, constraints = latch_arcs(data_slew, enable_slew)
+    figures = latch_summary(arcs, constraints, {"data": 0.0054, "enable": 0.0019}, 81.0)
+    assert figures["slew_rise"] == pytest.approx(150.0)
+    assert figures["slew_fall"] == pytest.approx(120.0)
+    assert (figures["data_delay_rise"], figures["enable_delay_fall"]) == (pytest.approx(210.0), pytest.approx(180.0))
+    assert (figures["hold_fall"], figures["pulse"]) == (pytest.approx(-30.0), pytest.approx(58.0))
+    assert figures["capacitance_enable"] == pytest.approx(1.9)
+    assert "capacitance_complement" not in figures
+
+
+def test_latch_summary_without_a_constraint_fails():
+    arcs, constraints = latch_arcs(0.15, 0.14)
+    del constraints["pulse"]
+    with pytest.raises(SheetError, match="missing"):
+        latch_summary(arcs, constraints, {"data": 0.0054, "enable": 0.0019}, 81.0)
+
+
+def latch_result(swap):
+    """A latch on the real slice source with made-up tables. swap trades the setup of the two data edges."""
+    cell = read_source(ROOT / "cells" / "urf_latch_1.toml")
+    cell.area = 10.89
+    data = made_up_tables(0.21, 0.17, 0.15, 0.12, 0.004, 0.001)
+    enable = made_up_tables(0.20, 0.18, 0.14, 0.11, 0.003, 0.002)
+    arcs = [Arc("D", "QN", "negative_unate", data), Arc("WL", "QN", "non_unate", enable, kind="rising_edge")]
+    early = [[0.05, 0.4, 1.0, 2.0], [0.1] * 4, [0.2] * 4, [0.3] * 4]
+    late = [[0.04, 0.5, 0.9, 2.1], [0.1] * 4, [0.2] * 4, [0.3] * 4]
+    hold = [[-0.03, -0.1, -0.2, -0.3]] + [[-0.4] * 4] * 3
+    rise, fall = (late, early) if swap else (early, late)
+    constraints = {"setup_falling": {"rise": rise, "fall": fall},
+                   "hold_falling": {"rise": hold, "fall": [[value - 0.001 for value in row] for row in hold]}}
+    capacitance = {"D": (0.0054, 0.0055), "WL": (0.0022, 0.0016), "WLB": (0.0017, 0.0011)}
+    leakage = [("!D&!WL&WLB&QN", 70.0), ("D&WL&!WLB&!QN", 90.0)]
+    return CellResult(cell, arcs, capacitance, leakage, 80.0, constraints, [0.058, 0.3, 0.42, 0.54])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_latch_figures_are_the_liberty_entries(swap):
+    text = library_text("case_typ", CORNERS[0], [latch_result(swap)], (0.01, 0.1), (0.001, 0.01), 0.1, GRID)
+    library = parse(text)
+    figures = our_latch_figures(library, "urf_latch_1", (2, 1), (1, 1))
+    assert (figures["data_delay_rise"], figures["data_delay_fall"]) == (pytest.approx(210.0), pytest.approx(170.0))
+    assert (figures["enable_delay_rise"], figures["enable_delay_fall"]) == (pytest.approx(200.0), pytest.approx(180.0))
+    assert (figures["slew_rise"], figures["slew_fall"]) == (pytest.approx(150.0), pytest.approx(120.0))
+    assert (figures["data_energy"], figures["enable_energy"]) == (pytest.approx(5.0), pytest.approx(5.0))
+    assert figures["setup_rise" if not swap else "setup_fall"] == pytest.approx(50.0)
+    assert figures["hold_fall"] == pytest.approx(-31.0)
+    assert figures["pulse"] == pytest.approx(58.0)
+    assert figures["capacitance_complement"] == pytest.approx(1.4)
+    assert figures["leakage"] == pytest.approx(80.0)
+    assert setup_row(library, "urf_latch_1", 1) == [pytest.approx(value) for value in (50.0, 500.0, 1000.0, 2100.0)]
+
+
+def test_latch_liberty_without_its_pulse_width_fails():
+    text = library_text("case_typ", CORNERS[0], [latch_result(False)], (0.01, 0.1), (0.001, 0.01), 0.1, GRID)
+    text = text.replace("timing_type : min_pulse_width;", "timing_type : min_period;")
+    with pytest.raises(SheetError, match="0 min_pulse_width tables of WL"):
+        our_latch_figures(parse(text), "urf_latch_1", (2, 1), (1, 1))
+
+
+def test_kit_latch_figures_from_the_characteriser():
+    result = latch_result(False)
+    for arc in result.arcs:
+        arc.tables = {name: [row[:1] for row in values[1:]] for name, values in arc.tables.items()}
+    result.constraints = {kind: {edge: [rows[0][:1]] for edge, rows in tables.items()}
+                          for kind, tables in result.constraints.items()}
+    result.pulse_width = [0.058]
+    figures = simulated_latch_figures(result)
+    assert figures["data_delay_rise"] == pytest.approx(210.0)
+    assert figures["slew_rise"] == pytest.approx(150.0)
+    assert figures["setup_fall"] == pytest.approx(40.0)
+    assert figures["capacitance_enable"] == pytest.approx(1.9)
+    assert figures["leakage"] == 80.0
+
+
+def test_kit_latch_is_read_from_its_liberty_and_a_bad_one_fails(tmp_path):
+    netlist = tmp_path / "sg13g2_dlhq_1.spice"
+    netlist.write_text(".subckt sg13g2_dlhq_1 Q D GATE VDD VSS\n.ends\n")
+    cell = kit_cell(read(KIT_LIBERTY), "sg13g2_dlhq_1", netlist, "qint")
+    assert (cell.latch.data, cell.latch.enable, cell.latch.complement, cell.latch.inverting) == ("D", "GATE", "", False)
+    assert cell.inputs == ["D", "GATE"] and list(cell.outputs) == ["Q"]
+    with pytest.raises(SheetError, match="storage node"):
+        kit_cell(read(KIT_LIBERTY), "sg13g2_dlhq_1", netlist)
+    text = library_text("case_typ", CORNERS[0], [latch_result(False)], (0.01, 0.1), (0.001, 0.01), 0.1, GRID)
+    with pytest.raises(SheetError, match="enable that are its pins"):
+        kit_cell(parse(text.replace('enable : "WL";', 'enable : "!WL";')), "urf_latch_1", netlist, "s")
+
+
+class Widths:
+    """Answers the searches from a threshold per cell and trial: setups from 0.01 ns, pulses from the
+    cell's width for each written value."""
+
+    def __init__(self, widths):
+        self.widths = widths
+        self.loads = set()
+
+    def map(self, jobs):
+        self.loads |= {job.load_pf for job in jobs}
+        return [Threshold(self.widths[job.bench.cell][job.edge] if job.kind == "pulse" else 0.01).values(job)
+                for job in jobs]
+
+
+def test_loaded_searches_take_the_longer_pulse_of_each_cell_in_either_order():
+    ours = read_source(ROOT / "cells" / "urf_latch_1.toml")
+    ours.ports = ["D", "WL", "WLB", "QN", "VDD", "VSS"]
+    kit = Cell("sg13g2_dlhq_1", ["D", "GATE"], {"Q": parse_expression("Q=D;")[1]}, ["Q", "D", "GATE", "VDD", "VSS"],
+               latch=Latch("D", "GATE", "", False, "qint"))
+    pool = Widths({"urf_latch_1": {"rise": 0.07, "fall": 0.05}, "sg13g2_dlhq_1": {"rise": 0.03, "fall": 0.09}})
+    found = loaded_constraints([(ours, "ours.spice"), (kit, "kit.spice")], CORNERS[0], 0.0186, 0.0234, pool)
+    assert pool.loads == {0.0234}
+    assert [figures["pulse"] for figures in found] == [pytest.approx(70.0, abs=0.2), pytest.approx(90.0, abs=0.2)]
+    assert found[1]["setup_rise"] == pytest.approx(10.0, abs=0.2)
+
+
+# Read disturb from the bench's values.csv
+
+def disturb_args(values, rows=("latch_disturb", "latch_disturb_mismatch")):
+    return argparse.Namespace(limits=ROOT / "signoff" / "urf_cells.limits.toml", bench_rows=list(rows),
+                              bench_values=values, large_values=None, bench_title="Read disturb",
+                              bench_about="Bench disturb.")
+
+
+def test_disturb_section_reads_the_values_that_signoff_writes():
+    lines = bench_lines(disturb_args(CASES / "disturb_values.csv"), CORNERS_3)
+    assert "latch_disturb at 20 fF or more and latch_disturb_mismatch at 20 fF or more in each of its 30 samples" \
+        in " ".join(lines)
+    assert "| typ_1p20V_25C | 131.5 fF |" in lines
+    assert "| fast_1p32V_m40C | 3000.0 fF |" in lines
+    assert "| latch_disturb_mismatch | typ_1p20V_25C | 30 | 118.2 fF | 149.8 fF |" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_least_and_greatest_in_either_order(tmp_path, order):
+    values = [151.0, 120.5, 133.0][::order]
+    path = values_file(tmp_path, [("latch_disturb_mismatch", f"typ_1p20V_25C sample {index}", value)
+                                  for index, value in enumerate(values, 1)])
+    row = SpecRow("latch_disturb_mismatch", "min", 20.0, "fF", "", 3)
+    assert sample_figures(path, row) == [("typ_1p20V_25C", 3, 120.5, 151.0)]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([("latch_disturb_mismatch", f"typ_1p20V_25C sample {index}", 130.0) for index in range(1, 30)], "holds 29 samples"),
+    ([("latch_disturb_mismatch", "typ_1p20V_25C", 130.0)], "is not a sample"),
+    ([("latch_disturb_mismatch", "typ_1p20V_25C sample 1", 130.0)] * 2, "given twice"),
+    ([("latch_disturb", "typ_1p20V_25C", 130.0)], "no samples of latch_disturb_mismatch"),
+    ([("latch_disturb_mismatch", "typ_1p20V_25C sample 1", "130 fF")], "unreadable"),
+    ([("latch_disturb_mismatch", "typ_1p20V_25C sample 1", "nan")], "unreadable")])
+def test_missing_or_garbled_samples_fail(tmp_path, lines, message):
+    row = SpecRow("latch_disturb_mismatch", "min", 20.0, "fF", "", 30)
+    with pytest.raises(SheetError, match=message):
+        sample_figures(values_file(tmp_path, lines), row)
+
+
+def test_bench_value_given_twice_fails(tmp_path):
+    path = values_file(tmp_path, [("latch_disturb", "typ_1p20V_25C", 131.0), ("latch_disturb", "typ_1p20V_25C", 90.0)])
+    with pytest.raises(SheetError, match="given twice"):
+        bench_figures(path, CORNERS[:1], ["latch_disturb"])
+
+
+# The committed latch page against the committed Liberty
+
+LATCH_FIGURES = {"D to QN falling": "data_delay_fall", "D to QN rising": "data_delay_rise",
+                 "WL to QN falling": "enable_delay_fall", "WL to QN rising": "enable_delay_rise",
+                 "QN fall slew": "slew_fall", "QN rise slew": "slew_rise", "energy from D, rise and fall": "data_energy",
+                 "energy from WL, rise and fall": "enable_energy", "D capacitance": "capacitance_data",
+                 "WL capacitance": "capacitance_enable", "WLB capacitance": "capacitance_complement",
+                 "leakage": "leakage", "setup, D rising": "setup_rise", "setup, D falling": "setup_fall",
+                 "hold, rise_constraint": "hold_rise", "hold, fall_constraint": "hold_fall", "WL pulse width": "pulse"}
+
+
+def latch_page_rows():
+    """Our column of the two tables that hold our Liberty's figures, by corner and key."""
+    rows, corner, section = {}, None, ""
+    for line in page("urf_latch_1").splitlines():
+        if line.startswith("| Corner | Figure at"):
+            section = "loaded"
+        elif line.startswith("## "):
+            section = line
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if section != "loaded" and len(cells) == 4 and cells[1] in LATCH_FIGURES:
+            corner = cells[0] or corner
+            value = re.fullmatch(r"(-?\d+\.\d+) (?:ps|fJ|fF|pW)", cells[2])
+            assert value, line
+            rows[corner, LATCH_FIGURES[cells[1]]] = (float(value.group(1)), len(value.group(1).split(".")[1]))
+    return rows
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_latch_page_figures_are_the_liberty_entries(corner):
+    rows = latch_page_rows()
+    library = read(ROOT / "lib" / f"urf_{corner}.lib")
+    figures = our_latch_figures(library, "urf_latch_1", (2, 2), (1, 1))
+    assert {key for row_corner, key in rows if row_corner == corner} == set(figures)
+    for key, value in figures.items():
+        shown, digits = rows[corner, key]
+        assert shown == pytest.approx(value, abs=0.51 * 10 ** -digits), key
+    setup = re.search(rf"^\| {corner} \| ([^\n]+) \|$", page("urf_latch_1").split("## Setup against WL slew")[1], re.M)
+    shown = [float(cell.removesuffix(" ps")) for cell in setup.group(1).split(" | ")]
+    assert shown == [pytest.approx(value, abs=0.051) for value in setup_row(library, "urf_latch_1", 1)]
+
+
+def test_committed_latch_page_pins_and_max_capacitance_are_the_liberty_entries():
+    cell = read(ROOT / "lib" / "urf_typ_1p20V_25C.lib").cell("urf_latch_1")
+    shown = dict(re.findall(r"^\| (\w+) \| input \| [^|]+ \| (\d+\.\d\d) fF \|$", page("urf_latch_1"), re.M))
+    assert set(shown) == {"D", "WL", "WLB"}
+    for pin, text in shown.items():
+        assert float(text) == pytest.approx(cell.pin(pin).capacitance * 1000, abs=0.0051), pin
+    stated = re.findall(r"^QN may drive at most (\d+) fF \(its max_capacitance at every corner\)", page("urf_latch_1"),
+                        re.M)
+    for corner in CORNER_NAMES:
+        output = read(ROOT / "lib" / f"urf_{corner}.lib").cell("urf_latch_1").pin("QN")
+        assert [float(value) for value in stated] == [pytest.approx(output.group.number("max_capacitance") * 1000)]

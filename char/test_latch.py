@@ -5,7 +5,7 @@ import pytest
 
 from cell import CellError, read_source
 from characterise import LOADS, CharError, characterise_latch
-from latch import (GLITCH, PUSH_OUT, RESOLUTION, Bench, LatchPins, SearchError, StoredLeakage, Trial,
+from latch import (GLITCH, PUSH_OUT, RESOLUTION, SETTLE_NS, Bench, LatchPins, SearchError, StoredLeakage, Trial,
                    brackets, judge, leakage_states, search)
 from measure import Corner
 from ngspice import Pool, RunError, header, parse_measures, run_deck
@@ -80,11 +80,19 @@ def test_search_one_step_short_of_converging_fails_with_the_arc():
         search([trial], Threshold(0.0123), steps=steps - 1)
 
 
-def test_bracket_that_works_at_its_low_end_fails():
+def test_bracket_that_works_a_settling_time_below_its_low_end_fails():
     trial = setup_trial()
     low, _ = brackets(trial)
     with pytest.raises(SearchError, match="works even at"):
-        search([trial], Threshold(low - 0.001))
+        search([trial], Threshold(low - SETTLE_NS - 0.001))
+
+
+def test_bracket_that_works_at_its_low_end_goes_on_a_settling_time_lower():
+    trial = setup_trial()
+    low, _ = brackets(trial)
+    for threshold in (low - 0.001, low - SETTLE_NS + 0.001):
+        found = search([trial, replace(trial, edge="fall")], Threshold(threshold))
+        assert [threshold <= value <= threshold + RESOLUTION for value in found] == [True, True]
 
 
 def test_bracket_that_fails_at_its_high_end_fails():

@@ -103,7 +103,9 @@ Bench cmp_tgmux (benches/cmp_tgmux.sp) drives urf_tgmux2_1 and sg13g2_mux2_1, bo
 
 Bench disturb (benches/disturb.sp) writes a level into the extracted urf_latch_1, closes it and then turns on an extracted urf_tgmux2_1 whose output rests at the opposite level on a capacitor cnode, the select rising in 60 ps. A trial holds when QN ends within 10% of its own rail and flips when it ends within 10% of the other one, and a trial that ends in between fails the run. The deck tries the floor (1 fF) and the ceiling (3,000 fF) and then bisects ten times on a log scale, to within 0.8%, for QN high and for QN low. All trials stay inside one ngspice run, so that a mismatch sample keeps its devices through the search. A latch that flips at the floor prints no figure for that state, which fails the run, and one that holds at the ceiling prints the ceiling. benches/disturb.py prints the lesser of the two states as max_load_ff for rows latch_disturb and latch_disturb_mismatch. QN high is the weaker state, because the forward PMOS then fights the leaf's NMOS.
 
-`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of both pages, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one (hold), and 30% short of it, where it must not. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
+The latch's page gives its two arcs, D to QN while open and WL to QN as it opens, beside sg13g2_dlhq_1 run through the same decks of char/latch.py with GATE as the enable, no complement and Q as the output. Setup, hold and pulse width are our Liberty entries at the constraint grid point nearest the page's slew, beside the same searches on the kit's netlist, whose storage node (qint) the Makefile names for the leakage decks. The same searches then run with the page's 23.4 fF on both outputs, because QN also drives our feedback inverter and a setup_falling table has no load index. The page reads the rows of bench disturb from signoff's values.csv, latch_disturb at each corner and latch_disturb_mismatch as the least and greatest of its samples, and fails when a row, a corner or a sample is missing, given twice or not a finite number.
+
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of the three pages that comes from our Liberty, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one (hold), and 30% short of it, where it must not. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
 
 ## Gates of the case list
 
@@ -340,7 +342,7 @@ All 36 patches of this draw and the probe were replayed on three clean clones of
 | benches/ | ngspice decks for specification rows, their post scripts and tests |
 | lib/ | committed Liberty, one file a corner |
 | checks/ | our own checks where signoff can't serve (footprint, bit column, LEF read by OpenROAD), the gate table and the sweep generator, with their tests |
-| tests/cases | the gate case list, its schematics and Verilog models, the width sweep with the latch's schematic and model, the mutants of the unit tests, and the Liberty and Verilog inputs of the tests in char/ |
+| tests/cases | the gate case list, its schematics and Verilog models, the width sweep with the latch's schematic and model, the mutants of the unit tests, and the Liberty, Verilog and values.csv inputs of the tests in char/ |
 | tests/faults | planted-fault patches for signoff's faults check |
 | signoff/ | the cells configuration, the gates configuration, the locked limits copy and the pending list |
 | doc/ | the datasheets, the design review table, the time budget and the gates' width table |
