@@ -229,11 +229,6 @@ MAXCAP_urf_latch_1 := It is the largest load of the Liberty tables. The setup an
 NOTE_urf_latch_1 := Our D reaches the stored node through the transmission gate, so D's driver charges S and the \
   forward inverter's gates. That charge shows in D's capacitance and not in the energy. The kit cell takes D into \
   an inverter of its own, whose energy is counted.
-CONSTRAINT_NOTE_urf_latch_1 := The hold rows are named after the Liberty tables that hold them, because the hold \
-  search of char/latch.py moves D away from the stored value. Its rise search writes 1 and then lets D fall, and the \
-  characteriser puts that figure into rise_constraint, so our hold_falling tables have D's edges the other way \
-  round. The kit's own Liberty gives its hold of D rising (about -95 ps at typ, entry (1,1)) close to the kit \
-  column's fall_constraint row.
 SLEW_NOTE_urf_latch_1 := WL and WLB drive the write transmission gate directly, so the gate closes only when WL is \
   close to VSS and WLB close to VDD, near the end of their ramps. A straight ramp takes 1/0.6 of its 20% to 80% \
   slew, so the gate stays open for about 0.8 slews after WL has passed 50%, and the setup grows by about as much. \
@@ -260,7 +255,6 @@ build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef build/extracted/%
 	  $(if $(LARGE_$*),--large-values build/signoff/urf_cells.sim.$(BENCH_$*).large/spec/values.csv \
 	    --large-load "$(LARGE_$*:f=) fF" --large-at cload=$(LARGE_$*) --large-command "signoff sim $(CONFIG) $(BENCH_$*) --at cload=$(LARGE_$*)") \
 	  --max-capacitance-reason "$(MAXCAP_$*)" --note "$(NOTE_$*)" \
-	  $(if $(CONSTRAINT_NOTE_$*),--constraint-note "$(CONSTRAINT_NOTE_$*)") \
 	  $(if $(SLEW_NOTE_$*),--slew-note "$(SLEW_NOTE_$*)") \
 	  --entry $(SPECIFY_ENTRY) --jobs $(JOBS) --work build/datasheets/work/$* --out $@
 

@@ -596,12 +596,10 @@ def latch_lines(args, source, kit, corners, libraries, point, entry, pool):
               f"| Corner | Figure | {args.cell} | {args.kit} |", "|---|---|---|---|"]
     constraints = [("setup_rise", f"setup, {latch.data} rising", "ps"),
                    ("setup_fall", f"setup, {latch.data} falling", "ps"),
-                   ("hold_rise", "hold, rise_constraint", "ps"),
-                   ("hold_fall", "hold, fall_constraint", "ps"),
+                   ("hold_rise", f"hold, {latch.data} rising", "ps"),
+                   ("hold_fall", f"hold, {latch.data} falling", "ps"),
                    ("pulse", f"{latch.enable} pulse width", "ps")]
     lines += figure_rows(corners, rows, constraints, 2)
-    if args.constraint_note:
-        lines += ["", args.constraint_note]
 
     lines += ["", f"{output} also drives the feedback inverter, so a load on {output} slows the loop that must "
               f"hold the new value once {latch.enable} falls. The same searches with {point[1] * 1000:.1f} fF on "
@@ -720,7 +718,6 @@ def main(argv=None):
     parser.add_argument("--large-command", default="")
     parser.add_argument("--max-capacitance-reason", required=True, help="why the output's max_capacitance is what it is")
     parser.add_argument("--note", default="", help="a paragraph on the timing tables")
-    parser.add_argument("--constraint-note", default="", help="a paragraph on a latch's setup, hold and pulse width")
     parser.add_argument("--slew-note", default="", help="a paragraph on how a latch's setup grows with the enable's slew")
     parser.add_argument("--entry", default="2,2")
     parser.add_argument("--about", required=True, help="what the slice is, after 'NAME is the'")

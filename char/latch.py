@@ -132,14 +132,17 @@ class Trial:
                 f"{pins.enable} falling, slews {pins.data} {self.data_slew} ns, {pins.enable} {self.enable_slew} ns"
                 f"{load}")
 
-    def written(self):
-        return 1 if self.edge == "rise" else 0
+    def stored(self):
+        """The value that the latch must hold at the end: the data after its edge (setup, pulse), or the data
+        before it (hold, where the edge comes after the latch has closed)."""
+        after = 1 if self.edge == "rise" else 0
+        return 1 - after if self.kind == "hold" else after
 
     def timeline(self):
         """Sources and the times (ns) of the event, the measured input crossing and the end."""
         pins = self.bench.pins
         data_ramp, enable_ramp = ramp(self.data_slew), ramp(self.enable_slew)
-        new = self.written()
+        kept = self.stored()
         if self.kind == "pulse":
             # stores the opposite value, then a pulse writes the new one
             close = FIRST_NS + enable_ramp / 2
@@ -147,17 +150,17 @@ class Trial:
             open_at = data_at + ramp(SIDE_SLEW_NS) / 2 + 0.2 + enable_ramp / 2
             enable = edges(1, [close], enable_ramp)
             enable += [point for point in pulse(0, open_at, self.offset, enable_ramp)[1:]]
-            data = edges(1 - new, [data_at], ramp(SIDE_SLEW_NS))
+            data = edges(1 - kept, [data_at], ramp(SIDE_SLEW_NS))
             end = open_at + max(self.offset, 0) + enable_ramp / 2 + SETTLE_NS
             return {pins.data: data, **self.bench.enable_sources(enable)}, open_at, end
         # setup: the latch is open with the old value and the data moves before the enable closes;
-        # hold: the latch is open with the new value and the data leaves it after the enable closes
+        # hold: the latch is open with the value to keep, and the data leaves it after the enable closes
         sign = -1 if self.kind == "setup" else 1
         shift = FIRST_NS + max(data_ramp / 2 - sign * self.offset, enable_ramp / 2)
         close = shift
         data_at = shift + sign * self.offset
         enable = edges(1, [close], enable_ramp)
-        data = edges(1 - new if self.kind == "setup" else new, [data_at], data_ramp)
+        data = edges(1 - kept if self.kind == "setup" else kept, [data_at], data_ramp)
         end = max(close + enable_ramp / 2, data_at + data_ramp / 2) + SETTLE_NS
         return {pins.data: data, **self.bench.enable_sources(enable)}, data_at, end
 
@@ -172,7 +175,7 @@ class Trial:
         vdd = self.bench.corner.vdd
         sources, event, end = self.timeline()
         out = node(pins.output)
-        expected = pins.output_level(self.written())
+        expected = pins.output_level(self.stored())
         lines = self.bench.top(self.what(), sources, self.load_pf)
         lines += [".control", "set num_threads=1",
                   f"tran 1p {end:.6f}n 0 {min(0.05, max(0.002, ramp(min(self.data_slew, self.enable_slew)) / 10)):.6f}n",
@@ -195,7 +198,7 @@ class Trial:
 def judge(trial, values, reference):
     """(works, delay in ns) of one trial. reference is the delay that a long margin gives."""
     vdd = trial.bench.corner.vdd
-    expected = trial.bench.pins.output_level(trial.written())
+    expected = trial.bench.pins.output_level(trial.stored())
     final = values["final"] / vdd
     if abs(final - expected) > SETTLED * 10:
         return False, None

@@ -512,7 +512,7 @@ LATCH_FIGURES = {"D to QN falling": "data_delay_fall", "D to QN rising": "data_d
                  "energy from WL, rise and fall": "enable_energy", "D capacitance": "capacitance_data",
                  "WL capacitance": "capacitance_enable", "WLB capacitance": "capacitance_complement",
                  "leakage": "leakage", "setup, D rising": "setup_rise", "setup, D falling": "setup_fall",
-                 "hold, rise_constraint": "hold_rise", "hold, fall_constraint": "hold_fall", "WL pulse width": "pulse"}
+                 "hold, D rising": "hold_rise", "hold, D falling": "hold_fall", "WL pulse width": "pulse"}
 
 
 def latch_page_rows():

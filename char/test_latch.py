@@ -33,7 +33,7 @@ class Threshold:
 
     def values(self, trial):
         vdd = trial.bench.corner.vdd
-        expected = trial.bench.pins.output_level(trial.written())
+        expected = trial.bench.pins.output_level(trial.stored())
         self.runs += 1
         if trial.offset < self.threshold:
             return {"final": (1 - expected) * vdd, "high": vdd, "low": 0.0}
@@ -127,14 +127,23 @@ def test_output_on_the_wrong_rail_or_without_a_crossing_fails():
 
 
 def test_hold_glitch_just_under_the_limit_works_and_just_past_it_fails():
-    # holds 1 on D, so QN stays low and a glitch is a rise of QN
+    # D rises after the latch has closed on 0, so QN stays high and a glitch is a fall of QN
     trial = Trial(bench(), "hold", "rise", 0.0186, 0.0186, 0.01)
-    assert judge(trial, values(0.0, high=GLITCH * 1.2 * 0.99), None)[0]
-    assert not judge(trial, values(0.0, high=GLITCH * 1.2 * 1.01), None)[0]
-    # holding 0 QN stays high, and the glitch is a fall
-    trial = replace(trial, edge="fall")
     assert judge(trial, values(1.2, low=1.2 * (1 - GLITCH * 0.99)), None)[0]
     assert not judge(trial, values(1.2, low=1.2 * (1 - GLITCH * 1.01)), None)[0]
+    # D falls after the latch has closed on 1, so QN stays low and a glitch is a rise
+    trial = replace(trial, edge="fall")
+    assert judge(trial, values(0.0, high=GLITCH * 1.2 * 0.99), None)[0]
+    assert not judge(trial, values(0.0, high=GLITCH * 1.2 * 1.01), None)[0]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge, first, last", [("rise", 0, 1), ("fall", 1, 0)])
+def test_data_moves_on_the_edge_that_names_the_table(kind, edge, first, last):
+    # rise_constraint is D rising, for setup and for hold alike
+    sources, _, _ = Trial(bench(), kind, edge, 0.0186, 0.0186, 0.03).timeline()
+    levels = [level for _, level in sources["D"]]
+    assert (levels[0], levels[-1]) == (first, last)
 
 
 # Decks
@@ -207,13 +216,13 @@ def extracted():
 
 
 def plain_deck(kind, offset):
-    """A transient written apart from latch.py: D rises 18.6 ps slew, WL falls 18.6 ps slew at 1 ns, and the
-    figures are QN at the end and its extremes."""
+    """A transient written apart from latch.py: D rises with an 18.6 ps slew, before WL falls for setup and
+    after it for hold, WL falls with an 18.6 ps slew at 1 ns, and the figures are QN at the end and its
+    extremes."""
     ramp = 0.0186 / 0.6
     data_at = 1.0 - offset if kind == "setup" else 1.0 + offset
-    start_level = 0 if kind == "setup" else 1
-    data = (f"pwl(0 {start_level * 1.2} {data_at - ramp / 2}n {start_level * 1.2} "
-            f"{data_at + ramp / 2}n {(1 - start_level) * 1.2})")
+    data = f"pwl(0 0 {data_at - ramp / 2}n 0 {data_at + ramp / 2}n 1.2)"
+    crossing = "fall" if kind == "setup" else "rise"
     return "\n".join([
         f"* plain {kind} at {offset * 1e3:.2f} ps",
         header("tt", 1.2, 25).rstrip(),
@@ -228,7 +237,7 @@ def plain_deck(kind, offset):
         "meas tran last find v(qn) at=2.99n",
         "meas tran top max v(qn) from=0.05n to=3n",
         "meas tran bottom min v(qn) from=0.05n to=3n",
-        "meas tran across when v(qn)=0.6 fall=1",
+        f"meas tran across when v(qn)=0.6 {crossing}=1",
         ".endc", ".end"]) + "\n"
 
 
@@ -253,11 +262,12 @@ def test_setup_and_hold_pass_at_the_found_value_and_fail_30_percent_short(tmp_pa
     # 30% short, the old value stays
     assert short["last"] > 1.14
 
-    # hold: the latch keeps its 1 (QN low) when D leaves at the found value, and loses it 30% short of it
+    # hold: the latch keeps its 0 (QN high, dipping by less than 10%) when D rises at the found value; 30%
+    # short of it QN dips by more, although at 18.6 ps slews it still recovers there
     at_value = run("hold", found_hold)
     short = run("hold", found_hold - 0.3 * abs(found_hold))
-    assert at_value["last"] < 0.06 and at_value["top"] < 0.12
-    assert short["last"] > 1.14
+    assert at_value["last"] > 1.14 and at_value["bottom"] > 1.08
+    assert short["bottom"] < 1.08
 
 
 def test_trial_deck_fails_on_an_unexpected_measure_failure(tmp_path):

@@ -18,8 +18,8 @@ module urf_latch_1 (QN, D, WL, WLB);
   specify
     (D => QN) = (0.206, 0.171);
     (posedge WL => (QN : D)) = (0.210, 0.178);
-    $setuphold (negedge WL, posedge D, 0.052, -0.028);
-    $setuphold (negedge WL, negedge D, 0.046, -0.030);
+    $setuphold (negedge WL, posedge D, 0.052, -0.030);
+    $setuphold (negedge WL, negedge D, 0.046, -0.028);
     $width (posedge WL, 0.058);
   endspecify
   // end of generated specify

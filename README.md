@@ -93,7 +93,7 @@ A slice with a `latch` key is a latch with enable WL and data D in its Liberty (
 
 Delays and offsets run from 50% to 50%. The setup is the least time that D may switch before WL falls so that the latch stores the new value and its D to QN delay is pushed out by less than 1% of the delay with D early. The hold is the least time after WL falls at which D may switch with the stored value kept and QN moving by less than 10% of the supply. The pulse width is the shortest pulse, from WL rising to WL falling, that writes the new value with its WL to QN delay pushed out by less than 1%. A pulse shorter than its ramp is drawn as a triangle with the same 50% points. Each search starts from a bracket that must fail at one end (D wholly on the wrong side of WL's edge, or no pulse) and work at the other (D wholly on the right side, with 1.5 ns to settle, or a long pulse), halves it round by round with one ngspice run per point on the pool of workers, and stops within 0.2 ps. A bracket that does not fail low and work high, or a search still open after 24 rounds, stops the characterisation with the arc named. The output carries 1 fF while a constraint is searched.
 
-Since WL drives the transmission gate directly, D must arrive before WL starts to fall for its delay not to be pushed out, so the setup grows with WL's slew to about half of its ramp (2.08 ns at a WL slew of 2.51 ns at typ_1p20V_25C, against 52 ps at 18.6 ps). Inside the macro WL comes from urf_wldrv_4 with sharp edges. The holds are negative except with a slow D against a fast WL (up to 74 ps at a D slew of 2.51 ns and a WL slew of 18.6 ps at fast_1p32V_m40C). signoff's arcs check takes one point of each table at every corner and, in its run on 1f2b380, found the latch working at the table's value and disturbed 30% short of it at every point that it took.
+Since WL drives the transmission gate directly, D must arrive before WL starts to fall for its delay not to be pushed out, so the setup grows with WL's slew to about half of its ramp (2.08 ns at a WL slew of 2.51 ns at typ_1p20V_25C, against 52 ps at 18.6 ps). Inside the macro WL comes from urf_wldrv_4 with sharp edges. The holds are negative except with a slow D against a fast WL (up to 97 ps for D rising at a D slew of 2.51 ns and a WL slew of 18.6 ps at fast_1p32V_m40C). signoff's arcs check takes one point of each table at every corner and finds the latch working at the table's value and disturbed 30% short of it at every point that it took. Note that it passed the hold tables of 1f2b380 too, which had D's two edges the wrong way round, because the edges differ by less than its margins at the points that it took. The fix came with test_data_moves_on_the_edge_that_names_the_table (char/test_latch.py), which fails on the swapped decks.
 
 The Verilog model verilog/NAME.v is written by hand up to its specify block. char/specify.py writes that block from the typical Liberty, each path as cell_rise and cell_fall at entry (2,2), input slew 96.6 ps and load 23.4 fF, and the block says so. `make` builds the model into build/verilog, `make copy` puts it back into verilog/, and a [[rebuilt]] pair fails a stale copy, as it does for lib/ and lef/.
 
@@ -105,7 +105,7 @@ Bench disturb (benches/disturb.sp) writes a level into the extracted urf_latch_1
 
 The latch's page gives its two arcs, D to QN while open and WL to QN as it opens, beside sg13g2_dlhq_1 run through the same decks of char/latch.py with GATE as the enable, no complement and Q as the output. Setup, hold and pulse width are our Liberty entries at the constraint grid point nearest the page's slew, beside the same searches on the kit's netlist, whose storage node (qint) the Makefile names for the leakage decks. The same searches then run with the page's 23.4 fF on both outputs, because QN also drives our feedback inverter and a setup_falling table has no load index. The page reads the rows of bench disturb from signoff's values.csv, latch_disturb at each corner and latch_disturb_mismatch as the least and greatest of its samples, and fails when a row, a corner or a sample is missing, given twice or not a finite number.
 
-`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of the three pages that comes from our Liberty, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one (hold), and 30% short of it, where it must not. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
+`make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of the three pages that comes from our Liberty, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one with QN moving by less than 10% of the supply (hold), and 30% short of it, where the setup loses the new value and the hold's QN dips by more than 10%. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
 
 ## Gates of the case list
 
