@@ -1,36 +1,38 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 17 minutes on 8 cores, and the last 2-core run took 28, so most of the budget is still free for the other slices, the benches and the blocks.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 24 minutes on 8 cores, so more than half of the budget is still free for the other slices, the benches and the blocks. The storage bit urf_latch_1 added about 8 minutes, most of it in its characterisation.
 
-The stage times below come from a clean-clone run on 2026-12-21 of commit aed4888 with all 8 cores, which adds gate_oai22_046_058 to the width sweep and the unit tests of the fourth mutant draw. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 1001 s. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of 5bab7c6, and "2 cores" the run of 25e9d2f under `taskset -c 0,1`, which had neither the leaf's Liberty nor the new tests and case.
+The stage times below come from a clean-clone run on 2026-12-21 of commit e6b904a with all 8 cores, which adds urf_latch_1 with its Liberty, the disturb bench and the latch's datasheet. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 1461 s. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of aed4888, which had no latch, and "2 cores" a second clean-clone run of e6b904a under `taskset -c 0,1`, which ended with exit 0 after 3325 s. On 2 cores the whole run now comes within 5 minutes of the 60 that bind on 8, and the latch's characterisation is 1189 s of it, so the searches must be made faster (below) before more slices are characterised.
 
 ## Stages
 
 | Stage | 8 cores | before | 2 cores | What runs |
 |---|---|---|---|---|
-| install | 0 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 42 s | 35 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 2 s | 2 s | 1 s | `cargo fetch --locked` |
-| make | 125 s | 117 s | 229 s | builds urfgen and makes urf_nand4_1 and urf_tgmux2_1, the extracted netlists of both, their Liberty at three corners and the Verilog models |
-| unit | 92 s | 82 s | 119 s | cargo test (140 unit tests, and 22 end-to-end tests in 29 s), and the pytest suites of solver/ (153 tests, 26 s) and checks/ (152 tests) |
-| models | 141 s | 128 s | 66 s | the extraction of three kit cells, the tests of char/ (203 tests, 18 s) and of benches/ (41 tests, 122 s) |
-| footprint | 1 s | 0 s | 0 s | checks/footprint.py on urf_nand4_1 |
-| lef-read | 2 s | 1 s | 2 s | OpenROAD reads every slice LEF |
-| signoff | 120 s | 105 s | 153 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of both slices, and benches cmp_nand4 and cmp_tgmux at three corners |
-| gates | 469 s | 470 s | 1032 s | builds the eighteen gates and the twenty cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| lef-tracks | 1 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
-| make test | 832 s | 786 s | 1376 s | the seven stages above |
-| whole run | 1001 s | 947 s | 1646 s | |
+| install | 1 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
+| venv | 40 s | 42 s | 44 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 2 s | 2 s | 2 s | `cargo fetch --locked` |
+| make | 491 s | 125 s | 1361 s | builds urfgen and makes urf_nand4_1, urf_tgmux2_1 and urf_latch_1, their extracted netlists, their Liberty at three corners (399 s of it on 8 cores, 1189 s on 2) and the Verilog models |
+| unit | 82 s | 92 s | 147 s | cargo test (141 unit tests with one ignored, the 2 of tests/cases.rs, and the 21 end-to-end tests of tests/failures.rs in 25 s), and the pytest suites of solver/ (153 tests, 23 s) and checks/ (163 tests) |
+| models | 194 s | 141 s | 204 s | the extraction of three kit cells, the tests of char/ (275 tests, 32 s) and of benches/ (57 tests, 161 s) |
+| footprint | 1 s | 1 s | 1 s | checks/footprint.py on urf_nand4_1 and checks/column.py on the latch and the leaf |
+| lef-read | 2 s | 2 s | 2 s | OpenROAD reads every slice LEF |
+| signoff | 135 s | 120 s | 377 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of the three slices, and benches cmp_nand4, cmp_tgmux and disturb |
+| gates | 506 s | 469 s | 1177 s | builds the eighteen gates and the twenty cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| lef-tracks | 0 s | 1 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
+| make test | 927 s | 832 s | 1918 s | the seven stages above |
+| whole run | 1461 s | 1001 s | 3325 s | |
 
-gate_oai22_046_058 solves in about 11 s of one core (work 0.764) and changed the gates stage by less than the spread between runs. The other stages took 5 to 15 s more than at 5bab7c6, and the unit stage runs 20 more tests of urfgen. A clean-clone run of 8dad807, which had the new case and the tests of the nine survivors but not those of the probe, ended with exit 0 after 1073 s while three other jobs shared the machine.
+The models stage grew by the latch's tests in char/ (a setup and hold search against plain transients of its own, 15 s) and by the disturb bench's tests in benches/ (the bench through `signoff sim` at the typical corner and five copies of its deck, about 45 s). The gates stage changed by less than the spread between runs.
 
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Each fault replay applies its patch to a copy, rebuilds urfgen there and remakes one slice alone. tests/faults/dropped_spacing.patch remakes urf_nand4_1, on which drc still finds Gat.b, and tests/faults/mux_select_swap.patch remakes urf_tgmux2_1, which logic fails. Both took 48 s together.
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Each fault replay applies its patch to a copy, rebuilds urfgen there and remakes one slice alone. tests/faults/dropped_spacing.patch remakes urf_nand4_1, on which drc still finds Gat.b, and tests/faults/mux_select_swap.patch remakes urf_tgmux2_1, which logic fails. Both took 49 s together in the run of e6b904a.
 
 ## Characterisation
 
-char/characterise.py runs 72 ngspice runs a corner: 28 of arcs and one of leakage for urf_nand4_1 (four arcs at seven slews, each over the seven loads, both edges, and sixteen operating points), and 42 of arcs and one of leakage for urf_tgmux2_1 (six side states at seven slews, and eight operating points). In the run of 5bab7c6 the three corners took 51 s on 8 workers, against 29 s for urf_nand4_1 alone in the run of d5a17be, and the Liberty of both slices equalled lib/ (the rebuilt check passed). Each run is one ngspice thread in a folder of its own, and the runs are spread over as many workers as there are cores.
+char/characterise.py runs 72 ngspice runs a corner for the two combinational slices: 28 of arcs and one of leakage for urf_nand4_1 (four arcs at seven slews, each over the seven loads, both edges, and sixteen operating points), and 42 of arcs and one of leakage for urf_tgmux2_1 (six side states at seven slews, and eight operating points). In the run of 5bab7c6 the three corners of both took 51 s on 8 workers.
 
-signoff's own arcs check of both slices at the three corners took 25 s in the 8-core run, and its spec check, which runs cmp_nand4 and cmp_tgmux at the three corners, 55 s.
+urf_latch_1 needs 20 table runs a corner (D to QN and WL to QN at seven slews, and six operating points of leakage) and 1,218 runs of its constraint searches: 72 searches (setup and hold for both D edges on the 4 by 4 grid, and the pulse width writing either value at four WL slews), each two bracket ends and 13 to 16 halvings to 0.2 ps. In the clean-clone run of e6b904a the three corners of all three slices took 399 s on 8 workers, so the latch took about 350 s of it, judged by the 51 s of the other two. A run of the latch alone on the working tree of 1f2b380, while two other jobs kept the machine at a load of about 11, took 471 s. Two things make the searches slow. Each round waits for its slowest trial, since the next halving of every search starts only when all of the round's runs are back, and each run spends about 0.2 s of a core reading the kit's model library before it simulates 2 to 8 ns. Running each search through on a worker of its own, or several trials in one deck, would win most of that back, and neither is built. Every run is still one ngspice thread in a folder of its own.
+
+signoff's own arcs check of the three slices at the three corners took 39 s in the 8-core run, and its spec check 84 s. That check runs cmp_nand4 and cmp_tgmux at the three corners and bench disturb at the three corners and on 30 mismatch samples at typ_1p20V_25C, 33 runs of about 15 s of one core each. The 30-sample run of disturb alone took 77 s with three jobs (`signoff sim signoff/urf_cells.toml disturb --corner typ_1p20V_25C --samples 30 -j 3`, on 38e5b90).
 
 ## Solver
 
