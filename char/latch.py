@@ -320,9 +320,6 @@ class EnableRow:
         return [name for index in range(len(self.loads_pf))
                 for name in self.names(index) + [f"{quantity}_{index}" for quantity in closing]]
 
-    def optional(self):
-        return []
-
     def times(self):
         """Closing, data and opening times of both cycles and the end, each as (ns, multiples of wait)."""
         enable_ramp, data_ramp = ramp(self.slew_ns), ramp(SIDE_SLEW_NS)
@@ -440,9 +437,6 @@ class StoredLeakage:
 
     def wanted(self):
         return ["leakage", "stored"]
-
-    def optional(self):
-        return []
 
     def deck(self):
         pins = self.bench.pins
