@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, replace
 
-from measure import (DELAY_AT, OPTIONS, RAMP_PER_SLEW, SETTLED, SLEW_HIGH, SLEW_LOW, Corner, node, wait_ns)
+from measure import (DELAY_AT, OPTIONS, RAMP_PER_SLEW, SETTLED, SLEW_HIGH, SLEW_LOW, Corner, max_step_ns, node,
+                     wait_ns)
 from ngspice import header
 
 # Constraint grid, the kit's for its latches: constrained pin slew by enable slew, in ns
@@ -367,7 +368,7 @@ class EnableRow:
             wait = wait_ns(enable_ramp, load)
             resolve = lambda moment: moment[0] + moment[1] * wait
             lines += [f"alterparam cl={load}p", f"alterparam wait={wait}n", "reset",
-                      f"tran 1p {resolve(end):.6f}n 0 {min(0.2, max(0.01, enable_ramp / 10)):.6f}n"]
+                      f"tran 1p {resolve(end):.6f}n 0 {max_step_ns(enable_ramp, load):.6f}n"]
             for position, (edge_name, out_edge) in enumerate((("first", first_out), ("second", second_out))):
                 start = resolve(cycles[position][2]) - enable_ramp / 2
                 stop = resolve(cycles[1][0]) - enable_ramp / 2 if position == 0 else resolve(end)

@@ -19,6 +19,15 @@ SETTLED = 0.01
 
 OPTIONS = ".option method=gear reltol=1e-4 trtol=0.5\n"
 
+# Largest time step, in ns. At the smallest load the output moves in tens of ps however slow the input's
+# ramp, so the step follows the load as well as the ramp.
+STEP_NS = 0.005
+STEP_NS_PER_PF = 0.1
+
+
+def max_step_ns(ramp_ns, load_pf):
+    return min(ramp_ns / 10, STEP_NS + STEP_NS_PER_PF * load_pf)
+
 
 def wait_ns(ramp_ns, load_pf):
     # Each edge gets time to settle before the next; a cell that is still moving fails the settle measure
@@ -90,11 +99,10 @@ class ArcRow:
             first = START_NS
             second = round(START_NS + ramp + wait, 6)
             stop = round(second + ramp + wait, 6)
-            step_max = min(0.2, max(0.01, ramp / 10))
             lines.append(f"alterparam cl={load}p")
             lines.append(f"alterparam wait={wait}n")
             lines.append("reset")
-            lines.append(f"tran 1p {stop}n 0 {step_max}n")
+            lines.append(f"tran 1p {stop}n 0 {max_step_ns(ramp, load):.6f}n")
             for edge, start, end, in_edge, out_edge in (("first", first, second, "rise", first_out),
                                                           ("second", second, stop, "fall", second_out)):
                 name = f"{edge}_{index}"

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from characterise import LOADS, SLEWS
-from measure import RAMP_PER_SLEW, SETTLED, START_NS, ArcRow, Corner, wait_ns
+from latch import Bench, EnableRow, LatchPins
+from measure import RAMP_PER_SLEW, SETTLED, START_NS, ArcRow, Corner, max_step_ns, wait_ns
 from ngspice import Pool
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +36,29 @@ def test_deck_waits_between_edges(slew):
     wanted = [max(2.0, 2 * ramp) + 80.0 * load for load in (LOADS[0], LOADS[-1])]
     assert waits == pytest.approx(wanted, rel=1e-9)
     assert stops == pytest.approx([START_NS + 2 * (ramp + wait) for wait in wanted], abs=1e-6)
+
+
+# A ramp of up to ten steps sets the step, and above that the load does
+@pytest.mark.parametrize("ramp, load, step", [
+    (0.0499, 0.0, 0.00499),
+    (0.0501, 0.0, 0.005),
+    (0.0733, 0.0234, 0.00733),
+    (0.0735, 0.0234, 0.00734),
+    (4.179, 0.3, 0.035),
+], ids=["ramp_below", "ramp_above", "ramp_below_at_load", "ramp_above_at_load", "slowest_ramp_largest_load"])
+def test_largest_time_step(ramp, load, step):
+    assert max_step_ns(ramp, load) == pytest.approx(step, rel=1e-9)
+
+
+def test_every_run_of_a_row_takes_the_step_of_its_load():
+    job = ArcRow("urf_nand4_1", str(NETLIST), PORTS, TYPICAL, "A", "Y", SIDE, False, SLEWS[-1], LOADS)
+    latch = Bench("urf_latch_1", "latch.spice", ("D", "WL", "WLB", "QN", "VDD", "VSS"), TYPICAL,
+                  LatchPins("D", "WL", "WLB", "QN", True))
+    ramp = SLEWS[-1] * RAMP_PER_SLEW
+    for deck in (job.deck(), EnableRow(latch, SLEWS[-1], LOADS).deck()):
+        steps = [float(value) for value in re.findall(r"^tran 1p \S+n 0 (\S+)n$", deck, re.M)]
+        assert steps == pytest.approx([max_step_ns(ramp, load) for load in LOADS], abs=1e-6)
+        assert steps[0] == pytest.approx(0.0051, abs=1e-6)
 
 
 def test_fastest_edge_at_the_smallest_load_settles(tmp_path):

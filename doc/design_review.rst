@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs, and row R5 from gate_oai22 at the narrower widths of the storage bit study. Rows L1 and L2 come from the first Liberty of the read mux leaf, which signoff's arcs check compared with ngspice. Row D1 comes from a fourth draw of planted code changes and a probe of lines of the same kinds.
+Each row is a failing case found in the plan, with the fix that the plan now carries and the test or run that must cover it. A row stays "not yet run" until a committed run covers it. Rows 1 to 11 come from the first review of the plan, before any design work. Rows 12 to 15 come from a second reading of the plan and the specification, in which nothing was simulated, and none of the parts they concern is built yet. Row 16 comes from the gates of the case list, which the generator could not all draw under the plan's model. Rows W1 to W5 come from the review of the second wiring layer (split-gate columns, poly bridges and Metal2 jumpers). Rows R1 and R2 come from drawing slices at device widths other than 0.74/1.12 um, where checked answers failed the kit's DRC. Rows R3 and R4 come from the storage bit at 0.74/1.12 um, which the generator could not draw from its orders with the fewest runs, and row R5 from gate_oai22 at the narrower widths of the storage bit study. Rows L1 and L2 come from the first Liberty of the read mux leaf, which signoff's arcs check compared with ngspice, and row L3 from a re-simulation of the 1 fF column of every slice. Row D1 comes from a fourth draw of planted code changes and a probe of lines of the same kinds.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ Each row is a failing case found in the plan, with the fix that the plan now car
      - medium
      - The load's CV2 is taken off only where the supply's energy grows with the load by more than half the load's CV2 over the row of loads.
      - unit tests test_load_cv2_is_taken_off_only_where_the_supply_charges_the_load and test_single_load_compares_the_energy_with_half_the_load_cv2 (char/test_characterise.py), and the committed Liberty's energies of urf_tgmux2_1
+   * - L3
+     - The 1 fF column was up to 19% fast, since the step followed the input ramp alone.
+     - medium
+     - The step is also held to 5 ps plus 0.1 ns per pF of load.
+     - char/test_resimulate.py, run by make test in .ci/run
    * - D1
      - A fourth draw of 24 one-line changes on the lines added since 2d51fc7 left nine that every test passed, and a probe of 40 more on lines of the same kinds left 27. They sat where only a solved slice shows a number (a contact stack's height, an area share's range, a jumper's least length, a left-out pad's rest), at rule values equal to a strap's thickness or a rail's width or odd in grid units, at guards that stop the build, and in orders.txt, the summaries and the LEF, which no test read. One of them made every contact stack too tall, so urf_tgmux2_1 was unsat and only make noticed.
      - medium

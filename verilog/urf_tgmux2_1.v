@@ -13,7 +13,7 @@ module urf_tgmux2_1 (Y, A0, A1, S);
     if (~A0 & A1) (S => Y) = (0.111, 0.108);
     if (A0 & ~A1) (S => Y) = (0.106, 0.096);
     ifnone (S => Y) = (0.111, 0.108);
-    if (S) (A1 => Y) = (0.076, 0.074);
+    if (S) (A1 => Y) = (0.077, 0.074);
   endspecify
   // end of generated specify
 endmodule

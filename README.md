@@ -64,7 +64,7 @@ These are max_load_ff, the weaker stored state (QN high) in every case. At 0.42/
 
 char/characterise.py writes lib/urf_CORNER.lib for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, taking the corners' process, supply and temperature from signoff/urf_cells.limits.toml. It reads the pins and the function of each slice from cells/NAME.toml and simulates build/extracted/NAME.spice, the netlist that `signoff extract` writes with wire resistance and capacitance (`parasitics = "rc"`). These are the netlists and the device models that signoff's arcs check simulates again.
 
-The tables are 7 by 7 on the grid of the kit's single-drive cells, input slews from 18.6 ps to 2.51 ns and loads from 1 fF to 300 fF. The thresholds are the kit's (delays at 50%, slews from 20% to 80%), and the input edge is a straight ramp whose 20% to 80% time is the table's slew. Each run holds one arc at one slew over the seven loads. The input rises and then falls, each edge followed by a wait that grows with the load, and the run fails unless the output has settled within 1% of its rail at the end of each wait.
+The tables are 7 by 7 on the grid of the kit's single-drive cells, input slews from 18.6 ps to 2.51 ns and loads from 1 fF to 300 fF. The thresholds are the kit's (delays at 50%, slews from 20% to 80%), and the input edge is a straight ramp whose 20% to 80% time is the table's slew. Each run holds one arc at one slew over the seven loads. The input rises and then falls, each edge followed by a wait that grows with the load, and the run fails unless the output has settled within 1% of its rail at the end of each wait. The largest time step is a tenth of the ramp and at most 5 ps plus 0.1 ns per pF of load, because at 1 fF the output moves in tens of picoseconds however slow the ramp. The constraint searches below keep a step of a tenth of the faster ramp, from 2 ps to 50 ps.
 
 | Table or figure | How it is measured |
 |---|---|
@@ -106,6 +106,8 @@ Bench disturb (benches/disturb.sp) writes a level into the extracted urf_latch_1
 The latch's page gives its two arcs, D to QN while open and WL to QN as it opens, beside sg13g2_dlhq_1 run through the same decks of char/latch.py with GATE as the enable, no complement and Q as the output. Setup, hold and pulse width are our Liberty entries at the constraint grid point nearest the page's slew, beside the same searches on the kit's netlist, whose storage node (qint) the Makefile names for the leakage decks. The same searches then run with the page's 23.4 fF on both outputs, because QN also drives our feedback inverter and a setup_falling table has no load index. The page reads the rows of bench disturb from signoff's values.csv, latch_disturb at each corner and latch_disturb_mismatch as the least and greatest of its samples, and fails when a row, a corner or a sample is missing, given twice or not a finite number.
 
 `make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of the three pages that comes from our Liberty, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one with QN moving by less than 10% of the supply (hold), and 30% short of it, where the setup loses the new value and the hold's QN dips by more than 10%. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
+
+A seventh test (char/test_resimulate.py) holds the 1 fF column of every arc of the three slices, at all seven slews and the three corners, against plain transients of char/resimulate.py. Each of the 84 decks a corner drives the pin with the table's ramp, its side inputs from sources of their own and 1 fF on the output, and runs at a largest step of 2 ps and again at 1 ps. A delay or slew that moves by more than 0.5 ps between the two fails the test, and so does an output that has not settled within 1% of its rail. Every delay and slew of the column, 924 entries, must then lie within 5% or 2 ps of the 1 ps run, taken from the side state with the largest delay as the characteriser takes it. `.venv/bin/python char/resimulate.py --cells urf_nand4_1 urf_tgmux2_1 urf_latch_1 --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C --limits signoff/urf_cells.limits.toml` prints every entry that misses and the one farthest from its re-simulation.
 
 ## Gates of the case list
 
