@@ -107,7 +107,7 @@ The latch's page gives its two arcs, D to QN while open and WL to QN as it opens
 
 `make test` runs the tests of char/ and benches/ in its models stage. One of them takes the characteriser through one table point of urf_nand4_1 and compares its delays and slews (within 1%), energies (3% and 5%) and pin capacitance (2%) with a plain transient that the test writes itself, and another compares the leakage with every input high with a plain operating point (1%). A third runs cmp_nand4 through `signoff sim` at the typical corner and compares its 32 arc figures (1%) and both ratios (0.2%) with eight plain transients of its own. Both ratios lie within 1% of 1, so an inverted ratio fails there. A fourth does the same for cmp_tgmux, with 24 delays (1%) and the ratio (0.5%) against twelve plain transients. The leaf's ratio is far from 1, so an inverted one fails, and the tests of the committed datasheets compare every figure of the three pages that comes from our Liberty, the leaf's state arcs and the stated max_capacitance with the committed Liberty. A fifth runs disturb at the typical corner and holds each state against two plain transients of its own, which must hold at 0.95 times the figure and flip at 1.05 times it. A sixth searches the setup and hold of urf_latch_1 at slews of 18.6 ps and runs a plain transient of its own at each found value, where the latch must store the new value (setup) or keep the old one with QN moving by less than 10% of the supply (hold), and 30% short of it, where the setup loses the new value and the hold's QN dips by more than 10%. Copies of the deck check that a ceiling below the figure is printed exactly, and that a floor above it, a measure that finds nothing and a trial that ends between the rails each fail the run.
 
-A seventh test (char/test_resimulate.py) holds the 1 fF column of every arc of the three slices, at all seven slews and the three corners, against plain transients of char/resimulate.py. Each of the 84 decks a corner drives the pin with the table's ramp, its side inputs from sources of their own and 1 fF on the output, and runs at a largest step of 2 ps and again at 1 ps. A delay or slew that moves by more than 0.5 ps between the two fails the test, and so does an output that has not settled within 1% of its rail. Every delay and slew of the column, 924 entries, must then lie within 5% or 2 ps of the 1 ps run, taken from the side state with the largest delay as the characteriser takes it. `.venv/bin/python char/resimulate.py --cells urf_nand4_1 urf_tgmux2_1 urf_latch_1 --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C --limits signoff/urf_cells.limits.toml` prints every entry that misses and the one farthest from its re-simulation.
+A seventh test (char/test_resimulate.py) holds the 1 fF column of every arc of the three slices, at all seven slews and the three corners, against plain transients of char/resimulate.py. Each of the 84 decks a corner drives the pin with the table's ramp, its side inputs from sources of their own and 1 fF on the output, and runs at a largest step of 2 ps and again at 1 ps. A delay or slew that moves by more than 0.5 ps between the two fails the test, and so does an output that has not settled within 1% of its rail. Every delay and slew of the column, 924 entries, must then lie within 5% or 2 ps of the 1 ps run, taken from the side state with the largest delay as the characteriser takes it. `.venv/bin/python char/resimulate.py --cells urf_nand4_1 urf_tgmux2_1 urf_latch_1 --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C --limits signoff/urf_cells.limits.toml` prints every entry that misses and the one farthest from its re-simulation. Run on 4976376, it found no entry that misses, and the farthest was the S to Y rise slew of urf_tgmux2_1 at a slew of 0.174 ns at typ_1p20V_25C, 29.8 ps in the Liberty against 28.9 ps (0.89 ps, 3.1%).
 
 ## Gates of the case list
 
