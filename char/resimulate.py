@@ -5,10 +5,10 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from cell import CellError, netlist_ports, read_source
 from characterise import CharError, read_corners
 from libread import LibertyError, read
 from ngspice import Pool, RunError, header
@@ -123,17 +123,6 @@ def states(function, pin, inputs, when, where):
 
 
 # Plain decks
-
-def ports_of(netlist, cell):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise ResimError(f"{netlist}: {error}") from error
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise ResimError(f"{netlist}: no subcircuit {cell}")
-    return match.group(1).split()
-
 
 def source(name, points):
     return f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6f}n {level}" for time, level in points) + ")"
@@ -291,14 +280,11 @@ def latch_of(cell_group):
 
 def complement_of(sources, cell):
     """The enable's complement that the slice source names, or none."""
-    path = Path(sources) / f"{cell}.toml"
     try:
-        with open(path, "rb") as handle:
-            source_text = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ResimError(f"{path}: {error}") from error
-    latch = source_text.get("latch")
-    return latch.get("complement", "") if isinstance(latch, dict) else ""
+        latch = read_source(Path(sources) / f"{cell}.toml").latch
+    except CellError as error:
+        raise ResimError(str(error)) from error
+    return latch.complement if latch else ""
 
 
 def plan(library, cells, corner, netlists, sources):
@@ -310,7 +296,10 @@ def plan(library, cells, corner, netlists, sources):
         except LibertyError as error:
             raise ResimError(str(error)) from error
         netlist = Path(netlists) / f"{name}.spice"
-        ports = tuple(ports_of(netlist, name))
+        try:
+            ports = tuple(netlist_ports(netlist, name))
+        except CellError as error:
+            raise ResimError(str(error)) from error
         inputs = [pin for pin, group in cell.pins.items() if group.direction == "input"]
         latch = latch_of(cell)
         complement = complement_of(sources, name) if latch else ""

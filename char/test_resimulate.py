@@ -195,7 +195,7 @@ def test_library_that_can_not_be_planned_fails(tmp_path, change, named):
 def test_netlist_without_the_subcircuit_fails(tmp_path):
     folder = netlists(tmp_path)
     (folder / "urf_tgmux2_1.spice").write_text(".subckt urf_other A0 A1 S Y VDD VSS\n.ends\n")
-    with pytest.raises(ResimError, match="no subcircuit urf_tgmux2_1"):
+    with pytest.raises(ResimError, match="0 subcircuits named urf_tgmux2_1"):
         plan(parse(committed(), "typ"), CELLS, TYPICAL, folder, ROOT / "cells")
 
 
