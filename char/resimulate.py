@@ -303,6 +303,7 @@ def plan(library, cells, corner, netlists, sources):
         inputs = [pin for pin, group in cell.pins.items() if group.direction == "input"]
         latch = latch_of(cell)
         complement = complement_of(sources, name) if latch else ""
+        count = len(arcs)
         for output, group in cell.pins.items():
             if group.direction != "output":
                 continue
@@ -336,6 +337,8 @@ def plan(library, cells, corner, netlists, sources):
                              for side, low, high in states(group.function or "", arc.pin, inputs, arc.when, where)]
                 arcs.append(arc)
                 runs[arc] = [[Run(**common, **state, slew_ns=slew) for state in found] for slew in slews]
+        if len(arcs) == count:
+            raise ResimError(f"cell {name} in {library.path} has no timing arc")
     return arcs, runs
 
 

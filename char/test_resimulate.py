@@ -183,6 +183,8 @@ def test_enable_run_opens_on_data_that_differs_from_the_stored_value():
                          flags=re.S), "no rise_transition"),
     (lambda text: text.replace('function : "IQN"', 'function : "IQX"'), "neither IQ nor IQN"),
     (lambda text: text.replace('index_2 ("0.001,', 'index_2 ("0.002,'), "first load is not 0.001 pF"),
+    (lambda text: text.split("cell (urf_tgmux2_1)")[0].replace("timing ()", "other ()") + "cell (urf_tgmux2_1)" +
+     text.split("cell (urf_tgmux2_1)")[1], "urf_nand4_1 .* has no timing arc"),
 ])
 def test_library_that_can_not_be_planned_fails(tmp_path, change, named):
     library = parse(change(committed()), "typ")
