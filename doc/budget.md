@@ -1,38 +1,38 @@
 # Time budget
 
-CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 24 minutes on 8 cores, so more than half of the budget is still free for the other slices, the benches and the blocks. The storage bit urf_latch_1 added about 8 minutes, most of it in its characterisation.
+CI on a clean clone must end within 60 minutes on this machine. Today a whole run takes about 15 minutes on 8 cores and 44 minutes on 2, so the budget still has room for the other slices, the benches and the blocks. The characteriser's finer time step and the re-simulation test of the 1 fF column added about 2 minutes on 8 cores and, judged by their core time, about 7 on 2.
 
-The stage times below come from a clean-clone run on 2026-12-21 of commit e6b904a with all 8 cores, which adds urf_latch_1 with its Liberty, the disturb bench and the latch's datasheet. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 1461 s. The stage times are the lines that .ci/run and `make test` print. The column "before" gives the 8-core run of aed4888, which had no latch, and "2 cores" a second clean-clone run of e6b904a under `taskset -c 0,1`, which ended with exit 0 after 3325 s. On 2 cores the whole run now comes within 5 minutes of the 60 that bind on 8, and the latch's characterisation is 1189 s of it, so the searches must be made faster (below) before more slices are characterised.
+The stage times below come from a clean-clone run on 2026-12-21 of commit 4e63169 with all 8 cores, which characterises with the finer step and adds char/test_resimulate.py. The repository was cloned into an empty folder with a read-only copy of the shared files beside it, and `HOME=$(mktemp -d) CI=true bash .ci/run` ended with exit 0 and SIGNOFF OPEN after 923 s. The stage times are the lines that .ci/run and `make test` print. The column "2 cores" gives a second clean-clone run, of 9e43cda (one test more in char/), under `taskset -c 0,1` started later on 2026-12-21, which ended with exit 0 after 2631 s, and the column "before" the 8-core run of e6b904a, which had the old step. The gates stage, whose work did not change, took 279 s against 506 s in that run, so the machine ran faster on this day and the two columns can't be compared stage by stage. The costs of the step and of the test are given below from runs side by side instead.
 
 ## Stages
 
-| Stage | 8 cores | before | 2 cores | What runs |
+| Stage | 8 cores | 2 cores | before | What runs |
 |---|---|---|---|---|
-| install | 1 s | 0 s | 0 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
-| venv | 40 s | 42 s | 44 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
-| fetch | 2 s | 2 s | 2 s | `cargo fetch --locked` |
-| make | 491 s | 125 s | 1361 s | builds urfgen and makes urf_nand4_1, urf_tgmux2_1 and urf_latch_1, their extracted netlists, their Liberty at three corners (399 s of it on 8 cores, 1189 s on 2) and the Verilog models |
-| unit | 82 s | 92 s | 147 s | cargo test (141 unit tests with one ignored, the 2 of tests/cases.rs, and the 21 end-to-end tests of tests/failures.rs in 25 s), and the pytest suites of solver/ (153 tests, 23 s) and checks/ (163 tests) |
-| models | 194 s | 141 s | 204 s | the extraction of three kit cells, the tests of char/ (275 tests, 32 s) and of benches/ (57 tests, 161 s) |
-| footprint | 1 s | 1 s | 1 s | checks/footprint.py on urf_nand4_1 and checks/column.py on the latch and the leaf |
-| lef-read | 2 s | 2 s | 2 s | OpenROAD reads every slice LEF |
-| signoff | 135 s | 120 s | 377 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of the three slices, and benches cmp_nand4, cmp_tgmux and disturb |
-| gates | 506 s | 469 s | 1177 s | builds the eighteen gates and the twenty cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
-| lef-tracks | 0 s | 1 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
-| make test | 927 s | 832 s | 1918 s | the seven stages above |
-| whole run | 1461 s | 1001 s | 3325 s | |
+| install | 0 s | 0 s | 1 s | checks for make, git, Python's venv and the EDA tools; nothing was missing |
+| venv | 23 s | 23 s | 40 s | `make venv`: the sixteen pinned packages of requirements.txt from the registry |
+| fetch | 1 s | 1 s | 2 s | `cargo fetch --locked` |
+| make | 317 s | 939 s | 491 s | builds urfgen and makes urf_nand4_1, urf_tgmux2_1 and urf_latch_1, their extracted netlists, their Liberty at three corners (263 s of it on 8 cores, 841 s on 2) and the Verilog models |
+| unit | 54 s | 110 s | 82 s | cargo test (141 unit tests with one ignored, the 2 of tests/cases.rs, and the 21 end-to-end tests of tests/failures.rs), and the pytest suites of solver/ (153 tests, 14 s) and checks/ (163 tests) |
+| models | 159 s | 356 s | 194 s | the extraction of three kit cells, the tests of char/ (324 tests, 71 s, and on 2 cores 325 tests, 215 s) and of benches/ (57 tests, 88 s) |
+| footprint | 1 s | 0 s | 1 s | checks/footprint.py on urf_nand4_1 and checks/column.py on the latch and the leaf |
+| lef-read | 1 s | 2 s | 2 s | OpenROAD reads every slice LEF |
+| signoff | 83 s | 293 s | 135 s | the whole sign-off of urf_cells with both fault replays, liberty, arcs and rebuilt of the three slices, and benches cmp_nand4, cmp_tgmux and disturb |
+| gates | 279 s | 900 s | 506 s | builds the eighteen gates and the twenty cases of the width sweep side by side, one job per core, then drc, lvs, lef, original, abutment and logic on urf_gates, the solve table and the width table |
+| lef-tracks | 0 s | 0 s | 0 s | checks/lef_tracks.py on every built and committed slice LEF |
+| make test | 582 s | 1668 s | 927 s | the seven stages above |
+| whole run | 923 s | 2631 s | 1461 s | |
 
-The models stage grew by the latch's tests in char/ (a setup and hold search against plain transients of its own, 15 s) and by the disturb bench's tests in benches/ (the bench through `signoff sim` at the typical corner and five copies of its deck, about 45 s). The gates stage changed by less than the spread between runs.
+The re-simulation test of the Liberty's 1 fF column runs 252 ngspice decks, each at a largest step of 2 ps and of 1 ps. Alone, it took 54 s on 8 cores on 9e43cda. Its decks took 7 minutes of core time in a run of char/resimulate.py on 8 workers, so on 2 cores the test takes about 3.5 minutes.
 
-The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Each fault replay applies its patch to a copy, rebuilds urfgen there and remakes one slice alone. tests/faults/dropped_spacing.patch remakes urf_nand4_1, on which drc still finds Gat.b, and tests/faults/mux_select_swap.patch remakes urf_tgmux2_1, which logic fails. Both took 49 s together in the run of e6b904a.
+The sign-off of urf_cells runs before the gates, as the library comes first in a CI run. Each fault replay applies its patch to a copy, rebuilds urfgen there and remakes one slice alone. tests/faults/dropped_spacing.patch remakes urf_nand4_1, on which drc still finds Gat.b, and tests/faults/mux_select_swap.patch remakes urf_tgmux2_1, which logic fails. Both took 28 s together in the 8-core run of 4e63169.
 
 ## Characterisation
 
-char/characterise.py runs 72 ngspice runs a corner for the two combinational slices: 28 of arcs and one of leakage for urf_nand4_1 (four arcs at seven slews, each over the seven loads, both edges, and sixteen operating points), and 42 of arcs and one of leakage for urf_tgmux2_1 (six side states at seven slews, and eight operating points). In the run of 5bab7c6 the three corners of both took 51 s on 8 workers.
+char/characterise.py runs 72 ngspice runs a corner for the two combinational slices: 28 of arcs and one of leakage for urf_nand4_1 (four arcs at seven slews, each over the seven loads, both edges, and sixteen operating points), and 42 of arcs and one of leakage for urf_tgmux2_1 (six side states at seven slews, and eight operating points). Their largest time step is a tenth of the ramp and at most 5 ps plus 0.1 ns per pF of load (char/measure.py). On the netlists of 9e43cda the three corners of both took 80 s on 8 workers and 588 s of the cores, against 35 s and 260 s with the step before it, which followed the ramp alone (the char/ folder of b770374, run just before on the same netlists).
 
-urf_latch_1 needs 20 table runs a corner (D to QN and WL to QN at seven slews, and six operating points of leakage) and 1,218 runs of its constraint searches: 72 searches (setup and hold for both D edges on the 4 by 4 grid, and the pulse width writing either value at four WL slews), each two bracket ends and 13 to 16 halvings to 0.2 ps. In the clean-clone run of e6b904a the three corners of all three slices took 399 s on 8 workers, so the latch took about 350 s of it, judged by the 51 s of the other two. A run of the latch alone on the working tree of 1f2b380, while two other jobs kept the machine at a load of about 11, took 471 s. Two things make the searches slow. Each round waits for its slowest trial, since the next halving of every search starts only when all of the round's runs are back, and each run spends about 0.2 s of a core reading the kit's model library before it simulates 2 to 8 ns. Running each search through on a worker of its own, or several trials in one deck, would win most of that back, and neither is built. Every run is still one ngspice thread in a folder of its own.
+urf_latch_1 needs 20 table runs a corner (D to QN and WL to QN at seven slews, and six operating points of leakage) and 1,218 runs of its constraint searches: 72 searches (setup and hold for both D edges on the 4 by 4 grid, and the pulse width writing either value at four WL slews), each two bracket ends and 13 to 16 halvings to 0.2 ps. The latch's table runs take the same step, and its constraint searches keep their own, a tenth of the faster ramp from 2 ps to 50 ps. In the clean-clone run of 4e63169 the three corners of all three slices took 263 s on 8 workers, so the latch took about 180 s of it, judged by the 80 s of the other two. A run of the latch alone on the working tree of 1f2b380, while two other jobs kept the machine at a load of about 11, took 471 s. Two things make the searches slow. Each round waits for its slowest trial, since the next halving of every search starts only when all of the round's runs are back, and each run spends about 0.2 s of a core reading the kit's model library before it simulates 2 to 8 ns. Running each search through on a worker of its own, or several trials in one deck, would win most of that back, and neither is built. Every run is still one ngspice thread in a folder of its own.
 
-signoff's own arcs check of the three slices at the three corners took 39 s in the 8-core run, and its spec check 84 s. That check runs cmp_nand4 and cmp_tgmux at the three corners and bench disturb at the three corners and on 30 mismatch samples at typ_1p20V_25C, 33 runs of about 15 s of one core each. The 30-sample run of disturb alone took 77 s with three jobs (`signoff sim signoff/urf_cells.toml disturb --corner typ_1p20V_25C --samples 30 -j 3`, on 38e5b90).
+signoff's own arcs check of the three slices at the three corners took 32 s in the 8-core run, and its spec check 54 s. That check runs cmp_nand4 and cmp_tgmux at the three corners and bench disturb at the three corners and on 30 mismatch samples at typ_1p20V_25C, 33 runs of about 15 s of one core each. The 30-sample run of disturb alone took 77 s with three jobs (`signoff sim signoff/urf_cells.toml disturb --corner typ_1p20V_25C --samples 30 -j 3`, on 38e5b90).
 
 ## Solver
 
