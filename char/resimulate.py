@@ -3,12 +3,11 @@
 
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cell import CellError, netlist_ports, read_source
+from cell import CellError, netlist_ports, parse_expression, read_source
 from characterise import CharError, read_corners
 from libread import LibertyError, read
 from ngspice import Pool, RunError, header
@@ -48,60 +47,15 @@ def converged(coarse_ps, fine_ps):
 # Liberty functions
 
 def evaluate(function, levels, where):
-    """Level of a Liberty function such as A0&!S|A1&S, !(A&B), A B (and) or A^B, for the pins in levels."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&|*+^()']|\S", function)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        if peek() is None:
-            raise ResimError(f"{where}: function {function!r} ends early")
-        position += 1
-        return tokens[position - 1]
-
-    def factor():
-        token = take()
-        if token == "!":
-            return 1 - factor()
-        if token == "(":
-            value = either()
-            if peek() != ")":
-                raise ResimError(f"{where}: function {function!r} has an unclosed (")
-            take()
-            return value
-        if token in levels:
-            value = levels[token]
-        else:
-            raise ResimError(f"{where}: function {function!r} names {token!r}, which is not an input")
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def both():
-        value = factor()
-        while peek() not in (None, "|", "+", "^", ")"):
-            if peek() in ("&", "*"):
-                take()
-            value &= factor()
-        return value
-
-    def either():
-        value = both()
-        while peek() in ("|", "+", "^"):
-            if take() == "^":
-                value ^= both()
-            else:
-                value |= both()
-        return value
-
-    value = either()
-    if peek() is not None:
-        raise ResimError(f"{where}: function {function!r} has {peek()!r} left over")
-    return value
+    """Level of a Liberty function as char/liberty.py writes it (!, &, | and parentheses), for the pins in
+    levels. It is read by the slice sources' parser, whose NOT is ~."""
+    try:
+        _, tree = parse_expression(f"Y={function.replace('!', '~')};", where)
+        return tree.value(levels)
+    except CellError as error:
+        raise ResimError(f"{where}: function {function!r} can't be read ({error})") from error
+    except KeyError as error:
+        raise ResimError(f"{where}: function {function!r} names {error}, which is not an input") from error
 
 
 def states(function, pin, inputs, when, where):

@@ -108,15 +108,14 @@ def test_slowest_state_gives_its_own_slew_in_either_order(order):
     ("!(A&B&C&D)", {"A": 1, "B": 0, "C": 1, "D": 1}, 1),
     ("A0&!S|A1&S", {"A0": 1, "A1": 0, "S": 0}, 1),
     ("A0&!S|A1&S", {"A0": 1, "A1": 0, "S": 1}, 0),
-    ("A B+C'", {"A": 0, "B": 1, "C": 0}, 1),
-    ("A^B", {"A": 1, "B": 1}, 0),
 ])
 def test_liberty_functions(function, levels, value):
     assert evaluate(function, levels, "case") == value
 
 
 @pytest.mark.parametrize("function, named", [
-    ("!(A&B", "unclosed"), ("A&", "ends early"), ("A&E", "'E'"), ("A)B", "left over"), ("", "ends early"),
+    ("!(A&B", "can't be read"), ("A&", "can't be read"), ("A)B", "can't be read"), ("", "can't be read"),
+    ("A^B", "can't be read"), ("A&E", "names 'E'"),
 ])
 def test_garbled_function_fails(function, named):
     with pytest.raises(ResimError, match=named):
@@ -298,7 +297,7 @@ def test_smallest_load_column_of_the_committed_liberty_at_every_corner(tmp_path)
         assert (NETLISTS / f"{cell}.spice").is_file(), f"{NETLISTS / cell}.spice is missing; make builds it"
     corners = read_corners(LIMITS, CORNERS)
     paths = {corner.name: ROOT / "lib" / f"urf_{corner.name}.lib" for corner in corners}
-    pool = Pool(int(os.environ.get("JOBS", os.cpu_count() or 1)), tmp_path, "resimulate")
+    pool = Pool(os.cpu_count() or 1, tmp_path, "resimulate")
     entries = resimulate(paths, CELLS, corners, NETLISTS, ROOT / "cells", pool)
     assert len(entries) == 3 * 11 * 7 * 4
     misses = [entry for entry in entries if not entry.holds()]
