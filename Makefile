@@ -204,8 +204,9 @@ MAXCAP_urf_tgmux2_1 := Y passes the current of the selected input's driver, and 
   largest load of the Liberty tables. It will become the latch's disturb limit over the two unbuffered leaf levels.
 NOTE_urf_tgmux2_1 := The tables come from an ideal ramp on the input pin. A real driver adds delay, because the \
   leaf passes the driver's resistance through to Y. The design review puts the tables about 25% optimistic behind \
-  a minimum inverter into 10 fF at the slow corner (row 8 of its table). We have not measured this ourselves yet, \
-  since the tgpath bench, which compares summed slice arcs with a whole-path simulation, is not built. Bench \
+  a minimum inverter into 10 fF at the slow corner (row 8 of its table). In the register file's own read path, \
+  where urf_latch_1 drives the leaf and a second leaf follows, the summed slice arcs fall further short of a \
+  whole-path simulation, so such a path must be timed on its whole netlist and not from these tables. Bench \
   cmp_tgmux below includes the driver.
 
 KIT_urf_latch_1 := sg13g2_dlhq_1

@@ -16,7 +16,7 @@ Y may drive at most 300 fF (its max_capacitance at every corner). Y passes the c
 
 Delays and slews are the worst over the inputs, energy is the mean over the inputs of one rising and one falling output, without the load's CV2 where the supply charges the load, and leakage is the mean over the input states. Our figures are the Liberty entries (2,2). The kit cell's come from the same decks of char/characterise.py at the same point, on its netlist from `signoff extract`, which has no wire resistance, while ours has.
 
-The tables come from an ideal ramp on the input pin. A real driver adds delay, because the leaf passes the driver's resistance through to Y. The design review puts the tables about 25% optimistic behind a minimum inverter into 10 fF at the slow corner (row 8 of its table). We have not measured this ourselves yet, since the tgpath bench, which compares summed slice arcs with a whole-path simulation, is not built. Bench cmp_tgmux below includes the driver.
+The tables come from an ideal ramp on the input pin. A real driver adds delay, because the leaf passes the driver's resistance through to Y. The design review puts the tables about 25% optimistic behind a minimum inverter into 10 fF at the slow corner (row 8 of its table). In the register file's own read path, where urf_latch_1 drives the leaf and a second leaf follows, the summed slice arcs fall further short of a whole-path simulation, so such a path must be timed on its whole netlist and not from these tables. Bench cmp_tgmux below includes the driver.
 
 | Corner | Figure | urf_tgmux2_1 | sg13g2_mux2_1 |
 |---|---|---|---|
