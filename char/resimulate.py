@@ -9,7 +9,9 @@ from pathlib import Path
 
 from cell import CellError, netlist_ports, parse_expression, read_source
 from characterise import CharError, read_corners
+from latch import pwl
 from libread import LibertyError, read
+from measure import DELAY_AT, RAMP_PER_SLEW, SLEW_HIGH, SLEW_LOW
 from ngspice import Pool, RunError, header
 
 # The column under test, in pF
@@ -78,13 +80,9 @@ def states(function, pin, inputs, when, where):
 
 # Plain decks
 
-def source(name, points):
-    return f"v{name} {name} 0 pwl(" + " ".join(f"{time:.6f}n {level}" for time, level in points) + ")"
-
-
 def measures(edge, pin, pin_edge, output, out_edge, after, end, vdd, target):
     """Delay, slew and end level of one output edge, for every step."""
-    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    half, low, high = DELAY_AT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     first, second = (low, high) if out_edge == "rise" else (high, low)
     return [f"meas tran delay_{edge} trig v({pin}) val={half} {pin_edge}=1 td={after:.6f}n "
             f"targ v({output}) val={half} {out_edge}=1 td={after:.6f}n",
@@ -124,36 +122,36 @@ class Run:
 
     def ramp(self):
         # a straight ramp whose 20% to 80% time is the slew
-        return self.slew_ns / 0.6
+        return self.slew_ns * RAMP_PER_SLEW
 
     def windows(self):
-        """Pin sources and, for each output edge, (the pin's edge, start of the window, end of it)."""
-        vdd = self.corner.vdd
+        """Pin sources as (time ns, share of vdd) and, for each output edge, (the pin's edge, start of the window,
+        end of it)."""
         ramp = self.ramp()
         if not self.enable:
             rise_end = START_NS + ramp + SETTLE_NS
             stop = rise_end + ramp + SETTLE_NS
-            points = [(0.0, 0), (START_NS, 0), (START_NS + ramp, vdd), (rise_end, vdd), (rise_end + ramp, 0)]
+            points = [(0.0, 0), (START_NS, 0), (START_NS + ramp, 1), (rise_end, 1), (rise_end + ramp, 0)]
             # the pin rises first and falls second; the output follows from low to high or the reverse
             rising_first = self.high > self.low
             windows = {("rise" if rising_first else "fall"): ("rise", START_NS, rise_end),
                        ("fall" if rising_first else "rise"): ("fall", rise_end, stop)}
             return {self.pin: points}, windows, stop
         # an enable: the latch holds data 1, closes, takes data 0 and opens, then closes, takes data 1 and opens
-        enable, data = [(0.0, vdd)], [(0.0, vdd)]
+        enable, data = [(0.0, 1)], [(0.0, 1)]
         windows = {}
         time = START_NS
         for level in (0, 1):
-            enable += [(time, vdd), (time + SET_RAMP_NS, 0)]
-            data += [(time + 0.2, (1 - level) * vdd), (time + 0.2 + SET_RAMP_NS, level * vdd)]
+            enable += [(time, 1), (time + SET_RAMP_NS, 0)]
+            data += [(time + 0.2, 1 - level), (time + 0.2 + SET_RAMP_NS, level)]
             opens = time + 0.4
-            enable += [(opens, 0), (opens + ramp, vdd)]
+            enable += [(opens, 0), (opens + ramp, 1)]
             end = opens + ramp + SETTLE_NS
             windows["rise" if (self.high if level else self.low) else "fall"] = ("rise", opens, end)
             time = end
         sources = {self.pin: enable, self.data: data}
         if self.complement:
-            sources[self.complement] = [(moment, vdd - level) for moment, level in enable]
+            sources[self.complement] = [(moment, 1 - level) for moment, level in enable]
         return sources, windows, time
 
     def deck(self):
@@ -164,7 +162,7 @@ class Run:
                  "xdut " + " ".join(name.lower() for name in self.ports) + f" {self.cell}",
                  f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
         for name, points in sources.items():
-            lines.append(source(name.lower(), points))
+            lines.append(f"v{name.lower()} {name.lower()} 0 {pwl(points)}")
         for name, value in self.side:
             lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if value else 0}")
         lines += [f"cload {self.output.lower()} 0 {LOAD_PF}p", OPTIONS, ".control", "set num_threads=1"]

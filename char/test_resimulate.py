@@ -163,7 +163,7 @@ def test_enable_run_opens_on_data_that_differs_from_the_stored_value():
     for points in sources.values():
         times = [time for time, _ in points]
         assert times == sorted(times) and len(set(times)) == len(times)
-    assert [level for _, level in sources["WLB"]] == pytest.approx([1.2 - level for _, level in sources["WL"]])
+    assert [level for _, level in sources["WLB"]] == [1 - level for _, level in sources["WL"]]
     # data 0 is written first, so QN rises in the first window and falls in the second
     rise, fall = windows["rise"], windows["fall"]
     assert rise[1] < fall[1] < stop
@@ -173,7 +173,7 @@ def test_enable_run_opens_on_data_that_differs_from_the_stored_value():
         return next(value for moment, value in reversed(points) if moment <= time)
 
     assert level("D", rise[1]) == 0 and level("WL", rise[1]) == 0
-    assert level("D", fall[1]) == pytest.approx(1.2) and level("WL", fall[1]) == 0
+    assert level("D", fall[1]) == 1 and level("WL", fall[1]) == 0
 
 
 @pytest.mark.parametrize("change, named", [
